@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# Makefile   Netlists, sample build, libraries and checks
+# ------------------------------------------------------------------------------
+
+VENV      ?= .venv
+PYTHON    ?= $(VENV)/bin/python
+FORTICK   ?= $(VENV)/bin/fortick
+JOBS      ?= $(shell nproc)
+CORNERS   := --corner tt_025C_1v80 --corner tt_105C_1v62
+SAMPLE    := build/sample
+
+SHELL     := /bin/bash
+
+.PHONY: venv extract sample libraries test check clean
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+$(VENV)/bin/fortick: pyproject.toml
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+
+venv: $(VENV)/bin/fortick
+
+# ------------------------------------------------------------------------------
+# Netlists from the kit's layout
+# ------------------------------------------------------------------------------
+
+extract:
+	signoff extract signoff/fortick.toml
+
+# ------------------------------------------------------------------------------
+# CI sample, characterised from scratch
+# ------------------------------------------------------------------------------
+
+sample: venv extract
+	time $(FORTICK) characterise $(CORNERS) --cells sample --build $(SAMPLE) -j $(JOBS)
+	$(FORTICK) liberty $(CORNERS) --cells sample --build $(SAMPLE) --out $(SAMPLE)/liberty
+
+# ------------------------------------------------------------------------------
+# Committed libraries and their sample cut
+# ------------------------------------------------------------------------------
+
+libraries: venv extract
+	$(FORTICK) characterise $(CORNERS) --cells all --build build -j $(JOBS)
+	$(FORTICK) liberty $(CORNERS) --cells all --build build --out liberty
+	$(FORTICK) sample --source liberty --out liberty/sample
+	$(FORTICK) report $(CORNERS) --build build --out reports/characterisation.md
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: venv
+	time $(PYTHON) -m pytest -q
+
+# Both configurations run whole, and the target fails when either does.
+check: test sample
+	$(FORTICK) sample --check --source liberty --out liberty/sample
+	status=0; \
+	time signoff run signoff/sample.toml || status=1; \
+	time signoff run signoff/fortick.toml || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

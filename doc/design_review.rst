@@ -1,0 +1,282 @@
+=====================
+Fortick design review
+=====================
+
+1 Contents
+==========
+
+This document keeps the outcome of two reviews of the design in Fortick architecture. The first
+is the Fortick design review, with findings DR1 to DR14 and three risks that no case showed. The
+second review raised six cases against the same design.
+
+Each row gives the failing case, its severity where one was given, the fix or the reason why
+there is none yet, and the test or run that covers it. Design sections are cited by number and
+title, for example Architecture, 4.3 Stimulus and state. Steps are those of Architecture,
+11 Delivery order, Table 13.
+
+A row whose test belongs to a later step says so, names that step, and stands on the project's
+pending list in signoff/pending until the step lands.
+
+2 Findings of the first review
+==============================
+
+2.1 Findings
+------------
+
+Step 1 builds the corner codec and lookup, the conventions, the stimulus
+builder and job runner, and both sign-off configurations in CI. The six findings on those parts
+are built, and the other eight land with the step that builds their part.
+
+The findings are given in Table 1 in the order of delivery.
+
+.. list-table:: Table 1. Findings DR1 to DR14
+   :header-rows: 1
+   :widths: 6 8 24 24 22 16
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - DR1
+     - medium
+     - The codec printed every temperature in three digits. The kit spells its twelve corners
+       below zero as n40C, so the lookup of ff_n40C_1v56 stopped with an error.
+     - The codec follows the kit's spelling, three digits at zero or above and n with its
+       digits below zero (Architecture, 2.1 Names).
+     - tests/test_corner.py round-trips every corner name of the kit and rejects 25C, n040C
+       and tt_105C_1v6.
+     - built
+   * - DR2
+     - medium
+     - Every kit file gives process 1.0, so ss_100C_1v80 matched tt_100C_1v80 and showed as
+       shipped. The two ccsnoise files counted two corners twice.
+     - The process is read from the operating_conditions name, whose voltage and temperature
+       must agree with the file. A repeated name counts once (Architecture, 2.2 Presence in
+       the kit).
+     - tests/test_kit.py lists 16 corners with the ccsnoise names counted once. It finds
+       tt_105C_1v62 and ss_100C_1v80 absent and tt_025C_1v80 present.
+     - built
+   * - DR3
+     - medium
+     - The design took the conventions from one kit file without saying which.
+       default_max_transition is 1.5 ns, 5 ns or 10 ns by file, and it moves the slew grid and
+       C_max.
+     - The conventions come from the shipped file of the same process nearest in voltage, then
+       in temperature, and the library header names it (Architecture, 4.1 Conventions from the
+       kit's header).
+     - tests/test_kit.py shows that tt_105C_1v62 takes tt_100C_1v80 and its 1.5 ns.
+     - built
+   * - DR4
+     - high
+     - A 1.0 ns pulse at a 1.5 ns slew gave PWL points that run back in time. ngspice warned,
+       simulated a 1.25 ns pulse instead, and the value would have reached the library. In a
+       deck with parallel copies, a copy that rightly did not capture lost its measure and
+       failed the whole job.
+     - One stimulus builder writes every PWL source. It refuses points that do not strictly
+       increase and keeps each pulse at least as wide as its ramp. A source warning fails the
+       job, trials are judged by final value, and only measures on the deck's may-fail list can
+       be absent (Architecture, 4.3 Stimulus and state).
+     - tests/test_stimulus.py refuses a 1 ns pulse at a 1.5 ns slew and a PWL that goes back in
+       time. tests/test_log.py fails a job on a source warning and passes a job whose may-fail
+       copy did not capture.
+     - built
+   * - DR5
+     - high
+     - The budget of 3 CPU-min for the constraints of one pin could not be met. Its 36 searches
+       at about 22 s each take 13.5 CPU-min, and a corner has about 378 searches.
+     - The searches of one pin run in lockstep with one ngspice job per iteration, brackets
+       start from the neighbouring grid point and close with secant steps. The budgets were set
+       again (Architecture, 4.5 Constraints and 9.2 Budgets, Table 11).
+     - reports/throughput.md, with the job counts of ``fortick characterise --plan`` and the
+       measured times.
+     - later step, on the pending list. Step 2 for constraints and step 7 for throughput.
+   * - DR6
+     - medium
+     - A constraint found to 1 ps could move by 1 ps on another machine, twice the 0.5 ps that
+       [[rebuilt]] allows.
+     - Searches close to 0.1 ps (Architecture, 4.5 Constraints).
+     - The [[rebuilt]] item of the CI sample's sign-off.
+     - built. CI runs [[rebuilt]] of the sample and both configurations whole.
+   * - DR7
+     - high
+     - A clear (RESET_B falling with Q high) and a D change through the open latch both toggle
+       Q, but no energy group took them. The library billed 0 fJ where the kit bills 16 to
+       20 fJ.
+     - The cell catalogue lists every energy event. Q has groups related to RESET_B and to D,
+       and GCLK has one related to CLK (Architecture, 4.6 Energy, Table 7).
+     - Energy bench kinds for clear and transparent events, within 5% or 2 fJ of direct
+       ngspice runs.
+     - later step, on the pending list. Step 2 for the clear and step 4 for the latch.
+   * - DR8
+     - high
+     - A falling clock edge with D unlike Q flips the master latch while Q holds. The when
+       conditions "!D&!Q" and "D&Q" left that state out, and about 21 fJ went unbilled on each
+       such edge.
+     - The CLK group has a when condition for each of the four states, with rise_power 0 where
+       the rising edge toggles Q (Architecture, 4.6 Energy).
+     - An energy bench kind for that edge and a test of the sum rule.
+     - later step, on the pending list. Step 2.
+   * - DR9
+     - high
+     - With the capacitance-free nodes dropped, the receivers came loose, the crossing code
+       raised and the bench crashed. signoff takes no crash as a catch, so the fault check
+       would fail even on a sound design.
+     - A solver receiver that never crosses 50% is a measured failure, with its error taken to
+       the end of the window (Architecture, 8.2 Benches).
+     - The drop_capfree_nodes fault caught by spec:receiver_delay, and a pytest of the receiver
+       that never crosses.
+     - later step, on the pending list. Step 3.
+   * - DR10
+     - high
+     - signoff judged the committed libraries, not what CI had just built. The build of the swap
+       fault needed the results of all six cells, which a clean CI clone does not have.
+     - Two configurations. signoff/sample.toml judges the fresh sample with the benches, faults
+       and [[rebuilt]], and signoff/fortick.toml judges the committed libraries. The swap patch
+       changes only how energies are assigned and reuses the copied job cache (Architecture,
+       8.1 Sign-off configuration and 8.3 Faults).
+     - .ci/run runs both sign-off configurations whole. The swap_hidden_switching fault that
+       spec:internal_energy must catch comes with the energy in step 2 and is on the pending
+       list.
+     - built. CI runs both sign-off configurations whole.
+   * - DR11
+     - medium
+     - One cell that missed its bound and was left out of the library took the receiver
+       capacitances, paths and mapping of every other cell with it, through gates that cannot
+       stand pending.
+     - Receiver capacitances come from the capacitance results, which exist for every cell.
+       Paths and mapping use the cells present and print those left out (Architecture,
+       6.2 Receivers and 7.3 Timed paths).
+     - A test that removes one cell from a library and still runs the trees of the others.
+     - later step, on the pending list. Step 3 for the trees and step 6 for paths and mapping.
+   * - DR12
+     - high
+     - Mapping left a generic mux for the scan flop, which OpenSTA cannot read, and clockgate
+       and edfxtp_1 shut each other out. The check passed while three of the six cells never
+       appeared.
+     - The boundary has no combinational logic and instantiates sdfxtp_1 by name. Yosys runs
+       clockgate with -min_net_size 2 before dfflibmap, every present cell must appear in stat,
+       and the link gives no warning (Architecture, 8.5 Mapping).
+     - The mapping test.
+     - later step, on the pending list. Step 6.
+   * - DR13
+     - medium
+     - A fixed step of 0.5 ps in Python takes about 37,000 steps a tree and misses both the 1 s
+       target and the 100 times target.
+     - The cases of a bench are integrated together as arrays, the step grows under a local
+       error bound, and the speed ratio is a reported figure (Architecture, 6.3 Solver).
+     - The sweep bench figure of solver speed against ngspice, recorded in
+       reports/throughput.md.
+     - later step, on the pending list. Step 3.
+   * - DR14
+     - medium
+     - V_g was recorded at two loads and held above the fourth breakpoint, so most of the
+       in-range sweep ran on an extrapolated model.
+     - V_g is recorded in every delay-table run and interpolated at an effective capacitance
+       that the solver finds (Architecture, 6.1 Driver model).
+     - The sweep bench bands, reported apart below, within and above the breakpoints.
+     - later step, on the pending list. Step 3.
+
+2.2 Risks without a failing case
+--------------------------------
+
+The first review also named three risks that no case showed. Each would show in a figure of a
+later step, and none has a fix of its own beyond the measure named in the design.
+
+The risks are given in Table 2 with the figure where each would show.
+
+.. list-table:: Table 2. Risks without a failing case
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - risk
+     - where it would show
+     - state
+   * - A receiver capacitance 10% off would use about 60% of the slew bound for the weak
+       drivers dfrtp_1 and dlxtp_1.
+     - receiver_slew_allowance of the trees bench (Architecture, 6.2 Receivers and 8.2 Benches).
+     - later step, step 3
+   * - OpenSTA's Elmore-based delay calculator may come near the 10% path bound on nets of
+       several kilohms. The scripts select a calculator that reduces the tree, and the report
+       names it.
+     - path_error_pct of the paths bench (Architecture, 7.3 Timed paths).
+     - later step, step 6
+   * - At the large slews, the pulse-width floor at the ramp time may meet signoff's rule on
+       pulses disturbed 30% short. It would stand as a measured pending row and stay in view.
+     - signoff's pulse check of min_pulse_width (Architecture, 4.5 Constraints).
+     - later step, step 2
+
+3 Cases of the second review
+============================
+
+The second review raised six cases, each with the design sections it touches. One is fixed in
+step 1, and the other five stand on the pending list with the step that answers them.
+
+The cases and their dispositions are given in Table 3.
+
+.. list-table:: Table 3. Cases of the second review
+   :header-rows: 1
+   :widths: 6 14 16 30 34
+
+   * - case
+     - title
+     - where in the design
+     - finding
+     - disposition
+   * - 1
+     - Clock gate runt pulse
+     - Architecture, 4.3 Stimulus and state and 4.5 Constraints, GATE of dlclkp_2
+     - When GATE falls just before CLK rises while the latch holds 1, GCLK starts to rise and
+       falls back. A trial judged by its final value alone still passes, so the setup search
+       can settle inside the glitch region. Hold has the same fault.
+     - Not built yet. The clock gate constraints land with the latch and clock gate in step 4.
+       The constraint search's description carries the rule that a trial in which the output
+       must stay still fails on any excursion past a stated fraction of vdd, from the related
+       edge to the end of that clock phase. The case stands on the pending list.
+   * - 2
+     - Benches miss four cells
+     - Architecture, 7.3 Timed paths, 8.1 Sign-off configuration and 8.2 Benches
+     - The paths, trees and sweep benches stand only in the sample configuration, whose cells
+       are dfxtp_4 and dfrtp_1. No gate covers the latch, the clock gate, the scan flop or the
+       enable flop.
+     - Not built yet. The benches land in steps 3 and 6. signoff/fortick.toml is to carry a
+       small paths set with every capture kind and short trees and sweep sets for every cell
+       present in the committed library, and to fail when a present cell is not covered. That
+       rule stands on the pending list.
+   * - 3
+     - DE and SCE in one side state
+     - Architecture, 4.5 Constraints and 9.2 Budgets
+     - The DE and SCE constraints are searched in a single side state, so the side state with
+       the worse captured value can be missed.
+     - Not built yet, step 5. Every side state in which the pin decides the captured value is
+       searched and the largest result is written, 72 searches for DE and SCE. The case stands
+       on the pending list.
+   * - 4
+     - No accuracy gate for constraints, capacitance or leakage
+     - Architecture, 8.1 Sign-off configuration and 8.2 Benches, Table 9
+     - signoff compares constraints, pin capacitance and leakage only roughly, and no bench
+       bounds their error.
+     - Not built yet for constraints, which land in step 2. Pin capacitance and leakage are
+       built in step 1. A bench with bounded rows that compares them with independent runs is
+       on the pending list. Until then the one-point comparisons of tests/test_measure.py, such
+       as charge over swing of a plain capacitor, stand in.
+   * - 5
+     - Released library can go stale
+     - Architecture, 8.1 Sign-off configuration and 9.3 CI sample
+     - [[rebuilt]] guards the separate copy in liberty/sample/, so the released libraries in
+       liberty/ could fall behind the method with no check failing.
+     - Fixed. liberty/sample/ is only ever cut from liberty/ by ``fortick sample``. CI runs
+       ``fortick sample --check``, which fails when the committed cut differs from a fresh cut
+       of liberty/. A change of method is followed by a rebuild of liberty/ with
+       ``make libraries``.
+   * - 6
+     - One energy group for unlike clear and GCLK events
+     - Architecture, 4.6 Energy, Table 7
+     - A single clear energy group with no when condition cannot bill clear events that differ
+       in what the master latch does. The GCLK group of dlclkp_2 on a falling clock has the
+       same fault.
+     - Not built yet. Energy lands in step 2 for the clear and step 4 for GCLK. Output energy
+       groups are split by when conditions on the clock level and the inputs wherever the
+       internal latches flip differently, and the energy bench samples each such state. The
+       case stands on the pending list.

@@ -1,0 +1,154 @@
+# ------------------------------------------------------------------------------
+# cells.py   Cell catalogue of the first release
+# ------------------------------------------------------------------------------
+
+import itertools
+from dataclasses import dataclass, field
+
+KIT_PREFIX = "sky130_fd_sc_hd__"
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    output: str
+    timing_type: str
+    sense: str
+    side_states: tuple = ({},)
+    when: str = ""
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str
+    footprint: str
+    inputs: tuple
+    outputs: tuple
+    clocks: tuple
+    state_group: str
+    functions: dict
+    arcs: tuple
+    state_pins: tuple
+    characterised: bool = False
+    not_yet: str = ""
+    extra_groups: tuple = field(default=())
+
+    @property
+    def short(self):
+        return self.name[len(KIT_PREFIX):]
+
+    def leakage_states(self):
+        """Every reachable assignment of the state pins, as dicts."""
+        states = []
+        for levels in itertools.product((0, 1), repeat=len(self.state_pins)):
+            states.append(dict(zip(self.state_pins, levels)))
+        return states
+
+
+def when_text(state):
+    return "&".join(name if level else f"!{name}" for name, level in state.items())
+
+
+FLOP_CLOCK_TO_Q = Arc("CLK", "Q", "rising_edge", "non_unate")
+
+CATALOGUE = {
+    cell.name: cell for cell in (
+        Cell(
+            name=KIT_PREFIX + "dfxtp_4",
+            kind="flop",
+            footprint=KIT_PREFIX + "dfxtp",
+            inputs=("CLK", "D"),
+            outputs=("Q",),
+            clocks=("CLK",),
+            state_group='ff ("IQ","IQ_N") {\n  clocked_on : "CLK";\n  next_state : "D";\n}',
+            functions={"Q": "IQ"},
+            arcs=(FLOP_CLOCK_TO_Q,),
+            state_pins=("CLK", "D", "Q"),
+            characterised=True,
+        ),
+        Cell(
+            name=KIT_PREFIX + "dfrtp_1",
+            kind="flop_clear",
+            footprint=KIT_PREFIX + "dfrtp",
+            inputs=("CLK", "D", "RESET_B"),
+            outputs=("Q",),
+            clocks=("CLK",),
+            state_group=('ff ("IQ","IQ_N") {\n  clear : "!RESET_B";\n  clocked_on : "CLK";\n'
+                         '  next_state : "D";\n}'),
+            functions={"Q": "IQ"},
+            arcs=(FLOP_CLOCK_TO_Q, Arc("RESET_B", "Q", "clear", "positive_unate")),
+            state_pins=("CLK", "D", "RESET_B", "Q"),
+            not_yet="the clear arc, recovery and removal come with the constraint searches",
+        ),
+        Cell(
+            name=KIT_PREFIX + "edfxtp_1",
+            kind="flop_enable",
+            footprint=KIT_PREFIX + "edfxtp",
+            inputs=("CLK", "D", "DE"),
+            outputs=("Q",),
+            clocks=("CLK",),
+            state_group=('ff ("IQ","IQ_N") {\n  clocked_on : "CLK";\n'
+                         '  next_state : "(D&DE) | (IQ&!DE)";\n}'),
+            functions={"Q": "IQ"},
+            arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", ({"DE": 1},)),),
+            state_pins=("CLK", "D", "DE", "Q"),
+            not_yet="the enable flop is characterised after the latch and the clock gate",
+        ),
+        Cell(
+            name=KIT_PREFIX + "sdfxtp_1",
+            kind="flop_scan",
+            footprint=KIT_PREFIX + "sdfxtp",
+            inputs=("CLK", "D", "SCD", "SCE"),
+            outputs=("Q",),
+            clocks=("CLK",),
+            state_group=('ff ("IQ","IQ_N") {\n  clocked_on : "CLK";\n'
+                         '  next_state : "(D&!SCE) | (SCD&SCE)";\n}'),
+            functions={"Q": "IQ"},
+            arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", ({"SCE": 0}, {"SCE": 1})),),
+            state_pins=("CLK", "D", "SCD", "SCE", "Q"),
+            not_yet="the scan flop and its test_cell group are characterised after the clock gate",
+        ),
+        Cell(
+            name=KIT_PREFIX + "dlxtp_1",
+            kind="latch",
+            footprint=KIT_PREFIX + "dlxtp",
+            inputs=("D", "GATE"),
+            outputs=("Q",),
+            clocks=("GATE",),
+            state_group='latch ("IQ","IQ_N") {\n  data_in : "D";\n  enable : "GATE";\n}',
+            functions={"Q": "IQ"},
+            arcs=(Arc("GATE", "Q", "rising_edge", "non_unate"),
+                  Arc("D", "Q", "combinational", "positive_unate")),
+            state_pins=("GATE", "D", "Q"),
+            not_yet="the latch needs its own sequences, D to Q arc and falling constraints",
+        ),
+        Cell(
+            name=KIT_PREFIX + "dlclkp_2",
+            kind="clock_gate",
+            footprint=KIT_PREFIX + "dlclkp",
+            inputs=("CLK", "GATE"),
+            outputs=("GCLK",),
+            clocks=("CLK",),
+            state_group=('statetable ("CLK GATE", "M0") {\n'
+                         '  table : "L L : - : L, L H : - : H, H - : - : N";\n}'),
+            functions={"GCLK": "(CLK&M0)"},
+            arcs=(Arc("CLK", "GCLK", "combinational", "positive_unate"),),
+            state_pins=("CLK", "GATE", "GCLK"),
+            not_yet="the clock gate needs glitch-checked GATE constraints and its statetable",
+        ),
+    )
+}
+
+
+class CellError(KeyError):
+    pass
+
+
+def lookup(name):
+    full = name if name.startswith(KIT_PREFIX) else KIT_PREFIX + name
+    try:
+        return CATALOGUE[full]
+    except KeyError:
+        raise CellError(f"cell {name!r} is not in the catalogue: {', '.join(sorted(CATALOGUE))}") from None

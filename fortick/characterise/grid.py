@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------------
+# grid.py   Index grids, bilinear lookup and breakpoint refinement
+# ------------------------------------------------------------------------------
+
+import bisect
+
+GRID_POINTS      = 7
+FIRST_SLEW_NS    = 0.010
+FIRST_LOAD_PF    = 0.0005
+ERROR_PCT        = 5.0
+ERROR_NS         = 0.002
+REFINE_SHARE     = 0.5
+ADDED_PER_AXIS   = 2
+
+
+def geometric(first, last, count=GRID_POINTS):
+    if not 0 < first < last:
+        raise ValueError(f"geometric grid needs 0 < first < last, got {first} and {last}")
+    ratio = (last / first) ** (1.0 / (count - 1))
+    points = [first * ratio ** index for index in range(count)]
+    points[-1] = last
+    return [round(point, 7) for point in points]
+
+
+def bracket(axis, value):
+    """Index i with axis[i] <= value <= axis[i+1], clamped to the end intervals."""
+    if len(axis) < 2:
+        raise ValueError("an axis needs at least two points")
+    index = bisect.bisect_right(axis, value) - 1
+    return min(max(index, 0), len(axis) - 2)
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Liberty lookup: linear in each index, extrapolated past the ends."""
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise ValueError("table shape does not match its indices")
+    i = bracket(index_1, x)
+    j = bracket(index_2, y)
+    x0, x1 = index_1[i], index_1[i + 1]
+    y0, y1 = index_2[j], index_2[j + 1]
+    u = (x - x0) / (x1 - x0)
+    v = (y - y0) / (y1 - y0)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def allowed_error(reference):
+    return max(ERROR_PCT / 100.0 * abs(reference), ERROR_NS)
+
+
+def refine_limit(reference):
+    return REFINE_SHARE * allowed_error(reference)
+
+
+def centres(axis):
+    return [round((a + b) / 2, 7) for a, b in zip(axis, axis[1:])]
+
+
+def curvature_estimate(axis, column, index):
+    """Midpoint error of linear interpolation in interval index, from a parabola through three points."""
+    if len(axis) < 3:
+        return 0.0
+    start = min(index, len(axis) - 3)
+    x = axis[start:start + 3]
+    y = column[start:start + 3]
+    second = 2 * ((y[2] - y[1]) / (x[2] - x[1]) - (y[1] - y[0]) / (x[1] - x[0])) / (x[2] - x[0])
+    width = axis[index + 1] - axis[index]
+    return abs(second) * width * width / 8.0
+
+
+def choose_breakpoints(index_1, index_2, tables, misses, added):
+    """New (index_1, index_2) points for the grid cells whose centres missed.
+
+    misses holds (error, i, j) for each cell; added counts points already added per axis.
+    The axis whose curvature explains more of the miss takes the breakpoint; a full axis
+    passes it to the other one.
+    """
+    new_1, new_2 = set(), set()
+    for error, i, j in sorted(misses, reverse=True):
+        score_1 = max(max(curvature_estimate(index_1, [row[j] for row in table], i),
+                          curvature_estimate(index_1, [row[j + 1] for row in table], i))
+                      for table in tables)
+        score_2 = max(max(curvature_estimate(index_2, table[i], j),
+                          curvature_estimate(index_2, table[i + 1], j))
+                      for table in tables)
+        order = [(1, i), (2, j)] if score_1 >= score_2 else [(2, j), (1, i)]
+        for axis, interval in order:
+            axis_points = index_1 if axis == 1 else index_2
+            chosen = new_1 if axis == 1 else new_2
+            midpoint = round((axis_points[interval] + axis_points[interval + 1]) / 2, 7)
+            if midpoint in chosen:
+                break
+            if added[axis] + len(chosen) >= ADDED_PER_AXIS:
+                continue
+            chosen.add(midpoint)
+            break
+    return sorted(new_1), sorted(new_2)
+
+
+def merged(axis, points):
+    return sorted(set(axis) | set(points))

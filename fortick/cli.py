@@ -1,0 +1,359 @@
+# ------------------------------------------------------------------------------
+# cli.py   The fortick command
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import shlex
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from fortick import cells as catalogue
+from fortick import corner as corner_codec
+from fortick import kit as kits
+from fortick import liberty, pending, report
+from fortick.characterise import run as characterise_run
+from fortick.characterise.context import Context
+from fortick.jobs import JobError, Pool, child_cpu_seconds
+
+SAMPLE_LIMITS = Path("signoff/sample.limits.toml")
+FULL_LIMITS   = Path("signoff/fortick.limits.toml")
+
+
+class UsageError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def lookup_text(kit, requested, shipped):
+    found = kits.find_shipped(kit, requested, shipped)
+    if found:
+        return f"{requested.name} present in kit {kit.name} ({found.path.name})", found
+    return f"{requested.name} absent from kit {kit.name}", None
+
+
+def command_corners(arguments):
+    kit = kits.open_kit(arguments.kit)
+    shipped = kits.shipped_corners(kit)
+    if arguments.check is not None:
+        requested = corner_codec.parse(arguments.check)
+        text, _ = lookup_text(kit, requested, shipped)
+        print(text)
+        return 0
+
+    print(f"{'corner':<14} {'process':<8} {'vdd (V)':>8} {'temp (C)':>9}  file")
+    for item in shipped:
+        names = ", ".join([item.path.name] + [path.name for path in item.duplicates])
+        print(f"{item.name:<14} {item.corner.process:<8} {item.voltage:>8.2f} {item.temperature:>9.1f}  {names}")
+    print(f"{len(shipped)} corners shipped in kit {kit.name}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Cell lists
+# ------------------------------------------------------------------------------
+
+def locked_cells(path):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        return list(data["library"]["cells"])
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise UsageError(f"can't read the cell list of {path}: {error}") from error
+
+
+def chosen_cells(text):
+    if text == "sample":
+        names = locked_cells(SAMPLE_LIMITS)
+    elif text == "all":
+        names = locked_cells(FULL_LIMITS)
+    else:
+        names = [name.strip() for name in text.split(",") if name.strip()]
+    chosen, left_out = [], []
+    for name in names:
+        cell = catalogue.lookup(name)
+        (chosen if cell.characterised else left_out).append(cell)
+    return chosen, left_out
+
+
+def print_left_out(left_out):
+    for cell in left_out:
+        print(f"left out: {cell.name} ({cell.not_yet})")
+
+
+# ------------------------------------------------------------------------------
+# Characterisation
+# ------------------------------------------------------------------------------
+
+def netlist_path(kit, cell, kind):
+    if kind == "extracted":
+        return Path("build/extracted") / f"{cell.name}.spice"
+    return kit.plain_spice
+
+
+def command_characterise(arguments):
+    kit = kits.open_kit(arguments.kit)
+    corners = [corner_codec.parse(name) for name in arguments.corner]
+    cells, left_out = chosen_cells(arguments.cells)
+    build = Path(arguments.build)
+
+    if arguments.plan:
+        print_plan(cells, corners)
+        return 0
+
+    shipped = kits.shipped_corners(kit)
+    print_left_out(left_out)
+    reports, tasks = {}, []
+    for requested in corners:
+        text, _ = lookup_text(kit, requested, shipped)
+        source = kits.nearest_same_process(kit, requested, shipped)
+        conventions = kits.read_conventions(source.path)
+        print(f"corner lookup: {text}")
+        print(f"conventions for {requested.name}: {source.path.name} "
+              f"(default_max_transition {conventions.default_max_transition:g} ns)")
+        reports[requested.name] = {
+            "corner": requested.name,
+            "lookup": text,
+            "present": kits.find_shipped(kit, requested, shipped) is not None,
+            "conventions": source.path.name,
+            "netlist": arguments.netlist,
+            "left_out": {cell.name: cell.not_yet for cell in left_out},
+            "cells": {},
+        }
+        tasks += [(requested, conventions, cell) for cell in cells]
+
+    pool = Pool(arguments.jobs)
+    start_wall, start_cpu = time.monotonic(), child_cpu_seconds()
+
+    def task(item):
+        requested, conventions, cell = item
+        ctx = Context(kit, requested, conventions, cell, netlist_path(kit, cell, arguments.netlist), pool,
+                      build / "runs" / requested.name / cell.name,
+                      build / "char" / requested.name / cell.name)
+        begun = time.monotonic()
+        try:
+            data = characterise_run.characterise_cell(ctx, arguments.netlist)
+        except (JobError, RuntimeError) as error:
+            return requested, cell, {"failed": str(error)}
+        arc = data["arcs"][0]
+        return requested, cell, {
+            "cmax_pf": arc["cmax_pf"],
+            "grid": [len(arc["index_1"]), len(arc["index_2"])],
+            "remaining_misses": arc["remaining_misses"],
+            "jobs_run": ctx.tally["ran"],
+            "jobs_reused": ctx.tally["reused"],
+            "job_cpu_s": round(ctx.tally["seconds"], 1),
+            "wall_s": round(time.monotonic() - begun, 1),
+        }
+
+    status = 0
+    with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as executor:
+        for requested, cell, summary in executor.map(task, tasks):
+            reports[requested.name]["cells"][cell.name] = summary
+            if "failed" in summary:
+                print(f"\nFAILED {cell.name} at {requested.name}: {summary['failed']}", file=sys.stderr)
+                status = 1
+                continue
+            print(f"\n{cell.name} at {requested.name}: C_max {summary['cmax_pf']:.4g} pF, "
+                  f"grid {summary['grid'][0]} by {summary['grid'][1]}, "
+                  f"{summary['remaining_misses']} centre misses left, {summary['jobs_run']} jobs run, "
+                  f"{summary['jobs_reused']} reused, {summary['job_cpu_s']:.0f} job CPU-s")
+
+    wall, cpu = time.monotonic() - start_wall, child_cpu_seconds() - start_cpu
+    print(f"characterise: {pool.ran} jobs run, {pool.reused} reused, {wall:.0f} s wall, {cpu:.0f} CPU-s")
+    for name, report in reports.items():
+        report["command"] = {"wall_s": round(wall, 1), "cpu_s": round(cpu, 1), "jobs_run": pool.ran,
+                             "jobs_reused": pool.reused, "workers": pool.workers}
+        folder = build / "char" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "report.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
+    return status
+
+
+def print_plan(cells, corners):
+    print(f"{'cell':<26} {'item':<22} {'jobs':>5} {'at most':>8}")
+    total, most = 0, 0
+    for cell in cells:
+        for item, jobs, bound in characterise_run.plan(cell):
+            print(f"{cell.name:<26} {item:<22} {jobs:>5} {bound:>8}")
+            total += jobs
+            most += bound
+    print(f"{len(cells)} cells at {len(corners)} corners: {total * len(corners)} jobs, "
+          f"at most {most * len(corners)} after refinement")
+
+
+# ------------------------------------------------------------------------------
+# Liberty
+# ------------------------------------------------------------------------------
+
+def load_cell(folder, kit, cell):
+    data = {}
+    for name in ("delay", "capacitance", "leakage"):
+        path = folder / f"{name}.json"
+        try:
+            data[name] = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise UsageError(f"{cell.name}: can't read {path}: {error}") from error
+    return {"arcs": data["delay"]["arcs"], "capacitance": data["capacitance"],
+            "leakage": data["leakage"], "area": kits.area(kit, cell.name)}
+
+
+def command_liberty(arguments):
+    kit = kits.open_kit(arguments.kit)
+    shipped = kits.shipped_corners(kit)
+    build = Path(arguments.build)
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    cells, left_out = chosen_cells(arguments.cells)
+    print_left_out(left_out)
+
+    for requested in (corner_codec.parse(name) for name in arguments.corner):
+        report_path = build / "char" / requested.name / "report.json"
+        try:
+            report = json.loads(report_path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise UsageError(f"can't read {report_path}: {error}") from error
+        if report.get("netlist") != "extracted":
+            raise UsageError(f"{report_path}: a written library needs the extracted netlists")
+
+        source = kits.nearest_same_process(kit, requested, shipped)
+        conventions = kits.read_conventions(source.path)
+        written = []
+        for cell in cells:
+            if "failed" in report["cells"].get(cell.name, {"failed": "not characterised"}):
+                print(f"left out of {requested.name}: {cell.name} has no complete results")
+                continue
+            written.append((cell, load_cell(build / "char" / requested.name / cell.name, kit, cell)))
+
+        text, _ = lookup_text(kit, requested, shipped)
+        comment = liberty.header_comment(
+            "fortick/liberty.py", "fortick " + " ".join(shlex.quote(part) for part in arguments.argv),
+            f"$PDK_ROOT/sky130A/libs.ref/{kit.name}/lib/{source.path.name}", text)
+        path = out / f"sky130_fd_sc_hd__{requested.name}.lib"
+        path.write_text(liberty.library_text(requested, conventions, written, comment))
+        print(f"wrote {path} with {len(written)} cells")
+    return 0
+
+
+def command_sample(arguments):
+    keep = set(locked_cells(SAMPLE_LIMITS))
+    source_dir, out = Path(arguments.source), Path(arguments.out)
+    sources = sorted(source_dir.glob("sky130_fd_sc_hd__*.lib"))
+    if not sources:
+        raise UsageError(f"no libraries in {source_dir}")
+    stale = []
+    for source in sources:
+        text = liberty.cut(source.read_text(), keep, source.as_posix())
+        target = out / source.name
+        if arguments.check:
+            if not target.is_file() or target.read_text() != text:
+                stale.append(target)
+            continue
+        out.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
+        print(f"wrote {target}")
+    extra = sorted(set(path.name for path in out.glob("*.lib")) - set(path.name for path in sources))
+    if arguments.check:
+        for path in stale:
+            print(f"stale: {path} differs from its cut of {source_dir}")
+        for name in extra:
+            print(f"stale: {out / name} has no source in {source_dir}")
+        if stale or extra:
+            return 1
+        print(f"{out} equals the cut of {source_dir}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def command_report(arguments):
+    report.write(arguments.build, arguments.corner, arguments.out,
+                 "fortick " + " ".join(shlex.quote(part) for part in arguments.argv))
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Pending list
+# ------------------------------------------------------------------------------
+
+def command_pending(arguments):
+    rows, problems = pending.screen(arguments.file, Path(arguments.file).parent)
+    width = max((len(row.key) for row in rows), default=0)
+    print(f"{arguments.file}: {len(rows)} rows")
+    for row in rows:
+        print(f"  {row.key:<{width}}  {row.reason}")
+    for problem in problems:
+        print(f"not allowed on the list: {problem}")
+    return 1 if problems else 0
+
+
+# ------------------------------------------------------------------------------
+# Entry point
+# ------------------------------------------------------------------------------
+
+def parser():
+    top = argparse.ArgumentParser(prog="fortick", description="Sequential cell characteriser for sky130_fd_sc_hd")
+    sub = top.add_subparsers(dest="command", required=True)
+
+    corners = sub.add_parser("corners", help="list the kit's shipped corners or look one up")
+    corners.add_argument("--kit", default=kits.DEFAULT_KIT)
+    corners.add_argument("--check", metavar="CORNER")
+    corners.set_defaults(handler=command_corners)
+
+    characterise = sub.add_parser("characterise", help="run ngspice on the tables of cells at corners")
+    characterise.add_argument("--kit", default=kits.DEFAULT_KIT)
+    characterise.add_argument("--corner", action="append", required=True)
+    characterise.add_argument("--cells", default="all", help="sample, all or a comma list")
+    characterise.add_argument("--build", default="build")
+    characterise.add_argument("--netlist", choices=("extracted", "plain"), default="extracted")
+    characterise.add_argument("-j", "--jobs", type=int, default=None)
+    characterise.add_argument("--plan", action="store_true", help="print the job counts and run nothing")
+    characterise.set_defaults(handler=command_characterise)
+
+    lib = sub.add_parser("liberty", help="write one library per corner from the results")
+    lib.add_argument("--kit", default=kits.DEFAULT_KIT)
+    lib.add_argument("--corner", action="append", required=True)
+    lib.add_argument("--cells", default="all")
+    lib.add_argument("--build", default="build")
+    lib.add_argument("--out", default="liberty")
+    lib.set_defaults(handler=command_liberty)
+
+    sample = sub.add_parser("sample", help="cut the locked sample cells from the written libraries")
+    sample.add_argument("--source", default="liberty")
+    sample.add_argument("--out", default="liberty/sample")
+    sample.add_argument("--check", action="store_true", help="fail where the committed cut is stale")
+    sample.set_defaults(handler=command_sample)
+    summary = sub.add_parser("report", help="write the short characterisation report")
+    summary.add_argument("--corner", action="append", required=True)
+    summary.add_argument("--build", default="build")
+    summary.add_argument("--out", default="reports/characterisation.md")
+    summary.set_defaults(handler=command_report)
+
+    listing = sub.add_parser("pending", help="print the pending list and refuse accuracy rows")
+    listing.add_argument("--file", default="signoff/pending")
+    listing.set_defaults(handler=command_pending)
+    return top
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    arguments = parser().parse_args(argv)
+    arguments.argv = argv
+    try:
+        return arguments.handler(arguments)
+    except (kits.KitError, corner_codec.CornerNameError, catalogue.CellError, UsageError,
+            liberty.LibertyError, pending.PendingError, report.ReportError) as error:
+        print(f"fortick: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,212 @@
+# ------------------------------------------------------------------------------
+# jobs.py   ngspice jobs, their result cache and the local pool
+# ------------------------------------------------------------------------------
+
+import hashlib
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from fortick.spice import SPICEINIT, Deck, DeckError, read_log
+
+
+class JobError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    name: str
+    deck: Deck
+    netlist: Path
+    model_section: str
+    folder: Path
+
+    @property
+    def key(self):
+        digest = hashlib.sha256()
+        for part in (self.deck.text.encode(), Path(self.netlist).read_bytes(), self.model_section.encode()):
+            digest.update(len(part).to_bytes(8, "little"))
+            digest.update(part)
+        return digest.hexdigest()
+
+    @property
+    def run_folder(self):
+        return self.folder / f"{self.name}-{self.key[:12]}"
+
+
+def run_folder_depth_path(folder, target):
+    """Path of target as seen from any run folder under folder."""
+    return os.path.relpath(Path(target).resolve(), (Path(folder) / "job").resolve())
+
+
+# ------------------------------------------------------------------------------
+# One job
+# ------------------------------------------------------------------------------
+
+# ngspice 45 can abort with "timestep too small" exactly at the stop time of a run whose
+# measures all lie earlier. Such a run is repeated with the stop moved 1.37% later, at
+# most twice; the measures and their times stay as written.
+STOP_EXTENSIONS       = 2
+STOP_EXTENSION_FACTOR = 1.0137
+TRAN_LINE             = re.compile(r"^\.tran\s+(\S+)\s+(\S+)(.*)$", re.MULTILINE)
+FINAL_STEP            = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
+def run_ngspice(ngspice, folder, deck_path):
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    try:
+        return subprocess.run(
+            [ngspice, "-b", deck_path.name], cwd=folder, env=environment,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+        )
+    except FileNotFoundError as error:
+        raise JobError(f"{deck_path}: ngspice not found ({error})") from error
+
+
+def final_step_failure(text, log):
+    """Stop time of the run when ngspice gave up exactly there, else None."""
+    failure = FINAL_STEP.search(log)
+    tran = TRAN_LINE.search(text)
+    if not failure or not tran:
+        return None
+    stop = float(tran[2])
+    if abs(float(failure[1]) - stop) > 1e-6 * stop:
+        return None
+    return stop
+
+
+def extended_stop(text, stop):
+    return TRAN_LINE.sub(lambda match: f".tran {match[1]} {stop:.6g}{match[3]}", text, count=1)
+
+def cached(job):
+    result = job.run_folder / "result.json"
+    if not result.is_file():
+        return None
+    try:
+        data = json.loads(result.read_text())
+    except json.JSONDecodeError:
+        return None
+    if data.get("key") != job.key:
+        return None
+    return data
+
+
+def run_job(job, ngspice="ngspice"):
+    hit = cached(job)
+    if hit is not None:
+        return hit
+
+    folder = job.run_folder
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "result.json").unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck_path = folder / "deck.sp"
+    deck_path.write_text(job.deck.text)
+
+    start = time.monotonic()
+    text = job.deck.text
+    for extension in range(STOP_EXTENSIONS + 1):
+        finished = run_ngspice(ngspice, folder, deck_path)
+        stop = final_step_failure(text, finished.stdout)
+        if stop is None or extension == STOP_EXTENSIONS:
+            break
+        text = extended_stop(text, stop * STOP_EXTENSION_FACTOR)
+        deck_path.write_text(text)
+    seconds = time.monotonic() - start
+
+    (folder / "run.log").write_text(finished.stdout)
+    if finished.returncode != 0:
+        raise JobError(f"{deck_path}: ngspice exited with code {finished.returncode}")
+    try:
+        values = read_log(finished.stdout, job.deck, str(deck_path))
+    except DeckError as error:
+        raise JobError(str(error)) from error
+
+    data = {"key": job.key, "name": job.name, "values": values, "seconds": round(seconds, 3),
+            "stop_extensions": extension}
+    temporary = folder / "result.json.part"
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True))
+    temporary.replace(folder / "result.json")
+    return data
+
+
+# ------------------------------------------------------------------------------
+# Pool
+# ------------------------------------------------------------------------------
+
+class Pool:
+    """Runs jobs on at most `workers` ngspice processes, shared by every caller thread."""
+
+    def __init__(self, workers=None, progress=True, stream=sys.stderr):
+        self.workers = workers or os.cpu_count() or 1
+        self.progress = progress
+        self.stream = stream
+        self.ran = 0
+        self.reused = 0
+        self.submitted = 0
+        self.done = 0
+        self.job_seconds = 0.0
+        self.lock = threading.Lock()
+        self.slots = threading.Semaphore(self.workers)
+
+    def one(self, job):
+        hit = cached(job)
+        if hit is not None:
+            return hit, True
+        with self.slots:
+            return run_job(job), False
+
+    def run(self, jobs, tally=None):
+        jobs = list(jobs)
+        names = [job.name for job in jobs]
+        if len(set(names)) != len(names):
+            raise JobError("two jobs of one batch share a name")
+        with self.lock:
+            self.submitted += len(jobs)
+
+        results, errors = {}, []
+        with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as executor:
+            futures = [(job, executor.submit(self.one, job)) for job in jobs]
+            for job, future in futures:
+                try:
+                    data, reused = future.result()
+                except JobError as error:
+                    errors.append(str(error))
+                    self.count(None, False)
+                    continue
+                results[job.name] = data["values"]
+                self.count(data, reused)
+                if tally is not None:
+                    with self.lock:
+                        tally["reused" if reused else "ran"] += 1
+                        tally["seconds"] += 0.0 if reused else data["seconds"]
+
+        if errors:
+            raise JobError(f"{len(errors)} of {len(jobs)} jobs failed:\n  " + "\n  ".join(errors))
+        return results
+
+    def count(self, data, reused):
+        with self.lock:
+            self.done += 1
+            if data is not None and reused:
+                self.reused += 1
+            elif data is not None:
+                self.ran += 1
+                self.job_seconds += data["seconds"]
+            if self.progress:
+                self.stream.write(f"\r  jobs done {self.done} of {self.submitted} submitted")
+                self.stream.flush()
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -1,0 +1,287 @@
+# ------------------------------------------------------------------------------
+# liberty.py   Liberty writer and sample cutter
+# ------------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+from fortick import __version__
+from fortick.cells import when_text
+
+INDENT = "    "
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Formatting
+# ------------------------------------------------------------------------------
+
+def num(value):
+    text = f"{value:.7g}"
+    if "e" in text:
+        text = f"{value:.10f}".rstrip("0")
+    if "." not in text:
+        text += ".0"
+    return text
+
+
+def numbers(values):
+    return '"' + ", ".join(num(value) for value in values) + '"'
+
+
+def group(head, body):
+    return [f"{head} {{"] + [INDENT + line if line else "" for line in body] + ["}"]
+
+
+def table_group(kind, template, index_1, index_2, values):
+    body = [f"index_1({numbers(index_1)});"]
+    if index_2 is not None:
+        body.append(f"index_2({numbers(index_2)});")
+        rows = [numbers(row) for row in values]
+        body.append("values(" + rows[0] + (", \\" if len(rows) > 1 else ");"))
+        for position, row in enumerate(rows[1:], start=2):
+            body.append(INDENT + row + (", \\" if position < len(rows) else ");"))
+    else:
+        body.append(f"values({numbers(values)});")
+    return group(f'{kind} ("{template}")', body)
+
+
+# ------------------------------------------------------------------------------
+# Header
+# ------------------------------------------------------------------------------
+
+def delay_template(index_1, index_2):
+    return f"del_1_{len(index_1)}_{len(index_2)}"
+
+
+def header_lines(name, corner, conventions, templates, slew_index):
+    c = conventions
+    lines = [
+        'technology("cmos");',
+        'delay_model : "table_lookup";',
+        'bus_naming_style : "%s[%d]";',
+        f'time_unit : "{c.time_unit}";',
+        f'voltage_unit : "{c.voltage_unit}";',
+        f'leakage_power_unit : "{c.leakage_power_unit}";',
+        f'current_unit : "{c.current_unit}";',
+        f'pulling_resistance_unit : "{c.pulling_resistance_unit}";',
+        f'capacitive_load_unit({num(c.capacitive_load_unit[0])}, "{c.capacitive_load_unit[1]}");',
+        f"default_max_transition : {num(c.default_max_transition)};",
+        "default_fanout_load : 1.0;",
+        "default_inout_pin_cap : 0.0;",
+        "default_input_pin_cap : 0.0;",
+        "default_output_pin_cap : 0.0;",
+        "default_cell_leakage_power : 0.0;",
+        "default_leakage_power_density : 0.0;",
+        f'default_operating_conditions : "{corner.name}";',
+    ]
+    lines += group(f'operating_conditions ("{corner.name}")', [
+        f"process : 1.0;",
+        f"temperature : {num(corner.temp)};",
+        f"voltage : {num(corner.vdd)};",
+        'tree_type : "balanced_tree";',
+    ])
+    lines += [
+        "nom_process : 1.0;",
+        f"nom_temperature : {num(corner.temp)};",
+        f"nom_voltage : {num(corner.vdd)};",
+    ]
+    for attribute in ("input_threshold_pct_fall", "input_threshold_pct_rise",
+                      "output_threshold_pct_fall", "output_threshold_pct_rise",
+                      "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                      "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+                      "slew_derate_from_library"):
+        lines.append(f"{attribute} : {num(getattr(c, attribute))};")
+    for net, value in c.voltage_map:
+        lines.append(f'voltage_map("{net}", {num(corner.vdd if value > 0 else 0.0)});')
+
+    for template, (index_1, index_2) in sorted(templates.items()):
+        lines += group(f'lu_table_template ("{template}")', [
+            'variable_1 : "input_net_transition";',
+            'variable_2 : "total_output_net_capacitance";',
+            f'index_1("{", ".join(str(n) for n in range(1, len(index_1) + 1))}");',
+            f'index_2("{", ".join(str(n) for n in range(1, len(index_2) + 1))}");',
+        ])
+    lines += group('lu_table_template ("driver_waveform_template")', [
+        'variable_1 : "input_net_transition";',
+        'variable_2 : "normalized_voltage";',
+        'index_1("1, 2");',
+        'index_2("1, 2");',
+    ])
+    ramp = [[0.0, 0.5 * c.full_swing_time(slew), c.full_swing_time(slew)] for slew in slew_index]
+    rows = [numbers(row) for row in ramp]
+    waveform = [f"index_1({numbers(slew_index)});", 'index_2("0.0, 0.5, 1.0");',
+                "values(" + rows[0] + ", \\"]
+    waveform += [INDENT + row + (", \\" if position < len(rows) - 1 else ");")
+                 for position, row in enumerate(rows[1:], start=1)]
+    lines += group('normalized_driver_waveform ("driver_waveform_template")', waveform)
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
+           ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB"))
+
+
+def state_group_lines(text):
+    head, *body = text.splitlines()
+    return group(head.rstrip(" {"), [line.strip() for line in body[:-1]])
+
+
+def pg_pin_lines():
+    lines = []
+    for name, kind, bias in PG_PINS:
+        body = [f'pg_type : "{kind}";', f'voltage_name : "{name}";']
+        if bias:
+            body.insert(1, f'related_bias_pin : "{bias}";')
+        else:
+            body.insert(1, 'physical_connection : "device_layer";')
+        lines += group(f'pg_pin ("{name}")', body)
+    return lines
+
+
+def timing_lines(arc):
+    template = delay_template(arc["index_1"], arc["index_2"])
+    tables = arc["tables"]
+    body = [f'related_pin : "{arc["related_pin"]}";',
+            f'timing_sense : "{arc["timing_sense"]}";',
+            f'timing_type : "{arc["timing_type"]}";']
+    for kind, quantity in (("cell_rise", "rise_delay"), ("rise_transition", "rise_slew"),
+                           ("cell_fall", "fall_delay"), ("fall_transition", "fall_slew")):
+        body += table_group(kind, template, arc["index_1"], arc["index_2"], tables[quantity])
+    return group("timing ()", body)
+
+
+def cell_lines(cell, data, conventions):
+    capacitance = data["capacitance"]["pins"]
+    leakage = data["leakage"]
+    arcs = data["arcs"]
+    lines = [f"area : {num(data['area'])};",
+             f'cell_footprint : "{cell.footprint}";',
+             f"cell_leakage_power : {num(leakage['cell_leakage_power_nw'])};"]
+    for row in leakage["states"]:
+        lines += group("leakage_power ()", [f"value : {num(row['power_nw'])};", f'when : "{row["when"]}";'])
+    lines += state_group_lines(cell.state_group)
+    lines += pg_pin_lines()
+
+    for pin in sorted(cell.inputs):
+        if pin not in capacitance:
+            raise LibertyError(f"{cell.name}: no capacitance measured for pin {pin}")
+        figures = capacitance[pin]
+        lines += group(f'pin ("{pin}")', [
+            f"capacitance : {num(figures['capacitance'])};",
+            f'clock : "{"true" if pin in cell.clocks else "false"}";',
+            'direction : "input";',
+            f"fall_capacitance : {num(figures['fall_capacitance'])};",
+            f"max_transition : {num(conventions.default_max_transition)};",
+            'related_ground_pin : "VGND";',
+            'related_power_pin : "VPWR";',
+            f"rise_capacitance : {num(figures['rise_capacitance'])};",
+        ])
+
+    for pin in sorted(cell.outputs):
+        own = [arc for arc in arcs if arc["output"] == pin]
+        if not own:
+            raise LibertyError(f"{cell.name}: output {pin} has no measured arc")
+        body = ['direction : "output";',
+                f'function : "{cell.functions[pin]}";',
+                f"max_capacitance : {num(min(arc['cmax_pf'] for arc in own))};",
+                f"max_transition : {num(conventions.default_max_transition)};",
+                'power_down_function : "(!VPWR + VGND)";',
+                'related_ground_pin : "VGND";',
+                'related_power_pin : "VPWR";']
+        for arc in own:
+            body += timing_lines(arc)
+        lines += group(f'pin ("{pin}")', body)
+    return group(f'cell ("{cell.name}")', lines)
+
+
+# ------------------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------------------
+
+def library_text(corner, conventions, cells, comment):
+    name = f"sky130_fd_sc_hd__{corner.name}"
+    templates, slew_index = {}, None
+    for _, data in cells:
+        for arc in data["arcs"]:
+            templates[delay_template(arc["index_1"], arc["index_2"])] = (arc["index_1"], arc["index_2"])
+            slew_index = sorted(set(slew_index or []) | set(arc["index_1"]))
+    if not cells:
+        raise LibertyError(f"{name}: no cell to write")
+
+    lines = ["/*"] + [f" * {line}" if line else " *" for line in comment] + [" */"]
+    body = header_lines(name, corner, conventions, templates, slew_index)
+    for cell, data in sorted(cells, key=lambda item: item[0].name):
+        body.append("")
+        body += cell_lines(cell, data, conventions)
+    lines += group(f'library ("{name}")', body)
+    return "\n".join(lines) + "\n"
+
+
+def header_comment(generator, command, conventions_file, lookup):
+    return [
+        f"Generated by fortick {__version__} ({generator}); edit the generator, not this file.",
+        f"Command: {command}",
+        f"Conventions from the header of {conventions_file}; no table value of any kit Liberty is read.",
+        f"Corner: {lookup}.",
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Sample cut
+# ------------------------------------------------------------------------------
+
+CELL_HEAD = re.compile(r'^    cell \("([^"]+)"\) \{$')
+
+
+def split_cells(text):
+    """Header lines, a list of (cell name, lines), and the closing lines of a written library."""
+    lines = text.splitlines()
+    head, cells, current, name = [], [], None, None
+    for line in lines:
+        match = CELL_HEAD.match(line)
+        if match:
+            current, name = [line], match[1]
+            continue
+        if current is not None:
+            current.append(line)
+            if line == "    }":
+                cells.append((name, current))
+                current = None
+            continue
+        if cells:
+            if line.strip() and line != "}":
+                raise LibertyError(f"unexpected line after the cells: {line!r}")
+            continue
+        head.append(line)
+    if current is not None:
+        raise LibertyError(f"cell {name} is not closed")
+    if not lines or lines[-1] != "}":
+        raise LibertyError("library is not closed")
+    return head, cells
+
+
+def cut(text, keep, source):
+    head, cells = split_cells(text)
+    if head and head[-1] == "":
+        head = head[:-1]
+    names = [name for name, _ in cells]
+    missing = sorted(set(keep) - set(names))
+    kept = [lines for name, lines in cells if name in keep]
+    if " */" not in head:
+        raise LibertyError("library has no header comment to extend")
+    comment_end = head.index(" */")
+    note = [f" * Cut from {source} by fortick sample, keeping {', '.join(sorted(set(keep) & set(names)))}."]
+    if missing:
+        note.append(f" * Not in the source library: {', '.join(missing)}.")
+    out = head[:comment_end] + note + head[comment_end:]
+    for lines in kept:
+        out += [""] + lines
+    return "\n".join(out + ["}"]) + "\n"

@@ -1,0 +1,287 @@
+# ------------------------------------------------------------------------------
+# test_grid.py   Lookup, grids, breakpoints, C_max crossing and load bands
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from fortick.characterise import delay, grid
+
+INDEX_1 = [0.0, 1.0, 3.0]
+INDEX_2 = [0.0, 2.0, 2.5]
+
+
+def planar(x, y):
+    return 1 + 2 * x + 3 * y + 5 * x * y
+
+
+def curved(x, y):
+    return x * x + y ** 3
+
+
+def table_of(function, index_1=INDEX_1, index_2=INDEX_2):
+    return [[function(x, y) for y in index_2] for x in index_1]
+
+
+def blend(low_low, high_low, low_high, high_high, u, v):
+    """Bilinear weights of one cell; u along index_1, v along index_2."""
+    return (low_low * (1 - u) * (1 - v) + high_low * u * (1 - v)
+            + low_high * (1 - u) * v + high_high * u * v)
+
+
+# ------------------------------------------------------------------------------
+# Bilinear lookup
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("x, y", [
+    (0.5,   1.0),      # inside the first cell
+    (2.0,   2.25),     # last interval of both axes
+    (0.25,  2.4),      # first along index_1, last along index_2
+    (2.9,   0.3),      # last along index_1, first along index_2
+    (1.0,   2.0),      # inner grid point
+    (3.0,   2.5),      # far corner
+    (0.0,   0.0),      # near corner
+    (4.0,   3.0),      # past both ends
+    (-1.0,  -0.5),     # before both starts
+])
+def test_bilinear_exact_on_planar_table(x, y):
+    assert grid.bilinear(INDEX_1, INDEX_2, table_of(planar), x, y) == pytest.approx(planar(x, y))
+
+
+def test_bilinear_axes_not_swapped():
+    values = table_of(planar)
+    assert grid.bilinear(INDEX_1, INDEX_2, values, 2.0, 0.5) == pytest.approx(planar(2.0, 0.5))
+    assert grid.bilinear(INDEX_1, INDEX_2, values, 2.0, 0.5) != pytest.approx(planar(0.5, 2.0))
+
+
+def test_bilinear_inside_a_curved_cell():
+    u, v = (2.0 - 1.0) / 2.0, (2.25 - 2.0) / 0.5
+    expected = blend(curved(1, 2), curved(3, 2), curved(1, 2.5), curved(3, 2.5), u, v)
+    assert expected == pytest.approx(16.8125)
+    assert grid.bilinear(INDEX_1, INDEX_2, table_of(curved), 2.0, 2.25) == pytest.approx(expected)
+
+
+def test_bilinear_first_cell_of_curved_table():
+    u, v = 0.5 / 1.0, 0.5 / 2.0
+    expected = blend(curved(0, 0), curved(1, 0), curved(0, 2), curved(1, 2), u, v)
+    assert grid.bilinear(INDEX_1, INDEX_2, table_of(curved), 0.5, 0.5) == pytest.approx(expected)
+
+
+def test_bilinear_extrapolates_from_last_cell():
+    u, v = (4.0 - 1.0) / 2.0, (3.0 - 2.0) / 0.5
+    expected = blend(curved(1, 2), curved(3, 2), curved(1, 2.5), curved(3, 2.5), u, v)
+    assert grid.bilinear(INDEX_1, INDEX_2, table_of(curved), 4.0, 3.0) == pytest.approx(expected)
+
+
+def test_bilinear_extrapolates_from_first_cell():
+    u, v = -0.5 / 1.0, -1.0 / 2.0
+    expected = blend(curved(0, 0), curved(1, 0), curved(0, 2), curved(1, 2), u, v)
+    assert grid.bilinear(INDEX_1, INDEX_2, table_of(curved), -0.5, -1.0) == pytest.approx(expected)
+
+
+def test_bilinear_grid_points_of_curved_table():
+    values = table_of(curved)
+    for i, x in enumerate(INDEX_1):
+        for j, y in enumerate(INDEX_2):
+            assert grid.bilinear(INDEX_1, INDEX_2, values, x, y) == pytest.approx(values[i][j])
+
+
+@pytest.mark.parametrize("values", [
+    [[1, 2, 3], [4, 5, 6]],
+    [[1, 2], [3, 4], [5, 6]],
+    [[1, 2, 3], [4, 5, 6], [7, 8]],
+    [[1, 2, 3], [4, 5, 6], [7, 8, 9], [10, 11, 12]],
+])
+def test_bilinear_shape_mismatch(values):
+    with pytest.raises(ValueError, match="shape"):
+        grid.bilinear(INDEX_1, INDEX_2, values, 0.5, 0.5)
+
+
+def test_axis_of_one_point():
+    with pytest.raises(ValueError, match="two points"):
+        grid.bilinear([1.0], INDEX_2, [[1, 2, 3]], 1.0, 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Geometric grid
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, last", [
+    (grid.FIRST_SLEW_NS,  1.5),
+    (grid.FIRST_LOAD_PF,  0.5),
+    (0.01,                0.0105),
+])
+def test_geometric_grid(first, last):
+    points = grid.geometric(first, last)
+    assert len(points) == 7
+    assert points[0] == first
+    assert points[-1] == last
+    ratios = [after / before for before, after in zip(points, points[1:])]
+    expected = (last / first) ** (1 / 6)
+    assert ratios == pytest.approx([expected] * 6, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, last", [(1.5, 1.5), (1.5, 1.4999), (0.0, 1.5), (-0.01, 1.5)])
+def test_geometric_refuses(first, last):
+    with pytest.raises(ValueError, match="0 < first < last"):
+        grid.geometric(first, last)
+
+
+# ------------------------------------------------------------------------------
+# Allowed error
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("reference, allowed", [
+    (0.039,     0.002),
+    (0.040,     0.002),
+    (0.041,     0.00205),
+    (0.5,       0.025),
+    (-0.5,      0.025),
+    (0.0,       0.002),
+])
+def test_allowed_error(reference, allowed):
+    assert grid.allowed_error(reference) == pytest.approx(allowed)
+
+
+# ------------------------------------------------------------------------------
+# Breakpoints
+# ------------------------------------------------------------------------------
+
+SLEWS = [0.01, 0.1, 0.5, 1.5]
+LOADS = [0.001, 0.01, 0.1, 0.3]
+
+
+def curved_in_slew(x, y):
+    return 10 * x * x + 2 * y
+
+
+def curved_in_load(x, y):
+    return 3 * x + 20 * y * y
+
+
+def tables(function):
+    return [table_of(function, SLEWS, LOADS)]
+
+
+def test_slew_curvature_adds_a_slew():
+    new_1, new_2 = grid.choose_breakpoints(SLEWS, LOADS, tables(curved_in_slew), [(1.0, 1, 1)], {1: 0, 2: 0})
+    assert new_1 == [0.3]
+    assert new_2 == []
+
+
+def test_load_curvature_adds_a_load():
+    new_1, new_2 = grid.choose_breakpoints(SLEWS, LOADS, tables(curved_in_load), [(1.0, 1, 1)], {1: 0, 2: 0})
+    assert new_1 == []
+    assert new_2 == [0.055]
+
+
+def test_stronger_curvature_wins_in_either_table_order():
+    both = tables(curved_in_slew) + tables(curved_in_load)
+    for order in (both, both[::-1]):
+        new_1, new_2 = grid.choose_breakpoints(SLEWS, LOADS, order, [(1.0, 2, 2)], {1: 0, 2: 0})
+        assert (new_1, new_2) == ([1.0], [])
+
+
+def test_full_slew_axis_passes_to_loads():
+    new_1, new_2 = grid.choose_breakpoints(SLEWS, LOADS, tables(curved_in_slew), [(1.0, 1, 1)], {1: 2, 2: 0})
+    assert new_1 == []
+    assert new_2 == [0.055]
+
+
+def test_both_axes_full():
+    new_1, new_2 = grid.choose_breakpoints(SLEWS, LOADS, tables(curved_in_slew), [(1.0, 1, 1)], {1: 2, 2: 2})
+    assert (new_1, new_2) == ([], [])
+
+
+def test_no_more_than_two_per_axis():
+    misses = [(1.0, 1, 0), (3.0, 2, 0), (2.0, 0, 0)]
+    new_1, new_2 = grid.choose_breakpoints(SLEWS, LOADS, tables(curved_in_slew), misses, {1: 0, 2: 0})
+    assert new_1 == [0.055, 1.0]
+    assert new_2 == [0.0055]
+
+
+def test_one_place_left_goes_to_worst_miss():
+    misses = [(1.0, 0, 1), (3.0, 2, 1)]
+    new_1, new_2 = grid.choose_breakpoints(SLEWS, LOADS, tables(curved_in_slew), misses, {1: 1, 2: 0})
+    assert new_1 == [1.0]
+    assert new_2 == [0.055]
+
+
+def test_counts_over_rounds_stay_within_limit():
+    misses = [(float(i + 1), i, j) for i in range(3) for j in range(3)]
+    for added_1 in range(3):
+        for added_2 in range(3):
+            new_1, new_2 = grid.choose_breakpoints(SLEWS, LOADS, tables(curved_in_slew), misses,
+                                                   {1: added_1, 2: added_2})
+            assert added_1 + len(new_1) <= grid.ADDED_PER_AXIS
+            assert added_2 + len(new_2) <= grid.ADDED_PER_AXIS
+
+
+def test_no_misses_no_breakpoints():
+    assert grid.choose_breakpoints(SLEWS, LOADS, tables(curved_in_slew), [], {1: 0, 2: 0}) == ([], [])
+
+
+# ------------------------------------------------------------------------------
+# C_max crossing
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("points", [
+    [(0.1, 1.0), (0.2, 2.0)],
+    [(0.2, 2.0), (0.1, 1.0)],
+    [(0.1, 2.0), (0.2, 1.0)],
+    [(0.2, 1.0), (0.1, 2.0)],
+])
+def test_crossing_strictly_between(points):
+    load = delay.crossing_load(points, 1.5)
+    assert 0.1 < load < 0.2
+    assert load == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("points, target, expected", [
+    ([(0.1, 1.0), (0.4, 2.0)],  1.2,  0.16),
+    ([(0.4, 2.0), (0.1, 1.0)],  1.2,  0.16),
+    ([(0.1, 2.0), (0.4, 1.0)],  1.2,  0.34),
+    ([(0.4, 1.0), (0.1, 2.0)],  1.2,  0.34),
+])
+def test_crossing_off_centre(points, target, expected):
+    assert delay.crossing_load(points, target) == pytest.approx(expected)
+
+
+def test_crossing_picks_straddling_pair():
+    points = [(0.8, 3.0), (0.05, 0.2), (0.4, 1.4), (0.2, 0.7), (0.1, 0.35)]
+    load = delay.crossing_load(points, 1.5)
+    assert 0.4 < load < 0.8
+    assert load == pytest.approx(0.4 + 0.1 / 1.6 * 0.4)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.1, 1.0), (0.2, 1.4)],
+    [(0.2, 1.4), (0.1, 1.0)],
+    [(0.1, 1.6), (0.2, 2.0)],
+    [(0.1, 1.0)],
+    [],
+])
+def test_crossing_without_straddle(points):
+    assert delay.crossing_load(points, 1.5) is None
+
+
+# ------------------------------------------------------------------------------
+# Load bands
+# ------------------------------------------------------------------------------
+
+def test_bands_at_ratio_limit():
+    assert delay.load_bands([1.0, 40.0]) == [[1.0, 40.0]]
+    assert delay.load_bands([1.0, 40.001]) == [[1.0], [40.001]]
+
+
+def test_bands_sorted_from_any_order():
+    assert delay.load_bands([40.001, 2.0, 1.0]) == [[1.0, 2.0], [40.001]]
+
+
+def test_band_measured_from_its_smallest_load():
+    assert delay.load_bands([1.0, 30.0, 45.0, 1799.0, 1801.0]) == [[1.0, 30.0], [45.0, 1799.0], [1801.0]]
+
+
+def test_kit_load_grid_bands():
+    bands = delay.load_bands(grid.geometric(grid.FIRST_LOAD_PF, 0.5))
+    assert all(band[-1] <= delay.BAND_RATIO * band[0] for band in bands)
+    assert sum(len(band) for band in bands) == 7

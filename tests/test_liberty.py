@@ -1,0 +1,354 @@
+# ------------------------------------------------------------------------------
+# test_liberty.py   Written libraries read back, and the sample cut
+# ------------------------------------------------------------------------------
+
+import copy
+
+import pytest
+from liberty.parser import parse_liberty
+
+from fortick import cells, cli, liberty
+from fortick import corner as codec
+from fortick import kit as kits
+from fortick.cells import when_text
+from fortick.liberty import LibertyError
+
+FLOP  = "sky130_fd_sc_hd__dfxtp_4"
+CLEAR = "sky130_fd_sc_hd__dfrtp_1"
+
+SLEWS = [0.01, 1.5]
+LOADS = [0.0005, 0.21]
+TABLES = {
+    "rise_delay": [[0.31, 0.52], [0.43, 0.67]],
+    "fall_delay": [[0.29, 0.47], [0.41, 0.63]],
+    "rise_slew":  [[0.03, 0.91], [0.05, 0.97]],
+    "fall_slew":  [[0.02, 0.71], [0.04, 0.76]],
+}
+CAPACITANCE = {
+    "CLK":     {"rise_capacitance": 0.0017, "fall_capacitance": 0.0019, "capacitance": 0.0018},
+    "D":       {"rise_capacitance": 0.0016, "fall_capacitance": 0.0020, "capacitance": 0.0018},
+    "RESET_B": {"rise_capacitance": 0.0031, "fall_capacitance": 0.0033, "capacitance": 0.0032},
+}
+
+
+def cell_data(kit, cell, cmax=0.25):
+    arc = {"related_pin": "CLK", "output": "Q", "timing_type": "rising_edge", "timing_sense": "non_unate",
+           "index_1": SLEWS, "index_2": LOADS, "tables": copy.deepcopy(TABLES), "cmax_pf": cmax}
+    states = [{"when": when_text(state), "power_nw": 0.001 * (index + 1)}
+              for index, state in enumerate(cell.leakage_states())]
+    return {
+        "arcs": [arc],
+        "capacitance": {"slew_ns": 0.1224745, "pins": {pin: dict(CAPACITANCE[pin]) for pin in cell.inputs}},
+        "leakage": {"states": states, "cell_leakage_power_nw": sum(row["power_nw"] for row in states) / len(states)},
+        "area": kits.area(kit, cell.name),
+    }
+
+
+@pytest.fixture(scope="module")
+def release(kit):
+    requested = codec.parse("tt_105C_1v62")
+    return requested, kits.conventions_for(kit, requested)
+
+
+@pytest.fixture(scope="module")
+def written(kit, release):
+    requested, conventions = release
+    flop = cells.lookup("dfxtp_4")
+    return liberty.library_text(requested, conventions, [(flop, cell_data(kit, flop))], ["test library"])
+
+
+@pytest.fixture(scope="module")
+def library(written):
+    return parse_liberty(written)
+
+
+def name_of(group):
+    return kits.unquote(group.args[0])
+
+
+def only(group, kind, name=None):
+    found = [item for item in group.get_groups(kind) if name is None or name_of(item) == name]
+    assert len(found) == 1, f"{len(found)} {kind} groups named {name}"
+    return found[0]
+
+
+def text_of(group, attribute):
+    return kits.unquote(group[attribute])
+
+
+# ------------------------------------------------------------------------------
+# Header
+# ------------------------------------------------------------------------------
+
+def test_library_name(library):
+    assert name_of(library) == "sky130_fd_sc_hd__tt_105C_1v62"
+
+
+def test_operating_conditions(library):
+    conditions = only(library, "operating_conditions")
+    assert name_of(conditions) == "tt_105C_1v62"
+    assert conditions["voltage"] == pytest.approx(1.62)
+    assert conditions["temperature"] == pytest.approx(105.0)
+    assert text_of(library, "default_operating_conditions") == "tt_105C_1v62"
+
+
+def test_nominal_values(library):
+    assert library["nom_voltage"] == pytest.approx(1.62)
+    assert library["nom_temperature"] == pytest.approx(105.0)
+
+
+def test_units_and_thresholds_from_conventions(library, release):
+    _, conventions = release
+    assert text_of(library, "time_unit") == "1ns"
+    assert library["default_max_transition"] == pytest.approx(conventions.default_max_transition)
+    assert library["slew_lower_threshold_pct_rise"] == pytest.approx(conventions.slew_lower_threshold_pct_rise)
+    assert library["slew_upper_threshold_pct_fall"] == pytest.approx(conventions.slew_upper_threshold_pct_fall)
+
+
+def test_voltage_map_at_corner_supply(library):
+    levels = {kits.unquote(name): float(value) for name, value in
+              (attribute.value for attribute in library.attributes if attribute.name == "voltage_map")}
+    assert levels["VPWR"] == pytest.approx(1.62)
+    assert levels["VPB"] == pytest.approx(1.62)
+    assert levels["VGND"] == 0.0
+    assert levels["VNB"] == 0.0
+
+
+def test_delay_template(library):
+    template = only(library, "lu_table_template", "del_1_2_2")
+    assert text_of(template, "variable_1") == "input_net_transition"
+    assert text_of(template, "variable_2") == "total_output_net_capacitance"
+
+
+def test_driver_ramp_matches_conventions(library, release):
+    _, conventions = release
+    assert kits.ramp_factor(library, "written library") == pytest.approx(conventions.ramp_swing_per_slew, rel=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+def test_cell_area(library):
+    cell = only(library, "cell", FLOP)
+    assert cell["area"] == pytest.approx(8.74 * 2.72)
+    assert text_of(cell, "cell_footprint") == "sky130_fd_sc_hd__dfxtp"
+
+
+def test_pin_capacitances(library):
+    cell = only(library, "cell", FLOP)
+    for pin in ("CLK", "D"):
+        group = only(cell, "pin", pin)
+        for figure, value in CAPACITANCE[pin].items():
+            assert group[figure] == pytest.approx(value)
+    assert text_of(only(cell, "pin", "CLK"), "clock") == "true"
+    assert text_of(only(cell, "pin", "D"), "clock") == "false"
+
+
+def test_flop_group(library):
+    state = only(only(library, "cell", FLOP), "ff")
+    assert [kits.unquote(argument) for argument in state.args] == ["IQ", "IQ_N"]
+    assert text_of(state, "clocked_on") == "CLK"
+    assert text_of(state, "next_state") == "D"
+
+
+def test_leakage_states(library):
+    cell = only(library, "cell", FLOP)
+    groups = cell.get_groups("leakage_power")
+    assert len(groups) == 8
+    assert [text_of(group, "when") for group in groups][:2] == ["!CLK&!D&!Q", "!CLK&!D&Q"]
+    assert [group["value"] for group in groups] == pytest.approx([0.001 * (index + 1) for index in range(8)])
+    assert cell["cell_leakage_power"] == pytest.approx(0.0045)
+
+
+def test_output_pin(library):
+    output = only(only(library, "cell", FLOP), "pin", "Q")
+    assert text_of(output, "direction") == "output"
+    assert text_of(output, "function") == "IQ"
+    assert output["max_capacitance"] == pytest.approx(0.25)
+
+
+def test_timing_group(library):
+    timing = only(only(only(library, "cell", FLOP), "pin", "Q"), "timing")
+    assert text_of(timing, "related_pin") == "CLK"
+    assert text_of(timing, "timing_type") == "rising_edge"
+    assert text_of(timing, "timing_sense") == "non_unate"
+
+
+@pytest.mark.parametrize("kind, quantity", [
+    ("cell_rise",        "rise_delay"),
+    ("cell_fall",        "fall_delay"),
+    ("rise_transition",  "rise_slew"),
+    ("fall_transition",  "fall_slew"),
+])
+def test_tables_round_trip(library, kind, quantity):
+    timing = only(only(only(library, "cell", FLOP), "pin", "Q"), "timing")
+    table = only(timing, kind)
+    assert name_of(table) == "del_1_2_2"
+    assert kits.number_list(table["index_1"]) == SLEWS
+    assert kits.number_list(table["index_2"]) == LOADS
+    assert table.get_array("values").tolist() == TABLES[quantity]
+
+
+# ------------------------------------------------------------------------------
+# Incomplete results
+# ------------------------------------------------------------------------------
+
+def test_missing_pin_capacitance(kit, release):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    del data["capacitance"]["pins"]["D"]
+    with pytest.raises(LibertyError, match="pin D"):
+        liberty.library_text(*release, [(flop, data)], [])
+
+
+def test_output_without_arc(kit, release):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    data["arcs"][0]["output"] = "Q_N"
+    with pytest.raises(LibertyError, match="output Q has no measured arc"):
+        liberty.library_text(*release, [(flop, data)], [])
+
+
+def test_no_cells(release):
+    with pytest.raises(LibertyError, match="no cell"):
+        liberty.library_text(*release, [], [])
+
+
+def test_smallest_cmax_over_arcs(kit, release):
+    flop = cells.lookup("dfxtp_4")
+    for first, second in ((0.25, 0.19), (0.19, 0.25)):
+        data = cell_data(kit, flop, cmax=first)
+        extra = copy.deepcopy(data["arcs"][0])
+        extra["cmax_pf"] = second
+        data["arcs"].append(extra)
+        parsed = parse_liberty(liberty.library_text(*release, [(flop, data)], []))
+        assert only(only(parsed, "cell", FLOP), "pin", "Q")["max_capacitance"] == pytest.approx(0.19)
+
+
+# ------------------------------------------------------------------------------
+# Sample cut
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def two_cells(kit, release):
+    chosen = [cells.lookup("dfxtp_4"), cells.lookup("dfrtp_1")]
+    return liberty.library_text(*release, [(cell, cell_data(kit, cell)) for cell in chosen],
+                                ["two cell library"])
+
+
+def cell_names(text):
+    return [name_of(group) for group in parse_liberty(text).get_groups("cell")]
+
+
+def test_source_holds_both_cells(two_cells):
+    assert cell_names(two_cells) == [CLEAR, FLOP]
+
+
+def test_cut_keeps_named_cells(two_cells):
+    kept = liberty.cut(two_cells, {FLOP}, "liberty/sky130_fd_sc_hd__tt_105C_1v62.lib")
+    assert cell_names(kept) == [FLOP]
+    assert f"Cut from liberty/sky130_fd_sc_hd__tt_105C_1v62.lib by fortick sample, keeping {FLOP}." in kept
+    assert "Not in the source library" not in kept
+    assert name_of(parse_liberty(kept)) == "sky130_fd_sc_hd__tt_105C_1v62"
+
+
+def test_cut_names_missing_cells(two_cells):
+    kept = liberty.cut(two_cells, {CLEAR, "sky130_fd_sc_hd__dlxtp_1"}, "source.lib")
+    assert cell_names(kept) == [CLEAR]
+    assert "Not in the source library: sky130_fd_sc_hd__dlxtp_1." in kept
+
+
+def test_cut_keeps_cell_text(two_cells):
+    kept = liberty.cut(two_cells, {FLOP}, "source.lib")
+    start = two_cells.index(f'    cell ("{FLOP}")')
+    body = two_cells[start:two_cells.index("\n    }\n", start)]
+    assert body in kept
+
+
+@pytest.mark.parametrize("share", [0.3, 0.6, 0.95])
+def test_cut_of_truncated_library(two_cells, share):
+    with pytest.raises(LibertyError, match="not closed"):
+        liberty.cut(two_cells[:int(len(two_cells) * share)], {FLOP}, "source.lib")
+
+
+def test_cut_without_closing_brace(two_cells):
+    with pytest.raises(LibertyError, match="library is not closed"):
+        liberty.cut(two_cells.rstrip()[:-1], {FLOP}, "source.lib")
+
+
+def test_cut_with_text_after_cells(two_cells):
+    garbled = two_cells.rstrip()[:-1] + '    wire_load("Small") {\n    }\n}\n'
+    with pytest.raises(LibertyError, match="unexpected line"):
+        liberty.cut(garbled, {FLOP}, "source.lib")
+
+
+def test_cut_without_comment_block(two_cells):
+    bare = two_cells[two_cells.index("library ("):]
+    with pytest.raises(LibertyError):
+        liberty.cut(bare, {FLOP}, "source.lib")
+
+
+# ------------------------------------------------------------------------------
+# Sample check command
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def sample_tree(tmp_path, monkeypatch, two_cells):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "sample.limits.toml").write_text(f'[library]\ncells = ["{FLOP}"]\n')
+    (tmp_path / "liberty").mkdir()
+    source = tmp_path / "liberty" / "sky130_fd_sc_hd__tt_105C_1v62.lib"
+    source.write_text(two_cells)
+    return source
+
+
+def sample(*extra):
+    return cli.main(["sample", "--source", "liberty", "--out", "liberty/sample", *extra])
+
+
+def test_sample_check_without_cut(sample_tree, capsys):
+    assert sample("--check") == 1
+    assert "stale: liberty/sample/sky130_fd_sc_hd__tt_105C_1v62.lib" in capsys.readouterr().out
+
+
+def test_sample_check_fresh(sample_tree):
+    assert sample() == 0
+    assert cell_names((sample_tree.parent / "sample" / sample_tree.name).read_text()) == [FLOP]
+    assert sample("--check") == 0
+
+
+def test_sample_check_after_kept_cell_changes(sample_tree):
+    assert sample() == 0
+    sample_tree.write_text(sample_tree.read_text().replace("area : 23.7728;", "area : 23.7729;", 1))
+    assert sample("--check") == 1
+
+
+def test_sample_check_ignores_cells_left_out(sample_tree):
+    assert sample() == 0
+    text = sample_tree.read_text()
+    start = text.index(f'cell ("{CLEAR}")')
+    edited = text[:start] + text[start:].replace("capacitance : 0.0032;", "capacitance : 0.0035;", 1)
+    assert edited != text
+    sample_tree.write_text(edited)
+    assert sample("--check") == 0
+
+
+def test_sample_check_with_extra_library(sample_tree, capsys):
+    assert sample() == 0
+    (sample_tree.parent / "sample" / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text("library () {\n}\n")
+    assert sample("--check") == 1
+    assert "has no source" in capsys.readouterr().out
+
+
+def test_sample_of_truncated_source(sample_tree, capsys):
+    sample_tree.write_text(sample_tree.read_text()[:2000])
+    assert sample("--check") == 2
+    assert "not closed" in capsys.readouterr().err
+
+
+def test_sample_without_limits(sample_tree, capsys):
+    (sample_tree.parent.parent / "signoff" / "sample.limits.toml").write_text("[library]\n")
+    assert sample("--check") == 2
+    assert "sample.limits.toml" in capsys.readouterr().err

@@ -1,0 +1,123 @@
+# ------------------------------------------------------------------------------
+# test_pending.py   Screening of the pending list
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from fortick import pending
+from fortick.cli import main
+
+
+@pytest.fixture
+def folder(tmp_path):
+    (tmp_path / "fortick.toml").write_text('include = "signoff/fortick.limits.toml"\n')
+    (tmp_path / "sample.toml").write_text('include = "signoff/sample.limits.toml"\n')
+    (tmp_path / "fortick.limits.toml").write_text('kind = "models"\n')
+    return tmp_path
+
+
+def screen(folder, text):
+    path = folder / "pending"
+    path.write_text(text)
+    return pending.screen(path, folder)
+
+
+# ------------------------------------------------------------------------------
+# Rows that may stand
+# ------------------------------------------------------------------------------
+
+def test_configurations_exclude_limits_files(folder):
+    assert pending.configuration_names(folder) == ["fortick", "sample"]
+
+
+@pytest.mark.parametrize("key", [
+    "fortick:liberty:sky130_fd_sc_hd__dfrtp_1/*/present",
+    "sample:liberty:sky130_fd_sc_hd__dfrtp_1/*/present",
+    "fortick:arcs:sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/leakage",
+    "fortick:faults",
+    "plan:net-solver",
+])
+def test_allowed_rows(folder, key):
+    rows, problems = screen(folder, f"{key}  a reason\n")
+    assert [row.key for row in rows] == [key]
+    assert problems == []
+
+
+# ------------------------------------------------------------------------------
+# Accuracy rows
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key", [
+    "fortick:reference",
+    "sample:reference:tt_025C_1v80",
+    "fortick:arcs",
+    "fortick:arcs:sky130_fd_sc_hd__dfxtp_4/tt_105C_1v62/CLK-Q/cell_rise/delay",
+    "sample:arcs:sky130_fd_sc_hd__dfxtp_4/*/slew",
+    "sample:arcs:*",
+    "sample:spec:receiver_delay_allowance",
+    "*:reference",
+])
+def test_accuracy_rows_refused(folder, key):
+    _, problems = screen(folder, f"{key}  a reason\n")
+    assert len(problems) == 1
+
+
+def test_only_the_accuracy_row_is_named(folder):
+    _, problems = screen(folder, "plan:sdf  later\nfortick:reference  off\nfortick:faults  later\n")
+    assert len(problems) == 1 and "fortick:reference" in problems[0]
+
+
+def test_own_key_beginning_with_configuration_name(folder):
+    _, problems = screen(folder, "sample-energy  a reason\n")
+    assert "begins with the configuration name sample" in problems[0]
+
+
+def test_unknown_check_of_a_configuration(folder):
+    _, problems = screen(folder, "fortick:timing  a reason\n")
+    assert "names no sign-off check" in problems[0]
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled lists
+# ------------------------------------------------------------------------------
+
+def test_missing_list(folder):
+    with pytest.raises(pending.PendingError, match="not found"):
+        pending.screen(folder / "absent", folder)
+
+
+def test_row_without_reason(folder):
+    with pytest.raises(pending.PendingError, match="no reason"):
+        screen(folder, "plan:sdf\n")
+
+
+def test_repeated_row(folder):
+    with pytest.raises(pending.PendingError, match="repeated"):
+        screen(folder, "plan:sdf  one\nplan:sdf  two\n")
+
+
+def test_no_configuration(tmp_path):
+    (tmp_path / "pending").write_text("plan:sdf  later\n")
+    with pytest.raises(pending.PendingError, match="no sign-off configuration"):
+        pending.screen(tmp_path / "pending", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def test_command_prints_every_row(folder, capsys):
+    (folder / "pending").write_text("plan:sdf  later\nplan:mapping  later too\n")
+    assert main(["pending", "--file", str(folder / "pending")]) == 0
+    out = capsys.readouterr().out
+    assert "plan:sdf" in out and "plan:mapping" in out and "2 rows" in out
+
+
+def test_command_fails_on_accuracy_row(folder, capsys):
+    (folder / "pending").write_text("fortick:reference  median over 10%\n")
+    assert main(["pending", "--file", str(folder / "pending")]) == 1
+    assert "not allowed" in capsys.readouterr().out
+
+
+def test_command_fails_on_missing_list(folder):
+    assert main(["pending", "--file", str(folder / "absent")]) == 2
