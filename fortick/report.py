@@ -41,6 +41,7 @@ def corner_section(number, build, name):
             worst = last["worst_centre"]
             lines += [
                 f"| C_max | {arc['cmax_pf'] * 1000:.1f} fF |",
+                f"| slowest slew of the grid run at C_max | {arc['cmax_slowest_slew_ns'] * 1000:.1f} ps |",
                 f"| grid, slews by loads | {len(arc['index_1'])} by {len(arc['index_2'])} |",
                 f"| refinement rounds | {len(arc['refinement'])} |",
                 f"| centre misses left | {arc['remaining_misses']} |",

@@ -285,3 +285,18 @@ def test_kit_load_grid_bands():
     bands = delay.load_bands(grid.geometric(grid.FIRST_LOAD_PF, 0.5))
     assert all(band[-1] <= delay.BAND_RATIO * band[0] for band in bands)
     assert sum(len(band) for band in bands) == 7
+
+
+# ------------------------------------------------------------------------------
+# C_max second run
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slowest", [1.5 * 0.981, 1.5, 1.5 * 1.019])
+def test_cmax_check_within_two_percent(slowest):
+    assert delay.check_cmax("cell", 0.5, slowest, 1.5) == slowest
+
+
+@pytest.mark.parametrize("slowest", [1.5 * 0.979, 1.5 * 1.021, 0.75, 3.0])
+def test_cmax_check_past_two_percent(slowest):
+    with pytest.raises(delay.MeasurementError, match="C_max"):
+        delay.check_cmax("cell", 0.5, slowest, 1.5)

@@ -11,6 +11,7 @@ QUANTITIES      = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
 CMAX_LOADS_PF   = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
 CMAX_NEAR       = (0.96, 1.0, 1.04)
 CMAX_EXTENSIONS = 3
+CMAX_TOLERANCE  = 0.02
 SETTLED_SHARE   = 0.1
 SETTLED_AT      = 0.9
 WINDOW_FACTOR   = 3.0
@@ -27,7 +28,7 @@ class MeasurementError(RuntimeError):
 
 def estimated_edge_ns(ramp_ns, load_pf):
     """Delay plus output slew, kept above what the flops of the kit show."""
-    return 0.35 + 0.5 * ramp_ns + 5.0 * load_pf
+    return 0.6 + 0.5 * ramp_ns + 5.0 * load_pf
 
 
 def estimated_slew_ns(load_pf):
@@ -193,6 +194,14 @@ def crossing_load(points, target):
     return None
 
 
+def check_cmax(cell, cmax, slowest, target):
+    """The grid's own run at C_max must give the slew that defined it."""
+    if abs(slowest - target) > CMAX_TOLERANCE * target:
+        raise MeasurementError(f"{cell}: the grid run at C_max {cmax} pF gives a slowest slew of "
+                               f"{slowest:.4g} ns, not {target} ns")
+    return slowest
+
+
 def find_cmax(ctx, arc, store):
     slew = ctx.conventions.default_max_transition
     target = ctx.conventions.default_max_transition
@@ -271,6 +280,10 @@ def characterise_arc(ctx, arc):
         added[1] += len(new_1)
         added[2] += len(new_2)
 
+    corner_point = store[(index_1[-1], cmax)]
+    slowest = check_cmax(ctx.cell.name, cmax, max(corner_point["rise_slew"], corner_point["fall_slew"]),
+                         ctx.conventions.default_max_transition)
+
     return {
         "related_pin": arc.related,
         "output": arc.output,
@@ -282,6 +295,7 @@ def characterise_arc(ctx, arc):
         "tables": tables,
         "cmax_pf": cmax,
         "cmax_points": cmax_points,
+        "cmax_slowest_slew_ns": slowest,
         "refinement": rounds,
         "remaining_misses": len(misses),
     }

@@ -31,6 +31,6 @@ def plan(cell):
         ("delay and slew grid", table, refined_table),
         ("centre checks", centres, refined_centres),
         ("pin capacitance", 1, 1),
-        ("leakage states", 1, 1),
+        ("leakage states", 2, 2),
     ]
     return rows
