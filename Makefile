@@ -11,7 +11,7 @@ SAMPLE    := build/sample
 
 SHELL     := /bin/bash
 
-.PHONY: venv extract sample libraries test check clean
+.PHONY: venv extract sample libraries test check check-sample clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -56,9 +56,11 @@ libraries: venv extract
 test: venv
 	time $(PYTHON) -m pytest -q
 
-# Both configurations run whole, and the target fails when either does.
-check: test sample
+check-sample: venv
 	$(FORTICK) sample --check --source liberty --out liberty/sample
+
+# Both configurations run whole, and the target fails when either does.
+check: test sample check-sample
 	status=0; \
 	time signoff run signoff/sample.toml || status=1; \
 	time signoff run signoff/fortick.toml || status=1; \

@@ -267,9 +267,10 @@ The cases and their dispositions are given in Table 3.
      - [[rebuilt]] guards the separate copy in liberty/sample/, so the released libraries in
        liberty/ could fall behind the method with no check failing.
      - Fixed. liberty/sample/ is only ever cut from liberty/ by ``fortick sample``. CI runs
-       ``fortick sample --check``, which fails when the committed cut differs from a fresh cut
-       of liberty/. A change of method is followed by a rebuild of liberty/ with
-       ``make libraries``.
+       ``make check-sample``, which fails when the committed cut differs from a fresh cut of
+       liberty/. The fault stale_release_library of signoff/fortick.toml moves one delay of a
+       release library in a copy of the project and must make that check fail. A change of
+       method is followed by a rebuild of liberty/ with ``make libraries``.
    * - 6
      - One energy group for unlike clear and GCLK events
      - Architecture, 4.6 Energy, Table 7

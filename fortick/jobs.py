@@ -143,6 +143,9 @@ def run_job(job, ngspice="ngspice"):
 # Pool
 # ------------------------------------------------------------------------------
 
+PROGRESS_EVERY = 10
+
+
 class Pool:
     """Runs jobs on at most `workers` ngspice processes, shared by every caller thread."""
 
@@ -202,9 +205,14 @@ class Pool:
             elif data is not None:
                 self.ran += 1
                 self.job_seconds += data["seconds"]
-            if self.progress:
-                self.stream.write(f"\r  jobs done {self.done} of {self.submitted} submitted")
-                self.stream.flush()
+            if not self.progress:
+                return
+            line = f"  jobs done {self.done} of {self.submitted} submitted"
+            if self.stream.isatty():
+                self.stream.write("\r" + line)
+            elif self.done % PROGRESS_EVERY == 0 or self.done == self.submitted:
+                self.stream.write(line + "\n")
+            self.stream.flush()
 
 
 def child_cpu_seconds():

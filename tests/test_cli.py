@@ -2,6 +2,7 @@
 # test_cli.py   The fortick command: corners and the job plan
 # ------------------------------------------------------------------------------
 
+import json
 import re
 
 import pytest
@@ -112,3 +113,30 @@ def test_plan_without_cell_list(capsys):
     arguments = ["characterise", "--corner", "tt_025C_1v80", "--cells", "sample", "--plan"]
     assert cli.main(arguments) == 2
     assert "sample.limits.toml" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Liberty from results
+# ------------------------------------------------------------------------------
+
+def write_report(folder, corner, netlist):
+    path = folder / "build" / "char" / corner / "report.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"netlist": netlist, "cells": {}}))
+
+
+def test_liberty_refuses_plain_netlist_results(own_folder, capsys):
+    write_report(own_folder, "tt_025C_1v80", "plain")
+    assert cli.main(["liberty", "--corner", "tt_025C_1v80", "--cells", "dfxtp_4"]) == 2
+    assert "extracted" in capsys.readouterr().err
+
+
+def test_liberty_without_results(own_folder, capsys):
+    assert cli.main(["liberty", "--corner", "tt_025C_1v80", "--cells", "dfxtp_4"]) == 2
+    assert "report.json" in capsys.readouterr().err
+
+
+def test_liberty_without_any_complete_cell(own_folder, capsys):
+    write_report(own_folder, "tt_025C_1v80", "extracted")
+    assert cli.main(["liberty", "--corner", "tt_025C_1v80", "--cells", "dfxtp_4"]) == 2
+    assert "no cell to write" in capsys.readouterr().err

@@ -2,6 +2,8 @@
 # test_grid.py   Lookup, grids, breakpoints, C_max crossing and load bands
 # ------------------------------------------------------------------------------
 
+from types import SimpleNamespace
+
 import pytest
 
 from fortick.characterise import delay, grid
@@ -300,3 +302,52 @@ def test_cmax_check_within_two_percent(slowest):
 def test_cmax_check_past_two_percent(slowest):
     with pytest.raises(delay.MeasurementError, match="C_max"):
         delay.check_cmax("cell", 0.5, slowest, 1.5)
+
+
+# ------------------------------------------------------------------------------
+# Settled levels and windows of a delay deck
+# ------------------------------------------------------------------------------
+
+VDD = 1.8
+
+
+def copy_values(before_rise=0.0, after_rise=VDD, before_fall=VDD, after_fall=0.0,
+                rise_delay=0.3e-9, fall_delay=0.35e-9, rise_slew=0.1e-9, fall_slew=0.08e-9):
+    names = locals()
+    return {f"{name}_0": value for name, value in names.items()}
+
+
+def read(values, window_ns=10.0, derate=1.0):
+    ctx = SimpleNamespace(vdd=VDD, conventions=SimpleNamespace(slew_derate_from_library=derate))
+    return delay.read_copies(ctx, values, [0.01], window_ns * 1e-9, "deck")[0]
+
+
+def test_read_copies_converts_to_ns():
+    point = read(copy_values())
+    assert point == pytest.approx({"rise_delay": 0.3, "fall_delay": 0.35, "rise_slew": 0.1, "fall_slew": 0.08})
+
+
+def test_read_copies_applies_slew_derate():
+    assert read(copy_values(), derate=0.5)["rise_slew"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("level", ["before_rise", "after_fall"])
+def test_low_level_just_inside_and_past(level):
+    read(copy_values(**{level: 0.099 * VDD}))
+    with pytest.raises(delay.MeasurementError, match="did not settle"):
+        read(copy_values(**{level: 0.101 * VDD}))
+
+
+@pytest.mark.parametrize("level", ["after_rise", "before_fall"])
+def test_high_level_just_inside_and_past(level):
+    read(copy_values(**{level: 0.901 * VDD}))
+    with pytest.raises(delay.MeasurementError, match="did not settle"):
+        read(copy_values(**{level: 0.899 * VDD}))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_window_just_long_enough_and_just_short(edge):
+    values = copy_values(**{f"{edge}_delay": 1.0e-9, f"{edge}_slew": 1.0e-9})
+    read(values, window_ns=6.01)
+    with pytest.raises(delay.MeasurementError, match="needs a window"):
+        read(values, window_ns=5.99)

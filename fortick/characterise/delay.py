@@ -27,12 +27,12 @@ class MeasurementError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def estimated_edge_ns(ramp_ns, load_pf):
-    """Delay plus output slew, kept above what the flops of the kit show."""
+    """Generous delay plus output slew; read_copies fails a deck whose window was too short."""
     return 0.6 + 0.5 * ramp_ns + 5.0 * load_pf
 
 
 def estimated_slew_ns(load_pf):
-    """Fastest output edge that a load allows, kept below what the kit's flops show."""
+    """Low estimate of the fastest output edge into a load, which sets the time step."""
     return 0.015 + 2.0 * load_pf
 
 

@@ -2,7 +2,8 @@
 # grid.py   Index grids, bilinear lookup and breakpoint refinement
 # ------------------------------------------------------------------------------
 
-import bisect
+import numpy
+from scipy.interpolate import RegularGridInterpolator
 
 GRID_POINTS      = 7
 FIRST_SLEW_NS    = 0.010
@@ -16,32 +17,20 @@ ADDED_PER_AXIS   = 2
 def geometric(first, last, count=GRID_POINTS):
     if not 0 < first < last:
         raise ValueError(f"geometric grid needs 0 < first < last, got {first} and {last}")
-    ratio = (last / first) ** (1.0 / (count - 1))
-    points = [first * ratio ** index for index in range(count)]
+    points = numpy.geomspace(first, last, count)
     points[-1] = last
-    return [round(point, 7) for point in points]
-
-
-def bracket(axis, value):
-    """Index i with axis[i] <= value <= axis[i+1], clamped to the end intervals."""
-    if len(axis) < 2:
-        raise ValueError("an axis needs at least two points")
-    index = bisect.bisect_right(axis, value) - 1
-    return min(max(index, 0), len(axis) - 2)
+    return [round(float(point), 7) for point in points]
 
 
 def bilinear(index_1, index_2, values, x, y):
     """Liberty lookup: linear in each index, extrapolated past the ends."""
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise ValueError("table shape does not match its indices")
-    i = bracket(index_1, x)
-    j = bracket(index_2, y)
-    x0, x1 = index_1[i], index_1[i + 1]
-    y0, y1 = index_2[j], index_2[j + 1]
-    u = (x - x0) / (x1 - x0)
-    v = (y - y0) / (y1 - y0)
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise ValueError("an axis needs at least two points")
+    lookup = RegularGridInterpolator((index_1, index_2), numpy.asarray(values, dtype=float),
+                                     method="linear", bounds_error=False, fill_value=None)
+    return float(lookup([[x, y]])[0])
 
 
 def allowed_error(reference):

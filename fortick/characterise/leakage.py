@@ -39,6 +39,11 @@ def copy_nets(ctx, copy, inputs):
     return power, nets
 
 
+def probed_nodes(ctx):
+    """Internal nets and outputs; measures go by position, as the kit's netlists put # in names."""
+    return ctx.internal_nodes + [output.lower() for output in ctx.cell.outputs]
+
+
 # ------------------------------------------------------------------------------
 # State setting
 # ------------------------------------------------------------------------------
@@ -59,9 +64,9 @@ def state_deck(ctx, states):
     settled = last + step
     measures = []
     for copy in range(len(states)):
-        for node in ctx.internal_nodes + [output.lower() for output in ctx.cell.outputs]:
+        for number, node in enumerate(probed_nodes(ctx)):
             probe = f"x{copy}.{node}" if node in ctx.internal_nodes else f"{node}_{copy}"
-            measures.append(measure_find(f"node_{copy}_{node}", f"v({probe})", settled))
+            measures.append(measure_find(f"node_{copy}_{number}", f"v({probe})", settled))
     deck = ctx.deck("leakage_state", f"{len(states)} states set", body, measures, settled + step, 0.01 * NS)
     return deck
 
@@ -93,8 +98,7 @@ def leakage_deck(ctx, states, nodes):
 def characterise(ctx):
     states = ctx.cell.leakage_states()
     values = next(iter(ctx.run({"leakage-states": state_deck(ctx, states)}).values()))
-    nodes = [{node: values[f"node_{copy}_{node}"]
-              for node in ctx.internal_nodes + [output.lower() for output in ctx.cell.outputs]}
+    nodes = [{node: values[f"node_{copy}_{number}"] for number, node in enumerate(probed_nodes(ctx))}
              for copy in range(len(states))]
     for copy, state in enumerate(states):
         check_outputs(ctx, state, {output: nodes[copy][output.lower()] for output in ctx.cell.outputs},

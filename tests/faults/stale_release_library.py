@@ -1,0 +1,22 @@
+# ------------------------------------------------------------------------------
+# stale_release_library.py   Deliberate test bug: a release library the sample cut no longer matches
+# ------------------------------------------------------------------------------
+# Deliberate test bug. It moves the first cell_rise entry of the committed
+# tt_105C_1v62 library by 20 ps and leaves liberty/sample/ as it was, which is
+# what a method change that rebuilt only one of the two folders would leave.
+
+import re
+from pathlib import Path
+
+LIBRARY = Path("liberty/sky130_fd_sc_hd__tt_105C_1v62.lib")
+SHIFT_NS = 0.020
+
+text = LIBRARY.read_text()
+head, rest = text.split('cell_rise ("', 1)
+match = re.search(r'values\("([-0-9.e]+)', rest)
+if match is None:
+    raise SystemExit(f"{LIBRARY}: no cell_rise values to move")
+moved = f"{float(match[1]) + SHIFT_NS:.7g}"
+rest = rest[:match.start(1)] + moved + rest[match.end(1):]
+LIBRARY.write_text(head + 'cell_rise ("' + rest)
+print(f"{LIBRARY}: first cell_rise entry moved from {match[1]} to {moved} ns")

@@ -46,9 +46,11 @@ The fortick command has the subcommands in Table 2.
 | `fortick corners --check CORNER` | says whether the kit ships CORNER |
 | `fortick characterise --corner C --cells LIST` | runs ngspice on every table of the cells at each corner, into build/runs/ and build/char/ |
 | `fortick characterise ... --plan` | prints the job counts and runs nothing |
+| `fortick characterise ... --netlist plain` | simulates the kit's plain netlists instead, for comparison; no library is written from them |
 | `fortick liberty --corner C --cells LIST` | writes liberty/sky130_fd_sc_hd__C.lib from the results |
 | `fortick sample` | cuts the locked sample cells from liberty/ into liberty/sample/ |
 | `fortick sample --check` | fails when liberty/sample/ differs from a fresh cut of liberty/ |
+| `fortick report --corner C` | writes reports/characterisation.md from the results |
 | `fortick pending` | prints signoff/pending and fails on a row that holds an accuracy check |
 
 LIST is `sample` (the locked cells of signoff/sample.limits.toml), `all` (those of
@@ -64,6 +66,7 @@ The Makefile targets are listed in Table 3.
 | `make sample` | extracts the netlists and characterises the sample from scratch into build/sample/ |
 | `make libraries` | characterises every ready cell into build/ and rewrites liberty/ and its sample cut |
 | `make test` | runs pytest |
+| `make check-sample` | fails when liberty/sample/ is not the cut of liberty/ |
 | `make check` | tests, sample build, sample cut check, both sign-off runs |
 
 The committed libraries in liberty/ and liberty/sample/ are generated files. After a change to the

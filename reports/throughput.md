@@ -3,20 +3,21 @@
 ## 1 Runs
 
 The figures below come from runs on one 8-core machine of the project, with `-j 8`, in the
-session that built the dfxtp_4 path. CPU time is the user and system time of the ngspice
-processes as the operating system counts it. The CI figures are those of `.ci/run` on a clean
-clone with an empty HOME, in the same session.
+session that built the dfxtp_4 path. CPU time is the user and system time of the processes as
+the operating system counts it. The CI figures are those of `.ci/run` on a clean clone with an
+empty HOME, in the same session, before the stale_release_library fault was added to
+signoff/fortick.toml. That fault adds about 9 s.
 
 The measured runs are listed in Table 1.
 
 | run | command | ngspice jobs | wall | CPU |
 |---|---|---|---|---|
 | CI sample, dfxtp_4 at both corners | `make sample` | 62 | 128 s | 644 s |
-| committed libraries, dfxtp_4 at both corners | `make libraries` | 62 | 122 s | 608 s |
+| committed libraries, dfxtp_4 at both corners | `make libraries` | 62 | 111 s | 577 s |
 | tests | `make test` | tiny decks only | 3.5 s | 4 s |
 | sign-off of the sample | `signoff run signoff/sample.toml` | signoff's own | 5.1 s | 12 s |
 | sign-off of the libraries | `signoff run signoff/fortick.toml` | signoff's own | 5.2 s | 11 s |
-| CI from a clean clone | `bash .ci/run` | 62 | CI_WALL | |
+| CI from a clean clone | `bash .ci/run` | 62 | 160 s | 673 s |
 
 ## 2 Job plan
 
@@ -50,7 +51,7 @@ order, tt_025C_1v80 first.
 | leakage and capacitance of one cell at one corner | 3 CPU-min (with energy events) | 0.3 and 0.3 CPU-min | within; energy events not yet built |
 | one cell at one corner, all tables built so far | 10 to 25 CPU-min | 5.45 and 5.35 CPU-min | within, with constraints, pulse widths and energy still to come |
 | CI sample at both corners | 50 CPU-min (with dfrtp_1) | 10.7 CPU-min | within; dfrtp_1 not yet characterised |
-| CI from a clean clone | 20 min on 8 cores | CI_WALL | within |
+| CI from a clean clone | 20 min on 8 cores | 2.7 min | within |
 
 The delay tables cost more than their budget for two reasons. Each job pays about 5 s to load the
 sky130 models, and the small-load decks run with a maximum time step of a tenth of the fastest
