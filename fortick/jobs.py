@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from fortick.spice import SPICEINIT, Deck, DeckError, read_log
+from fortick.spice import SPICEINIT, Deck, DeckError, read_log, spice_number
 
 
 class JobError(RuntimeError):
@@ -85,7 +85,8 @@ def final_step_failure(text, log):
 
 
 def extended_stop(text, stop):
-    return TRAN_LINE.sub(lambda match: f".tran {match[1]} {stop:.6g}{match[3]}", text, count=1)
+    return TRAN_LINE.sub(lambda match: f".tran {match[1]} {spice_number(stop)}{match[3]}", text, count=1)
+
 
 def cached(job):
     result = job.run_folder / "result.json"
