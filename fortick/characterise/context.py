@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# context.py   One cell at one corner: netlist, models and job folder
+# context.py   One cell at one corner: netlist, models, job folder
 # ------------------------------------------------------------------------------
 
 import hashlib

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# delay.py   Clock to output delay and slew tables, C_max and refinement
+# delay.py   Delay and slew tables, C_max search and refinement
 # ------------------------------------------------------------------------------
 
 from fortick.characterise import grid

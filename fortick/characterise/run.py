@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# run.py   All tables of one cell at one corner, and the job plan
+# run.py   Every table of one cell, and the job plan
 # ------------------------------------------------------------------------------
 
 from fortick.characterise import capacitance, delay, grid, leakage

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# sequence.py   Input sequences that put a cell into a known state
+# sequence.py   Input sequences that set a known cell state
 # ------------------------------------------------------------------------------
 
 from fortick.spice import Stimulus, StimulusError

@@ -1,4 +1,7 @@
 * fortick pin capacitance: $title
+* ------------------------------------------------------------------------------
+* capacitance.sp   Pin capacitance by charge over swing
+* ------------------------------------------------------------------------------
 .lib "$models" $process
 .include "$netlist"
 .temp $temp

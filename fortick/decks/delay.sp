@@ -1,4 +1,7 @@
 * fortick delay and slew: $title
+* ------------------------------------------------------------------------------
+* delay.sp   Clock to output delay and slew at one input slew
+* ------------------------------------------------------------------------------
 .lib "$models" $process
 .include "$netlist"
 .temp $temp

@@ -1,4 +1,7 @@
 * fortick leakage: $title
+* ------------------------------------------------------------------------------
+* leakage.sp   Leakage operating points from the set states
+* ------------------------------------------------------------------------------
 .lib "$models" $process
 .include "$netlist"
 .temp $temp

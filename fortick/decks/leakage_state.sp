@@ -1,4 +1,7 @@
 * fortick leakage states: $title
+* ------------------------------------------------------------------------------
+* leakage_state.sp   Sets each leakage state and reports its nodes
+* ------------------------------------------------------------------------------
 .lib "$models" $process
 .include "$netlist"
 .temp $temp

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# stale_release_library.py   Deliberate test bug: a release library the sample cut no longer matches
+# stale_release_library.py   Deliberate test bug: release library out of step
 # ------------------------------------------------------------------------------
 # Deliberate test bug. It moves the first cell_rise entry of the committed
 # tt_105C_1v62 library by 20 ps and leaves liberty/sample/ as it was, which is
