@@ -11,7 +11,7 @@ SAMPLE    := build/sample
 
 SHELL     := /bin/bash
 
-.PHONY: venv extract sample libraries test check check-sample clean
+.PHONY: venv extract sample libraries test check check-sample check-digest clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -59,8 +59,12 @@ test: venv
 check-sample: venv
 	$(FORTICK) sample --check --source liberty --out liberty/sample
 
+# Hashes the method files of this tree, so it runs from the project's root
+check-digest: venv
+	$(FORTICK) digest --check liberty liberty/sample
+
 # Both configurations run whole, and the target fails when either does.
-check: test sample check-sample
+check: test sample check-sample check-digest
 	status=0; \
 	time signoff run signoff/sample.toml || status=1; \
 	time signoff run signoff/fortick.toml || status=1; \

@@ -5,9 +5,11 @@ Fortick design review
 1 Contents
 ==========
 
-This document keeps the outcome of two reviews of the design in Fortick architecture. The first
+This document keeps the outcome of the reviews of the design in Fortick architecture. The first
 is the Fortick design review, with findings DR1 to DR14 and three risks that no case showed. The
-second review raised six cases against the same design.
+second review raised six cases against the same design. Runs of the first library found three
+faults in the plan, DR15 to DR17, and a review of the revised plan found five more, DR18 to
+DR22.
 
 Each row gives the failing case, its severity where one was given, the fix or the reason why
 there is none yet, and the test or run that covers it. Design sections are cited by number and
@@ -91,7 +93,7 @@ The findings are given in Table 1 in the order of delivery.
        again (Architecture, 4.5 Constraints and 9.2 Budgets, Table 11).
      - reports/throughput.md, with the job counts of ``fortick characterise --plan`` and the
        measured times.
-     - later step, on the pending list. Step 2 for constraints and step 7 for throughput.
+     - later step, on the pending list. Step 4 for constraints and step 11 for throughput.
    * - DR6
      - medium
      - A constraint found to 1 ps could move by 1 ps on another machine, twice the 0.5 ps that
@@ -108,7 +110,7 @@ The findings are given in Table 1 in the order of delivery.
        and GCLK has one related to CLK (Architecture, 4.6 Energy, Table 7).
      - Energy bench kinds for clear and transparent events, within 5% or 2 fJ of direct
        ngspice runs.
-     - later step, on the pending list. Step 2 for the clear and step 4 for the latch.
+     - later step, on the pending list. Step 5 for the clear and step 8 for the latch.
    * - DR8
      - high
      - A falling clock edge with D unlike Q flips the master latch while Q holds. The when
@@ -117,7 +119,7 @@ The findings are given in Table 1 in the order of delivery.
      - The CLK group has a when condition for each of the four states, with rise_power 0 where
        the rising edge toggles Q (Architecture, 4.6 Energy).
      - An energy bench kind for that edge and a test of the sum rule.
-     - later step, on the pending list. Step 2.
+     - later step, on the pending list. Step 3.
    * - DR9
      - high
      - With the capacitance-free nodes dropped, the receivers came loose, the crossing code
@@ -127,7 +129,7 @@ The findings are given in Table 1 in the order of delivery.
        the end of the window (Architecture, 8.2 Benches).
      - The drop_capfree_nodes fault caught by spec:receiver_delay, and a pytest of the receiver
        that never crosses.
-     - later step, on the pending list. Step 3.
+     - later step, on the pending list. Step 7.
    * - DR10
      - high
      - signoff judged the committed libraries, not what CI had just built. The build of the swap
@@ -137,7 +139,7 @@ The findings are given in Table 1 in the order of delivery.
        changes only how energies are assigned and reuses the copied job cache (Architecture,
        8.1 Sign-off configuration and 8.3 Faults).
      - .ci/run runs both sign-off configurations whole. The swap_hidden_switching fault that
-       spec:internal_energy must catch comes with the energy in step 2 and is on the pending
+       spec:internal_energy must catch comes with the energy in step 3 and is on the pending
        list.
      - built. CI runs both sign-off configurations whole.
    * - DR11
@@ -149,7 +151,7 @@ The findings are given in Table 1 in the order of delivery.
        Paths and mapping use the cells present and print those left out (Architecture,
        6.2 Receivers and 7.3 Timed paths).
      - A test that removes one cell from a library and still runs the trees of the others.
-     - later step, on the pending list. Step 3 for the trees and step 6 for paths and mapping.
+     - later step, on the pending list. Step 7 for the trees and step 10 for paths and mapping.
    * - DR12
      - high
      - Mapping left a generic mux for the scan flop, which OpenSTA cannot read, and clockgate
@@ -159,7 +161,7 @@ The findings are given in Table 1 in the order of delivery.
        clockgate with -min_net_size 2 before dfflibmap, every present cell must appear in stat,
        and the link gives no warning (Architecture, 8.5 Mapping).
      - The mapping test.
-     - later step, on the pending list. Step 6.
+     - later step, on the pending list. Step 10.
    * - DR13
      - medium
      - A fixed step of 0.5 ps in Python takes about 37,000 steps a tree and misses both the 1 s
@@ -168,7 +170,7 @@ The findings are given in Table 1 in the order of delivery.
        error bound, and the speed ratio is a reported figure (Architecture, 6.3 Solver).
      - The sweep bench figure of solver speed against ngspice, recorded in
        reports/throughput.md.
-     - later step, on the pending list. Step 3.
+     - later step, on the pending list. Step 7.
    * - DR14
      - medium
      - V_g was recorded at two loads and held above the fourth breakpoint, so most of the
@@ -176,7 +178,8 @@ The findings are given in Table 1 in the order of delivery.
      - V_g is recorded in every delay-table run and interpolated at an effective capacitance
        that the solver finds (Architecture, 6.1 Driver model).
      - The sweep bench bands, reported apart below, within and above the breakpoints.
-     - later step, on the pending list. Step 3.
+     - later step, on the pending list. Step 6 for the driver model and step 7 for the sweep
+       bench.
 
 2.2 Risks without a failing case
 --------------------------------
@@ -196,22 +199,24 @@ The risks are given in Table 2 with the figure where each would show.
    * - A receiver capacitance 10% off would use about 60% of the slew bound for the weak
        drivers dfrtp_1 and dlxtp_1.
      - receiver_slew_allowance of the trees bench (Architecture, 6.2 Receivers and 8.2 Benches).
-     - later step, step 3
+     - later step, step 7
    * - OpenSTA's Elmore-based delay calculator may come near the 10% path bound on nets of
        several kilohms. The scripts select a calculator that reduces the tree, and the report
        names it.
      - path_error_pct of the paths bench (Architecture, 7.3 Timed paths).
-     - later step, step 6
+     - later step, step 10
    * - At the large slews, the pulse-width floor at the ramp time may meet signoff's rule on
        pulses disturbed 30% short. It would stand as a measured pending row and stay in view.
      - signoff's pulse check of min_pulse_width (Architecture, 4.5 Constraints).
-     - later step, step 2
+     - later step, step 4
 
 3 Cases of the second review
 ============================
 
-The second review raised six cases, each with the design sections it touches. One is fixed in
-step 1, and the other five stand on the pending list with the step that answers them.
+The second review raised six cases, each with the design sections it touches. Case 5 was fixed
+in step 1 and completed with the method digest in step 2. Case 4 is built in step 2 for pin
+capacitance and leakage, and stays on the pending list for constraints. The other four stand on
+the pending list with the step that answers them.
 
 The cases and their dispositions are given in Table 3.
 
@@ -230,7 +235,7 @@ The cases and their dispositions are given in Table 3.
      - When GATE falls just before CLK rises while the latch holds 1, GCLK starts to rise and
        falls back. A trial judged by its final value alone still passes, so the setup search
        can settle inside the glitch region. Hold has the same fault.
-     - Not built yet. The clock gate constraints land with the latch and clock gate in step 4.
+     - Not built yet. The clock gate constraints land with the latch and clock gate in step 8.
        The constraint search's description carries the rule that a trial in which the output
        must stay still fails on any excursion past a stated fraction of vdd, from the related
        edge to the end of that clock phase. The case stands on the pending list.
@@ -240,7 +245,7 @@ The cases and their dispositions are given in Table 3.
      - The paths, trees and sweep benches stand only in the sample configuration, whose cells
        are dfxtp_4 and dfrtp_1. No gate covers the latch, the clock gate, the scan flop or the
        enable flop.
-     - Not built yet. The benches land in steps 3 and 6. signoff/fortick.toml is to carry a
+     - Not built yet. The benches land in steps 7 and 10. signoff/fortick.toml is to carry a
        small paths set with every capture kind and short trees and sweep sets for every cell
        present in the committed library, and to fail when a present cell is not covered. That
        rule stands on the pending list.
@@ -249,7 +254,7 @@ The cases and their dispositions are given in Table 3.
      - Architecture, 4.5 Constraints and 9.2 Budgets
      - The DE and SCE constraints are searched in a single side state, so the side state with
        the worse captured value can be missed.
-     - Not built yet, step 5. Every side state in which the pin decides the captured value is
+     - Not built yet, step 9. Every side state in which the pin decides the captured value is
        searched and the largest result is written, 72 searches for DE and SCE. The case stands
        on the pending list.
    * - 4
@@ -257,10 +262,12 @@ The cases and their dispositions are given in Table 3.
      - Architecture, 8.1 Sign-off configuration and 8.2 Benches, Table 9
      - signoff compares constraints, pin capacitance and leakage only roughly, and no bench
        bounds their error.
-     - Not built yet for constraints, which land in step 2. Pin capacitance and leakage are
-       built in step 1. A bench with bounded rows that compares them with independent runs is
-       on the pending list. Until then the one-point comparisons of tests/test_measure.py, such
-       as charge over swing of a plain capacitor, stand in.
+     - Built for pin capacitance and leakage in step 2. The pins bench of both sign-off
+       configurations compares each rise and fall capacitance with a constant-current edge
+       between the slew thresholds, and each leakage state with a transient held until its
+       supply current settles. The spec rows pin_capacitance and pin_leakage bind
+       capacitance_allowance and leakage_allowance at 1.0. Constraints land in step 4 with
+       their own bench, and stand on the pending list until then.
    * - 5
      - Released library can go stale
      - Architecture, 8.1 Sign-off configuration and 9.3 CI sample
@@ -269,15 +276,141 @@ The cases and their dispositions are given in Table 3.
      - Fixed. liberty/sample/ is only ever cut from liberty/ by ``fortick sample``. CI runs
        ``make check-sample``, which fails when the committed cut differs from a fresh cut of
        liberty/. The fault stale_release_library of signoff/fortick.toml moves one delay of a
-       release library in a copy of the project and must make that check fail. A change of
-       method is followed by a rebuild of liberty/ with ``make libraries``.
+       release library in a copy of the project and must make that check fail. Step 2 closes
+       the part that the sample cannot reach. Each written library records a digest of the
+       method files in its header, ``make check-digest`` fails when a committed library's
+       digest is not that of the current files, and the fault method_changed of
+       signoff/fortick.toml patches a method file in a copy and must make that check fail. A
+       change of method is followed by a rebuild of liberty/ with ``make libraries``.
    * - 6
      - One energy group for unlike clear and GCLK events
      - Architecture, 4.6 Energy, Table 7
      - A single clear energy group with no when condition cannot bill clear events that differ
        in what the master latch does. The GCLK group of dlclkp_2 on a falling clock has the
        same fault.
-     - Not built yet. Energy lands in step 2 for the clear and step 4 for GCLK. Output energy
+     - Not built yet. Energy lands in step 5 for the clear and step 8 for GCLK. Output energy
        groups are split by when conditions on the clock level and the inputs wherever the
        internal latches flip differently, and the energy bench samples each such state. The
        case stands on the pending list.
+
+4 Findings from measurement after step 1
+========================================
+
+Runs of the first dfxtp_4 library found three faults in the plan itself. Step 2 builds the fix
+of each.
+
+The findings are given in Table 4 with the run or test that covers each fix.
+
+.. list-table:: Table 4. Findings DR15 to DR17
+   :header-rows: 1
+   :widths: 6 8 24 24 22 16
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - DR15
+     - high
+     - ngspice 45 reads every section of the combined model library before it selects one, so
+       each job spent about 8 s loading models for a transient of 2 s. Grouping loads in one
+       deck stepped every copy at the fastest edge over the slowest window. The dfxtp_4 grid
+       took 508 CPU-s against a budget of 2 CPU-min.
+     - The corner's section is cut from the kit's file into build/models/PROCESS.lib.spice
+       with absolute include paths, and every deck names that file. Each delay, slew, C_max
+       and centre point is one copy in its own deck, with its own window and a step of at most
+       a tenth of its own fastest edge (Architecture, 2.4 Device models, 4.3 Stimulus and
+       state and 9.2 Budgets).
+     - tests/test_kit.py runs one inverter deck on both model files and requires identical
+       measures, and fails on the section name nokit. reports/throughput.md gives the CPU time
+       of the C_max, grid and centre jobs by run.
+     - built
+   * - DR16
+     - high
+     - At ss_100C_1v60 the fixed window was short at 1.6 pF, a 32 ns edge in a 29.5 ns window.
+       The job failed and no library was written for the corner.
+     - A point whose edge does not complete inside its window is run again with the window
+       doubled, at most three times, and fails only then, naming its deck (Architecture,
+       4.3 Stimulus and state).
+     - tests/test_delay.py runs a response slower than the first window, which succeeds on a
+       rerun, and one slower than three doublings, which fails with the deck's name. A real
+       dfxtp_4 point with a short first window needs two doublings, and each job result
+       records its count. ``fortick characterise --corner ss_100C_1v60`` completes for dfxtp_4.
+     - built
+   * - DR17
+     - medium
+     - Charge over the full swing gives the same rise and fall capacitance by construction and
+       read 6 to 20% above the kit's at every corner tried. The solver's receivers use these
+       values.
+     - Capacitance is the charge that flows while the pin moves between the slew thresholds,
+       divided by that span, on each edge (Architecture, 4.7 Pin capacitance).
+     - tests/test_capacitance.py reads a plain capacitor on both edges within 0.5% and an
+       element with unlike edges in the right attributes. The pins bench compares every pin
+       with a constant-current edge.
+     - built
+
+5 Review of the revised plan
+============================
+
+The plan revised after step 1 was read once more against the brief, in all three directions.
+The reading found five faults, each with a failing case. DR22 is fixed in step 2, and the other
+four belong to the constraint searches and the driver model.
+
+The findings are given in Table 5.
+
+.. list-table:: Table 5. Findings DR18 to DR22
+   :header-rows: 1
+   :widths: 6 8 24 24 22 16
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - DR18
+     - high
+     - Lockstep decks mixed 10 ps and 1.5 ns slews, so every copy was stepped at 1.7 ps over
+       the slowest window, and CI on two cores would pass 75 minutes from the constraints step
+       on.
+     - One lockstep deck a slew pair, and the constraint budget set again from the first
+       measured pin (Architecture, 4.5 Constraints and Table 11).
+     - reports/throughput.md with the CPU of one pin by run and a CI time estimated for two
+       cores from job CPU.
+     - later step, on the pending list. Step 4.
+   * - DR19
+     - high
+     - The bench sets of signoff/fortick.toml for cells outside the sample need driver models
+       that live only in build/, so a clean CI clone could not run them.
+     - Driver models are small files committed in liberty/models/ under the method digest, and
+       the sample's are rebuilt in CI and compared (Architecture, 6.1 Driver model).
+     - The benches of signoff/fortick.toml on a clean clone.
+     - later step, on the pending list. Step 6.
+   * - DR20
+     - high
+     - Constraint tables had no centre checks. Bilinear interpolation of a 3 by 3 hold table as
+       curved as the kit's misses a smooth fit by 5 ps at one centre.
+     - Constraint and pulse-width tables get centre checks and added breakpoints like delay
+       tables (Architecture, 4.2 Grids).
+     - The constraints bench at points off the grid in both axes and in the last interval.
+     - later step, on the pending list. Step 4.
+   * - DR21
+     - high
+     - A hold trial with Q toggling at the clock edge failed the rule that Q must stay within
+       10% of its rail, so no search could bracket.
+     - Two trial forms, toggling and still, both searched where both exist, the larger
+       written (Architecture, 4.5 Constraints).
+     - Trial tests of each form, with a runt pulse of 15% of vdd that fails and one of 5% that
+       passes.
+     - later step, on the pending list. Step 4.
+   * - DR22
+     - medium
+     - A change to the job runner changed the method digest, but the job key did not cover the
+       runner, so ``make libraries`` reused every result and wrote old numbers under the new
+       digest.
+     - The job key holds the ngspice version and a digest of the job runner and log reader,
+       fortick/jobs.py and fortick/spice.py (Architecture, 9.1 Jobs).
+     - tests/test_log.py shows that a changed runner digest and a changed ngspice version each
+       miss the cache.
+     - built

@@ -8,16 +8,17 @@ import shlex
 import sys
 import time
 import tomllib
+import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from fortick import cells as catalogue
 from fortick import corner as corner_codec
 from fortick import kit as kits
-from fortick import liberty, pending, report
+from fortick import digest, liberty, pending, report
 from fortick.characterise import run as characterise_run
 from fortick.characterise.context import Context
-from fortick.jobs import JobError, Pool, child_cpu_seconds
+from fortick.jobs import Pool, child_cpu_seconds
 
 SAMPLE_LIMITS = Path("signoff/sample.limits.toml")
 FULL_LIMITS   = Path("signoff/fortick.limits.toml")
@@ -107,6 +108,7 @@ def command_characterise(arguments):
         return 0
 
     shipped = kits.shipped_corners(kit)
+    method = digest.method_digest()
     print_left_out(left_out)
     reports, tasks = {}, []
     for requested in corners:
@@ -123,6 +125,7 @@ def command_characterise(arguments):
             "conventions": source.path.name,
             "netlist": arguments.netlist,
             "left_out": {cell.name: cell.not_yet for cell in left_out},
+            "method_digest": method,
             "cells": {},
         }
         tasks += [(requested, conventions, cell) for cell in cells]
@@ -130,16 +133,13 @@ def command_characterise(arguments):
     pool = Pool(arguments.jobs)
     start_wall, start_cpu = time.monotonic(), child_cpu_seconds()
 
-    def task(item):
+    def characterise_one(item):
         requested, conventions, cell = item
         ctx = Context(kit, requested, conventions, cell, netlist_path(kit, cell, arguments.netlist), pool,
                       build / "runs" / requested.name / cell.name,
-                      build / "char" / requested.name / cell.name)
+                      build / "char" / requested.name / cell.name, build / "models")
         begun = time.monotonic()
-        try:
-            data = characterise_run.characterise_cell(ctx, arguments.netlist)
-        except (JobError, RuntimeError) as error:
-            return requested, cell, {"failed": str(error)}
+        data = characterise_run.characterise_cell(ctx, arguments.netlist)
         arc = data["arcs"][0]
         return requested, cell, {
             "cmax_pf": arc["cmax_pf"],
@@ -147,9 +147,22 @@ def command_characterise(arguments):
             "remaining_misses": arc["remaining_misses"],
             "jobs_run": ctx.tally["ran"],
             "jobs_reused": ctx.tally["reused"],
-            "job_cpu_s": round(ctx.tally["seconds"], 1),
+            "job_cpu_s": round(ctx.tally["cpu_s"], 1),
+            "job_cpu_s_by_item": {item: round(count["cpu_s"], 1) for item, count in ctx.tally["items"].items()},
+            "jobs_by_item": {item: count["ran"] + count["reused"] for item, count in ctx.tally["items"].items()},
             "wall_s": round(time.monotonic() - begun, 1),
         }
+
+    # A failed cell is recorded and the others run on, and the command then exits 1. Job, kit
+    # and measurement errors are RuntimeErrors; any other exception also prints its traceback.
+    def task(item):
+        requested, _, cell = item
+        try:
+            return characterise_one(item)
+        except Exception as error:
+            if not isinstance(error, RuntimeError):
+                traceback.print_exc()
+            return requested, cell, {"failed": f"{type(error).__name__}: {error}"}
 
     status = 0
     with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as executor:
@@ -166,12 +179,12 @@ def command_characterise(arguments):
 
     wall, cpu = time.monotonic() - start_wall, child_cpu_seconds() - start_cpu
     print(f"characterise: {pool.ran} jobs run, {pool.reused} reused, {wall:.0f} s wall, {cpu:.0f} CPU-s")
-    for name, report in reports.items():
-        report["command"] = {"wall_s": round(wall, 1), "cpu_s": round(cpu, 1), "jobs_run": pool.ran,
+    for name, record in reports.items():
+        record["command"] = {"wall_s": round(wall, 1), "cpu_s": round(cpu, 1), "jobs_run": pool.ran,
                              "jobs_reused": pool.reused, "workers": pool.workers}
         folder = build / "char" / name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "report.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
+        (folder / "report.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     return status
 
 
@@ -211,7 +224,9 @@ def command_liberty(arguments):
     out.mkdir(parents=True, exist_ok=True)
     cells, left_out = chosen_cells(arguments.cells)
     print_left_out(left_out)
+    method = digest.method_digest()
 
+    status = 0
     for requested in (corner_codec.parse(name) for name in arguments.corner):
         report_path = build / "char" / requested.name / "report.json"
         try:
@@ -220,24 +235,36 @@ def command_liberty(arguments):
             raise UsageError(f"can't read {report_path}: {error}") from error
         if report.get("netlist") != "extracted":
             raise UsageError(f"{report_path}: a written library needs the extracted netlists")
+        if not isinstance(report.get("cells"), dict):
+            raise UsageError(f"{report_path}: no cells recorded")
+
+        # Results of another method would be written under the current digest
+        recorded = report.get("method_digest")
+        if recorded != method:
+            made_by = f"method {recorded[:12]}" if isinstance(recorded, str) else "no recorded method"
+            raise UsageError(f"{report_path}: results of {made_by}, the current method is {method[:12]}; "
+                             f"run fortick characterise again")
 
         source = kits.nearest_same_process(kit, requested, shipped)
         conventions = kits.read_conventions(source.path)
         written = []
         for cell in cells:
-            if "failed" in report["cells"].get(cell.name, {"failed": "not characterised"}):
-                print(f"left out of {requested.name}: {cell.name} has no complete results")
+            summary = report["cells"].get(cell.name, {"failed": "not characterised"})
+            if "failed" in summary:
+                print(f"FAILED {cell.name} at {requested.name}: no complete results ({summary['failed']})",
+                      file=sys.stderr)
+                status = 1
                 continue
             written.append((cell, load_cell(build / "char" / requested.name / cell.name, kit, cell)))
 
         text, _ = lookup_text(kit, requested, shipped)
         comment = liberty.header_comment(
             "fortick/liberty.py", "fortick " + " ".join(shlex.quote(part) for part in arguments.argv),
-            f"$PDK_ROOT/sky130A/libs.ref/{kit.name}/lib/{source.path.name}", text)
+            f"$PDK_ROOT/sky130A/libs.ref/{kit.name}/lib/{source.path.name}", text, method)
         path = out / f"sky130_fd_sc_hd__{requested.name}.lib"
         path.write_text(liberty.library_text(requested, conventions, written, comment))
         print(f"wrote {path} with {len(written)} cells")
-    return 0
+    return status
 
 
 def command_sample(arguments):
@@ -266,6 +293,34 @@ def command_sample(arguments):
         if stale or extra:
             return 1
         print(f"{out} equals the cut of {source_dir}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Method digest
+# ------------------------------------------------------------------------------
+
+def command_digest(arguments):
+    root = Path(arguments.root)
+    current = digest.method_digest(root)
+    if not arguments.check:
+        for name in digest.method_files(root):
+            print(name)
+        print(f"method digest {current}")
+        return 0
+
+    libraries = []
+    for folder in map(Path, arguments.check):
+        found = sorted(folder.glob("*.lib"))
+        if not found:
+            raise UsageError(f"no libraries in {folder}")
+        libraries += found
+    problems = digest.stale_libraries(libraries, current)
+    for problem in problems:
+        print(f"stale: {problem}")
+    if problems:
+        return 1
+    print(f"{len(libraries)} libraries carry the current method digest {current[:12]}")
     return 0
 
 
@@ -331,6 +386,12 @@ def parser():
     sample.add_argument("--out", default="liberty/sample")
     sample.add_argument("--check", action="store_true", help="fail where the committed cut is stale")
     sample.set_defaults(handler=command_sample)
+
+    method = sub.add_parser("digest", help="print the method digest, or check the libraries' digests")
+    method.add_argument("--root", default=".", help="project root that holds the fortick package")
+    method.add_argument("--check", nargs="+", metavar="FOLDER", help="fail where a library's digest is stale")
+    method.set_defaults(handler=command_digest)
+
     summary = sub.add_parser("report", help="write the short characterisation report")
     summary.add_argument("--corner", action="append", required=True)
     summary.add_argument("--build", default="build")
@@ -350,7 +411,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (kits.KitError, corner_codec.CornerNameError, catalogue.CellError, UsageError,
-            liberty.LibertyError, pending.PendingError, report.ReportError) as error:
+            liberty.LibertyError, pending.PendingError, report.ReportError, digest.DigestError) as error:
         print(f"fortick: {error}", file=sys.stderr)
         return 2
 

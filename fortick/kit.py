@@ -4,6 +4,7 @@
 
 import os
 import re
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -367,3 +368,46 @@ def model_section(kit, process):
     if not match:
         raise KitError(f"{kit.models}: no section .lib {process}")
     return match.group(0)
+
+
+# ------------------------------------------------------------------------------
+# One-section model file
+# ------------------------------------------------------------------------------
+
+MODEL_FILE_LOCK = threading.Lock()
+INCLUDE_LINE    = re.compile(r"^(\.include|\.lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.IGNORECASE)
+
+
+def absolute_includes(section, folder):
+    """The section with each .include and .lib path made absolute from folder."""
+    lines = []
+    for line in section.splitlines():
+        match = INCLUDE_LINE.match(line.strip())
+        if match and not (match[1].lower() == ".lib" and not match[3].strip()):
+            path = Path(match[2].strip("\"'"))
+            if not path.is_absolute():
+                path = Path(folder) / path
+            line = f'{match[1]} "{path}"{match[3]}'
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def cut_model_file(kit, process, folder):
+    """build/models/PROCESS.lib.spice, holding only the process section of the kit's library.
+
+    ngspice 45 reads every section of a .lib file before it selects one, which costs about
+    8 s a job on the combined library; a file with one section loads in under a second.
+    """
+    section = absolute_includes(model_section(kit, process), kit.models.parent)
+    header = (f"* {process} section of $PDK_ROOT/sky130A/libs.tech/combined/{kit.models.name}, "
+              "cut by fortick/kit.py\n")
+    text = header + section
+    folder = Path(folder)
+    path = folder / f"{process}.lib.spice"
+    with MODEL_FILE_LOCK:
+        if not path.is_file() or path.read_text() != text:
+            folder.mkdir(parents=True, exist_ok=True)
+            partial = path.with_name(f"{path.name}.{os.getpid()}.part")
+            partial.write_text(text)
+            partial.replace(path)
+    return path, text

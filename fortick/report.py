@@ -6,6 +6,10 @@ import json
 from pathlib import Path
 
 
+ITEM_NAMES = {"cmax": "C_max search", "grid": "delay and slew grid", "centre": "centre check",
+              "capacitance": "pin capacitance", "leakage": "leakage state"}
+
+
 class ReportError(RuntimeError):
     pass
 
@@ -48,6 +52,13 @@ def corner_section(number, build, name):
                 f"| worst centre error | {worst['share']:.2f} of the bound, {worst['quantity']} at "
                 f"{worst['slew'] * 1000:.1f} ps and {worst['load'] * 1000:.2f} fF |",
             ]
+            lines.append(f"| points measured, with window doublings, with step reruns | {arc['points']}, "
+                         f"{arc['points_with_window_doublings']}, {arc['points_with_step_reruns']} |")
+        by_item = summary.get("job_cpu_s_by_item", {})
+        for item in sorted(by_item, key=lambda name: (list(ITEM_NAMES).index(name) if name in ITEM_NAMES
+                                                      else len(ITEM_NAMES), name)):
+            lines.append(f"| {ITEM_NAMES.get(item, item)} jobs, job CPU | {summary['jobs_by_item'][item]}, "
+                         f"{by_item[item]:.1f} s |")
         for pin, figures in sorted(capacitance["pins"].items()):
             lines.append(f"| {pin} capacitance, rise and fall | {figures['rise_capacitance'] * 1000:.3f} and "
                          f"{figures['fall_capacitance'] * 1000:.3f} fF |")

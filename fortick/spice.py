@@ -131,8 +131,8 @@ def measure_names(lines):
 # Decks
 # ------------------------------------------------------------------------------
 
-def template(name):
-    text = resources.files("fortick.decks").joinpath(f"{name}.sp").read_text()
+def template(name, package="fortick.decks"):
+    text = resources.files(package).joinpath(f"{name}.sp").read_text()
     if not text.startswith("*"):
         raise DeckError(f"deck template {name}.sp has no title line")
     return Template(text)
@@ -146,8 +146,8 @@ class Deck:
     may_fail: list = field(default_factory=list)
 
 
-def fill(template_name, title, measures, may_fail=(), **values):
-    text = template(template_name).substitute(title=title, measures="\n".join(measures), **values)
+def fill(template_name, title, measures, may_fail=(), package="fortick.decks", **values):
+    text = template(template_name, package).substitute(title=title, measures="\n".join(measures), **values)
     names = measure_names(measures)
     unknown = sorted(set(name.lower() for name in may_fail) - set(names))
     if unknown:

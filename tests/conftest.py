@@ -71,3 +71,37 @@ def run_tiny(tiny_job):
     def run(name, lines, measures, **options):
         return jobs.run_job(tiny_job(name, lines, measures, **options))["values"]
     return run
+
+
+# ------------------------------------------------------------------------------
+# Extracted netlists
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def extracted():
+    """Folder of the extracted netlists, made by signoff extract where they are missing."""
+    import subprocess
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    folder = root / "build" / "extracted"
+    if not (folder / "sky130_fd_sc_hd__dfxtp_4.spice").is_file():
+        finished = subprocess.run(["signoff", "extract", "signoff/fortick.toml"], cwd=root,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if finished.returncode != 0:
+            pytest.fail(f"signoff extract failed:\n{finished.stdout[-2000:]}")
+    return folder
+
+
+@pytest.fixture
+def flop_context(kit, shipped, extracted, tmp_path):
+    """dfxtp_4 at tt_025C_1v80 on its extracted netlist, with its runs in tmp_path."""
+    from fortick import cells
+    from fortick import corner as codec
+    from fortick.characterise.context import Context
+
+    corner = codec.parse("tt_025C_1v80")
+    conventions = kits.read_conventions(kits.nearest_same_process(kit, corner, shipped).path)
+    flop = cells.lookup("sky130_fd_sc_hd__dfxtp_4")
+    return Context(kit, corner, conventions, flop, extracted / f"{flop.name}.spice",
+                   jobs.Pool(2, progress=False), tmp_path / "runs", tmp_path / "char", tmp_path / "models")

@@ -1,16 +1,36 @@
 # ------------------------------------------------------------------------------
-# test_cli.py   The fortick command: corners and the job plan
+# test_cli.py   The fortick command: corners, plan, failures and Liberty
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import json
 import re
+from types import SimpleNamespace
 
 import pytest
 
-from fortick import cells, cli
+from fortick import cells, cli, digest
 from fortick.characterise import run as characterise_run
+from fortick.cells import when_text
+from fortick.jobs import JobError
+from fortick.spice import StimulusError
 
-PLAN = ["characterise", "--corner", "tt_025C_1v80", "--cells", "dfxtp_4", "--plan"]
+FLOP   = "sky130_fd_sc_hd__dfxtp_4"
+CLEAR  = "sky130_fd_sc_hd__dfrtp_1"
+TYPICAL, RELEASE = "tt_025C_1v80", "tt_105C_1v62"
+PLAN   = ["characterise", "--corner", TYPICAL, "--cells", "dfxtp_4", "--plan"]
+
+# Jobs of dfxtp_4 at one corner, by hand: C_max runs its six loads and three near the crossing,
+# and at most two more loads in each of two widenings; the grid is 7 by 7 points and at most
+# 9 by 9 after two added breakpoints an axis; the centres are 6 by 6 and at most 8 by 8.
+FLOP_PLAN = [
+    ("C_max search",         9,  13),
+    ("delay and slew grid",  49, 81),
+    ("centre checks",        36, 64),
+    ("pin capacitance",      1,  1),
+    ("leakage states",       2,  2),
+]
+FLOP_JOBS, FLOP_JOBS_AT_MOST = 97, 161
 
 
 @pytest.fixture(autouse=True)
@@ -81,20 +101,23 @@ def test_plan_prints_counts_and_runs_nothing(capsys, monkeypatch, own_folder):
 
     assert cli.main(PLAN) == 0
     out = capsys.readouterr().out
-    rows = characterise_run.plan(cells.lookup("dfxtp_4"))
-    total = sum(jobs for _, jobs, _ in rows)
-    most = sum(bound for _, _, bound in rows)
-    assert f"1 cells at 1 corners: {total} jobs, at most {most} after refinement" in out
-    for item, jobs, bound in rows:
-        assert re.search(rf"{re.escape(item)}\s+{jobs}\s+{bound}$", out, re.MULTILINE)
+    assert f"1 cells at 1 corners: {FLOP_JOBS} jobs, at most {FLOP_JOBS_AT_MOST} after refinement" in out
+    rows = re.findall(rf"^{FLOP}\s+(.+?)\s+(\d+)\s+(\d+)$", out, re.MULTILINE)
+    assert [(item, int(jobs), int(most)) for item, jobs, most in rows] == FLOP_PLAN
     assert list(own_folder.iterdir()) == []
 
 
 def test_plan_scales_with_corners(capsys):
-    assert cli.main(PLAN + ["--corner", "tt_105C_1v62"]) == 0
-    rows = characterise_run.plan(cells.lookup("dfxtp_4"))
-    total = sum(jobs for _, jobs, _ in rows)
-    assert f"1 cells at 2 corners: {2 * total} jobs" in capsys.readouterr().out
+    assert cli.main(PLAN + ["--corner", RELEASE]) == 0
+    out = capsys.readouterr().out
+    assert f"1 cells at 2 corners: {2 * FLOP_JOBS} jobs, at most {2 * FLOP_JOBS_AT_MOST} after refinement" in out
+
+
+def test_plan_leaves_out_cells_not_yet_characterised(capsys):
+    assert cli.main(["characterise", "--corner", TYPICAL, "--cells", "dfxtp_4,dfrtp_1", "--plan"]) == 0
+    out = capsys.readouterr().out
+    assert f"1 cells at 1 corners: {FLOP_JOBS} jobs" in out
+    assert CLEAR not in out
 
 
 def test_plan_with_bad_corner(capsys):
@@ -119,24 +142,198 @@ def test_plan_without_cell_list(capsys):
 # Liberty from results
 # ------------------------------------------------------------------------------
 
-def write_report(folder, corner, netlist):
-    path = folder / "build" / "char" / corner / "report.json"
-    path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({"netlist": netlist, "cells": {}}))
+SLEWS = [0.01, 1.5]
+LOADS = [0.0005, 0.21]
+
+
+def arc_result(cmax=0.25):
+    tables = {quantity: [[0.3, 0.5], [0.4, 0.6]] for quantity in
+              ("rise_delay", "fall_delay", "rise_slew", "fall_slew")}
+    return {"related_pin": "CLK", "output": "Q", "timing_type": "rising_edge", "timing_sense": "non_unate",
+            "index_1": SLEWS, "index_2": LOADS, "tables": tables, "cmax_pf": cmax, "remaining_misses": 0}
+
+
+def write_results(folder, corner, summaries, netlist="extracted", method="current"):
+    """A report and the result files of each cell that has no failure."""
+    char = folder / "build" / "char" / corner
+    char.mkdir(parents=True)
+    report = {"netlist": netlist, "cells": summaries}
+    if method is not None:
+        report["method_digest"] = digest.method_digest() if method == "current" else method
+    (char / "report.json").write_text(json.dumps(report))
+    for name, summary in summaries.items():
+        if "failed" in summary:
+            continue
+        cell = cells.lookup(name)
+        states = [{"when": when_text(state), "power_nw": 0.01} for state in cell.leakage_states()]
+        pins = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0019, "capacitance": 0.0018}
+                for pin in cell.inputs}
+        files = {"delay": {"arcs": [arc_result()]}, "capacitance": {"slew_ns": 0.12, "pins": pins},
+                 "leakage": {"states": states, "cell_leakage_power_nw": 0.01}}
+        (char / name).mkdir()
+        for kind, data in files.items():
+            (char / name / f"{kind}.json").write_text(json.dumps(data))
+
+
+def liberty(*corners, cells_text="dfxtp_4"):
+    arguments = ["liberty", "--cells", cells_text, "--out", "out"]
+    for corner in corners:
+        arguments += ["--corner", corner]
+    return cli.main(arguments)
+
+
+def library_cells(path):
+    return re.findall(r'^    cell \("([^"]+)"\)', path.read_text(), re.MULTILINE)
 
 
 def test_liberty_refuses_plain_netlist_results(own_folder, capsys):
-    write_report(own_folder, "tt_025C_1v80", "plain")
-    assert cli.main(["liberty", "--corner", "tt_025C_1v80", "--cells", "dfxtp_4"]) == 2
+    write_results(own_folder, TYPICAL, {}, netlist="plain")
+    assert liberty(TYPICAL) == 2
     assert "extracted" in capsys.readouterr().err
 
 
 def test_liberty_without_results(own_folder, capsys):
-    assert cli.main(["liberty", "--corner", "tt_025C_1v80", "--cells", "dfxtp_4"]) == 2
-    assert "report.json" in capsys.readouterr().err
+    assert liberty(TYPICAL) == 2
+    assert "build/char/tt_025C_1v80/report.json" in capsys.readouterr().err
 
 
 def test_liberty_without_any_complete_cell(own_folder, capsys):
-    write_report(own_folder, "tt_025C_1v80", "extracted")
-    assert cli.main(["liberty", "--corner", "tt_025C_1v80", "--cells", "dfxtp_4"]) == 2
+    write_results(own_folder, TYPICAL, {})
+    assert liberty(TYPICAL) == 2
     assert "no cell to write" in capsys.readouterr().err
+
+
+def test_liberty_records_the_method_digest(own_folder, capsys):
+    write_results(own_folder, TYPICAL, {FLOP: {"cmax_pf": 0.25}})
+    assert liberty(TYPICAL) == 0
+    path = own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib"
+    assert library_cells(path) == [FLOP]
+    assert digest.recorded_digest(path.read_text(), path) == digest.method_digest()
+    assert cli.main(["digest", "--root", str(digest.PACKAGE_ROOT), "--check", "out"]) == 0
+
+
+@pytest.mark.parametrize("method, message", [
+    ("0" * 64,  "results of method 000000000000"),
+    (None,      "results of no recorded method"),
+])
+def test_liberty_refuses_results_of_another_method(own_folder, capsys, method, message):
+    write_results(own_folder, TYPICAL, {FLOP: {"cmax_pf": 0.25}}, method=method)
+    assert liberty(TYPICAL) == 2
+    err = capsys.readouterr().err
+    assert message in err and "run fortick characterise again" in err
+    assert not (own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib").exists()
+
+
+@pytest.fixture
+def clear_ready(monkeypatch):
+    """dfrtp_1 taken as characterised, so that a library can hold two cells."""
+    ready = dataclasses.replace(cells.CATALOGUE[CLEAR], characterised=True, not_yet="")
+    monkeypatch.setitem(cells.CATALOGUE, CLEAR, ready)
+
+
+@pytest.mark.parametrize("failing", [FLOP, CLEAR])
+def test_liberty_with_a_failed_cell_writes_the_rest_and_fails(own_folder, capsys, clear_ready, failing):
+    summaries = {FLOP: {"cmax_pf": 0.25}, CLEAR: {"cmax_pf": 0.2}}
+    summaries[failing] = {"failed": "MeasurementError: C_max bracket lost"}
+    write_results(own_folder, TYPICAL, summaries)
+    assert liberty(TYPICAL, cells_text="dfxtp_4,dfrtp_1") == 1
+    kept = ({FLOP, CLEAR} - {failing}).pop()
+    assert library_cells(own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib") == [kept]
+    assert f"FAILED {failing} at {TYPICAL}: no complete results (MeasurementError" in capsys.readouterr().err
+
+
+def test_liberty_with_a_cell_never_characterised(own_folder, capsys, clear_ready):
+    write_results(own_folder, TYPICAL, {FLOP: {"cmax_pf": 0.25}})
+    assert liberty(TYPICAL, cells_text="dfxtp_4,dfrtp_1") == 1
+    assert library_cells(own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib") == [FLOP]
+    assert f"FAILED {CLEAR} at {TYPICAL}: no complete results (not characterised)" in capsys.readouterr().err
+
+
+def test_liberty_leaves_out_listed_exclusions(own_folder, capsys):
+    write_results(own_folder, TYPICAL, {FLOP: {"cmax_pf": 0.25}})
+    assert liberty(TYPICAL, cells_text="dfxtp_4,dfrtp_1") == 0
+    assert f"left out: {CLEAR}" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Characterisation with a failed cell
+# ------------------------------------------------------------------------------
+
+def finished_cell(ctx, netlist_kind):
+    return {"arcs": [arc_result(cmax=0.3 if ctx.corner.name == TYPICAL else 0.2)]}
+
+
+def raising(error):
+    def fail(ctx, netlist_kind):
+        raise error
+    return fail
+
+
+@pytest.fixture
+def characterise(monkeypatch, own_folder):
+    """fortick characterise at both corners, with the cell run of one corner replaced.
+
+    The other corner's run finishes at once. A failing corner whose outcome is None keeps the real
+    context, which finds no extracted netlist in the test's folder.
+    """
+    real_context = cli.Context
+
+    def run(failing, outcome, cells_text="dfxtp_4"):
+        def context(kit, requested, conventions, cell, *rest):
+            if requested.name == failing and outcome is None:
+                return real_context(kit, requested, conventions, cell, *rest)
+            tally = {"ran": 3, "reused": 0, "cpu_s": 1.5, "items": {}}
+            return SimpleNamespace(corner=requested, cell=cell, tally=tally)
+
+        def cell_run(ctx, netlist_kind):
+            if ctx.corner.name == failing:
+                return outcome(ctx, netlist_kind)
+            return finished_cell(ctx, netlist_kind)
+
+        monkeypatch.setattr(cli, "Context", context)
+        monkeypatch.setattr(characterise_run, "characterise_cell", cell_run)
+        status = cli.main(["characterise", "--corner", TYPICAL, "--corner", RELEASE, "--cells", cells_text,
+                           "-j", "1"])
+        reports = {}
+        for corner in (TYPICAL, RELEASE):
+            path = own_folder / "build" / "char" / corner / "report.json"
+            reports[corner] = json.loads(path.read_text()) if path.is_file() else None
+        return status, reports
+    return run
+
+
+@pytest.mark.parametrize("outcome, kind", [
+    (raising(StimulusError("vclk: PWL time points do not strictly increase")),  "StimulusError"),
+    (raising(KeyError("after_rise_0")),                                         "KeyError"),
+    (raising(JobError("deck.sp: measure rise_delay_0 failed")),                 "JobError"),
+    (None,                                                                      "KitError"),
+])
+@pytest.mark.parametrize("failing", [TYPICAL, RELEASE])
+def test_failed_cell_fails_the_command_after_the_others(characterise, capsys, failing, outcome, kind):
+    status, reports = characterise(failing, outcome)
+    assert status == 1
+    other = RELEASE if failing == TYPICAL else TYPICAL
+    assert reports[other]["cells"][FLOP]["cmax_pf"] == (0.3 if other == TYPICAL else 0.2)
+    assert reports[failing]["cells"][FLOP]["failed"].startswith(kind)
+    assert f"FAILED {FLOP} at {failing}: {kind}" in capsys.readouterr().err
+
+
+def test_missing_netlist_is_named(characterise, capsys):
+    status, reports = characterise(TYPICAL, None)
+    assert status == 1
+    assert f"build/extracted/{FLOP}.spice" in reports[TYPICAL]["cells"][FLOP]["failed"]
+
+
+def test_listed_exclusion_alone_leaves_the_command_passing(characterise, capsys):
+    status, reports = characterise(None, None, cells_text="dfxtp_4,dfrtp_1")
+    assert status == 0
+    for corner in (TYPICAL, RELEASE):
+        assert list(reports[corner]["cells"]) == [FLOP]
+        assert "failed" not in reports[corner]["cells"][FLOP]
+        assert CLEAR in reports[corner]["left_out"]
+    assert f"left out: {CLEAR}" in capsys.readouterr().out
+
+
+def test_results_record_the_method_digest(characterise):
+    _, reports = characterise(None, None)
+    assert reports[TYPICAL]["method_digest"] == reports[RELEASE]["method_digest"] == digest.method_digest()

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_grid.py   Lookup, grids, breakpoints, C_max crossing and load bands
+# test_grid.py   Lookup, grids, breakpoints, C_max and delay points
 # ------------------------------------------------------------------------------
 
 from types import SimpleNamespace
@@ -56,10 +56,10 @@ def test_bilinear_axes_not_swapped():
 
 
 def test_bilinear_inside_a_curved_cell():
-    u, v = (2.0 - 1.0) / 2.0, (2.25 - 2.0) / 0.5
-    expected = blend(curved(1, 2), curved(3, 2), curved(1, 2.5), curved(3, 2.5), u, v)
-    assert expected == pytest.approx(16.8125)
-    assert grid.bilinear(INDEX_1, INDEX_2, table_of(curved), 2.0, 2.25) == pytest.approx(expected)
+    # The cell from (1, 2) to (3, 2.5) holds 9, 17 along index_1 and 16.625, 24.625 at y = 2.5.
+    # At (1.5, 2.4) the weights are 0.15, 0.05, 0.6 and 0.2, so the lookup is 17.1; with u and v
+    # swapped it would be 17.30625, and the curve itself gives 16.074.
+    assert grid.bilinear(INDEX_1, INDEX_2, table_of(curved), 1.5, 2.4) == pytest.approx(17.1)
 
 
 def test_bilinear_first_cell_of_curved_table():
@@ -267,29 +267,6 @@ def test_crossing_without_straddle(points):
 
 
 # ------------------------------------------------------------------------------
-# Load bands
-# ------------------------------------------------------------------------------
-
-def test_bands_at_ratio_limit():
-    assert delay.load_bands([1.0, 40.0]) == [[1.0, 40.0]]
-    assert delay.load_bands([1.0, 40.001]) == [[1.0], [40.001]]
-
-
-def test_bands_sorted_from_any_order():
-    assert delay.load_bands([40.001, 2.0, 1.0]) == [[1.0, 2.0], [40.001]]
-
-
-def test_band_measured_from_its_smallest_load():
-    assert delay.load_bands([1.0, 30.0, 45.0, 1799.0, 1801.0]) == [[1.0, 30.0], [45.0, 1799.0], [1801.0]]
-
-
-def test_kit_load_grid_bands():
-    bands = delay.load_bands(grid.geometric(grid.FIRST_LOAD_PF, 0.5))
-    assert all(band[-1] <= delay.BAND_RATIO * band[0] for band in bands)
-    assert sum(len(band) for band in bands) == 7
-
-
-# ------------------------------------------------------------------------------
 # C_max second run
 # ------------------------------------------------------------------------------
 
@@ -305,49 +282,70 @@ def test_cmax_check_past_two_percent(slowest):
 
 
 # ------------------------------------------------------------------------------
-# Settled levels and windows of a delay deck
+# Settled levels and window of a delay point
 # ------------------------------------------------------------------------------
 
 VDD = 1.8
+DEFAULT_POINT = {"rise_delay": 0.3, "fall_delay": 0.35, "rise_slew": 0.1, "fall_slew": 0.08}
 
 
-def copy_values(before_rise=0.0, after_rise=VDD, before_fall=VDD, after_fall=0.0,
-                rise_delay=0.3e-9, fall_delay=0.35e-9, rise_slew=0.1e-9, fall_slew=0.08e-9):
-    names = locals()
-    return {f"{name}_0": value for name, value in names.items()}
+def point_values(before_rise=0.0, after_rise=VDD, before_fall=VDD, after_fall=0.0,
+                 rise_delay=0.3e-9, fall_delay=0.35e-9, rise_slew=0.1e-9, fall_slew=0.08e-9):
+    return dict(locals())
 
 
 def read(values, window_ns=10.0, derate=1.0):
     ctx = SimpleNamespace(vdd=VDD, conventions=SimpleNamespace(slew_derate_from_library=derate))
-    return delay.read_copies(ctx, values, [0.01], window_ns * 1e-9, "deck")[0]
+    return delay.read_point(ctx, values, 0.01, window_ns * 1e-9, "deck")
 
 
-def test_read_copies_converts_to_ns():
-    point = read(copy_values())
-    assert point == pytest.approx({"rise_delay": 0.3, "fall_delay": 0.35, "rise_slew": 0.1, "fall_slew": 0.08})
+def test_read_point_converts_to_ns():
+    assert read(point_values()) == pytest.approx(DEFAULT_POINT)
 
 
-def test_read_copies_applies_slew_derate():
-    assert read(copy_values(), derate=0.5)["rise_slew"] == pytest.approx(0.2)
+def test_read_point_applies_slew_derate():
+    point = read(point_values(), derate=0.5)
+    assert point == pytest.approx({"rise_delay": 0.3, "fall_delay": 0.35, "rise_slew": 0.2, "fall_slew": 0.16})
 
 
 @pytest.mark.parametrize("level", ["before_rise", "after_fall"])
 def test_low_level_just_inside_and_past(level):
-    read(copy_values(**{level: 0.099 * VDD}))
-    with pytest.raises(delay.MeasurementError, match="did not settle"):
-        read(copy_values(**{level: 0.101 * VDD}))
+    assert read(point_values(**{level: 0.099 * VDD})) == pytest.approx(DEFAULT_POINT)
+    with pytest.raises(delay.WindowTooShort, match=rf"did not settle .*{level} 0.182 V"):
+        read(point_values(**{level: 0.101 * VDD}))
 
 
 @pytest.mark.parametrize("level", ["after_rise", "before_fall"])
 def test_high_level_just_inside_and_past(level):
-    read(copy_values(**{level: 0.901 * VDD}))
-    with pytest.raises(delay.MeasurementError, match="did not settle"):
-        read(copy_values(**{level: 0.899 * VDD}))
+    assert read(point_values(**{level: 0.901 * VDD})) == pytest.approx(DEFAULT_POINT)
+    with pytest.raises(delay.WindowTooShort, match=rf"did not settle .*{level} 1.62 V"):
+        read(point_values(**{level: 0.899 * VDD}))
+
+
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_window_just_long_enough_and_just_short(edge, other):
+    # Delay and slew of 1 ns each need three times 2 ns; the other edge needs far less
+    values = point_values(**{f"{edge}_delay": 1.0e-9, f"{edge}_slew": 1.0e-9})
+    point = read(values, window_ns=6.01)
+    assert point[f"{edge}_delay"] == pytest.approx(1.0)
+    assert point[f"{edge}_slew"] == pytest.approx(1.0)
+    assert point[f"{other}_delay"] == pytest.approx(DEFAULT_POINT[f"{other}_delay"])
+    assert point[f"{other}_slew"] == pytest.approx(DEFAULT_POINT[f"{other}_slew"])
+    with pytest.raises(delay.WindowTooShort, match="needs a window of 6 ns, longer than the 5.99 ns given"):
+        read(values, window_ns=5.99)
+
+
+@pytest.mark.parametrize("quantity", ["rise_delay", "fall_slew"])
+def test_settled_point_without_a_crossing(quantity):
+    values = point_values()
+    del values[quantity]
+    with pytest.raises(delay.MeasurementError, match=f"settled but {quantity} failed") as raised:
+        read(values)
+    assert not isinstance(raised.value, delay.WindowTooShort)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_window_just_long_enough_and_just_short(edge):
-    values = copy_values(**{f"{edge}_delay": 1.0e-9, f"{edge}_slew": 1.0e-9})
-    read(values, window_ns=6.01)
-    with pytest.raises(delay.MeasurementError, match="needs a window"):
-        read(values, window_ns=5.99)
+def test_negative_span_is_refused(edge):
+    values = point_values(**{f"{edge}_delay": -0.2e-9, f"{edge}_slew": 0.1e-9})
+    with pytest.raises(delay.MeasurementError, match=f"{edge} delay plus slew of -0.1 ns is not positive"):
+        read(values)

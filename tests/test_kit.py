@@ -339,3 +339,84 @@ def test_model_section(kit):
     assert section.rstrip().endswith(".endl tt")
     with pytest.raises(KitError, match="no section .lib xx"):
         kits.model_section(kit, "xx")
+
+
+# ------------------------------------------------------------------------------
+# One-section model file
+# ------------------------------------------------------------------------------
+
+def test_section_name_the_kit_lacks(kit, tmp_path):
+    with pytest.raises(KitError, match="no section .lib nokit"):
+        kits.cut_model_file(kit, "nokit", tmp_path)
+    assert not (tmp_path / "nokit.lib.spice").exists()
+
+
+def test_cut_holds_one_section_with_absolute_includes(kit, tmp_path):
+    path, text = kits.cut_model_file(kit, "tt", tmp_path / "models")
+    assert path == tmp_path / "models" / "tt.lib.spice"
+    assert path.read_text() == text
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    assert lines[0] == ".lib tt" and lines[-1] == ".endl tt"
+    assert sum(line.startswith(".lib ") for line in lines) == 1
+    includes = [line for line in lines if line.startswith(".include")]
+    assert len(includes) == 13
+    for line in includes:
+        target = Path(line.split('"')[1])
+        assert target.is_absolute() and target.is_file()
+    assert f'.include "{kit.models.parent}/corners/tt.spice"' in includes
+
+
+def test_cut_is_rewritten_only_when_it_changes(kit, tmp_path):
+    path, _ = kits.cut_model_file(kit, "tt", tmp_path)
+    path.write_text(path.read_text())
+    before = path.stat().st_mtime_ns
+    kits.cut_model_file(kit, "tt", tmp_path)
+    assert path.stat().st_mtime_ns == before
+
+    path.write_text("* edited\n")
+    _, text = kits.cut_model_file(kit, "tt", tmp_path)
+    assert path.read_text() == text
+
+
+@pytest.mark.parametrize("line, expected", [
+    (".include continuous/models_fet.spice", '.include "/kit/combined/continuous/models_fet.spice"'),
+    ('.include "corners/tt.spice"', '.include "/kit/combined/corners/tt.spice"'),
+    (".include '/elsewhere/all.spice'", '.include "/elsewhere/all.spice"'),
+    (".lib ../other.lib.spice ss", '.lib "/kit/combined/../other.lib.spice" ss'),
+    (".lib tt", ".lib tt"),
+    (".param corner_factor=1", ".param corner_factor=1"),
+])
+def test_include_paths_made_absolute(line, expected):
+    assert kits.absolute_includes(line, Path("/kit/combined")) == expected + "\n"
+
+
+INVERTER = """\
+* inverter on the {label} model file
+.lib "{models}" tt
+.temp 25
+vdd vdd 0 1.8
+vin in 0 PWL(0 0 1n 0 1.05n 1.8)
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+cl out 0 5f
+.tran 1p 3n 0 1p
+.meas tran fall_delay trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1
+.meas tran fall_slew trig v(out) val=1.44 fall=1 targ v(out) val=0.36 fall=1
+.end
+"""
+
+
+def test_cut_file_gives_identical_measures(kit, tmp_path):
+    from fortick import jobs, spice
+
+    cut, section = kits.cut_model_file(kit, "tt", tmp_path / "models")
+    netlist = tmp_path / "none.spice"
+    netlist.write_text("* devices only\n")
+    values = {}
+    for label, models in (("combined", kit.models), ("cut", cut)):
+        text = INVERTER.format(label=label, models=models)
+        deck = spice.Deck("inverter", text, ["fall_delay", "fall_slew"])
+        job = jobs.Job(f"inverter-{label}", deck, netlist, section, tmp_path / "runs")
+        values[label] = jobs.run_job(job)["values"]
+    assert 5e-12 < values["cut"]["fall_delay"] < 100e-12
+    assert values["cut"] == values["combined"]

@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import copy
+import re
 
 import pytest
 from liberty.parser import parse_liberty
 
-from fortick import cells, cli, liberty
+from fortick import cells, cli, digest, liberty
 from fortick import corner as codec
 from fortick import kit as kits
 from fortick.cells import when_text
@@ -152,12 +153,26 @@ def test_flop_group(library):
     assert text_of(state, "next_state") == "D"
 
 
+# Every state of CLK, D and Q, in the order of the catalogue, with the power cell_data gives it
+FLOP_LEAKAGE = [
+    ("!CLK&!D&!Q",  0.001),
+    ("!CLK&!D&Q",   0.002),
+    ("!CLK&D&!Q",   0.003),
+    ("!CLK&D&Q",    0.004),
+    ("CLK&!D&!Q",   0.005),
+    ("CLK&!D&Q",    0.006),
+    ("CLK&D&!Q",    0.007),
+    ("CLK&D&Q",     0.008),
+]
+
+
 def test_leakage_states(library):
     cell = only(library, "cell", FLOP)
     groups = cell.get_groups("leakage_power")
-    assert len(groups) == 8
-    assert [text_of(group, "when") for group in groups][:2] == ["!CLK&!D&!Q", "!CLK&!D&Q"]
-    assert [group["value"] for group in groups] == pytest.approx([0.001 * (index + 1) for index in range(8)])
+    written = [(text_of(group, "when"), group["value"]) for group in groups]
+    assert [when for when, _ in written] == [when for when, _ in FLOP_LEAKAGE]
+    for (_, value), (when, power) in zip(written, FLOP_LEAKAGE, strict=True):
+        assert value == pytest.approx(power), when
     assert cell["cell_leakage_power"] == pytest.approx(0.0045)
 
 
@@ -210,6 +225,80 @@ def test_output_without_arc(kit, release):
         liberty.library_text(*release, [(flop, data)], [])
 
 
+def test_leakage_rows_follow_their_states(kit, release):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    data["leakage"]["states"].reverse()
+    cell = only(parse_liberty(liberty.library_text(*release, [(flop, data)], [])), "cell", FLOP)
+    written = {text_of(group, "when"): group["value"] for group in cell.get_groups("leakage_power")}
+    assert written == pytest.approx(dict(FLOP_LEAKAGE))
+
+
+def without_leakage(data):
+    del data["leakage"]
+
+
+def without_states(data):
+    data["leakage"]["states"] = []
+
+
+def without_cell_figure(data):
+    del data["leakage"]["cell_leakage_power_nw"]
+
+
+def with_zero_cell_figure(data):
+    data["leakage"]["cell_leakage_power_nw"] = 0.0
+
+
+def without_last_state(data):
+    data["leakage"]["states"].pop()
+
+
+def with_state_twice(data):
+    data["leakage"]["states"][1] = dict(data["leakage"]["states"][0])
+
+
+def with_foreign_state(data):
+    data["leakage"]["states"][0]["when"] = "!CLK&!D&!QN"
+
+
+def with_power(value):
+    def change(data):
+        data["leakage"]["states"][3]["power_nw"] = value
+    return change
+
+
+@pytest.mark.parametrize("damage, message", [
+    (without_leakage,           "no leakage measured"),
+    (without_states,            "no leakage state measured"),
+    (without_cell_figure,       "no measured cell_leakage_power"),
+    (with_zero_cell_figure,     "no measured cell_leakage_power"),
+    (without_last_state,        "no leakage measured in state CLK&D&Q"),
+    (with_state_twice,          "state !CLK&!D&!Q is given twice"),
+    (with_foreign_state,        "'!CLK&!D&!QN' is not a state of the cell"),
+    (with_power(None),          "state !CLK&D&Q has no measured power"),
+    (with_power(float("nan")),  "state !CLK&D&Q has no measured power"),
+    (with_power(0.0),           "state !CLK&D&Q has no measured power"),
+    (with_power(-1e-6),         "state !CLK&D&Q has no measured power"),
+    (with_power("0.004"),       "state !CLK&D&Q has no measured power"),
+])
+def test_cell_without_leakage_is_not_written(kit, release, damage, message):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    damage(data)
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        liberty.library_text(*release, [(flop, data)], [])
+
+
+def test_smallest_positive_leakage_is_written(kit, release):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    data["leakage"]["states"][3]["power_nw"] = 1e-9
+    cell = only(parse_liberty(liberty.library_text(*release, [(flop, data)], [])), "cell", FLOP)
+    written = {text_of(group, "when"): group["value"] for group in cell.get_groups("leakage_power")}
+    assert written["!CLK&D&Q"] == pytest.approx(1e-9)
+
+
 def test_no_cells(release):
     with pytest.raises(LibertyError, match="no cell"):
         liberty.library_text(*release, [], [])
@@ -243,6 +332,16 @@ def cell_names(text):
 
 def test_source_holds_both_cells(two_cells):
     assert cell_names(two_cells) == [CLEAR, FLOP]
+
+
+def test_method_digest_in_header_and_cut(kit, release):
+    flop = cells.lookup("dfxtp_4")
+    method = "0123456789abcdef" * 4
+    comment = liberty.header_comment("fortick/liberty.py", "fortick liberty", "kit.lib", "lookup", method)
+    text = liberty.library_text(*release, [(flop, cell_data(kit, flop))], comment)
+    assert f" * Method digest: {method}\n" in text
+    assert digest.recorded_digest(text, "written") == method
+    assert digest.recorded_digest(liberty.cut(text, {FLOP}, "source.lib"), "cut") == method
 
 
 def test_cut_keeps_named_cells(two_cells):
@@ -285,7 +384,7 @@ def test_cut_with_text_after_cells(two_cells):
 
 def test_cut_without_comment_block(two_cells):
     bare = two_cells[two_cells.index("library ("):]
-    with pytest.raises(LibertyError):
+    with pytest.raises(LibertyError, match="no header comment to extend"):
         liberty.cut(bare, {FLOP}, "source.lib")
 
 

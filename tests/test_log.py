@@ -49,7 +49,7 @@ def without(text, name):
 
 def test_good_log():
     values = read_log(GOOD_LOG, deck(), WHERE)
-    assert values == {"rise_delay_0": pytest.approx(3.1234e-10), "fall_delay_0": pytest.approx(2.9876e-10)}
+    assert values == {"rise_delay_0": pytest.approx(3.1234e-10, rel=1e-6, abs=0), "fall_delay_0": pytest.approx(2.9876e-10, rel=1e-6, abs=0)}
 
 
 def test_source_warning_fails():
@@ -74,7 +74,7 @@ def test_failed_measure_fails():
 def test_failed_measure_allowed_to_fail():
     log = without(GOOD_LOG, "fall_delay_0") + FAILED_FALL
     values = read_log(log, deck(may_fail=["fall_delay_0"]), WHERE)
-    assert values == {"rise_delay_0": pytest.approx(3.1234e-10)}
+    assert values == {"rise_delay_0": pytest.approx(3.1234e-10, rel=1e-6, abs=0)}
 
 
 def test_allowed_failure_excuses_no_other():
@@ -182,7 +182,7 @@ def test_unfinished_copy_allowed_to_fail(tiny_job):
     job = tiny_job("slow_copy", lines, measures, may_fail=["delay_1"])
     values = jobs.run_job(job)["values"]
     assert set(values) == {"delay_0"}
-    assert values["delay_0"] == pytest.approx(1e-9 * math.log(2), rel=0.01)
+    assert values["delay_0"] == pytest.approx(1e-9 * math.log(2), rel=0.01, abs=0)
 
 
 def test_unfinished_copy_not_allowed_to_fail(tiny_job):
@@ -205,7 +205,7 @@ def test_netlist_included_from_run_folder(tmp_path):
     text = "\n".join(["* included section", f'.include "{include}"', ramp_line("in", 1 * NS, 0.01 * NS),
                       "x0 in out rc_section", ".tran 1p 10n 0 10p", *measures, ".end", ""])
     job = jobs.Job("included", Deck("included", text, ["delay_0"]), netlist, "", runs)
-    assert jobs.run_job(job)["values"]["delay_0"] == pytest.approx(1e-9 * math.log(2), rel=0.01)
+    assert jobs.run_job(job)["values"]["delay_0"] == pytest.approx(1e-9 * math.log(2), rel=0.01, abs=0)
 
 
 def test_missing_ngspice(tiny_job):
@@ -226,7 +226,7 @@ def test_second_run_reuses_result(tiny_job, monkeypatch):
 
     def refuse(*arguments, **options):
         raise AssertionError("ngspice started for a cached job")
-    monkeypatch.setattr(jobs.subprocess, "run", refuse)
+    monkeypatch.setattr(jobs.subprocess, "Popen", refuse)
 
     assert jobs.cached(job) is not None
     assert jobs.run_job(job) == first
@@ -243,6 +243,50 @@ def test_changed_netlist_changes_key(tiny_job):
     assert job.key != key
     assert job.run_folder != folder
     assert jobs.cached(job) is None
+
+
+def test_changed_runner_misses_cache(tiny_job, monkeypatch):
+    lines, measures = rc_copies("1p")
+    job = tiny_job("runner_key", lines, measures)
+    jobs.run_job(job)
+    key = job.key
+    assert jobs.cached(job) is not None
+
+    monkeypatch.setattr(jobs, "runner_digest", lambda: "0" * 64)
+    assert job.key != key
+    assert jobs.cached(job) is None
+
+
+def test_changed_ngspice_version_misses_cache(tiny_job, monkeypatch):
+    lines, measures = rc_copies("1p")
+    job = tiny_job("version_key", lines, measures)
+    jobs.run_job(job)
+    key = job.key
+
+    monkeypatch.setattr(jobs, "ngspice_version", lambda: "ngspice-44")
+    assert job.key != key
+    assert jobs.cached(job) is None
+
+
+def test_runner_digest_reads_runner_and_log_reader():
+    assert jobs.RUNNER_FILES == ("jobs.py", "spice.py")
+    jobs.runner_digest.cache_clear()
+    first = jobs.runner_digest()
+    assert len(first) == 64 and first == jobs.runner_digest()
+
+
+def test_ngspice_version_is_the_release():
+    assert jobs.ngspice_version() == "ngspice-45"
+
+
+def test_ngspice_without_version_fails(tmp_path):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'no banner here'\n")
+    fake.chmod(0o755)
+    with pytest.raises(JobError, match="gave no version"):
+        jobs.ngspice_version(str(fake))
+    with pytest.raises(JobError, match="ngspice not found"):
+        jobs.ngspice_version(str(tmp_path / "absent"))
 
 
 def test_changed_model_section_changes_key(tiny_job):
@@ -264,7 +308,50 @@ def test_garbled_result_not_reused(tiny_job):
     result.write_text(json.dumps({"key": "0" * 64, "values": {}}))
     assert jobs.cached(job) is None
 
-    assert jobs.run_job(job)["values"]["delay_0"] == pytest.approx(1e-9 * math.log(2), rel=0.01)
+    assert jobs.run_job(job)["values"]["delay_0"] == pytest.approx(1e-9 * math.log(2), rel=0.01, abs=0)
+
+
+# ------------------------------------------------------------------------------
+# Recorded figures
+# ------------------------------------------------------------------------------
+
+def test_result_records_own_cpu_and_doublings(tiny_job):
+    lines, measures = rc_copies("1p")
+    job = tiny_job("recorded", lines, measures)
+    job.attempt = 2
+    data = jobs.run_job(job)
+    assert data["window_doublings"] == 2
+    assert data["stop_extensions"] == 0
+    assert 0 < data["cpu_s"] <= data["wall_s"] + 0.05
+
+
+def test_cpu_is_the_child_own_time(tmp_path):
+    """A child that burns CPU reports it; one that sleeps reports next to none."""
+    burner = tmp_path / "burn.sh"
+    burner.write_text("#!/bin/sh\nif [ \"$2\" = burn.sp ]; then i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done; "
+                      "else sleep 0.5; fi\n")
+    burner.chmod(0o755)
+    for name, busy in (("burn.sp", True), ("sleep.sp", False)):
+        deck_path = tmp_path / name
+        deck_path.write_text("* deck\n")
+        finished = jobs.run_ngspice(str(burner), tmp_path, deck_path)
+        assert finished.returncode == 0
+        if busy:
+            assert finished.cpu_seconds > 0.1
+        else:
+            assert finished.cpu_seconds < 0.05
+
+
+def test_tally_by_item():
+    tally = jobs.new_tally()
+    jobs.add_to_tally(tally, {"cpu_s": 2.0}, False, "grid")
+    jobs.add_to_tally(tally, {"cpu_s": 3.0}, True, "grid")
+    jobs.add_to_tally(tally, {"cpu_s": 0.5}, False, "cmax")
+    jobs.add_to_tally(tally, {"cpu_s": 1.0}, False)
+    assert tally["ran"] == 3 and tally["reused"] == 1
+    assert tally["cpu_s"] == pytest.approx(3.5)
+    assert tally["items"] == {"grid": {"ran": 1, "reused": 1, "cpu_s": 2.0},
+                              "cmax": {"ran": 1, "reused": 0, "cpu_s": 0.5}}
 
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,6 @@ import math
 
 import pytest
 
-from fortick.characterise.capacitance import CapacitanceError, pins_from_charges
 from fortick.characterise.context import NS, PF
 from fortick.characterise.sequence import Schedule
 from fortick.spice import (measure_average, measure_delay, measure_energy, measure_find,
@@ -48,8 +47,8 @@ def rc_values(run_tiny):
 
 
 def test_rc_delay_is_tau_ln2(rc_values):
-    assert rc_values["rise_delay"] == pytest.approx(TAU * math.log(2), rel=0.01)
-    assert rc_values["fall_delay"] == pytest.approx(TAU * math.log(2), rel=0.01)
+    assert rc_values["rise_delay"] == pytest.approx(TAU * math.log(2), rel=0.01, abs=0)
+    assert rc_values["fall_delay"] == pytest.approx(TAU * math.log(2), rel=0.01, abs=0)
 
 
 def test_rc_slew_is_tau_ln4(rc_values):
@@ -62,7 +61,7 @@ def test_rc_level_after_one_tau(rc_values):
 
 
 def test_energy_from_ramp_source_is_c_vdd_squared(rc_values):
-    assert rc_values["energy"] == pytest.approx(CAPACITOR * VDD ** 2, rel=0.01)
+    assert rc_values["energy"] == pytest.approx(CAPACITOR * VDD ** 2, rel=0.01, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -89,9 +88,12 @@ def ramp_values(run_tiny):
         measure_delay("a_rise_b_fall", "a", "rise", "b", "fall", 0, 0.5 * VDD, 0.5 * VDD),
         measure_delay("a_fall_b_rise", "a", "fall", "b", "rise", 0, 0.5 * VDD, 0.5 * VDD),
         measure_delay("a_low_b_high", "a", "rise", "b", "fall", 0, 0.2 * VDD, 0.7 * VDD),
+        measure_delay("a_high_b_low", "a", "rise", "b", "fall", 0, 0.7 * VDD, 0.2 * VDD),
         measure_delay("a_rise_slew", "a", "rise", "a", "rise", 0, 0.2 * VDD, 0.8 * VDD),
         measure_delay("a_fall_slew", "a", "fall", "a", "fall", 0, 0.8 * VDD, 0.2 * VDD),
-        measure_delay("b_second_fall", "b", "fall", "b", "fall", 4 * NS, 0.5 * VDD, 0.5 * VDD),
+        measure_delay("b_second_fall", "b", "fall", "b", "fall", 4 * NS, 0.8 * VDD, 0.2 * VDD),
+        measure_delay("b_first_fall", "b", "fall", "b", "fall", 1 * NS, 0.8 * VDD, 0.2 * VDD),
+        measure_delay("b_rise_after", "b", "rise", "b", "rise", 4 * NS, 0.2 * VDD, 0.8 * VDD),
         measure_find("a_three_quarters", "v(a)", A_RISE_MID + A_RISE_RAMP / 4),
         measure_average("a_over_rise", "v(a)", *rise_window),
         measure_integral("a_area", "v(a)", 0, 8 * NS),
@@ -101,24 +103,28 @@ def ramp_values(run_tiny):
 
 
 def test_offset_ramps_delay(ramp_values):
-    assert ramp_values["a_rise_b_fall"] == pytest.approx(100e-12, rel=0.01)
-    assert ramp_values["a_fall_b_rise"] == pytest.approx(250e-12, rel=0.01)
+    assert ramp_values["a_rise_b_fall"] == pytest.approx(100e-12, rel=0.01, abs=0)
+    assert ramp_values["a_fall_b_rise"] == pytest.approx(250e-12, rel=0.01, abs=0)
 
 
 def test_delay_levels_on_their_own_nodes(ramp_values):
-    expected = (crossing(B_FALL_MID, B_FALL_RAMP, 0.7, "fall")
-                - crossing(A_RISE_MID, A_RISE_RAMP, 0.2, "rise"))
-    assert expected == pytest.approx(320e-12)
-    assert ramp_values["a_low_b_high"] == pytest.approx(expected, rel=0.01)
+    # A passes 20% at 2.0 - 0.3 x 1.0 = 1.70 ns and 70% at 2.0 + 0.2 x 1.0 = 2.20 ns. B falls
+    # through 70% at 2.1 - 0.2 x 0.4 = 2.02 ns and through 20% at 2.1 + 0.3 x 0.4 = 2.22 ns.
+    assert ramp_values["a_low_b_high"] == pytest.approx(320e-12, rel=0.01, abs=0)
+    assert ramp_values["a_high_b_low"] == pytest.approx(20e-12, rel=0.01, abs=0)
 
 
 def test_ramp_slew_is_six_tenths_of_swing(ramp_values):
-    assert ramp_values["a_rise_slew"] == pytest.approx(0.6 * A_RISE_RAMP, rel=0.01)
-    assert ramp_values["a_fall_slew"] == pytest.approx(0.6 * A_FALL_RAMP, rel=0.01)
+    assert ramp_values["a_rise_slew"] == pytest.approx(0.6 * A_RISE_RAMP, rel=0.01, abs=0)
+    assert ramp_values["a_fall_slew"] == pytest.approx(0.6 * A_FALL_RAMP, rel=0.01, abs=0)
 
 
 def test_delay_after_skips_earlier_edges(ramp_values):
+    # The same fall measured from 1 ns finds B's only fall, and a rise measured from 4 ns
+    # finds B's rise, so the measure from 4 ns fails only for want of a later fall
     assert "b_second_fall" not in ramp_values
+    assert ramp_values["b_first_fall"] == pytest.approx(0.6 * B_FALL_RAMP, rel=0.01, abs=0)
+    assert ramp_values["b_rise_after"] == pytest.approx(0.6 * B_RISE_RAMP, rel=0.01, abs=0)
 
 
 def test_find_and_average_on_a_ramp(ramp_values):
@@ -132,53 +138,38 @@ def test_integral_of_a_pulse(ramp_values):
 
 
 # ------------------------------------------------------------------------------
-# Charge over swing
+# Charge between the slew thresholds
 # ------------------------------------------------------------------------------
 
-PLAIN_CAPACITOR = 2e-15
+PLAIN_CAPACITOR_PF = 0.002
+SHORT_RAMP         = 0.1 * NS
+LONG_RAMP          = 0.4 * NS
 
 
 @pytest.fixture(scope="module")
 def charge_values(run_tiny):
+    """A capacitor on a 0.1 ns ramp up at 1 ns and a 0.4 ns ramp down at 3 ns."""
     schedule = Schedule(VDD, {"A": 0})
-    ramp = 0.1 * NS
-    schedule.at(1 * NS, ramp, A=1)
-    schedule.at(3 * NS, ramp, A=0)
-    lines = schedule.lines() + [f"c1 a 0 {PLAIN_CAPACITOR:g}"]
-    source = schedule.sources["A"].name
+    schedule.at(1 * NS, SHORT_RAMP, A=1)
+    schedule.at(3 * NS, LONG_RAMP, A=0)
+    lines = schedule.lines() + [f"c1 a 0 {PLAIN_CAPACITOR_PF * PF:g}"]
+    current = f"i(v{schedule.sources['A'].name})"
+
+    # A passes its thresholds 0.3 ramp times either side of each middle, at 0.97 and
+    # 1.03 ns on the 0.1 ns rise and at 2.88 and 3.12 ns on the 0.4 ns fall
     measures = [
-        measure_integral("charge_a_rise", f"i(v{source})", 0.5 * NS, 2 * NS),
-        measure_integral("charge_a_fall", f"i(v{source})", 2.5 * NS, 4 * NS),
+        measure_integral("charge_rise", current, 0.97 * NS, 1.03 * NS),
+        measure_integral("charge_fall", current, 2.88 * NS, 3.12 * NS),
+        measure_integral("charge_swing", current, 0.5 * NS, 2 * NS),
     ]
-    return run_tiny("plain_capacitor", lines, measures, stop=5 * NS, max_step=5e-12)
+    return run_tiny("plain_capacitor", lines, measures, stop=5 * NS, max_step=2e-12)
 
 
-def test_plain_capacitor_charge_over_swing(charge_values):
-    pins = pins_from_charges(charge_values, ["A"], VDD)
-    for figure in ("rise_capacitance", "fall_capacitance", "capacitance"):
-        assert pins["A"][figure] * PF == pytest.approx(PLAIN_CAPACITOR, rel=0.01)
+def test_charge_between_thresholds_is_c_times_span(charge_values):
+    charge = PLAIN_CAPACITOR_PF * PF * 0.6 * VDD
+    assert charge_values["charge_rise"] == pytest.approx(-charge, rel=0.005, abs=0)
+    assert charge_values["charge_fall"] == pytest.approx(charge, rel=0.005, abs=0)
 
 
-def test_swapped_windows_give_wrong_sign(charge_values):
-    swapped = {"charge_a_rise": charge_values["charge_a_fall"], "charge_a_fall": charge_values["charge_a_rise"]}
-    with pytest.raises(CapacitanceError, match="pin A"):
-        pins_from_charges(swapped, ["A"], VDD)
-
-
-@pytest.mark.parametrize("rise, fall", [
-    (0.0,       3.6e-15),
-    (-3.6e-15,  0.0),
-    (3.6e-15,   3.6e-15),
-    (-3.6e-15,  -3.6e-15),
-])
-def test_zero_or_negative_charge(rise, fall):
-    with pytest.raises(CapacitanceError):
-        pins_from_charges({"charge_d_rise": rise, "charge_d_fall": fall}, ["D"], VDD)
-
-
-def test_rise_and_fall_kept_apart():
-    values = {"charge_clk_rise": -2e-15 * VDD, "charge_clk_fall": 3e-15 * VDD}
-    figures = pins_from_charges(values, ["CLK"], VDD)["CLK"]
-    assert figures["rise_capacitance"] == pytest.approx(0.002)
-    assert figures["fall_capacitance"] == pytest.approx(0.003)
-    assert figures["capacitance"] == pytest.approx(0.0025)
+def test_charge_over_swing_is_c_vdd(charge_values):
+    assert charge_values["charge_swing"] == pytest.approx(-PLAIN_CAPACITOR_PF * PF * VDD, rel=0.005, abs=0)

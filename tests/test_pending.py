@@ -47,19 +47,23 @@ def test_allowed_rows(folder, key):
 # Accuracy rows
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("key", [
-    "fortick:reference",
-    "sample:reference:tt_025C_1v80",
-    "fortick:arcs",
-    "fortick:arcs:sky130_fd_sc_hd__dfxtp_4/tt_105C_1v62/CLK-Q/cell_rise/delay",
-    "sample:arcs:sky130_fd_sc_hd__dfxtp_4/*/slew",
-    "sample:arcs:*",
-    "sample:spec:receiver_delay_allowance",
-    "*:reference",
+ACCURACY_CHECK = "holds the accuracy check"
+ARC_ITEMS      = "can hold the delay and slew items of arcs"
+
+
+@pytest.mark.parametrize("key, reason", [
+    ("fortick:reference",                                                   f"{ACCURACY_CHECK} reference"),
+    ("sample:reference:tt_025C_1v80",                                       f"{ACCURACY_CHECK} reference"),
+    ("fortick:arcs",                                                        ARC_ITEMS),
+    ("fortick:arcs:sky130_fd_sc_hd__dfxtp_4/tt_105C_1v62/CLK-Q/cell_rise/delay", ARC_ITEMS),
+    ("sample:arcs:sky130_fd_sc_hd__dfxtp_4/*/slew",                         ARC_ITEMS),
+    ("sample:arcs:*",                                                       ARC_ITEMS),
+    ("sample:spec:receiver_delay_allowance",                                f"{ACCURACY_CHECK} spec"),
+    ("*:reference",                                                         f"{ACCURACY_CHECK} reference"),
 ])
-def test_accuracy_rows_refused(folder, key):
+def test_accuracy_rows_refused(folder, key, reason):
     _, problems = screen(folder, f"{key}  a reason\n")
-    assert len(problems) == 1
+    assert problems == [f"{key} {reason}"]
 
 
 def test_only_the_accuracy_row_is_named(folder):

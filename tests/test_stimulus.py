@@ -94,7 +94,9 @@ def test_ramp_centred_on_its_mid():
     stimulus.ramp(3 * NS, 0, 0.4 * NS)
     stimulus.ramp(6 * NS, 1, 1.0 * NS)
     expected = [(0.0, VDD), (2.8e-9, VDD), (3.2e-9, 0.0), (5.5e-9, 0.0), (6.5e-9, VDD)]
-    for (time, value), (want_time, want_value) in zip(pwl_points(stimulus.line()), expected):
+    points = pwl_points(stimulus.line())
+    assert len(points) == len(expected)
+    for (time, value), (want_time, want_value) in zip(points, expected, strict=True):
         assert time == pytest.approx(want_time, rel=1e-6)
         assert value == pytest.approx(want_value)
 

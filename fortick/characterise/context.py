@@ -2,15 +2,14 @@
 # context.py   One cell at one corner: netlist, models, job folder
 # ------------------------------------------------------------------------------
 
-import hashlib
 import json
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from fortick import spice
-from fortick.jobs import Job, Pool, run_folder_depth_path
-from fortick.kit import Conventions, Kit, KitError, model_section, require_file
+from fortick.jobs import Job, Pool, new_tally, run_folder_depth_path
+from fortick.kit import Conventions, Kit, KitError, cut_model_file, require_file
 from fortick.corner import Corner
 from fortick.cells import Cell
 
@@ -33,14 +32,15 @@ class Context:
     pool: Pool
     runs: Path
     results: Path
+    model_folder: Path = None
 
     def __post_init__(self):
         require_file(self.netlist, f"netlist of {self.cell.name}")
-        self.models = require_file(self.kit.models, "device model library")
-        self.section = model_section(self.kit, self.corner.process)
+        folder = self.model_folder if self.model_folder is not None else Path(self.runs) / "models"
+        self.models, self.section = cut_model_file(self.kit, self.corner.process, folder)
         self.ports = subckt_ports(self.netlist, self.cell.name)
         self.internal_nodes = subckt_nodes(self.netlist, self.cell.name, self.ports)
-        self.tally = {"ran": 0, "reused": 0, "seconds": 0.0}
+        self.tally = new_tally()
 
     @property
     def vdd(self):
@@ -72,7 +72,7 @@ class Context:
             title=f"{self.cell.name} at {self.corner.name}, {title}",
             measures=measures,
             may_fail=may_fail,
-            models=str(self.models),
+            models=run_folder_depth_path(self.runs, self.models),
             process=self.corner.process,
             netlist=run_folder_depth_path(self.runs, self.netlist),
             temp=f"{self.corner.temp:g}",
@@ -84,11 +84,14 @@ class Context:
             min_break=spice.spice_number(max_step * MIN_BREAK_SHARE),
         )
 
-    def job(self, name, deck):
-        return Job(name, deck, self.netlist, self.section, self.runs)
+    def job(self, name, deck, attempt=0):
+        return Job(name, deck, self.netlist, self.section, self.runs, attempt)
 
-    def run(self, decks):
-        return self.pool.run((self.job(name, deck) for name, deck in decks.items()), self.tally)
+    def run(self, decks, item=None, attempts=None):
+        """Values by deck name; attempts gives the window doublings behind each deck."""
+        attempts = attempts or {}
+        jobs = (self.job(name, deck, attempts.get(name, 0)) for name, deck in decks.items())
+        return self.pool.run(jobs, self.tally, item)
 
     def save(self, name, data):
         self.results.mkdir(parents=True, exist_ok=True)
@@ -135,7 +138,3 @@ def subckt_nodes(netlist, cell, ports):
     if not nodes:
         raise KitError(f"{netlist}: .subckt {cell} has no internal nets")
     return nodes
-
-
-def digest(values):
-    return hashlib.sha256(repr(values).encode()).hexdigest()[:8]

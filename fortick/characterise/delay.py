@@ -2,74 +2,95 @@
 # delay.py   Delay and slew tables, C_max search and refinement
 # ------------------------------------------------------------------------------
 
+from dataclasses import dataclass, replace
+
 from fortick.characterise import grid
-from fortick.characterise.context import NS, PF, digest
+from fortick.characterise.context import NS, PF
 from fortick.characterise.sequence import Schedule
 from fortick.spice import measure_delay, measure_find
 
-QUANTITIES      = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
-CMAX_LOADS_PF   = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
-CMAX_NEAR       = (0.96, 1.0, 1.04)
-CMAX_EXTENSIONS = 3
-CMAX_TOLERANCE  = 0.02
-SETTLED_SHARE   = 0.1
-SETTLED_AT      = 0.9
-WINDOW_FACTOR   = 3.0
-BAND_RATIO      = 40.0
+QUANTITIES       = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
+CMAX_LOADS_PF    = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
+CMAX_NEAR        = (0.96, 1.0, 1.04)
+CMAX_EXTENSIONS  = 3
+CMAX_TOLERANCE   = 0.02
+SETTLED_SHARE    = 0.1
+SETTLED_AT       = 0.9
+WINDOW_FACTOR    = 3.0
+WINDOW_DOUBLINGS = 3
+STEP_SHARE       = 0.07
+STEP_RERUNS      = 2
+LOW_PHASE_NS     = 0.5
+FIRST_EDGE_NS    = 0.1
+LOW_EDGE_NS      = 0.01
+LOW_EDGE_NS_PF   = 1.0
 
 
 class MeasurementError(RuntimeError):
     pass
 
 
+class WindowTooShort(MeasurementError):
+    """The output edge did not complete inside the window that the deck gave it."""
+
+
 # ------------------------------------------------------------------------------
-# Windows
+# Windows and steps
 # ------------------------------------------------------------------------------
 
 def estimated_edge_ns(ramp_ns, load_pf):
-    """Generous delay plus output slew; read_copies fails a deck whose window was too short."""
+    """Generous delay plus output slew; a point that needs more is run again with a longer window."""
     return 0.6 + 0.5 * ramp_ns + 5.0 * load_pf
 
 
-def estimated_slew_ns(load_pf):
-    """Low estimate of the fastest output edge into a load, which sets the time step."""
-    return 0.015 + 2.0 * load_pf
-
-
-def max_step_s(ctx, slew_ns, loads_pf):
-    """A tenth of the fastest edge in the deck, between 1 and 20 ps."""
-    fastest = min(ctx.ramp_time(slew_ns), estimated_slew_ns(min(loads_pf)) * NS)
-    return min(max(fastest / 10, 1e-12), 20e-12)
-
-
-def load_bands(loads_pf):
-    """Loads split into decks whose largest is at most BAND_RATIO times the smallest."""
-    bands = []
-    for load in sorted(loads_pf):
-        if bands and load <= BAND_RATIO * bands[-1][0]:
-            bands[-1].append(load)
-        else:
-            bands.append([load])
-    return bands
-
-
 def window_s(ctx, slew_ns, load_pf):
+    """At least three times the estimated delay plus slew, one input ramp and 1 ns."""
     ramp = ctx.ramp_time(slew_ns)
-    return max(WINDOW_FACTOR * estimated_edge_ns(ramp / NS, load_pf) * NS, 2 * ramp, 1.0 * NS)
+    return max(WINDOW_FACTOR * estimated_edge_ns(ramp / NS, load_pf) * NS, ramp, 1.0 * NS)
+
+
+def output_edge_ns(ctx, point):
+    """Fastest output edge of a measured point, as its 20 to 80% time."""
+    return min(point["rise_slew"], point["fall_slew"]) * ctx.conventions.slew_derate_from_library
+
+
+def estimated_output_edge_ns(ctx, store, load_pf):
+    """Fastest output edge at a load, from the nearest load measured at or below it.
+
+    The output slew of a flop hardly depends on the clock slew and grows with the load, so
+    the nearest smaller load gives a low estimate. Before any such point, a low line is used.
+    """
+    below = [(load, output_edge_ns(ctx, point)) for (_, load), point in store.items() if load <= load_pf]
+    if not below:
+        return LOW_EDGE_NS + LOW_EDGE_NS_PF * load_pf
+    nearest = max(load for load, _ in below)
+    return min(edge for load, edge in below if load == nearest)
+
+
+def max_step_s(slew_ns, output_edge):
+    """A tenth of the fastest edge of the point, the input slew or the output's 20 to 80% time."""
+    return STEP_SHARE * min(slew_ns, output_edge) * NS
 
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
-def flop_deck(ctx, arc, side, slew_ns, loads_pf):
-    """One deck at one input slew: a copy a load, Q rises at edge 2 and falls at edge 3."""
+def flop_deck(ctx, arc, side, slew_ns, load_pf, window, max_step, doublings=0):
+    """One copy at one slew and load: Q rises at the second clock edge and falls at the third.
+
+    Each measured edge is followed by its window. The first edge only clocks in a known 0, so
+    it gets half a window, and the setting check of read_point catches an initial Q that took
+    longer to fall. The low phase before each rising edge only lets the master take D, so CLK
+    stays fully low for LOW_PHASE_NS, doubled with the window.
+    """
     conventions = ctx.conventions
     ramp = ctx.ramp_time(slew_ns)
-    window = window_s(ctx, slew_ns, max(loads_pf))
-    first = 0.1 * NS + ramp
-    rise_edge = first + 2 * window
-    fall_edge = rise_edge + 2 * window
+    low_phase = ramp + LOW_PHASE_NS * NS * 2 ** doublings
+    setting = max(window / 2, ramp)
+    first = FIRST_EDGE_NS * NS + ramp
+    rise_edge = first + setting + low_phase
+    fall_edge = rise_edge + window + low_phase
     stop = fall_edge + window
 
     clock, data, output = arc.related, "D", arc.output
@@ -77,15 +98,18 @@ def flop_deck(ctx, arc, side, slew_ns, loads_pf):
     initial.update(side)
     schedule = Schedule(ctx.vdd, initial)
     schedule.at(first, ramp, **{clock: 1})
-    schedule.at(first + window / 2, ramp, **{data: 1})
-    schedule.at(first + window, ramp, **{clock: 0})
+    schedule.at(first + setting / 2, ramp, **{data: 1})
+    schedule.at(first + setting, ramp, **{clock: 0})
     schedule.at(rise_edge, ramp, **{clock: 1})
     schedule.at(rise_edge + window / 2, ramp, **{data: 0})
     schedule.at(rise_edge + window, ramp, **{clock: 0})
     schedule.at(fall_edge, ramp, **{clock: 1})
 
-    body = schedule.lines()
-    measures = []
+    nets = ctx.supply_nets()
+    nets.update({pin: schedule.net(pin) for pin in initial})
+    nets[output] = "out"
+    body = schedule.lines() + [ctx.instance(0, nets), f"cl out 0 {load_pf * PF:.6g}"]
+
     input_level = ctx.level(conventions.input_threshold_pct_rise)
     rise_level = ctx.level(conventions.output_threshold_pct_rise)
     fall_level = ctx.level(conventions.output_threshold_pct_fall)
@@ -95,88 +119,134 @@ def flop_deck(ctx, arc, side, slew_ns, loads_pf):
     high_fall = ctx.level(conventions.slew_upper_threshold_pct_fall)
     rise_after = rise_edge - ramp
     fall_after = fall_edge - ramp
+    clock_net = schedule.net(clock)
+    timed = [
+        measure_delay("rise_delay", clock_net, "rise", "out", "rise", rise_after, input_level, rise_level),
+        measure_delay("rise_slew", "out", "rise", "out", "rise", rise_after, low_rise, high_rise),
+        measure_delay("fall_delay", clock_net, "rise", "out", "fall", fall_after, input_level, fall_level),
+        measure_delay("fall_slew", "out", "fall", "out", "fall", fall_after, high_fall, low_fall),
+    ]
+    levels = [
+        measure_find("before_rise", "v(out)", rise_after),
+        measure_find("after_rise", "v(out)", rise_edge + SETTLED_AT * window),
+        measure_find("before_fall", "v(out)", fall_after),
+        measure_find("after_fall", "v(out)", fall_edge + SETTLED_AT * window),
+    ]
 
-    for copy, load in enumerate(loads_pf):
-        nets = ctx.supply_nets()
-        nets.update({pin: schedule.net(pin) for pin in initial})
-        nets[output] = f"out{copy}"
-        body.append(ctx.instance(copy, nets))
-        body.append(f"cl{copy} out{copy} 0 {load * PF:.6g}")
-
-        node = f"out{copy}"
-        clock_net = schedule.net(clock)
-        measures += [
-            measure_delay(f"rise_delay_{copy}", clock_net, "rise", node, "rise", rise_after, input_level, rise_level),
-            measure_delay(f"rise_slew_{copy}", node, "rise", node, "rise", rise_after, low_rise, high_rise),
-            measure_delay(f"fall_delay_{copy}", clock_net, "rise", node, "fall", fall_after, input_level, fall_level),
-            measure_delay(f"fall_slew_{copy}", node, "fall", node, "fall", fall_after, high_fall, low_fall),
-            measure_find(f"before_rise_{copy}", f"v({node})", rise_after),
-            measure_find(f"after_rise_{copy}", f"v({node})", rise_edge + SETTLED_AT * window),
-            measure_find(f"before_fall_{copy}", f"v({node})", fall_after),
-            measure_find(f"after_fall_{copy}", f"v({node})", fall_edge + SETTLED_AT * window),
-        ]
-
-    max_step = max_step_s(ctx, slew_ns, loads_pf)
-    title = f"{arc.related} to {arc.output}, slew {slew_ns:g} ns, {len(loads_pf)} loads"
-    return ctx.deck("delay", title, body, measures, stop, max_step), window
+    # An edge cut short by its window loses its crossing measures; the levels then tell why
+    may_fail = [name for name in QUANTITIES]
+    title = f"{arc.related} to {arc.output}, slew {slew_ns:g} ns, load {load_pf * 1000:.6g} fF"
+    return ctx.deck("delay", title, body, timed + levels, stop, max_step, may_fail)
 
 
-def read_copies(ctx, values, loads_pf, window, deck_name):
-    """Per-load figures in ns, after the settled-value and window checks."""
+def read_point(ctx, values, load_pf, window, deck_name):
+    """Figures in ns of one point, after the settled-level and window checks."""
     low = SETTLED_SHARE * ctx.vdd
     high = (1 - SETTLED_SHARE) * ctx.vdd
+    levels = {name: values[name] for name in ("before_rise", "after_rise", "before_fall", "after_fall")}
+    if not (levels["before_rise"] < low and levels["after_rise"] > high
+            and levels["before_fall"] > high and levels["after_fall"] < low):
+        shown = ", ".join(f"{name} {level:.3g} V" for name, level in levels.items())
+        raise WindowTooShort(f"{deck_name}: the output at {load_pf} pF did not settle to the intended "
+                             f"rails inside a window of {window / NS:.4g} ns ({shown})")
+
+    missing = [name for name in QUANTITIES if name not in values]
+    if missing:
+        raise MeasurementError(f"{deck_name}: the output settled but {', '.join(missing)} failed")
     derate = ctx.conventions.slew_derate_from_library
-    points = []
-    for copy, load in enumerate(loads_pf):
-        levels = {name: values[f"{name}_{copy}"] for name in
-                  ("before_rise", "after_rise", "before_fall", "after_fall")}
-        if not (levels["before_rise"] < low and levels["after_rise"] > high
-                and levels["before_fall"] > high and levels["after_fall"] < low):
-            raise MeasurementError(
-                f"{deck_name}: copy {copy} at {load} pF did not settle to the intended rails ({levels})"
+    point = {
+        "rise_delay": values["rise_delay"] / NS,
+        "fall_delay": values["fall_delay"] / NS,
+        "rise_slew": values["rise_slew"] / NS / derate,
+        "fall_slew": values["fall_slew"] / NS / derate,
+    }
+    for edge in ("rise", "fall"):
+        span = point[f"{edge}_delay"] + point[f"{edge}_slew"]
+        if span <= 0:
+            raise MeasurementError(f"{deck_name}: {edge} delay plus slew of {span:.4g} ns is not positive")
+        if WINDOW_FACTOR * span > window / NS:
+            raise WindowTooShort(
+                f"{deck_name}: the output at {load_pf} pF needs a window of {WINDOW_FACTOR * span:.4g} ns, "
+                f"longer than the {window / NS:.4g} ns given"
             )
-        point = {
-            "rise_delay": values[f"rise_delay_{copy}"] / NS,
-            "fall_delay": values[f"fall_delay_{copy}"] / NS,
-            "rise_slew": values[f"rise_slew_{copy}"] / NS / derate,
-            "fall_slew": values[f"fall_slew_{copy}"] / NS / derate,
-        }
-        for edge in ("rise", "fall"):
-            span = point[f"{edge}_delay"] + point[f"{edge}_slew"]
-            if span <= 0 or WINDOW_FACTOR * span > window / NS:
-                raise MeasurementError(
-                    f"{deck_name}: copy {copy} at {load} pF needs a window of {WINDOW_FACTOR * span:.3g} ns, "
-                    f"longer than the {window / NS:.3g} ns given"
-                )
-        points.append(point)
-    return points
+    return point
+
+
+@dataclass(frozen=True)
+class Trial:
+    side: dict
+    max_step: float
+    doublings: int = 0
+    step_reruns: int = 0
+
+
+def point_name(tag, side_index, slew, load, trial):
+    return (f"{tag}-side{side_index}-{slew * 1000:.4g}ps-{load * 1000:.6g}fF"
+            f"-w{trial.doublings}-s{trial.step_reruns}")
 
 
 def measure_points(ctx, arc, points, store, tag):
-    """Figures at (slew, load) points not yet in store, slowest over the side states."""
+    """Figures at (slew, load) points not yet in store, slowest over the side states.
+
+    Each point is one copy in its own deck. A point whose edge does not complete inside its
+    window is run again with the window doubled, at most WINDOW_DOUBLINGS times. A point whose
+    measured output edge turns out faster than its step allowed is run again with the step
+    that the edge sets, at most STEP_RERUNS times.
+    """
     wanted = sorted(set(points) - set(store))
-    by_slew = {}
-    for slew, load in wanted:
-        by_slew.setdefault(slew, []).append(load)
-
-    decks, plans = {}, {}
+    pending = {}
     for side_index, side in enumerate(arc.side_states):
-        for slew, loads in sorted(by_slew.items()):
-            for band in load_bands(loads):
-                name = f"{tag}-side{side_index}-{slew * 1000:.4g}ps-{digest(band)}"
-                deck, window = flop_deck(ctx, arc, side, slew, band)
-                decks[name] = deck
-                plans[name] = (slew, band, window)
-    results = ctx.run(decks)
+        for slew, load in wanted:
+            step = max_step_s(slew, estimated_output_edge_ns(ctx, store, load))
+            pending[(side_index, slew, load)] = Trial(side, step)
 
-    for name, (slew, loads, window) in plans.items():
-        for load, point in zip(loads, read_copies(ctx, results[name], loads, window, name)):
-            key = (slew, load)
-            if key in store:
-                store[key] = {q: max(store[key][q], point[q]) for q in QUANTITIES}
-            else:
-                store[key] = point
-    return len(decks)
+    found = {}
+    while pending:
+        decks, attempts, plans = {}, {}, {}
+        for (side_index, slew, load), trial in pending.items():
+            window = window_s(ctx, slew, load) * 2 ** trial.doublings
+            name = point_name(tag, side_index, slew, load, trial)
+            decks[name] = flop_deck(ctx, arc, trial.side, slew, load, window, trial.max_step, trial.doublings)
+            attempts[name] = trial.doublings
+            plans[name] = ((side_index, slew, load), trial, window)
+        results = ctx.run(decks, item=tag, attempts=attempts)
+
+        again = {}
+        for name, (key, trial, window) in plans.items():
+            _, slew, load = key
+            where = f"{ctx.runs / name}"
+            try:
+                point = read_point(ctx, results[name], load, window, where)
+            except WindowTooShort as error:
+                if trial.doublings == WINDOW_DOUBLINGS:
+                    raise MeasurementError(f"{error}; still short after {WINDOW_DOUBLINGS} doublings") from error
+                again[key] = replace(trial, doublings=trial.doublings + 1)
+                continue
+
+            needed = max_step_s(slew, output_edge_ns(ctx, point))
+            if trial.max_step > needed * (1 + 1e-9):
+                if trial.step_reruns == STEP_RERUNS:
+                    raise MeasurementError(f"{where}: a step of {trial.max_step / NS * 1000:.3g} ps is still over a "
+                                           f"tenth of the output edge after {STEP_RERUNS} reruns")
+                again[key] = replace(trial, max_step=needed, step_reruns=trial.step_reruns + 1)
+                continue
+
+            point["window_doublings"] = trial.doublings
+            point["step_reruns"] = trial.step_reruns
+            found.setdefault((slew, load), []).append(point)
+        pending = again
+
+    for key, side_points in found.items():
+        store[key] = slowest_over_sides(side_points)
+    return len(found)
+
+
+def slowest_over_sides(points):
+    """Largest of each figure over the side states, as an arc without a when condition holds."""
+    merged = {quantity: max(point[quantity] for point in points) for quantity in QUANTITIES}
+    for count in ("window_doublings", "step_reruns"):
+        merged[count] = max(point[count] for point in points)
+    return merged
 
 
 # ------------------------------------------------------------------------------
@@ -268,6 +338,9 @@ def characterise_arc(ctx, arc):
     added = {1: 0, 2: 0}
     rounds = []
     while True:
+        # The smallest slew's row first, so that every later point finds a measured output
+        # edge at or below its own load to set its step
+        measure_points(ctx, arc, [(index_1[0], y) for y in index_2], store, "grid")
         measure_points(ctx, arc, [(x, y) for x in index_1 for y in index_2], store, "grid")
         misses, tables, worst = centre_misses(ctx, arc, store, index_1, index_2)
         new_1, new_2 = grid.choose_breakpoints(index_1, index_2, list(tables.values()), misses, added)
@@ -298,4 +371,7 @@ def characterise_arc(ctx, arc):
         "cmax_slowest_slew_ns": slowest,
         "refinement": rounds,
         "remaining_misses": len(misses),
+        "points": len(store),
+        "points_with_window_doublings": sum(point["window_doublings"] > 0 for point in store.values()),
+        "points_with_step_reruns": sum(point["step_reruns"] > 0 for point in store.values()),
     }

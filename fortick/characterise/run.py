@@ -16,20 +16,19 @@ def characterise_cell(ctx, netlist_kind):
 
 
 def plan(cell):
-    """Job counts of one cell at one corner, before and at most after refinement."""
-    bands_per_slew = len(delay.load_bands(grid.geometric(grid.FIRST_LOAD_PF, 0.5)))
-    centre_bands = len(delay.load_bands(grid.centres(grid.geometric(grid.FIRST_LOAD_PF, 0.5))))
+    """Job counts of one cell at one corner, before and at most after refinement.
+
+    Each delay point is one job; a point run again with a longer window adds one job a doubling.
+    """
     sides = sum(len(arc.side_states) for arc in cell.arcs)
-    cmax = 2 * sides
-    table = grid.GRID_POINTS * bands_per_slew * sides
-    centres = (grid.GRID_POINTS - 1) * centre_bands * sides
-    added = grid.ADDED_PER_AXIS
-    refined_table = (grid.GRID_POINTS + added) * (bands_per_slew + added) * sides
-    refined_centres = (grid.GRID_POINTS + added - 1) * (centre_bands + added) * sides
+    points = grid.GRID_POINTS
+    refined = grid.GRID_POINTS + grid.ADDED_PER_AXIS
+    cmax = len(delay.CMAX_LOADS_PF) + len(delay.CMAX_NEAR)
+    cmax_most = cmax + 2 * (delay.CMAX_EXTENSIONS - 1)
     rows = [
-        ("C_max search", cmax, cmax + 2 * sides * (delay.CMAX_EXTENSIONS - 1)),
-        ("delay and slew grid", table, refined_table),
-        ("centre checks", centres, refined_centres),
+        ("C_max search", cmax * sides, cmax_most * sides),
+        ("delay and slew grid", points * points * sides, refined * refined * sides),
+        ("centre checks", (points - 1) ** 2 * sides, (refined - 1) ** 2 * sides),
         ("pin capacitance", 1, 1),
         ("leakage states", 2, 2),
     ]

@@ -1,6 +1,6 @@
 * fortick pin capacitance: $title
 * ------------------------------------------------------------------------------
-* capacitance.sp   Pin capacitance by charge over swing
+* capacitance.sp   Pin capacitance between the slew thresholds
 * ------------------------------------------------------------------------------
 .lib "$models" $process
 .include "$netlist"
@@ -18,6 +18,6 @@ $body
 .option minbreak=$min_break
 .tran $step $stop 0 $max_step
 
-* charge delivered by each pin source
+* charge, pin levels and output range of each measured edge
 $measures
 .end

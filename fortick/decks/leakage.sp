@@ -18,6 +18,6 @@ $body
 vsweep sweep 0 0
 .dc vsweep 0 1 1
 
-* supply current of each copy
+* node voltages and supply current of each copy
 $measures
 .end

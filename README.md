@@ -50,12 +50,15 @@ The fortick command has the subcommands in Table 2.
 | `fortick liberty --corner C --cells LIST` | writes liberty/sky130_fd_sc_hd__C.lib from the results |
 | `fortick sample` | cuts the locked sample cells from liberty/ into liberty/sample/ |
 | `fortick sample --check` | fails when liberty/sample/ differs from a fresh cut of liberty/ |
+| `fortick digest` | prints the method files and their digest |
+| `fortick digest --check FOLDER ...` | fails when a library in a FOLDER records no digest or another method's |
 | `fortick report --corner C` | writes reports/characterisation.md from the results |
 | `fortick pending` | prints signoff/pending and fails on a row that holds an accuracy check |
 
 LIST is `sample` (the locked cells of signoff/sample.limits.toml), `all` (those of
 signoff/fortick.limits.toml) or names separated by commas. A cell that the catalogue can't
-characterise yet is printed as left out.
+characterise yet is printed as left out. A cell whose run fails is reported, the other cells are
+still written, and the command exits with status 1.
 
 ## 4 Make targets
 
@@ -67,13 +70,31 @@ The Makefile targets are listed in Table 3.
 | `make libraries` | characterises every ready cell into build/ and rewrites liberty/ and its sample cut |
 | `make test` | runs pytest |
 | `make check-sample` | fails when liberty/sample/ is not the cut of liberty/ |
-| `make check` | tests, sample build, sample cut check, both sign-off runs |
+| `make check-digest` | fails when a library in liberty/ or liberty/sample/ was written by another method |
+| `make check` | tests, sample build, sample cut and digest checks, both sign-off runs |
 
 The committed libraries in liberty/ and liberty/sample/ are generated files. After a change to the
-method, `make libraries` regenerates them, and both are committed together.
+method, `make libraries` regenerates them, and both are committed together. Each library's header
+comment records the method digest, a sha256 over the deck templates, fortick/characterise/, the cell
+catalogue, the Liberty writer, the job runner, the stimulus builder and log reader, and the kit
+reader, so a change to any of them fails `make check-digest` until the libraries are regenerated.
 
 ## 5 Layout
 
 The repository holds the package in fortick/, its SPICE deck templates in fortick/decks/, the
-sign-off configurations and the pending list in signoff/, the written libraries in liberty/,
-tests in tests/, the design review table in doc/ and short generated reports in reports/.
+benches that sign-off runs in fortick/benches/, the sign-off configurations and the pending list
+in signoff/, the written libraries in liberty/, tests in tests/, the design review table in doc/
+and short generated reports in reports/.
+
+## 6 Sign-off benches
+
+signoff runs the project's own benches at each corner and holds their figures to spec rows. The
+benches of this release are listed in Table 4.
+
+| bench | compares | spec rows |
+|---|---|---|
+| pins | each rise and fall capacitance with a constant-current edge timed between the slew thresholds, and each leakage state with a transient held until its supply current settles | pin_capacitance (capacitance_allowance at most 1.0, 5% or 0.05 fF), pin_leakage (leakage_allowance at most 1.0, 5% or 1 pW) |
+
+Both configurations carry the pins bench. In signoff/sample.toml it judges the sample just built
+in build/sample/liberty/, and in signoff/fortick.toml the committed libraries. A cell of the
+locked cell list that the library lacks is printed as left out.
