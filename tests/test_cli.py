@@ -20,9 +20,10 @@ CLEAR  = "sky130_fd_sc_hd__dfrtp_1"
 TYPICAL, RELEASE = "tt_025C_1v80", "tt_105C_1v62"
 PLAN   = ["characterise", "--corner", TYPICAL, "--cells", "dfxtp_4", "--plan"]
 
-# Jobs of dfxtp_4 at one corner, by hand: C_max runs its six loads and three near the crossing,
-# and at most two more loads in each of two widenings; the grid is 7 by 7 points and at most
-# 9 by 9 after two added breakpoints an axis; the centres are 6 by 6 and at most 8 by 8.
+# Jobs of dfxtp_4 at one corner, counted from the grid sizes apart from the plan. C_max runs
+# its six loads and three near the crossing, and at most two more loads in each of two
+# widenings. The grid is 7 by 7 points, and at most 9 by 9 after two added breakpoints an axis.
+# The centres are 6 by 6, and at most 8 by 8.
 FLOP_PLAN = [
     ("C_max search",         9,  13),
     ("delay and slew grid",  49, 81),

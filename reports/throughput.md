@@ -17,6 +17,7 @@ The measured runs are listed in Table 1.
 | dfxtp_4 at ss_100C_1v60, not written to any library | `fortick characterise --corner ss_100C_1v60 --cells sky130_fd_sc_hd__dfxtp_4` | 117 | 34 s | 115 s |
 | sign-off of the sample, with the pins bench | `signoff run signoff/sample.toml` | signoff's own and the bench's | 12 s | 28 s |
 | sign-off of the libraries, with the pins bench and two faults | `signoff run signoff/fortick.toml` | signoff's own and the bench's | 27 s | 54 s |
+| CI from a clean clone with an empty HOME | `bash .ci/run` | 194 and signoff's | 112 s | 308 s |
 
 ## 2 Job plan
 
@@ -99,6 +100,7 @@ Table 5 sets the rest of the sample build against Table 11 of the architecture, 
 | CI sample at both corners | 50 CPU-min (with dfrtp_1) | 3.5 CPU-min | within; dfrtp_1 not yet characterised |
 | pins bench at both corners, from `signoff sim signoff/fortick.toml pins` | part of 20 CPU-min for the benches | 7.0 and 6.4 CPU-s | within |
 
-On a 2-core machine the sample's 210 CPU-s of ngspice take about 105 s, and the tests and both
-sign-off runs about 3 minutes more, so CI is estimated at about 6 minutes there. This is an
-estimate from job CPU, not a run on two cores.
+CI from a clean clone took 112 s of wall time and 308 CPU-s on 8 cores, against a budget of 20
+minutes. On a 2-core machine the same 308 CPU-s would take about 2.6 minutes if both cores stayed
+busy, so CI is estimated at under 5 minutes there, against 50 minutes. This is an estimate from
+CPU time, not a run on two cores.
