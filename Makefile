@@ -4,7 +4,7 @@
 
 VENV      ?= .venv
 PYTHON    ?= $(VENV)/bin/python
-FORTICK   ?= $(VENV)/bin/fortick
+FORTICK   ?= PYTHONPATH=$(CURDIR) $(PYTHON) -m fortick.cli
 JOBS      ?= $(shell nproc)
 CORNERS   := --corner tt_025C_1v80 --corner tt_105C_1v62
 SAMPLE    := build/sample
@@ -16,6 +16,10 @@ SHELL     := /bin/bash
 # ------------------------------------------------------------------------------
 # Environment
 # ------------------------------------------------------------------------------
+
+# The package is installed in editable form, which points at the folder that made the
+# environment. FORTICK runs the package of this folder instead, so that a copy of the
+# project, as signoff makes for a fault, runs its own code.
 
 $(VENV)/bin/fortick: pyproject.toml
 	python3.11 -m venv $(VENV)

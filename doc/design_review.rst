@@ -25,9 +25,10 @@ pending list in signoff/pending until the step lands.
 2.1 Findings
 ------------
 
-Step 1 builds the corner codec and lookup, the conventions, the stimulus
-builder and job runner, and both sign-off configurations in CI. The six findings on those parts
-are built, and the other eight land with the step that builds their part.
+Step 1 builds the corner codec and lookup, the conventions, the stimulus builder and job runner,
+and both sign-off configurations in CI, and the six findings on those parts are built. Step 3
+builds the energy of dfxtp_4 with DR8 and the swap fault of DR10. The other seven land with the
+step that builds their part.
 
 The findings are given in Table 1 in the order of delivery.
 
@@ -118,8 +119,12 @@ The findings are given in Table 1 in the order of delivery.
        such edge.
      - The CLK group has a when condition for each of the four states, with rise_power 0 where
        the rising edge toggles Q (Architecture, 4.6 Energy).
-     - An energy bench kind for that edge and a test of the sum rule.
-     - later step, on the pending list. Step 3.
+     - The energy bench compares the CLK groups "D&!Q" and "!D&Q", whose fall_power holds the
+       master's flip, with direct runs at slews off the index. tests/test_energy_sum.py takes
+       one copy through every input event and both Q edges and finds its supply energy equal to
+       the sum of the groups that bill each edge, with the load's share and leakage, within 2%.
+       tests/test_energy.py checks that this edge lands on the CLK group of its state.
+     - built in step 3
    * - DR9
      - high
      - With the capacitance-free nodes dropped, the receivers came loose, the crossing code
@@ -138,10 +143,11 @@ The findings are given in Table 1 in the order of delivery.
        and [[rebuilt]], and signoff/fortick.toml judges the committed libraries. The swap patch
        changes only how energies are assigned and reuses the copied job cache (Architecture,
        8.1 Sign-off configuration and 8.3 Faults).
-     - .ci/run runs both sign-off configurations whole. The swap_hidden_switching fault that
-       spec:internal_energy must catch comes with the energy in step 3 and is on the pending
-       list.
-     - built. CI runs both sign-off configurations whole.
+     - .ci/run runs both sign-off configurations whole. The fault swap_hidden_switching of
+       signoff/sample.toml exchanges hidden and switching energy on the rising clock where
+       energies are assigned to groups, ``make sample`` rebuilds the sample library in the
+       faulted copy from its job cache, and spec:internal_energy must fail.
+     - built. CI runs both sign-off configurations whole, and the swap fault with step 3.
    * - DR11
      - medium
      - One cell that missed its bound and was left out of the library took the receiver
@@ -288,10 +294,12 @@ The cases and their dispositions are given in Table 3.
      - A single clear energy group with no when condition cannot bill clear events that differ
        in what the master latch does. The GCLK group of dlclkp_2 on a falling clock has the
        same fault.
-     - Not built yet. Energy lands in step 5 for the clear and step 8 for GCLK. Output energy
-       groups are split by when conditions on the clock level and the inputs wherever the
-       internal latches flip differently, and the energy bench samples each such state. The
-       case stands on the pending list.
+     - Not built yet for the cells it names. The energy of dfxtp_4 lands in step 3, and its Q
+       group needs no split, because each Q edge comes from a rising clock with the master
+       already holding D. The clear of dfrtp_1 lands in step 5 and GCLK in step 8, where output
+       energy groups are split by when conditions on the clock level and the inputs wherever
+       the internal latches flip differently, and the energy bench samples each such state.
+       The case stands on the pending list.
 
 4 Findings from measurement after step 1
 ========================================

@@ -51,6 +51,75 @@ def when_text(state):
     return "&".join(name if level else f"!{name}" for name, level in state.items())
 
 
+# ------------------------------------------------------------------------------
+# Energy events
+# ------------------------------------------------------------------------------
+
+class StateError(ValueError):
+    pass
+
+
+def flop_next(state, pin, level):
+    """State of a rising-edge flop after pin moves to level; Q takes D on a rising CLK."""
+    after = dict(state, **{pin: level})
+    if pin == "CLK" and level == 1 and state["CLK"] == 0:
+        after["Q"] = state["D"]
+    return after
+
+
+NEXT_STATE = {"flop": flop_next}
+
+# Edges that bring a copy from every input low and an unknown Q to a known state
+PREPARE = {"flop": ((("CLK", 1),), {"CLK": 1, "D": 0, "Q": 0})}
+
+
+@dataclass(frozen=True)
+class Event:
+    """One input edge from one state; toggled names the outputs that it moves."""
+
+    pin: str
+    edge: str
+    before: tuple
+    after: tuple
+    toggled: tuple
+
+    @property
+    def state(self):
+        return dict(self.before)
+
+    @property
+    def level(self):
+        return 1 if self.edge == "rise" else 0
+
+    def when(self, cell):
+        """The state of the cell's other state pins, as the when condition of the pin's own group."""
+        levels = dict(self.before)
+        return when_text({name: levels[name] for name in cell.state_pins if name != self.pin})
+
+
+def next_state(cell, state, pin, level):
+    if cell.kind not in NEXT_STATE:
+        raise StateError(f"{cell.name}: no state model for kind {cell.kind}")
+    if pin not in cell.inputs:
+        raise StateError(f"{cell.name}: {pin} is not an input")
+    return NEXT_STATE[cell.kind](state, pin, level)
+
+
+def event(cell, state, pin):
+    """The edge of pin that leaves state, with the state it reaches."""
+    level = 1 - state[pin]
+    after = next_state(cell, state, pin, level)
+    toggled = tuple(name for name in cell.outputs if after[name] != state[name])
+    order = cell.state_pins
+    return Event(pin, "rise" if level else "fall", tuple((name, state[name]) for name in order),
+                 tuple((name, after[name]) for name in order), toggled)
+
+
+def energy_events(cell):
+    """Every input edge from every reachable state, in catalogue order."""
+    return [event(cell, state, pin) for state in cell.leakage_states() for pin in cell.inputs]
+
+
 FLOP_CLOCK_TO_Q = Arc("CLK", "Q", "rising_edge", "non_unate")
 
 CATALOGUE = {

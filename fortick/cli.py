@@ -16,6 +16,7 @@ from fortick import cells as catalogue
 from fortick import corner as corner_codec
 from fortick import kit as kits
 from fortick import digest, liberty, pending, report
+from fortick.characterise import energy
 from fortick.characterise import run as characterise_run
 from fortick.characterise.context import Context
 from fortick.jobs import Pool, child_cpu_seconds
@@ -206,14 +207,18 @@ def print_plan(cells, corners):
 
 def load_cell(folder, kit, cell):
     data = {}
-    for name in ("delay", "capacitance", "leakage"):
+    for name in ("delay", "capacitance", "leakage", "energy"):
         path = folder / f"{name}.json"
         try:
             data[name] = json.loads(path.read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise UsageError(f"{cell.name}: can't read {path}: {error}") from error
+    try:
+        groups = energy.groups(cell, data["delay"]["arcs"], data["energy"])
+    except (energy.EnergyError, catalogue.StateError, KeyError, TypeError) as error:
+        raise UsageError(f"{cell.name}: can't assign the energies of {folder} to groups: {error}") from error
     return {"arcs": data["delay"]["arcs"], "capacitance": data["capacitance"],
-            "leakage": data["leakage"], "area": kits.area(kit, cell.name)}
+            "leakage": data["leakage"], "energy_groups": groups, "area": kits.area(kit, cell.name)}
 
 
 def command_liberty(arguments):

@@ -57,7 +57,7 @@ def delay_template(index_1, index_2):
     return f"del_1_{len(index_1)}_{len(index_2)}"
 
 
-def header_lines(name, corner, conventions, templates, slew_index):
+def header_lines(name, corner, conventions, templates, slew_index, power_templates=(None, None)):
     c = conventions
     lines = [
         'technology("cmos");',
@@ -104,6 +104,21 @@ def header_lines(name, corner, conventions, templates, slew_index):
             'variable_2 : "total_output_net_capacitance";',
             f'index_1("{", ".join(str(n) for n in range(1, len(index_1) + 1))}");',
             f'index_2("{", ".join(str(n) for n in range(1, len(index_2) + 1))}");',
+        ])
+    power_inputs, power_outputs = power_templates
+    if power_inputs:
+        name, size = power_inputs
+        lines += group(f'power_lut_template ("{name}")', [
+            'variable_1 : "input_transition_time";',
+            f'index_1("{", ".join(str(n) for n in range(1, size + 1))}");',
+        ])
+    if power_outputs:
+        name, (rows, columns) = power_outputs
+        lines += group(f'power_lut_template ("{name}")', [
+            'variable_1 : "input_transition_time";',
+            'variable_2 : "total_output_net_capacitance";',
+            f'index_1("{", ".join(str(n) for n in range(1, rows + 1))}");',
+            f'index_2("{", ".join(str(n) for n in range(1, columns + 1))}");',
         ])
     lines += group('lu_table_template ("driver_waveform_template")', [
         'variable_1 : "input_net_transition";',
@@ -192,6 +207,53 @@ def checked_leakage(cell, data):
     return leakage
 
 
+def real_list(values, length):
+    """True for a list of exactly length real, finite numbers."""
+    return (isinstance(values, list) and len(values) == length
+            and all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                    for value in values))
+
+
+def checked_powers(cell, item, axes):
+    """Refuses a group whose index or tables are missing, misshapen or not all finite numbers."""
+    where = f"{cell.name}: internal_power of {item.get('pin')} ({item.get('when') or 'no when'})"
+    sizes = []
+    for axis in axes:
+        index = item.get(axis)
+        if not isinstance(index, list) or len(index) < 2 or not real_list(index, len(index)):
+            raise LibertyError(f"{where} has no usable {axis}")
+        sizes.append(len(index))
+    for kind in ("fall_power", "rise_power"):
+        values = item.get(kind)
+        if len(sizes) == 1:
+            good = real_list(values, sizes[0])
+        else:
+            good = isinstance(values, list) and len(values) == sizes[0] \
+                and all(real_list(row, sizes[1]) for row in values)
+        if not good:
+            raise LibertyError(f"{where}: {kind} is missing, misshapen or not all finite numbers")
+
+
+def input_power_lines(cell, item, template):
+    checked_powers(cell, item, ("index_1",))
+    body = []
+    for kind in ("fall_power", "rise_power"):
+        body += table_group(kind, template, item["index_1"], None, item[kind])
+    if item["when"]:
+        body.append(f'when : "{item["when"]}";')
+    return group("internal_power ()", body)
+
+
+def output_power_lines(cell, item, template):
+    checked_powers(cell, item, ("index_1", "index_2"))
+    body = table_group("fall_power", template, item["index_1"], item["index_2"], item["fall_power"])
+    body.append(f'related_pin : "{item["related_pin"]}";')
+    body += table_group("rise_power", template, item["index_1"], item["index_2"], item["rise_power"])
+    if item["when"]:
+        body.append(f'when : "{item["when"]}";')
+    return group("internal_power ()", body)
+
+
 def cell_lines(cell, data, conventions):
     capacitance = data["capacitance"]["pins"]
     leakage = checked_leakage(cell, data)
@@ -204,28 +266,46 @@ def cell_lines(cell, data, conventions):
     lines += state_group_lines(cell.state_group)
     lines += pg_pin_lines()
 
+    energy = data.get("energy_groups")
+    if not energy or not energy.get("inputs") or not energy.get("outputs"):
+        raise LibertyError(f"{cell.name}: no internal_power groups measured")
+    templates = conventions.template_names
+
     for pin in sorted(cell.inputs):
         if pin not in capacitance:
             raise LibertyError(f"{cell.name}: no capacitance measured for pin {pin}")
+        own = [item for item in energy["inputs"] if item["pin"] == pin]
+        if not own:
+            raise LibertyError(f"{cell.name}: no internal_power measured for pin {pin}")
         figures = capacitance[pin]
-        lines += group(f'pin ("{pin}")', [
+        body = [
             f"capacitance : {num(figures['capacitance'])};",
             f'clock : "{"true" if pin in cell.clocks else "false"}";',
             'direction : "input";',
             f"fall_capacitance : {num(figures['fall_capacitance'])};",
+        ]
+        for item in own:
+            body += input_power_lines(cell, item, templates["power_inputs"])
+        body += [
             f"max_transition : {num(conventions.default_max_transition)};",
             'related_ground_pin : "VGND";',
             'related_power_pin : "VPWR";',
             f"rise_capacitance : {num(figures['rise_capacitance'])};",
-        ])
+        ]
+        lines += group(f'pin ("{pin}")', body)
 
     for pin in sorted(cell.outputs):
         own = [arc for arc in arcs if arc["output"] == pin]
         if not own:
             raise LibertyError(f"{cell.name}: output {pin} has no measured arc")
+        powers = [item for item in energy["outputs"] if item["pin"] == pin]
+        if not powers:
+            raise LibertyError(f"{cell.name}: no internal_power measured for output {pin}")
         body = ['direction : "output";',
-                f'function : "{cell.functions[pin]}";',
-                f"max_capacitance : {num(min(arc['cmax_pf'] for arc in own))};",
+                f'function : "{cell.functions[pin]}";']
+        for item in powers:
+            body += output_power_lines(cell, item, templates["power_outputs"])
+        body += [f"max_capacitance : {num(min(arc['cmax_pf'] for arc in own))};",
                 f"max_transition : {num(conventions.default_max_transition)};",
                 'power_down_function : "(!VPWR + VGND)";',
                 'related_ground_pin : "VGND";',
@@ -250,8 +330,20 @@ def library_text(corner, conventions, cells, comment):
     if not cells:
         raise LibertyError(f"{name}: no cell to write")
 
+    # The kit names one template a kind; each table carries its own index, so the template's
+    # size is that of the first table written
+    power_inputs, power_outputs = None, None
+    for _, data in cells:
+        for item in (data.get("energy_groups") or {}).get("inputs", []):
+            if isinstance(item.get("index_1"), list):
+                power_inputs = power_inputs or (conventions.template_names["power_inputs"], len(item["index_1"]))
+        for item in (data.get("energy_groups") or {}).get("outputs", []):
+            if isinstance(item.get("index_1"), list) and isinstance(item.get("index_2"), list):
+                power_outputs = power_outputs or (conventions.template_names["power_outputs"],
+                                                  (len(item["index_1"]), len(item["index_2"])))
+
     lines = ["/*"] + [f" * {line}" if line else " *" for line in comment] + [" */"]
-    body = header_lines(name, corner, conventions, templates, slew_index)
+    body = header_lines(name, corner, conventions, templates, slew_index, (power_inputs, power_outputs))
     for cell, data in sorted(cells, key=lambda item: item[0].name):
         body.append("")
         body += cell_lines(cell, data, conventions)

@@ -5,9 +5,12 @@
 import json
 from pathlib import Path
 
+from fortick import cells as catalogue
+from fortick.characterise import energy
+
 
 ITEM_NAMES = {"cmax": "C_max search", "grid": "delay and slew grid", "centre": "centre check",
-              "capacitance": "pin capacitance", "leakage": "leakage state"}
+              "capacitance": "pin capacitance", "leakage": "leakage state", "energy": "input energy event"}
 
 
 class ReportError(RuntimeError):
@@ -66,8 +69,31 @@ def corner_section(number, build, name):
         lines += [f"| leakage over {len(powers)} states | {min(powers):.1f} to {max(powers):.1f} pW, "
                   f"mean {leakage['cell_leakage_power_nw'] * 1000:.1f} pW |",
                   f"| jobs run, job CPU | {summary['jobs_run']}, {summary['job_cpu_s']:.0f} s |", ""]
+        lines += energy_lines(cell, delay, load(folder / "energy.json"))
     for cell, reason in sorted(report.get("left_out", {}).items()):
         lines.append(f"{cell} was left out because {reason}.")
+    return lines + [""]
+
+
+def energy_lines(name, delay, events):
+    """Internal energy of each group at the middle slew, and of Q at the grid's corners."""
+    cell = catalogue.lookup(name)
+    try:
+        groups = energy.groups(cell, delay["arcs"], events)
+    except (energy.EnergyError, KeyError) as error:
+        raise ReportError(f"{name}: can't assign its energies to groups: {error}") from error
+    middle = len(events["slews"]) // 2
+    lines = [f"The internal energy of {name} is given in the table below, per group, in fJ. The input "
+             f"groups are read at the middle slew of {events['slews'][middle] * 1000:.1f} ps. Each "
+             "energy is the supply's, less leakage over its window and less the load's share on a rise.", "",
+             "| pin | related pin or when | rise | fall |", "|---|---|---|---|"]
+    for item in groups["outputs"]:
+        for row, column, where in ((0, 0, "smallest slew and load"), (-1, -1, "largest slew and load")):
+            lines.append(f"| {item['pin']} | {item['related_pin']}, {where} | "
+                         f"{item['rise_power'][row][column] * 1000:.2f} | {item['fall_power'][row][column] * 1000:.2f} |")
+    for item in groups["inputs"]:
+        lines.append(f"| {item['pin']} | {item['when']} | {item['rise_power'][middle] * 1000:.2f} | "
+                     f"{item['fall_power'][middle] * 1000:.2f} |")
     return lines + [""]
 
 

@@ -53,7 +53,7 @@ class Stimulus:
         if self.last_mid is not None:
             width = mid - self.last_mid
             shortest = max(ramp_time, self.last_ramp)
-            if width < shortest:
+            if width < shortest * (1 - 1e-9):
                 raise StimulusError(
                     f"{self.name}: pulse of {width * 1e9:.4g} ns at 50% is narrower than the "
                     f"full-swing ramp time of {shortest * 1e9:.4g} ns"
@@ -61,7 +61,11 @@ class Stimulus:
 
         start = mid - ramp_time / 2
         end = mid + ramp_time / 2
-        self.add_point(start, self.level * self.vdd)
+
+        # A pulse exactly as wide as its ramps starts where the last ramp ended
+        previous_time, previous_value = self.points[-1]
+        if not (abs(start - previous_time) <= 1e-9 * ramp_time and previous_value == self.level * self.vdd):
+            self.add_point(start, self.level * self.vdd)
         self.add_point(end, level * self.vdd)
         self.level = level
         self.last_mid = mid

@@ -8,8 +8,10 @@ import re
 from types import SimpleNamespace
 
 import pytest
+from liberty.parser import parse_liberty
 
 from fortick import cells, cli, digest
+from fortick.kit import unquote
 from fortick.characterise import run as characterise_run
 from fortick.cells import when_text
 from fortick.jobs import JobError
@@ -23,15 +25,16 @@ PLAN   = ["characterise", "--corner", TYPICAL, "--cells", "dfxtp_4", "--plan"]
 # Jobs of dfxtp_4 at one corner, counted from the grid sizes apart from the plan. C_max runs
 # its six loads and three near the crossing, and at most two more loads in each of two
 # widenings. The grid is 7 by 7 points, and at most 9 by 9 after two added breakpoints an axis.
-# The centres are 6 by 6, and at most 8 by 8.
+# The centres are 6 by 6, and at most 8 by 8. The energy events take one deck a slew.
 FLOP_PLAN = [
     ("C_max search",         9,  13),
     ("delay and slew grid",  49, 81),
     ("centre checks",        36, 64),
     ("pin capacitance",      1,  1),
     ("leakage states",       2,  2),
+    ("input energy events",  7,  7),
 ]
-FLOP_JOBS, FLOP_JOBS_AT_MOST = 97, 161
+FLOP_JOBS, FLOP_JOBS_AT_MOST = 104, 168
 
 
 @pytest.fixture(autouse=True)
@@ -143,15 +146,31 @@ def test_plan_without_cell_list(capsys):
 # Liberty from results
 # ------------------------------------------------------------------------------
 
-SLEWS = [0.01, 1.5]
-LOADS = [0.0005, 0.21]
+SLEWS        = [0.01, 1.5]
+LOADS        = [0.0005, 0.21]
+ENERGY_SLEWS = [0.01, 0.1224745, 1.5]
+RISE_ENERGY  = [[0.031, 0.034], [0.033, 0.036]]
+FALL_ENERGY  = [[0.021, 0.023], [0.022, 0.025]]
 
 
 def arc_result(cmax=0.25):
     tables = {quantity: [[0.3, 0.5], [0.4, 0.6]] for quantity in
               ("rise_delay", "fall_delay", "rise_slew", "fall_slew")}
+    tables.update(rise_energy=RISE_ENERGY, fall_energy=FALL_ENERGY)
     return {"related_pin": "CLK", "output": "Q", "timing_type": "rising_edge", "timing_sense": "non_unate",
             "index_1": SLEWS, "index_2": LOADS, "tables": tables, "cmax_pf": cmax, "remaining_misses": 0}
+
+
+def event_energy(position):
+    return [0.001 * (position + 1) + 0.0001 * slew for slew in range(len(ENERGY_SLEWS))]
+
+
+def events_result(cell):
+    """Each event that moves no output, as characterise writes it, with values of its own."""
+    held = [item for item in cells.energy_events(cell) if not item.toggled]
+    return {"slews": ENERGY_SLEWS, "load_pf": 0.05,
+            "events": [{"pin": item.pin, "edge": item.edge, "state": item.state, "energy_pj": event_energy(position)}
+                       for position, item in enumerate(held)]}
 
 
 def write_results(folder, corner, summaries, netlist="extracted", method="current"):
@@ -170,7 +189,7 @@ def write_results(folder, corner, summaries, netlist="extracted", method="curren
         pins = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0019, "capacitance": 0.0018}
                 for pin in cell.inputs}
         files = {"delay": {"arcs": [arc_result()]}, "capacitance": {"slew_ns": 0.12, "pins": pins},
-                 "leakage": {"states": states, "cell_leakage_power_nw": 0.01}}
+                 "leakage": {"states": states, "cell_leakage_power_nw": 0.01}, "energy": events_result(cell)}
         (char / name).mkdir()
         for kind, data in files.items():
             (char / name / f"{kind}.json").write_text(json.dumps(data))
@@ -225,10 +244,94 @@ def test_liberty_refuses_results_of_another_method(own_folder, capsys, method, m
     assert not (own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib").exists()
 
 
+def test_liberty_writes_the_measured_energies(own_folder):
+    write_results(own_folder, TYPICAL, {FLOP: {"cmax_pf": 0.25}})
+    assert liberty(TYPICAL) == 0
+    library = parse_liberty((own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib").read_text())
+    cell = library.get_groups("cell")[0]
+    pins = {unquote(pin.args[0]): pin for pin in cell.get_groups("pin")}
+
+    # CLK rising from !CLK&!D&!Q is the first event written and CLK falling from CLK&!D&!Q the seventh
+    clock = [group for group in pins["CLK"].get_groups("internal_power") if unquote(group["when"]) == "!D&!Q"]
+    assert len(clock) == 1
+    assert clock[0].get_groups("rise_power")[0].get_array("values").tolist() == [[0.001, 0.0011, 0.0012]]
+    assert clock[0].get_groups("fall_power")[0].get_array("values").tolist() == [[0.007, 0.0071, 0.0072]]
+
+    output = pins["Q"].get_groups("internal_power")
+    assert len(output) == 1
+    assert output[0].get_groups("rise_power")[0].get_array("values").tolist() == RISE_ENERGY
+    assert output[0].get_groups("fall_power")[0].get_array("values").tolist() == FALL_ENERGY
+
+
+def without_energy_file(folder):
+    (folder / "energy.json").unlink()
+
+
+def with_garbled_energy_file(folder):
+    (folder / "energy.json").write_text('{"slews": [0.01, 0.12')
+
+
+def edit_json(name, change):
+    def damage(folder):
+        data = json.loads((folder / f"{name}.json").read_text())
+        change(data)
+        (folder / f"{name}.json").write_text(json.dumps(data))
+    return damage
+
+
+def drop_first_event(data):
+    del data["events"][0]
+
+
+def drop_events(data):
+    del data["events"]
+
+
+def with_nan_energy(data):
+    data["events"][0]["energy_pj"][1] = float("nan")
+
+
+def with_short_energy(data):
+    del data["events"][0]["energy_pj"][-1]
+
+
+def drop_table(name):
+    def change(data):
+        del data["arcs"][0]["tables"][name]
+    return change
+
+
+ENERGY_FILE    = f"can't read build/char/{TYPICAL}/{FLOP}/energy.json"
+FIRST_EVENT    = "no energy measured for CLK from {'CLK': 0, 'D': 0, 'Q': 0}"
+FIRST_MISSHAPE = "internal_power of CLK (!D&!Q): rise_power is missing, misshapen or not all finite numbers"
+
+
+@pytest.mark.parametrize("damage, message", [
+    (without_energy_file,                             ENERGY_FILE),
+    (with_garbled_energy_file,                        ENERGY_FILE),
+    (edit_json("energy", drop_first_event),           FIRST_EVENT),
+    (edit_json("energy", drop_events),                "can't assign the energies"),
+    (edit_json("energy", with_nan_energy),            FIRST_MISSHAPE),
+    (edit_json("energy", with_short_energy),          FIRST_MISSHAPE),
+    (edit_json("delay", drop_table("rise_energy")),   "arc CLK to Q has no rise_energy table"),
+    (edit_json("delay", drop_table("fall_energy")),   "arc CLK to Q has no fall_energy table"),
+])
+def test_liberty_refuses_missing_or_garbled_energies(own_folder, capsys, damage, message):
+    write_results(own_folder, TYPICAL, {FLOP: {"cmax_pf": 0.25}})
+    damage(own_folder / "build" / "char" / TYPICAL / FLOP)
+    assert liberty(TYPICAL) == 2
+    assert message in capsys.readouterr().err
+    assert not (own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib").exists()
+
+
 @pytest.fixture
 def clear_ready(monkeypatch):
-    """dfrtp_1 taken as characterised, so that a library can hold two cells."""
-    ready = dataclasses.replace(cells.CATALOGUE[CLEAR], characterised=True, not_yet="")
+    """dfrtp_1 taken as characterised, so that a library can hold two cells.
+
+    Its events are taken as those of a plain flop, because the catalogue has no state model
+    of the clear yet.
+    """
+    ready = dataclasses.replace(cells.CATALOGUE[CLEAR], characterised=True, not_yet="", kind="flop")
     monkeypatch.setitem(cells.CATALOGUE, CLEAR, ready)
 
 

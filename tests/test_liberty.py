@@ -20,11 +20,14 @@ CLEAR = "sky130_fd_sc_hd__dfrtp_1"
 SLEWS = [0.01, 1.5]
 LOADS = [0.0005, 0.21]
 TABLES = {
-    "rise_delay": [[0.31, 0.52], [0.43, 0.67]],
-    "fall_delay": [[0.29, 0.47], [0.41, 0.63]],
-    "rise_slew":  [[0.03, 0.91], [0.05, 0.97]],
-    "fall_slew":  [[0.02, 0.71], [0.04, 0.76]],
+    "rise_delay":   [[0.31, 0.52], [0.43, 0.67]],
+    "fall_delay":   [[0.29, 0.47], [0.41, 0.63]],
+    "rise_slew":    [[0.03, 0.91], [0.05, 0.97]],
+    "fall_slew":    [[0.02, 0.71], [0.04, 0.76]],
+    "rise_energy":  [[0.0311, 0.0342], [0.0327, 0.0356]],
+    "fall_energy":  [[0.0205, 0.0233], [0.0218, 0.0249]],
 }
+POWER_SLEWS = [0.01, 0.1224745, 1.5]
 CAPACITANCE = {
     "CLK":     {"rise_capacitance": 0.0017, "fall_capacitance": 0.0019, "capacitance": 0.0018},
     "D":       {"rise_capacitance": 0.0016, "fall_capacitance": 0.0020, "capacitance": 0.0018},
@@ -32,15 +35,34 @@ CAPACITANCE = {
 }
 
 
+def input_power_groups(cell):
+    """One group a pin and state of the other state pins, each value of its own."""
+    groups = []
+    for pin in cell.inputs:
+        others = [name for name in cell.state_pins if name != pin]
+        for state in cell.leakage_states():
+            if state[pin]:
+                continue
+            first = 0.001 * (len(groups) + 1)
+            groups.append({"pin": pin, "when": when_text({name: state[name] for name in others}),
+                           "index_1": POWER_SLEWS,
+                           "rise_power": [first + 0.0001 * position for position in range(len(POWER_SLEWS))],
+                           "fall_power": [first + 0.0005 + 0.0001 * position for position in range(len(POWER_SLEWS))]})
+    return groups
+
+
 def cell_data(kit, cell, cmax=0.25):
     arc = {"related_pin": "CLK", "output": "Q", "timing_type": "rising_edge", "timing_sense": "non_unate",
            "index_1": SLEWS, "index_2": LOADS, "tables": copy.deepcopy(TABLES), "cmax_pf": cmax}
     states = [{"when": when_text(state), "power_nw": 0.001 * (index + 1)}
               for index, state in enumerate(cell.leakage_states())]
+    output = {"pin": "Q", "related_pin": "CLK", "when": "", "index_1": SLEWS, "index_2": LOADS,
+              "rise_power": copy.deepcopy(TABLES["rise_energy"]), "fall_power": copy.deepcopy(TABLES["fall_energy"])}
     return {
         "arcs": [arc],
         "capacitance": {"slew_ns": 0.1224745, "pins": {pin: dict(CAPACITANCE[pin]) for pin in cell.inputs}},
         "leakage": {"states": states, "cell_leakage_power_nw": sum(row["power_nw"] for row in states) / len(states)},
+        "energy_groups": {"inputs": input_power_groups(cell), "outputs": [output]},
         "area": kits.area(kit, cell.name),
     }
 
@@ -206,6 +228,89 @@ def test_tables_round_trip(library, kind, quantity):
 
 
 # ------------------------------------------------------------------------------
+# Internal power
+# ------------------------------------------------------------------------------
+
+# The groups of each input pin in the order written, one a state of the other state pins
+FLOP_INPUT_WHENS = {
+    "CLK": ["!D&!Q", "!D&Q", "D&!Q", "D&Q"],
+    "D":   ["!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q"],
+}
+
+# The third CLK group, as cell_data fills it
+CLK_D_NOT_Q_RISE = [0.0030, 0.0031, 0.0032]
+CLK_D_NOT_Q_FALL = [0.0035, 0.0036, 0.0037]
+
+
+def power_group(library, pin, when=None):
+    groups = only(only(library, "cell", FLOP), "pin", pin).get_groups("internal_power")
+    found = [group for group in groups if when is None or text_of(group, "when") == when]
+    assert len(found) == 1, f"{len(found)} internal_power groups of {pin} with when {when}"
+    return found[0]
+
+
+def test_input_power_whens(library):
+    for pin, whens in FLOP_INPUT_WHENS.items():
+        groups = only(only(library, "cell", FLOP), "pin", pin).get_groups("internal_power")
+        assert [text_of(group, "when") for group in groups] == whens
+        assert all(group.get("related_pin") is None for group in groups)
+
+
+@pytest.mark.parametrize("kind, values", [
+    ("rise_power",  CLK_D_NOT_Q_RISE),
+    ("fall_power",  CLK_D_NOT_Q_FALL),
+])
+def test_input_power_round_trip(library, kind, values):
+    table = only(power_group(library, "CLK", "D&!Q"), kind)
+    assert name_of(table) == "power_inputs_1"
+    assert kits.number_list(table["index_1"]) == POWER_SLEWS
+    assert table.get_array("values").tolist() == [pytest.approx(values, rel=1e-9)]
+
+
+@pytest.mark.parametrize("kind, quantity", [
+    ("rise_power",  "rise_energy"),
+    ("fall_power",  "fall_energy"),
+])
+def test_output_power_round_trip(library, kind, quantity):
+    group = power_group(library, "Q")
+    assert text_of(group, "related_pin") == "CLK"
+    assert group.get("when") is None
+    table = only(group, kind)
+    assert name_of(table) == "power_outputs_1"
+    assert kits.number_list(table["index_1"]) == SLEWS
+    assert kits.number_list(table["index_2"]) == LOADS
+    assert table.get_array("values").tolist() == TABLES[quantity]
+
+
+def template_text(template):
+    return {attribute.name: kits.number_list(attribute.value) if attribute.name.startswith("index_")
+            else kits.unquote(attribute.value) for attribute in template.attributes}
+
+
+def test_power_templates(library):
+    assert template_text(only(library, "power_lut_template", "power_inputs_1")) == {
+        "variable_1": "input_transition_time",
+        "index_1":    [1, 2, 3],
+    }
+    assert template_text(only(library, "power_lut_template", "power_outputs_1")) == {
+        "variable_1": "input_transition_time",
+        "variable_2": "total_output_net_capacitance",
+        "index_1":    [1, 2],
+        "index_2":    [1, 2],
+    }
+
+
+def test_power_templates_name_the_kit_variables(library, header_text, write_header):
+    kit_header = parse_liberty(write_header(header_text).read_text())
+    for name in ("power_inputs_1", "power_outputs_1"):
+        ours = template_text(only(library, "power_lut_template", name))
+        theirs = template_text(only(kit_header, "power_lut_template", name))
+        variables = [key for key in theirs if key.startswith("variable_")]
+        assert [ours[key] for key in variables] == [theirs[key] for key in variables]
+        assert sorted(ours) == sorted(theirs)
+
+
+# ------------------------------------------------------------------------------
 # Incomplete results
 # ------------------------------------------------------------------------------
 
@@ -283,6 +388,96 @@ def with_power(value):
     (with_power("0.004"),       "state !CLK&D&Q has no measured power"),
 ])
 def test_cell_without_leakage_is_not_written(kit, release, damage, message):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    damage(data)
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        liberty.library_text(*release, [(flop, data)], [])
+
+
+def without_energy_groups(data):
+    del data["energy_groups"]
+
+
+def with_no_input_groups(data):
+    data["energy_groups"]["inputs"] = []
+
+
+def with_no_output_groups(data):
+    data["energy_groups"]["outputs"] = []
+
+
+def without_groups_of_d(data):
+    data["energy_groups"]["inputs"] = [item for item in data["energy_groups"]["inputs"] if item["pin"] != "D"]
+
+
+def with_output_group_of_another_pin(data):
+    data["energy_groups"]["outputs"][0]["pin"] = "Q_N"
+
+
+def without_table(side, position, kind):
+    def change(data):
+        del data["energy_groups"][side][position][kind]
+    return change
+
+
+def with_table(side, position, kind, values):
+    def change(data):
+        data["energy_groups"][side][position][kind] = values
+    return change
+
+
+def with_value(side, position, kind, value):
+    def change(data):
+        table = data["energy_groups"][side][position][kind]
+        if side == "inputs":
+            table[1] = value
+        else:
+            table[1][0] = value
+    return change
+
+
+CLK_D_NOT_Q = "sky130_fd_sc_hd__dfxtp_4: internal_power of CLK (D&!Q)"
+Q_GROUP     = "sky130_fd_sc_hd__dfxtp_4: internal_power of Q (no when)"
+BAD_TABLE   = "is missing, misshapen or not all finite numbers"
+
+
+def without_index(side, position, axis):
+    def change(data):
+        del data["energy_groups"][side][position][axis]
+    return change
+
+
+@pytest.mark.parametrize("damage, message", [
+    (without_energy_groups,                                  "no internal_power groups measured"),
+    (with_no_input_groups,                                   "no internal_power groups measured"),
+    (with_no_output_groups,                                  "no internal_power groups measured"),
+    (without_groups_of_d,                                    "no internal_power measured for pin D"),
+    (with_output_group_of_another_pin,                       "no internal_power measured for output Q"),
+    (without_table("inputs", 2, "rise_power"),               f"{CLK_D_NOT_Q}: rise_power {BAD_TABLE}"),
+    (without_table("inputs", 2, "fall_power"),               f"{CLK_D_NOT_Q}: fall_power {BAD_TABLE}"),
+    (without_table("outputs", 0, "rise_power"),              f"{Q_GROUP}: rise_power {BAD_TABLE}"),
+    (without_table("outputs", 0, "fall_power"),              f"{Q_GROUP}: fall_power {BAD_TABLE}"),
+    (with_table("inputs", 2, "rise_power", [0.003, 0.0031]),  f"{CLK_D_NOT_Q}: rise_power {BAD_TABLE}"),
+    (with_table("inputs", 2, "fall_power", [0.1] * 4),         f"{CLK_D_NOT_Q}: fall_power {BAD_TABLE}"),
+    (with_table("outputs", 0, "rise_power", [[0.03, 0.034], [0.033]]),  f"{Q_GROUP}: rise_power {BAD_TABLE}"),
+    (with_table("outputs", 0, "fall_power", [[0.02, 0.023]]),           f"{Q_GROUP}: fall_power {BAD_TABLE}"),
+    (with_table("outputs", 0, "fall_power", [[0.02, 0.023]] * 3),       f"{Q_GROUP}: fall_power {BAD_TABLE}"),
+    (with_table("outputs", 0, "rise_power", [0.03, 0.034]),             f"{Q_GROUP}: rise_power {BAD_TABLE}"),
+    (with_value("inputs", 2, "fall_power", float("nan")),     f"{CLK_D_NOT_Q}: fall_power {BAD_TABLE}"),
+    (with_value("inputs", 2, "rise_power", float("inf")),     f"{CLK_D_NOT_Q}: rise_power {BAD_TABLE}"),
+    (with_value("outputs", 0, "rise_power", float("nan")),    f"{Q_GROUP}: rise_power {BAD_TABLE}"),
+    (with_value("outputs", 0, "fall_power", float("-inf")),   f"{Q_GROUP}: fall_power {BAD_TABLE}"),
+    (with_value("inputs", 2, "rise_power", None),              f"{CLK_D_NOT_Q}: rise_power {BAD_TABLE}"),
+    (with_value("inputs", 2, "rise_power", "0.003"),           f"{CLK_D_NOT_Q}: rise_power {BAD_TABLE}"),
+    (with_value("inputs", 2, "rise_power", True),              f"{CLK_D_NOT_Q}: rise_power {BAD_TABLE}"),
+    (with_table("inputs", 2, "fall_power", [[0.1, 0.2, 0.3]]), f"{CLK_D_NOT_Q}: fall_power {BAD_TABLE}"),
+    (with_table("inputs", 2, "fall_power", []),                f"{CLK_D_NOT_Q}: fall_power {BAD_TABLE}"),
+    (with_table("outputs", 0, "rise_power", []),               f"{Q_GROUP}: rise_power {BAD_TABLE}"),
+    (without_index("inputs", 2, "index_1"),                    f"{CLK_D_NOT_Q} has no usable index_1"),
+    (without_index("outputs", 0, "index_2"),                   f"{Q_GROUP} has no usable index_2"),
+])
+def test_cell_without_internal_power_is_not_written(kit, release, damage, message):
     flop = cells.lookup("dfxtp_4")
     data = cell_data(kit, flop)
     damage(data)

@@ -9,7 +9,7 @@ import pytest
 from fortick.characterise.context import NS, PF
 from fortick.characterise.sequence import Schedule
 from fortick.spice import (measure_average, measure_delay, measure_energy, measure_find,
-                           measure_integral)
+                           measure_integral, spice_number)
 
 VDD        = 1.8
 RESISTANCE = 1e3
@@ -30,11 +30,24 @@ def crossing(mid, ramp_time, fraction, edge):
 
 @pytest.fixture(scope="module")
 def rc_values(run_tiny):
-    """A fast ramp up at 1 ns and down at 15 ns into R and C."""
+    """A fast ramp up at 1 ns and down at 15 ns into R and C, and the same ramp switching a
+    second R and C between a constant supply and ground."""
     schedule = Schedule(VDD, {"IN": 0})
     schedule.at(1 * NS, FAST_RAMP, IN=1)
     schedule.at(15 * NS, FAST_RAMP, IN=0)
     lines = schedule.lines() + [f"r1 in out {RESISTANCE:g}", f"c1 out 0 {CAPACITOR:g}"]
+
+    # The pull-down senses -v(in) against a negative threshold, so it closes while IN is low
+    lines += [
+        f"vpwr pwr 0 {VDD:g}",
+        "s_up pwr mid in 0 pull_up",
+        "s_down mid 0 0 in pull_down",
+        f"r2 mid switched {RESISTANCE:g}",
+        f"c2 switched 0 {CAPACITOR:g}",
+        f".model pull_up sw vt={VDD / 2:g} vh=0.01 ron=1 roff=1e12",
+        f".model pull_down sw vt={-VDD / 2:g} vh=0.01 ron=1 roff=1e12",
+    ]
+    source = f"i(v{schedule.sources['IN'].name})"
     measures = [
         measure_delay("rise_delay", "in", "rise", "out", "rise", 0.5 * NS, 0.5 * VDD, 0.5 * VDD),
         measure_delay("rise_slew", "out", "rise", "out", "rise", 0.5 * NS, 0.2 * VDD, 0.8 * VDD),
@@ -42,6 +55,12 @@ def rc_values(run_tiny):
         measure_delay("fall_slew", "out", "fall", "out", "fall", 14 * NS, 0.8 * VDD, 0.2 * VDD),
         measure_find("one_tau", "v(out)", 1 * NS + TAU),
         measure_energy("energy", "vin", VDD, 0.5 * NS, 14 * NS),
+        measure_energy("supply_charge", "vpwr", VDD, 0.5 * NS, 14 * NS),
+        measure_energy("supply_discharge", "vpwr", VDD, 14 * NS, 29 * NS),
+
+        # The two wrong forms of measure_energy's expression
+        measure_integral("energy_sign_swapped", f"par('{spice_number(VDD)}*{source}')", 0.5 * NS, 14 * NS),
+        measure_integral("energy_without_vdd", f"par('-{source}')", 0.5 * NS, 14 * NS),
     ]
     return run_tiny("rc_section", lines, measures, stop=30 * NS)
 
@@ -52,16 +71,31 @@ def test_rc_delay_is_tau_ln2(rc_values):
 
 
 def test_rc_slew_is_tau_ln4(rc_values):
-    assert rc_values["rise_slew"] == pytest.approx(TAU * math.log(4), rel=0.01)
-    assert rc_values["fall_slew"] == pytest.approx(TAU * math.log(4), rel=0.01)
+    assert rc_values["rise_slew"] == pytest.approx(TAU * math.log(4), rel=0.01, abs=0)
+    assert rc_values["fall_slew"] == pytest.approx(TAU * math.log(4), rel=0.01, abs=0)
 
 
 def test_rc_level_after_one_tau(rc_values):
-    assert rc_values["one_tau"] == pytest.approx(VDD * (1 - math.exp(-1)), rel=0.01)
+    assert rc_values["one_tau"] == pytest.approx(VDD * (1 - math.exp(-1)), rel=0.01, abs=0)
 
 
 def test_energy_from_ramp_source_is_c_vdd_squared(rc_values):
     assert rc_values["energy"] == pytest.approx(CAPACITOR * VDD ** 2, rel=0.01, abs=0)
+
+
+def test_supply_energy_of_charge_and_discharge(rc_values):
+    assert rc_values["supply_charge"] == pytest.approx(CAPACITOR * VDD ** 2, rel=0.01, abs=0)
+    assert rc_values["supply_discharge"] == pytest.approx(0.0, rel=0, abs=0.01 * CAPACITOR * VDD ** 2)
+
+
+def test_wrong_energy_forms_miss_c_vdd_squared(rc_values):
+    # A swapped sign gives -C vdd squared and a missing vdd gives C vdd, each more than ten
+    # times the 1% that the check above allows
+    reference = CAPACITOR * VDD ** 2
+    for name in ("energy_sign_swapped", "energy_without_vdd"):
+        assert abs(rc_values[name] - reference) > 0.1 * reference, name
+    assert rc_values["energy_sign_swapped"] == pytest.approx(-reference, rel=0.01, abs=0)
+    assert rc_values["energy_without_vdd"] == pytest.approx(CAPACITOR * VDD, rel=0.01, abs=0)
 
 
 # ------------------------------------------------------------------------------

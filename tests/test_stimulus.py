@@ -63,6 +63,14 @@ def test_pulse_width_limit(slowest_ramp, width_ns, accepted):
             pulse(width_ns * NS, slowest_ramp)
 
 
+def test_pulse_as_wide_as_its_ramp_shares_a_corner(slowest_ramp):
+    points = pwl_points(pulse(slowest_ramp, slowest_ramp).line())
+    assert len(points) == 4
+    times = [time for time, _ in points]
+    assert times == sorted(set(times))
+    assert [value for _, value in points] == pytest.approx([0.0, 0.0, VDD, 0.0])
+
+
 def test_width_checked_against_slower_ramp():
     stimulus = Stimulus("d", "d", VDD, 0)
     stimulus.ramp(5 * NS, 1, 2.0 * NS)

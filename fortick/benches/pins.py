@@ -759,9 +759,8 @@ def print_leakage(rows, stream):
 # Command
 # ------------------------------------------------------------------------------
 
-def parser():
-    command = argparse.ArgumentParser(prog="python -m fortick.benches.pins",
-                                      description="pin capacitance and leakage against second simulations")
+def parser(name, description):
+    command = argparse.ArgumentParser(prog=f"python -m fortick.benches.{name}", description=description)
     command.add_argument("--liberty", required=True,
                          help="Liberty under test, where $SIGNOFF_CORNER stands for the corner's name")
     command.add_argument("--limits", required=True, help="locked limits file whose [library] cells are judged")
@@ -769,18 +768,26 @@ def parser():
     return command
 
 
-def main(argv=None, environment=None):
-    arguments = parser().parse_args(argv)
+BENCH_ERRORS = (BenchError, JobError, UsageError, kits.KitError, spice.StimulusError, spice.DeckError)
+
+
+def bench_main(name, description, run, argv=None, environment=None, errors=()):
+    """Reads the settings and the Liberty under test, runs one bench, and exits 1 on any fault."""
+    arguments = parser(name, description).parse_args(argv)
     environment = os.environ if environment is None else environment
     try:
         setting = setting_from(environment)
         library = read_library(arguments.liberty.replace("$SIGNOFF_CORNER", setting.corner))
-        print(f"pins bench at {setting.corner}: {library.path} against {setting.netlist}")
-        run_bench(library, locked_cells(arguments.limits), setting, Pool(workers=arguments.jobs, progress=False))
-    except (BenchError, JobError, UsageError, kits.KitError, spice.StimulusError, spice.DeckError) as error:
-        print(f"pins bench failed: {error}", file=sys.stderr)
+        print(f"{name} bench at {setting.corner}: {library.path} against {setting.netlist}")
+        run(library, locked_cells(arguments.limits), setting, Pool(workers=arguments.jobs, progress=False))
+    except BENCH_ERRORS + tuple(errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None, environment=None):
+    return bench_main("pins", "pin capacitance and leakage against second simulations", run_bench, argv, environment)
 
 
 if __name__ == "__main__":

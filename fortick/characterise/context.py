@@ -15,6 +15,8 @@ from fortick.cells import Cell
 
 NS = 1e-9
 PF = 1e-12
+PJ = 1e-12
+NW = 1e-9
 
 # ngspice aborts with "timestep too small" where a run of maximum steps ends a rounding
 # error short of a PWL corner; a minimum breakpoint distance of a thousandth of the step
@@ -22,8 +24,28 @@ PF = 1e-12
 MIN_BREAK_SHARE = 1e-3
 
 
+class CellDecks:
+    """Levels, ramps and instances of one cell, for a context with cell, vdd, conventions and ports."""
+
+    def ramp_time(self, slew_ns):
+        return self.conventions.full_swing_time(slew_ns) * NS
+
+    def level(self, percent):
+        return self.vdd * percent / 100.0
+
+    def supply_nets(self, power="VPWR", ground="VGND"):
+        """Supply pins of one copy: VPB tied to VPWR and VNB to VGND."""
+        return {"VPWR": power, "VPB": power, "VGND": ground, "VNB": ground}
+
+    def instance(self, copy, nets):
+        missing = [port for port in self.ports if port not in nets]
+        if missing:
+            raise KitError(f"copy {copy} of {self.cell.name} leaves ports {', '.join(missing)} unconnected")
+        return f"x{copy} " + " ".join(nets[port] for port in self.ports) + f" {self.cell.name}"
+
+
 @dataclass
-class Context:
+class Context(CellDecks):
     kit: Kit
     corner: Corner
     conventions: Conventions
@@ -46,25 +68,19 @@ class Context:
     def vdd(self):
         return self.corner.vdd
 
-    def ramp_time(self, slew_ns):
-        return self.conventions.full_swing_time(slew_ns) * NS
-
-    def level(self, percent):
-        return self.vdd * percent / 100.0
+    def leakage_w(self, levels):
+        """Leakage power in W of the measured state that agrees with levels on every state pin."""
+        rows = getattr(self, "leakage", None)
+        if not rows:
+            raise KitError(f"{self.cell.name}: leakage is needed before energy and is not measured yet")
+        for row in rows["states"]:
+            if all(row["state"].get(pin) == levels.get(pin) for pin in self.cell.state_pins):
+                return row["power_nw"] * NW
+        raise KitError(f"{self.cell.name}: no leakage state measured for {levels}")
 
     # --------------------------------------------------------------------------
     # Decks and jobs
     # --------------------------------------------------------------------------
-
-    def supply_nets(self, power="VPWR", ground="VGND"):
-        """Supply pins of one copy: VPB tied to VPWR and VNB to VGND."""
-        return {"VPWR": power, "VPB": power, "VGND": ground, "VNB": ground}
-
-    def instance(self, copy, nets):
-        missing = [port for port in self.ports if port not in nets]
-        if missing:
-            raise KitError(f"copy {copy} of {self.cell.name} leaves ports {', '.join(missing)} unconnected")
-        return f"x{copy} " + " ".join(nets[port] for port in self.ports) + f" {self.cell.name}"
 
     def deck(self, template, title, body, measures, stop, max_step, may_fail=()):
         return spice.fill(

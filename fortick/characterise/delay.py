@@ -5,11 +5,13 @@
 from dataclasses import dataclass, replace
 
 from fortick.characterise import grid
-from fortick.characterise.context import NS, PF
+from fortick.characterise.context import NS, PF, PJ
 from fortick.characterise.sequence import Schedule
-from fortick.spice import measure_delay, measure_find
+from fortick.spice import measure_delay, measure_energy, measure_find, measure_integral, spice_number
 
 QUANTITIES       = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
+ENERGIES         = ("rise_energy", "fall_energy")
+TABLES           = QUANTITIES + ENERGIES
 CMAX_LOADS_PF    = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
 CMAX_NEAR        = (0.96, 1.0, 1.04)
 CMAX_EXTENSIONS  = 3
@@ -19,8 +21,10 @@ SETTLED_AT       = 0.9
 WINDOW_FACTOR    = 3.0
 WINDOW_DOUBLINGS = 3
 STEP_SHARE       = 0.07
+INPUT_STEP_SHARE = 0.1
+SPAN_PER_RAMP    = 0.25
 STEP_RERUNS      = 2
-LOW_PHASE_NS     = 0.5
+LOW_PHASE_NS     = 1.0
 FIRST_EDGE_NS    = 0.1
 LOW_EDGE_NS      = 0.01
 LOW_EDGE_NS_PF   = 1.0
@@ -39,14 +43,37 @@ class WindowTooShort(MeasurementError):
 # ------------------------------------------------------------------------------
 
 def estimated_edge_ns(ramp_ns, load_pf):
-    """Generous delay plus output slew; a point that needs more is run again with a longer window."""
+    """Generous delay plus output slew, before any point is measured."""
     return 0.6 + 0.5 * ramp_ns + 5.0 * load_pf
 
 
-def window_s(ctx, slew_ns, load_pf):
-    """At least three times the estimated delay plus slew, one input ramp and 1 ns."""
+def estimated_span_ns(ctx, store, slew_ns, load_pf):
+    """Delay plus slew of a point, from the nearest load measured at or above its own.
+
+    Both grow with the load, so the nearest larger load is a high estimate. A slower clock
+    ramp adds at most SPAN_PER_RAMP of its extra ramp time, from the fastest slew measured
+    there. A point that needs more is run again with a longer window.
+    """
+    above = [load for (_, load) in store if load >= load_pf]
+    if not above:
+        return estimated_edge_ns(ctx.ramp_time(slew_ns) / NS, load_pf)
+    nearest = min(above)
+    slews = [slew for (slew, load) in store if load == nearest and slew <= slew_ns]
+    if not slews:
+        return estimated_edge_ns(ctx.ramp_time(slew_ns) / NS, load_pf)
+    reference = min(slews)
+    point = store[(reference, nearest)]
+    span = max(point["rise_delay"] + point["rise_slew"], point["fall_delay"] + point["fall_slew"])
+    extra = (ctx.ramp_time(slew_ns) - ctx.ramp_time(reference)) / NS
+    return span + SPAN_PER_RAMP * extra
+
+
+def window_s(ctx, slew_ns, load_pf, store=None):
+    """Three times the estimated delay plus slew after the energy window opens, half a ramp
+    before the clock's 50% point, and at least one ramp and 1 ns."""
     ramp = ctx.ramp_time(slew_ns)
-    return max(WINDOW_FACTOR * estimated_edge_ns(ramp / NS, load_pf) * NS, ramp, 1.0 * NS)
+    span = estimated_span_ns(ctx, store or {}, slew_ns, load_pf) * NS
+    return max(WINDOW_FACTOR * span + ramp / 2, ramp, 1.0 * NS)
 
 
 def output_edge_ns(ctx, point):
@@ -68,47 +95,79 @@ def estimated_output_edge_ns(ctx, store, load_pf):
 
 
 def max_step_s(slew_ns, output_edge):
-    """A tenth of the fastest edge of the point, the input slew or the output's 20 to 80% time."""
-    return STEP_SHARE * min(slew_ns, output_edge) * NS
+    """At most a tenth of the fastest edge of the point, the input slew or the output's 20 to
+    80% time. The output takes a finer share, because its crossings are read between steps,
+    while the input is a straight ramp whose corners are breakpoints."""
+    return min(INPUT_STEP_SHARE * slew_ns, STEP_SHARE * output_edge) * NS
 
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
-def flop_deck(ctx, arc, side, slew_ns, load_pf, window, max_step, doublings=0):
-    """One copy at one slew and load: Q rises at the second clock edge and falls at the third.
+@dataclass(frozen=True)
+class Timeline:
+    """Edge times of one point's deck, in seconds, by the 50% point of each ramp."""
 
-    Each measured edge is followed by its window. The first edge only clocks in a known 0, so
-    it gets half a window, and the setting check of read_point catches an initial Q that took
-    longer to fall. The low phase before each rising edge only lets the master take D, so CLK
-    stays fully low for LOW_PHASE_NS, doubled with the window.
+    ramp:      float
+    window:    float
+    first:     float
+    setting:   float
+    rise_edge: float
+    fall_edge: float
+    stop:      float
+
+    @property
+    def rise_energy(self):
+        return (self.rise_edge - self.ramp / 2, self.rise_edge + self.window - self.ramp / 2)
+
+    @property
+    def fall_energy(self):
+        return (self.fall_edge - self.ramp / 2, self.fall_edge + self.window - self.ramp / 2)
+
+
+def timeline(ctx, slew_ns, window, doublings=0):
+    """Each measured clock edge is followed by its window, and its energy window ends before
+    the next edge of any input starts.
+
+    The first edge only clocks in a known 0, so it gets half a window, and the setting check of
+    read_point catches an initial Q that took longer to fall. D changes after the rise window,
+    while CLK is still high, so the master takes it only when CLK falls. The low phase before
+    each rising edge only lets the master take D, so CLK stays fully low for LOW_PHASE_NS,
+    doubled with the window.
     """
-    conventions = ctx.conventions
     ramp = ctx.ramp_time(slew_ns)
     low_phase = ramp + LOW_PHASE_NS * NS * 2 ** doublings
     setting = max(window / 2, ramp)
     first = FIRST_EDGE_NS * NS + ramp
     rise_edge = first + setting + low_phase
-    fall_edge = rise_edge + window + low_phase
-    stop = fall_edge + window
+    fall_edge = rise_edge + window + ramp + low_phase
+    return Timeline(ramp, window, first, setting, rise_edge, fall_edge, fall_edge + window)
+
+
+def flop_deck(ctx, arc, side, slew_ns, load_pf, window, max_step, doublings=0):
+    """One copy at one slew and load: Q rises at the second clock edge and falls at the third."""
+    conventions = ctx.conventions
+    times = timeline(ctx, slew_ns, window, doublings)
+    ramp, rise_edge, fall_edge = times.ramp, times.rise_edge, times.fall_edge
 
     clock, data, output = arc.related, "D", arc.output
     initial = {clock: 0, data: 0}
     initial.update(side)
     schedule = Schedule(ctx.vdd, initial)
-    schedule.at(first, ramp, **{clock: 1})
-    schedule.at(first + setting / 2, ramp, **{data: 1})
-    schedule.at(first + setting, ramp, **{clock: 0})
+    schedule.at(times.first, ramp, **{clock: 1})
+    schedule.at(times.first + times.setting / 2, ramp, **{data: 1})
+    schedule.at(times.first + times.setting, ramp, **{clock: 0})
     schedule.at(rise_edge, ramp, **{clock: 1})
-    schedule.at(rise_edge + window / 2, ramp, **{data: 0})
-    schedule.at(rise_edge + window, ramp, **{clock: 0})
+    schedule.at(rise_edge + window, ramp, **{data: 0})
+    schedule.at(rise_edge + window + ramp, ramp, **{clock: 0})
     schedule.at(fall_edge, ramp, **{clock: 1})
 
     nets = ctx.supply_nets()
     nets.update({pin: schedule.net(pin) for pin in initial})
     nets[output] = "out"
-    body = schedule.lines() + [ctx.instance(0, nets), f"cl out 0 {load_pf * PF:.6g}"]
+    # The load hangs from a 0 V source, whose current gives the charge that the load draws
+    body = schedule.lines() + [ctx.instance(0, nets), "vload out load 0", f"cl load 0 {load_pf * PF:.6g}"]
 
     input_level = ctx.level(conventions.input_threshold_pct_rise)
     rise_level = ctx.level(conventions.output_threshold_pct_rise)
@@ -132,15 +191,26 @@ def flop_deck(ctx, arc, side, slew_ns, load_pf, window, max_step, doublings=0):
         measure_find("before_fall", "v(out)", fall_after),
         measure_find("after_fall", "v(out)", fall_edge + SETTLED_AT * window),
     ]
+    energies = []
+    for edge, (start, stop) in (("rise", times.rise_energy), ("fall", times.fall_energy)):
+        energies += [
+            measure_energy(f"{edge}_supply", "vpwr", ctx.vdd, start, stop),
+            measure_integral(f"{edge}_load", f"par('{spice_number(ctx.vdd)}*i(vload)')", start, stop),
+        ]
 
     # An edge cut short by its window loses its crossing measures; the levels then tell why
     may_fail = [name for name in QUANTITIES]
     title = f"{arc.related} to {arc.output}, slew {slew_ns:g} ns, load {load_pf * 1000:.6g} fF"
-    return ctx.deck("delay", title, body, timed + levels, stop, max_step, may_fail)
+    return ctx.deck("delay", title, body, timed + levels + energies, times.stop, max_step, may_fail)
 
 
-def read_point(ctx, values, load_pf, window, deck_name):
-    """Figures in ns of one point, after the settled-level and window checks."""
+def read_point(ctx, values, load_pf, window, deck_name, ramp=0.0):
+    """Figures in ns of one point, after the settled-level and window checks.
+
+    The energy window of an edge opens half a ramp before its clock's 50% point, so the part
+    of the window after that point, window less half a ramp, must hold three times the delay
+    plus slew.
+    """
     low = SETTLED_SHARE * ctx.vdd
     high = (1 - SETTLED_SHARE) * ctx.vdd
     levels = {name: values[name] for name in ("before_rise", "after_rise", "before_fall", "after_fall")}
@@ -164,12 +234,32 @@ def read_point(ctx, values, load_pf, window, deck_name):
         span = point[f"{edge}_delay"] + point[f"{edge}_slew"]
         if span <= 0:
             raise MeasurementError(f"{deck_name}: {edge} delay plus slew of {span:.4g} ns is not positive")
-        if WINDOW_FACTOR * span > window / NS:
+        if WINDOW_FACTOR * span > (window - ramp / 2) / NS:
             raise WindowTooShort(
                 f"{deck_name}: the output at {load_pf} pF needs a window of {WINDOW_FACTOR * span:.4g} ns, "
-                f"longer than the {window / NS:.4g} ns given"
+                f"longer than the {(window - ramp / 2) / NS:.4g} ns given"
             )
     return point
+
+
+def point_energies(ctx, values, side, times, deck_name):
+    """Internal energy in pJ of the Q rise and fall of one point.
+
+    Each is the supply energy over the edge's energy window, less the leakage of the state
+    before the edge over the window and, on the rise, less vdd times the charge that the load
+    drew. Both integrals run over the same time points, so at C_max, where the load takes
+    thirty times the cell's own energy, their step errors cancel instead of adding.
+    """
+    before = {"rise": {"CLK": 0, "D": 1, "Q": 0}, "fall": {"CLK": 0, "D": 0, "Q": 1}}
+    energies = {}
+    for edge, (start, stop) in (("rise", times.rise_energy), ("fall", times.fall_energy)):
+        missing = [name for name in (f"{edge}_supply", f"{edge}_load") if name not in values]
+        if missing:
+            raise MeasurementError(f"{deck_name}: {', '.join(missing)} missing")
+        leakage = ctx.leakage_w(dict(before[edge], **side)) * (stop - start)
+        load = values["rise_load"] if edge == "rise" else 0.0
+        energies[f"{edge}_energy"] = (values[f"{edge}_supply"] - leakage - load) / PJ
+    return energies
 
 
 @dataclass(frozen=True)
@@ -204,7 +294,7 @@ def measure_points(ctx, arc, points, store, tag):
     while pending:
         decks, attempts, plans = {}, {}, {}
         for (side_index, slew, load), trial in pending.items():
-            window = window_s(ctx, slew, load) * 2 ** trial.doublings
+            window = window_s(ctx, slew, load, store) * 2 ** trial.doublings
             name = point_name(tag, side_index, slew, load, trial)
             decks[name] = flop_deck(ctx, arc, trial.side, slew, load, window, trial.max_step, trial.doublings)
             attempts[name] = trial.doublings
@@ -215,8 +305,9 @@ def measure_points(ctx, arc, points, store, tag):
         for name, (key, trial, window) in plans.items():
             _, slew, load = key
             where = f"{ctx.runs / name}"
+            times = timeline(ctx, slew, window, trial.doublings)
             try:
-                point = read_point(ctx, results[name], load, window, where)
+                point = read_point(ctx, results[name], load, window, where, times.ramp)
             except WindowTooShort as error:
                 if trial.doublings == WINDOW_DOUBLINGS:
                     raise MeasurementError(f"{error}; still short after {WINDOW_DOUBLINGS} doublings") from error
@@ -231,6 +322,7 @@ def measure_points(ctx, arc, points, store, tag):
                 again[key] = replace(trial, max_step=needed, step_reruns=trial.step_reruns + 1)
                 continue
 
+            point.update(point_energies(ctx, results[name], trial.side, times, where))
             point["window_doublings"] = trial.doublings
             point["step_reruns"] = trial.step_reruns
             found.setdefault((slew, load), []).append(point)
@@ -243,7 +335,7 @@ def measure_points(ctx, arc, points, store, tag):
 
 def slowest_over_sides(points):
     """Largest of each figure over the side states, as an arc without a when condition holds."""
-    merged = {quantity: max(point[quantity] for point in points) for quantity in QUANTITIES}
+    merged = {quantity: max(point[quantity] for point in points) for quantity in TABLES}
     for count in ("window_doublings", "step_reruns"):
         merged[count] = max(point[count] for point in points)
     return merged
@@ -311,16 +403,17 @@ def centre_misses(ctx, arc, store, index_1, index_2):
     centres_2 = grid.centres(index_2)
     measure_points(ctx, arc, [(x, y) for x in centres_1 for y in centres_2], store, "centre")
 
-    tables = {quantity: table(store, index_1, index_2, quantity) for quantity in QUANTITIES}
+    tables = {quantity: table(store, index_1, index_2, quantity) for quantity in TABLES}
     misses, worst = [], []
     for i, x in enumerate(centres_1):
         for j, y in enumerate(centres_2):
             cell_worst = 0.0
-            for quantity in QUANTITIES:
+            for quantity in TABLES:
                 measured = store[(x, y)][quantity]
                 looked_up = grid.bilinear(index_1, index_2, tables[quantity], x, y)
                 error = abs(looked_up - measured)
-                share = error / grid.allowed_error(measured)
+                floor = grid.ERROR_PJ if quantity in ENERGIES else grid.ERROR_NS
+                share = error / grid.allowed_error(measured, floor)
                 cell_worst = max(cell_worst, share)
                 worst.append({"slew": x, "load": y, "quantity": quantity,
                               "measured": measured, "lookup": looked_up, "share": share})

@@ -10,6 +10,7 @@ FIRST_SLEW_NS    = 0.010
 FIRST_LOAD_PF    = 0.0005
 ERROR_PCT        = 5.0
 ERROR_NS         = 0.002
+ERROR_PJ         = 0.002
 REFINE_SHARE     = 0.5
 ADDED_PER_AXIS   = 2
 
@@ -33,12 +34,13 @@ def bilinear(index_1, index_2, values, x, y):
     return float(lookup([[x, y]])[0])
 
 
-def allowed_error(reference):
-    return max(ERROR_PCT / 100.0 * abs(reference), ERROR_NS)
+def allowed_error(reference, floor=ERROR_NS):
+    """5% of the reference or the floor, 2 ps for times and 2 fJ for energies in pJ."""
+    return max(ERROR_PCT / 100.0 * abs(reference), floor)
 
 
-def refine_limit(reference):
-    return REFINE_SHARE * allowed_error(reference)
+def refine_limit(reference, floor=ERROR_NS):
+    return REFINE_SHARE * allowed_error(reference, floor)
 
 
 def centres(axis):

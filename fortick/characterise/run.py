@@ -2,17 +2,21 @@
 # run.py   Every table of one cell, and the job plan
 # ------------------------------------------------------------------------------
 
-from fortick.characterise import capacitance, delay, grid, leakage
+from fortick.characterise import capacitance, delay, energy, grid, leakage
 
 
 def characterise_cell(ctx, netlist_kind):
+    """Leakage comes first, because every energy is taken less the leakage over its window."""
+    states = leakage.characterise(ctx)
+    ctx.save("leakage", states)
+    ctx.leakage = states
     arcs = [delay.characterise_arc(ctx, arc) for arc in ctx.cell.arcs]
     ctx.save("delay", {"arcs": arcs})
     pins = capacitance.characterise(ctx)
     ctx.save("capacitance", pins)
-    states = leakage.characterise(ctx)
-    ctx.save("leakage", states)
-    return {"arcs": arcs, "capacitance": pins, "leakage": states, "netlist": netlist_kind}
+    events = energy.characterise(ctx, energy.energy_slews(ctx.conventions))
+    ctx.save("energy", events)
+    return {"arcs": arcs, "capacitance": pins, "leakage": states, "energy": events, "netlist": netlist_kind}
 
 
 def plan(cell):
@@ -31,5 +35,6 @@ def plan(cell):
         ("centre checks", (points - 1) ** 2 * sides, (refined - 1) ** 2 * sides),
         ("pin capacitance", 1, 1),
         ("leakage states", 2, 2),
+        ("input energy events", grid.GRID_POINTS, grid.GRID_POINTS),
     ]
     return rows

@@ -1,0 +1,536 @@
+# ------------------------------------------------------------------------------
+# energy.py   Energy bench: internal power simulated again off the grid
+# ------------------------------------------------------------------------------
+
+import bisect
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from fortick import cells as catalogue
+from fortick import kit as kits
+from fortick import spice
+from fortick.benches import pins
+from fortick.benches.pins import BenchError, Point, finite, positive
+from fortick.characterise import delay, energy, grid
+from fortick.characterise.context import MIN_BREAK_SHARE, PF, PJ, CellDecks, subckt_ports
+from fortick.jobs import Job, Pool
+
+ENERGY_PCT       = 5.0
+ENERGY_FLOOR     = 2e-15
+
+# Interval of each axis whose centre is simulated; -1 is the last interval
+OUTPUT_INTERVALS = ((1, 2), (3, 4), (-1, -1))
+INPUT_INTERVALS  = (1, 3, -1)
+
+FEMTOJOULE       = 1e-15
+FEMTOFARAD       = 1e-15
+EDGES            = ("rise", "fall")
+TABLES           = ("rise_power", "fall_power")
+VOLTAGE_UNITS    = {"1v": 1.0, "1mv": 1e-3}
+THRESHOLDS       = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                    "output_threshold_pct_rise", "output_threshold_pct_fall",
+                    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+
+
+# ------------------------------------------------------------------------------
+# Points
+# ------------------------------------------------------------------------------
+
+@dataclass
+class EnergyPoint(Point):
+    """One Liberty energy against a direct run; load is None for an input pin's own group."""
+
+    slew: float = 0.0
+    load: float = None
+
+    @property
+    def error_share(self):
+        return abs(self.error) / abs(self.bench) if self.bench else float("inf")
+
+
+def energy_point(cell, kind, liberty, direct, slew, load=None):
+    return EnergyPoint(cell, kind, liberty, direct, ENERGY_PCT, ENERGY_FLOOR, slew, load)
+
+
+def kind_name(pin, edge, when=""):
+    return f"{pin} {edge} {when}".strip()
+
+
+@dataclass
+class KindSummary:
+    kind: str
+    points: int
+    error: float
+    error_share: float
+    worst: EnergyPoint
+
+
+def summaries(points):
+    """Worst absolute error, worst relative error and worst point of each transition kind."""
+    kinds = {}
+    for point in points:
+        kinds.setdefault((point.cell, point.item), []).append(point)
+    rows = []
+    for (_, kind), members in kinds.items():
+        rows.append(KindSummary(kind, len(members), max(abs(point.error) for point in members),
+                                max(point.error_share for point in members),
+                                pins.worst(members, kind)))
+    return sorted(rows, key=lambda row: row.worst.allowance, reverse=True)
+
+
+# ------------------------------------------------------------------------------
+# Lookups
+# ------------------------------------------------------------------------------
+
+def linear(index, values, x):
+    """Liberty lookup over one index: linear, extrapolated past the ends."""
+    if len(values) != len(index) or len(index) < 2:
+        raise ValueError("table shape does not match its index")
+    lower = min(max(bisect.bisect_right(index, x) - 1, 0), len(index) - 2)
+    share = (x - index[lower]) / (index[lower + 1] - index[lower])
+    return values[lower] + share * (values[lower + 1] - values[lower])
+
+
+def interval_centre(index, interval):
+    """Centre of one interval of an index, counted from the end where negative."""
+    intervals = len(index) - 1
+    if not -intervals <= interval < intervals:
+        raise BenchError(f"an index of {len(index)} points has no interval {interval}")
+    position = interval % intervals
+    return round((index[position] + index[position + 1]) / 2, 7)
+
+
+@dataclass(frozen=True)
+class Table:
+    what: str
+    index_1: tuple
+    index_2: tuple
+    values: tuple
+
+    def lookup(self, slew, load=None):
+        if self.index_2:
+            return grid.bilinear(self.index_1, self.index_2, self.values, slew, load)
+        return linear(self.index_1, self.values, slew)
+
+
+# ------------------------------------------------------------------------------
+# Liberty groups
+# ------------------------------------------------------------------------------
+
+def number_rows(group, name, what):
+    raw = group.get(name)
+    if raw is None:
+        raise BenchError(f"{what} has no {name}")
+    rows = raw if isinstance(raw, list) else [raw]
+    return [[finite(text, f"{what} {name}") for text in kits.unquote(row).split(",")] for row in rows]
+
+
+def axis(group, name, what):
+    rows = number_rows(group, name, what)
+    if len(rows) != 1 or len(rows[0]) < 2:
+        raise BenchError(f"{what} {name} is not one list of at least two points")
+    points = rows[0]
+    if points[0] <= 0 or any(after <= before for before, after in zip(points, points[1:])):
+        raise BenchError(f"{what} {name} does not rise strictly from a positive value")
+    return tuple(points)
+
+
+def read_table(group, what, two_axes):
+    index_1 = axis(group, "index_1", what)
+    rows = number_rows(group, "values", what)
+    if not two_axes:
+        if group.get("index_2") is not None:
+            raise BenchError(f"{what} has an index_2, where the group is over input slew alone")
+        if len(rows) != 1 or len(rows[0]) != len(index_1):
+            raise BenchError(f"{what} holds {sum(map(len, rows))} values over {len(index_1)} slews")
+        return Table(what, index_1, (), tuple(rows[0]))
+    index_2 = axis(group, "index_2", what)
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise BenchError(f"{what} is not {len(index_1)} rows of {len(index_2)} values")
+    return Table(what, index_1, index_2, tuple(tuple(row) for row in rows))
+
+
+def when_key(cell, pin, when, what):
+    """A when condition in the catalogue's order of state pins, refusing names it cannot hold."""
+    if not when:
+        return ""
+    levels = {}
+    for term in when.split("&"):
+        term = term.strip()
+        name = term[1:] if term.startswith("!") else term
+        if name not in cell.state_pins or name == pin or name in levels:
+            raise BenchError(f"{what}: when {when!r} names {name!r}, which is not a state pin "
+                             f"other than {pin} named once")
+        levels[name] = 0 if term.startswith("!") else 1
+    return catalogue.when_text({name: levels[name] for name in cell.state_pins if name in levels})
+
+
+def group_name(related, when):
+    parts = ([f"related_pin {related}"] if related else []) + ([when] if when else [])
+    return ", ".join(parts) or "no when"
+
+
+def power_groups(library, cell):
+    """Each internal_power group of a cell by (pin, related_pin, when), with its two tables."""
+    groups = {}
+    for pin_group in library.cells[cell.name].get_groups("pin"):
+        if not pin_group.args:
+            raise BenchError(f"{library.path}: {cell.name} has a pin group without a name")
+        pin = kits.unquote(pin_group.args[0])
+        for group in pin_group.get_groups("internal_power"):
+            related = kits.unquote(group["related_pin"]) if group.get("related_pin") is not None else ""
+            where = f"{library.path}: {cell.name} pin {pin} internal_power"
+            when = kits.unquote(group["when"]) if group.get("when") is not None else ""
+            key = (pin, related, when_key(cell, pin, when, where))
+            what = f"{where} ({group_name(related, when)})"
+            if key in groups:
+                raise BenchError(f"{what} appears twice")
+            tables = {}
+            for name in TABLES:
+                found = group.get_groups(name)
+                if len(found) != 1:
+                    raise BenchError(f"{what} has {len(found)} {name} tables, not one")
+                tables[name] = read_table(found[0], f"{what} {name}", two_axes=bool(related))
+            if tables["rise_power"].index_1 != tables["fall_power"].index_1 \
+                    or tables["rise_power"].index_2 != tables["fall_power"].index_2:
+                raise BenchError(f"{what}: rise_power and fall_power differ in their index")
+            groups[key] = tables
+    return groups
+
+
+# ------------------------------------------------------------------------------
+# Billing of events
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Bill:
+    """One table of one internal_power group; related_pin is empty for an input pin's own group."""
+
+    pin: str
+    related_pin: str
+    when: str
+    table: str
+
+    @property
+    def key(self):
+        return (self.pin, self.related_pin, self.when)
+
+    @property
+    def kind(self):
+        return kind_name(self.pin, self.table.split("_")[0], self.when)
+
+
+def bill_of(cell, event):
+    """The table that bills an event, and the input table that holds 0 for it where an output bills it."""
+    own = Bill(event.pin, "", event.when(cell), f"{event.edge}_power")
+    if not event.toggled:
+        return own, None
+    if len(event.toggled) != 1:
+        raise BenchError(f"{cell.name}: {event.pin} {event.edge} from {event.state} moves "
+                         f"{', '.join(event.toggled)}, and the bench bills an edge on one output")
+    output = event.toggled[0]
+    edge = "rise" if dict(event.after)[output] else "fall"
+    return Bill(output, event.pin, "", f"{edge}_power"), own
+
+
+def check_billing(cell, groups, where):
+    """Every group that the catalogue bills is present, no other is, and each input table of an
+    edge that moves an output holds 0."""
+    bills = [bill_of(cell, event) for event in catalogue.energy_events(cell)]
+    wanted = {bill.key for bill, _ in bills} | {(arc.output, arc.related, "") for arc in cell.arcs}
+    for pin, related, when in sorted(set(groups) - wanted):
+        raise BenchError(f"{where}: {cell.name} pin {pin} internal_power ({group_name(related, when)}) "
+                         "bills no event of the catalogue")
+    for pin, related, when in sorted(wanted - set(groups)):
+        raise BenchError(f"{where}: {cell.name} pin {pin} has no internal_power ({group_name(related, when)})")
+
+    moved = []
+    for bill, zero in bills:
+        if zero is None:
+            continue
+        table = groups[zero.key][zero.table]
+        if any(value != 0.0 for value in table.values):
+            raise BenchError(f"{table.what} holds {', '.join(f'{value:g}' for value in table.values)}, "
+                             f"where {bill.kind} bills the edge; it must hold 0")
+        moved.append((zero, bill))
+    return moved
+
+
+# ------------------------------------------------------------------------------
+# Liberty under test
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Conventions:
+    """The part of the kit's conventions that the deck builders read, from the Liberty under test."""
+
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float
+    default_max_transition: float
+    ramp_swing_per_slew: float
+
+    def full_swing_time(self, slew):
+        return slew * self.ramp_swing_per_slew
+
+
+def read_header(library):
+    """Conventions of the Liberty under test, and its energy unit in joules."""
+    header = kits.read_header(library.path)
+
+    def attribute(name):
+        if header.get(name) is None:
+            raise BenchError(f"{library.path}: header has no {name}")
+        return header[name]
+
+    thresholds = {name: finite(attribute(name), f"{library.path}: {name}") for name in THRESHOLDS}
+    conventions = Conventions(
+        **thresholds,
+        slew_derate_from_library=positive(attribute("slew_derate_from_library"),
+                                          f"{library.path}: slew_derate_from_library"),
+        default_max_transition=library.default_max_transition,
+        ramp_swing_per_slew=library.ramp_per_slew,
+    )
+    unit = kits.unquote(attribute("voltage_unit")).lower()
+    if unit not in VOLTAGE_UNITS:
+        raise BenchError(f"{library.path}: voltage_unit {unit!r} is not 1V or 1mV")
+    return conventions, library.farads * VOLTAGE_UNITS[unit] ** 2
+
+
+# ------------------------------------------------------------------------------
+# Bench context
+# ------------------------------------------------------------------------------
+
+def complete(values, deck, where):
+    """Every measure of a deck, except those it may fail, as a finite number."""
+    if values is None:
+        raise BenchError(f"{where}: no result")
+    for name in deck.measures:
+        if name in deck.may_fail and name not in values:
+            continue
+        if name not in values:
+            raise BenchError(f"{where}: measure {name} missing from the result")
+        finite(values[name], f"{where}: measure {name}")
+
+
+@dataclass
+class BenchContext(CellDecks):
+    """What the characterisation's deck builders and readers ask of a context, on signoff's
+    corner header and netlist instead of the kit's model file."""
+
+    cell: catalogue.Cell
+    vdd: float
+    conventions: Conventions
+    runs: Path
+    header: Path
+    netlist: Path
+    pool: Pool
+    leakage: dict
+
+    def __post_init__(self):
+        self.ports = subckt_ports(self.netlist, self.cell.name)
+        self.header_text = Path(self.header).read_text()
+
+    def leakage_w(self, levels):
+        """Leakage power in W of the state before an event.
+
+        The figure comes from the Liberty under test, which the characterisation subtracted
+        from every energy; the pins bench binds it against a held transient.
+        """
+        key = catalogue.when_text({pin: levels[pin] for pin in self.cell.state_pins})
+        if key not in self.leakage:
+            raise BenchError(f"{self.cell.name}: the Liberty has no leakage_power for {key}")
+        return self.leakage[key]
+
+    def deck(self, template, title, body, measures, stop, max_step, may_fail=()):
+        return spice.fill(
+            "energy_bench",
+            package="fortick.benches",
+            title=f"{self.cell.name}, {template} deck, {title}",
+            measures=measures,
+            may_fail=may_fail,
+            header=Path(self.header).resolve(),
+            netlist=Path(self.netlist).resolve(),
+            vdd=spice.spice_number(self.vdd),
+            body="\n".join(body),
+            step=spice.spice_number(max_step),
+            stop=spice.spice_number(stop),
+            max_step=spice.spice_number(max_step),
+            min_break=spice.spice_number(max_step * MIN_BREAK_SHARE),
+        )
+
+    def run(self, decks, item=None, attempts=None):
+        """Values by deck name; item names the figure in the characterisation's tally only."""
+        attempts = attempts or {}
+        jobs = [Job(name, deck, self.netlist, self.header_text, self.runs, attempts.get(name, 0))
+                for name, deck in decks.items()]
+        results = self.pool.run(jobs)
+        for name, deck in decks.items():
+            complete(results.get(name), deck, Path(self.runs) / name)
+        return results
+
+
+def leakage_by_state(library, cell):
+    return {catalogue.when_text(state): watts for _, state, watts in pins.leakage_states(library, cell)}
+
+
+# ------------------------------------------------------------------------------
+# Points of each half
+# ------------------------------------------------------------------------------
+
+def output_pairs(table):
+    return [(interval_centre(table.index_1, slew), interval_centre(table.index_2, load))
+            for slew, load in OUTPUT_INTERVALS]
+
+
+def output_points(ctx, groups, unit):
+    """Each output group against one copy a deck at slew and load pairs off its grid."""
+    points = []
+    for arc in ctx.cell.arcs:
+        tables = groups[(arc.output, arc.related, "")]
+        pairs = output_pairs(tables["rise_power"])
+        store = {}
+        delay.measure_points(ctx, arc, pairs, store, "energy")
+        for slew, load in pairs:
+            for edge in EDGES:
+                table = tables[f"{edge}_power"]
+                points.append(energy_point(ctx.cell.short, kind_name(arc.output, edge),
+                                           table.lookup(slew, load) * unit,
+                                           store[(slew, load)][f"{edge}_energy"] * PJ, slew, load))
+    return points
+
+
+def input_slews(cell, groups, where):
+    indices = {tables["rise_power"].index_1 for (_, related, _), tables in groups.items() if not related}
+    if len(indices) != 1:
+        raise BenchError(f"{where}: the input internal_power groups of {cell.name} do not share one "
+                         "slew index")
+    index = indices.pop()
+    return [interval_centre(index, interval) for interval in INPUT_INTERVALS]
+
+
+def input_points(ctx, groups, unit, where):
+    """Each event that moves no output against the input group that bills it, at slews off the index."""
+    slews = input_slews(ctx.cell, groups, where)
+    measured = energy.characterise(ctx, slews)
+    points = []
+    for item in measured["events"]:
+        event = catalogue.event(ctx.cell, item["state"], item["pin"])
+        bill, _ = bill_of(ctx.cell, event)
+        table = groups[bill.key][bill.table]
+        for slew, direct in zip(slews, item["energy_pj"]):
+            points.append(energy_point(ctx.cell.short, bill.kind, table.lookup(slew) * unit, direct * PJ, slew))
+    return sorted(points, key=lambda point: (point.item, point.slew))
+
+
+# ------------------------------------------------------------------------------
+# Coverage
+# ------------------------------------------------------------------------------
+
+def covered(cell, groups, points, moved, where):
+    """Every table of every group is compared at some point or is an input table held at 0."""
+    seen = {point.item for point in points if point.cell == cell.short}
+    held = {zero.kind for zero, _ in moved}
+    for (pin, related, when) in groups:
+        for edge in EDGES:
+            kind = kind_name(pin, edge, when)
+            if kind not in seen and kind not in held:
+                raise BenchError(f"{where}: {cell.name} {kind} was compared at no point")
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run_bench(library, locked, setting, pool, stream=None):
+    stream = stream or sys.stdout
+    pins.check_corner(library, setting)
+    conventions, unit = read_header(library)
+    present, left_out = pins.judged_cells(library, locked)
+    for name in left_out:
+        print(f"left out: {name} (in the cell list, not in the library)", file=stream)
+    if not present:
+        raise BenchError(f"{library.path} holds none of the configuration's cells")
+
+    points, moved = [], []
+    for cell in present:
+        pins.require_subckt(cell, setting.netlist)
+        groups = power_groups(library, cell)
+        held = check_billing(cell, groups, library.path)
+        ctx = BenchContext(cell, setting.vdd, conventions, setting.folder / "runs", setting.header,
+                           setting.netlist, pool, leakage_by_state(library, cell))
+        found = output_points(ctx, groups, unit) + input_points(ctx, groups, unit, library.path)
+        covered(cell, groups, found, held, library.path)
+        points += found
+        moved += [(cell, zero, bill) for zero, bill in held]
+
+    figure = pins.worst(points, "energy").allowance
+    print_points(points, stream)
+    print_kinds(points, stream)
+    print_moved(moved, stream)
+    print("", file=stream)
+    print(f"energy_allowance = {figure:.4f}", file=stream)
+    return {"energy_allowance": figure}
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def print_points(points, stream):
+    print(f"\nEnergy of each event from the Liberty lookup against a direct run at points off the grid. "
+          f"Output groups are looked up bilinearly in input slew and load, input groups linearly in slew, "
+          f"and the allowance is the error over the larger of {ENERGY_PCT:g}% of the direct value and "
+          f"{ENERGY_FLOOR / FEMTOJOULE:g} fJ.", file=stream)
+    print(f"{'cell':<10} {'kind':<16} {'slew (ns)':>9} {'load (fF)':>9} {'Liberty (fJ)':>12} "
+          f"{'direct (fJ)':>11} {'error (fJ)':>10} {'error (%)':>9} {'allowance':>9}", file=stream)
+    for point in points:
+        load = "-" if point.load is None else f"{point.load * PF / FEMTOFARAD:.4f}"
+        print(f"{point.cell:<10} {point.item:<16} {point.slew:>9.4f} {load:>9} "
+              f"{point.liberty / FEMTOJOULE:>12.3f} {point.bench / FEMTOJOULE:>11.3f} "
+              f"{point.error / FEMTOJOULE:>+10.3f} {percent(point):>9} {point.allowance:>9.3f}", file=stream)
+
+
+def percent(point):
+    if not point.bench:
+        return "-"
+    return f"{100.0 * point.error / abs(point.bench):+.2f}"
+
+
+def print_kinds(points, stream):
+    print("\nWorst error of each transition kind and when state, closest to its bound first.", file=stream)
+    print(f"{'kind':<16} {'points':>6} {'error (fJ)':>10} {'error (%)':>9} {'allowance':>9}", file=stream)
+    for row in summaries(points):
+        share = "-" if row.error_share == float("inf") else f"{100.0 * row.error_share:.2f}"
+        print(f"{row.kind:<16} {row.points:>6} {row.error / FEMTOJOULE:>10.3f} {share:>9} "
+              f"{row.worst.allowance:>9.3f}", file=stream)
+
+
+def print_moved(moved, stream):
+    if not moved:
+        return
+    print("\nEdges that move an output are billed on the output's group, and their input tables "
+          "hold 0.", file=stream)
+    for cell, zero, bill in moved:
+        print(f"{cell.short:<10} {zero.kind:<16} billed on {bill.kind}", file=stream)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None, environment=None):
+    return pins.bench_main("energy", "Liberty energy off the grid against direct ngspice runs", run_bench,
+                           argv, environment, (catalogue.StateError, delay.MeasurementError))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

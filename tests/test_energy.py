@@ -1,0 +1,360 @@
+# ------------------------------------------------------------------------------
+# test_energy.py   Energy events, the walk and the internal_power groups
+# ------------------------------------------------------------------------------
+
+import copy
+import dataclasses
+import re
+
+import pytest
+
+from fortick import cells
+from fortick.cells import StateError
+from fortick.characterise import energy
+from fortick.characterise.context import NS, Context
+from fortick.characterise.delay import WindowTooShort
+from fortick.characterise.energy import EnergyError
+
+FLOP     = "sky130_fd_sc_hd__dfxtp_4"
+VDD      = 1.8
+PREPARED = {"CLK": 1, "D": 0, "Q": 0}
+
+
+@pytest.fixture(scope="module")
+def flop():
+    return cells.lookup(FLOP)
+
+
+def levels(clk, d, q):
+    return {"CLK": clk, "D": d, "Q": q}
+
+
+# ------------------------------------------------------------------------------
+# Events of dfxtp_4
+# ------------------------------------------------------------------------------
+
+# Every edge of CLK and D from every state, in catalogue order. Only a rising clock with D
+# unlike Q moves Q, and Q then takes D.
+FLOP_EVENTS = [
+    # pin    edge     CLK D  Q   Q after  when
+    ("CLK",  "rise",  0,  0, 0,  0,       "!D&!Q"),
+    ("D",    "rise",  0,  0, 0,  0,       "!CLK&!Q"),
+    ("CLK",  "rise",  0,  0, 1,  0,       "!D&Q"),
+    ("D",    "rise",  0,  0, 1,  1,       "!CLK&Q"),
+    ("CLK",  "rise",  0,  1, 0,  1,       "D&!Q"),
+    ("D",    "fall",  0,  1, 0,  0,       "!CLK&!Q"),
+    ("CLK",  "rise",  0,  1, 1,  1,       "D&Q"),
+    ("D",    "fall",  0,  1, 1,  1,       "!CLK&Q"),
+    ("CLK",  "fall",  1,  0, 0,  0,       "!D&!Q"),
+    ("D",    "rise",  1,  0, 0,  0,       "CLK&!Q"),
+    ("CLK",  "fall",  1,  0, 1,  1,       "!D&Q"),
+    ("D",    "rise",  1,  0, 1,  1,       "CLK&Q"),
+    ("CLK",  "fall",  1,  1, 0,  0,       "D&!Q"),
+    ("D",    "fall",  1,  1, 0,  0,       "CLK&!Q"),
+    ("CLK",  "fall",  1,  1, 1,  1,       "D&Q"),
+    ("D",    "fall",  1,  1, 1,  1,       "CLK&Q"),
+]
+
+
+def test_sixteen_events_in_catalogue_order(flop):
+    found = cells.energy_events(flop)
+    assert len(found) == 16
+    assert [(item.pin, item.edge, item.state) for item in found] == \
+        [(pin, edge, levels(clk, d, q)) for pin, edge, clk, d, q, _, _ in FLOP_EVENTS]
+
+
+def test_only_rising_clock_with_d_unlike_q_moves_q(flop):
+    moving = [(item.pin, item.edge, item.state) for item in cells.energy_events(flop) if item.toggled]
+    assert moving == [("CLK", "rise", levels(0, 0, 1)), ("CLK", "rise", levels(0, 1, 0))]
+
+
+@pytest.mark.parametrize("pin, edge, clk, d, q, q_after, when", FLOP_EVENTS)
+def test_event_reaches_its_state(flop, pin, edge, clk, d, q, q_after, when):
+    before = levels(clk, d, q)
+    item = cells.event(flop, before, pin)
+    moved = dict(before, **{pin: 1 - before[pin]})
+    assert item.edge == edge
+    assert dict(item.after) == dict(moved, Q=q_after)
+    assert item.toggled == (("Q",) if q_after != q else ())
+    assert item.when(flop) == when
+
+
+def test_rising_clock_takes_d_in_both_orders(flop):
+    assert dict(cells.event(flop, levels(0, 1, 0), "CLK").after)["Q"] == 1
+    assert dict(cells.event(flop, levels(0, 0, 1), "CLK").after)["Q"] == 0
+
+
+def test_falling_clock_holds_q_in_both_orders(flop):
+    for before in (levels(1, 1, 0), levels(1, 0, 1)):
+        item = cells.event(flop, before, "CLK")
+        assert item.toggled == ()
+        assert dict(item.after)["Q"] == before["Q"]
+
+
+def test_events_of_a_kind_without_state_model(flop):
+    made_up = dataclasses.replace(flop, kind="made_up_kind")
+    with pytest.raises(StateError, match=f"{FLOP}: no state model for kind made_up_kind"):
+        cells.energy_events(made_up)
+
+
+# ------------------------------------------------------------------------------
+# Walk
+# ------------------------------------------------------------------------------
+
+def held_events(cell):
+    return {(item.pin, item.before) for item in cells.energy_events(cell) if not item.toggled}
+
+
+def test_prepare_edges_reach_the_prepared_state_from_either_q(flop):
+    prepare, _ = energy.walk(flop)
+    assert prepare == [("CLK", 1)]
+    for unknown in (0, 1):
+        state = levels(0, 0, unknown)
+        for pin, level in prepare:
+            state = cells.next_state(flop, state, pin, level)
+        assert state == PREPARED
+
+
+def test_walk_starts_from_the_prepared_state(flop):
+    _, steps = energy.walk(flop)
+    assert steps[0].event.state == PREPARED
+
+
+def test_walk_measures_each_held_event_once(flop):
+    _, steps = energy.walk(flop)
+    measured = [(step.event.pin, step.event.before) for step in steps if step.measured]
+    assert len(measured) == len(set(measured)) == 14
+    assert set(measured) == held_events(flop)
+    assert not any(step.event.toggled for step in steps if step.measured)
+
+
+def test_walk_is_the_same_on_every_call(flop):
+    assert energy.walk(flop) == energy.walk(flop)
+
+
+def test_each_step_leaves_from_the_state_before(flop):
+    _, steps = energy.walk(flop)
+    state = PREPARED
+    for index, step in enumerate(steps):
+        assert step.event.state == state, f"step {index}"
+        assert step.event == cells.event(flop, state, step.event.pin), f"step {index}"
+        state = dict(step.event.after)
+
+
+def test_walk_of_a_kind_without_state_model(flop):
+    made_up = dataclasses.replace(flop, kind="made_up_kind")
+    with pytest.raises(StateError, match=f"{FLOP}: no state model for kind made_up_kind"):
+        energy.walk(made_up)
+
+
+# ------------------------------------------------------------------------------
+# Reading the events
+# ------------------------------------------------------------------------------
+
+def leakage_nw(state):
+    """A different made-up leakage in every state, 1 to 8 uW."""
+    return 1000.0 * (1 + 4 * state["CLK"] + 2 * state["D"] + state["Q"])
+
+
+class EventContext:
+    """Just what read_events asks of a context, with the context's own leakage lookup."""
+
+    leakage_w = Context.leakage_w
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.vdd = VDD
+        self.leakage = {"states": [{"state": state, "when": cells.when_text(state),
+                                    "power_nw": leakage_nw(state)}
+                                   for state in cell.leakage_states()]}
+
+
+def slot_windows(steps):
+    """Windows 20 ns apart, the window of step i lasting 4 + i ns."""
+    return [(10 * NS + 20 * NS * index, 10 * NS + 20 * NS * index + (4 + index) * NS)
+            for index in range(len(steps))]
+
+
+def settled_values(steps):
+    """Q on its rail after every step, and 50 fJ drawn in every measured step."""
+    values = {}
+    for index, step in enumerate(steps):
+        values[f"q_{index}"] = VDD * dict(step.event.after)["Q"]
+        if step.measured:
+            values[f"energy_{index}"] = 50e-15
+    return values
+
+
+@pytest.fixture
+def walked(flop):
+    _, steps = energy.walk(flop)
+    return EventContext(flop), steps, slot_windows(steps)
+
+
+def test_energies_of_the_measured_steps_in_order(walked):
+    ctx, steps, windows = walked
+    found = energy.read_events(ctx, settled_values(steps), steps, windows, "events.sp")
+    assert [(item["pin"], item["edge"], item["state"]) for item in found] == \
+        [(step.event.pin, step.event.edge, step.event.state) for step in steps if step.measured]
+
+
+def test_leakage_of_the_state_before_over_the_window(walked):
+    ctx, steps, windows = walked
+    found = energy.read_events(ctx, settled_values(steps), steps, windows, "events.sp")
+
+    # Step 0, CLK falling from CLK&!D&!Q (5 uW) in 4 ns: 50 fJ less 20 fJ. Step 1, CLK rising
+    # from !CLK&!D&!Q (1 uW) in 5 ns: 50 fJ less 5 fJ. The states after leak 1 uW and 5 uW.
+    assert (steps[0].event.pin, steps[0].event.state) == ("CLK", levels(1, 0, 0))
+    assert (steps[1].event.pin, steps[1].event.state) == ("CLK", levels(0, 0, 0))
+    assert found[0]["energy_pj"] == pytest.approx(0.030, rel=1e-9)
+    assert found[1]["energy_pj"] == pytest.approx(0.045, rel=1e-9)
+
+
+def first_step(steps, q_after, measured=True):
+    return next(index for index, step in enumerate(steps)
+                if dict(step.event.after)["Q"] == q_after and step.measured == measured)
+
+
+# Just past and just inside 10% of vdd off the rail that each step must reach. The last two
+# judge a step that only carries the walk on, a rising clock that moves Q.
+@pytest.mark.parametrize("q_after, measured, level, passes", [
+    (1,  True,   0.9 * VDD * (1 - 1e-6),  False),
+    (1,  True,   0.9 * VDD * (1 + 1e-6),  True),
+    (0,  True,   0.1 * VDD * (1 + 1e-6),  False),
+    (0,  True,   0.1 * VDD * (1 - 1e-6),  True),
+    (1,  False,  0.9 * VDD * (1 - 1e-6),  False),
+    (1,  False,  0.9 * VDD * (1 + 1e-6),  True),
+])
+def test_output_off_its_rail(walked, q_after, measured, level, passes):
+    ctx, steps, windows = walked
+    index = first_step(steps, q_after, measured)
+    values = settled_values(steps)
+    values[f"q_{index}"] = level
+    if passes:
+        energy.read_events(ctx, values, steps, windows, "events.sp")
+    else:
+        with pytest.raises(WindowTooShort, match=rf"^events\.sp: Q sits at .* after step {index}, "):
+            energy.read_events(ctx, values, steps, windows, "events.sp")
+
+
+@pytest.mark.parametrize("name", ["energy_0", "energy_20", "q_0", "q_6"])
+def test_missing_measure_fails(walked, name):
+    ctx, steps, windows = walked
+    values = settled_values(steps)
+    assert name in values
+    del values[name]
+    with pytest.raises(KeyError, match=name):
+        energy.read_events(ctx, values, steps, windows, "events.sp")
+
+
+# ------------------------------------------------------------------------------
+# Groups
+# ------------------------------------------------------------------------------
+
+SLEWS       = [0.01, 0.1224745, 1.5]
+INDEX_1     = [0.01, 1.5]
+INDEX_2     = [0.0005, 0.21]
+RISE_ENERGY = [[0.0031, 0.0312], [0.0043, 0.0327]]
+FALL_ENERGY = [[0.0052, 0.0061], [0.0058, 0.0066]]
+
+# Each input group by pin and when, with the state of the event that bills its rise and fall.
+# None marks a rising clock that moves Q, which Q's own group carries.
+FLOP_INPUT_GROUPS = [
+    # pin    when        rise from        fall from
+    ("CLK",  "!D&!Q",    levels(0, 0, 0), levels(1, 0, 0)),
+    ("CLK",  "!D&Q",     None,            levels(1, 0, 1)),
+    ("CLK",  "D&!Q",     None,            levels(1, 1, 0)),
+    ("CLK",  "D&Q",      levels(0, 1, 1), levels(1, 1, 1)),
+    ("D",    "!CLK&!Q",  levels(0, 0, 0), levels(0, 1, 0)),
+    ("D",    "!CLK&Q",   levels(0, 0, 1), levels(0, 1, 1)),
+    ("D",    "CLK&!Q",   levels(1, 0, 0), levels(1, 1, 0)),
+    ("D",    "CLK&Q",    levels(1, 0, 1), levels(1, 1, 1)),
+]
+
+
+def planted_energy(pin, state):
+    """A value for each event and slew that no other event or slew shares."""
+    code = 8 * (pin == "D") + 4 * state["CLK"] + 2 * state["D"] + state["Q"] + 1
+    return [0.001 * code + 0.0001 * position for position in range(len(SLEWS))]
+
+
+def planted_events(cell):
+    """The events that characterise writes, those that move no output, in walk order."""
+    _, steps = energy.walk(cell)
+    return {"slews": SLEWS, "load_pf": 0.05,
+            "events": [{"pin": step.event.pin, "edge": step.event.edge, "state": step.event.state,
+                        "energy_pj": planted_energy(step.event.pin, step.event.state)}
+                       for step in steps if step.measured]}
+
+
+def planted_arcs():
+    tables = {"rise_delay": [[0.3, 0.5], [0.4, 0.6]], "rise_energy": copy.deepcopy(RISE_ENERGY),
+              "fall_energy": copy.deepcopy(FALL_ENERGY)}
+    return [{"related_pin": "CLK", "output": "Q", "index_1": INDEX_1, "index_2": INDEX_2, "tables": tables}]
+
+
+@pytest.fixture
+def assigned(flop):
+    return energy.groups(flop, planted_arcs(), planted_events(flop))
+
+
+def test_input_groups_by_pin_and_when(assigned):
+    assert [(item["pin"], item["when"]) for item in assigned["inputs"]] == \
+        [(pin, when) for pin, when, _, _ in FLOP_INPUT_GROUPS]
+    assert all(item["index_1"] == SLEWS for item in assigned["inputs"])
+
+
+@pytest.mark.parametrize("pin, when, rise_from, fall_from", FLOP_INPUT_GROUPS)
+def test_each_group_takes_its_own_events(assigned, pin, when, rise_from, fall_from):
+    found = next(item for item in assigned["inputs"] if (item["pin"], item["when"]) == (pin, when))
+    zeros = [0.0] * len(SLEWS)
+    assert found["rise_power"] == (planted_energy(pin, rise_from) if rise_from else zeros)
+    assert found["fall_power"] == planted_energy(pin, fall_from)
+
+
+def test_every_measured_event_is_billed_once(flop, assigned):
+    billed = [tuple(item[kind]) for item in assigned["inputs"] for kind in ("rise_power", "fall_power")]
+    for item in planted_events(flop)["events"]:
+        assert billed.count(tuple(item["energy_pj"])) == 1, (item["pin"], item["state"])
+
+
+def test_rising_clock_that_moves_q_bills_zero_on_clk(assigned):
+    for when in ("!D&Q", "D&!Q"):
+        found = next(item for item in assigned["inputs"] if (item["pin"], item["when"]) == ("CLK", when))
+        assert found["rise_power"] == [0.0, 0.0, 0.0]
+
+
+def test_q_group_takes_the_arc_energy_tables(assigned):
+    assert assigned["outputs"] == [{
+        "pin": "Q", "related_pin": "CLK", "when": "",
+        "index_1": INDEX_1, "index_2": INDEX_2,
+        "rise_power": RISE_ENERGY, "fall_power": FALL_ENERGY,
+    }]
+
+
+def test_falling_clock_with_d_unlike_q_bills_its_clk_state(assigned):
+    for when, state in (("D&!Q", levels(1, 1, 0)), ("!D&Q", levels(1, 0, 1))):
+        value = planted_energy("CLK", state)
+        holders = [(item["pin"], item["when"], kind) for item in assigned["inputs"] + assigned["outputs"]
+                   for kind in ("rise_power", "fall_power") if item[kind] == value]
+        assert holders == [("CLK", when, "fall_power")]
+
+
+@pytest.mark.parametrize("pin, edge, clk, d, q", [
+    (pin, edge, clk, d, q) for pin, edge, clk, d, q, q_after, _ in FLOP_EVENTS if q_after == q
+])
+def test_missing_event_fails(flop, pin, edge, clk, d, q):
+    events = planted_events(flop)
+    state = levels(clk, d, q)
+    events["events"] = [item for item in events["events"] if (item["pin"], item["state"]) != (pin, state)]
+    assert len(events["events"]) == 13
+    with pytest.raises(EnergyError, match=re.escape(f"no energy measured for {pin} from {state}")):
+        energy.groups(flop, planted_arcs(), events)
+
+
+@pytest.mark.parametrize("table", ["rise_energy", "fall_energy"])
+def test_missing_energy_table_fails(flop, table):
+    arcs = planted_arcs()
+    del arcs[0]["tables"][table]
+    with pytest.raises(EnergyError, match=f"arc CLK to Q has no {table} table"):
+        energy.groups(flop, arcs, planted_events(flop))

@@ -94,7 +94,24 @@ benches of this release are listed in Table 4.
 | bench | compares | spec rows |
 |---|---|---|
 | pins | each rise and fall capacitance with a constant-current edge timed between the slew thresholds, and each leakage state with a transient held until its supply current settles | pin_capacitance (capacitance_allowance at most 1.0, 5% or 0.05 fF), pin_leakage (leakage_allowance at most 1.0, 5% or 1 pW) |
+| energy | each internal_power group interpolated at slews and loads off the grid with a direct run of the same event | internal_energy (energy_allowance at most 1.0, 5% or 2 fJ) |
 
-Both configurations carry the pins bench. In signoff/sample.toml it judges the sample just built
+Both configurations carry both benches. In signoff/sample.toml it judges the sample just built
 in build/sample/liberty/, and in signoff/fortick.toml the committed libraries. A cell of the
 locked cell list that the library lacks is printed as left out.
+
+## 7 Energy groups
+
+Every input edge from every reachable state is an energy event. An event that moves an output
+is billed on that output's internal_power group, with the input as related_pin, and the other
+events on the input pin's own group, with a when condition that names the state of the other
+state pins. A rising clock that moves Q is therefore billed on Q, and the CLK group holds 0 for
+it. Each energy is the supply's over the event's window, less leakage over the window, and on
+an output rise less vdd times the charge that the load drew. The groups of dfxtp_4 are listed
+in Table 5.
+
+| pin | related pin | when | tables |
+|---|---|---|---|
+| Q | CLK | none | rise_power and fall_power over input slew and load, from the delay runs |
+| CLK | | "!D&!Q", "!D&Q", "D&!Q", "D&Q" | rise_power and fall_power over the input slews |
+| D | | "!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q" | rise_power and fall_power over the input slews |
