@@ -18,6 +18,7 @@ and the energy integrals of the delay decks were added, so it holds neither.
 | dfxtp_4 at ss_100C_1v60, not written to any library | `fortick characterise --corner ss_100C_1v60 --cells sky130_fd_sc_hd__dfxtp_4` | 117 | 34 s | 115 s |
 | sign-off of the sample, with the pins and energy benches and the swap fault | `signoff run signoff/sample.toml` | signoff's own and the benches' | 47 s | 106 s |
 | sign-off of the libraries, with the pins and energy benches and two faults | `signoff run signoff/fortick.toml` | signoff's own and the benches' | 32 s | 78 s |
+| CI from a clean clone with an empty HOME | `bash .ci/run` | 208 and signoff's | 169 s | 461 s |
 
 ## 2 Job plan
 
@@ -118,3 +119,8 @@ Table 6 sets the rest of the sample build against Table 11 of the architecture, 
 | one cell at one corner, all tables built so far | 10 to 25 CPU-min | 1.9 and 2.0 CPU-min | within, with constraints and pulse widths still to come |
 | CI sample at both corners | 50 CPU-min (with dfrtp_1) | 3.9 CPU-min | within; dfrtp_1 not yet characterised |
 | pins and energy benches of the sample at both corners | 20 CPU-min | about 47 CPU-s, from `signoff sim` of each bench | within |
+
+CI from a clean clone took 169 s of wall time and 461 CPU-s on 8 cores, against a budget of 20
+minutes. On a 2-core machine the same 461 CPU-s would take about 4 minutes if both cores stayed
+busy, so CI is estimated at under 6 minutes there, against 50 minutes and CI's limit of 60. This
+is an estimate from CPU time, not a run on two cores.
