@@ -105,3 +105,40 @@ def flop_context(kit, shipped, extracted, tmp_path):
     flop = cells.lookup("sky130_fd_sc_hd__dfxtp_4")
     return Context(kit, corner, conventions, flop, extracted / f"{flop.name}.spice",
                    jobs.Pool(2, progress=False), tmp_path / "runs", tmp_path / "char", tmp_path / "models")
+
+
+# ------------------------------------------------------------------------------
+# Bench commands
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def bench_command(tmp_path):
+    """A bench's main run as signoff runs it at tt_025C_1v80, on a Liberty text written per call."""
+    def make(main, folder, header, netlist, limits):
+        environment = {"SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
+                       "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(header),
+                       "SIGNOFF_NETLIST": str(netlist)}
+
+        def run(text):
+            if text is not None:
+                (tmp_path / "tt_025C_1v80.lib").write_text(text)
+            arguments = ["--liberty", str(tmp_path / "$SIGNOFF_CORNER.lib"), "--limits", str(limits)]
+            return main(arguments, environment)
+
+        run.environment = environment
+        run.netlist = netlist
+        return run
+    return make
+
+
+@pytest.fixture(scope="session")
+def printed_figures():
+    """The "name = number" lines of a bench's output."""
+    def read(text):
+        found = {}
+        for line in text.splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals:
+                found[name] = float(value)
+        return found
+    return read

@@ -426,29 +426,9 @@ def signoff_files(tmp_path_factory):
 
 
 @pytest.fixture
-def bench(signoff_files, tmp_path):
+def bench(signoff_files, bench_command):
     folder, header, netlist, limits = signoff_files
-    environment = {"SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
-                   "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(header),
-                   "SIGNOFF_NETLIST": str(netlist)}
-
-    def run(text):
-        if text is not None:
-            (tmp_path / "tt_025C_1v80.lib").write_text(text)
-        arguments = ["--liberty", str(tmp_path / "$SIGNOFF_CORNER.lib"), "--limits", str(limits)]
-        return energy.main(arguments, environment)
-
-    run.environment = environment
-    return run
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
+    return bench_command(energy.main, folder, header, netlist, limits)
 
 
 def summary_rows(text):
@@ -457,11 +437,11 @@ def summary_rows(text):
     return [[line.rsplit(maxsplit=4)[0]] + line.rsplit(maxsplit=4)[1:] for line in table]
 
 
-def test_ideal_flop_meets_its_own_energies(bench, capsys):
+def test_ideal_flop_meets_its_own_energies(bench, capsys, printed_figures):
     assert bench(liberty_text()) == 0
     output = capsys.readouterr().out
-    assert set(figures(output)) == {"energy_allowance"}
-    assert figures(output)["energy_allowance"] < 0.05
+    assert set(printed_figures(output)) == {"energy_allowance"}
+    assert printed_figures(output)["energy_allowance"] < 0.05
     assert f"left out: {CLEAR}" in output
 
     kinds = {kind for kind, nodes in RAISED.items() if nodes is not None}
@@ -477,20 +457,20 @@ def test_ideal_flop_meets_its_own_energies(bench, capsys):
     ("Q rise", 0.05 * TRUE_PJ["Q rise"], True), ("Q rise", 0.05 * TRUE_PJ["Q rise"], False),
     ("D rise !CLK&Q", 0.002, True), ("D rise !CLK&Q", 0.002, False),
 ], ids=["percentage inside", "percentage past", "floor inside", "floor past"])
-def test_group_just_inside_and_past_its_bound(bench, capsys, kind, bound, passes):
+def test_group_just_inside_and_past_its_bound(bench, capsys, kind, bound, passes, printed_figures):
     # the direct runs of these kinds sit within a hundredth of the bound of the hand values
     shift = bound * (0.95 if passes else 1.05)
     assert bench(liberty_text({kind: TRUE_PJ[kind] + shift})) == 0
     output = capsys.readouterr().out
-    assert (figures(output)["energy_allowance"] < 1.0) == passes
+    assert (printed_figures(output)["energy_allowance"] < 1.0) == passes
     assert summary_rows(output)[0][0] == kind
 
 
-def test_swapped_hidden_and_switching_energy_misses(bench, capsys):
+def test_swapped_hidden_and_switching_energy_misses(bench, capsys, printed_figures):
     swapped = {"Q rise": TRUE_PJ["CLK rise D&Q"], "CLK rise D&Q": TRUE_PJ["Q rise"],
                "CLK rise !D&!Q": TRUE_PJ["Q rise"]}
     assert bench(liberty_text(swapped)) == 0
-    assert figures(capsys.readouterr().out)["energy_allowance"] > 5
+    assert printed_figures(capsys.readouterr().out)["energy_allowance"] > 5
 
 
 def drop_group(text, pin, when):

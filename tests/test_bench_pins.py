@@ -351,7 +351,7 @@ def liberty_text(values=None, leakage_nw=TRUE_LEAKAGE_NW, voltage=VDD, name=FLOP
 
 
 @pytest.fixture
-def bench(tmp_path):
+def bench(tmp_path, bench_command):
     """Files and environment of one bench run at 1.8 V and 25 C."""
     header = tmp_path / "header.spice"
     header.write_text("* corner header\n.temp 25\n.param vdd=1.8\n")
@@ -359,34 +359,13 @@ def bench(tmp_path):
     netlist.write_text(IDEAL_FLOP)
     limits = tmp_path / "limits.toml"
     limits.write_text(f'[library]\ncells = ["{FLOP}", "{CLEAR}"]\n')
-    environment = {"SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
-                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
-                   "SIGNOFF_NETLIST": str(netlist)}
-
-    def run(text):
-        if text is not None:
-            (tmp_path / "tt_025C_1v80.lib").write_text(text)
-        arguments = ["--liberty", str(tmp_path / "$SIGNOFF_CORNER.lib"), "--limits", str(limits)]
-        return pins.main(arguments, environment)
-
-    run.environment = environment
-    run.netlist = netlist
-    return run
+    return bench_command(pins.main, tmp_path, header, netlist, limits)
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
-
-
-def test_ideal_flop_meets_its_own_values(bench, capsys):
+def test_ideal_flop_meets_its_own_values(bench, capsys, printed_figures):
     assert bench(liberty_text()) == 0
     output = capsys.readouterr().out
-    found = figures(output)
+    found = printed_figures(output)
     assert set(found) == {"capacitance_allowance", "leakage_allowance"}
     assert found["capacitance_allowance"] < 0.1
     assert found["leakage_allowance"] < 0.01
@@ -400,23 +379,23 @@ def test_ideal_flop_meets_its_own_values(bench, capsys):
 
 
 @pytest.mark.parametrize("scale, passes", [(1.045, True), (1.055, False)])
-def test_capacitance_just_inside_and_past_its_bound(bench, capsys, scale, passes):
+def test_capacitance_just_inside_and_past_its_bound(bench, capsys, scale, passes, printed_figures):
     values = dict(TRUE_VALUES, D=(3.0, 2.5 * scale))
     assert bench(liberty_text(values)) == 0
     output = capsys.readouterr().out
-    assert (figures(output)["capacitance_allowance"] < 1.0) == passes
+    assert (printed_figures(output)["capacitance_allowance"] < 1.0) == passes
     assert [line.split()[3] for line in output.splitlines() if line.startswith("dfxtp_4    D ")] == ["2", "2"]
 
 
-def test_swapped_edges_miss(bench, capsys):
+def test_swapped_edges_miss(bench, capsys, printed_figures):
     assert bench(liberty_text(dict(TRUE_VALUES, D=(2.5, 3.0)))) == 0
-    assert figures(capsys.readouterr().out)["capacitance_allowance"] > 3
+    assert printed_figures(capsys.readouterr().out)["capacitance_allowance"] > 3
 
 
 @pytest.mark.parametrize("scale, passes", [(1.045, True), (1.055, False)])
-def test_leakage_just_inside_and_past_its_bound(bench, capsys, scale, passes):
+def test_leakage_just_inside_and_past_its_bound(bench, capsys, scale, passes, printed_figures):
     assert bench(liberty_text(leakage_nw=TRUE_LEAKAGE_NW * scale)) == 0
-    allowance = figures(capsys.readouterr().out)["leakage_allowance"]
+    allowance = printed_figures(capsys.readouterr().out)["leakage_allowance"]
     assert (allowance < 1.0) == passes
 
 
