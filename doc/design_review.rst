@@ -27,8 +27,8 @@ pending list in signoff/pending until the step lands.
 
 Step 1 builds the corner codec and lookup, the conventions, the stimulus builder and job runner,
 and both sign-off configurations in CI, and the six findings on those parts are built. Step 3
-builds the energy of dfxtp_4 with DR8 and the swap fault of DR10. The other seven land with the
-step that builds their part.
+builds the energy of dfxtp_4 with DR8 and the swap fault of DR10, and step 4 its constraints
+with DR5. The other six land with the step that builds their part.
 
 The findings are given in Table 1 in the order of delivery.
 
@@ -92,16 +92,20 @@ The findings are given in Table 1 in the order of delivery.
      - The searches of one pin run in lockstep with one ngspice job per iteration, brackets
        start from the neighbouring grid point and close with secant steps. The budgets were set
        again (Architecture, 4.5 Constraints and 9.2 Budgets, Table 11).
-     - reports/throughput.md, with the job counts of ``fortick characterise --plan`` and the
-       measured times.
-     - later step, on the pending list. Step 4 for constraints and step 11 for throughput.
+     - reports/throughput.md, section 7, with the job counts of ``fortick characterise --plan``
+       and the CPU of each pin by run.
+     - built in step 4. The D searches of dfxtp_4 take about 30 CPU-min a corner, six times
+       the 5 CPU-min budget, and reports/throughput.md says so with the figures. Step 11
+       compares throughput with other characterisers.
    * - DR6
      - medium
      - A constraint found to 1 ps could move by 1 ps on another machine, twice the 0.5 ps that
        [[rebuilt]] allows.
      - Searches close to 0.1 ps (Architecture, 4.5 Constraints).
-     - The [[rebuilt]] item of the CI sample's sign-off.
-     - built. CI runs [[rebuilt]] of the sample and both configurations whole.
+     - tests/test_constraints.py closes made-up responses to within 0.1 ps above their known
+       boundary. The [[rebuilt]] item of the CI sample's sign-off compares the fresh
+       constraint tables with the committed ones.
+     - built
    * - DR7
      - high
      - A clear (RESET_B falling with Q high) and a D change through the open latch both toggle
@@ -214,15 +218,18 @@ The risks are given in Table 2 with the figure where each would show.
    * - At the large slews, the pulse-width floor at the ramp time may meet signoff's rule on
        pulses disturbed 30% short. It would stand as a measured pending row and stay in view.
      - signoff's pulse check of min_pulse_width (Architecture, 4.5 Constraints).
-     - later step, step 4
+     - step 4 built the floor. In both sign-off runs of step 4, signoff's pulse check chose
+       the 10 ps slew, where no floor applies, and passed at both corners. It judged no
+       floored entry, so the risk is still untried.
 
 3 Cases of the second review
 ============================
 
 The second review raised six cases, each with the design sections it touches. Case 5 was fixed
 in step 1 and completed with the method digest in step 2. Case 4 is built in step 2 for pin
-capacitance and leakage, and stays on the pending list for constraints. The other four stand on
-the pending list with the step that answers them.
+capacitance and leakage and in step 4 for constraints. Case 1 is built in step 4 for the hold of
+dfxtp_4 and stays on the pending list for the clock gate. The other three stand on the pending
+list with the step that answers them.
 
 The cases and their dispositions are given in Table 3.
 
@@ -241,10 +248,12 @@ The cases and their dispositions are given in Table 3.
      - When GATE falls just before CLK rises while the latch holds 1, GCLK starts to rise and
        falls back. A trial judged by its final value alone still passes, so the setup search
        can settle inside the glitch region. Hold has the same fault.
-     - Not built yet. The clock gate constraints land with the latch and clock gate in step 8.
-       The constraint search's description carries the rule that a trial in which the output
-       must stay still fails on any excursion past a stated fraction of vdd, from the related
-       edge to the end of that clock phase. The case stands on the pending list.
+     - Built for the hold of dfxtp_4 in step 4. A still trial fails when Q leaves its rail by
+       more than 10% of vdd from the clock edge to the end of that clock phase, and a toggling
+       trial fails when Q crosses back past 90% of its swing. tests/test_constraints.py fails
+       a runt of 15% of vdd and passes one of 5%, with Q at either rail, and fails a toggling
+       trial that moves back. The clock gate's GATE constraints land in step 8 and stand on
+       the pending list as plan:constraints-glitch.
    * - 2
      - Benches miss four cells
      - Architecture, 7.3 Timed paths, 8.1 Sign-off configuration and 8.2 Benches
@@ -268,12 +277,13 @@ The cases and their dispositions are given in Table 3.
      - Architecture, 8.1 Sign-off configuration and 8.2 Benches, Table 9
      - signoff compares constraints, pin capacitance and leakage only roughly, and no bench
        bounds their error.
-     - Built for pin capacitance and leakage in step 2. The pins bench of both sign-off
-       configurations compares each rise and fall capacitance with a constant-current edge
-       between the slew thresholds, and each leakage state with a transient held until its
-       supply current settles. The spec rows pin_capacitance and pin_leakage bind
-       capacitance_allowance and leakage_allowance at 1.0. Constraints land in step 4 with
-       their own bench, and stand on the pending list until then.
+     - Built for pin capacitance and leakage in step 2 and for constraints in step 4. The pins
+       bench compares each rise and fall capacitance with a constant-current edge between the
+       slew thresholds, and each leakage state with a transient held until its supply current
+       settles. The constraints bench interpolates each setup, hold and pulse-width table at
+       slew pairs off the grid in both axes and in the last interval and compares it with a
+       direct search there. The spec rows pin_capacitance, pin_leakage and
+       constraint_allowance bind their allowances at 1.0 in both configurations.
    * - 5
      - Released library can go stale
      - Architecture, 8.1 Sign-off configuration and 9.3 CI sample
@@ -362,8 +372,8 @@ The findings are given in Table 4 with the run or test that covers each fix.
 ============================
 
 The plan revised after step 1 was read once more against the brief, in all three directions.
-The reading found five faults, each with a failing case. DR22 is fixed in step 2, and the other
-four belong to the constraint searches and the driver model.
+The reading found five faults, each with a failing case. DR22 is fixed in step 2, DR18, DR20 and
+DR21 in step 4 with the constraint searches, and DR19 belongs to the driver model.
 
 The findings are given in Table 5.
 
@@ -384,9 +394,11 @@ The findings are given in Table 5.
        on.
      - One lockstep deck a slew pair, and the constraint budget set again from the first
        measured pin (Architecture, 4.5 Constraints and Table 11).
-     - reports/throughput.md with the CPU of one pin by run and a CI time estimated for two
-       cores from job CPU.
-     - later step, on the pending list. Step 4.
+     - reports/throughput.md, section 7, with the CPU of one pin by run and a CI time
+       estimated for two cores from job CPU.
+     - built in step 4. Each deck holds one slew pair, and its step is 0.07 times the output
+       edge that its reference copies measured. The CI estimate for two cores is given in
+       reports/throughput.md.
    * - DR19
      - high
      - The bench sets of signoff/fortick.toml for cells outside the sample need driver models
@@ -400,18 +412,24 @@ The findings are given in Table 5.
      - Constraint tables had no centre checks. Bilinear interpolation of a 3 by 3 hold table as
        curved as the kit's misses a smooth fit by 5 ps at one centre.
      - Constraint and pulse-width tables get centre checks and added breakpoints like delay
-       tables (Architecture, 4.2 Grids).
-     - The constraints bench at points off the grid in both axes and in the last interval.
-     - later step, on the pending list. Step 4.
+       tables (Architecture, 4.2 Grids). One point an axis is added a round, in the interval
+       whose centres miss most, and a pulse table takes its points where the ramp-time floor
+       meets the searched width.
+     - The constraints bench at points off the grid in both axes and in the last interval, in
+       both configurations.
+     - built in step 4. Both corners spend both points of each axis and keep centre misses.
+       The bench passes at tt_105C_1v62 and misses by 1.11 of its allowance on setup of D at
+       tt_025C_1v80, so that arc is left out of that library and stands on the pending list.
    * - DR21
      - high
      - A hold trial with Q toggling at the clock edge failed the rule that Q must stay within
        10% of its rail, so no search could bracket.
      - Two trial forms, toggling and still, both searched where both exist, the larger
        written (Architecture, 4.5 Constraints).
-     - Trial tests of each form, with a runt pulse of 15% of vdd that fails and one of 5% that
-       passes.
-     - later step, on the pending list. Step 4.
+     - tests/test_constraints.py judges trials of each form, with a runt pulse of 15% of vdd
+       that fails and one of 5% that passes, push-outs just inside and past 10% on the 50% and
+       the 90% delay, and the larger hold kept over both forms in both orders.
+     - built in step 4
    * - DR22
      - medium
      - A change to the job runner changed the method digest, but the job key did not cover the

@@ -207,7 +207,7 @@ def print_plan(cells, corners):
 
 def load_cell(folder, kit, cell):
     data = {}
-    for name in ("delay", "capacitance", "leakage", "energy"):
+    for name in ("delay", "capacitance", "leakage", "energy", "constraints"):
         path = folder / f"{name}.json"
         try:
             data[name] = json.loads(path.read_text())
@@ -217,8 +217,12 @@ def load_cell(folder, kit, cell):
         groups = energy.groups(cell, data["delay"]["arcs"], data["energy"])
     except (energy.EnergyError, catalogue.StateError, KeyError, TypeError) as error:
         raise UsageError(f"{cell.name}: can't assign the energies of {folder} to groups: {error}") from error
+    arcs = data["constraints"].get("arcs") if isinstance(data["constraints"], dict) else None
+    if not isinstance(arcs, list):
+        raise UsageError(f"{cell.name}: {folder / 'constraints.json'} holds no constraint arcs")
     return {"arcs": data["delay"]["arcs"], "capacitance": data["capacitance"],
-            "leakage": data["leakage"], "energy_groups": groups, "area": kits.area(kit, cell.name)}
+            "leakage": data["leakage"], "energy_groups": groups, "constraints": arcs,
+            "area": kits.area(kit, cell.name)}
 
 
 def command_liberty(arguments):
@@ -230,6 +234,7 @@ def command_liberty(arguments):
     cells, left_out = chosen_cells(arguments.cells)
     print_left_out(left_out)
     method = digest.method_digest()
+    listed = pending.listed_arcs(arguments.pending)
 
     status = 0
     for requested in (corner_codec.parse(name) for name in arguments.corner):
@@ -252,7 +257,7 @@ def command_liberty(arguments):
 
         source = kits.nearest_same_process(kit, requested, shipped)
         conventions = kits.read_conventions(source.path)
-        written = []
+        written, left_out_arcs = [], []
         for cell in cells:
             summary = report["cells"].get(cell.name, {"failed": "not characterised"})
             if "failed" in summary:
@@ -260,12 +265,18 @@ def command_liberty(arguments):
                       file=sys.stderr)
                 status = 1
                 continue
-            written.append((cell, load_cell(build / "char" / requested.name / cell.name, kit, cell)))
+            data = load_cell(build / "char" / requested.name / cell.name, kit, cell)
+            for arc in data["constraints"]:
+                arc["listed"] = listed.get((cell.name, requested.name, arc["timing_type"], arc["pin"]), "")
+            written.append((cell, data))
+            left_out_arcs += liberty.left_out_arcs(cell, data, requested.name)
+        for item in left_out_arcs:
+            print(f"left out: {liberty.LEFT_OUT_LINE.format(**item).removeprefix('Left out: ')}")
 
         text, _ = lookup_text(kit, requested, shipped)
         comment = liberty.header_comment(
             "fortick/liberty.py", "fortick " + " ".join(shlex.quote(part) for part in arguments.argv),
-            f"$PDK_ROOT/sky130A/libs.ref/{kit.name}/lib/{source.path.name}", text, method)
+            f"$PDK_ROOT/sky130A/libs.ref/{kit.name}/lib/{source.path.name}", text, method, left_out_arcs)
         path = out / f"sky130_fd_sc_hd__{requested.name}.lib"
         path.write_text(liberty.library_text(requested, conventions, written, comment))
         print(f"wrote {path} with {len(written)} cells")
@@ -346,6 +357,7 @@ def command_report(arguments):
 
 def command_pending(arguments):
     rows, problems = pending.screen(arguments.file, Path(arguments.file).parent)
+    problems += pending.unlisted_arcs(rows, Path(arguments.liberty))
     width = max((len(row.key) for row in rows), default=0)
     print(f"{arguments.file}: {len(rows)} rows")
     for row in rows:
@@ -384,6 +396,7 @@ def parser():
     lib.add_argument("--cells", default="all")
     lib.add_argument("--build", default="build")
     lib.add_argument("--out", default="liberty")
+    lib.add_argument("--pending", default="signoff/pending", help="list whose arc rows name arcs to leave out")
     lib.set_defaults(handler=command_liberty)
 
     sample = sub.add_parser("sample", help="cut the locked sample cells from the written libraries")
@@ -405,6 +418,7 @@ def parser():
 
     listing = sub.add_parser("pending", help="print the pending list and refuse accuracy rows")
     listing.add_argument("--file", default="signoff/pending")
+    listing.add_argument("--liberty", default="liberty", help="written libraries whose left-out arcs need rows")
     listing.set_defaults(handler=command_pending)
     return top
 

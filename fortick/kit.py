@@ -411,3 +411,47 @@ def cut_model_file(kit, process, folder):
             partial.write_text(text)
             partial.replace(path)
     return path, text
+
+
+# ------------------------------------------------------------------------------
+# Kit tables for comparison
+# ------------------------------------------------------------------------------
+
+def cell_text(path, cell):
+    """The text of one cell group of a kit Liberty file, cut by brace count."""
+    text = Path(path).read_text()
+    start = text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise KitError(f"{path}: no cell {cell}")
+    depth, position = 0, text.index("{", start)
+    for position in range(position, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return "library (cut) {\n" + text[start:position + 1] + "\n}\n"
+    raise KitError(f"{path}: cell {cell} is not closed")
+
+
+def constraint_tables(path, cell):
+    """Setup, hold and pulse-width tables of one kit cell, by (pin, timing_type, table), in ns.
+
+    Fortick reads them only to compare its own searches with the kit in a report.
+    """
+    library = parse_liberty(cell_text(path, cell))
+    tables = {}
+    for pin_group in library.get_groups("cell")[0].get_groups("pin"):
+        pin = unquote(pin_group.args[0])
+        for timing in pin_group.get_groups("timing"):
+            timing_type = unquote(timing.get("timing_type", ""))
+            if timing_type not in ("setup_rising", "hold_rising", "min_pulse_width"):
+                continue
+            for kind in ("rise_constraint", "fall_constraint"):
+                for table in timing.get_groups(kind):
+                    index_1 = number_list(table["index_1"])
+                    index_2 = number_list(table["index_2"]) if table.get("index_2") is not None else None
+                    rows = table["values"] if isinstance(table["values"], list) else [table["values"]]
+                    values = [[float(x) for x in unquote(row).split(",")] for row in rows]
+                    tables[(pin, timing_type, kind)] = (index_1, index_2, values if index_2 else values[0])
+    return tables

@@ -57,7 +57,31 @@ def delay_template(index_1, index_2):
     return f"del_1_{len(index_1)}_{len(index_2)}"
 
 
-def header_lines(name, corner, conventions, templates, slew_index, power_templates=(None, None)):
+def constraint_template(arc):
+    if arc["index_2"] is None:
+        return f"constraint_{len(arc['index_1'])}_0_1"
+    return f"vio_{len(arc['index_1'])}_{len(arc['index_2'])}_1"
+
+
+def constraint_template_lines(arcs):
+    """One template a table size, over the related and the constrained pin's transition."""
+    sizes = {}
+    for arc in arcs:
+        sizes[constraint_template(arc)] = arc
+    lines = []
+    for template, arc in sorted(sizes.items()):
+        body = ['variable_1 : "related_pin_transition";']
+        if arc["index_2"] is not None:
+            body.append('variable_2 : "constrained_pin_transition";')
+        body.append(f'index_1("{", ".join(str(n) for n in range(1, len(arc["index_1"]) + 1))}");')
+        if arc["index_2"] is not None:
+            body.append(f'index_2("{", ".join(str(n) for n in range(1, len(arc["index_2"]) + 1))}");')
+        lines += group(f'lu_table_template ("{template}")', body)
+    return lines
+
+
+def header_lines(name, corner, conventions, templates, slew_index, power_templates=(None, None),
+                 constraint_arcs=()):
     c = conventions
     lines = [
         'technology("cmos");',
@@ -105,6 +129,7 @@ def header_lines(name, corner, conventions, templates, slew_index, power_templat
             f'index_1("{", ".join(str(n) for n in range(1, len(index_1) + 1))}");',
             f'index_2("{", ".join(str(n) for n in range(1, len(index_2) + 1))}");',
         ])
+    lines += constraint_template_lines(constraint_arcs)
     power_inputs, power_outputs = power_templates
     if power_inputs:
         name, size = power_inputs
@@ -171,6 +196,45 @@ def timing_lines(arc):
                            ("cell_fall", "fall_delay"), ("fall_transition", "fall_slew")):
         body += table_group(kind, template, arc["index_1"], arc["index_2"], tables[quantity])
     return group("timing ()", body)
+
+
+CONSTRAINT_TABLES           = ("fall_constraint", "rise_constraint")
+VIOLATION_DELAY_DEGRADE_PCT = 10.0
+
+
+def checked_constraint(cell, arc):
+    """Refuses a constraint arc whose index or tables are missing, misshapen or not all finite."""
+    where = f"{cell.name}: {arc.get('timing_type')} of {arc.get('pin')}"
+    index_1, index_2 = arc.get("index_1"), arc.get("index_2")
+    if not isinstance(index_1, list) or len(index_1) < 2 or not real_list(index_1, len(index_1)):
+        raise LibertyError(f"{where} has no usable index_1")
+    if index_2 is not None and (not isinstance(index_2, list) or len(index_2) < 2
+                                or not real_list(index_2, len(index_2))):
+        raise LibertyError(f"{where} has no usable index_2")
+    for kind in CONSTRAINT_TABLES:
+        values = arc.get(kind)
+        if index_2 is None:
+            good = real_list(values, len(index_1))
+        else:
+            good = isinstance(values, list) and len(values) == len(index_1) \
+                and all(real_list(row, len(index_2)) for row in values)
+        if not good:
+            raise LibertyError(f"{where}: {kind} is missing, misshapen or not all finite numbers")
+
+
+def constraint_lines(arc):
+    template = constraint_template(arc)
+    body = table_group("fall_constraint", template, arc["index_1"], arc["index_2"], arc["fall_constraint"])
+    body.append(f'related_pin : "{arc["related_pin"]}";')
+    body += table_group("rise_constraint", template, arc["index_1"], arc["index_2"], arc["rise_constraint"])
+    body += [f'timing_type : "{arc["timing_type"]}";',
+             f"violation_delay_degrade_pct : {num(VIOLATION_DELAY_DEGRADE_PCT)};"]
+    return group("timing ()", body)
+
+
+def written_constraints(data):
+    """Constraint arcs that searched to the end and are not listed as missing their bound."""
+    return [arc for arc in data.get("constraints", []) if not arc.get("failed") and not arc.get("listed")]
 
 
 def measured_power(value):
@@ -292,6 +356,9 @@ def cell_lines(cell, data, conventions):
             'related_power_pin : "VPWR";',
             f"rise_capacitance : {num(figures['rise_capacitance'])};",
         ]
+        for arc in written_constraints(data):
+            if arc["pin"] == pin:
+                body += constraint_lines(arc)
         lines += group(f'pin ("{pin}")', body)
 
     for pin in sorted(cell.outputs):
@@ -342,8 +409,14 @@ def library_text(corner, conventions, cells, comment):
                 power_outputs = power_outputs or (conventions.template_names["power_outputs"],
                                                   (len(item["index_1"]), len(item["index_2"])))
 
+    constraint_arcs = []
+    for cell, data in cells:
+        for arc in written_constraints(data):
+            checked_constraint(cell, arc)
+            constraint_arcs.append(arc)
     lines = ["/*"] + [f" * {line}" if line else " *" for line in comment] + [" */"]
-    body = header_lines(name, corner, conventions, templates, slew_index, (power_inputs, power_outputs))
+    body = header_lines(name, corner, conventions, templates, slew_index, (power_inputs, power_outputs),
+                        constraint_arcs)
     for cell, data in sorted(cells, key=lambda item: item[0].name):
         body.append("")
         body += cell_lines(cell, data, conventions)
@@ -351,14 +424,48 @@ def library_text(corner, conventions, cells, comment):
     return "\n".join(lines) + "\n"
 
 
-def header_comment(generator, command, conventions_file, lookup, method):
+def header_comment(generator, command, conventions_file, lookup, method, left_out=()):
     return [
         f"Generated by fortick {__version__} ({generator}); edit the generator, not this file.",
         f"Command: {command}",
         f"Conventions from the header of {conventions_file}; no table value of any kit Liberty is read.",
         f"Corner: {lookup}.",
         digest.comment_line(method),
-    ]
+    ] + [LEFT_OUT_LINE.format(**item) for item in left_out]
+
+
+LEFT_OUT_LINE = "Left out: {cell} {timing_type} of {pin} at {corner}, {reason}."
+LEFT_OUT = re.compile(r"^ \* Left out: (\S+) (\S+) of (\S+) at (\S+), (.*)\.$")
+
+
+def left_out_arcs(cell, data, corner):
+    """Constraint arcs of a cell whose searches failed, with the first failure as the reason, and
+    those that the pending list names as missing their bound, with the list's reason."""
+    found = []
+    for arc in data.get("constraints", []):
+        if arc.get("failed"):
+            reason = f"{len(arc['failed'])} searches failed, first {arc['failed'][0]}"
+        elif arc.get("listed"):
+            reason = f"listed as missing its bound: {arc['listed']}"
+        else:
+            continue
+        found.append({"cell": cell.name, "timing_type": arc["timing_type"], "pin": arc["pin"],
+                      "corner": corner, "reason": reason.rstrip(".")})
+    return found
+
+
+def read_left_out(text):
+    """(cell, timing_type, pin, corner) of every arc that a written library names as left out."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith(" * Left out:"):
+            match = LEFT_OUT.match(line)
+            if not match:
+                raise LibertyError(f"unreadable left-out line: {line!r}")
+            found.append(match.groups()[:4])
+        if line == " */":
+            break
+    return found
 
 
 # ------------------------------------------------------------------------------

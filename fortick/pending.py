@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from fortick import liberty
+
 MODEL_CHECKS    = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
 ACCURACY_CHECKS = ("reference", "spec")
 ACCURACY_ITEMS  = re.compile(r"delay|slew|\*")
@@ -78,3 +80,43 @@ def screen(path, folder):
     configurations = configuration_names(folder)
     problems = [problem for problem in (accuracy_problem(row, configurations) for row in rows) if problem]
     return rows, problems
+
+
+ARC_KEY = re.compile(r"^arc:([^/]+)/([^/]+)/([^/]+)/([^/]+)$")
+
+
+def arc_key(cell, timing_type, pin, corner):
+    return f"arc:{cell.removeprefix('sky130_fd_sc_hd__')}/{corner}/{timing_type}/{pin}"
+
+
+def listed_arcs(path):
+    """Reasons by (cell, corner, timing_type, pin) of the arcs that the list names as missing."""
+    found = {}
+    for row in read_rows(path):
+        if row.key.startswith("arc:"):
+            match = ARC_KEY.match(row.key)
+            if not match:
+                raise PendingError(f"{path}:{row.line}: row {row.key} is not arc:CELL/CORNER/TIMING_TYPE/PIN")
+            short, corner, timing_type, pin = match.groups()
+            found[("sky130_fd_sc_hd__" + short, corner, timing_type, pin)] = row.reason
+    return found
+
+
+def unlisted_arcs(rows, folder):
+    """Each constraint arc that a written library leaves out must stand on the list by name."""
+    folder = Path(folder)
+    libraries = sorted(folder.glob("*.lib"))
+    if not libraries:
+        raise PendingError(f"no written libraries in {folder}")
+    keys = {row.key for row in rows}
+    problems = []
+    for path in libraries:
+        try:
+            found = liberty.read_left_out(path.read_text())
+        except liberty.LibertyError as error:
+            raise PendingError(f"{path}: {error}") from error
+        for item in found:
+            key = arc_key(*item)
+            if key not in keys:
+                problems.append(f"{path} leaves out {item[1]} of {item[2]} in {item[0]}, and no row {key} lists it")
+    return problems

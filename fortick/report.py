@@ -3,14 +3,18 @@
 # ------------------------------------------------------------------------------
 
 import json
+import statistics
 from pathlib import Path
 
 from fortick import cells as catalogue
+from fortick import kit as kits
 from fortick.characterise import energy
 
 
 ITEM_NAMES = {"cmax": "C_max search", "grid": "delay and slew grid", "centre": "centre check",
-              "capacitance": "pin capacitance", "leakage": "leakage state", "energy": "input energy event"}
+              "capacitance": "pin capacitance", "leakage": "leakage state", "energy": "input energy event",
+              "constraints": "setup and hold search", "pulse width": "pulse width search"}
+KIT_CELL_FOLDER = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
 
 class ReportError(RuntimeError):
@@ -70,6 +74,8 @@ def corner_section(number, build, name):
                   f"mean {leakage['cell_leakage_power_nw'] * 1000:.1f} pW |",
                   f"| jobs run, job CPU | {summary['jobs_run']}, {summary['job_cpu_s']:.0f} s |", ""]
         lines += energy_lines(cell, delay, load(folder / "energy.json"))
+        kit_file = report["conventions"] if report.get("present") else None
+        lines += constraint_lines(cell, load(folder / "constraints.json"), kit_file)
     for cell, reason in sorted(report.get("left_out", {}).items()):
         lines.append(f"{cell} was left out because {reason}.")
     return lines + [""]
@@ -95,6 +101,83 @@ def energy_lines(name, delay, events):
         lines.append(f"| {item['pin']} | {item['when']} | {item['rise_power'][middle] * 1000:.2f} | "
                      f"{item['fall_power'][middle] * 1000:.2f} |")
     return lines + [""]
+
+
+def constraint_lines(name, found, kit_file):
+    """Each constraint table in ps, beside the kit's where it ships the corner, and the searches' cost."""
+    kit_tables = {}
+    if kit_file:
+        kit_tables = kits.constraint_tables(kits.pdk_root() / KIT_CELL_FOLDER / kit_file, name)
+    lines = [f"The constraints of {name} are given in the tables below in ps, searched to "
+             f"{found['resolution_ns'] * 1000:g} ps with a push-out limit of {100 * found['push_out']:g}% and "
+             f"an excursion limit of {100 * found['excursion_share']:g}% of vdd, into a load of "
+             f"{found['load_pf'] * 1000:g} fF. Rows are the related pin's slew and columns the constrained "
+             "pin's." + (f" The kit's own value from {kit_file} follows in brackets, read for this comparison "
+                         "only." if kit_file else ""), ""]
+    differences = []
+    for arc in found["arcs"]:
+        where = f"{arc['timing_type']} of {arc['pin']}"
+        if arc["failed"]:
+            lines += [f"{where} is left out: {'; '.join(arc['failed'])}.", ""]
+            continue
+        for kind in ("rise_constraint", "fall_constraint"):
+            kit = kit_tables.get((arc["pin"], arc["timing_type"], kind))
+            lines += [f"{where}, {kind}:", ""]
+            lines += constraint_table(arc, kind, kit, differences)
+            floored = arc.get("floored", {}).get(kind)
+            if floored and any(floored):
+                slews = ", ".join(f"{slew * 1000:g} ps" for slew, flag in zip(arc["index_1"], floored) if flag)
+                lines += [f"The ramp-time floor applied at {slews}.", ""]
+    if differences:
+        lines += [f"Over {len(differences)} grid points, Fortick less the kit has a median of "
+                  f"{statistics.median(differences):+.1f} ps and a median magnitude of "
+                  f"{statistics.median(abs(value) for value in differences):.1f} ps.", ""]
+    pairs = [pair for family in found["pairs"].values() for pair in family]
+    if pairs:
+        iterations = [pair["iterations"] for pair in pairs]
+        lines += [f"The searches took {len(pairs)} slew pairs, each one reference job and "
+                  f"{min(iterations)} to {max(iterations)} iterations, "
+                  f"{sum(iterations) / len(iterations):.1f} on average, with "
+                  f"{sum(pair['window_doublings'] for pair in pairs)} window doublings.", ""]
+    return lines
+
+
+def constraint_table(arc, kind, kit, differences):
+    values = arc[kind]
+    if arc["index_2"] is None:
+        header = "| related slew (ps) | value |"
+        rows = [(arc["index_1"][i], [(None, values[i], kit_value(kit, arc["index_1"][i], None))])
+                for i in range(len(values))]
+        lines = [header, "|---|---|"]
+    else:
+        header = "| related slew (ps) | " + " | ".join(f"{slew * 1000:g}" for slew in arc["index_2"]) + " |"
+        rows = [(arc["index_1"][i], [(arc["index_2"][j], values[i][j], kit_value(kit, arc["index_1"][i],
+                                                                                   arc["index_2"][j]))
+                                     for j in range(len(arc["index_2"]))])
+                for i in range(len(values))]
+        lines = [header, "|---|" + "---|" * len(arc["index_2"])]
+    for slew, cells in rows:
+        texts = []
+        for _, value, reference in cells:
+            text = f"{value * 1000:.1f}"
+            if reference is not None:
+                text += f" ({reference * 1000:.1f})"
+                differences.append((value - reference) * 1000)
+            texts.append(text)
+        lines.append(f"| {slew * 1000:g} | " + " | ".join(texts) + " |")
+    return lines + [""]
+
+
+def kit_value(kit, related, constrained):
+    """The kit's entry at a grid point both tables hold, else None."""
+    if kit is None:
+        return None
+    index_1, index_2, values = kit
+    if related not in index_1 or (constrained is not None and (index_2 is None or constrained not in index_2)):
+        return None
+    if constrained is None:
+        return values[index_1.index(related)]
+    return values[index_1.index(related)][index_2.index(constrained)]
 
 
 def write(build, corners, out, command):

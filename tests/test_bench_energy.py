@@ -252,7 +252,7 @@ def test_deck_takes_the_corner_header_and_netlist(tmp_path):
     ctx = context(tmp_path, {})
     filled = ctx.deck("delay", "slew 0.1 ns", ["vclk clk 0 0"], [".meas tran q_0 find v(q) at=1e-9"], 2e-9, 1e-12)
     lines = filled.text.splitlines()
-    assert lines[0] == f"* fortick energy bench: {FLOP}, delay deck, slew 0.1 ns"
+    assert lines[0] == f"* fortick bench: {FLOP}, delay deck, slew 0.1 ns"
     assert f'.include "{(tmp_path / "header.spice").resolve()}"' in lines
     assert f'.include "{(tmp_path / "cells.spice").resolve()}"' in lines
     assert not any(line.startswith((".lib", ".temp")) for line in lines)

@@ -5,12 +5,14 @@
 import dataclasses
 import json
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 from liberty.parser import parse_liberty
 
 from fortick import cells, cli, digest
+from fortick import liberty as liberty_module
 from fortick.kit import unquote
 from fortick.characterise import run as characterise_run
 from fortick.cells import when_text
@@ -25,16 +27,21 @@ PLAN   = ["characterise", "--corner", TYPICAL, "--cells", "dfxtp_4", "--plan"]
 # Jobs of dfxtp_4 at one corner, counted from the grid sizes apart from the plan. C_max runs
 # its six loads and three near the crossing, and at most two more loads in each of two
 # widenings. The grid is 7 by 7 points, and at most 9 by 9 after two added breakpoints an axis.
-# The centres are 6 by 6, and at most 8 by 8. The energy events take one deck a slew.
+# The centres are 6 by 6, and at most 8 by 8. The energy events take one deck a slew. The D
+# searches run at 9 grid pairs and 4 centres, and at most 25 and 16; the clock's pulses at 3
+# slews and 2 centres, and at most 5 and 4. Each pair is one reference job and 10 iterations,
+# and at most 24.
 FLOP_PLAN = [
-    ("C_max search",         9,  13),
-    ("delay and slew grid",  49, 81),
-    ("centre checks",        36, 64),
-    ("pin capacitance",      1,  1),
-    ("leakage states",       2,  2),
-    ("input energy events",  7,  7),
+    ("C_max search",           9,    13),
+    ("delay and slew grid",    49,   81),
+    ("centre checks",          36,   64),
+    ("pin capacitance",        1,    1),
+    ("leakage states",         2,    2),
+    ("input energy events",    7,    7),
+    ("D constraint searches",  143,  1025),
+    ("pulse width searches",   55,   225),
 ]
-FLOP_JOBS, FLOP_JOBS_AT_MOST = 104, 168
+FLOP_JOBS, FLOP_JOBS_AT_MOST = 302, 1418
 
 
 @pytest.fixture(autouse=True)
@@ -173,6 +180,21 @@ def events_result(cell):
                        for position, item in enumerate(held)]}
 
 
+CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]
+
+
+def constraints_result():
+    arcs = [{"pin": "D", "related_pin": "CLK", "timing_type": timing_type, "failed": [],
+             "index_1": CONSTRAINT_SLEWS, "index_2": CONSTRAINT_SLEWS,
+             "rise_constraint": [[base + 0.01 * (3 * i + j) for j in range(3)] for i in range(3)],
+             "fall_constraint": [[base + 0.02 + 0.01 * (3 * i + j) for j in range(3)] for i in range(3)]}
+            for timing_type, base in (("setup_rising", 0.07), ("hold_rising", -0.03))]
+    arcs.append({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "failed": [],
+                 "index_1": CONSTRAINT_SLEWS, "index_2": None,
+                 "rise_constraint": [0.18, 0.8333333, 2.5], "fall_constraint": [0.22, 0.8333333, 2.5]})
+    return {"arcs": arcs}
+
+
 def write_results(folder, corner, summaries, netlist="extracted", method="current"):
     """A report and the result files of each cell that has no failure."""
     char = folder / "build" / "char" / corner
@@ -189,14 +211,16 @@ def write_results(folder, corner, summaries, netlist="extracted", method="curren
         pins = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0019, "capacitance": 0.0018}
                 for pin in cell.inputs}
         files = {"delay": {"arcs": [arc_result()]}, "capacitance": {"slew_ns": 0.12, "pins": pins},
-                 "leakage": {"states": states, "cell_leakage_power_nw": 0.01}, "energy": events_result(cell)}
+                 "leakage": {"states": states, "cell_leakage_power_nw": 0.01}, "energy": events_result(cell),
+                 "constraints": constraints_result()}
         (char / name).mkdir()
         for kind, data in files.items():
             (char / name / f"{kind}.json").write_text(json.dumps(data))
 
 
-def liberty(*corners, cells_text="dfxtp_4"):
-    arguments = ["liberty", "--cells", cells_text, "--out", "out"]
+def liberty(*corners, cells_text="dfxtp_4", listed=""):
+    Path("pending").write_text("plan:sdf  no SDF writer yet\n" + listed)
+    arguments = ["liberty", "--cells", cells_text, "--out", "out", "--pending", "pending"]
     for corner in corners:
         arguments += ["--corner", corner]
     return cli.main(arguments)
@@ -441,3 +465,63 @@ def test_listed_exclusion_alone_leaves_the_command_passing(characterise, capsys)
 def test_results_record_the_method_digest(characterise):
     _, reports = characterise(None, None)
     assert reports[TYPICAL]["method_digest"] == reports[RELEASE]["method_digest"] == digest.method_digest()
+
+
+# ------------------------------------------------------------------------------
+# Constraint arcs
+# ------------------------------------------------------------------------------
+
+def timing_types(path, pin):
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    group = [item for item in cell.get_groups("pin") if unquote(item.args[0]) == pin][0]
+    return [unquote(timing["timing_type"]) for timing in group.get_groups("timing")]
+
+
+def test_liberty_writes_the_constraint_arcs(own_folder):
+    write_results(own_folder, TYPICAL, {FLOP: {}})
+    assert liberty(TYPICAL) == 0
+    path = own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib"
+    assert timing_types(path, "D") == ["setup_rising", "hold_rising"]
+    assert timing_types(path, "CLK") == ["min_pulse_width"]
+    assert "Left out" not in path.read_text()
+
+
+def test_listed_arc_is_left_out_and_named(own_folder, capsys):
+    write_results(own_folder, TYPICAL, {FLOP: {}})
+    row = "arc:dfxtp_4/tt_025C_1v80/setup_rising/D  constraints bench 1.11 of the allowance\n"
+    assert liberty(TYPICAL, listed=row) == 0
+    path = own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib"
+    assert timing_types(path, "D") == ["hold_rising"]
+    assert liberty_module.read_left_out(path.read_text()) == [(FLOP, "setup_rising", "D", TYPICAL)]
+    assert "left out: sky130_fd_sc_hd__dfxtp_4 setup_rising of D at tt_025C_1v80" in capsys.readouterr().out
+
+
+def test_arc_listed_at_another_corner_is_written(own_folder):
+    write_results(own_folder, TYPICAL, {FLOP: {}})
+    assert liberty(TYPICAL, listed="arc:dfxtp_4/tt_105C_1v62/setup_rising/D  missed there\n") == 0
+    assert timing_types(own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib", "D") == ["setup_rising", "hold_rising"]
+
+
+def test_failed_search_is_left_out(own_folder):
+    write_results(own_folder, TYPICAL, {FLOP: {}})
+    path = own_folder / "build" / "char" / TYPICAL / FLOP / "constraints.json"
+    data = json.loads(path.read_text())
+    data["arcs"][1]["failed"] = ["hold_fall_toggle at 1.5 and 0.01 ns: not closed after 24 trials"]
+    path.write_text(json.dumps(data))
+    assert liberty(TYPICAL) == 0
+    library = own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib"
+    assert timing_types(library, "D") == ["setup_rising"]
+    assert "1 searches failed, first hold_fall_toggle" in library.read_text()
+
+
+def test_garbled_arc_row_fails(own_folder, capsys):
+    write_results(own_folder, TYPICAL, {FLOP: {}})
+    assert liberty(TYPICAL, listed="arc:dfxtp_4/setup_rising  half a key\n") == 2
+    assert "not arc:CELL/CORNER/TIMING_TYPE/PIN" in capsys.readouterr().err
+
+
+def test_missing_constraint_results_fail(own_folder, capsys):
+    write_results(own_folder, TYPICAL, {FLOP: {}})
+    (own_folder / "build" / "char" / TYPICAL / FLOP / "constraints.json").unlink()
+    assert liberty(TYPICAL) == 2
+    assert "constraints.json" in capsys.readouterr().err

@@ -28,6 +28,14 @@ TABLES = {
     "fall_energy":  [[0.0205, 0.0233], [0.0218, 0.0249]],
 }
 POWER_SLEWS = [0.01, 0.1224745, 1.5]
+CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]
+CONSTRAINTS = {
+    ("setup_rising", "rise_constraint"): [[0.071, 0.182, 0.253], [-0.002, 0.097, 0.154], [-0.006, 0.087, 0.137]],
+    ("setup_rising", "fall_constraint"): [[0.109, 0.330, 0.655], [0.008, 0.223, 0.543], [-0.053, 0.158, 0.474]],
+    ("hold_rising",  "rise_constraint"): [[-0.031, -0.127, -0.169], [0.021, -0.066, -0.106], [0.022, -0.064, -0.104]],
+    ("hold_rising",  "fall_constraint"): [[-0.034, -0.236, -0.494], [0.059, -0.143, -0.423], [0.113, -0.087, -0.367]],
+}
+PULSES = {"rise_constraint": [0.1796, 0.8333333, 2.5], "fall_constraint": [0.2249, 0.8333333, 2.5]}
 CAPACITANCE = {
     "CLK":     {"rise_capacitance": 0.0017, "fall_capacitance": 0.0019, "capacitance": 0.0018},
     "D":       {"rise_capacitance": 0.0016, "fall_capacitance": 0.0020, "capacitance": 0.0018},
@@ -58,8 +66,16 @@ def cell_data(kit, cell, cmax=0.25):
               for index, state in enumerate(cell.leakage_states())]
     output = {"pin": "Q", "related_pin": "CLK", "when": "", "index_1": SLEWS, "index_2": LOADS,
               "rise_power": copy.deepcopy(TABLES["rise_energy"]), "fall_power": copy.deepcopy(TABLES["fall_energy"])}
+    constraints = [{"pin": "D", "related_pin": "CLK", "timing_type": timing_type, "failed": [],
+                    "index_1": CONSTRAINT_SLEWS, "index_2": CONSTRAINT_SLEWS,
+                    "rise_constraint": copy.deepcopy(CONSTRAINTS[(timing_type, "rise_constraint")]),
+                    "fall_constraint": copy.deepcopy(CONSTRAINTS[(timing_type, "fall_constraint")])}
+                   for timing_type in ("setup_rising", "hold_rising")]
+    constraints.append({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "failed": [],
+                        "index_1": CONSTRAINT_SLEWS, "index_2": None, **copy.deepcopy(PULSES)})
     return {
         "arcs": [arc],
+        "constraints": constraints,
         "capacitance": {"slew_ns": 0.1224745, "pins": {pin: dict(CAPACITANCE[pin]) for pin in cell.inputs}},
         "leakage": {"states": states, "cell_leakage_power_nw": sum(row["power_nw"] for row in states) / len(states)},
         "energy_groups": {"inputs": input_power_groups(cell), "outputs": [output]},
@@ -225,6 +241,99 @@ def test_tables_round_trip(library, kind, quantity):
     assert kits.number_list(table["index_1"]) == SLEWS
     assert kits.number_list(table["index_2"]) == LOADS
     assert table.get_array("values").tolist() == TABLES[quantity]
+
+
+# ------------------------------------------------------------------------------
+# Constraints
+# ------------------------------------------------------------------------------
+
+def constraint_group(library, pin, timing_type):
+    found = [group for group in only(only(library, "cell", FLOP), "pin", pin).get_groups("timing")
+             if text_of(group, "timing_type") == timing_type]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("kind", ["rise_constraint", "fall_constraint"])
+def test_constraint_tables_round_trip(library, timing_type, kind):
+    timing = constraint_group(library, "D", timing_type)
+    assert text_of(timing, "related_pin") == "CLK"
+    assert timing["violation_delay_degrade_pct"] == pytest.approx(10.0)
+    table = only(timing, kind)
+    assert name_of(table) == "vio_3_3_1"
+    assert kits.number_list(table["index_1"]) == CONSTRAINT_SLEWS
+    assert kits.number_list(table["index_2"]) == CONSTRAINT_SLEWS
+    assert table.get_array("values").tolist() == CONSTRAINTS[(timing_type, kind)]
+
+
+@pytest.mark.parametrize("kind", ["rise_constraint", "fall_constraint"])
+def test_pulse_width_round_trip(library, kind):
+    timing = constraint_group(library, "CLK", "min_pulse_width")
+    assert text_of(timing, "related_pin") == "CLK"
+    table = only(timing, kind)
+    assert name_of(table) == "constraint_3_0_1"
+    assert table.get("index_2") is None
+    assert table.get_array("values").tolist() == [PULSES[kind]]
+
+
+def test_constraint_templates_name_the_kit_variables(library):
+    templates = {name_of(group): group for group in library.get_groups("lu_table_template")}
+    assert text_of(templates["vio_3_3_1"], "variable_1") == "related_pin_transition"
+    assert text_of(templates["vio_3_3_1"], "variable_2") == "constrained_pin_transition"
+    assert text_of(templates["constraint_3_0_1"], "variable_1") == "related_pin_transition"
+    assert templates["constraint_3_0_1"].get("variable_2") is None
+
+
+def test_constraint_template_follows_an_added_breakpoint(kit, release):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    for arc in data["constraints"][:2]:
+        arc["index_1"] = [0.01, 0.255, 0.5, 1.5]
+        for kind in ("rise_constraint", "fall_constraint"):
+            arc[kind].insert(1, [0.05, 0.06, 0.07])
+    library = parse_liberty(liberty.library_text(*release, [(flop, data)], ["refined"]))
+    assert name_of(only(constraint_group(library, "D", "hold_rising"), "rise_constraint")) == "vio_4_3_1"
+    names = {name_of(group) for group in library.get_groups("lu_table_template")}
+    assert {"vio_4_3_1", "constraint_3_0_1"} <= names and "vio_3_3_1" not in names
+
+
+def test_failed_arc_is_left_out_and_named(kit, release):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    hold = data["constraints"][1]
+    hold["failed"] = ["hold_fall_still at 1.5 and 0.01 ns: not closed after 24 trials, bracket 0.0620 to 0.0640 ns"]
+    for kind in ("rise_constraint", "fall_constraint"):
+        del hold[kind]
+    left_out = liberty.left_out_arcs(flop, data, "tt_105C_1v62")
+    comment = liberty.header_comment("fortick/liberty.py", "fortick liberty", "kit.lib", "lookup", "0" * 64, left_out)
+    text = liberty.library_text(*release, [(flop, data)], comment)
+    timing_types = [text_of(group, "timing_type") for group in
+                    only(only(parse_liberty(text), "cell", FLOP), "pin", "D").get_groups("timing")]
+    assert timing_types == ["setup_rising"]
+    assert liberty.read_left_out(text) == [(FLOP, "hold_rising", "D", "tt_105C_1v62")]
+
+
+def test_unreadable_left_out_line():
+    with pytest.raises(LibertyError, match="unreadable"):
+        liberty.read_left_out("/*\n * Left out: something\n */\n")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda arc: arc.pop("rise_constraint"),                 "rise_constraint is missing"),
+    (lambda arc: arc["fall_constraint"].pop(),               "fall_constraint is missing"),
+    (lambda arc: arc["rise_constraint"][1].append(0.1),      "rise_constraint is missing"),
+    (lambda arc: arc["rise_constraint"][0].__setitem__(0, float("nan")), "rise_constraint is missing"),
+    (lambda arc: arc["rise_constraint"][0].__setitem__(0, "0.1"),        "rise_constraint is missing"),
+    (lambda arc: arc.__setitem__("index_2", [0.01]),         "no usable index_2"),
+    (lambda arc: arc.__setitem__("index_1", None),           "no usable index_1"),
+])
+def test_misshapen_constraint_is_refused(kit, release, damage, message):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    damage(data["constraints"][0])
+    with pytest.raises(LibertyError, match=message):
+        liberty.library_text(*release, [(flop, data)], ["damaged"])
 
 
 # ------------------------------------------------------------------------------

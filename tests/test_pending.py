@@ -112,16 +112,55 @@ def test_no_configuration(tmp_path):
 
 def test_command_prints_every_row(folder, capsys):
     (folder / "pending").write_text("plan:sdf  later\nplan:mapping  later too\n")
-    assert main(["pending", "--file", str(folder / "pending")]) == 0
+    assert main(["pending", "--file", str(folder / "pending"), "--liberty", str(written(folder))]) == 0
     out = capsys.readouterr().out
     assert "plan:sdf" in out and "plan:mapping" in out and "2 rows" in out
 
 
 def test_command_fails_on_accuracy_row(folder, capsys):
     (folder / "pending").write_text("fortick:reference  median over 10%\n")
-    assert main(["pending", "--file", str(folder / "pending")]) == 1
+    assert main(["pending", "--file", str(folder / "pending"), "--liberty", str(written(folder))]) == 1
     assert "not allowed" in capsys.readouterr().out
 
 
 def test_command_fails_on_missing_list(folder):
     assert main(["pending", "--file", str(folder / "absent")]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Arcs left out of the written libraries
+# ------------------------------------------------------------------------------
+
+LEFT_OUT = (" * Left out: sky130_fd_sc_hd__dfxtp_4 hold_rising of D at tt_105C_1v62, 1 searches failed, "
+            "first hold_fall_still at 1.5 and 0.01 ns: not closed after 24 trials.\n")
+
+
+def written(folder, comment=""):
+    libraries = folder / "liberty"
+    libraries.mkdir(exist_ok=True)
+    (libraries / "sky130_fd_sc_hd__tt_105C_1v62.lib").write_text(f"/*\n * Generated\n{comment} */\nlibrary (x) {{\n}}\n")
+    return libraries
+
+
+def test_left_out_arc_needs_its_row(folder, capsys):
+    libraries = written(folder, LEFT_OUT)
+    (folder / "pending").write_text("plan:sdf  later\n")
+    assert main(["pending", "--file", str(folder / "pending"), "--liberty", str(libraries)]) == 1
+    assert "arc:dfxtp_4/tt_105C_1v62/hold_rising/D" in capsys.readouterr().out
+
+
+def test_left_out_arc_with_its_row(folder):
+    libraries = written(folder, LEFT_OUT)
+    (folder / "pending").write_text("arc:dfxtp_4/tt_105C_1v62/hold_rising/D  search not closed\n")
+    assert main(["pending", "--file", str(folder / "pending"), "--liberty", str(libraries)]) == 0
+
+
+def test_no_written_libraries(folder):
+    (folder / "pending").write_text("plan:sdf  later\n")
+    assert main(["pending", "--file", str(folder / "pending"), "--liberty", str(folder / "none")]) == 2
+
+
+def test_garbled_left_out_line(folder):
+    libraries = written(folder, " * Left out: half a line\n")
+    (folder / "pending").write_text("plan:sdf  later\n")
+    assert main(["pending", "--file", str(folder / "pending"), "--liberty", str(libraries)]) == 2

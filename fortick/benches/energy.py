@@ -2,19 +2,16 @@
 # energy.py   Energy bench: internal power simulated again off the grid
 # ------------------------------------------------------------------------------
 
-import bisect
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from fortick import cells as catalogue
 from fortick import kit as kits
-from fortick import spice
 from fortick.benches import pins
+from fortick.benches.context import BenchContext
 from fortick.benches.pins import BenchError, Point, finite, positive
 from fortick.characterise import delay, energy, grid
-from fortick.characterise.context import MIN_BREAK_SHARE, PF, PJ, CellDecks, subckt_ports
-from fortick.jobs import Job, Pool
+from fortick.characterise.context import PF, PJ
 
 ENERGY_PCT       = 5.0
 ENERGY_FLOOR     = 2e-15
@@ -84,15 +81,6 @@ def summaries(points):
 # Lookups
 # ------------------------------------------------------------------------------
 
-def linear(index, values, x):
-    """Liberty lookup over one index: linear, extrapolated past the ends."""
-    if len(values) != len(index) or len(index) < 2:
-        raise ValueError("table shape does not match its index")
-    lower = min(max(bisect.bisect_right(index, x) - 1, 0), len(index) - 2)
-    share = (x - index[lower]) / (index[lower + 1] - index[lower])
-    return values[lower] + share * (values[lower + 1] - values[lower])
-
-
 def interval_centre(index, interval):
     """Centre of one interval of an index, counted from the end where negative."""
     intervals = len(index) - 1
@@ -112,7 +100,7 @@ class Table:
     def lookup(self, slew, load=None):
         if self.index_2:
             return grid.bilinear(self.index_1, self.index_2, self.values, slew, load)
-        return linear(self.index_1, self.values, slew)
+        return grid.linear(self.index_1, self.values, slew)
 
 
 # ------------------------------------------------------------------------------
@@ -303,79 +291,6 @@ def read_header(library):
     if unit not in VOLTAGE_UNITS:
         raise BenchError(f"{library.path}: voltage_unit {unit!r} is not 1V or 1mV")
     return conventions, library.farads * VOLTAGE_UNITS[unit] ** 2
-
-
-# ------------------------------------------------------------------------------
-# Bench context
-# ------------------------------------------------------------------------------
-
-def complete(values, deck, where):
-    """Every measure of a deck, except those it may fail, as a finite number."""
-    if values is None:
-        raise BenchError(f"{where}: no result")
-    for name in deck.measures:
-        if name in deck.may_fail and name not in values:
-            continue
-        if name not in values:
-            raise BenchError(f"{where}: measure {name} missing from the result")
-        finite(values[name], f"{where}: measure {name}")
-
-
-@dataclass
-class BenchContext(CellDecks):
-    """What the characterisation's deck builders and readers ask of a context, on signoff's
-    corner header and netlist instead of the kit's model file."""
-
-    cell: catalogue.Cell
-    vdd: float
-    conventions: Conventions
-    runs: Path
-    header: Path
-    netlist: Path
-    pool: Pool
-    leakage: dict
-
-    def __post_init__(self):
-        self.ports = subckt_ports(self.netlist, self.cell.name)
-        self.header_text = Path(self.header).read_text()
-
-    def leakage_w(self, levels):
-        """Leakage power in W of the state before an event.
-
-        The figure comes from the Liberty under test, which the characterisation subtracted
-        from every energy; the pins bench binds it against a held transient.
-        """
-        key = catalogue.when_text({pin: levels[pin] for pin in self.cell.state_pins})
-        if key not in self.leakage:
-            raise BenchError(f"{self.cell.name}: the Liberty has no leakage_power for {key}")
-        return self.leakage[key]
-
-    def deck(self, template, title, body, measures, stop, max_step, may_fail=()):
-        return spice.fill(
-            "energy_bench",
-            package="fortick.benches",
-            title=f"{self.cell.name}, {template} deck, {title}",
-            measures=measures,
-            may_fail=may_fail,
-            header=Path(self.header).resolve(),
-            netlist=Path(self.netlist).resolve(),
-            vdd=spice.spice_number(self.vdd),
-            body="\n".join(body),
-            step=spice.spice_number(max_step),
-            stop=spice.spice_number(stop),
-            max_step=spice.spice_number(max_step),
-            min_break=spice.spice_number(max_step * MIN_BREAK_SHARE),
-        )
-
-    def run(self, decks, item=None, attempts=None):
-        """Values by deck name; item names the figure in the characterisation's tally only."""
-        attempts = attempts or {}
-        jobs = [Job(name, deck, self.netlist, self.header_text, self.runs, attempts.get(name, 0))
-                for name, deck in decks.items()]
-        results = self.pool.run(jobs)
-        for name, deck in decks.items():
-            complete(results.get(name), deck, Path(self.runs) / name)
-        return results
 
 
 def leakage_by_state(library, cell):

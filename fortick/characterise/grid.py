@@ -2,6 +2,8 @@
 # grid.py   Index grids, bilinear lookup and breakpoint refinement
 # ------------------------------------------------------------------------------
 
+import bisect
+
 import numpy
 from scipy.interpolate import RegularGridInterpolator
 
@@ -32,6 +34,15 @@ def bilinear(index_1, index_2, values, x, y):
     lookup = RegularGridInterpolator((index_1, index_2), numpy.asarray(values, dtype=float),
                                      method="linear", bounds_error=False, fill_value=None)
     return float(lookup([[x, y]])[0])
+
+
+def linear(index, values, x):
+    """Liberty lookup over one index: linear, extrapolated past the ends."""
+    if len(values) != len(index) or len(index) < 2:
+        raise ValueError("a one-axis table needs as many values as index points, at least two")
+    lower = min(max(bisect.bisect_right(index, x) - 1, 0), len(index) - 2)
+    share = (x - index[lower]) / (index[lower + 1] - index[lower])
+    return values[lower] + share * (values[lower + 1] - values[lower])
 
 
 def allowed_error(reference, floor=ERROR_NS):

@@ -1,15 +1,16 @@
-* fortick energy bench: $title
+* fortick constraints: $title
 * ------------------------------------------------------------------------------
-* energy_bench.sp   One energy deck on signoff's corner and netlist
+* constraint.sp   Lockstep trials of one slew pair, one copy a search
 * ------------------------------------------------------------------------------
-.include "$header"
+.lib "$models" $process
 .include "$netlist"
+.temp $temp
 
 * supplies
 vpwr VPWR 0 $vdd
 vgnd VGND 0 0
 
-* sources, the copy and its load
+* sources, copies and loads
 $body
 
 * breakpoints closer than this count as reached

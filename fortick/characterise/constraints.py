@@ -1,0 +1,842 @@
+# ------------------------------------------------------------------------------
+# constraints.py   Setup, hold and pulse width by lockstep searches
+# ------------------------------------------------------------------------------
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+from fortick.characterise import delay, grid
+from fortick.characterise.context import NS, PF
+from fortick.characterise.delay import MeasurementError, WindowTooShort
+from fortick.characterise.sequence import Schedule
+from fortick.spice import measure_delay, spice_number
+
+SLEWS_NS             = (0.01, 0.5, 1.5)
+LOAD_PF              = grid.FIRST_LOAD_PF
+PUSH_OUT             = 0.10
+EXCURSION_SHARE      = 0.10
+CROSSING_SHARE       = 0.90
+RESOLUTION_NS        = 0.0001
+ITERATIONS           = 24
+EXPECTED_ITERATIONS  = 10
+REACH_NS             = 0.6
+FIRST_STEP_NS        = 0.05
+STEP_NS              = 0.01
+STEP_PER_SLEW        = 0.2
+CLAMP_SHARE          = 0.45
+WINDOW_DOUBLINGS     = delay.WINDOW_DOUBLINGS
+
+
+# ------------------------------------------------------------------------------
+# Search kinds
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Kind:
+    """One search of a lockstep deck.
+
+    value is the level that Q must capture or keep. A toggling trial starts Q at the other
+    level, a still trial starts it at value. moved names what the offset moves: the data edge
+    before the clock (setup), the data edge after it (hold), or the width of a high or low
+    clock pulse (high, low).
+    """
+
+    name:        str
+    timing_type: str
+    constraint:  str
+    form:        str
+    value:       int
+    moved:       str
+
+    @property
+    def start(self):
+        return self.value if self.form == "still" else 1 - self.value
+
+    @property
+    def table(self):
+        return (self.timing_type, self.constraint)
+
+
+FLOP_DATA = (
+    Kind("setup_rise",       "setup_rising", "rise_constraint", "toggle", 1, "setup"),
+    Kind("setup_fall",       "setup_rising", "fall_constraint", "toggle", 0, "setup"),
+    Kind("hold_rise_toggle", "hold_rising",  "rise_constraint", "toggle", 0, "hold"),
+    Kind("hold_rise_still",  "hold_rising",  "rise_constraint", "still",  0, "hold"),
+    Kind("hold_fall_toggle", "hold_rising",  "fall_constraint", "toggle", 1, "hold"),
+    Kind("hold_fall_still",  "hold_rising",  "fall_constraint", "still",  1, "hold"),
+)
+
+FLOP_CLOCK = (
+    Kind("high_capture_1", "min_pulse_width", "rise_constraint", "toggle", 1, "high"),
+    Kind("high_capture_0", "min_pulse_width", "rise_constraint", "toggle", 0, "high"),
+    Kind("low_capture_1",  "min_pulse_width", "fall_constraint", "toggle", 1, "low"),
+    Kind("low_capture_0",  "min_pulse_width", "fall_constraint", "toggle", 0, "low"),
+)
+
+# Copies that capture with a wide margin, whose delays the push-out is taken against
+REFERENCES = (
+    Kind("reference_1", "", "", "toggle", 1, "reference"),
+    Kind("reference_0", "", "", "toggle", 0, "reference"),
+)
+
+# Where a search starts on the first slew pair of a table, before any neighbour is known
+FIRST_SEEDS_NS = {"setup": 0.1, "hold": 0.0, "high": 0.0, "low": 0.0}
+
+
+@dataclass(frozen=True)
+class Family:
+    """The searches of one constrained pin, run in lockstep at each slew pair."""
+
+    pin:     str
+    related: str
+    kinds:   tuple
+    pulse:   bool = False
+
+    @property
+    def tables(self):
+        found = []
+        for kind in self.kinds:
+            if kind.table not in found:
+                found.append(kind.table)
+        return found
+
+
+FAMILIES = {
+    "flop": (Family("D", "CLK", FLOP_DATA), Family("CLK", "CLK", FLOP_CLOCK, pulse=True)),
+}
+
+
+def families(cell):
+    if cell.kind not in FAMILIES:
+        raise MeasurementError(f"{cell.name}: no constraint searches for kind {cell.kind}")
+    return FAMILIES[cell.kind]
+
+
+# ------------------------------------------------------------------------------
+# Trials
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Outcome:
+    """A judged trial; score is its figure less the limit, None where it gives no figure."""
+
+    passed: bool
+    score:  float
+    note:   str
+
+
+def finite_value(values, name, where):
+    value = values.get(name)
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise MeasurementError(f"{where}: measure {name} is missing or not a number ({value!r})")
+    return value
+
+
+def optional_value(values, name, where):
+    return finite_value(values, name, where) if name in values else None
+
+
+def push_out(delays, reference):
+    """Largest share by which the 50% and 90% delays exceed those of the reference."""
+    return max(delays[0] / reference[0], delays[1] / reference[1]) - 1.0
+
+
+def judge(kind, values, copy, reference, vdd, where):
+    """Pass or fail of one copy.
+
+    A toggling trial passes when Q crosses 50% and 90% of its swing no more than PUSH_OUT
+    later than the reference does, and never crosses back past the 90% level before the
+    deck ends. A still trial passes when Q stays within EXCURSION_SHARE of vdd of its rail.
+    """
+    if kind.form == "still":
+        peak = finite_value(values, f"peak_{copy}", where)
+        excursion = (peak if kind.value == 0 else vdd - peak) / vdd
+        return Outcome(excursion <= EXCURSION_SHARE, excursion - EXCURSION_SHARE,
+                       f"excursion {100 * excursion:.1f}% of vdd")
+
+    half = optional_value(values, f"half_{copy}", where)
+    most = optional_value(values, f"most_{copy}", where)
+    back = optional_value(values, f"back_{copy}", where)
+    if half is None or most is None:
+        return Outcome(False, None, "Q did not cross 90% of its swing")
+    if half <= 0 or most <= 0:
+        raise MeasurementError(f"{where}: copy {copy} gives a delay of {half:.4g} s to 50% and "
+                               f"{most:.4g} s to 90%, not after the clock")
+    if back is not None:
+        return Outcome(False, None, f"Q moved back past 90% at {back / NS:.4f} ns")
+    share = push_out((half, most), reference[kind.value])
+    return Outcome(share <= PUSH_OUT, share - PUSH_OUT, f"push-out {100 * share:.2f}%")
+
+
+# ------------------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Search:
+    """Bracket, then a safeguarded secant step, on one offset in ns.
+
+    A trial passes for offsets above the boundary. The result is the least passing offset
+    of a bracket no wider than RESOLUTION_NS. low and high bound the offsets; a search whose
+    floor is set ends at low when a trial there passes.
+    """
+
+    kind:     Kind
+    seed:     float
+    step:     float
+    low:      float
+    high:     float
+    floor:    bool = False
+    trials:   list = field(default_factory=list)
+    result:   float = None
+    floored:  bool = False
+    bounded:  str = ""
+    failure:  str = ""
+    brackets: list = field(default_factory=list)
+
+    @property
+    def closed(self):
+        return self.result is not None or bool(self.failure)
+
+    def bracket(self):
+        """Greatest failing offset and the least passing offset above it."""
+        fails = [offset for offset, outcome in self.trials if not outcome.passed]
+        fail = max(fails) if fails else None
+        passes = [offset for offset, outcome in self.trials
+                  if outcome.passed and (fail is None or offset > fail)]
+        return fail, (min(passes) if passes else None)
+
+    def score(self, offset):
+        return next(outcome.score for at, outcome in self.trials if at == offset)
+
+    def record(self, offset, outcome):
+        self.trials.append((offset, outcome))
+
+    def next_offset(self):
+        """The next offset to try, or None once the search has closed or failed."""
+        if self.closed:
+            return None
+        if len(self.trials) >= ITERATIONS:
+            fail, passing = self.bracket()
+            self.failure = (f"not closed after {ITERATIONS} trials, bracket "
+                            f"{describe(fail)} to {describe(passing)} ns")
+            return None
+        if not self.trials:
+            return min(max(self.seed, self.low), self.high)
+
+        fail, passing = self.bracket()
+        if passing is None:
+            return self.widen(fail, +1)
+        if fail is None:
+            if passing <= self.low and self.floor:
+                self.result, self.floored = self.low, True
+                return None
+            return self.widen(passing, -1)
+        width = passing - fail
+        if width <= RESOLUTION_NS * (1 + 1e-9):
+            self.result = passing
+            return None
+        return self.inside(fail, passing)
+
+    def widen(self, offset, direction):
+        """A step past the furthest trial, doubled on each trial that fails to bracket."""
+        limit = self.high if direction > 0 else self.low
+        if offset == limit:
+            side = "fails" if direction > 0 else "passes"
+            self.failure = f"every trial {side} up to the offset limit of {limit:.4f} ns"
+            return None
+        widening = len(self.trials) - 1
+        candidate = offset + direction * self.step * 2 ** widening
+        return min(candidate, limit) if direction > 0 else max(candidate, limit)
+
+    def inside(self, fail, passing):
+        """Root of a hyperbola through two push-outs of a toggling search, else the middle.
+
+        The push-out of a flop grows without bound as the offset nears the point where the
+        capture fails, so a secant on its inverse, a hyperbola in the push-out, closes in far
+        fewer trials than one on the push-out itself. A bracket that did not halve over the
+        last two trials takes the middle, and a
+        secant trial aims CLAMP_SHARE of the resolution past the root, away from the end that
+        the last trial moved, so that the next trial can close the bracket from the other side.
+        A still trial's excursion jumps from near zero to the far rail, so its search bisects.
+        """
+        width = passing - fail
+        middle = fail + width / 2
+        self.brackets.append((fail, passing))
+        candidate = middle
+        points = self.model_points(fail, passing)
+        if points is not None:
+            (x1, p1), (x2, p2) = points
+            asymptote = (p1 * x1 - p2 * x2) / (p1 - p2)
+            candidate = asymptote + p1 * (x1 - asymptote) / PUSH_OUT
+        if len(self.brackets) >= 3:
+            earlier = self.brackets[-3]
+            if width > (earlier[1] - earlier[0]) / 2:
+                candidate = middle
+        margin = min(CLAMP_SHARE * RESOLUTION_NS, width / 2)
+        if candidate != middle:
+            candidate += -margin if self.trials[-1][1].passed else margin
+        return min(max(candidate, fail + margin), passing - margin)
+
+    def model_points(self, fail, passing):
+        """The two (offset, push-out) points whose push-outs lie nearest the limit, or None.
+
+        Near the boundary the push-out of either side follows the hyperbola closely, while a
+        passing trial far out, whose push-out is almost nil, says little about where it bends.
+        """
+        if self.kind.form != "toggle":
+            return None
+        found = sorted((abs(outcome.score), offset, outcome.score + PUSH_OUT) for offset, outcome in self.trials
+                       if outcome.score is not None)
+        if len(found) < 2:
+            return None
+        (_, x1, p1), (_, x2, p2) = found[:2]
+        if p1 == p2 or min(p1, p2) <= 0:
+            return None
+        return (x1, p1), (x2, p2)
+
+
+def describe(offset):
+    return "none" if offset is None else f"{offset:.4f}"
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Frame:
+    """Edge times of one lockstep deck in seconds, by the 50% point of each ramp.
+
+    The prepare edge stores the starting value, and the clock falls again at fall. The data
+    takes its captured value at data_set, every searched edge lies within reach of the
+    measured edge, and the deck stops a phase after it.
+    """
+
+    clock_slew: float
+    data_slew:  float
+    clock_ramp: float
+    data_ramp:  float
+    phase:      float
+    reach:      float
+    prepare:    float
+    fall:       float
+    data_set:   float
+    edge:       float
+    stop:       float
+
+
+def frame(ctx, clock_slew, data_slew, phase, pulse=False):
+    """The earliest searched edge comes after the prepare pulse's fall and a full data ramp
+    after data_set, so that a hold copy's data pulse is never narrower than its ramp. A pulse
+    deck runs on for a phase after the latest fall that a high pulse may take."""
+    clock_ramp, data_ramp = ctx.ramp_time(clock_slew), ctx.ramp_time(data_slew)
+    reach = REACH_NS * NS + (clock_ramp + data_ramp) / 2
+    prepare = delay.FIRST_EDGE_NS * NS + clock_ramp
+    fall = prepare + max(phase / 2, clock_ramp)
+    data_set = prepare + phase / 4 + data_ramp / 2
+    earliest = max(fall + (clock_ramp + data_ramp) / 2, data_set + data_ramp)
+    edge = earliest + reach
+    stop = edge + phase + (reach + clock_ramp if pulse else 0.0)
+    return Frame(clock_slew, data_slew, clock_ramp, data_ramp, phase, reach, prepare, fall, data_set, edge, stop)
+
+
+def bounds(kind, times):
+    """Least and greatest offset in ns that a search may try."""
+    reach = times.reach / NS
+    if kind.moved in ("high", "low"):
+        return times.clock_ramp / NS, reach
+    return -reach, reach
+
+
+def copy_lines(ctx, family, copy, kind, offset, times):
+    """Sources, instance and load of one copy, with offset in ns."""
+    clock, data = ("CLK", "D") if family.pulse else (family.related, family.pin)
+    clock_ramp, data_ramp = times.clock_ramp, times.data_ramp
+    shift = offset * NS
+    schedule = Schedule(ctx.vdd, {clock: 0, data: kind.start}, suffix=f"_{copy}")
+    schedule.at(times.prepare, clock_ramp, **{clock: 1})
+
+    if kind.moved == "low":
+        schedule.at(times.data_set, data_ramp, **{data: kind.value})
+        schedule.at(times.edge - shift, clock_ramp, **{clock: 0})
+        schedule.at(times.edge, clock_ramp, **{clock: 1})
+    else:
+        schedule.at(times.fall, clock_ramp, **{clock: 0})
+        if kind.moved == "setup":
+            schedule.at(times.edge - shift, data_ramp, **{data: kind.value})
+        else:
+            schedule.at(times.data_set, data_ramp, **{data: kind.value})
+        schedule.at(times.edge, clock_ramp, **{clock: 1})
+        if kind.moved == "hold":
+            schedule.at(times.edge + shift, data_ramp, **{data: 1 - kind.value})
+        if kind.moved == "high":
+            schedule.at(times.edge + shift, clock_ramp, **{clock: 0})
+
+    nets = ctx.supply_nets()
+    nets.update({clock: schedule.net(clock), data: schedule.net(data)})
+    output = f"q_{copy}"
+    nets.update({pin: output for pin in ctx.cell.outputs})
+    lines = schedule.lines() + [ctx.instance(copy, nets), f"cl_{copy} {output} 0 {LOAD_PF * PF:.6g}"]
+    return lines, schedule.net(clock), output
+
+
+def copy_measures(ctx, copy, kind, clock_net, output, times):
+    """Delays to 50% and 90% and the first move back, or the furthest excursion of a still copy.
+
+    A reference copy also gives its 20 to 80% output edge, which sets the step of the trials.
+    """
+    c = ctx.conventions
+    after = times.edge - times.clock_ramp
+    if kind.form == "still":
+        extreme = "max" if kind.value == 0 else "min"
+        return [f".meas tran peak_{copy} {extreme} v({output}) "
+                f"from={spice_number(times.edge - times.clock_ramp / 2)} to={spice_number(times.stop)}"]
+    edge = "rise" if kind.value else "fall"
+    back = "fall" if kind.value else "rise"
+    half = ctx.level(c.output_threshold_pct_rise if kind.value else c.output_threshold_pct_fall)
+    most = ctx.vdd * (CROSSING_SHARE if kind.value else 1 - CROSSING_SHARE)
+    start = ctx.level(c.input_threshold_pct_rise)
+    measures = [
+        measure_delay(f"half_{copy}", clock_net, "rise", output, edge, after, start, half),
+        measure_delay(f"most_{copy}", clock_net, "rise", output, edge, after, start, most),
+        f".meas tran back_{copy} when v({output})={spice_number(most)} {back}=1 td={spice_number(after)}",
+    ]
+    if kind.moved == "reference":
+        low = ctx.level(c.slew_lower_threshold_pct_rise if kind.value else c.slew_upper_threshold_pct_fall)
+        high = ctx.level(c.slew_upper_threshold_pct_rise if kind.value else c.slew_lower_threshold_pct_fall)
+        measures.append(measure_delay(f"edge_{copy}", output, edge, output, edge, after, low, high))
+    return measures
+
+
+def copy_tag(copy, kind):
+    return f"ref{kind.value}" if kind.moved == "reference" else str(copy)
+
+
+def lockstep_deck(ctx, family, times, trials, max_step):
+    """One copy of the cell for each (kind, offset) trial, all at one slew pair."""
+    body, measures, may_fail = [], [], []
+    for copy, (kind, offset) in enumerate(trials):
+        tag = copy_tag(copy, kind)
+        lines, clock_net, output = copy_lines(ctx, family, tag, kind, offset, times)
+        body += lines
+        measures += copy_measures(ctx, tag, kind, clock_net, output, times)
+        if kind.form == "toggle":
+            may_fail += [f"half_{tag}", f"most_{tag}", f"back_{tag}"]
+        if kind.moved == "reference":
+            may_fail.append(f"edge_{tag}")
+    searched = sum(kind.moved != "reference" for kind, _ in trials)
+    what = f"{searched} searches" if searched else "wide-margin references"
+    title = (f"{family.pin} against {family.related}, {what}, related slew {times.clock_slew:g} ns, "
+             f"constrained slew {times.data_slew:g} ns")
+    return ctx.deck("constraint", title, body, measures, times.stop, max_step, may_fail)
+
+
+def read_reference(values, times, where):
+    """50% and 90% delays of the wide-margin copies by captured value, and their fastest edge in ns."""
+    reference, edges = {}, []
+    for value in (1, 0):
+        tag = f"ref{value}"
+        if any(f"{name}_{tag}" not in values for name in ("half", "most", "edge")) or f"back_{tag}" in values:
+            raise WindowTooShort(f"{where}: the reference copy capturing {value} did not settle within a "
+                                 f"phase of {times.phase / NS:.4g} ns")
+        half, most = finite_value(values, f"half_{tag}", where), finite_value(values, f"most_{tag}", where)
+        edge = finite_value(values, f"edge_{tag}", where)
+        if not 0 < half < most or edge <= 0:
+            raise MeasurementError(f"{where}: reference delays of {half:.4g} s to 50% and {most:.4g} s to "
+                                   f"90% and an edge of {edge:.4g} s are out of order")
+        if delay.WINDOW_FACTOR * most > times.phase:
+            raise WindowTooShort(f"{where}: the reference capturing {value} needs a phase of "
+                                 f"{delay.WINDOW_FACTOR * most / NS:.4g} ns, longer than "
+                                 f"{times.phase / NS:.4g} ns")
+        reference[value] = (half, most)
+        edges.append(edge / NS)
+    return reference, min(edges)
+
+
+# ------------------------------------------------------------------------------
+# Slew pairs
+# ------------------------------------------------------------------------------
+
+def pair_name(tag, pair, doublings, iteration):
+    return (f"{tag.replace(' ', '-')}-{pair[0] * 1000:.4g}ps-{pair[1] * 1000:.4g}ps"
+            f"-w{doublings}-i{iteration}")
+
+
+def outranked(searches):
+    """Stops each open search whose boundary lies below another of its table's.
+
+    A table takes the largest result over its kinds, so once a search has passed at an offset
+    where another of the same table has failed, its own boundary can no longer be the one
+    written. It stops there with that passing offset, an upper bound, as its result.
+    """
+    for search in searches:
+        if search.closed:
+            continue
+        _, passing = search.bracket()
+        for other in searches:
+            if other is search or other.kind.table != search.kind.table or other.failure:
+                continue
+            failing, _ = other.bracket()
+            if passing is not None and failing is not None and passing <= failing:
+                search.result, search.bounded = passing, other.kind.name
+                break
+
+
+def trial_step(output_edge_ns):
+    """A share of the output's 20 to 80% edge.
+
+    The clock and data ramps are straight lines between breakpoints, so unlike the delay
+    points the input slew sets no step here. In a comparison at the pair of 0.5 ns and 10 ps
+    at tt_025C_1v80, run from a script outside the repository while the searches were built,
+    a step of a tenth of the 10 ps slew and one of STEP_SHARE of the output edge gave the same
+    six results to 0.01 ps.
+    """
+    return delay.STEP_SHARE * output_edge_ns * NS
+
+
+def trial_phase(ctx, clock_slew, reference):
+    """Three times the slower reference's delay to 90%, after the excursion check opens half a
+    clock ramp before the edge, and at least one ramp."""
+    ramp = ctx.ramp_time(clock_slew)
+    slowest = max(most for _, most in reference.values())
+    return max(delay.WINDOW_FACTOR * slowest + ramp / 2, ramp)
+
+
+def references(ctx, family, pair, tag):
+    """Reference delays and output edge of a pair, doubling the phase until they settle."""
+    doublings = 0
+    while True:
+        phase = delay.window_s(ctx, pair[0], LOAD_PF) * 2 ** doublings
+        times = frame(ctx, pair[0], pair[1], phase, family.pulse)
+        name = pair_name(tag, pair, doublings, 0)
+        first_step = trial_step(delay.LOW_EDGE_NS + delay.LOW_EDGE_NS_PF * LOAD_PF)
+        deck = lockstep_deck(ctx, family, times, [(kind, 0.0) for kind in REFERENCES], first_step)
+        values = ctx.run({name: deck}, item=tag, attempts={name: doublings})[name]
+        try:
+            reference, edge = read_reference(values, times, f"{ctx.runs / name}")
+            return doublings, reference, edge
+        except WindowTooShort as error:
+            if doublings == WINDOW_DOUBLINGS:
+                raise MeasurementError(f"{error}; still short after {WINDOW_DOUBLINGS} doublings") from error
+            doublings += 1
+
+
+def search_pair(ctx, family, pair, seeds, steps, tag):
+    """Every search of a family at one (related, constrained) slew pair, one job an iteration.
+
+    A first job of two wide-margin copies gives the reference delays and the output edge that
+    sets the step of every trial.
+    """
+    doublings, reference, edge = references(ctx, family, pair, tag)
+    times = frame(ctx, pair[0], pair[1], trial_phase(ctx, pair[0], reference), family.pulse)
+    searches = []
+    for kind in family.kinds:
+        low, high = bounds(kind, times)
+        searches.append(Search(kind, seeds[kind.name], steps[kind.name], low, high, floor=family.pulse))
+    max_step = trial_step(edge)
+
+    iteration = 0
+    while True:
+        trials = [(search, search.next_offset()) for search in searches]
+        trials = [(search, offset) for search, offset in trials if offset is not None]
+        if not trials:
+            break
+        iteration += 1
+        deck = lockstep_deck(ctx, family, times, [(search.kind, offset) for search, offset in trials], max_step)
+        name = pair_name(tag, pair, doublings, iteration)
+        values = ctx.run({name: deck}, item=tag, attempts={name: doublings})[name]
+        for copy, (search, offset) in enumerate(trials):
+            search.record(offset, judge(search.kind, values, copy, reference, ctx.vdd, f"{ctx.runs / name}"))
+        outranked(searches)
+
+    return {
+        "iterations": iteration,
+        "window_doublings": doublings,
+        "max_step_ps": round(max_step / NS * 1000, 4),
+        "phase_ns": round(times.phase / NS, 4),
+        "reference_ns": {str(value): [round(item / NS, 6) for item in delays]
+                         for value, delays in reference.items()},
+        "searches": {search.kind.name: {"result": search.result, "floored": search.floored,
+                                        "bounded_by": search.bounded,
+                                        "failure": search.failure, "trials": len(search.trials),
+                                        "trace": [[round(offset, 7), outcome.passed, outcome.score]
+                                                  for offset, outcome in search.trials]}
+                     for search in searches},
+    }
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def log_distance(first, second):
+    return max(abs(math.log(a / b)) for a, b in zip(first, second))
+
+
+def adjacent(pair, others, axes):
+    """True where pair lies next to one of others on the merged axes, diagonals included."""
+    positions = [{value: index for index, value in enumerate(axis)} for axis in axes]
+    for other in others:
+        if all(abs(position[a] - position[b]) <= 1 for position, a, b in zip(positions, pair, other)):
+            return True
+    return False
+
+
+def seeds_from(family, store, pair):
+    """Seed and first step of each search at pair, from the nearest measured pair.
+
+    Where a second measured pair lies in line with the nearest and pair, the seed is the
+    straight line through their results and the step a quarter of its change, else the
+    nearest result with a step that grows with the slew distance.
+    """
+    done = [other for other, found in store.items() if not any_failed(found)]
+    if not done:
+        first = {kind.name: FIRST_SEEDS_NS[kind.moved] for kind in family.kinds}
+        return first, {kind.name: FIRST_STEP_NS for kind in family.kinds}
+    nearest = min(done, key=lambda other: (log_distance(other, pair), other))
+    distance = max(abs(a - b) for a, b in zip(nearest, pair))
+    axis = in_line(nearest, pair)
+    behind = sorted((other for other in done if other != nearest and axis is not None
+                     and in_line(other, nearest) == axis and in_line(other, pair) == axis
+                     and (other[axis] - nearest[axis]) * (pair[axis] - nearest[axis]) < 0),
+                    key=lambda other: abs(other[axis] - nearest[axis]))
+
+    seeds, steps = {}, {}
+    for kind in family.kinds:
+        result = store[nearest]["searches"][kind.name]["result"]
+        seeds[kind.name], steps[kind.name] = result, STEP_NS + STEP_PER_SLEW * distance
+        if behind:
+            other = behind[0]
+            slope = (result - store[other]["searches"][kind.name]["result"]) / (nearest[axis] - other[axis])
+            change = slope * (pair[axis] - nearest[axis])
+            seeds[kind.name], steps[kind.name] = result + change, STEP_NS + abs(change) / 4
+    return seeds, steps
+
+
+def in_line(first, second):
+    """The axis along which two pairs differ where they share the other, else None."""
+    differ = [axis for axis in (0, 1) if first[axis] != second[axis]]
+    if first[0] == first[1] and second[0] == second[1]:
+        return 0
+    return differ[0] if len(differ) == 1 else None
+
+
+def any_failed(found):
+    return any(item["failure"] for item in found["searches"].values())
+
+
+def measure_pairs(ctx, family, pairs, store, tag):
+    """Searches at every pair not yet in store, in waves that each start from a measured neighbour."""
+    pending = sorted(set(pairs) - set(store))
+    while pending:
+        axes = [sorted({pair[axis] for pair in list(store) + pending}) for axis in (0, 1)]
+        if not store:
+            wave = pending[:1]
+        else:
+            wave = [pair for pair in pending if adjacent(pair, list(store), axes)] or pending
+
+        def one(pair):
+            seeds, steps = seeds_from(family, store, pair)
+            return pair, search_pair(ctx, family, pair, seeds, steps, tag)
+
+        with ThreadPoolExecutor(max_workers=len(wave)) as executor:
+            for pair, found in executor.map(one, wave):
+                store[pair] = found
+        pending = [pair for pair in pending if pair not in store]
+
+
+def entry(found, table, family):
+    """Largest result over the kinds of one table, or None where one of them failed."""
+    results = [found["searches"][kind.name] for kind in family.kinds if kind.table == table]
+    if any(item["failure"] for item in results):
+        return None
+    return max(item["result"] for item in results)
+
+
+def failures(store, table, family):
+    found = []
+    for pair, item in sorted(store.items()):
+        for kind in family.kinds:
+            failure = item["searches"][kind.name]["failure"]
+            if kind.table == table and failure:
+                found.append(f"{kind.name} at {pair[0]:g} and {pair[1]:g} ns: {failure}")
+    return found
+
+
+def pairs_of(family, index_1, index_2):
+    if family.pulse:
+        return [(slew, slew) for slew in index_1]
+    return [(x, y) for x in index_1 for y in index_2]
+
+
+def centre_pairs(family, index_1, index_2):
+    if family.pulse:
+        return [(slew, slew) for slew in grid.centres(index_1)]
+    return [(x, y) for x in grid.centres(index_1) for y in grid.centres(index_2)]
+
+
+def table_values(store, table, family, index_1, index_2):
+    if family.pulse:
+        return [entry(store[(slew, slew)], table, family) for slew in index_1]
+    return [[entry(store[(x, y)], table, family) for y in index_2] for x in index_1]
+
+
+def lookup(values, family, index_1, index_2, pair):
+    if family.pulse:
+        return grid.linear(index_1, values, pair[0])
+    return grid.bilinear(index_1, index_2, values, *pair)
+
+
+def complete(values):
+    rows = values if isinstance(values[0], list) else [values]
+    return all(value is not None for row in rows for value in row)
+
+
+def centre_misses(store, family, index_1, index_2, tables):
+    """Grid cells whose centre the lookup misses by more than REFINE_SHARE of the bound."""
+    misses, worst = [], None
+    centres_1 = grid.centres(index_1)
+    centres_2 = [None] if family.pulse else grid.centres(index_2)
+    for i, x in enumerate(centres_1):
+        for j, y in enumerate(centres_2):
+            pair = (x, x) if family.pulse else (x, y)
+            cell_worst = 0.0
+            for table, values in tables.items():
+                measured = entry(store[pair], table, family)
+                if measured is None or not complete(values):
+                    continue
+                looked_up = lookup(values, family, index_1, index_2, pair)
+                share = abs(looked_up - measured) / grid.allowed_error(measured)
+                cell_worst = max(cell_worst, share)
+                if worst is None or share > worst["share"]:
+                    worst = {"pair": list(pair), "table": list(table), "measured": measured,
+                             "lookup": looked_up, "share": share}
+            if cell_worst > grid.REFINE_SHARE:
+                misses.append((cell_worst, i, 0 if j is None else j))
+    return misses, worst
+
+
+def floored_at(store, family, table, slew):
+    """True where the written value of a pulse table at slew is the ramp-time floor."""
+    found = store[(slew, slew)]["searches"]
+    results = [(found[kind.name]["result"], found[kind.name]["floored"]) for kind in family.kinds
+               if kind.table == table]
+    return max(results)[1]
+
+
+def kinks(store, family, tables, index, interval, ramp_per_slew):
+    """Slews inside an interval where a table's value meets the ramp-time floor.
+
+    A pulse table follows the search where the pulse is wide against its ramp and the floor
+    beyond, so it bends where the two meet. Where one end of the interval is floored and the
+    other is not, the bend lies near the slew whose ramp equals the unfloored value.
+    """
+    low, high = index[interval], index[interval + 1]
+    found = []
+    for table, values in tables.items():
+        if floored_at(store, family, table, high) and not floored_at(store, family, table, low):
+            slew = round(values[interval] / ramp_per_slew, 7)
+            if low < slew < high:
+                found.append(slew)
+    return found
+
+
+def pulse_breakpoints(store, family, tables, index, misses, added, ramp_per_slew):
+    """New slews for the intervals whose centres missed: the floor's bends where they lie in
+    the interval, else its middle."""
+    chosen = []
+    for _, i, _ in sorted(misses, reverse=True):
+        for slew in kinks(store, family, tables, index, i, ramp_per_slew) or [round((index[i] + index[i + 1]) / 2, 7)]:
+            if added + len(chosen) < grid.ADDED_PER_AXIS and slew not in chosen:
+                chosen.append(slew)
+    return sorted(chosen)
+
+
+def table_breakpoints(index_1, index_2, misses, added):
+    """At most one new point an axis a round, at the middle of the interval whose centres miss most.
+
+    These tables bend hardest near the small slews. A parabola through three points cannot
+    place that bend, so the measured misses choose the interval.
+    """
+    chosen = []
+    for axis, index in ((1, index_1), (2, index_2)):
+        worst = {}
+        for share, i, j in misses:
+            interval = i if axis == 1 else j
+            worst[interval] = max(worst.get(interval, 0.0), share)
+        if added[axis] >= grid.ADDED_PER_AXIS or not worst:
+            chosen.append([])
+            continue
+        interval = max(worst, key=lambda key: (worst[key], -key))
+        chosen.append([round((index[interval] + index[interval + 1]) / 2, 7)])
+    return chosen[0], chosen[1]
+
+
+def characterise_family(ctx, family, slews=SLEWS_NS):
+    """Tables of one family over the grid, with centre checks and added breakpoints."""
+    tag = "pulse width" if family.pulse else "constraints"
+    store = {}
+    index_1, index_2 = list(slews), (None if family.pulse else list(slews))
+    added = {1: 0, 2: 0}
+    rounds = []
+    while True:
+        measure_pairs(ctx, family, pairs_of(family, index_1, index_2), store, tag)
+        measure_pairs(ctx, family, centre_pairs(family, index_1, index_2), store, tag)
+        tables = {table: table_values(store, table, family, index_1, index_2) for table in family.tables}
+        misses, worst = centre_misses(store, family, index_1, index_2, tables)
+        if family.pulse:
+            new_1 = pulse_breakpoints(store, family, tables, index_1, misses, added[1],
+                                      ctx.conventions.ramp_swing_per_slew)
+            new_2 = []
+        else:
+            new_1, new_2 = table_breakpoints(index_1, index_2, misses, added)
+        rounds.append({"index_1": index_1, "index_2": index_2, "misses": len(misses),
+                       "worst_centre": worst, "added_related": new_1, "added_constrained": new_2})
+        if not misses or not (new_1 or new_2):
+            break
+        index_1 = grid.merged(index_1, new_1)
+        if new_2:
+            index_2 = grid.merged(index_2, new_2)
+        added[1] += len(new_1)
+        added[2] += len(new_2)
+
+    arcs = []
+    for timing_type in dict.fromkeys(table[0] for table in family.tables):
+        own = {table[1]: values for table, values in tables.items() if table[0] == timing_type}
+        failed = [line for table in family.tables if table[0] == timing_type
+                  for line in failures(store, table, family)]
+        arc = {"pin": family.pin, "related_pin": family.related, "timing_type": timing_type,
+               "index_1": index_1, "index_2": index_2, "failed": failed, "refinement": rounds,
+               "remaining_misses": len(misses)}
+        if not failed:
+            arc.update(own)
+        if family.pulse and not failed:
+            arc["floored"] = {table[1]: [any(store[(slew, slew)]["searches"][kind.name]["floored"]
+                                             for kind in family.kinds if kind.table == table)
+                                         for slew in index_1]
+                              for table in family.tables if table[0] == timing_type}
+        arcs.append(arc)
+    pairs = [{"related_slew": pair[0], "constrained_slew": pair[1], **found} for pair, found in sorted(store.items())]
+    return arcs, pairs
+
+
+def characterise(ctx):
+    """Every constraint family of the cell; the families run side by side."""
+    chosen = families(ctx.cell)
+    with ThreadPoolExecutor(max_workers=len(chosen)) as executor:
+        found = list(executor.map(lambda family: characterise_family(ctx, family), chosen))
+    arcs = [arc for family_arcs, _ in found for arc in family_arcs]
+    pairs = {family.pin if not family.pulse else f"{family.pin} pulse": family_pairs
+             for family, (_, family_pairs) in zip(chosen, found)}
+    return {"load_pf": LOAD_PF, "push_out": PUSH_OUT, "excursion_share": EXCURSION_SHARE,
+            "resolution_ns": RESOLUTION_NS, "arcs": arcs, "pairs": pairs}
+
+
+def pair_counts(family):
+    """Slew pairs of a family before refinement, and at most after it."""
+    size, most = len(SLEWS_NS), len(SLEWS_NS) + grid.ADDED_PER_AXIS
+    if family.pulse:
+        return size + (size - 1), most + (most - 1)
+    return size * size + (size - 1) ** 2, most * most + (most - 1) ** 2

@@ -1,0 +1,627 @@
+# ------------------------------------------------------------------------------
+# test_bench_constraints.py   Constraints bench: allowances, points, tables, runs
+# ------------------------------------------------------------------------------
+
+import math
+import threading
+
+import pytest
+from liberty.parser import parse_liberty
+
+from fortick import cells
+from fortick.benches import constraints as bench
+from fortick.benches import energy, pins
+from fortick.benches.context import BenchContext
+from fortick.benches.pins import BenchError
+from fortick.characterise import constraints
+from fortick.characterise.context import NS
+
+VDD     = 1.8
+FLOP    = "sky130_fd_sc_hd__dfxtp_4"
+CLEAR   = "sky130_fd_sc_hd__dfrtp_1"
+PS      = 1e-3
+EPSILON = 1e-4
+
+
+def point(direct, error, arc="setup_rising D rise"):
+    return bench.constraint_point("dfxtp_4", arc, direct + error, direct, (0.206, 1.1))
+
+
+# ------------------------------------------------------------------------------
+# Allowance arithmetic
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("direct, bound", [(0.2, 10 * PS), (-0.1, 5 * PS), (0.01, 2 * PS), (-0.003, 2 * PS)],
+                         ids=["percentage", "negative percentage", "floor", "floor near zero"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_constraint_bounds(direct, bound, sign):
+    assert point(direct, sign * bound * (1 - EPSILON)).allowance < 1.0
+    assert point(direct, sign * bound * (1 + EPSILON)).allowance > 1.0
+
+
+def test_reference_is_the_direct_value():
+    # 5% of the direct 0.2 ns is 10 ps, while 5% of the Liberty's 0.2104 ns would pass 10.52 ps
+    assert point(0.2, 10.4 * PS).allowance == pytest.approx(1.04, rel=1e-9, abs=0)
+
+
+def test_worst_point_in_both_orders():
+    near = point(0.2, 9 * PS)
+    far = point(0.02, -1.9 * PS, "hold_rising D fall")
+    assert far.allowance > near.allowance
+    assert pins.worst([near, far], "constraint") is far
+    assert pins.worst([far, near], "constraint") is far
+
+
+def test_arc_summary_in_both_orders():
+    # the larger error in ps and the worse allowance come from different points of one arc
+    large = point(0.4, -12 * PS)
+    relative = point(0.02, 1.5 * PS)
+    other = point(0.3, 1 * PS, "min_pulse_width CLK rise")
+    for order in ([large, relative, other], [other, relative, large]):
+        rows = bench.summaries(order)
+        assert [row.arc for row in rows] == ["setup_rising D rise", "min_pulse_width CLK rise"]
+        assert rows[0].points == 2
+        assert rows[0].error == pytest.approx(12 * PS, rel=1e-9, abs=0)
+        assert rows[0].worst is relative
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+@pytest.mark.parametrize("side", ["liberty", "direct"])
+def test_allowance_of_a_value_that_is_not_finite_fails(value, side):
+    values = {"liberty": 0.1, "direct": 0.1, side: value}
+    with pytest.raises(BenchError, match="not a number"):
+        bench.constraint_point("dfxtp_4", "setup_rising D rise", values["liberty"], values["direct"],
+                               (0.206, 1.1)).allowance
+
+
+def test_worst_of_no_points_fails():
+    with pytest.raises(BenchError, match="no constraint point"):
+        pins.worst([], "constraint")
+
+
+# ------------------------------------------------------------------------------
+# Points off the grid
+# ------------------------------------------------------------------------------
+
+INDEX_1 = (0.01, 0.2, 1.0)
+INDEX_2 = (0.02, 0.3, 0.9)
+VALUES  = ((0.11, 0.17, 0.29), (0.13, 0.23, 0.41), (0.19, 0.31, 0.53))
+ROW     = (0.21, 0.27, 0.44)
+D_DATA  = constraints.families(cells.lookup(FLOP))[0]
+PULSE   = constraints.families(cells.lookup(FLOP))[1]
+
+
+def table_text(kind, index_1, values, index_2=None):
+    rows = ", ".join(f'"{", ".join(str(value) for value in row)}"' for row in values)
+    second = f'index_2("{", ".join(map(str, index_2))}");' if index_2 else ""
+    return (f'library (x) {{ cell (c) {{ pin (D) {{ timing () {{ {kind} (t) {{ '
+            f'index_1("{", ".join(map(str, index_1))}"); {second} values({rows}); }} }} }} }} }}')
+
+
+def read(text, two_axes):
+    group = parse_liberty(text).get_groups("cell")[0].get_groups("pin")[0]
+    found = group.get_groups("timing")[0].groups[0]
+    return energy.read_table(found, "table", two_axes)
+
+
+def bilinear_by_hand(values, i, j, share_1, share_2):
+    return ((1 - share_1) * (1 - share_2) * values[i][j] + (1 - share_1) * share_2 * values[i][j + 1]
+            + share_1 * (1 - share_2) * values[i + 1][j] + share_1 * share_2 * values[i + 1][j + 1])
+
+
+def test_pairs_lie_off_the_grid_in_both_axes():
+    table = read(table_text("rise_constraint", INDEX_1, VALUES, INDEX_2), two_axes=True)
+    pairs = bench.points_of(D_DATA, table)
+    assert pairs == [(0.086, 0.66), (0.76, 0.104), (0.48, 0.78)]
+    for related, constrained in pairs:
+        assert related not in INDEX_1 and related not in (0.105, 0.6)
+        assert constrained not in INDEX_2 and constrained not in (0.16, 0.6)
+    assert any(related > INDEX_1[-2] and constrained > INDEX_2[-2] for related, constrained in pairs)
+
+
+@pytest.mark.parametrize("which, cell, shares", [
+    (0, (0, 1), (0.4, 0.6)),
+    (1, (1, 0), (0.7, 0.3)),
+    (2, (1, 1), (0.35, 0.8)),
+], ids=["first related interval", "first constrained interval", "both last intervals"])
+def test_bilinear_lookup_by_hand(which, cell, shares):
+    table = read(table_text("rise_constraint", INDEX_1, VALUES, INDEX_2), two_axes=True)
+    pair = bench.points_of(D_DATA, table)[which]
+    expected = bilinear_by_hand(VALUES, *cell, *shares)
+    assert bench.lookup(table, pair, D_DATA) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_pulse_slews_lie_off_the_grid():
+    table = read(table_text("rise_constraint", INDEX_1, [ROW]), two_axes=False)
+    pairs = bench.points_of(PULSE, table)
+    assert pairs == [(0.086, 0.086), (0.76, 0.76)]
+    assert not {slew for pair in pairs for slew in pair} & set(INDEX_1 + (0.105, 0.6))
+
+
+@pytest.mark.parametrize("which, expected", [(0, 0.21 + 0.4 * 0.06), (1, 0.27 + 0.7 * 0.17)],
+                         ids=["first interval", "last interval"])
+def test_linear_lookup_by_hand(which, expected):
+    table = read(table_text("rise_constraint", INDEX_1, [ROW]), two_axes=False)
+    pair = bench.points_of(PULSE, table)[which]
+    assert bench.lookup(table, pair, PULSE) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_shares_avoid_grid_points_and_centres():
+    shares = [share for pair in bench.PAIR_SHARES for _, share in pair] + [s for _, s in bench.PULSE_SHARES]
+    assert not set(shares) & {0.0, 0.5, 1.0}
+    assert all(0 < share < 1 for share in shares)
+
+
+@pytest.mark.parametrize("interval, share, says", [
+    (2, 0.4, "has no interval 2"),
+    (-3, 0.4, "has no interval -3"),
+    (0, 0.5, "meets a grid point or a centre"),
+    (-1, 1.0, "meets a grid point or a centre"),
+], ids=["past the end", "before the start", "centre", "grid point"])
+def test_slew_that_the_grid_held_fails(interval, share, says):
+    with pytest.raises(BenchError, match=says):
+        bench.at_share(INDEX_1, interval, share)
+
+
+# ------------------------------------------------------------------------------
+# A hand-written library of the flop
+# ------------------------------------------------------------------------------
+
+SLEWS    = (0.01, 0.5, 1.5)
+SETUP    = {"rise": ((0.11, 0.19, 0.37), (0.15, 0.24, 0.43), (0.27, 0.35, 0.58)),
+            "fall": ((0.16, 0.25, 0.46), (0.21, 0.31, 0.52), (0.34, 0.44, 0.69))}
+HOLD     = {"rise": ((-0.04, -0.09, -0.21), (0.02, -0.05, -0.16), (0.09, 0.03, -0.08)),
+            "fall": ((-0.06, -0.12, -0.27), (0.01, -0.07, -0.2), (0.07, 0.0, -0.11))}
+PULSES   = {"rise": (0.18, 0.84, 2.5), "fall": (0.2, 0.86, 2.53)}
+TABLES   = {"setup_rising": SETUP, "hold_rising": HOLD}
+
+
+def listed(values):
+    return ", ".join(f"{value:.7g}" for value in values)
+
+
+def constraint_group(timing_type, tables, two_axes=True, related="CLK"):
+    lines = ["      timing () {"]
+    for sense in ("fall", "rise"):
+        if sense not in tables:
+            continue
+        template = "vio_3_3_1" if two_axes else "constraint_3_0_1"
+        lines += [f'        {sense}_constraint ("{template}") {{', f'          index_1("{listed(SLEWS)}");']
+        if two_axes:
+            rows = ", ".join(f'"{listed(row)}"' for row in tables[sense])
+            lines += [f'          index_2("{listed(SLEWS)}");', f"          values({rows});"]
+        else:
+            lines.append(f'          values("{listed(tables[sense])}");')
+        lines.append("        }")
+    return lines + [f'        related_pin : "{related}";', f'        timing_type : "{timing_type}";',
+                    "        violation_delay_degrade_pct : 10.0;", "      }"]
+
+
+def liberty_text(cell=FLOP, data=True, pulse=True):
+    body = ['    pin ("CLK") {', '      direction : "input";']
+    if pulse:
+        body += constraint_group("min_pulse_width", PULSES, two_axes=False)
+    body += ["    }", '    pin ("D") {', '      direction : "input";']
+    if data:
+        for timing_type, tables in TABLES.items():
+            body += constraint_group(timing_type, tables)
+    body += ["    }", '    pin ("Q") {', '      direction : "output";', "      timing () {",
+             '        related_pin : "CLK";', '        timing_type : "rising_edge";', "      }", "    }"]
+    rows = ", ".join(f'"0.0, {slew / 1.2:.7g}, {slew / 0.6:.7g}"' for slew in SLEWS)
+    return "\n".join([
+        'library ("constraints_bench_test") {',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  leakage_power_unit : "1nW";',
+        '  capacitive_load_unit (1.0, "pf");',
+        f"  nom_voltage : {VDD};",
+        "  nom_temperature : 25.0;",
+        "  default_max_transition : 1.5;",
+        "  input_threshold_pct_rise : 50.0;",
+        "  input_threshold_pct_fall : 50.0;",
+        "  output_threshold_pct_rise : 50.0;",
+        "  output_threshold_pct_fall : 50.0;",
+        "  slew_lower_threshold_pct_rise : 20.0;",
+        "  slew_upper_threshold_pct_rise : 80.0;",
+        "  slew_lower_threshold_pct_fall : 20.0;",
+        "  slew_upper_threshold_pct_fall : 80.0;",
+        "  slew_derate_from_library : 1.0;",
+        '  normalized_driver_waveform ("driver_waveform_template") {',
+        f'    index_1 ("{listed(SLEWS)}");',
+        '    index_2 ("0.0, 0.5, 1.0");',
+        f"    values ({rows});",
+        "  }",
+        f'  cell ("{cell}") {{',
+        *body,
+        "  }",
+        "}",
+        "",
+    ])
+
+
+NETLIST = "\n".join([
+    "* ports of the flops for the constraints bench tests",
+    f".subckt {FLOP} CLK D VGND VNB VPB VPWR Q",
+    ".ends",
+    f".subckt {CLEAR} CLK D RESET_B VGND VNB VPB VPWR Q",
+    ".ends",
+    "",
+])
+
+
+def library_of(tmp_path, text):
+    path = tmp_path / "tt_025C_1v80.lib"
+    path.write_text(text)
+    return pins.read_library(path)
+
+
+def test_tables_of_the_flop_by_family(tmp_path):
+    library = library_of(tmp_path, liberty_text())
+    flop = cells.lookup(FLOP)
+    found = bench.family_tables(library, flop, bench.constraint_tables(library, flop))
+    assert [family for family, _ in found] == [D_DATA, PULSE]
+    data, pulse = found[0][1], found[1][1]
+    assert data[("hold_rising", "fall_constraint")].values == HOLD["fall"]
+    assert data[("setup_rising", "rise_constraint")].index_2 == SLEWS
+    assert pulse[("min_pulse_width", "fall_constraint")].values == PULSES["fall"]
+    assert pulse[("min_pulse_width", "rise_constraint")].index_2 == ()
+
+
+def test_cell_without_constraint_searches_fails(tmp_path):
+    library = library_of(tmp_path, liberty_text(cell=CLEAR))
+    clear = cells.lookup(CLEAR)
+    with pytest.raises(BenchError, match="no constraint searches for kind flop_clear"):
+        bench.family_tables(library, clear, bench.constraint_tables(library, clear))
+
+
+# ------------------------------------------------------------------------------
+# Constraint decks on the bench context
+# ------------------------------------------------------------------------------
+
+def test_lockstep_deck_builds_on_the_bench_context(tmp_path):
+    library = library_of(tmp_path, liberty_text())
+    conventions, _ = energy.read_header(library)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    (tmp_path / "header.spice").write_text("* corner header\n")
+    ctx = BenchContext(cells.lookup(FLOP), VDD, conventions, tmp_path / "runs", tmp_path / "header.spice",
+                       tmp_path / "cells.spice", None, {})
+    times = constraints.frame(ctx, 0.206, 1.1, 2 * NS)
+    trials = [(kind, 0.1) for kind in D_DATA.kinds]
+    deck = constraints.lockstep_deck(ctx, D_DATA, times, trials, 1e-12)
+    lines = deck.text.splitlines()
+    assert lines[0].startswith(f"* fortick bench: {FLOP}, constraint deck, D against CLK, 6 searches")
+    assert f'.include "{(tmp_path / "header.spice").resolve()}"' in lines
+    assert not any(line.startswith((".lib", ".temp")) for line in lines)
+    assert sum(line.startswith("x") and line.endswith(FLOP) for line in lines) == len(D_DATA.kinds)
+    assert "peak_3" in deck.measures and "half_0" in deck.may_fail
+
+
+# ------------------------------------------------------------------------------
+# Whole runs with stand-in searches
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def signoff_files(tmp_path):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    header = folder / "header.spice"
+    header.write_text("* corner header\n.temp 25\n.param vdd=1.8\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(NETLIST)
+    limits = folder / "limits.toml"
+    limits.write_text(f'[library]\ncells = ["{FLOP}", "{CLEAR}"]\n')
+    return folder, header, netlist, limits
+
+
+@pytest.fixture
+def run(signoff_files, bench_command):
+    return bench_command(bench.main, *signoff_files)
+
+
+class StandIn:
+    """search_pair that answers each search with its seed plus the shift of its arc.
+
+    A still search of hold answers 1 ps below its toggling twin, so that the bench must take
+    the larger of the two.
+    """
+
+    def __init__(self, shifts=None, failing=None, barrier=None):
+        self.shifts = shifts or {}
+        self.failing = failing
+        self.barrier = barrier
+        self.calls = []
+
+    def __call__(self, ctx, family, pair, seeds, steps, tag):
+        self.calls.append((family.pin, pair, dict(seeds), dict(steps), tag))
+        if self.barrier is not None:
+            self.barrier.wait()
+        searches = {}
+        for kind in family.kinds:
+            shift = self.shifts.get(bench.arc_name(family, kind.table), 0.0)
+            result = seeds[kind.name] + shift - (PS if kind.form == "still" else 0.0)
+            failure = "every trial fails up to the offset limit" if kind.name == self.failing else ""
+            searches[kind.name] = {"result": None if failure else result, "floored": False,
+                                   "failure": failure, "trials": 3}
+        return {"searches": searches}
+
+
+@pytest.fixture
+def stand_in(monkeypatch):
+    def install(**options):
+        search = StandIn(**options)
+        monkeypatch.setattr(constraints, "search_pair", search)
+        return search
+    return install
+
+
+def point_rows(text):
+    table = text.split("Setup, hold and pulse width from")[1].split("\n\n")[0].splitlines()[2:]
+    return [line.split() for line in table]
+
+
+def summary_rows(text):
+    table = text.split("Worst error of each arc")[1].split("\n\n")[0].splitlines()[2:]
+    return [line.split() for line in table]
+
+
+def test_liberty_met_by_its_own_searches(run, stand_in, capsys, printed_figures):
+    search = stand_in()
+    assert run(liberty_text()) == 0
+    output = capsys.readouterr().out
+    assert printed_figures(output) == {"constraint_allowance": 0.0}
+    assert output.rstrip().splitlines()[-1] == "constraint_allowance = 0.0000"
+    assert f"left out: {CLEAR}" in output
+
+    arcs = {" ".join(row[1:4]) for row in point_rows(output)}
+    assert arcs == {"setup_rising D rise", "setup_rising D fall", "hold_rising D rise", "hold_rising D fall",
+                    "min_pulse_width CLK rise", "min_pulse_width CLK fall"}
+    assert len(point_rows(output)) == 4 * 3 + 2 * 2
+    assert {" ".join(row[1:4]) for row in summary_rows(output)} == arcs
+
+    pairs = sorted((pin, pair) for pin, pair, _, _, _ in search.calls)
+    assert pairs == [("CLK", (0.206, 0.206)), ("CLK", (1.2, 1.2)),
+                     ("D", (0.206, 1.1)), ("D", (0.85, 1.3)), ("D", (1.2, 0.157))]
+    assert all(set(steps.values()) == {constraints.STEP_NS} for _, _, _, steps, _ in search.calls)
+    assert {tag for _, _, _, _, tag in search.calls} == {"dfxtp_4 D", "dfxtp_4 CLK"}
+
+
+def test_seeds_are_the_liberty_lookups(run, stand_in, capsys):
+    search = stand_in()
+    assert run(liberty_text()) == 0
+    capsys.readouterr()
+    seeds = {pair: seeds for pin, pair, seeds, _, _ in search.calls if pin == "D"}
+    # the first pair lies at 0.4 of the first CLK interval and 0.6 of the last D interval
+    expected = bilinear_by_hand(HOLD["fall"], 0, 1, 0.4, 0.6)
+    assert seeds[(0.206, 1.1)]["hold_fall_still"] == pytest.approx(expected, rel=1e-12, abs=0)
+    assert seeds[(0.206, 1.1)]["hold_fall_toggle"] == seeds[(0.206, 1.1)]["hold_fall_still"]
+    pulse = {pair: seeds for pin, pair, seeds, _, _ in search.calls if pin == "CLK"}
+    expected = PULSES["rise"][1] + 0.7 * (PULSES["rise"][2] - PULSES["rise"][1])
+    assert pulse[(1.2, 1.2)]["high_capture_0"] == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_pairs_of_a_cell_run_at_once(run, stand_in, capsys):
+    # each stand-in waits for all five, which only pairs that run at once can reach
+    stand_in(barrier=threading.Barrier(5, timeout=30))
+    assert run(liberty_text()) == 0
+    capsys.readouterr()
+
+
+# Hold fall lies near 0.03 ns at the pair in the last CLK interval, where 2 ps bounds it.
+# Pulse width rise is least at the first slew, 0.4 of the way from 0.18 to 0.84 ns, where
+# 5% of the direct value bounds it.
+HOLD_FALL_BOUND   = 2 * PS
+PULSE_RISE_LEAST  = PULSES["rise"][0] + 0.4 * (PULSES["rise"][1] - PULSES["rise"][0])
+PULSE_RISE_BOUND  = 0.05 * PULSE_RISE_LEAST / 0.95
+
+
+@pytest.mark.parametrize("arc, bound, passes", [
+    ("hold_rising D fall", HOLD_FALL_BOUND, True), ("hold_rising D fall", HOLD_FALL_BOUND, False),
+    ("min_pulse_width CLK rise", PULSE_RISE_BOUND, True), ("min_pulse_width CLK rise", PULSE_RISE_BOUND, False),
+], ids=["floor inside", "floor past", "percentage inside", "percentage past"])
+def test_arc_just_inside_and_past_its_bound(run, stand_in, capsys, printed_figures, arc, bound, passes):
+    stand_in(shifts={arc: bound * (0.99 if passes else 1.01)})
+    assert run(liberty_text()) == 0
+    output = capsys.readouterr().out
+    assert (printed_figures(output)["constraint_allowance"] < 1.0) == passes
+    assert " ".join(summary_rows(output)[0][1:4]) == arc
+
+
+def test_percentage_bound_by_hand(run, stand_in, capsys, printed_figures):
+    # a direct value 10% above the least pulse width lookup misses by 0.1 / 1.1 of itself
+    stand_in(shifts={"min_pulse_width CLK rise": 0.1 * PULSE_RISE_LEAST})
+    assert run(liberty_text()) == 0
+    figure = printed_figures(capsys.readouterr().out)["constraint_allowance"]
+    assert figure == pytest.approx(0.1 / 1.1 / 0.05, rel=1e-4, abs=0)
+
+
+def drop_line(text, line):
+    assert line in text
+    return text.replace(line, "", 1)
+
+
+def drop_table(text, timing_type, sense):
+    end = text.index(f'timing_type : "{timing_type}"')
+    start = text.rindex("timing () {", 0, end)
+    opening = text.index(f"{sense}_constraint", start)
+    closing = text.index("        }\n", opening) + len("        }\n")
+    return text[:text.rindex("\n", 0, opening) + 1] + text[closing:]
+
+
+def drop_group(text, timing_type):
+    end = text.index(f'timing_type : "{timing_type}"')
+    start = text.rindex("      timing () {", 0, end)
+    closing = text.index("      }\n", end) + len("      }\n")
+    return text[:start] + text[closing:]
+
+
+SETUP_ROW = f'"{listed(SETUP["rise"][1])}"'
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: None,                                         "not found"),
+    (lambda text: text[:len(text) // 2],                        "not valid Liberty"),
+    (lambda text: drop_table(text, "hold_rising", "fall"),      "has no pin D hold_rising fall_constraint against CLK"),
+    (lambda text: drop_table(drop_table(text, "setup_rising", "fall"), "setup_rising", "rise"),
+                                                                "setup_rising against CLK has neither"),
+    (lambda text: drop_group(text, "hold_rising"),              "has no pin D hold_rising rise_constraint"),
+    (lambda text: drop_line(text, '        timing_type : "hold_rising";\n'),
+                                                                "a timing group without a timing_type"),
+    (lambda text: liberty_text(data=False),                     "has no pin D setup_rising rise_constraint"),
+    (lambda text: text.replace(SETUP_ROW, '"0.15, 0.2.4, 0.43"', 1),
+                                                                "not a number"),
+    (lambda text: text.replace(SETUP_ROW, '"0.15, nan, 0.43"', 1),
+                                                                "not a finite number"),
+    (lambda text: text.replace(SETUP_ROW, '"0.15, 0.24"', 1),   "not 3 rows of 3 values"),
+    (lambda text: text.replace(f"{SETUP_ROW}, ", "", 1),        "not 3 rows of 3 values"),
+    (lambda text: text.replace(f'values("{listed(PULSES["rise"])}")', 'values("0.18, 0.84")', 1),
+                                                                "2 values over 3 slews"),
+    (lambda text: text.replace('index_2("0.01, 0.5, 1.5");', 'index_2("0.01, 1.5, 0.5");', 1),
+                                                                "does not rise strictly"),
+    (lambda text: text.replace('index_1("0.01, 0.5, 1.5");', 'index_1("0, 0.5, 1.5");', 1),
+                                                                "does not rise strictly from a positive"),
+    (lambda text: text.replace('constraint_3_0_1") {\n          index_1("0.01, 0.5, 1.5");',
+                               'constraint_3_0_1") {\n          index_1("0.01, 0.5, 1.5"); index_2("1, 2");', 1),
+                                                                "has an index_2"),
+    (lambda text: text.replace('timing_type : "setup_rising"', 'timing_type : "recovery_rising"'),
+                                                                "recovery_rising fall_constraint against CLK has no direct search"),
+    (lambda text: text.replace('related_pin : "CLK";\n        timing_type : "hold_rising"',
+                               'related_pin : "D";\n        timing_type : "hold_rising"'),
+                                                                "hold_rising fall_constraint against D has no direct search"),
+    (lambda text: drop_line(text, '        related_pin : "CLK";\n        timing_type : "min_pulse_width";\n')
+                                                                .replace("        violation", '        timing_type : "min_pulse_width";\n        violation', 1),
+                                                                "min_pulse_width has no related_pin"),
+    (lambda text: text.replace('index_2("0.01, 0.5, 1.5");', 'index_2("0.01, 0.6, 1.5");', 1),
+                                                                "constraint tables against CLK differ in their index"),
+    (lambda text: text.replace('"1ns"', '"1ps"'),               "time_unit is '1ps'"),
+    (lambda text: liberty_text(data=False, pulse=False),        "has no pin D setup_rising"),
+    (lambda text: text.replace('timing_type : "setup_rising"', 'timing_type : "setup_falling"'),
+                                                                "tables under timing_type setup_falling"),
+], ids=["missing", "truncated", "missing table", "neither table", "missing timing type", "no timing type line",
+        "pulse width alone", "garbled value", "not finite", "short row", "missing row", "short pulse row",
+        "falling index", "index from zero", "pulse over two axes", "unsearched timing type", "unsearched related pin",
+        "no related pin", "differing indices", "time unit", "no constraints", "falling setup"])
+def test_bad_liberty_fails(run, stand_in, capsys, change, says):
+    search = stand_in()
+    assert run(change(liberty_text())) == 1
+    captured = capsys.readouterr()
+    assert says in captured.err
+    assert "allowance =" not in captured.out
+    assert search.calls == []
+
+
+def test_failed_direct_search_fails(run, stand_in, capsys):
+    stand_in(failing="hold_rise_still")
+    assert run(liberty_text()) == 1
+    captured = capsys.readouterr()
+    assert "direct search hold_rise_still of pin D at related slew 0.206 ns" in captured.err
+    assert "every trial fails up to the offset limit" in captured.err
+    assert "allowance =" not in captured.out
+
+
+def test_search_without_a_result_fails(run, monkeypatch, capsys):
+    def empty(ctx, family, pair, seeds, steps, tag):
+        return {"searches": {kind.name: {"result": None, "floored": False, "failure": "", "trials": 0}
+                             for kind in family.kinds}}
+    monkeypatch.setattr(constraints, "search_pair", empty)
+    assert run(liberty_text()) == 1
+    captured = capsys.readouterr()
+    assert "gave None, not a number" in captured.err
+    assert "allowance =" not in captured.out
+
+
+@pytest.mark.parametrize("name", pins.ENVIRONMENT)
+def test_missing_signoff_setting_fails(run, stand_in, capsys, name):
+    stand_in()
+    del run.environment[name]
+    assert run(liberty_text()) == 1
+    assert f"{name} not set" in capsys.readouterr().err
+
+
+def test_cell_outside_the_cell_list_fails(run, stand_in, capsys):
+    stand_in()
+    assert run(liberty_text().replace(FLOP, "sky130_fd_sc_hd__dfxtp_1")) == 1
+    assert "not in the configuration's cell list" in capsys.readouterr().err
+
+
+def test_present_cell_without_a_case_fails(run, stand_in, capsys):
+    stand_in()
+    assert run(liberty_text(cell=CLEAR)) == 1
+    assert f"{CLEAR} is a flop_clear, for which the bench has no case" in capsys.readouterr().err
+
+
+def test_netlist_without_the_cell_fails(run, stand_in, capsys, tmp_path):
+    stand_in()
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(NETLIST.replace(FLOP, "sky130_fd_sc_hd__dfxtp_1"))
+    run.environment["SIGNOFF_NETLIST"] = str(netlist)
+    assert run(liberty_text()) == 1
+    assert f"no .subckt {FLOP}" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# One direct search on the extracted flop
+# ------------------------------------------------------------------------------
+
+def test_pulse_search_on_the_extracted_flop(flop_context):
+    # seeded above the boundary with the bench's first step, as a Liberty lookup seeds it
+    ctx = flop_context
+    slew = bench.at_share(constraints.SLEWS_NS, *bench.PULSE_SHARES[0])
+    seeds = {kind.name: 0.4 for kind in PULSE.kinds}
+    steps = {kind.name: constraints.STEP_NS for kind in PULSE.kinds}
+    found = constraints.search_pair(ctx, PULSE, (slew, slew), seeds, steps, "pulse width")
+    ramp = ctx.ramp_time(slew) / NS
+    for kind in PULSE.kinds:
+        search = found["searches"][kind.name]
+        assert search["failure"] == ""
+        passes = [offset for offset, passed, _ in search["trace"] if passed]
+        fails = [offset for offset, passed, _ in search["trace"] if not passed]
+        assert search["result"] >= ramp
+        if search["floored"]:
+            assert search["result"] == ramp and not fails
+        else:
+            assert search["result"] - max(fails) <= constraints.RESOLUTION_NS * (1 + 1e-9)
+        assert round(search["result"], 7) in passes
+    for table in PULSE.tables:
+        assert constraints.entry(found, table, PULSE) == max(
+            found["searches"][kind.name]["result"] for kind in PULSE.kinds if kind.table == table)
+
+
+# ------------------------------------------------------------------------------
+# Arcs that the library leaves out
+# ------------------------------------------------------------------------------
+
+def header_naming(text, *arcs):
+    lines = "".join(f" * Left out: {FLOP} {timing_type} of {pin} at tt_025C_1v80, 1 searches failed, "
+                    f"first a search.\n" for timing_type, pin in arcs)
+    return f"/*\n * Generated\n{lines} */\n" + text
+
+
+def test_arc_named_left_out_needs_no_table(run, stand_in, capsys, printed_figures):
+    stand_in()
+    text = header_naming(drop_group(liberty_text(), "hold_rising"), ("hold_rising", "D"))
+    assert run(text) == 0
+    out = capsys.readouterr().out
+    assert f"left out: {FLOP} hold_rising of D (named in the library's header)" in out
+    assert [row[1] for row in point_rows(out)].count("hold_rising") == 0
+    assert [row[1] for row in point_rows(out)].count("setup_rising") == 6
+    assert "constraint_allowance" in printed_figures(out)
+
+
+def test_arc_left_out_but_not_named_fails(run, stand_in, capsys):
+    stand_in()
+    assert run(drop_group(liberty_text(), "hold_rising")) == 1
+    assert "has no pin D hold_rising rise_constraint" in capsys.readouterr().err
+
+
+def test_every_arc_left_out_fails(run, stand_in, capsys):
+    stand_in()
+    text = liberty_text(data=False, pulse=False)
+    text = header_naming(text, ("setup_rising", "D"), ("hold_rising", "D"), ("min_pulse_width", "CLK"))
+    assert run(text) == 1
+    assert "leaves out every constraint arc" in capsys.readouterr().err
+
+
+def test_garbled_left_out_line_fails(run, stand_in, capsys):
+    stand_in()
+    assert run("/*\n * Left out: half a line\n */\n" + liberty_text()) == 1
+    assert "unreadable left-out line" in capsys.readouterr().err

@@ -1,0 +1,560 @@
+# ------------------------------------------------------------------------------
+# test_constraints.py   Trials, searches, seeds and decks of the constraints
+# ------------------------------------------------------------------------------
+
+import math
+import re
+from types import SimpleNamespace
+
+import pytest
+
+from fortick import spice
+from fortick.characterise import constraints, grid
+from fortick.characterise.constraints import Frame, Outcome, Search
+from fortick.characterise.context import NS, CellDecks
+from fortick.characterise.delay import WINDOW_FACTOR, MeasurementError, WindowTooShort
+
+VDD        = 1.8
+FLOP       = "sky130_fd_sc_hd__dfxtp_4"
+DATA       = constraints.FAMILIES["flop"][0]
+CLOCK      = constraints.FAMILIES["flop"][1]
+KINDS      = {kind.name: kind for kind in constraints.FLOP_DATA + constraints.FLOP_CLOCK}
+LOW_NS     = -1.0
+HIGH_NS    = 1.0
+
+# Delays to 50% and 90% in seconds by captured value
+REFERENCE  = {1: (100e-12, 150e-12), 0: (80e-12, 130e-12)}
+
+
+# ------------------------------------------------------------------------------
+# Toggling trials
+# ------------------------------------------------------------------------------
+
+def toggled(kind, half_share, most_share, **extra):
+    half, most = REFERENCE[kind.value]
+    return {"half_0": half * half_share, "most_0": most * most_share, **extra}
+
+
+def judge(kind, values):
+    return constraints.judge(kind, values, 0, REFERENCE, VDD, "deck")
+
+
+@pytest.mark.parametrize("name", ["setup_rise", "setup_fall"])
+@pytest.mark.parametrize("pushed", ["half", "most"])
+def test_push_out_just_inside_and_past(name, pushed):
+    kind = KINDS[name]
+    for share, passed in ((1.0999, True), (1.1001, False)):
+        shares = {"half_share": 1.05, "most_share": 1.05, f"{pushed}_share": share}
+        outcome = judge(kind, toggled(kind, **shares))
+        assert outcome.passed is passed
+        assert outcome.score == pytest.approx(share - 1 - constraints.PUSH_OUT, rel=1e-6)
+
+
+@pytest.mark.parametrize("shares", [(1.02, 1.06), (1.06, 1.02)])
+def test_larger_share_sets_the_score(shares):
+    outcome = judge(KINDS["setup_rise"], toggled(KINDS["setup_rise"], *shares))
+    assert outcome.passed
+    assert outcome.score == pytest.approx(0.06 - constraints.PUSH_OUT, rel=1e-9)
+
+
+@pytest.mark.parametrize("missing", ["half_0", "most_0"])
+def test_missing_crossing_fails_without_score(missing):
+    values = toggled(KINDS["setup_fall"], 1.01, 1.01)
+    del values[missing]
+    outcome = judge(KINDS["setup_fall"], values)
+    assert outcome == Outcome(False, None, outcome.note)
+    assert "90%" in outcome.note
+
+
+def test_move_back_fails_with_small_push_out():
+    outcome = judge(KINDS["setup_rise"], toggled(KINDS["setup_rise"], 1.01, 1.01, back_0=1.2e-9))
+    assert not outcome.passed
+    assert outcome.score is None
+    assert "moved back" in outcome.note
+
+
+@pytest.mark.parametrize("name, value", [
+    ("half_0",  0.0),
+    ("most_0",  0.0),
+    ("half_0",  -20e-12),
+    ("most_0",  -1e-15),
+])
+def test_delay_not_after_the_clock(name, value):
+    values = toggled(KINDS["setup_rise"], 1.01, 1.01)
+    values[name] = value
+    with pytest.raises(MeasurementError, match="not after the clock"):
+        judge(KINDS["setup_rise"], values)
+
+
+@pytest.mark.parametrize("name", ["half_0", "most_0", "back_0"])
+@pytest.mark.parametrize("value", ["1.1e-10", math.nan, math.inf, True, False])
+def test_garbled_delay(name, value):
+    values = toggled(KINDS["setup_rise"], 1.01, 1.01)
+    values[name] = value
+    with pytest.raises(MeasurementError, match=f"measure {name} is missing or not a number"):
+        judge(KINDS["setup_rise"], values)
+
+
+# ------------------------------------------------------------------------------
+# Still trials
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, rail", [("hold_rise_still", 0.0), ("hold_fall_still", VDD)])
+@pytest.mark.parametrize("excursion, passed", [
+    (0.05,   True),
+    (0.099,  True),
+    (0.101,  False),
+    (0.15,   False),
+])
+def test_runt_on_either_rail(name, rail, excursion, passed):
+    kind = KINDS[name]
+    peak = excursion * VDD if rail == 0.0 else VDD - excursion * VDD
+    outcome = judge(kind, {"peak_0": peak})
+    assert outcome.passed is passed
+    assert outcome.score == pytest.approx(excursion - constraints.EXCURSION_SHARE, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [{}, {"peak_0": "0.1"}, {"peak_0": math.nan}, {"peak_0": False},
+                                    {"peak_1": 0.01}])
+def test_still_trial_without_a_peak(values):
+    with pytest.raises(MeasurementError, match="measure peak_0 is missing or not a number"):
+        judge(KINDS["hold_rise_still"], values)
+
+
+# ------------------------------------------------------------------------------
+# Searches on made-up responses
+# ------------------------------------------------------------------------------
+
+def run(search, respond):
+    offset = search.next_offset()
+    while offset is not None:
+        search.record(offset, respond(offset))
+        offset = search.next_offset()
+    return search
+
+
+# Each response passes by the offset itself, so that rounding of its figure cannot move the
+# boundary, while the score follows the figure. The root and the exponential bend away from
+# the hyperbola that the secant assumes, and close in time only by falling back to the middle.
+def hyperbola(a, x0):
+    boundary = x0 + a / constraints.PUSH_OUT
+
+    def respond(x):
+        if x <= x0:
+            return Outcome(False, None, "no crossing")
+        return Outcome(x >= boundary, a / (x - x0) - constraints.PUSH_OUT, "")
+    return boundary, respond
+
+
+def logarithm(tau, a, x0, d0):
+    boundary = x0 + a / math.expm1(constraints.PUSH_OUT * d0 / tau)
+
+    def respond(x):
+        if x <= x0:
+            return Outcome(False, None, "no crossing")
+        return Outcome(x >= boundary, tau * math.log1p(a / (x - x0)) / d0 - constraints.PUSH_OUT, "")
+    return boundary, respond
+
+
+def root(a, x0):
+    boundary = x0 + (a / constraints.PUSH_OUT) ** 2
+
+    def respond(x):
+        if x <= x0:
+            return Outcome(False, None, "no crossing")
+        return Outcome(x >= boundary, a / math.sqrt(x - x0) - constraints.PUSH_OUT, "")
+    return boundary, respond
+
+
+def exponential(rate, boundary):
+    def respond(x):
+        return Outcome(x >= boundary, constraints.PUSH_OUT * (math.exp(rate * (boundary - x)) - 1), "")
+    return boundary, respond
+
+
+def step(boundary):
+    def respond(x):
+        excursion = 0.001 if x >= boundary else 0.9
+        return Outcome(x >= boundary, excursion - constraints.EXCURSION_SHARE, "")
+    return boundary, respond
+
+
+RESPONSES = {
+    "hyperbola near":     ("setup_rise",       hyperbola(0.004, 0.05)),
+    "hyperbola negative": ("hold_fall_toggle", hyperbola(0.0123, -0.3)),
+    "logarithm":          ("setup_fall",       logarithm(0.03, 0.01, -0.02, 0.2)),
+    "logarithm steep":    ("hold_rise_toggle", logarithm(0.01, 0.05, 0.1, 0.15)),
+    "square root":        ("setup_rise",       root(0.0173, 0.05)),
+    "exponential":        ("hold_rise_toggle", exponential(40.0, 0.08)),
+    "still":              ("hold_rise_still",  step(0.0371)),
+    "still negative":     ("hold_fall_still",  step(-0.21234)),
+}
+
+
+@pytest.mark.parametrize("response", RESPONSES)
+@pytest.mark.parametrize("distance", [-0.3, -0.02, 0.02, 0.3])
+def test_search_closes_just_above_the_boundary(response, distance):
+    name, (boundary, respond) = RESPONSES[response]
+    search = run(Search(KINDS[name], boundary + distance, constraints.FIRST_STEP_NS, LOW_NS, HIGH_NS), respond)
+    assert search.failure == ""
+    assert boundary <= search.result <= boundary + constraints.RESOLUTION_NS * (1 + 1e-9)
+    assert len(search.trials) <= constraints.ITERATIONS
+    assert not search.floored
+
+
+@pytest.mark.parametrize("seed", [0.0, 0.2])
+def test_pulse_passing_at_low_is_floored(seed):
+    low = 0.0167
+    search = run(Search(KINDS["high_capture_1"], seed, constraints.FIRST_STEP_NS, low, HIGH_NS, floor=True),
+                 lambda x: Outcome(True, -0.05, ""))
+    assert search.floored
+    assert search.result == low
+    assert search.failure == ""
+    assert search.trials[-1][0] == low
+
+
+def test_pulse_above_low_is_not_floored():
+    boundary, respond = hyperbola(0.02, 0.1)
+    search = run(Search(KINDS["low_capture_0"], 0.0, constraints.FIRST_STEP_NS, 0.0167, HIGH_NS, floor=True),
+                 respond)
+    assert not search.floored
+    assert boundary <= search.result <= boundary + constraints.RESOLUTION_NS * (1 + 1e-9)
+
+
+def test_passing_at_low_without_floor_fails():
+    search = run(Search(KINDS["setup_rise"], LOW_NS, constraints.FIRST_STEP_NS, LOW_NS, HIGH_NS),
+                 lambda x: Outcome(True, -0.05, ""))
+    assert search.result is None
+    assert search.failure == "every trial passes up to the offset limit of -1.0000 ns"
+
+
+@pytest.mark.parametrize("name", ["setup_rise", "hold_rise_still"])
+def test_failing_up_to_high(name):
+    search = run(Search(KINDS[name], 0.1, constraints.FIRST_STEP_NS, LOW_NS, HIGH_NS),
+                 lambda x: Outcome(False, None, "no crossing"))
+    assert search.result is None
+    assert search.failure == "every trial fails up to the offset limit of 1.0000 ns"
+    assert search.trials[-1][0] == HIGH_NS
+
+
+def test_search_out_of_iterations(monkeypatch):
+    monkeypatch.setattr(constraints, "ITERATIONS", 3)
+    _, respond = hyperbola(0.004, 0.05)
+    search = run(Search(KINDS["setup_rise"], 0.5, constraints.FIRST_STEP_NS, LOW_NS, HIGH_NS), respond)
+    assert search.result is None
+    assert len(search.trials) == 3
+    assert re.match(r"not closed after 3 trials, bracket none to 0\.3500 ns$", search.failure)
+
+
+# ------------------------------------------------------------------------------
+# Reference copies
+# ------------------------------------------------------------------------------
+
+def reference_frame(phase):
+    return Frame(clock_slew=0.01, data_slew=0.01, clock_ramp=0.0167 * NS, data_ramp=0.0167 * NS,
+                 phase=phase, reach=1.0167 * NS, prepare=0.1167 * NS, fall=0.6167 * NS,
+                 data_set=0.375 * NS, edge=1.7 * NS, stop=2.7 * NS)
+
+
+def reference_values(**changes):
+    values = {"half_ref1": 100e-12, "most_ref1": 150e-12, "edge_ref1": 40e-12,
+              "half_ref0": 80e-12,  "most_ref0": 200e-12, "edge_ref0": 30e-12}
+    values.update(changes)
+    return {name: value for name, value in values.items() if value is not None}
+
+
+def read_reference(values, phase=1.0 * NS):
+    return constraints.read_reference(values, reference_frame(phase), "deck")
+
+
+@pytest.mark.parametrize("edges, fastest", [((40e-12, 30e-12), 0.03), ((30e-12, 40e-12), 0.03)])
+def test_reference_delays_and_fastest_edge(edges, fastest):
+    reference, edge = read_reference(reference_values(edge_ref1=edges[0], edge_ref0=edges[1]))
+    assert reference == {1: (100e-12, 150e-12), 0: (80e-12, 200e-12)}
+    assert edge == pytest.approx(fastest, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["half_ref1", "most_ref1", "edge_ref1", "half_ref0", "most_ref0", "edge_ref0"])
+def test_reference_without_a_measure(name):
+    with pytest.raises(WindowTooShort, match="did not settle"):
+        read_reference(reference_values(**{name: None}))
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_reference_moving_back(value):
+    with pytest.raises(WindowTooShort, match=f"capturing {value} did not settle"):
+        read_reference(reference_values(**{f"back_ref{value}": 2e-9}))
+
+
+@pytest.mark.parametrize("changes", [
+    {"half_ref1": 150e-12},
+    {"half_ref0": 250e-12},
+    {"half_ref1": 0.0},
+    {"half_ref0": -10e-12},
+    {"edge_ref1": 0.0},
+])
+def test_reference_out_of_order(changes):
+    with pytest.raises(MeasurementError, match="out of order") as raised:
+        read_reference(reference_values(**changes))
+    assert not isinstance(raised.value, WindowTooShort)
+
+
+@pytest.mark.parametrize("changes", [{"most_ref1": "1.5e-10"}, {"edge_ref0": math.nan}, {"half_ref0": True}])
+def test_garbled_reference(changes):
+    with pytest.raises(MeasurementError, match="not a number") as raised:
+        read_reference(reference_values(**changes))
+    assert not isinstance(raised.value, WindowTooShort)
+
+
+def test_reference_phase_just_long_enough_and_just_short():
+    needed = WINDOW_FACTOR * 200e-12
+    read_reference(reference_values(), phase=needed * (1 + 1e-6))
+    with pytest.raises(WindowTooShort, match="capturing 0 needs a phase of 0.6 ns"):
+        read_reference(reference_values(), phase=needed * (1 - 1e-6))
+
+
+# ------------------------------------------------------------------------------
+# Table entries
+# ------------------------------------------------------------------------------
+
+def found(results, failed=()):
+    return {"searches": {kind.name: {"result": None if kind.name in failed else results.get(kind.name, 0.01),
+                                     "failure": "every trial fails" if kind.name in failed else "",
+                                     "floored": False}
+                         for kind in DATA.kinds}}
+
+
+HOLD_RISE = ("hold_rising", "rise_constraint")
+
+
+@pytest.mark.parametrize("toggle, still", [(0.03, 0.05), (0.05, 0.03)])
+def test_entry_keeps_the_largest(toggle, still):
+    item = found({"hold_rise_toggle": toggle, "hold_rise_still": still, "setup_rise": 0.2})
+    assert constraints.entry(item, HOLD_RISE, DATA) == 0.05
+    assert constraints.entry(item, ("setup_rising", "rise_constraint"), DATA) == 0.2
+
+
+@pytest.mark.parametrize("failed", ["hold_rise_toggle", "hold_rise_still"])
+def test_entry_of_a_failed_search(failed):
+    item = found({"hold_rise_toggle": 0.03, "hold_rise_still": 0.05}, failed=(failed,))
+    assert constraints.entry(item, HOLD_RISE, DATA) is None
+    assert constraints.entry(item, ("hold_rising", "fall_constraint"), DATA) == 0.01
+
+
+def test_failures_name_kind_and_pair():
+    store = {(0.01, 0.5): found({}), (1.5, 0.01): found({}, failed=("hold_rise_still",))}
+    assert constraints.failures(store, HOLD_RISE, DATA) == [
+        "hold_rise_still at 1.5 and 0.01 ns: every trial fails"]
+    assert constraints.failures(store, ("hold_rising", "fall_constraint"), DATA) == []
+
+
+# ------------------------------------------------------------------------------
+# Lookup
+# ------------------------------------------------------------------------------
+
+SLEWS    = [0.01, 0.5, 1.5]
+LOADS    = [0.02, 0.3, 1.0]
+WIDTHS   = [0.30, 0.18, 0.22]
+TABLE    = [[0.10, 0.12, 0.20],
+            [0.05, 0.08, 0.15],
+            [0.02, 0.06, 0.30]]
+
+
+@pytest.mark.parametrize("x, expected", [
+    (0.255,  0.30 - 0.12 * 0.5),          # first interval, halfway
+    (1.25,   0.18 + 0.04 * 0.75),         # last interval
+    (2.0,    0.18 + 0.04 * 1.5),          # past the end
+    (0.0,    0.30 + 0.12 * 0.01 / 0.49),  # before the start
+    (0.5,    0.18),                       # inner point
+])
+def test_linear_lookup(x, expected):
+    assert grid.linear(SLEWS, WIDTHS, x) == pytest.approx(expected, rel=1e-12)
+    assert constraints.lookup(WIDTHS, CLOCK, SLEWS, None, (x, x)) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("index, values", [
+    (SLEWS,   [0.30, 0.18]),
+    (SLEWS,   [0.30, 0.18, 0.22, 0.40]),
+    ([0.01],  [0.30]),
+])
+def test_linear_shape(index, values):
+    with pytest.raises(ValueError, match="as many values as index points"):
+        grid.linear(index, values, 0.2)
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    (0.255,  0.16,  (0.10 + 0.12 + 0.05 + 0.08) / 4),      # first cell, centre
+    (1.0,    0.65,  (0.08 + 0.15 + 0.06 + 0.30) / 4),      # last cell, centre
+    # last along the slews and first along the loads, 0.0275 and 0.065 at u = 0.75, then v = 0.25
+    (1.25,   0.09,  0.0275 * 0.75 + 0.065 * 0.25),
+    # past both ends, 0.05 and 0.375 at u = 1.5, then v = 1.5
+    (2.0,    1.35,  0.05 + 1.5 * (0.375 - 0.05)),
+])
+def test_bilinear_lookup(x, y, expected):
+    assert constraints.lookup(TABLE, DATA, SLEWS, LOADS, (x, y)) == pytest.approx(expected, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Seeds
+# ------------------------------------------------------------------------------
+
+RESULTS = {"setup_rise": 0.11, "setup_fall": 0.13, "hold_rise_toggle": -0.02,
+           "hold_rise_still": -0.01, "hold_fall_toggle": 0.03, "hold_fall_still": 0.04}
+
+
+def shifted(change):
+    return found({name: result + change for name, result in RESULTS.items()})
+
+
+def test_first_seeds():
+    seeds, steps = constraints.seeds_from(DATA, {}, (0.01, 0.01))
+    assert seeds == {kind.name: constraints.FIRST_SEEDS_NS[kind.moved] for kind in DATA.kinds}
+    assert steps == {kind.name: constraints.FIRST_STEP_NS for kind in DATA.kinds}
+
+
+def test_seeds_from_one_pair():
+    seeds, steps = constraints.seeds_from(DATA, {(0.01, 0.5): shifted(0.0)}, (0.5, 0.5))
+    assert seeds == RESULTS
+    step = constraints.STEP_NS + constraints.STEP_PER_SLEW * 0.49
+    assert steps == pytest.approx({name: step for name in RESULTS}, rel=1e-12)
+
+
+@pytest.mark.parametrize("behind, nearest, pair", [
+    ((0.5, 0.5),  (1.0, 0.5),  (1.5, 0.5)),    # along the related slew
+    ((0.5, 0.5),  (0.5, 1.0),  (0.5, 1.5)),    # along the constrained slew
+    ((1.5, 0.5),  (1.0, 0.5),  (0.5, 0.5)),    # toward smaller slews
+])
+def test_seeds_in_line(behind, nearest, pair):
+    # Results fall by 0.02 ns over the 0.5 ns from behind to nearest, and pair lies 0.5 ns further on
+    store = {behind: shifted(0.02), nearest: shifted(0.0), (0.01, 0.01): shifted(0.5)}
+    seeds, steps = constraints.seeds_from(DATA, store, pair)
+    assert seeds == pytest.approx({name: result - 0.02 for name, result in RESULTS.items()}, rel=1e-9)
+    assert steps == pytest.approx({name: constraints.STEP_NS + 0.005 for name in RESULTS}, rel=1e-9)
+
+
+def test_pulse_seeds_along_the_diagonal():
+    widths = {"high_capture_1": 0.1, "high_capture_0": 0.12, "low_capture_1": 0.2, "low_capture_0": 0.25}
+    store = {(pair, pair): {"searches": {name: {"result": width * pair, "failure": ""}
+                                         for name, width in widths.items()}}
+             for pair in (0.5, 1.0)}
+    seeds, steps = constraints.seeds_from(CLOCK, store, (1.5, 1.5))
+    assert seeds == pytest.approx({name: 1.5 * width for name, width in widths.items()}, rel=1e-9)
+    assert steps == pytest.approx({name: constraints.STEP_NS + 0.5 * width / 4 for name, width in widths.items()},
+                                  rel=1e-9)
+
+
+def test_failed_pair_is_no_seed():
+    store = {(1.0, 0.5): found(RESULTS, failed=("setup_fall",)), (0.5, 0.5): shifted(0.02),
+             (0.01, 0.01): shifted(0.5)}
+    seeds, steps = constraints.seeds_from(DATA, store, (1.5, 0.5))
+    assert seeds == pytest.approx({name: result + 0.02 for name, result in RESULTS.items()}, rel=1e-9)
+    step = constraints.STEP_NS + constraints.STEP_PER_SLEW * 1.0
+    assert steps == pytest.approx({name: step for name in RESULTS}, rel=1e-9)
+
+
+def test_failed_pair_is_not_behind():
+    store = {(1.0, 0.5): shifted(0.0), (0.5, 0.5): found(RESULTS, failed=("hold_fall_still",))}
+    seeds, steps = constraints.seeds_from(DATA, store, (1.5, 0.5))
+    assert seeds == RESULTS
+    step = constraints.STEP_NS + constraints.STEP_PER_SLEW * 0.5
+    assert steps == pytest.approx({name: step for name in RESULTS}, rel=1e-9)
+
+
+def test_only_failed_pairs_give_first_seeds():
+    store = {(0.01, 0.01): found(RESULTS, failed=("setup_rise",))}
+    seeds, steps = constraints.seeds_from(DATA, store, (0.5, 0.01))
+    assert seeds == {kind.name: constraints.FIRST_SEEDS_NS[kind.moved] for kind in DATA.kinds}
+    assert steps == {kind.name: constraints.FIRST_STEP_NS for kind in DATA.kinds}
+
+
+# ------------------------------------------------------------------------------
+# Lockstep decks
+# ------------------------------------------------------------------------------
+
+class StandIn(CellDecks):
+    """A flop context without kit, netlist or pool."""
+
+    vdd = VDD
+    ports = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    cell = SimpleNamespace(name=FLOP, outputs=("Q",))
+    conventions = SimpleNamespace(
+        input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0,
+        output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0,
+        slew_lower_threshold_pct_rise=20.0, slew_lower_threshold_pct_fall=20.0,
+        slew_upper_threshold_pct_rise=80.0, slew_upper_threshold_pct_fall=80.0,
+        full_swing_time=lambda slew: slew / 0.6,
+    )
+
+    def deck(self, template, title, body, measures, stop, max_step, may_fail=()):
+        return spice.fill(template, title=title, measures=measures, may_fail=may_fail,
+                          models="models.lib", process="tt", netlist="cells.spice", temp="25",
+                          vdd=f"{self.vdd:g}", body="\n".join(body), step=spice.spice_number(max_step),
+                          stop=spice.spice_number(stop), max_step=spice.spice_number(max_step),
+                          min_break=spice.spice_number(max_step * 1e-3))
+
+
+def ramps(deck, source):
+    """(50% time in ns, level reached) of each ramp of one PWL source."""
+    line = next(line for line in deck.text.splitlines() if line.startswith(f"v{source} "))
+    numbers = [float(word) for word in re.search(r"PWL\((.*)\)", line)[1].split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    return [((start + end) / 2 / NS, round(after / VDD))
+            for (start, before), (end, after) in zip(points, points[1:]) if before != after]
+
+
+def check_ramps(deck, source, *expected):
+    found = ramps(deck, source)
+    assert [level for _, level in found] == [level for _, level in expected]
+    assert [time for time, _ in found] == pytest.approx([time / NS for time, _ in expected], rel=1e-8, abs=0)
+
+
+def test_data_deck():
+    ctx = StandIn()
+    times = constraints.frame(ctx, 0.01, 0.5, 2.0 * NS)
+    trials = [(KINDS["setup_rise"], 0.3), (KINDS["hold_rise_still"], 0.2), (KINDS["hold_fall_toggle"], -0.4)]
+    deck = constraints.lockstep_deck(ctx, DATA, times, trials, 1e-12)
+
+    # data edges about the measured clock edge
+    check_ramps(deck, "d_0", (times.edge - 0.3 * NS, 1))
+    check_ramps(deck, "d_1", (times.edge + 0.2 * NS, 1))
+    check_ramps(deck, "d_2", (times.data_set, 1), (times.edge - 0.4 * NS, 0))
+    for copy in range(3):
+        check_ramps(deck, f"clk_{copy}", (times.prepare, 1), (times.fall, 0), (times.edge, 1))
+
+    # measures that a failing trial may lack
+    assert "peak_1" in deck.measures
+    assert deck.may_fail == ["half_0", "most_0", "back_0", "half_2", "most_2", "back_2"]
+    assert f".tran 1e-12 {spice.spice_number(times.stop)} 0 1e-12" in deck.text
+
+
+def test_pulse_deck():
+    ctx = StandIn()
+    times = constraints.frame(ctx, 0.05, 0.05, 2.0 * NS, pulse=True)
+    trials = [(KINDS["high_capture_1"], 0.25), (KINDS["low_capture_0"], 0.3)]
+    deck = constraints.lockstep_deck(ctx, CLOCK, times, trials, 1e-12)
+
+    check_ramps(deck, "clk_0", (times.prepare, 1), (times.fall, 0),
+                (times.edge, 1), (times.edge + 0.25 * NS, 0))
+    check_ramps(deck, "clk_1", (times.prepare, 1), (times.edge - 0.3 * NS, 0), (times.edge, 1))
+    check_ramps(deck, "d_0", (times.data_set, 1))
+    check_ramps(deck, "d_1", (times.data_set, 0))
+    assert deck.may_fail == ["half_0", "most_0", "back_0", "half_1", "most_1", "back_1"]
+
+
+# ------------------------------------------------------------------------------
+# Pair counts and names
+# ------------------------------------------------------------------------------
+
+def test_pair_counts():
+    # Three slews and two added on each axis, with the centres between them
+    assert constraints.pair_counts(DATA) == (9 + 4, 25 + 16)
+    assert constraints.pair_counts(CLOCK) == (3 + 2, 5 + 4)
+
+
+@pytest.mark.parametrize("tag, pair, doublings, iteration, name", [
+    ("constraints",  (0.01, 1.5),    0,  3,   "constraints-10ps-1500ps-w0-i3"),
+    ("pulse width",  (0.255, 0.255), 2,  11,  "pulse-width-255ps-255ps-w2-i11"),
+    ("constraints",  (0.755, 0.5),   1,  0,   "constraints-755ps-500ps-w1-i0"),
+])
+def test_pair_name(tag, pair, doublings, iteration, name):
+    assert constraints.pair_name(tag, pair, doublings, iteration) == name

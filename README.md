@@ -29,6 +29,7 @@ missing.
 |---|---|
 | ngspice 45 | every simulation, one thread a job |
 | signoff | netlist extraction (`signoff extract`) and the project's sign-off (`signoff run`) |
+| OpenSTA (`sta`) | the two-flop setup, hold and pulse-width check of sta/two_flop.tcl in the tests |
 | Python 3.11 | the fortick package |
 | sky130A in $PDK_ROOT | the kit's Liberty headers, LEF, layout and the combined device models |
 
@@ -47,13 +48,13 @@ The fortick command has the subcommands in Table 2.
 | `fortick characterise --corner C --cells LIST` | runs ngspice on every table of the cells at each corner, into build/runs/ and build/char/ |
 | `fortick characterise ... --plan` | prints the job counts and runs nothing |
 | `fortick characterise ... --netlist plain` | simulates the kit's plain netlists instead, for comparison; no library is written from them |
-| `fortick liberty --corner C --cells LIST` | writes liberty/sky130_fd_sc_hd__C.lib from the results |
+| `fortick liberty --corner C --cells LIST` | writes liberty/sky130_fd_sc_hd__C.lib from the results, leaving out the arcs that the arc rows of signoff/pending name |
 | `fortick sample` | cuts the locked sample cells from liberty/ into liberty/sample/ |
 | `fortick sample --check` | fails when liberty/sample/ differs from a fresh cut of liberty/ |
 | `fortick digest` | prints the method files and their digest |
 | `fortick digest --check FOLDER ...` | fails when a library in a FOLDER records no digest or another method's |
 | `fortick report --corner C` | writes reports/characterisation.md from the results |
-| `fortick pending` | prints signoff/pending and fails on a row that holds an accuracy check |
+| `fortick pending` | prints signoff/pending and fails on a row that holds an accuracy check, or when a written library leaves out an arc that no row lists |
 
 LIST is `sample` (the locked cells of signoff/sample.limits.toml), `all` (those of
 signoff/fortick.limits.toml) or names separated by commas. A cell that the catalogue can't
@@ -95,8 +96,9 @@ benches of this release are listed in Table 4.
 |---|---|---|
 | pins | each rise and fall capacitance with a constant-current edge timed between the slew thresholds, and each leakage state with a transient held until its supply current settles | pin_capacitance (capacitance_allowance at most 1.0, 5% or 0.05 fF), pin_leakage (leakage_allowance at most 1.0, 5% or 1 pW) |
 | energy | each internal_power group interpolated at slews and loads off the grid with a direct run of the same event | internal_energy (energy_allowance at most 1.0, 5% or 2 fJ) |
+| constraints | each setup, hold and pulse-width table interpolated at slew pairs off the grid in both axes and in the last interval with a direct search at that pair | constraint_allowance (at most 1.0, 5% or 2 ps) |
 
-Both configurations carry both benches. In signoff/sample.toml it judges the sample just built
+Both configurations carry every bench. In signoff/sample.toml it judges the sample just built
 in build/sample/liberty/, and in signoff/fortick.toml the committed libraries. A cell of the
 locked cell list that the library lacks is printed as left out.
 
@@ -115,3 +117,37 @@ in Table 5.
 | Q | CLK | none | rise_power and fall_power over input slew and load, from the delay runs |
 | CLK | | "!D&!Q", "!D&Q", "D&!Q", "D&Q" | rise_power and fall_power over the input slews |
 | D | | "!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q" | rise_power and fall_power over the input slews |
+
+## 8 Constraints
+
+Setup and hold of D and the minimum pulse widths of CLK are searched on the offset between the
+constrained and the related edge, measured between their 50% points. A trial passes when Q
+captures or keeps the intended value. The searches of one pin at one slew pair run in lockstep,
+one ngspice job an iteration with one copy of the cell a search, so every copy of a deck shares
+its slews. A first job of two copies that capture with a wide margin gives the reference delays.
+The trials are judged in the two forms of Table 6.
+
+| form | Q before the clock edge | passes when |
+|---|---|---|
+| toggling | at the level opposite to the one to be captured or kept | Q crosses 50% and 90% of its swing at most 10% later than the reference does, and never crosses back past 90% before the deck ends |
+| still | already at the level to be kept | Q stays within 10% of vdd of its rail from the clock edge to the end of that clock phase |
+
+Setup is searched in the toggling form and hold in both, and the larger hold is written. A
+search brackets its boundary from the result of the nearest measured pair, extrapolated along
+a row or column where two lie in line, and then closes the bracket to 0.1 ps. A toggling search
+steps to the root of a hyperbola through two push-outs, and a still search bisects. A search
+that passes at an offset where another search of the same table has failed stops there,
+because its boundary can no longer be the larger.
+
+A search that does not close within 24 trials fails its arc. An arc whose tables miss the
+constraints bench stands on the pending list under arc:CELL/CORNER/TIMING_TYPE/PIN with its
+measured error, and `fortick liberty` leaves every arc so listed out of the library of that
+corner. The library names each arc that it leaves out in its header comment, with the reason,
+and `fortick pending` fails while such an arc has no row.
+
+A pulse cannot be narrower at 50% than the full-swing ramp of its slew, so the pulse-width
+searches start at that floor, and a table entry that passes there is the floor. The
+characterisation report names the slews where the floor applied. Constraint and pulse-width
+tables get the centre checks of the delay tables, one added point an axis a round. A pulse
+table bends where the floor takes over, so where one end of a missed interval is floored and
+the other is not, its point goes to the slew whose ramp equals the unfloored value.

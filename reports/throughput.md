@@ -2,8 +2,9 @@
 
 ## 1 Runs
 
-The figures below come from runs on one 8-core machine of the project, with `-j 8`, in the
-session that built one point a deck and the energy of dfxtp_4. Job CPU is the user and system
+The figures below come from runs on one 8-core machine of the project, with `-j 8`. Sections 1
+to 6 give the runs of the session that built one point a deck and the energy of dfxtp_4, and
+section 7 those of the session that built its constraints. Job CPU is the user and system
 time of each ngspice process, read from that process's own resource usage when it is reaped,
 and summed over the jobs of an item. Command CPU is the user and system time of all child
 processes of the command. Wall time is elapsed time.
@@ -124,3 +125,66 @@ CI from a clean clone took 169 s of wall time and 461 CPU-s on 8 cores, against 
 minutes. On a 2-core machine the same 461 CPU-s would take about 4 minutes if both cores stayed
 busy, so CI is estimated at under 6 minutes there, against 50 minutes and CI's limit of 60. This
 is an estimate from CPU time, not a run on two cores.
+
+## 7 Constraints
+
+### 7.1 Runs
+
+The constraint searches of dfxtp_4 were measured in the runs of Table 7, made in the session
+that built them. The `make sample` run started from an empty build/sample/ folder, so every job
+ran. The first `make libraries` run also started from an empty job cache, with the breakpoint
+rule that the final method replaced.
+
+| run | command | ngspice jobs | wall | command CPU |
+|---|---|---|---|---|
+| CI sample, dfxtp_4 at both corners, from an empty job cache | `make sample` | 1344 | 543 s | 3932 s |
+| committed libraries, first run with an earlier breakpoint rule | `make libraries` | 1340 | 525 s | 3878 s |
+| sign-off of the sample, with the constraints bench and the swap fault | `signoff run signoff/sample.toml` | signoff's own and the benches' | 104 s | 336 s |
+| sign-off of the libraries, with the constraints bench and two faults | `signoff run signoff/fortick.toml` | signoff's own and the benches' | 78 s | 282 s |
+
+### 7.2 Job plan
+
+`fortick characterise --plan` now counts the constraint searches of dfxtp_4 as in Table 8. A
+slew pair is one reference job and one job an iteration. The plan counts each pair at 10
+iterations, the mean that the `make sample` run measured, and at most at the limit of 24 trials
+a search. The D searches run at 9 grid pairs and 4 centres, and at most at 25 and 16 after two
+added points an axis. The pulse searches run at 3 slews and 2 centres, and at most at 5 and 4.
+
+| item | jobs | at most |
+|---|---|---|
+| D constraint searches | 143 | 1025 |
+| pulse width searches | 55 | 225 |
+
+Both corners spent both added points of each axis, so the D searches ran at 46 pairs a corner
+with 511 and 490 jobs. The pulse searches ran at 10 slews with 71 and 64 jobs. No pair needed a
+window doubling.
+
+### 7.3 Cost against the budget
+
+Table 9 gives the job CPU of the `make sample` run of Table 7, from its result files, against
+the budgets of Architecture, 9.2 Budgets, Table 11.
+
+| item | budget | tt_025C_1v80 | tt_105C_1v62 | state |
+|---|---|---|---|---|
+| constraints of D, 46 slew pairs, 10.1 and 9.7 iterations a pair on average | 5 CPU-min | 30.4 CPU-min | 26.0 CPU-min | over by 6.1 and 5.2 times |
+| minimum pulse widths of CLK, 10 slews | 2 CPU-min | 2.3 CPU-min | 2.3 CPU-min | over by 17% and 13% |
+| one cell at one corner, all tables | 10 to 25 CPU-min | 34.9 CPU-min | 30.6 CPU-min | over |
+| CI sample at both corners | 50 CPU-min (with dfrtp_1) | 65.5 CPU-min | | over, without dfrtp_1 |
+
+The budget of 5 CPU-min for one pin assumed 13 slew pairs of about 8 iterations at about 2.6
+CPU-s a job. The built searches run 46 pairs, because every corner needs both added points of
+each axis, at about 10 iterations and 3.6 CPU-s a job. The first whole run of the D searches at
+tt_025C_1v80 in this session, from a script outside the repository, took 65 CPU-min. Three
+measures brought it to the figure of Table 9. The step follows the output edge alone, the frame
+before the measured edge is as short as the offsets allow, and a search stops once another
+search of its table has failed above its own pass. All 92 still hold searches of each corner,
+two a pair, stopped that way.
+
+### 7.4 CI on two cores
+
+CI runs the tests, `make sample`, both sign-off runs and their faults. The job and command CPU
+of the `make sample` run and the two sign-off runs of Table 7 add up to 4550 CPU-s, and the
+tests took 57 s of wall time in this session. On a 2-core machine with both cores busy, that is about 39 minutes, against the
+50-minute budget and CI's limit of 60 minutes. This is an estimate from CPU time, not a run on
+two cores. The lockstep searches leave a core idle only while the last pairs of a wave finish,
+which the 8-core run of `make sample` showed as 543 s of wall time for 3932 CPU-s.
