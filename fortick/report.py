@@ -8,6 +8,7 @@ from pathlib import Path
 
 from fortick import cells as catalogue
 from fortick import kit as kits
+from fortick import pending
 from fortick.characterise import energy
 
 
@@ -15,6 +16,7 @@ ITEM_NAMES = {"cmax": "C_max search", "grid": "delay and slew grid", "centre": "
               "capacitance": "pin capacitance", "leakage": "leakage state", "energy": "input energy event",
               "constraints": "setup and hold search", "pulse width": "pulse width search"}
 KIT_CELL_FOLDER = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+PENDING         = "signoff/pending"
 
 
 class ReportError(RuntimeError):
@@ -75,7 +77,9 @@ def corner_section(number, build, name):
                   f"| jobs run, job CPU | {summary['jobs_run']}, {summary['job_cpu_s']:.0f} s |", ""]
         lines += energy_lines(cell, delay, load(folder / "energy.json"))
         kit_file = report["conventions"] if report.get("present") else None
-        lines += constraint_lines(cell, load(folder / "constraints.json"), kit_file)
+        listed = {key[2:]: reason for key, reason in pending.listed_arcs(PENDING).items()
+                  if key[:2] == (cell, name)}
+        lines += constraint_lines(cell, load(folder / "constraints.json"), kit_file, listed)
     for cell, reason in sorted(report.get("left_out", {}).items()):
         lines.append(f"{cell} was left out because {reason}.")
     return lines + [""]
@@ -103,7 +107,7 @@ def energy_lines(name, delay, events):
     return lines + [""]
 
 
-def constraint_lines(name, found, kit_file):
+def constraint_lines(name, found, kit_file, listed=None):
     """Each constraint table in ps, beside the kit's where it ships the corner, and the searches' cost."""
     kit_tables = {}
     if kit_file:
@@ -128,6 +132,10 @@ def constraint_lines(name, found, kit_file):
             if floored and any(floored):
                 slews = ", ".join(f"{slew * 1000:g} ps" for slew, flag in zip(arc["index_1"], floored) if flag)
                 lines += [f"The ramp-time floor applied at {slews}.", ""]
+        reason = (listed or {}).get((arc["timing_type"], arc["pin"]))
+        if reason:
+            lines += [f"The library of this corner leaves {where} out, because the pending list names it: "
+                      f"{reason.rstrip('.')}.", ""]
     if differences:
         lines += [f"Over {len(differences)} grid points, Fortick less the kit has a median of "
                   f"{statistics.median(differences):+.1f} ps and a median magnitude of "

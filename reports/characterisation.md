@@ -67,6 +67,8 @@ setup_rising of D, fall_constraint:
 | 1000 | -32.6 | 23.7 | 79.9 | 181.3 | 499.0 |
 | 1500 | -52.9 (-85.7) | 3.4 | 59.4 | 159.7 (118.8) | 475.1 (406.1) |
 
+The library of this corner leaves setup_rising of D out, because the pending list names it: misses the constraints bench at 1.11 of its allowance (signoff run signoff/fortick.toml): the fall_constraint lookup gives -29.9 ps against a direct -32.1 ps at related slew 1.35 ns and constrained slew 46.7 ps, and both added points of each axis are spent, so the arc is left out of the library.
+
 hold_rising of D, rise_constraint:
 
 | related slew (ps) | 10 | 132.5 | 255 | 500 | 1500 |

@@ -139,8 +139,10 @@ rule that the final method replaced.
 |---|---|---|---|---|
 | CI sample, dfxtp_4 at both corners, from an empty job cache | `make sample` | 1344 | 543 s | 3932 s |
 | committed libraries, first run with an earlier breakpoint rule | `make libraries` | 1340 | 525 s | 3878 s |
+| committed libraries, final method, from an empty job cache | `make libraries` | 1344 | 448 s | 3295 s |
 | sign-off of the sample, with the constraints bench and the swap fault | `signoff run signoff/sample.toml` | signoff's own and the benches' | 104 s | 336 s |
 | sign-off of the libraries, with the constraints bench and two faults | `signoff run signoff/fortick.toml` | signoff's own and the benches' | 78 s | 282 s |
+| CI from a clean clone with an empty HOME | `bash .ci/run` | 1344 and signoff's | 622 s | 3595 s |
 
 ### 7.2 Job plan
 
@@ -171,6 +173,10 @@ the budgets of Architecture, 9.2 Budgets, Table 11.
 | one cell at one corner, all tables | 10 to 25 CPU-min | 34.9 CPU-min | 30.6 CPU-min | over |
 | CI sample at both corners | 50 CPU-min (with dfrtp_1) | 65.5 CPU-min | | over, without dfrtp_1 |
 
+The final `make libraries` run of Table 7 ran the same 1344 jobs and took 26.0 and 22.3 CPU-min
+for the D searches and 1.8 and 1.6 CPU-min for the pulse widths, 14% to 28% below the `make
+sample` run, as the same jobs differ in CPU from run to run on a shared machine.
+
 The budget of 5 CPU-min for one pin assumed 13 slew pairs of about 8 iterations at about 2.6
 CPU-s a job. The built searches run 46 pairs, because every corner needs both added points of
 each axis, at about 10 iterations and 3.6 CPU-s a job. The first whole run of the D searches at
@@ -182,9 +188,11 @@ two a pair, stopped that way.
 
 ### 7.4 CI on two cores
 
-CI runs the tests, `make sample`, both sign-off runs and their faults. The job and command CPU
-of the `make sample` run and the two sign-off runs of Table 7 add up to 4550 CPU-s, and the
-tests took 57 s of wall time in this session. On a 2-core machine with both cores busy, that is about 39 minutes, against the
-50-minute budget and CI's limit of 60 minutes. This is an estimate from CPU time, not a run on
-two cores. The lockstep searches leave a core idle only while the last pairs of a wave finish,
-which the 8-core run of `make sample` showed as 543 s of wall time for 3932 CPU-s.
+CI runs the tests, `make sample`, both sign-off runs and their faults. From a clean clone with an
+empty HOME it took 622 s of wall time and 3595 CPU-s on 8 cores (Table 7), against a budget of
+20 minutes. On a 2-core machine with both cores busy, the same 3595 CPU-s take about 30
+minutes, against the 50-minute budget and CI's limit of 60 minutes. This is an estimate from
+CPU time, not a run on two cores. The CPU of the same jobs differs by up to 28% between runs
+here, so the estimate may reach about 38 minutes, still within the limit. The lockstep searches
+leave a core idle only while the last pairs of a wave finish, which the 8-core run of `make
+sample` showed as 543 s of wall time for 3932 CPU-s.
