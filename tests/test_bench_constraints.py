@@ -8,6 +8,8 @@ import threading
 import pytest
 from liberty.parser import parse_liberty
 
+from bench_liberty import library_text, listed
+
 from fortick import cells
 from fortick.benches import constraints as bench
 from fortick.benches import energy, pins
@@ -176,10 +178,6 @@ PULSES   = {"rise": (0.18, 0.84, 2.5), "fall": (0.2, 0.86, 2.53)}
 TABLES   = {"setup_rising": SETUP, "hold_rising": HOLD}
 
 
-def listed(values):
-    return ", ".join(f"{value:.7g}" for value in values)
-
-
 def constraint_group(timing_type, tables, two_axes=True, related="CLK"):
     lines = ["      timing () {"]
     for sense in ("fall", "rise"):
@@ -207,36 +205,7 @@ def liberty_text(cell=FLOP, data=True, pulse=True):
             body += constraint_group(timing_type, tables)
     body += ["    }", '    pin ("Q") {', '      direction : "output";', "      timing () {",
              '        related_pin : "CLK";', '        timing_type : "rising_edge";', "      }", "    }"]
-    rows = ", ".join(f'"0.0, {slew / 1.2:.7g}, {slew / 0.6:.7g}"' for slew in SLEWS)
-    return "\n".join([
-        'library ("constraints_bench_test") {',
-        '  time_unit : "1ns";',
-        '  voltage_unit : "1V";',
-        '  leakage_power_unit : "1nW";',
-        '  capacitive_load_unit (1.0, "pf");',
-        f"  nom_voltage : {VDD};",
-        "  nom_temperature : 25.0;",
-        "  default_max_transition : 1.5;",
-        "  input_threshold_pct_rise : 50.0;",
-        "  input_threshold_pct_fall : 50.0;",
-        "  output_threshold_pct_rise : 50.0;",
-        "  output_threshold_pct_fall : 50.0;",
-        "  slew_lower_threshold_pct_rise : 20.0;",
-        "  slew_upper_threshold_pct_rise : 80.0;",
-        "  slew_lower_threshold_pct_fall : 20.0;",
-        "  slew_upper_threshold_pct_fall : 80.0;",
-        "  slew_derate_from_library : 1.0;",
-        '  normalized_driver_waveform ("driver_waveform_template") {',
-        f'    index_1 ("{listed(SLEWS)}");',
-        '    index_2 ("0.0, 0.5, 1.0");',
-        f"    values ({rows});",
-        "  }",
-        f'  cell ("{cell}") {{',
-        *body,
-        "  }",
-        "}",
-        "",
-    ])
+    return library_text("constraints_bench_test", VDD, SLEWS, cell, body, header=['  time_unit : "1ns";'])
 
 
 NETLIST = "\n".join([

@@ -7,6 +7,8 @@ import math
 import pytest
 from liberty.parser import parse_liberty
 
+from bench_liberty import library_text, listed
+
 from fortick import cells
 from fortick.kit import KitError
 from fortick.benches import energy, pins
@@ -342,10 +344,6 @@ SLEWS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
 LOADS = (0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.045, 0.1)
 
 
-def listed(values):
-    return ", ".join(f"{value:.7g}" for value in values)
-
-
 def power_group(pin, energies, related="", when=""):
     lines = ["      internal_power () {"]
     for edge in ("fall", "rise"):
@@ -380,36 +378,7 @@ def liberty_text(energies=None, leakage_scale=1.0):
                 body += power_group(pin, energies, when=cells.when_text({name: state[name] for name in others}))
         body.append("    }")
     body += ['    pin ("Q") {', '      direction : "output";', *power_group("Q", energies, related="CLK"), "    }"]
-    rows = ", ".join(f'"0.0, {slew / 1.2:.7g}, {slew / 0.6:.7g}"' for slew in SLEWS)
-    return "\n".join([
-        'library ("energy_bench_test") {',
-        '  voltage_unit : "1V";',
-        '  leakage_power_unit : "1nW";',
-        '  capacitive_load_unit (1.0, "pf");',
-        f"  nom_voltage : {VDD};",
-        "  nom_temperature : 25.0;",
-        "  default_max_transition : 1.5;",
-        "  input_threshold_pct_rise : 50.0;",
-        "  input_threshold_pct_fall : 50.0;",
-        "  output_threshold_pct_rise : 50.0;",
-        "  output_threshold_pct_fall : 50.0;",
-        "  slew_lower_threshold_pct_rise : 20.0;",
-        "  slew_upper_threshold_pct_rise : 80.0;",
-        "  slew_lower_threshold_pct_fall : 20.0;",
-        "  slew_upper_threshold_pct_fall : 80.0;",
-        "  slew_derate_from_library : 1.0;",
-        '  normalized_driver_waveform ("driver_waveform_template") {',
-        f'    index_1 ("{listed(SLEWS)}");',
-        '    index_2 ("0.0, 0.5, 1.0");',
-        f"    values ({rows});",
-        "  }",
-        f'  cell ("{FLOP}") {{',
-        *leakage,
-        *body,
-        "  }",
-        "}",
-        "",
-    ])
+    return library_text("energy_bench_test", VDD, SLEWS, FLOP, [*leakage, *body])
 
 
 @pytest.fixture(scope="session")
