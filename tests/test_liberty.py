@@ -8,6 +8,8 @@ import re
 import pytest
 from liberty.parser import parse_liberty
 
+from liberty_groups import name_of, only
+
 from fortick import cells, cli, digest, liberty
 from fortick import corner as codec
 from fortick import kit as kits
@@ -99,16 +101,6 @@ def written(kit, release):
 @pytest.fixture(scope="module")
 def library(written):
     return parse_liberty(written)
-
-
-def name_of(group):
-    return kits.unquote(group.args[0])
-
-
-def only(group, kind, name=None):
-    found = [item for item in group.get_groups(kind) if name is None or name_of(item) == name]
-    assert len(found) == 1, f"{len(found)} {kind} groups named {name}"
-    return found[0]
 
 
 def text_of(group, attribute):

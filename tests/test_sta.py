@@ -12,6 +12,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from liberty_groups import name_of, only
+
 from fortick import kit as kits
 from fortick.liberty import read_left_out
 
@@ -159,16 +161,6 @@ def hold_only_liberty(tmp_path):
 # ------------------------------------------------------------------------------
 # Tables read back
 # ------------------------------------------------------------------------------
-
-def name_of(group):
-    return kits.unquote(group.args[0])
-
-
-def only(group, kind, name=None):
-    found = [item for item in group.get_groups(kind) if name is None or name_of(item) == name]
-    assert len(found) == 1, f"{len(found)} {kind} groups named {name}"
-    return found[0]
-
 
 def constraint_tables(path):
     """Constraint tables of the flop, indexed by the CLK transition first.
