@@ -118,7 +118,7 @@ def constraint_lines(name, found, kit_file, listed=None):
              f"{found['load_pf'] * 1000:g} fF. Rows are the related pin's slew and columns the constrained "
              "pin's." + (f" The kit's own value from {kit_file} follows in brackets, read for this comparison "
                          "only." if kit_file else ""), ""]
-    differences = []
+    differences, refined = [], set()
     for arc in found["arcs"]:
         where = f"{arc['timing_type']} of {arc['pin']}"
         if arc["failed"]:
@@ -132,6 +132,14 @@ def constraint_lines(name, found, kit_file, listed=None):
             if floored and any(floored):
                 slews = ", ".join(f"{slew * 1000:g} ps" for slew, flag in zip(arc["index_1"], floored) if flag)
                 lines += [f"The ramp-time floor applied at {slews}.", ""]
+        rounds = arc.get("refinement") or []
+        if rounds and rounds[-1].get("worst_centre") and arc["pin"] not in refined:
+            refined.add(arc["pin"])
+            worst = rounds[-1]["worst_centre"]
+            lines += [f"After {len(rounds) - 1} refinement rounds, {arc['remaining_misses']} centres of the tables "
+                      f"of {arc['pin']} miss by more than half the bound, the worst by {worst['share']:.2f} times "
+                      f"the bound, in {' '.join(worst['table'])} at {worst['pair'][0] * 1000:g} and "
+                      f"{worst['pair'][1] * 1000:g} ps.", ""]
         reason = (listed or {}).get((arc["timing_type"], arc["pin"]))
         if reason:
             lines += [f"The library of this corner leaves {where} out, because the pending list names it: "

@@ -73,3 +73,16 @@ def test_iterations_over_pairs():
     lines = report.constraint_lines(FLOP, found(), None)
     assert ("The searches took 2 slew pairs, each one reference job and 9 to 12 iterations, 10.5 on "
             "average, with 1 window doublings.") in lines
+
+
+def test_centre_misses_after_refinement():
+    data = found()
+    data["arcs"][0]["remaining_misses"] = 3
+    data["arcs"][0]["refinement"] = [
+        {"worst_centre": {"share": 4.2, "pair": [1.0, 0.255], "table": ["setup_rising", "fall_constraint"]}},
+        {"worst_centre": {"share": 1.7, "pair": [1.25, 0.07125], "table": ["hold_rising", "rise_constraint"]}}]
+    data["arcs"].append(dict(data["arcs"][0], timing_type="hold_rising"))
+    lines = report.constraint_lines(FLOP, data, None)
+    expected = ("After 1 refinement rounds, 3 centres of the tables of D miss by more than half the bound, "
+                "the worst by 1.70 times the bound, in hold_rising rise_constraint at 1250 and 71.25 ps.")
+    assert lines.count(expected) == 1

@@ -67,6 +67,8 @@ setup_rising of D, fall_constraint:
 | 1000 | -32.6 | 23.7 | 79.9 | 181.3 | 499.0 |
 | 1500 | -52.9 (-85.7) | 3.4 | 59.4 | 159.7 (118.8) | 475.1 (406.1) |
 
+After 2 refinement rounds, 13 centres of the tables of D miss by more than half the bound, the worst by 3.51 times the bound, in setup_rising rise_constraint at 132.5 and 71.25 ps.
+
 The library of this corner leaves setup_rising of D out, because the pending list names it: misses the constraints bench at 1.11 of its allowance (signoff run signoff/fortick.toml): the fall_constraint lookup gives -29.9 ps against a direct -32.1 ps at related slew 1.35 ns and constrained slew 46.7 ps, and both added points of each axis are spent, so the arc is left out of the library.
 
 hold_rising of D, rise_constraint:
@@ -112,6 +114,8 @@ min_pulse_width of CLK, fall_constraint:
 | 1500 | 2500.0 (2500.0) |
 
 The ramp-time floor applied at 500 ps, 1500 ps.
+
+After 1 refinement rounds, 1 centres of the tables of CLK miss by more than half the bound, the worst by 0.74 times the bound, in min_pulse_width fall_constraint at 317.471 and 317.471 ps.
 
 Over 42 grid points, Fortick less the kit has a median of +1.4 ps and a median magnitude of 12.9 ps.
 
@@ -188,6 +192,8 @@ setup_rising of D, fall_constraint:
 | 1000 | -60.7 | -6.3 | 48.5 | 148.6 | 456.9 |
 | 1500 | -104.4 | -49.9 | 4.6 | 103.3 | 408.7 |
 
+After 2 refinement rounds, 15 centres of the tables of D miss by more than half the bound, the worst by 2.65 times the bound, in setup_rising rise_constraint at 132.5 and 71.25 ps.
+
 hold_rising of D, rise_constraint:
 
 | related slew (ps) | 10 | 132.5 | 255 | 500 | 1500 |
@@ -231,6 +237,8 @@ min_pulse_width of CLK, fall_constraint:
 | 1500 | 2500.0 |
 
 The ramp-time floor applied at 500 ps, 1500 ps.
+
+After 1 refinement rounds, 2 centres of the tables of CLK miss by more than half the bound, the worst by 0.69 times the bound, in min_pulse_width rise_constraint at 146.235 and 146.235 ps.
 
 The searches took 56 slew pairs, each one reference job and 1 to 19 iterations, 8.9 on average, with 0 window doublings.
 
