@@ -39,8 +39,10 @@ extract:
 # CI sample, characterised from scratch
 # ------------------------------------------------------------------------------
 
+# The sample skips the constraint centre searches that follow the last added points. They only
+# report the misses left, which the committed libraries' report gives, and leave the tables alone.
 sample: venv extract
-	time $(FORTICK) characterise $(CORNERS) --cells sample --build $(SAMPLE) -j $(JOBS)
+	time $(FORTICK) characterise $(CORNERS) --cells sample --build $(SAMPLE) -j $(JOBS) --skip-spent-centres
 	$(FORTICK) liberty $(CORNERS) --cells sample --build $(SAMPLE) --out $(SAMPLE)/liberty
 
 # ------------------------------------------------------------------------------

@@ -27,8 +27,9 @@ pending list in signoff/pending until the step lands.
 
 Step 1 builds the corner codec and lookup, the conventions, the stimulus builder and job runner,
 and both sign-off configurations in CI, and the six findings on those parts are built. Step 3
-builds the energy of dfxtp_4 with DR8 and the swap fault of DR10, and step 4 its constraints
-with DR5. The other six land with the step that builds their part.
+builds the energy of dfxtp_4 with DR8 and the swap fault of DR10, step 4 its constraints with
+DR5, and step 5 the clear of dfrtp_1 with DR7. The other five land with the step that builds
+their part.
 
 The findings are given in Table 1 in the order of delivery.
 
@@ -113,9 +114,14 @@ The findings are given in Table 1 in the order of delivery.
        20 fJ.
      - The cell catalogue lists every energy event. Q has groups related to RESET_B and to D,
        and GCLK has one related to CLK (Architecture, 4.6 Energy, Table 7).
-     - Energy bench kinds for clear and transparent events, within 5% or 2 fJ of direct
-       ngspice runs.
-     - later step, on the pending list. Step 5 for the clear and step 8 for the latch.
+     - For the clear, the energy bench compares each group of Q related to RESET_B, "CLK",
+       "!CLK&D" and "!CLK&!D", with direct runs of the clear in each of the four side states
+       that the groups bill, at slews and loads off the grid, within 5% or 2 fJ.
+       tests/test_energy.py checks that every RESET_B fall with Q high is billed on the group
+       of its side state and that no RESET_B group holds a state with Q high. The latch's
+       transparent events land in step 8.
+     - built for the clear in step 5. The latch stands on the pending list as
+       plan:energy-dlxtp_1.
    * - DR8
      - high
      - A falling clock edge with D unlike Q flips the master latch while Q holds. The when
@@ -228,8 +234,9 @@ The risks are given in Table 2 with the figure where each would show.
 The second review raised six cases, each with the design sections it touches. Case 5 was fixed
 in step 1 and completed with the method digest in step 2. Case 4 is built in step 2 for pin
 capacitance and leakage and in step 4 for constraints. Case 1 is built in step 4 for the hold of
-dfxtp_4 and stays on the pending list for the clock gate. The other three stand on the pending
-list with the step that answers them.
+dfxtp_4 and stays on the pending list for the clock gate. Case 6 is built in step 5 for the clear
+of dfrtp_1 and stays on the pending list for GCLK. The other two stand on the pending list with
+the step that answers them.
 
 The cases and their dispositions are given in Table 3.
 
@@ -304,12 +311,15 @@ The cases and their dispositions are given in Table 3.
      - A single clear energy group with no when condition cannot bill clear events that differ
        in what the master latch does. The GCLK group of dlclkp_2 on a falling clock has the
        same fault.
-     - Not built yet for the cells it names. The energy of dfxtp_4 lands in step 3, and its Q
-       group needs no split, because each Q edge comes from a rising clock with the master
-       already holding D. The clear of dfrtp_1 lands in step 5 and GCLK in step 8, where output
-       energy groups are split by when conditions on the clock level and the inputs wherever
-       the internal latches flip differently, and the energy bench samples each such state.
-       The case stands on the pending list.
+     - Built for the clear of dfrtp_1 in step 5. The clear's group on Q is split into "CLK",
+       "!CLK&D" and "!CLK&!D" (Architecture, 4.6 Energy). The clear arc is simulated in all four
+       clock and data states, each group holds the mean of the states that it bills, and the
+       energy bench compares every state with its group at slews and loads off the grid.
+       tests/test_delay.py checks that each group takes the mean of its own states, with
+       unequal values in both orders, and tests/test_bench_energy.py that every clear is
+       billed on the group of its state. The energy of dfxtp_4 needs no split, because each
+       Q edge comes from a rising clock with the master already holding D. GCLK lands in step
+       8 and stands on the pending list as plan:energy-states.
 
 4 Findings from measurement after step 1
 ========================================

@@ -11,12 +11,26 @@ SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 
 @dataclass(frozen=True)
 class Arc:
-    related: str
-    output: str
+    """A timed arc; each side state is billed on the first of power_whens that it satisfies."""
+
+    related:     str
+    output:      str
     timing_type: str
-    sense: str
+    sense:       str
     side_states: tuple = ({},)
-    when: str = ""
+    when:        str = ""
+    power_whens: tuple = ("",)
+
+    @property
+    def edges(self):
+        return output_edges(self.timing_type)
+
+    def power_when(self, side):
+        for when in self.power_whens:
+            if satisfies(side, when):
+                return when
+        raise StateError(f"{self.related} to {self.output}: side state {side} meets none of the when "
+                         f"conditions {', '.join(self.power_whens)}")
 
 
 @dataclass(frozen=True)
@@ -41,14 +55,71 @@ class Cell:
 
     def leakage_states(self):
         """Every reachable assignment of the state pins, as dicts."""
+        if self.kind not in REACHABLE:
+            raise StateError(f"{self.name}: no state model for kind {self.kind}")
         states = []
         for levels in itertools.product((0, 1), repeat=len(self.state_pins)):
-            states.append(dict(zip(self.state_pins, levels)))
+            state = dict(zip(self.state_pins, levels))
+            if REACHABLE[self.kind](state):
+                states.append(state)
         return states
+
+
+def output_edges(timing_type):
+    """Output edges that an arc of a timing type times; a clear only pulls its output low."""
+    return ("fall",) if timing_type == "clear" else ("rise", "fall")
 
 
 def when_text(state):
     return "&".join(name if level else f"!{name}" for name, level in state.items())
+
+
+def when_levels(when):
+    """Levels that a when condition of and-ed pin names sets, refusing a garbled one."""
+    levels = {}
+    for term in when.split("&") if when else ():
+        name = term.strip().removeprefix("!")
+        if not name.isidentifier() or name in levels:
+            raise StateError(f"when condition {when!r} is not an and of distinct pin names")
+        levels[name] = 0 if term.strip().startswith("!") else 1
+    return levels
+
+
+def satisfies(state, when):
+    return all(state.get(name) == level for name, level in when_levels(when).items())
+
+
+# ------------------------------------------------------------------------------
+# Reachable states
+# ------------------------------------------------------------------------------
+
+def any_state(state):
+    return True
+
+
+def cleared_low(state):
+    """A low RESET_B holds Q low, so Q high with the clear asserted cannot be held."""
+    return state["RESET_B"] == 1 or state["Q"] == 0
+
+
+def transparent_follows(state):
+    """An open latch passes D, so Q unlike D with GATE high cannot be held."""
+    return state["GATE"] == 0 or state["Q"] == state["D"]
+
+
+def gated_low(state):
+    """GCLK follows CLK and the latched enable, so it is low while CLK is low."""
+    return state["CLK"] == 1 or state["GCLK"] == 0
+
+
+REACHABLE = {
+    "flop":        any_state,
+    "flop_clear":  cleared_low,
+    "flop_enable": any_state,
+    "flop_scan":   any_state,
+    "latch":       transparent_follows,
+    "clock_gate":  gated_low,
+}
 
 
 # ------------------------------------------------------------------------------
@@ -67,10 +138,22 @@ def flop_next(state, pin, level):
     return after
 
 
-NEXT_STATE = {"flop": flop_next}
+def clear_flop_next(state, pin, level):
+    """As flop_next, and Q held low while RESET_B is low."""
+    after = flop_next(state, pin, level)
+    if after["RESET_B"] == 0:
+        after["Q"] = 0
+    return after
 
-# Edges that bring a copy from every input low and an unknown Q to a known state
-PREPARE = {"flop": ((("CLK", 1),), {"CLK": 1, "D": 0, "Q": 0})}
+
+NEXT_STATE = {"flop": flop_next, "flop_clear": clear_flop_next}
+
+# Edges that bring a copy from every input low and an unknown Q to a known state; a low
+# RESET_B already holds Q low
+PREPARE = {
+    "flop":       ((("CLK", 1),), {"CLK": 1, "D": 0, "Q": 0}),
+    "flop_clear": ((), {"CLK": 0, "D": 0, "RESET_B": 0, "Q": 0}),
+}
 
 
 @dataclass(frozen=True)
@@ -120,7 +203,26 @@ def energy_events(cell):
     return [event(cell, state, pin) for state in cell.leakage_states() for pin in cell.inputs]
 
 
+def input_group_states(cell, pin):
+    """States with pin low; the other pins of each name one internal_power group of pin, which
+    bills pin rising from that state and falling back to it."""
+    return [state for state in cell.leakage_states() if state[pin] == 0]
+
+
+def billing_arc(cell, pin, output):
+    """The arc whose output group bills an edge of pin that moves output."""
+    for arc in cell.arcs:
+        if arc.related == pin and arc.output == output:
+            return arc
+    raise StateError(f"{cell.name}: an edge of {pin} moves {output}, and no arc of {pin} to {output} bills it")
+
+
 FLOP_CLOCK_TO_Q = Arc("CLK", "Q", "rising_edge", "non_unate")
+
+# The clear pulls Q low whatever the clock and data do, and the master latch flips with it
+# only where it held a 1: with CLK high, or with CLK low and D high.
+CLEAR_SIDES = ({"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}, {"CLK": 1, "D": 0}, {"CLK": 1, "D": 1})
+CLEAR_WHENS = ("CLK", "!CLK&D", "!CLK&!D")
 
 CATALOGUE = {
     cell.name: cell for cell in (
@@ -147,9 +249,10 @@ CATALOGUE = {
             state_group=('ff ("IQ","IQ_N") {\n  clear : "!RESET_B";\n  clocked_on : "CLK";\n'
                          '  next_state : "D";\n}'),
             functions={"Q": "IQ"},
-            arcs=(FLOP_CLOCK_TO_Q, Arc("RESET_B", "Q", "clear", "positive_unate")),
+            arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", ({"RESET_B": 1},)),
+                  Arc("RESET_B", "Q", "clear", "positive_unate", CLEAR_SIDES, power_whens=CLEAR_WHENS)),
             state_pins=("CLK", "D", "RESET_B", "Q"),
-            not_yet="the clear arc, recovery and removal come with the constraint searches",
+            characterised=True,
         ),
         Cell(
             name=KIT_PREFIX + "edfxtp_1",

@@ -138,7 +138,8 @@ def command_characterise(arguments):
         requested, conventions, cell = item
         ctx = Context(kit, requested, conventions, cell, netlist_path(kit, cell, arguments.netlist), pool,
                       build / "runs" / requested.name / cell.name,
-                      build / "char" / requested.name / cell.name, build / "models")
+                      build / "char" / requested.name / cell.name, build / "models",
+                      spent_centres=not arguments.skip_spent_centres)
         begun = time.monotonic()
         data = characterise_run.characterise_cell(ctx, arguments.netlist)
         arc = data["arcs"][0]
@@ -190,11 +191,11 @@ def command_characterise(arguments):
 
 
 def print_plan(cells, corners):
-    print(f"{'cell':<26} {'item':<22} {'jobs':>5} {'at most':>8}")
+    print(f"{'cell':<26} {'item':<30} {'jobs':>5} {'at most':>8}")
     total, most = 0, 0
     for cell in cells:
         for item, jobs, bound in characterise_run.plan(cell):
-            print(f"{cell.name:<26} {item:<22} {jobs:>5} {bound:>8}")
+            print(f"{cell.name:<26} {item:<30} {jobs:>5} {bound:>8}")
             total += jobs
             most += bound
     print(f"{len(cells)} cells at {len(corners)} corners: {total * len(corners)} jobs, "
@@ -388,6 +389,9 @@ def parser():
     characterise.add_argument("--netlist", choices=("extracted", "plain"), default="extracted")
     characterise.add_argument("-j", "--jobs", type=int, default=None)
     characterise.add_argument("--plan", action="store_true", help="print the job counts and run nothing")
+    characterise.add_argument("--skip-spent-centres", action="store_true",
+                              help="skip the constraint centre searches that can only report misses, once "
+                                   "every added point is spent")
     characterise.set_defaults(handler=command_characterise)
 
     lib = sub.add_parser("liberty", help="write one library per corner from the results")

@@ -435,7 +435,8 @@ def cell_text(path, cell):
 
 
 def constraint_tables(path, cell):
-    """Setup, hold and pulse-width tables of one kit cell, by (pin, timing_type, table), in ns.
+    """Setup, hold, recovery, removal and pulse-width tables of one kit cell, by (pin, timing_type,
+    table), in ns.
 
     Fortick reads them only to compare its own searches with the kit in a report.
     """
@@ -445,7 +446,8 @@ def constraint_tables(path, cell):
         pin = unquote(pin_group.args[0])
         for timing in pin_group.get_groups("timing"):
             timing_type = unquote(timing.get("timing_type", ""))
-            if timing_type not in ("setup_rising", "hold_rising", "min_pulse_width"):
+            if timing_type not in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                                   "min_pulse_width"):
                 continue
             for kind in ("rise_constraint", "fall_constraint"):
                 for table in timing.get_groups(kind):

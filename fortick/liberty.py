@@ -6,7 +6,8 @@ import math
 import re
 
 from fortick import __version__, digest
-from fortick.cells import when_text
+from fortick.cells import output_edges, when_text
+from fortick.characterise import constraints
 
 INDENT = "    "
 
@@ -192,9 +193,11 @@ def timing_lines(arc):
     body = [f'related_pin : "{arc["related_pin"]}";',
             f'timing_sense : "{arc["timing_sense"]}";',
             f'timing_type : "{arc["timing_type"]}";']
+    edges = output_edges(arc["timing_type"])
     for kind, quantity in (("cell_rise", "rise_delay"), ("rise_transition", "rise_slew"),
                            ("cell_fall", "fall_delay"), ("fall_transition", "fall_slew")):
-        body += table_group(kind, template, arc["index_1"], arc["index_2"], tables[quantity])
+        if quantity.split("_")[0] in edges:
+            body += table_group(kind, template, arc["index_1"], arc["index_2"], tables[quantity])
     return group("timing ()", body)
 
 
@@ -211,7 +214,16 @@ def checked_constraint(cell, arc):
     if index_2 is not None and (not isinstance(index_2, list) or len(index_2) < 2
                                 or not real_list(index_2, len(index_2))):
         raise LibertyError(f"{where} has no usable index_2")
-    for kind in CONSTRAINT_TABLES:
+    kinds = constraint_kinds(arc)
+    if not kinds:
+        raise LibertyError(f"{where} has neither rise_constraint nor fall_constraint")
+    wanted = searched_tables(cell, arc)
+    if not wanted:
+        raise LibertyError(f"{where} against {arc.get('related_pin')} is not a searched arc of the cell")
+    extra = [kind for kind in kinds if kind not in wanted]
+    if extra:
+        raise LibertyError(f"{where} holds {', '.join(extra)}, which its searches do not give")
+    for kind in wanted:
         values = arc.get(kind)
         if index_2 is None:
             good = real_list(values, len(index_1))
@@ -222,11 +234,30 @@ def checked_constraint(cell, arc):
             raise LibertyError(f"{where}: {kind} is missing, misshapen or not all finite numbers")
 
 
+def searched_tables(cell, arc):
+    """The constraint tables that the cell's searches give an arc, in writing order."""
+    found = set()
+    for family in constraints.FAMILIES.get(cell.kind, ()):
+        if family.pin == arc.get("pin") and family.related == arc.get("related_pin"):
+            found |= {kind for timing_type, kind in family.tables if timing_type == arc.get("timing_type")}
+    return [kind for kind in CONSTRAINT_TABLES if kind in found]
+
+
+def constraint_kinds(arc):
+    """The constraint tables that an arc holds; recovery and removal time the release alone,
+    and a clear's pulse width the low pulse alone."""
+    return [kind for kind in CONSTRAINT_TABLES if kind in arc]
+
+
 def constraint_lines(arc):
     template = constraint_template(arc)
-    body = table_group("fall_constraint", template, arc["index_1"], arc["index_2"], arc["fall_constraint"])
+    kinds = constraint_kinds(arc)
+    body = []
+    if "fall_constraint" in kinds:
+        body += table_group("fall_constraint", template, arc["index_1"], arc["index_2"], arc["fall_constraint"])
     body.append(f'related_pin : "{arc["related_pin"]}";')
-    body += table_group("rise_constraint", template, arc["index_1"], arc["index_2"], arc["rise_constraint"])
+    if "rise_constraint" in kinds:
+        body += table_group("rise_constraint", template, arc["index_1"], arc["index_2"], arc["rise_constraint"])
     body += [f'timing_type : "{arc["timing_type"]}";',
              f"violation_delay_degrade_pct : {num(VIOLATION_DELAY_DEGRADE_PCT)};"]
     return group("timing ()", body)
@@ -278,7 +309,7 @@ def real_list(values, length):
                     for value in values))
 
 
-def checked_powers(cell, item, axes):
+def checked_powers(cell, item, axes, kinds=("fall_power", "rise_power")):
     """Refuses a group whose index or tables are missing, misshapen or not all finite numbers."""
     where = f"{cell.name}: internal_power of {item.get('pin')} ({item.get('when') or 'no when'})"
     sizes = []
@@ -287,7 +318,7 @@ def checked_powers(cell, item, axes):
         if not isinstance(index, list) or len(index) < 2 or not real_list(index, len(index)):
             raise LibertyError(f"{where} has no usable {axis}")
         sizes.append(len(index))
-    for kind in ("fall_power", "rise_power"):
+    for kind in kinds:
         values = item.get(kind)
         if len(sizes) == 1:
             good = real_list(values, sizes[0])
@@ -308,11 +339,15 @@ def input_power_lines(cell, item, template):
     return group("internal_power ()", body)
 
 
-def output_power_lines(cell, item, template):
-    checked_powers(cell, item, ("index_1", "index_2"))
-    body = table_group("fall_power", template, item["index_1"], item["index_2"], item["fall_power"])
+def output_power_lines(cell, item, template, edges=("rise", "fall")):
+    """A group of the output edges that its arc times; a clear's group has no rise_power."""
+    checked_powers(cell, item, ("index_1", "index_2"), [f"{edge}_power" for edge in edges])
+    body = []
+    if "fall" in edges:
+        body += table_group("fall_power", template, item["index_1"], item["index_2"], item["fall_power"])
     body.append(f'related_pin : "{item["related_pin"]}";')
-    body += table_group("rise_power", template, item["index_1"], item["index_2"], item["rise_power"])
+    if "rise" in edges:
+        body += table_group("rise_power", template, item["index_1"], item["index_2"], item["rise_power"])
     if item["when"]:
         body.append(f'when : "{item["when"]}";')
     return group("internal_power ()", body)
@@ -371,7 +406,12 @@ def cell_lines(cell, data, conventions):
         body = ['direction : "output";',
                 f'function : "{cell.functions[pin]}";']
         for item in powers:
-            body += output_power_lines(cell, item, templates["power_outputs"])
+            timed = [arc for arc in own if arc["related_pin"] == item["related_pin"]]
+            if len(timed) != 1:
+                raise LibertyError(f"{cell.name}: internal_power of {pin} related to {item['related_pin']} "
+                                   f"matches {len(timed)} arcs, not one")
+            body += output_power_lines(cell, item, templates["power_outputs"],
+                                       output_edges(timed[0]["timing_type"]))
         body += [f"max_capacitance : {num(min(arc['cmax_pf'] for arc in own))};",
                 f"max_transition : {num(conventions.default_max_transition)};",
                 'power_down_function : "(!VPWR + VGND)";',

@@ -13,8 +13,10 @@ from fortick.characterise import energy
 
 
 ITEM_NAMES = {"cmax": "C_max search", "grid": "delay and slew grid", "centre": "centre check",
+              "clear-grid": "clear grid", "clear-centre": "clear centre check",
               "capacitance": "pin capacitance", "leakage": "leakage state", "energy": "input energy event",
-              "constraints": "setup and hold search", "pulse width": "pulse width search"}
+              "D constraints": "D setup and hold search", "RESET_B constraints": "recovery and removal search",
+              "CLK pulse width": "CLK pulse width search", "RESET_B pulse width": "RESET_B pulse width search"}
 KIT_CELL_FOLDER = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 PENDING         = "signoff/pending"
 
@@ -47,21 +49,26 @@ def corner_section(number, build, name):
         capacitance = load(folder / "capacitance.json")
         leakage = load(folder / "leakage.json")
 
-        lines += [f"The CLK to Q arc of {cell} is summarised in the table below.", "",
+        arcs = " and ".join(f"{arc['related_pin']} to {arc['output']}" for arc in delay["arcs"])
+        lines += [f"The {arcs} {'arcs' if len(delay['arcs']) > 1 else 'arc'} of {cell} and its other "
+                  "figures are summarised in the table below.", "",
                   "| figure | value |", "|---|---|"]
         for arc in delay["arcs"]:
             last = arc["refinement"][-1]
             worst = last["worst_centre"]
+            timed = f"{arc['related_pin']} to {arc['output']}"
+            sides = len(arc.get("side_states") or [{}])
             lines += [
-                f"| C_max | {arc['cmax_pf'] * 1000:.1f} fF |",
-                f"| slowest slew of the grid run at C_max | {arc['cmax_slowest_slew_ns'] * 1000:.1f} ps |",
-                f"| grid, slews by loads | {len(arc['index_1'])} by {len(arc['index_2'])} |",
-                f"| refinement rounds | {len(arc['refinement'])} |",
-                f"| centre misses left | {arc['remaining_misses']} |",
-                f"| worst centre error | {worst['share']:.2f} of the bound, {worst['quantity']} at "
+                f"| {timed}, C_max | {arc['cmax_pf'] * 1000:.1f} fF |",
+                f"| {timed}, slowest slew of the grid run at C_max | {arc['cmax_slowest_slew_ns'] * 1000:.1f} ps |",
+                f"| {timed}, grid, slews by loads, side states | {len(arc['index_1'])} by {len(arc['index_2'])}, "
+                f"{sides} |",
+                f"| {timed}, refinement rounds | {len(arc['refinement'])} |",
+                f"| {timed}, centre misses left | {arc['remaining_misses']} |",
+                f"| {timed}, worst centre error | {worst['share']:.2f} of the bound, {worst['quantity']} at "
                 f"{worst['slew'] * 1000:.1f} ps and {worst['load'] * 1000:.2f} fF |",
             ]
-            lines.append(f"| points measured, with window doublings, with step reruns | {arc['points']}, "
+            lines.append(f"| {timed}, points measured, with window doublings, with step reruns | {arc['points']}, "
                          f"{arc['points_with_window_doublings']}, {arc['points_with_step_reruns']} |")
         by_item = summary.get("job_cpu_s_by_item", {})
         for item in sorted(by_item, key=lambda name: (list(ITEM_NAMES).index(name) if name in ITEM_NAMES
@@ -98,9 +105,11 @@ def energy_lines(name, delay, events):
              "energy is the supply's, less leakage over its window and less the load's share on a rise.", "",
              "| pin | related pin or when | rise | fall |", "|---|---|---|---|"]
     for item in groups["outputs"]:
+        state = f", when {item['when']}" if item["when"] else ""
         for row, column, where in ((0, 0, "smallest slew and load"), (-1, -1, "largest slew and load")):
-            lines.append(f"| {item['pin']} | {item['related_pin']}, {where} | "
-                         f"{item['rise_power'][row][column] * 1000:.2f} | {item['fall_power'][row][column] * 1000:.2f} |")
+            figures = [f"{item[kind][row][column] * 1000:.2f}" if kind in item else "-"
+                       for kind in ("rise_power", "fall_power")]
+            lines.append(f"| {item['pin']} | {item['related_pin']}{state}, {where} | {figures[0]} | {figures[1]} |")
     for item in groups["inputs"]:
         lines.append(f"| {item['pin']} | {item['when']} | {item['rise_power'][middle] * 1000:.2f} | "
                      f"{item['fall_power'][middle] * 1000:.2f} |")
@@ -124,7 +133,7 @@ def constraint_lines(name, found, kit_file, listed=None):
         if arc["failed"]:
             lines += [f"{where} is left out: {'; '.join(arc['failed'])}.", ""]
             continue
-        for kind in ("rise_constraint", "fall_constraint"):
+        for kind in (kind for kind in ("rise_constraint", "fall_constraint") if kind in arc):
             kit = kit_tables.get((arc["pin"], arc["timing_type"], kind))
             lines += [f"{where}, {kind}:", ""]
             lines += constraint_table(arc, kind, kit, differences)
@@ -133,11 +142,13 @@ def constraint_lines(name, found, kit_file, listed=None):
                 slews = ", ".join(f"{slew * 1000:g} ps" for slew, flag in zip(arc["index_1"], floored) if flag)
                 lines += [f"The ramp-time floor applied at {slews}.", ""]
         rounds = arc.get("refinement") or []
-        if rounds and rounds[-1].get("worst_centre") and arc["pin"] not in refined:
-            refined.add(arc["pin"])
+        family = (arc["pin"], arc["related_pin"])
+        if rounds and rounds[-1].get("worst_centre") and family not in refined:
+            refined.add(family)
             worst = rounds[-1]["worst_centre"]
             lines += [f"After {len(rounds) - 1} refinement rounds, {arc['remaining_misses']} centres of the tables "
-                      f"of {arc['pin']} miss by more than half the bound, the worst by {worst['share']:.2f} times "
+                      f"of {arc['pin']} against {arc['related_pin']} miss by more than half the bound, the worst "
+                      f"by {worst['share']:.2f} times "
                       f"the bound, in {' '.join(worst['table'])} at {worst['pair'][0] * 1000:g} and "
                       f"{worst['pair'][1] * 1000:g} ps.", ""]
         reason = (listed or {}).get((arc["timing_type"], arc["pin"]))

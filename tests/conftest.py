@@ -9,6 +9,7 @@ from fortick import kit as kits
 from fortick.spice import spice_number
 
 REAL_HEADER = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+EXTRACTED   = ("sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_1")
 
 
 # ------------------------------------------------------------------------------
@@ -73,6 +74,19 @@ def run_tiny(tiny_job):
     return run
 
 
+@pytest.fixture(scope="session")
+def pwl_points():
+    """Time and level points of the PWL source that drives a net, from a deck's text."""
+    def read(text, net):
+        for line in text.splitlines():
+            words = line.split(maxsplit=3)
+            if len(words) == 4 and words[1] == net and words[3].startswith("PWL("):
+                numbers = [float(word) for word in words[3][4:-1].split()]
+                return list(zip(numbers[::2], numbers[1::2]))
+        pytest.fail(f"no PWL source drives {net}")
+    return read
+
+
 # ------------------------------------------------------------------------------
 # Extracted netlists
 # ------------------------------------------------------------------------------
@@ -85,7 +99,7 @@ def extracted():
 
     root = Path(__file__).resolve().parent.parent
     folder = root / "build" / "extracted"
-    if not (folder / "sky130_fd_sc_hd__dfxtp_4.spice").is_file():
+    if not all((folder / f"{name}.spice").is_file() for name in EXTRACTED):
         finished = subprocess.run(["signoff", "extract", "signoff/fortick.toml"], cwd=root,
                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         if finished.returncode != 0:
@@ -93,18 +107,29 @@ def extracted():
     return folder
 
 
-@pytest.fixture
-def flop_context(kit, shipped, extracted, tmp_path):
-    """dfxtp_4 at tt_025C_1v80 on its extracted netlist, with its runs in tmp_path."""
+def cell_context(kit, shipped, extracted, tmp_path, name):
+    """One cell at tt_025C_1v80 on its extracted netlist, with its runs in tmp_path."""
     from fortick import cells
     from fortick import corner as codec
     from fortick.characterise.context import Context
 
     corner = codec.parse("tt_025C_1v80")
     conventions = kits.read_conventions(kits.nearest_same_process(kit, corner, shipped).path)
-    flop = cells.lookup("sky130_fd_sc_hd__dfxtp_4")
-    return Context(kit, corner, conventions, flop, extracted / f"{flop.name}.spice",
+    cell = cells.lookup(name)
+    return Context(kit, corner, conventions, cell, extracted / f"{cell.name}.spice",
                    jobs.Pool(2, progress=False), tmp_path / "runs", tmp_path / "char", tmp_path / "models")
+
+
+@pytest.fixture
+def flop_context(kit, shipped, extracted, tmp_path):
+    """dfxtp_4, the plain flop."""
+    return cell_context(kit, shipped, extracted, tmp_path, EXTRACTED[0])
+
+
+@pytest.fixture
+def clear_context(kit, shipped, extracted, tmp_path):
+    """dfrtp_1, the flop with an active-low clear."""
+    return cell_context(kit, shipped, extracted, tmp_path, EXTRACTED[1])
 
 
 # ------------------------------------------------------------------------------

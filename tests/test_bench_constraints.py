@@ -9,6 +9,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from bench_liberty import library_text, listed
+from liberty_groups import only
 
 from fortick import cells
 from fortick.benches import constraints as bench
@@ -17,10 +18,12 @@ from fortick.benches.context import BenchContext
 from fortick.benches.pins import BenchError
 from fortick.characterise import constraints
 from fortick.characterise.context import NS
+from fortick.kit import unquote
 
 VDD     = 1.8
 FLOP    = "sky130_fd_sc_hd__dfxtp_4"
 CLEAR   = "sky130_fd_sc_hd__dfrtp_1"
+ENABLE  = "sky130_fd_sc_hd__edfxtp_1"
 PS      = 1e-3
 EPSILON = 1e-4
 
@@ -91,6 +94,7 @@ VALUES  = ((0.11, 0.17, 0.29), (0.13, 0.23, 0.41), (0.19, 0.31, 0.53))
 ROW     = (0.21, 0.27, 0.44)
 D_DATA  = constraints.families(cells.lookup(FLOP))[0]
 PULSE   = constraints.families(cells.lookup(FLOP))[1]
+CLEARED = constraints.families(cells.lookup(CLEAR))
 
 
 def table_text(kind, index_1, values, index_2=None):
@@ -177,6 +181,12 @@ HOLD     = {"rise": ((-0.04, -0.09, -0.21), (0.02, -0.05, -0.16), (0.09, 0.03, -
 PULSES   = {"rise": (0.18, 0.84, 2.5), "fall": (0.2, 0.86, 2.53)}
 TABLES   = {"setup_rising": SETUP, "hold_rising": HOLD}
 
+# Recovery and removal time the release alone, and the clear's pulse width its low pulse alone
+RECOVERY = {"rise": ((0.21, 0.32, 0.55), (0.26, 0.36, 0.6), (0.4, 0.49, 0.73))}
+REMOVAL  = {"rise": ((-0.12, -0.19, -0.33), (-0.05, -0.13, -0.27), (0.04, -0.03, -0.18))}
+CLEARS   = {"fall": (0.31, 0.9, 2.52)}
+RELEASES = {"recovery_rising": RECOVERY, "removal_rising": REMOVAL}
+
 
 def constraint_group(timing_type, tables, two_axes=True, related="CLK"):
     lines = ["      timing () {"]
@@ -195,7 +205,8 @@ def constraint_group(timing_type, tables, two_axes=True, related="CLK"):
                     "        violation_delay_degrade_pct : 10.0;", "      }"]
 
 
-def liberty_text(cell=FLOP, data=True, pulse=True):
+def liberty_text(cell=FLOP, data=True, pulse=True, clear=False):
+    """The flop's constraints, or with clear those of the clear flop, RESET_B included."""
     body = ['    pin ("CLK") {', '      direction : "input";']
     if pulse:
         body += constraint_group("min_pulse_width", PULSES, two_axes=False)
@@ -203,9 +214,17 @@ def liberty_text(cell=FLOP, data=True, pulse=True):
     if data:
         for timing_type, tables in TABLES.items():
             body += constraint_group(timing_type, tables)
-    body += ["    }", '    pin ("Q") {', '      direction : "output";', "      timing () {",
+    body.append("    }")
+    if clear:
+        body += ['    pin ("RESET_B") {', '      direction : "input";']
+        for timing_type, tables in RELEASES.items():
+            body += constraint_group(timing_type, tables)
+        body += constraint_group("min_pulse_width", CLEARS, two_axes=False, related="RESET_B")
+        body.append("    }")
+    body += ['    pin ("Q") {', '      direction : "output";', "      timing () {",
              '        related_pin : "CLK";', '        timing_type : "rising_edge";', "      }", "    }"]
-    return library_text("constraints_bench_test", VDD, SLEWS, cell, body, header=['  time_unit : "1ns";'])
+    return library_text("constraints_bench_test", VDD, SLEWS, CLEAR if clear else cell, body,
+                        header=['  time_unit : "1ns";'])
 
 
 NETLIST = "\n".join([
@@ -213,6 +232,8 @@ NETLIST = "\n".join([
     f".subckt {FLOP} CLK D VGND VNB VPB VPWR Q",
     ".ends",
     f".subckt {CLEAR} CLK D RESET_B VGND VNB VPB VPWR Q",
+    ".ends",
+    f".subckt {ENABLE} CLK D DE VGND VNB VPB VPWR Q",
     ".ends",
     "",
 ])
@@ -237,9 +258,69 @@ def test_tables_of_the_flop_by_family(tmp_path):
 
 
 def test_cell_without_constraint_searches_fails(tmp_path):
-    library = library_of(tmp_path, liberty_text(cell=CLEAR))
+    library = library_of(tmp_path, liberty_text(cell=ENABLE))
+    enable = cells.lookup(ENABLE)
+    with pytest.raises(BenchError, match="no constraint searches for kind flop_enable"):
+        bench.family_tables(library, enable, bench.constraint_tables(library, enable))
+
+
+def test_tables_of_the_clear_flop_by_family(tmp_path):
+    library = library_of(tmp_path, liberty_text(clear=True))
+    reset = only(library.cells[CLEAR], "pin", "RESET_B")
+    senses = {(unquote(group["related_pin"]), unquote(group["timing_type"])):
+              [table.group_name for table in group.groups] for group in reset.get_groups("timing")}
+    assert senses == {("CLK", "recovery_rising"): ["rise_constraint"], ("CLK", "removal_rising"): ["rise_constraint"],
+                      ("RESET_B", "min_pulse_width"): ["fall_constraint"]}
+
     clear = cells.lookup(CLEAR)
-    with pytest.raises(BenchError, match="no constraint searches for kind flop_clear"):
+    found = bench.family_tables(library, clear, bench.constraint_tables(library, clear))
+    assert [family for family, _ in found] == list(CLEARED)
+    assert [family.tag for family, _ in found] == ["D constraints", "RESET_B constraints", "CLK pulse width",
+                                                   "RESET_B pulse width"]
+    data, release, clock, clearing = (tables for _, tables in found)
+    assert list(data) == [("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint"),
+                          ("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint")]
+    assert list(release) == [("recovery_rising", "rise_constraint"), ("removal_rising", "rise_constraint")]
+    assert release[("recovery_rising", "rise_constraint")].values == RECOVERY["rise"]
+    assert release[("removal_rising", "rise_constraint")].values == REMOVAL["rise"]
+    assert release[("removal_rising", "rise_constraint")].index_2 == SLEWS
+    assert list(clock) == [("min_pulse_width", "rise_constraint"), ("min_pulse_width", "fall_constraint")]
+    assert clock[("min_pulse_width", "fall_constraint")].values == PULSES["fall"]
+    assert list(clearing) == [("min_pulse_width", "fall_constraint")]
+    assert clearing[("min_pulse_width", "fall_constraint")].values == CLEARS["fall"]
+    assert clearing[("min_pulse_width", "fall_constraint")].index_2 == ()
+
+
+def add_table(text, timing_type, sense, values, related="CLK"):
+    """A table of one more sense in the timing group of a timing type and related pin."""
+    end = text.index(f'        related_pin : "{related}";\n        timing_type : "{timing_type}"')
+    start = text.rindex("      timing () {\n", 0, end) + len("      timing () {\n")
+    template = "constraint_3_0_1" if isinstance(values[0], float) else "vio_3_3_1"
+    lines = [f'        {sense}_constraint ("{template}") {{', f'          index_1("{listed(SLEWS)}");']
+    if isinstance(values[0], float):
+        lines.append(f'          values("{listed(values)}");')
+    else:
+        rows = ", ".join(f'"{listed(row)}"' for row in values)
+        lines += [f'          index_2("{listed(SLEWS)}");', f"          values({rows});"]
+    return text[:start] + "\n".join(lines + ["        }", ""]) + text[start:]
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: drop_group(text, "removal_rising"),
+     "has no pin RESET_B removal_rising rise_constraint against CLK"),
+    (lambda text: drop_table(text, "recovery_rising", "rise"),
+     "recovery_rising against CLK has neither rise_constraint nor fall_constraint"),
+    (lambda text: add_table(text, "recovery_rising", "fall", RECOVERY["rise"]),
+     "pin RESET_B recovery_rising fall_constraint against CLK has no direct search"),
+    (lambda text: add_table(text, "min_pulse_width", "rise", CLEARS["fall"], related="RESET_B"),
+     "pin RESET_B min_pulse_width rise_constraint against RESET_B has no direct search"),
+    (lambda text: text.replace('related_pin : "RESET_B"', 'related_pin : "CLK"'),
+     "pin RESET_B min_pulse_width fall_constraint against CLK has no direct search"),
+], ids=["no removal", "recovery without a table", "recovery fall", "clear pulse rise", "clear pulse against CLK"])
+def test_clear_flop_tables_past_the_searches_fail(tmp_path, change, says):
+    library = library_of(tmp_path, change(liberty_text(clear=True)))
+    clear = cells.lookup(CLEAR)
+    with pytest.raises(BenchError, match=says):
         bench.family_tables(library, clear, bench.constraint_tables(library, clear))
 
 
@@ -247,22 +328,30 @@ def test_cell_without_constraint_searches_fails(tmp_path):
 # Constraint decks on the bench context
 # ------------------------------------------------------------------------------
 
-def test_lockstep_deck_builds_on_the_bench_context(tmp_path):
+@pytest.mark.parametrize("cell, family, says", [
+    (FLOP,   D_DATA,       "D against CLK, 6 searches"),
+    (CLEAR,  CLEARED[1],   "RESET_B against CLK, 2 searches"),
+    (CLEAR,  CLEARED[3],   "RESET_B against RESET_B, 2 searches"),
+], ids=["flop data", "recovery and removal", "clear pulse"])
+def test_lockstep_deck_builds_on_the_bench_context(tmp_path, cell, family, says):
     library = library_of(tmp_path, liberty_text())
     conventions, _ = energy.read_header(library)
     (tmp_path / "cells.spice").write_text(NETLIST)
     (tmp_path / "header.spice").write_text("* corner header\n")
-    ctx = BenchContext(cells.lookup(FLOP), VDD, conventions, tmp_path / "runs", tmp_path / "header.spice",
+    ctx = BenchContext(cells.lookup(cell), VDD, conventions, tmp_path / "runs", tmp_path / "header.spice",
                        tmp_path / "cells.spice", None, {})
-    times = constraints.frame(ctx, 0.206, 1.1, 2 * NS)
-    trials = [(kind, 0.1) for kind in D_DATA.kinds]
-    deck = constraints.lockstep_deck(ctx, D_DATA, times, trials, 1e-12)
+    pair = (0.206, 0.206) if family.pulse else (0.206, 1.1)
+    times = constraints.frame(ctx, *pair, 2 * NS, family.pulse)
+    trials = [(kind, constraints.bounds(kind, times)[1]) for kind in family.kinds]
+    deck = constraints.lockstep_deck(ctx, family, times, trials, 1e-12)
     lines = deck.text.splitlines()
-    assert lines[0].startswith(f"* fortick bench: {FLOP}, constraint deck, D against CLK, 6 searches")
+    assert lines[0].startswith(f"* fortick bench: {cell}, constraint deck, {says}")
     assert f'.include "{(tmp_path / "header.spice").resolve()}"' in lines
     assert not any(line.startswith((".lib", ".temp")) for line in lines)
-    assert sum(line.startswith("x") and line.endswith(FLOP) for line in lines) == len(D_DATA.kinds)
-    assert "peak_3" in deck.measures and "half_0" in deck.may_fail
+    assert sum(line.startswith("x") and line.endswith(cell) for line in lines) == len(family.kinds)
+    assert "half_0" in deck.may_fail
+    assert any(kind.form == "still" for kind in family.kinds) == any(f"peak_{copy}" in deck.measures
+                                                                    for copy in range(len(trials)))
 
 
 # ------------------------------------------------------------------------------
@@ -278,7 +367,7 @@ def signoff_files(tmp_path):
     netlist = folder / "cells.spice"
     netlist.write_text(NETLIST)
     limits = folder / "limits.toml"
-    limits.write_text(f'[library]\ncells = ["{FLOP}", "{CLEAR}"]\n')
+    limits.write_text(f'[library]\ncells = ["{FLOP}", "{CLEAR}", "{ENABLE}"]\n')
     return folder, header, netlist, limits
 
 
@@ -351,7 +440,42 @@ def test_liberty_met_by_its_own_searches(run, stand_in, capsys, printed_figures)
     assert pairs == [("CLK", (0.206, 0.206)), ("CLK", (1.2, 1.2)),
                      ("D", (0.206, 1.1)), ("D", (0.85, 1.3)), ("D", (1.2, 0.157))]
     assert all(set(steps.values()) == {constraints.STEP_NS} for _, _, _, steps, _ in search.calls)
-    assert {tag for _, _, _, _, tag in search.calls} == {"dfxtp_4 D", "dfxtp_4 CLK"}
+    assert {tag for _, _, _, _, tag in search.calls} == {"dfxtp_4 D constraints", "dfxtp_4 CLK pulse width"}
+
+
+def test_clear_flop_met_by_its_own_searches(run, stand_in, capsys, printed_figures):
+    search = stand_in()
+    assert run(liberty_text(clear=True)) == 0
+    output = capsys.readouterr().out
+    assert f"left out: {FLOP}" in output
+
+    # removal's one search is still and answers 1 ps below its lookup, half the 2 ps floor
+    assert printed_figures(output) == {"constraint_allowance": 0.5}
+    assert " ".join(summary_rows(output)[0][1:4]) == "removal_rising RESET_B rise"
+    assert all(float(row[-1]) == 0.0 for row in summary_rows(output)[1:])
+
+    arcs = {" ".join(row[1:4]) for row in point_rows(output)}
+    assert arcs == {"setup_rising D rise", "setup_rising D fall", "hold_rising D rise", "hold_rising D fall",
+                    "recovery_rising RESET_B rise", "removal_rising RESET_B rise",
+                    "min_pulse_width CLK rise", "min_pulse_width CLK fall", "min_pulse_width RESET_B fall"}
+    assert len(point_rows(output)) == 4 * 3 + 2 * 3 + 2 * 2 + 1 * 2
+
+    calls = sorted((tag, pair) for _, pair, _, _, tag in search.calls)
+    assert calls == [("dfrtp_1 CLK pulse width", (0.206, 0.206)), ("dfrtp_1 CLK pulse width", (1.2, 1.2)),
+                     ("dfrtp_1 D constraints", (0.206, 1.1)), ("dfrtp_1 D constraints", (0.85, 1.3)),
+                     ("dfrtp_1 D constraints", (1.2, 0.157)),
+                     ("dfrtp_1 RESET_B constraints", (0.206, 1.1)), ("dfrtp_1 RESET_B constraints", (0.85, 1.3)),
+                     ("dfrtp_1 RESET_B constraints", (1.2, 0.157)),
+                     ("dfrtp_1 RESET_B pulse width", (0.206, 0.206)), ("dfrtp_1 RESET_B pulse width", (1.2, 1.2))]
+
+    # each search starts from its own table's lookup
+    seeds = {(tag, pair): seeds for _, pair, seeds, _, tag in search.calls}
+    release = seeds[("dfrtp_1 RESET_B constraints", (0.206, 1.1))]
+    assert release["recovery_rise"] == pytest.approx(bilinear_by_hand(RECOVERY["rise"], 0, 1, 0.4, 0.6), rel=1e-12)
+    assert release["removal_rise"] == pytest.approx(bilinear_by_hand(REMOVAL["rise"], 0, 1, 0.4, 0.6), rel=1e-12)
+    clearing = seeds[("dfrtp_1 RESET_B pulse width", (0.206, 0.206))]
+    expected = CLEARS["fall"][0] + 0.4 * (CLEARS["fall"][1] - CLEARS["fall"][0])
+    assert clearing == pytest.approx({"clear_clock_high": expected, "clear_clock_low": expected}, rel=1e-12)
 
 
 def test_seeds_are_the_liberty_lookups(run, stand_in, capsys):
@@ -390,6 +514,28 @@ PULSE_RISE_BOUND  = 0.05 * PULSE_RISE_LEAST / 0.95
 def test_arc_just_inside_and_past_its_bound(run, stand_in, capsys, printed_figures, arc, bound, passes):
     stand_in(shifts={arc: bound * (0.99 if passes else 1.01)})
     assert run(liberty_text()) == 0
+    output = capsys.readouterr().out
+    assert (printed_figures(output)["constraint_allowance"] < 1.0) == passes
+    assert " ".join(summary_rows(output)[0][1:4]) == arc
+
+
+# The clear's pulse width is least at the first slew, where 5% of the direct value bounds it.
+# Removal lies near -9 ps at the pair in the last CLK interval, where 2 ps bounds it; its one
+# search is still, so its direct value lies 1 ps below the stand-in's shift.
+CLEAR_LEAST = CLEARS["fall"][0] + 0.4 * (CLEARS["fall"][1] - CLEARS["fall"][0])
+CLEAR_BOUND = 0.05 * CLEAR_LEAST / 0.95
+
+
+@pytest.mark.parametrize("arc, bound, offset, passes", [
+    ("min_pulse_width RESET_B fall",  CLEAR_BOUND,      0.0,  True),
+    ("min_pulse_width RESET_B fall",  CLEAR_BOUND,      0.0,  False),
+    ("removal_rising RESET_B rise",   HOLD_FALL_BOUND,  PS,   True),
+    ("removal_rising RESET_B rise",   HOLD_FALL_BOUND,  PS,   False),
+], ids=["clear pulse inside", "clear pulse past", "removal floor inside", "removal floor past"])
+def test_clear_arc_just_inside_and_past_its_bound(run, stand_in, capsys, printed_figures, arc, bound, offset,
+                                                  passes):
+    stand_in(shifts={arc: offset + bound * (0.99 if passes else 1.01)})
+    assert run(liberty_text(clear=True)) == 0
     output = capsys.readouterr().out
     assert (printed_figures(output)["constraint_allowance"] < 1.0) == passes
     assert " ".join(summary_rows(output)[0][1:4]) == arc
@@ -514,8 +660,15 @@ def test_cell_outside_the_cell_list_fails(run, stand_in, capsys):
 
 def test_present_cell_without_a_case_fails(run, stand_in, capsys):
     stand_in()
+    assert run(liberty_text(cell=ENABLE)) == 1
+    assert f"{ENABLE} is a flop_enable, for which the bench has no case" in capsys.readouterr().err
+
+
+def test_clear_flop_without_its_clear_tables_fails(run, stand_in, capsys):
+    search = stand_in()
     assert run(liberty_text(cell=CLEAR)) == 1
-    assert f"{CLEAR} is a flop_clear, for which the bench has no case" in capsys.readouterr().err
+    assert f"{CLEAR} has no pin RESET_B recovery_rising rise_constraint against CLK" in capsys.readouterr().err
+    assert search.calls == []
 
 
 def test_netlist_without_the_cell_fails(run, stand_in, capsys, tmp_path):
@@ -537,7 +690,7 @@ def test_pulse_search_on_the_extracted_flop(flop_context):
     slew = bench.at_share(constraints.SLEWS_NS, *bench.PULSE_SHARES[0])
     seeds = {kind.name: 0.4 for kind in PULSE.kinds}
     steps = {kind.name: constraints.STEP_NS for kind in PULSE.kinds}
-    found = constraints.search_pair(ctx, PULSE, (slew, slew), seeds, steps, "pulse width")
+    found = constraints.search_pair(ctx, PULSE, (slew, slew), seeds, steps, f"dfxtp_4 {PULSE.tag}")
     ramp = ctx.ramp_time(slew) / NS
     for kind in PULSE.kinds:
         search = found["searches"][kind.name]

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 
 import pytest
 from liberty.parser import parse_liberty
@@ -19,6 +20,7 @@ from fortick.spice import Deck
 VDD     = 1.8
 FLOP    = "sky130_fd_sc_hd__dfxtp_4"
 CLEAR   = "sky130_fd_sc_hd__dfrtp_1"
+ENABLE  = "sky130_fd_sc_hd__edfxtp_1"
 FJ      = 1e-15
 EPSILON = 1e-4
 
@@ -196,6 +198,160 @@ def test_every_event_of_the_flop_is_billed_once_by_kind():
     assert len(bills) == 16
     assert len({(bill.key, bill.table) for bill in bills}) == 16
     assert sum(bill.pin == "Q" for bill in bills) == 2
+
+
+# ------------------------------------------------------------------------------
+# Billing of dfrtp_1
+# ------------------------------------------------------------------------------
+
+CLEAR_WHENS = ("CLK", "!CLK&D", "!CLK&!D")
+
+
+def clear_event(state, pin):
+    clear = cells.lookup(CLEAR)
+    return cells.event(clear, dict(zip(clear.state_pins, state)), pin)
+
+
+@pytest.mark.parametrize("state, when", [
+    ((0, 0, 1, 1), "!CLK&!D"),
+    ((0, 1, 1, 1), "!CLK&D"),
+    ((1, 0, 1, 1), "CLK"),
+    ((1, 1, 1, 1), "CLK"),
+], ids=["clock low data low", "clock low data high", "clock high data low", "clock high data high"])
+def test_clear_goes_to_the_group_of_its_side_state(state, when):
+    found, held = energy.bill_of(cells.lookup(CLEAR), clear_event(state, "RESET_B"))
+    assert found == energy.Bill("Q", "RESET_B", when, "fall_power")
+    assert held is None
+
+
+@pytest.mark.parametrize("state, bill, zero", [
+    ((0, 1, 1, 0), ("Q", "CLK", "", "rise_power"), ("CLK", "", "D&RESET_B&!Q", "rise_power")),
+    ((0, 0, 1, 1), ("Q", "CLK", "", "fall_power"), ("CLK", "", "!D&RESET_B&Q", "rise_power")),
+], ids=["Q rises", "Q falls"])
+def test_capturing_clock_of_the_clear_flop_holds_0_on_clk(state, bill, zero):
+    found, held = energy.bill_of(cells.lookup(CLEAR), clear_event(state, "CLK"))
+    assert found == energy.Bill(*bill)
+    assert held == energy.Bill(*zero)
+
+
+@pytest.mark.parametrize("state, bill", [
+    ((0, 1, 0, 0), ("CLK", "", "D&!RESET_B&!Q", "rise_power")),
+    ((1, 1, 1, 1), ("D", "", "CLK&RESET_B&Q", "fall_power")),
+    ((1, 0, 0, 0), ("RESET_B", "", "CLK&!D&!Q", "rise_power")),
+    ((1, 1, 1, 0), ("RESET_B", "", "CLK&D&!Q", "fall_power")),
+], ids=["clock held by the clear", "data", "release", "clear with Q low"])
+def test_clear_flop_edge_that_moves_no_output_goes_to_its_pin(state, bill):
+    pin = bill[0]
+    found, held = energy.bill_of(cells.lookup(CLEAR), clear_event(state, pin))
+    assert found == energy.Bill(*bill)
+    assert held is None
+
+
+def test_expected_tables_of_the_clear_flop():
+    clear = cells.lookup(CLEAR)
+    both = {"rise_power", "fall_power"}
+    wanted = {("Q", "CLK", ""): both}
+    wanted.update({("Q", "RESET_B", when): {"fall_power"} for when in CLEAR_WHENS})
+    for pin in clear.inputs:
+        others = [name for name in clear.state_pins if name != pin]
+        for state in clear.leakage_states():
+            if state[pin] == 0:
+                wanted[(pin, "", cells.when_text({name: state[name] for name in others}))] = both
+    found = energy.expected_tables(clear)
+    assert found == wanted
+    assert sorted(when for pin, _, when in found if pin == "RESET_B") == \
+        ["!CLK&!D&!Q", "!CLK&D&!Q", "CLK&!D&!Q", "CLK&D&!Q"]
+    assert [sum(pin == name for pin, _, _ in found) for name in ("CLK", "D", "RESET_B", "Q")] == [6, 6, 4, 4]
+
+
+def billed_groups(cell):
+    """A table of every group and edge that the catalogue bills, holding 0 where an output bills
+    the edge and 1 fJ elsewhere."""
+    zeros = set()
+    for item in cells.energy_events(cell):
+        _, zero = energy.bill_of(cell, item)
+        if zero is not None:
+            zeros.add((zero.key, zero.table))
+    groups = {}
+    for key, names in energy.expected_tables(cell).items():
+        groups[key] = {}
+        for name in names:
+            value = 0.0 if (key, name) in zeros else 0.001
+            groups[key][name] = energy.Table(f"{key} {name}", SLEWS, (), (value,) * len(SLEWS))
+    return groups
+
+
+def test_complete_clear_flop_billing_passes():
+    clear = cells.lookup(CLEAR)
+    moved = energy.check_billing(clear, billed_groups(clear), "lib")
+    assert [(zero.kind, bill.kind) for zero, bill in moved] == [
+        ("CLK rise !D&RESET_B&Q", "Q fall"),
+        ("CLK rise D&RESET_B&!Q", "Q rise"),
+    ]
+
+
+def copy_table(groups, key, source, name):
+    groups[key][name] = groups[key][source]
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda groups: copy_table(groups, ("Q", "RESET_B", "CLK"), "fall_power", "rise_power"),
+     "Q internal_power (related_pin RESET_B, CLK) holds fall_power, rise_power, where the catalogue bills "
+     "fall_power"),
+    (lambda groups: groups[("Q", "RESET_B", "!CLK&!D")].update(
+        rise_power=groups[("Q", "RESET_B", "!CLK&!D")].pop("fall_power")),
+     "Q internal_power (related_pin RESET_B, !CLK&!D) holds rise_power, where the catalogue bills fall_power"),
+    (lambda groups: groups.pop(("Q", "RESET_B", "CLK")),
+     "pin Q has no internal_power (related_pin RESET_B, CLK)"),
+    (lambda groups: groups[("Q", "CLK", "")].pop("rise_power"),
+     "Q internal_power (related_pin CLK) holds fall_power, where the catalogue bills fall_power, rise_power"),
+    (lambda groups: groups.update({("Q", "RESET_B", "!CLK"): groups[("Q", "RESET_B", "CLK")]}),
+     "pin Q internal_power (related_pin RESET_B, !CLK) bills no event"),
+    (lambda groups: groups.update({("RESET_B", "", "CLK&D&Q"): groups[("RESET_B", "", "CLK&D&!Q")]}),
+     "pin RESET_B internal_power (CLK&D&Q) bills no event"),
+    (lambda groups: copy_table(groups, ("CLK", "", "D&RESET_B&!Q"), "fall_power", "rise_power"),
+     "where Q rise bills the edge; it must hold 0"),
+], ids=["clear with rise power", "clear with rise power alone", "missing clear group",
+        "clocked without rise power", "clear by clock alone", "clear input group with Q high",
+        "capture billed twice"])
+def test_clear_flop_billing_fails(change, says):
+    clear = cells.lookup(CLEAR)
+    groups = billed_groups(clear)
+    change(groups)
+    with pytest.raises(BenchError, match=re.escape(says)):
+        energy.check_billing(clear, groups, "lib")
+
+
+def output_group_lines(related, when, kinds):
+    lines = ["      internal_power () {"]
+    for kind in kinds:
+        rows = ", ".join(f'"{listed([0.01] * len(LOADS))}"' for _ in SLEWS)
+        lines += [f'        {kind} ("power_outputs_1") {{', f'          index_1("{listed(SLEWS)}");',
+                  f'          index_2("{listed(LOADS)}");', f"          values({rows});", "        }"]
+    return lines + [f'        related_pin : "{related}";', f'        when : "{when}";', "      }"]
+
+
+def clear_groups(tmp_path, kinds):
+    lines = ['    pin ("Q") {', '      direction : "output";', *output_group_lines("RESET_B", "CLK", kinds), "    }"]
+    path = tmp_path / "clear.lib"
+    path.write_text(library_text("energy_bench_test", VDD, SLEWS, CLEAR, lines))
+    return energy.power_groups(pins.read_library(path), cells.lookup(CLEAR))
+
+
+@pytest.mark.parametrize("kinds", [["fall_power"], ["rise_power"], ["fall_power", "rise_power"]],
+                         ids=["fall alone", "rise alone", "both"])
+def test_group_of_one_or_two_tables_is_read(tmp_path, kinds):
+    groups = clear_groups(tmp_path, kinds)
+    assert list(groups) == [("Q", "RESET_B", "CLK")]
+    tables = groups[("Q", "RESET_B", "CLK")]
+    assert sorted(tables) == kinds
+    assert all(table.lookup(0.1, 0.01) == pytest.approx(0.01, rel=1e-12) for table in tables.values())
+
+
+def test_group_without_tables_fails(tmp_path):
+    with pytest.raises(BenchError, match=re.escape("internal_power (related_pin RESET_B, CLK) has neither "
+                                                   "rise_power nor fall_power")):
+        clear_groups(tmp_path, [])
 
 
 # ------------------------------------------------------------------------------
@@ -390,7 +546,7 @@ def signoff_files(tmp_path_factory):
     netlist = folder / "cells.spice"
     netlist.write_text(IDEAL_FLOP)
     limits = folder / "limits.toml"
-    limits.write_text(f'[library]\ncells = ["{FLOP}", "{CLEAR}"]\n')
+    limits.write_text(f'[library]\ncells = ["{FLOP}", "{CLEAR}", "{ENABLE}"]\n')
     return folder, header, netlist, limits
 
 
@@ -442,6 +598,13 @@ def test_swapped_hidden_and_switching_energy_misses(bench, capsys, printed_figur
     assert printed_figures(capsys.readouterr().out)["energy_allowance"] > 5
 
 
+def drop_table(text, kind):
+    """The first table of a kind taken out of its group."""
+    opening = text.index(f'{kind} ("')
+    closing = text.index("        }\n", opening) + len("        }\n")
+    return text[:text.rindex("\n", 0, opening) + 1] + text[closing:]
+
+
 def drop_group(text, pin, when):
     start = text.index(f'when : "{when}"', text.index(f'pin ("{pin}")'))
     opening = text.rindex("internal_power", 0, start)
@@ -457,7 +620,9 @@ def drop_group(text, pin, when):
     (lambda text: text.replace('when : "!CLK&Q"', 'when : "Q"'),       "pin D internal_power (Q) bills no event"),
     (lambda text: text.replace('when : "D&Q"', 'when : "D&RESET_B"'),  "'RESET_B', which is not a state pin"),
     (lambda text: text.replace('when : "D&Q"', 'when : "D&!Q"'),       "appears twice"),
-    (lambda text: text.replace("rise_power", "fall_power", 1),         "has 0 rise_power tables"),
+    (lambda text: drop_table(text, "rise_power"),
+     "pin CLK internal_power (!D&!Q) holds fall_power, where the catalogue bills fall_power, rise_power"),
+    (lambda text: text.replace("rise_power", "fall_power", 1),         "has 2 fall_power tables, not one"),
     (lambda text: text.replace(listed([TRUE_PJ["Q fall"]] * 7), listed([TRUE_PJ["Q fall"]] * 6), 1),
                                                                        "not 7 rows of 7 values"),
     (lambda text: text.replace(listed([TRUE_PJ["D fall CLK&Q"]] * 7), "0.00648, 0.0.00648", 1),
@@ -467,8 +632,8 @@ def drop_group(text, pin, when):
     (lambda text: text.replace("  slew_derate_from_library : 1.0;\n", ""), "no slew_derate_from_library"),
     (lambda text: liberty_text(leakage_scale=0.0),                     "not a positive value"),
 ], ids=["missing", "truncated", "missing group", "output without related pin", "partial when", "unknown pin",
-        "repeated group", "missing table", "missing row", "garbled value", "billed twice", "voltage unit",
-        "missing header attribute", "zero leakage"])
+        "repeated group", "missing table", "repeated table", "missing row", "garbled value", "billed twice",
+        "voltage unit", "missing header attribute", "zero leakage"])
 def test_bad_liberty_fails(bench, capsys, change, says):
     assert bench(change(liberty_text())) == 1
     captured = capsys.readouterr()
@@ -514,5 +679,10 @@ def test_cell_outside_the_cell_list_fails(bench, capsys):
 
 
 def test_present_cell_without_a_case_fails(bench, capsys):
+    assert bench(liberty_text().replace(FLOP, ENABLE)) == 1
+    assert f"{ENABLE} is a flop_enable, for which the bench has no case" in capsys.readouterr().err
+
+
+def test_present_cell_without_a_subcircuit_fails(bench, capsys):
     assert bench(liberty_text().replace(FLOP, CLEAR)) == 1
-    assert f"{CLEAR} is a flop_clear, for which the bench has no case" in capsys.readouterr().err
+    assert f"no .subckt {CLEAR}" in capsys.readouterr().err

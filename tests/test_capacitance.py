@@ -6,6 +6,7 @@ import dataclasses
 
 import pytest
 
+from fortick import cells
 from fortick.characterise import capacitance
 from fortick.characterise.capacitance import (LEVEL_SHARE, RAIL_SHARE, STEPS_PER_RAMP, CapacitanceError,
                                               Edge, edge_measures, measured_edge, pins_from_charges,
@@ -346,3 +347,71 @@ def test_real_clock_edge_that_captures_fails(flop_context, monkeypatch):
     monkeypatch.setitem(capacitance.PLANS, "flop", lambda cell: capturing)
     with pytest.raises(CapacitanceError, match="pin CLK, rise edge: Q moves"):
         capacitance.characterise(flop_context)
+
+
+# ------------------------------------------------------------------------------
+# The deck on the extracted dfrtp_1
+# ------------------------------------------------------------------------------
+
+CLEAR = cells.lookup("sky130_fd_sc_hd__dfrtp_1")
+
+
+def level_before(points, time):
+    """Level of a PWL source at the last of its points at or before a time."""
+    return [level for moment, level in points if moment <= time][-1]
+
+
+def moved_edges(cell, plan, pin):
+    """The measured edges of pin, after the plan's prepare edges, that move an output in the state model."""
+    state = dict(plan["initial"], Q=0)
+    for prepared_pin, level in plan["prepare"]:
+        if prepared_pin is not None:
+            state = cells.next_state(cell, state, prepared_pin, level)
+    moved = []
+    for direction, level in (("rise", 1), ("fall", 0)):
+        after = cells.next_state(cell, state, pin, level)
+        if after["Q"] != state["Q"]:
+            moved.append(direction)
+        state = after
+    return moved
+
+
+def test_clear_flop_plans_leave_q_still():
+    plans = capacitance.PLANS[CLEAR.kind](CLEAR)
+    assert sorted(plans) == sorted(CLEAR.inputs)
+    assert plans["RESET_B"]["initial"]["RESET_B"] == 0
+    assert [pin for pin, _ in plans["RESET_B"]["prepare"]] == [None]
+    for pin in ("CLK", "D"):
+        assert plans[pin]["prepare"][0] == ("RESET_B", 1)
+    for pin, plan in plans.items():
+        assert moved_edges(CLEAR, plan, pin) == []
+
+
+def test_clock_edge_after_d_raised_moves_q_in_the_model():
+    plan = {"initial": {"CLK": 0, "D": 0, "RESET_B": 0},
+            "prepare": [("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("D", 1)]}
+    assert moved_edges(CLEAR, plan, "CLK") == ["rise"]
+
+
+def test_clear_flop_deck_releases_the_clear_before_clk_and_d(clear_context, pwl_points):
+    ctx = clear_context
+    deck, edges = capacitance.capacitance_deck(ctx, 0.1)
+    vdd = ctx.vdd
+    assert [(edge.pin, edge.direction) for edge in edges] == [
+        ("CLK", "rise"), ("CLK", "fall"), ("D", "rise"), ("D", "fall"), ("RESET_B", "rise"), ("RESET_B", "fall")]
+
+    # CLK toggles with D low and D with CLK high, both after the clear is released
+    for copy, (pin, other, held) in enumerate((("CLK", "d", 0.0), ("D", "clk", vdd))):
+        reset = pwl_points(deck.text, f"reset_b_{copy}")
+        assert [level for _, level in reset] == [0.0, 0.0, vdd]
+        first_clock = next(moment for moment, level in pwl_points(deck.text, f"clk_{copy}") if level > 0)
+        assert reset[-1][0] < first_clock
+        for edge in edges[2 * copy:2 * copy + 2]:
+            assert edge.pin == pin
+            assert level_before(reset, edge.start) == vdd
+            assert level_before(pwl_points(deck.text, f"{other}_{copy}"), edge.start) == held
+
+    # RESET_B rises from the cleared state, with CLK and D low throughout
+    reset = pwl_points(deck.text, "reset_b_2")
+    assert reset[0] == (0.0, 0.0) and reset[1][1] == 0.0 and reset[1][0] == pytest.approx(edges[4].quiet[0])
+    assert pwl_points(deck.text, "clk_2") == [(0.0, 0.0)] and pwl_points(deck.text, "d_2") == [(0.0, 0.0)]

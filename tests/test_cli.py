@@ -2,7 +2,6 @@
 # test_cli.py   The fortick command: corners, plan, failures and Liberty
 # ------------------------------------------------------------------------------
 
-import dataclasses
 import json
 import re
 from pathlib import Path
@@ -21,6 +20,7 @@ from fortick.spice import StimulusError
 
 FLOP   = "sky130_fd_sc_hd__dfxtp_4"
 CLEAR  = "sky130_fd_sc_hd__dfrtp_1"
+ENABLE = "sky130_fd_sc_hd__edfxtp_1"
 TYPICAL, RELEASE = "tt_025C_1v80", "tt_105C_1v62"
 PLAN   = ["characterise", "--corner", TYPICAL, "--cells", "dfxtp_4", "--plan"]
 
@@ -32,16 +32,35 @@ PLAN   = ["characterise", "--corner", TYPICAL, "--cells", "dfxtp_4", "--plan"]
 # slews and 2 centres, and at most 5 and 4. Each pair is one reference job and 10 iterations,
 # and at most 24.
 FLOP_PLAN = [
-    ("C_max search",           9,    13),
-    ("delay and slew grid",    49,   81),
-    ("centre checks",          36,   64),
-    ("pin capacitance",        1,    1),
-    ("leakage states",         2,    2),
-    ("input energy events",    7,    7),
-    ("D constraint searches",  143,  1025),
-    ("pulse width searches",   55,   225),
+    ("C_max search",              9,    13),
+    ("delay and slew grid",       49,   81),
+    ("delay centre checks",       36,   64),
+    ("pin capacitance",           1,    1),
+    ("leakage states",            2,    2),
+    ("input energy events",       7,    7),
+    ("D constraint searches",     143,  1025),
+    ("CLK pulse width searches",  55,   225),
 ]
 FLOP_JOBS, FLOP_JOBS_AT_MOST = 302, 1418
+
+# dfrtp_1 adds the clear's grid and centres at the clocked arc's C_max over its four side
+# states, with no C_max search of its own, and the searches of RESET_B against CLK and of its
+# low pulse, which are counted as those of D and of CLK.
+CLEAR_PLAN = [
+    ("C_max search",                  9,    13),
+    ("delay and slew grid",           49,   81),
+    ("delay centre checks",           36,   64),
+    ("clear and slew grid",           4 * 49,  4 * 81),
+    ("clear centre checks",           4 * 36,  4 * 64),
+    ("pin capacitance",               1,    1),
+    ("leakage states",                2,    2),
+    ("input energy events",           7,    7),
+    ("D constraint searches",         143,  1025),
+    ("RESET_B constraint searches",   143,  1025),
+    ("CLK pulse width searches",      55,   225),
+    ("RESET_B pulse width searches",  55,   225),
+]
+CLEAR_JOBS, CLEAR_JOBS_AT_MOST = 840, 3248
 
 
 @pytest.fixture(autouse=True)
@@ -124,11 +143,22 @@ def test_plan_scales_with_corners(capsys):
     assert f"1 cells at 2 corners: {2 * FLOP_JOBS} jobs, at most {2 * FLOP_JOBS_AT_MOST} after refinement" in out
 
 
-def test_plan_leaves_out_cells_not_yet_characterised(capsys):
+def test_plan_of_the_clear_flop(capsys):
     assert cli.main(["characterise", "--corner", TYPICAL, "--cells", "dfxtp_4,dfrtp_1", "--plan"]) == 0
     out = capsys.readouterr().out
+    assert sum(jobs for _, jobs, _ in CLEAR_PLAN) == CLEAR_JOBS
+    assert sum(most for _, _, most in CLEAR_PLAN) == CLEAR_JOBS_AT_MOST
+    rows = re.findall(rf"^{CLEAR}\s+(.+?)\s+(\d+)\s+(\d+)$", out, re.MULTILINE)
+    assert [(item, int(jobs), int(most)) for item, jobs, most in rows] == CLEAR_PLAN
+    assert (f"2 cells at 1 corners: {FLOP_JOBS + CLEAR_JOBS} jobs, at most "
+            f"{FLOP_JOBS_AT_MOST + CLEAR_JOBS_AT_MOST} after refinement") in out
+
+
+def test_plan_leaves_out_cells_not_yet_characterised(capsys):
+    assert cli.main(["characterise", "--corner", TYPICAL, "--cells", "dfxtp_4,edfxtp_1", "--plan"]) == 0
+    out = capsys.readouterr().out
     assert f"1 cells at 1 corners: {FLOP_JOBS} jobs" in out
-    assert CLEAR not in out
+    assert ENABLE not in out
 
 
 def test_plan_with_bad_corner(capsys):
@@ -168,6 +198,24 @@ def arc_result(cmax=0.25):
             "index_1": SLEWS, "index_2": LOADS, "tables": tables, "cmax_pf": cmax, "remaining_misses": 0}
 
 
+# Energy of the clear in each of its when states, each unlike the others
+CLEAR_ENERGY = {"CLK":     [[0.011, 0.012], [0.013, 0.014]],
+                "!CLK&D":  [[0.022, 0.024], [0.026, 0.028]],
+                "!CLK&!D": [[0.003, 0.004], [0.005, 0.006]]}
+
+
+def clear_result(cmax=0.25):
+    tables = {"fall_delay": [[0.2, 0.4], [0.3, 0.5]], "fall_slew": [[0.05, 0.3], [0.06, 0.31]]}
+    tables.update({f"fall_energy@{when}": values for when, values in CLEAR_ENERGY.items()})
+    return {"related_pin": "RESET_B", "output": "Q", "timing_type": "clear", "timing_sense": "positive_unate",
+            "side_states": list(cells.CLEAR_SIDES), "power_whens": list(cells.CLEAR_WHENS),
+            "index_1": SLEWS, "index_2": LOADS, "tables": tables, "cmax_pf": cmax, "remaining_misses": 0}
+
+
+def delay_result(cell):
+    return {"arcs": [arc_result(), clear_result()] if cell.name == CLEAR else [arc_result()]}
+
+
 def event_energy(position):
     return [0.001 * (position + 1) + 0.0001 * slew for slew in range(len(ENERGY_SLEWS))]
 
@@ -183,7 +231,7 @@ def events_result(cell):
 CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]
 
 
-def constraints_result():
+def constraints_result(cell=None):
     arcs = [{"pin": "D", "related_pin": "CLK", "timing_type": timing_type, "failed": [],
              "index_1": CONSTRAINT_SLEWS, "index_2": CONSTRAINT_SLEWS,
              "rise_constraint": [[base + 0.01 * (3 * i + j) for j in range(3)] for i in range(3)],
@@ -192,6 +240,14 @@ def constraints_result():
     arcs.append({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "failed": [],
                  "index_1": CONSTRAINT_SLEWS, "index_2": None,
                  "rise_constraint": [0.18, 0.8333333, 2.5], "fall_constraint": [0.22, 0.8333333, 2.5]})
+    if cell is not None and cell.name == CLEAR:
+        # recovery and removal time the release alone, the clear's pulse width its low pulse alone
+        arcs += [{"pin": "RESET_B", "related_pin": "CLK", "timing_type": timing_type, "failed": [],
+                  "index_1": CONSTRAINT_SLEWS, "index_2": CONSTRAINT_SLEWS,
+                  "rise_constraint": [[base + 0.01 * (3 * i + j) for j in range(3)] for i in range(3)]}
+                 for timing_type, base in (("recovery_rising", 0.21), ("removal_rising", -0.12))]
+        arcs.append({"pin": "RESET_B", "related_pin": "RESET_B", "timing_type": "min_pulse_width", "failed": [],
+                     "index_1": CONSTRAINT_SLEWS, "index_2": None, "fall_constraint": [0.31, 0.8333333, 2.5]})
     return {"arcs": arcs}
 
 
@@ -210,9 +266,9 @@ def write_results(folder, corner, summaries, netlist="extracted", method="curren
         states = [{"when": when_text(state), "power_nw": 0.01} for state in cell.leakage_states()]
         pins = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0019, "capacitance": 0.0018}
                 for pin in cell.inputs}
-        files = {"delay": {"arcs": [arc_result()]}, "capacitance": {"slew_ns": 0.12, "pins": pins},
+        files = {"delay": delay_result(cell), "capacitance": {"slew_ns": 0.12, "pins": pins},
                  "leakage": {"states": states, "cell_leakage_power_nw": 0.01}, "energy": events_result(cell),
-                 "constraints": constraints_result()}
+                 "constraints": constraints_result(cell)}
         (char / name).mkdir()
         for kind, data in files.items():
             (char / name / f"{kind}.json").write_text(json.dumps(data))
@@ -348,19 +404,8 @@ def test_liberty_refuses_missing_or_garbled_energies(own_folder, capsys, damage,
     assert not (own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib").exists()
 
 
-@pytest.fixture
-def clear_ready(monkeypatch):
-    """dfrtp_1 taken as characterised, so that a library can hold two cells.
-
-    Its events are taken as those of a plain flop, because the catalogue has no state model
-    of the clear yet.
-    """
-    ready = dataclasses.replace(cells.CATALOGUE[CLEAR], characterised=True, not_yet="", kind="flop")
-    monkeypatch.setitem(cells.CATALOGUE, CLEAR, ready)
-
-
 @pytest.mark.parametrize("failing", [FLOP, CLEAR])
-def test_liberty_with_a_failed_cell_writes_the_rest_and_fails(own_folder, capsys, clear_ready, failing):
+def test_liberty_with_a_failed_cell_writes_the_rest_and_fails(own_folder, capsys, failing):
     summaries = {FLOP: {"cmax_pf": 0.25}, CLEAR: {"cmax_pf": 0.2}}
     summaries[failing] = {"failed": "MeasurementError: C_max bracket lost"}
     write_results(own_folder, TYPICAL, summaries)
@@ -370,7 +415,7 @@ def test_liberty_with_a_failed_cell_writes_the_rest_and_fails(own_folder, capsys
     assert f"FAILED {failing} at {TYPICAL}: no complete results (MeasurementError" in capsys.readouterr().err
 
 
-def test_liberty_with_a_cell_never_characterised(own_folder, capsys, clear_ready):
+def test_liberty_with_a_cell_never_characterised(own_folder, capsys):
     write_results(own_folder, TYPICAL, {FLOP: {"cmax_pf": 0.25}})
     assert liberty(TYPICAL, cells_text="dfxtp_4,dfrtp_1") == 1
     assert library_cells(own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib") == [FLOP]
@@ -379,8 +424,8 @@ def test_liberty_with_a_cell_never_characterised(own_folder, capsys, clear_ready
 
 def test_liberty_leaves_out_listed_exclusions(own_folder, capsys):
     write_results(own_folder, TYPICAL, {FLOP: {"cmax_pf": 0.25}})
-    assert liberty(TYPICAL, cells_text="dfxtp_4,dfrtp_1") == 0
-    assert f"left out: {CLEAR}" in capsys.readouterr().out
+    assert liberty(TYPICAL, cells_text="dfxtp_4,edfxtp_1") == 0
+    assert f"left out: {ENABLE}" in capsys.readouterr().out
 
 
 # ------------------------------------------------------------------------------
@@ -406,12 +451,13 @@ def characterise(monkeypatch, own_folder):
     """
     real_context = cli.Context
 
-    def run(failing, outcome, cells_text="dfxtp_4"):
-        def context(kit, requested, conventions, cell, *rest):
+    def run(failing, outcome, cells_text="dfxtp_4", options=()):
+        def context(kit, requested, conventions, cell, *rest, **settings):
+            run.settings.append(settings)
             if requested.name == failing and outcome is None:
-                return real_context(kit, requested, conventions, cell, *rest)
+                return real_context(kit, requested, conventions, cell, *rest, **settings)
             tally = {"ran": 3, "reused": 0, "cpu_s": 1.5, "items": {}}
-            return SimpleNamespace(corner=requested, cell=cell, tally=tally)
+            return SimpleNamespace(corner=requested, cell=cell, tally=tally, **settings)
 
         def cell_run(ctx, netlist_kind):
             if ctx.corner.name == failing:
@@ -421,12 +467,13 @@ def characterise(monkeypatch, own_folder):
         monkeypatch.setattr(cli, "Context", context)
         monkeypatch.setattr(characterise_run, "characterise_cell", cell_run)
         status = cli.main(["characterise", "--corner", TYPICAL, "--corner", RELEASE, "--cells", cells_text,
-                           "-j", "1"])
+                           "-j", "1", *options])
         reports = {}
         for corner in (TYPICAL, RELEASE):
             path = own_folder / "build" / "char" / corner / "report.json"
             reports[corner] = json.loads(path.read_text()) if path.is_file() else None
         return status, reports
+    run.settings = []
     return run
 
 
@@ -453,13 +500,21 @@ def test_missing_netlist_is_named(characterise, capsys):
 
 
 def test_listed_exclusion_alone_leaves_the_command_passing(characterise, capsys):
-    status, reports = characterise(None, None, cells_text="dfxtp_4,dfrtp_1")
+    status, reports = characterise(None, None, cells_text="dfxtp_4,edfxtp_1")
     assert status == 0
     for corner in (TYPICAL, RELEASE):
         assert list(reports[corner]["cells"]) == [FLOP]
         assert "failed" not in reports[corner]["cells"][FLOP]
-        assert CLEAR in reports[corner]["left_out"]
-    assert f"left out: {CLEAR}" in capsys.readouterr().out
+        assert ENABLE in reports[corner]["left_out"]
+    assert f"left out: {ENABLE}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("options, spent_centres", [((), True), (("--skip-spent-centres",), False)],
+                         ids=["default", "skipping"])
+def test_skip_spent_centres_reaches_the_context(characterise, options, spent_centres):
+    status, _ = characterise(None, None, cells_text="dfxtp_4,dfrtp_1", options=options)
+    assert status == 0
+    assert characterise.settings == [{"spent_centres": spent_centres}] * 4
 
 
 def test_results_record_the_method_digest(characterise):
@@ -525,3 +580,82 @@ def test_missing_constraint_results_fail(own_folder, capsys):
     (own_folder / "build" / "char" / TYPICAL / FLOP / "constraints.json").unlink()
     assert liberty(TYPICAL) == 2
     assert "constraints.json" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# The clear flop
+# ------------------------------------------------------------------------------
+
+def cell_pins(path):
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    return cell, {unquote(pin.args[0]): pin for pin in cell.get_groups("pin")}
+
+
+def test_liberty_writes_the_clear_flop(own_folder):
+    write_results(own_folder, TYPICAL, {CLEAR: {"cmax_pf": 0.25}})
+    assert liberty(TYPICAL, cells_text="dfrtp_1") == 0
+    path = own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib"
+    cell, pins = cell_pins(path)
+    assert len(cell.get_groups("leakage_power")) == 12
+
+    # the clear only pulls Q low
+    timings = {unquote(group["related_pin"]): group for group in pins["Q"].get_groups("timing")}
+    assert [table.group_name for table in timings["CLK"].groups] == ["cell_rise", "rise_transition", "cell_fall",
+                                                                     "fall_transition"]
+    assert [table.group_name for table in timings["RESET_B"].groups] == ["cell_fall", "fall_transition"]
+    assert unquote(timings["RESET_B"]["timing_type"]) == "clear"
+
+    # one clear group a when state, each with its own fall energy and no rise
+    powers = [group for group in pins["Q"].get_groups("internal_power") if unquote(group["related_pin"]) == "RESET_B"]
+    assert [unquote(group["when"]) for group in powers] == list(cells.CLEAR_WHENS)
+    for group in powers:
+        assert [table.group_name for table in group.groups] == ["fall_power"]
+        assert group.get_groups("fall_power")[0].get_array("values").tolist() == CLEAR_ENERGY[unquote(group["when"])]
+
+    # recovery and removal hold the rise alone, the clear's pulse width the fall alone
+    tables = {(unquote(group["timing_type"]), unquote(group["related_pin"])):
+              [table.group_name for table in group.groups] for group in pins["RESET_B"].get_groups("timing")}
+    assert tables == {("recovery_rising", "CLK"): ["rise_constraint"], ("removal_rising", "CLK"): ["rise_constraint"],
+                      ("min_pulse_width", "RESET_B"): ["fall_constraint"]}
+    assert timing_types(path, "CLK") == ["min_pulse_width"]
+    assert timing_types(path, "D") == ["setup_rising", "hold_rising"]
+
+
+def test_listed_clear_pulse_leaves_the_clock_pulse(own_folder, capsys):
+    write_results(own_folder, TYPICAL, {CLEAR: {}})
+    row = "arc:dfrtp_1/tt_025C_1v80/min_pulse_width/RESET_B  constraints bench 1.2 of the allowance\n"
+    assert liberty(TYPICAL, cells_text="dfrtp_1", listed=row) == 0
+    path = own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib"
+    assert timing_types(path, "RESET_B") == ["recovery_rising", "removal_rising"]
+    assert timing_types(path, "CLK") == ["min_pulse_width"]
+    assert liberty_module.read_left_out(path.read_text()) == [(CLEAR, "min_pulse_width", "RESET_B", TYPICAL)]
+    assert "left out: sky130_fd_sc_hd__dfrtp_1 min_pulse_width of RESET_B" in capsys.readouterr().out
+
+
+def drop_constraint(timing_type, kind):
+    def change(data):
+        arc = next(arc for arc in data["arcs"] if arc["timing_type"] == timing_type and arc["pin"] == "RESET_B")
+        del arc[kind]
+    return change
+
+
+def drop_clear_table(name):
+    def change(data):
+        del data["arcs"][1]["tables"][name]
+    return change
+
+
+@pytest.mark.parametrize("damage, message", [
+    (edit_json("constraints", drop_constraint("recovery_rising", "rise_constraint")),
+     "has neither rise_constraint nor fall_constraint"),
+    (edit_json("constraints", drop_constraint("min_pulse_width", "fall_constraint")),
+     "has neither rise_constraint nor fall_constraint"),
+    (edit_json("delay", drop_clear_table("fall_energy@!CLK&D")),
+     "arc RESET_B to Q has no fall_energy@!CLK&D table"),
+], ids=["recovery without a table", "clear pulse without a table", "clear energy of one when"])
+def test_clear_flop_missing_a_table_fails(own_folder, capsys, damage, message):
+    write_results(own_folder, TYPICAL, {CLEAR: {}})
+    damage(own_folder / "build" / "char" / TYPICAL / CLEAR)
+    assert liberty(TYPICAL, cells_text="dfrtp_1") == 2
+    assert message in capsys.readouterr().err
+    assert not (own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib").exists()

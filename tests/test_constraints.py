@@ -16,14 +16,19 @@ from fortick.characterise.delay import WINDOW_FACTOR, MeasurementError, WindowTo
 
 VDD        = 1.8
 FLOP       = "sky130_fd_sc_hd__dfxtp_4"
+CLEAR      = "sky130_fd_sc_hd__dfrtp_1"
 DATA       = constraints.FAMILIES["flop"][0]
 CLOCK      = constraints.FAMILIES["flop"][1]
-KINDS      = {kind.name: kind for kind in constraints.FLOP_DATA + constraints.FLOP_CLOCK}
+RELEASE    = constraints.FAMILIES["flop_clear"][1]
+CLEAR_LOW  = constraints.FAMILIES["flop_clear"][3]
+KINDS      = {kind.name: kind for kind in constraints.FLOP_DATA + constraints.FLOP_CLOCK
+              + constraints.CLEAR_RELEASE + constraints.CLEAR_PULSE + constraints.REFERENCES
+              + constraints.CLEAR_REFERENCES}
 LOW_NS     = -1.0
 HIGH_NS    = 1.0
 
-# Delays to 50% and 90% in seconds by captured value
-REFERENCE  = {1: (100e-12, 150e-12), 0: (80e-12, 130e-12)}
+# Delays to 50% and 90% in seconds by wide-margin copy
+REFERENCE  = {"reference_1": (100e-12, 150e-12), "reference_0": (80e-12, 130e-12)}
 
 
 # ------------------------------------------------------------------------------
@@ -31,7 +36,7 @@ REFERENCE  = {1: (100e-12, 150e-12), 0: (80e-12, 130e-12)}
 # ------------------------------------------------------------------------------
 
 def toggled(kind, half_share, most_share, **extra):
-    half, most = REFERENCE[kind.value]
+    half, most = REFERENCE[kind.reference]
     return {"half_0": half * half_share, "most_0": most * most_share, **extra}
 
 
@@ -93,6 +98,49 @@ def test_garbled_delay(name, value):
     values[name] = value
     with pytest.raises(MeasurementError, match=f"measure {name} is missing or not a number"):
         judge(KINDS["setup_rise"], values)
+
+
+# ------------------------------------------------------------------------------
+# Own references
+# ------------------------------------------------------------------------------
+
+FAST_REFERENCE = (100e-12, 150e-12)
+SLOW_REFERENCE = (200e-12, 300e-12)
+
+
+def test_kind_names_its_reference():
+    assert KINDS["setup_rise"].reference == "reference_1"
+    assert KINDS["hold_rise_toggle"].reference == "reference_0"
+    assert KINDS["recovery_rise"].reference == "reference_1"
+    assert KINDS["clear_clock_high"].reference == "clear_reference_high"
+    assert KINDS["clear_clock_low"].reference == "clear_reference_low"
+
+
+@pytest.mark.parametrize("name, own, other", [
+    ("setup_rise",        "reference_1",           "reference_0"),
+    ("setup_fall",        "reference_0",           "reference_1"),
+    ("hold_fall_toggle",  "reference_1",           "reference_0"),
+    ("recovery_rise",     "reference_1",           "reference_0"),
+    ("clear_clock_high",  "clear_reference_high",  "clear_reference_low"),
+    ("clear_clock_low",   "clear_reference_low",   "clear_reference_high"),
+])
+@pytest.mark.parametrize("own_delays, other_delays", [(FAST_REFERENCE, SLOW_REFERENCE),
+                                                      (SLOW_REFERENCE, FAST_REFERENCE)])
+def test_kind_judged_against_its_own_reference(name, own, other, own_delays, other_delays):
+    # 20% later than the fast reference, 40% earlier than the slow one
+    values = {"half_0": 1.2 * FAST_REFERENCE[0], "most_0": 1.2 * FAST_REFERENCE[1]}
+    outcome = constraints.judge(KINDS[name], values, 0, {own: own_delays, other: other_delays}, VDD, "deck")
+    share = 0.2 if own_delays == FAST_REFERENCE else -0.4
+    assert outcome.passed is (share <= constraints.PUSH_OUT)
+    assert outcome.score == pytest.approx(share - constraints.PUSH_OUT, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["setup_rise", "clear_clock_high"])
+def test_missing_own_reference_fails(name):
+    references = {"reference_0": FAST_REFERENCE, "clear_reference_low": FAST_REFERENCE}
+    values = {"half_0": 1.2 * FAST_REFERENCE[0], "most_0": 1.2 * FAST_REFERENCE[1]}
+    with pytest.raises(KeyError, match=KINDS[name].reference):
+        constraints.judge(KINDS[name], values, 0, references, VDD, "deck")
 
 
 # ------------------------------------------------------------------------------
@@ -202,6 +250,55 @@ def test_search_closes_just_above_the_boundary(response, distance):
     assert not search.floored
 
 
+def pushed(push_out):
+    return Outcome(push_out <= constraints.PUSH_OUT, push_out - constraints.PUSH_OUT, "")
+
+
+def bracketed(trials):
+    """A setup search with its trials recorded, at its first trial inside the bracket."""
+    search = Search(KINDS["setup_rise"], 0.3, constraints.FIRST_STEP_NS, LOW_NS, HIGH_NS)
+    for offset, outcome in trials:
+        search.record(offset, outcome)
+    return search
+
+
+# Push-outs of 0.0995 at 0.2 ns and 0.05 at 0.3 ns put the hyperbola's root at 0.1995 ns, beside
+# the passing trial at 0.2 ns
+@pytest.mark.parametrize("order", [0, 1])
+def test_root_beside_a_trial_keeps_the_guard(order):
+    trials = [(0.0, Outcome(False, None, "no crossing")), (0.3, pushed(0.05)), (0.2, pushed(0.0995))]
+    search = bracketed(trials if order else [trials[0], trials[2], trials[1]])
+    offset = search.next_offset()
+    assert offset == pytest.approx(0.2 - constraints.GUARD_SHARE * 0.2, rel=1e-9)
+
+
+def test_guard_gives_way_to_the_margin_on_a_narrow_bracket():
+    width = constraints.GUARD_WIDTHS * constraints.RESOLUTION_NS * 0.9
+    trials = [(0.2 - width, Outcome(False, None, "no crossing")), (0.3, pushed(0.05)), (0.2, pushed(0.0999))]
+    offset = bracketed(trials).next_offset()
+    margin = constraints.CLAMP_SHARE * constraints.RESOLUTION_NS
+    assert 0.2 - width / 2 < offset <= 0.2 - margin * (1 - 1e-9)
+
+
+def test_root_outside_the_bracket_takes_the_middle():
+    # push-outs that fall towards the fail side put the root above the passing trial
+    trials = [(0.0, Outcome(False, None, "no crossing")), (0.2, pushed(0.02)), (0.3, pushed(0.05))]
+    assert bracketed(trials).next_offset() == pytest.approx(0.1, rel=1e-12)
+
+
+@pytest.mark.parametrize("small, passed", [(constraints.MODEL_PUSH_OUT * 0.99, "middle"),
+                                           (constraints.MODEL_PUSH_OUT * 1.01, "root")])
+def test_push_outs_below_the_model_floor_are_not_fitted(small, passed):
+    trials = [(0.0, Outcome(False, None, "no crossing")), (0.2, pushed(0.05)), (0.3, pushed(small))]
+    search = bracketed(trials)
+    offset = search.next_offset()
+    assert (offset == pytest.approx(0.1, rel=1e-12)) is (passed == "middle")
+
+
+def test_trial_step_share_of_the_edge():
+    assert constraints.trial_step(0.025) == pytest.approx(constraints.TRIAL_STEP_SHARE * 0.025 * NS, rel=1e-12)
+
+
 @pytest.mark.parametrize("seed", [0.0, 0.2])
 def test_pulse_passing_at_low_is_floored(seed):
     low = 0.0167
@@ -252,8 +349,32 @@ def test_search_out_of_iterations(monkeypatch):
 
 def reference_frame(phase):
     return Frame(clock_slew=0.01, data_slew=0.01, clock_ramp=0.0167 * NS, data_ramp=0.0167 * NS,
-                 phase=phase, reach=1.0167 * NS, prepare=0.1167 * NS, fall=0.6167 * NS,
+                 fast_ramp=0.0167 * NS, phase=phase, reach=1.0167 * NS, prepare=0.1167 * NS, fall=0.6167 * NS,
                  data_set=0.375 * NS, edge=1.7 * NS, stop=2.7 * NS)
+
+
+SLOW_DATA = Frame(clock_slew=0.01, data_slew=1.5, clock_ramp=0.0167 * NS, data_ramp=2.5 * NS, fast_ramp=0.0167 * NS,
+                  phase=1.0 * NS, reach=1.85 * NS, prepare=0.1167 * NS, fall=0.6167 * NS, data_set=0.375 * NS,
+                  edge=4.0 * NS, stop=5.0 * NS)
+RESET_KINDS = {kind.name: kind for kind in constraints.CLEAR_RELEASE}
+
+
+@pytest.mark.parametrize("name, offset, stop_ns", [
+    ("setup_rise",       0.5,  5.0),
+    ("recovery_rise",    0.5,  5.0),
+    ("hold_rise_toggle", -1.3, 5.0),
+    ("hold_rise_still",  0.5,  4.0 + 0.5 + 1.25 + 1.0),
+    ("removal_rise",     0.5,  4.0 + 0.5 + 1.25 + 1.0),
+])
+def test_deck_runs_a_phase_past_the_latest_moved_edge(name, offset, stop_ns):
+    kind = KINDS.get(name) or RESET_KINDS[name]
+    assert constraints.deck_stop(SLOW_DATA, [(kind, offset)]) == pytest.approx(stop_ns * NS, rel=1e-12)
+
+
+@pytest.mark.parametrize("offsets", [(0.2, 0.6), (0.6, 0.2)])
+def test_deck_stop_follows_the_latest_of_several(offsets):
+    trials = [(KINDS["hold_rise_still"], offsets[0]), (RESET_KINDS["removal_rise"], offsets[1])]
+    assert constraints.deck_stop(SLOW_DATA, trials) == pytest.approx((4.0 + 0.6 + 1.25 + 1.0) * NS, rel=1e-12)
 
 
 def reference_values(**changes):
@@ -263,14 +384,14 @@ def reference_values(**changes):
     return {name: value for name, value in values.items() if value is not None}
 
 
-def read_reference(values, phase=1.0 * NS):
-    return constraints.read_reference(values, reference_frame(phase), "deck")
+def read_reference(values, phase=1.0 * NS, family=DATA):
+    return constraints.read_reference(values, family, reference_frame(phase), "deck")
 
 
 @pytest.mark.parametrize("edges, fastest", [((40e-12, 30e-12), 0.03), ((30e-12, 40e-12), 0.03)])
 def test_reference_delays_and_fastest_edge(edges, fastest):
     reference, edge = read_reference(reference_values(edge_ref1=edges[0], edge_ref0=edges[1]))
-    assert reference == {1: (100e-12, 150e-12), 0: (80e-12, 200e-12)}
+    assert reference == {"reference_1": (100e-12, 150e-12), "reference_0": (80e-12, 200e-12)}
     assert edge == pytest.approx(fastest, rel=1e-9)
 
 
@@ -282,7 +403,7 @@ def test_reference_without_a_measure(name):
 
 @pytest.mark.parametrize("value", [0, 1])
 def test_reference_moving_back(value):
-    with pytest.raises(WindowTooShort, match=f"capturing {value} did not settle"):
+    with pytest.raises(WindowTooShort, match=f"copy ref{value} did not settle"):
         read_reference(reference_values(**{f"back_ref{value}": 2e-9}))
 
 
@@ -309,8 +430,65 @@ def test_garbled_reference(changes):
 def test_reference_phase_just_long_enough_and_just_short():
     needed = WINDOW_FACTOR * 200e-12
     read_reference(reference_values(), phase=needed * (1 + 1e-6))
-    with pytest.raises(WindowTooShort, match="capturing 0 needs a phase of 0.6 ns"):
+    with pytest.raises(WindowTooShort, match="copy ref0 needs a phase of 0.6 ns"):
         read_reference(reference_values(), phase=needed * (1 - 1e-6))
+
+
+def test_copy_tags():
+    # a measure name past 20 characters runs into its value in ngspice's output
+    references = constraints.REFERENCES + constraints.CLEAR_REFERENCES
+    tags = [constraints.copy_tag(None, kind) for kind in references]
+    assert tags == ["ref1", "ref0", "refhigh", "reflow"]
+    assert max(len(f"{name}_{tag}") for name in ("half", "most", "back", "edge") for tag in tags) <= 20
+    assert constraints.copy_tag(3, KINDS["clear_clock_high"]) == "3"
+
+
+# Clear references fall to 0, the side with the clock high being the slower here
+def clear_values(**changes):
+    values = {"half_refhigh": 120e-12, "most_refhigh": 190e-12, "edge_refhigh": 45e-12,
+              "half_reflow":  90e-12,  "most_reflow":  140e-12, "edge_reflow":  35e-12}
+    values.update(changes)
+    return {name: value for name, value in values.items() if value is not None}
+
+
+@pytest.mark.parametrize("edges", [(45e-12, 35e-12), (35e-12, 45e-12)])
+def test_clear_references_by_name(edges):
+    values = clear_values(edge_refhigh=edges[0], edge_reflow=edges[1])
+    reference, edge = read_reference(values, family=CLEAR_LOW)
+    assert reference == {"clear_reference_high": (120e-12, 190e-12), "clear_reference_low": (90e-12, 140e-12)}
+    assert edge == pytest.approx(0.035, rel=1e-9)
+
+
+def test_clear_references_are_not_the_flop_references():
+    with pytest.raises(WindowTooShort, match="copy refhigh did not settle"):
+        read_reference(reference_values(), family=CLEAR_LOW)
+    with pytest.raises(WindowTooShort, match="copy ref1 did not settle"):
+        read_reference(clear_values(), family=DATA)
+
+
+@pytest.mark.parametrize("name", ["half_refhigh", "most_refhigh", "edge_refhigh",
+                                  "half_reflow", "most_reflow", "edge_reflow"])
+def test_clear_reference_without_a_measure(name):
+    with pytest.raises(WindowTooShort, match=f"copy ref{name.split('_ref')[1]} did not settle"):
+        read_reference(clear_values(**{name: None}), family=CLEAR_LOW)
+
+
+@pytest.mark.parametrize("changes, says", [
+    ({"most_reflow": "1.4e-10"},   "not a number"),
+    ({"half_refhigh": math.inf},   "not a number"),
+    ({"edge_reflow": False},       "not a number"),
+    ({"half_reflow": 150e-12},     "out of order"),
+    ({"edge_refhigh": -1e-12},     "out of order"),
+])
+def test_garbled_clear_reference(changes, says):
+    with pytest.raises(MeasurementError, match=says) as raised:
+        read_reference(clear_values(**changes), family=CLEAR_LOW)
+    assert not isinstance(raised.value, WindowTooShort)
+
+
+def test_clear_reference_moving_back():
+    with pytest.raises(WindowTooShort, match="copy reflow did not settle"):
+        read_reference(clear_values(back_reflow=2e-9), family=CLEAR_LOW)
 
 
 # ------------------------------------------------------------------------------
@@ -493,13 +671,39 @@ class StandIn(CellDecks):
                           min_break=spice.spice_number(max_step * 1e-3))
 
 
-def ramps(deck, source):
-    """(50% time in ns, level reached) of each ramp of one PWL source."""
+class ClearStandIn(StandIn):
+    """A clear flop context without kit, netlist or pool."""
+
+    ports = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    cell = SimpleNamespace(name=CLEAR, outputs=("Q",))
+
+
+def points(deck, source):
+    """(time, voltage) points of one PWL source."""
     line = next(line for line in deck.text.splitlines() if line.startswith(f"v{source} "))
     numbers = [float(word) for word in re.search(r"PWL\((.*)\)", line)[1].split()]
-    points = list(zip(numbers[0::2], numbers[1::2]))
-    return [((start + end) / 2 / NS, round(after / VDD))
-            for (start, before), (end, after) in zip(points, points[1:]) if before != after]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def sources(deck):
+    """Names of the PWL sources of a deck."""
+    return re.findall(r"^v(\S+) \S+ 0 PWL\(", deck.text, re.MULTILINE)
+
+
+def initial_level(deck, source):
+    return round(points(deck, source)[0][1] / VDD)
+
+
+def edges(deck, source):
+    """(50% time in ns, level reached, ramp time in ns) of each ramp of one PWL source."""
+    found = points(deck, source)
+    return [((start + end) / 2 / NS, round(after / VDD), (end - start) / NS)
+            for (start, before), (end, after) in zip(found, found[1:]) if before != after]
+
+
+def ramps(deck, source):
+    """(50% time in ns, level reached) of each ramp of one PWL source."""
+    return [(mid, level) for mid, level, _ in edges(deck, source)]
 
 
 def check_ramps(deck, source, *expected):
@@ -524,7 +728,12 @@ def test_data_deck():
     # measures that a failing trial may lack
     assert "peak_1" in deck.measures
     assert deck.may_fail == ["half_0", "most_0", "back_0", "half_2", "most_2", "back_2"]
-    assert f".tran 1e-12 {spice.spice_number(times.stop)} 0 1e-12" in deck.text
+
+    # the still hold copy's data edge ends after the frame's stop less a phase, so the deck runs on
+    stop = times.edge + 0.2 * NS + times.data_ramp / 2 + times.phase
+    assert stop > times.stop
+    assert f".tran 1e-12 {spice.spice_number(stop)} 0 1e-12" in deck.text
+    assert f"to={spice.spice_number(stop)}" in deck.text
 
 
 def test_pulse_deck():
@@ -541,6 +750,217 @@ def test_pulse_deck():
     assert deck.may_fail == ["half_0", "most_0", "back_0", "half_1", "most_1", "back_1"]
 
 
+# Slew pairs at the corners of the constraint grid; a pulse family runs one slew on both pins
+CORNER_PAIRS  = [(0.01, 0.01), (1.5, 0.01), (0.01, 1.5), (1.5, 1.5)]
+EVERY_FAMILY  = [(ClearStandIn if kind == "flop_clear" else StandIn, family)
+                 for kind in ("flop", "flop_clear") for family in constraints.FAMILIES[kind]]
+EVERY_CORNER  = [(stand_in, family, pair) for stand_in, family in EVERY_FAMILY for pair in CORNER_PAIRS
+                 if not family.pulse or pair[0] == pair[1]]
+
+
+def test_pulse_families_run_one_slew_on_both_pins():
+    for _, family in EVERY_FAMILY:
+        if family.pulse:
+            pairs = (constraints.pairs_of(family, [0.01, 0.5, 1.5], None)
+                     + constraints.centre_pairs(family, [0.01, 0.5, 1.5], None))
+            assert pairs and all(related == constrained for related, constrained in pairs)
+
+
+@pytest.mark.parametrize("stand_in, family, pair", EVERY_CORNER,
+                         ids=[f"{stand_in.cell.name[-7:]} {family.tag} {pair[0]:g}-{pair[1]:g}"
+                              for stand_in, family, pair in EVERY_CORNER])
+@pytest.mark.parametrize("phase_ns", [None, 1.0], ids=["least phase", "1 ns phase"])
+@pytest.mark.parametrize("end", [0, 1], ids=["least offset", "greatest offset"])
+def test_every_copy_keeps_its_edges_in_order(stand_in, family, pair, phase_ns, end):
+    # The Stimulus refuses a pulse narrower than its ramps and a PWL time out of order, so
+    # building the deck is the check
+    ctx = stand_in()
+    phase = ctx.ramp_time(pair[0]) if phase_ns is None else phase_ns * NS
+    times = constraints.frame(ctx, *pair, phase, family.pulse)
+    trials = [(kind, constraints.bounds(kind, times)[end]) for kind in family.kinds]
+    trials += [(kind, 0.0) for kind in family.references]
+    deck = constraints.lockstep_deck(ctx, family, times, trials, 1e-12)
+
+    assert len(sources(deck)) == (len(ctx.ports) - 5) * len(trials)
+
+    # the edges that set the state before the searched ones take the fast ramp
+    assert times.fast_ramp == pytest.approx(ctx.ramp_time(constraints.SLEWS_NS[0]), rel=1e-12)
+    setting = [ramp for source in sources(deck) for mid, _, ramp in edges(deck, source)
+               if mid < max(times.fall, times.data_set) / NS + 1e-9]
+    assert len(setting) >= len(trials)
+    assert setting == pytest.approx([times.fast_ramp / NS] * len(setting), rel=1e-6)
+
+
+def release_deck(offset):
+    ctx = ClearStandIn()
+    times = constraints.frame(ctx, 0.5, 0.01, 2.0 * NS)
+    trials = [(KINDS["recovery_rise"], offset), (KINDS["removal_rise"], offset)]
+    return constraints.lockstep_deck(ctx, RELEASE, times, trials, 1e-12), times
+
+
+@pytest.mark.parametrize("offset", [0.3, -0.1])
+def test_recovery_and_removal_copies(offset):
+    deck, times = release_deck(offset)
+
+    # the clear holds Q low from the operating point until its release, before the clock or
+    # after it, with D high throughout and no clock edge before the measured one
+    for copy in (0, 1):
+        assert initial_level(deck, f"reset_b_{copy}") == 0
+        assert initial_level(deck, f"d_{copy}") == 1
+        assert initial_level(deck, f"clk_{copy}") == 0
+        check_ramps(deck, f"clk_{copy}", (times.edge, 1))
+        check_ramps(deck, f"d_{copy}")
+    check_ramps(deck, "reset_b_0", (times.edge - offset * NS, 1))
+    check_ramps(deck, "reset_b_1", (times.edge + offset * NS, 1))
+
+    # recovery is timed from the clock and must capture the 1, removal must keep the 0
+    assert re.search(r"\.meas tran half_0 trig v\(clk_0\) \S+ \S+ rise=1 targ v\(q_0\) \S+ \S+ rise=1", deck.text)
+    assert re.search(r"\.meas tran peak_1 max v\(q_1\)", deck.text)
+    assert deck.may_fail == ["half_0", "most_0", "back_0"]
+    assert "RESET_B against CLK, 2 searches" in deck.text.splitlines()[0]
+
+
+def clear_deck(offset):
+    ctx = ClearStandIn()
+    times = constraints.frame(ctx, 0.05, 0.05, 2.0 * NS, pulse=True)
+    trials = [(kind, offset) for kind in CLEAR_LOW.kinds] + [(kind, 0.0) for kind in CLEAR_LOW.references]
+    return constraints.lockstep_deck(ctx, CLEAR_LOW, times, trials, 1e-12), times
+
+
+@pytest.mark.parametrize("offset", [0.2, 0.45])
+def test_clear_pulse_copies(offset):
+    deck, times = clear_deck(offset)
+    copies = {"0": 1, "1": 0, "refhigh": 1, "reflow": 0}
+
+    for copy, clock in copies.items():
+        # released, Q captured high by the prepare edge, then the clock at the side's level
+        assert initial_level(deck, f"reset_b_{copy}") == 1
+        assert initial_level(deck, f"d_{copy}") == 1
+        assert ramps(deck, f"d_{copy}") == []
+        if clock:
+            check_ramps(deck, f"clk_{copy}", (times.prepare, 1))
+        else:
+            check_ramps(deck, f"clk_{copy}", (times.prepare, 1), (times.fall, 0))
+
+        # Q falls, timed from RESET_B falling
+        assert re.search(rf"\.meas tran half_{copy} trig v\(reset_b_{copy}\) \S+ \S+ fall=1 "
+                         rf"targ v\(q_{copy}\) \S+ \S+ fall=1", deck.text)
+
+    for copy in ("0", "1"):
+        check_ramps(deck, f"reset_b_{copy}", (times.edge, 0), (times.edge + offset * NS, 1))
+    for copy in ("refhigh", "reflow"):
+        check_ramps(deck, f"reset_b_{copy}", (times.edge, 0))
+        assert f"edge_{copy}" in deck.may_fail
+
+
+def test_clear_copy_of_a_pulse_narrower_than_its_ramp_fails():
+    ctx = ClearStandIn()
+    times = constraints.frame(ctx, 0.05, 0.05, 2.0 * NS, pulse=True)
+    least, _ = constraints.bounds(KINDS["clear_clock_low"], times)
+    constraints.lockstep_deck(ctx, CLEAR_LOW, times, [(KINDS["clear_clock_low"], least)], 1e-12)
+    with pytest.raises(spice.StimulusError, match="narrower than the full-swing ramp time"):
+        constraints.lockstep_deck(ctx, CLEAR_LOW, times, [(KINDS["clear_clock_low"], least * 0.999)], 1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Refinement
+# ------------------------------------------------------------------------------
+
+ADDED = grid.ADDED_PER_AXIS
+
+
+@pytest.mark.parametrize("related, constrained, expected", [
+    (ADDED - 1,  ADDED,      False),
+    (ADDED,      ADDED - 1,  False),
+    (ADDED,      ADDED,      True),
+])
+def test_spent_on_both_axes(related, constrained, expected):
+    assert constraints.spent(DATA, {1: related, 2: constrained}) is expected
+
+
+@pytest.mark.parametrize("related, expected", [(ADDED - 1, False), (ADDED, True)])
+def test_pulse_spent_on_its_one_axis(related, expected):
+    assert constraints.spent(CLOCK, {1: related, 2: 0}) is expected
+
+
+class MadeUp:
+    """search_pair on a made-up boundary that bends hard toward the small slews, so that the
+    centres of every round miss by more than the bound."""
+
+    def __init__(self):
+        self.pairs = []
+
+    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None):
+        self.pairs.append(pair)
+        boundary = 0.05 + 0.3 * math.sqrt(pair[0]) + 0.2 * math.sqrt(pair[1])
+        searches = {kind.name: {"result": boundary + 0.001 * index, "floored": False, "failure": "", "trials": 3}
+                    for index, kind in enumerate(family.kinds)}
+        return {"iterations": 3, "window_doublings": 0, "edge_ns": 0.05, "searches": searches}
+
+
+REFINED = SimpleNamespace(conventions=SimpleNamespace(ramp_swing_per_slew=1 / 0.6))
+
+
+def refined(monkeypatch, family, spent_centres):
+    search = MadeUp()
+    monkeypatch.setattr(constraints, "search_pair", search)
+    arcs, pairs = constraints.characterise_family(REFINED, family, spent_centres=spent_centres)
+    return search.pairs, arcs, pairs
+
+
+@pytest.mark.parametrize("family", [DATA, CLOCK, RELEASE, CLEAR_LOW], ids=lambda family: family.tag)
+def test_spent_centres_skip_only_the_last_round(monkeypatch, family):
+    searched, arcs, _ = refined(monkeypatch, family, True)
+    skipping, skipped_arcs, _ = refined(monkeypatch, family, False)
+    assert len(searched) == len(set(searched))
+
+    # the last round's centres that no earlier round searched, and nothing else
+    last = arcs[0]["refinement"][-1]
+    assert last["misses"] > 0 and last["added_related"] == [] and last["added_constrained"] == []
+    centres = set(constraints.centre_pairs(family, last["index_1"], last["index_2"])) - set(skipping)
+    assert centres
+    assert set(skipping) <= set(searched)
+    assert set(searched) - set(skipping) == centres
+
+    # the same tables, with the skipped round marked
+    for full, short in zip(arcs, skipped_arcs, strict=True):
+        assert full["refinement"][:-1] == short["refinement"][:-1]
+        assert short["refinement"][-1]["centres"] == "skipped"
+        assert short["refinement"][-1]["misses"] is None and short["refinement"][-1]["worst_centre"] is None
+        assert short["remaining_misses"] is None and full["remaining_misses"] == last["misses"]
+        for name in ("index_1", "index_2", "rise_constraint", "fall_constraint", "failed"):
+            assert full.get(name) == short.get(name)
+
+
+def test_unspent_refinement_runs_every_centre(monkeypatch):
+    # a boundary that the grid already holds stops after the first round either way
+    def straight(ctx, family, pair, seeds, steps, tag, edge_ns=None):
+        searches = {kind.name: {"result": 0.1 + 0.2 * pair[0] + 0.1 * pair[1], "floored": False, "failure": "",
+                                "trials": 3} for kind in family.kinds}
+        return {"iterations": 3, "window_doublings": 0, "edge_ns": 0.05, "searches": searches}
+    monkeypatch.setattr(constraints, "search_pair", straight)
+    found = {flag: constraints.characterise_family(REFINED, DATA, spent_centres=flag) for flag in (True, False)}
+    assert found[True] == found[False]
+    assert found[False][0][0]["remaining_misses"] == 0
+    assert len(found[False][1]) == 9 + 4
+
+
+@pytest.mark.parametrize("spent_centres", [True, False])
+def test_characterise_passes_the_context_choice(monkeypatch, spent_centres):
+    chosen = []
+
+    def family_run(ctx, family, spent_centres=True):
+        chosen.append((family.tag, spent_centres))
+        return [], [{"related_slew": 0.01, "constrained_slew": 0.01}]
+    monkeypatch.setattr(constraints, "characterise_family", family_run)
+    ctx = SimpleNamespace(cell=SimpleNamespace(name=CLEAR, kind="flop_clear"), spent_centres=spent_centres)
+    found = constraints.characterise(ctx)
+    tags = ["D constraints", "RESET_B constraints", "CLK pulse width", "RESET_B pulse width"]
+    assert sorted(chosen) == sorted((tag, spent_centres) for tag in tags)
+    assert found["spent_centres"] is spent_centres
+    assert list(found["pairs"]) == tags
+
+
 # ------------------------------------------------------------------------------
 # Pair counts and names
 # ------------------------------------------------------------------------------
@@ -549,12 +969,21 @@ def test_pair_counts():
     # Three slews and two added on each axis, with the centres between them
     assert constraints.pair_counts(DATA) == (9 + 4, 25 + 16)
     assert constraints.pair_counts(CLOCK) == (3 + 2, 5 + 4)
+    assert constraints.pair_counts(RELEASE) == (9 + 4, 25 + 16)
+    assert constraints.pair_counts(CLEAR_LOW) == (3 + 2, 5 + 4)
+
+
+def test_family_tags_differ():
+    families = constraints.FAMILIES["flop_clear"]
+    assert [family.tag for family in families] == ["D constraints", "RESET_B constraints", "CLK pulse width",
+                                                   "RESET_B pulse width"]
+    assert [family.held for family in families] == [(("RESET_B", 1),)] * 3 + [()]
 
 
 @pytest.mark.parametrize("tag, pair, doublings, iteration, name", [
-    ("constraints",  (0.01, 1.5),    0,  3,   "constraints-10ps-1500ps-w0-i3"),
-    ("pulse width",  (0.255, 0.255), 2,  11,  "pulse-width-255ps-255ps-w2-i11"),
-    ("constraints",  (0.755, 0.5),   1,  0,   "constraints-755ps-500ps-w1-i0"),
+    ("D constraints",        (0.01, 1.5),    0,  3,   "D-constraints-10ps-1500ps-w0-i3"),
+    ("RESET_B pulse width",  (0.255, 0.255), 2,  11,  "RESET_B-pulse-width-255ps-255ps-w2-i11"),
+    ("RESET_B constraints",  (0.755, 0.5),   1,  0,   "RESET_B-constraints-755ps-500ps-w1-i0"),
 ])
 def test_pair_name(tag, pair, doublings, iteration, name):
     assert constraints.pair_name(tag, pair, doublings, iteration) == name

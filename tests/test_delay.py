@@ -2,6 +2,7 @@
 # test_delay.py   One point a deck, growing windows and step checks
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import json
 from pathlib import Path
 from types import SimpleNamespace
@@ -9,11 +10,12 @@ from types import SimpleNamespace
 import pytest
 
 from fortick import cells
-from fortick.characterise import delay, leakage, run
+from fortick.characterise import delay, grid, leakage, run
 from fortick.characterise.context import NS
 
-VDD  = 1.8
-FLOP = "sky130_fd_sc_hd__dfxtp_4"
+VDD   = 1.8
+FLOP  = "sky130_fd_sc_hd__dfxtp_4"
+CLEAR = "sky130_fd_sc_hd__dfrtp_1"
 
 
 # ------------------------------------------------------------------------------
@@ -61,9 +63,11 @@ def fake_decks(monkeypatch):
     def deck(ctx, arc, side, slew, load, window, max_step, doublings=0):
         return {"window": window, "max_step": max_step, "doublings": doublings}
     monkeypatch.setattr(delay, "flop_deck", deck)
+    monkeypatch.setitem(delay.DECKS, "clear", (deck, delay.clear_timeline))
 
 
-ARC = cells.Arc("CLK", "Q", "rising_edge", "non_unate")
+ARC      = cells.Arc("CLK", "Q", "rising_edge", "non_unate")
+SCAN_ARC = cells.Arc("CLK", "Q", "rising_edge", "non_unate", ({"SCE": 0}, {"SCE": 1}))
 
 
 # ------------------------------------------------------------------------------
@@ -124,11 +128,12 @@ def test_step_from_the_low_line_before_any_point():
 
 def test_step_from_the_nearest_smaller_load():
     ctx = FakeContext(0.3, 0.03)
+    delays = {"rise_delay": 0.3, "fall_delay": 0.3}
     store = {
-        (0.01, 0.001): {"rise_slew": 0.030, "fall_slew": 0.027},
-        (1.5, 0.001):  {"rise_slew": 0.031, "fall_slew": 0.026},
-        (0.01, 0.010): {"rise_slew": 0.060, "fall_slew": 0.050},
-        (0.01, 0.100): {"rise_slew": 0.300, "fall_slew": 0.200},
+        (0.01, 0.001): {**delays, "rise_slew": 0.030, "fall_slew": 0.027},
+        (1.5, 0.001):  {**delays, "rise_slew": 0.031, "fall_slew": 0.026},
+        (0.01, 0.010): {**delays, "rise_slew": 0.060, "fall_slew": 0.050},
+        (0.01, 0.100): {**delays, "rise_slew": 0.300, "fall_slew": 0.200},
     }
     assert delay.estimated_output_edge_ns(ctx, store, 0.005) == pytest.approx(0.026)
     assert delay.estimated_output_edge_ns(ctx, store, 0.010) == pytest.approx(0.050)
@@ -138,7 +143,13 @@ def test_step_from_the_nearest_smaller_load():
 @pytest.mark.parametrize("rise, fall", [(0.040, 0.020), (0.020, 0.040)])
 def test_fastest_output_edge_is_the_smaller(rise, fall):
     ctx = FakeContext(0.3, 0.03, derate=0.5)
-    assert delay.output_edge_ns(ctx, {"rise_slew": rise, "fall_slew": fall}) == pytest.approx(0.010)
+    point = {"rise_delay": 0.3, "fall_delay": 0.3, "rise_slew": rise, "fall_slew": fall}
+    assert delay.output_edge_ns(ctx, point) == pytest.approx(0.010)
+
+
+def test_fastest_output_edge_of_a_clear_is_its_fall():
+    ctx = FakeContext(0.3, 0.03, derate=0.5)
+    assert delay.output_edge_ns(ctx, {"fall_delay": 0.3, "fall_slew": 0.040}) == pytest.approx(0.020)
 
 
 @pytest.mark.parametrize("slew, edge, expected_ps", [
@@ -158,8 +169,20 @@ def test_edge_faster_than_its_step_is_run_again(fake_decks):
     delay.measure_points(ctx, ARC, [(0.05, 0.0005)], store, "grid")
     steps = [deck["max_step"] for batch in ctx.batches for deck, _ in batch.values()]
     assert steps[0] == pytest.approx(delay.STEP_SHARE * (delay.LOW_EDGE_NS + 0.0005) * NS, rel=1e-6, abs=0)
-    assert steps[1] == pytest.approx(delay.STEP_SHARE * 0.004 * NS, rel=1e-6, abs=0)
+    assert steps[1] == pytest.approx(delay.STEP_SHARE * 0.004 * NS * delay.RERUN_STEP_SHARE, rel=1e-6, abs=0)
     assert store[(0.05, 0.0005)]["step_reruns"] == 1
+
+
+@pytest.mark.parametrize("slews", [(0.03, 0.05), (0.05, 0.03)])
+def test_output_edge_is_the_fastest_side(slews):
+    """A merged point holds the slowest side's slew, so the step follows the sides it keeps."""
+    ctx = FakeContext(delay_ns=0.3, slew_ns=0.004)
+    sides = [{"fall_delay": 0.2, "fall_slew": slew} for slew in slews]
+    merged = {"fall_delay": 0.2, "fall_slew": max(slews), "sides": sides}
+    derate = ctx.conventions.slew_derate_from_library
+    assert delay.output_edge_ns(ctx, merged) == pytest.approx(0.03 * derate, rel=1e-12, abs=0)
+    assert delay.estimated_output_edge_ns(ctx, {(0.01, 0.001): merged}, 0.002) == \
+        pytest.approx(0.03 * derate, rel=1e-12, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -168,13 +191,17 @@ def test_edge_faster_than_its_step_is_run_again(fake_decks):
 
 @pytest.mark.parametrize("first, second", [(0.30, 0.35), (0.35, 0.30)])
 def test_slowest_side_state_kept(first, second):
+    """Delay and slew take the slowest side; a group without a when bills the mean of both."""
     points = [{"rise_delay": first, "fall_delay": second, "rise_slew": 0.1, "fall_slew": 0.2,
                "rise_energy": 0.05, "fall_energy": 0.04, "window_doublings": 0, "step_reruns": 1},
               {"rise_delay": second, "fall_delay": first, "rise_slew": 0.2, "fall_slew": 0.1,
                "rise_energy": 0.04, "fall_energy": 0.05, "window_doublings": 2, "step_reruns": 0}]
-    merged = delay.slowest_over_sides(points)
-    assert merged == {"rise_delay": 0.35, "fall_delay": 0.35, "rise_slew": 0.2, "fall_slew": 0.2,
-                      "rise_energy": 0.05, "fall_energy": 0.05, "window_doublings": 2, "step_reruns": 1}
+    merged = delay.slowest_over_sides(SCAN_ARC, points)
+    sides = merged.pop("sides")
+    assert merged == pytest.approx({"rise_delay": 0.35, "fall_delay": 0.35, "rise_slew": 0.2, "fall_slew": 0.2,
+                                    "rise_energy": 0.045, "fall_energy": 0.045, "window_doublings": 2,
+                                    "step_reruns": 1}, rel=1e-12, abs=0)
+    assert sides == points
 
 
 # ------------------------------------------------------------------------------
@@ -185,12 +212,46 @@ def test_plan_counts_one_job_a_point():
     rows = dict((item, (jobs, most)) for item, jobs, most in run.plan(cells.lookup(FLOP)))
     assert rows["C_max search"] == (9, 13)
     assert rows["delay and slew grid"] == (49, 81)
-    assert rows["centre checks"] == (36, 64)
+    assert rows["delay centre checks"] == (36, 64)
 
 
 def test_plan_counts_every_side_state():
     rows = dict((item, (jobs, most)) for item, jobs, most in run.plan(cells.lookup("sdfxtp_1")))
     assert rows["delay and slew grid"] == (98, 162)
+
+
+def test_plan_of_the_clear_flop():
+    """The clear runs its four side states on the clocked arc's loads, with no C_max search."""
+    rows = run.plan(cells.lookup(CLEAR))
+    assert [(item, jobs, most) for item, jobs, most in rows[:5]] == [
+        ("C_max search",        9,   13),
+        ("delay and slew grid", 49,  81),
+        ("delay centre checks", 36,  64),
+        ("clear and slew grid", 196, 324),
+        ("clear centre checks", 144, 256),
+    ]
+    names = [item for item, *_ in rows]
+    assert names.count("C_max search") == 1
+    assert names[5:8] == ["pin capacitance", "leakage states", "input energy events"]
+    assert sorted(names[8:]) == ["CLK pulse width searches", "D constraint searches",
+                                 "RESET_B constraint searches", "RESET_B pulse width searches"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_clear_takes_the_clocked_arc_cmax_in_either_catalogue_order(monkeypatch, reverse):
+    cell = cells.lookup(CLEAR)
+    if reverse:
+        cell = dataclasses.replace(cell, arcs=cell.arcs[::-1])
+    calls = []
+
+    def characterise(ctx, arc, cmax=None):
+        calls.append((arc.timing_type, cmax))
+        return {"timing_type": arc.timing_type, "cmax_pf": 0.25 if cmax is None else cmax}
+    monkeypatch.setattr(delay, "characterise_arc", characterise)
+
+    found = run.characterise_arcs(SimpleNamespace(cell=cell))
+    assert calls == [("rising_edge", None), ("clear", 0.25)]
+    assert [item["timing_type"] for item in found] == [arc.timing_type for arc in cell.arcs]
 
 
 # ------------------------------------------------------------------------------
@@ -279,7 +340,7 @@ def test_point_energies_by_hand():
     ctx = FakeContext(0.3, 0.03)
     times = delay.timeline(ctx, 0.1, 2 * NS)
     values = {"rise_supply": 60e-15, "rise_load": 20e-15, "fall_supply": 45e-15, "fall_load": -20e-15}
-    energies = delay.point_energies(ctx, values, {}, times, "deck")
+    energies = delay.point_energies(ctx, values, ARC, {}, times, "deck")
 
     # leakage 1 nW before the fall (Q high) and none before the rise (Q low) in the fake
     window = times.window
@@ -294,4 +355,189 @@ def test_point_energies_with_a_missing_integral(missing):
     values = {"rise_supply": 60e-15, "rise_load": 20e-15, "fall_supply": 45e-15, "fall_load": -20e-15}
     del values[missing]
     with pytest.raises(delay.MeasurementError, match=f"deck: {missing} missing"):
-        delay.point_energies(ctx, values, {}, times, "deck")
+        delay.point_energies(ctx, values, ARC, {}, times, "deck")
+
+
+# ------------------------------------------------------------------------------
+# Clear arc
+# ------------------------------------------------------------------------------
+
+CLEAR_ARC = next(arc for arc in cells.lookup(CLEAR).arcs if arc.timing_type == "clear")
+CLEAR_MEASURES = ["fall_delay", "fall_slew", "before_fall", "after_fall", "fall_supply", "fall_load"]
+
+
+def test_clear_tables_time_only_the_fall():
+    assert delay.tables_of(CLEAR_ARC) == ("fall_delay", "fall_slew", "fall_energy@CLK", "fall_energy@!CLK&D",
+                                          "fall_energy@!CLK&!D")
+    assert delay.tables_of(ARC) == delay.QUANTITIES + ("rise_energy", "fall_energy")
+    assert (delay.job_tag(CLEAR_ARC, "grid"), delay.job_tag(ARC, "grid")) == ("clear-grid", "grid")
+
+
+@pytest.mark.parametrize("slew, window_ns, doublings", [(0.01, 2.0, 0), (1.5, 0.5, 0), (0.3, 2.0, 2)])
+def test_clear_timeline_keeps_its_edges_apart(slew, window_ns, doublings):
+    times = delay.clear_timeline(FakeContext(0.3, 0.03), slew, window_ns * NS, doublings)
+    ramp, fast, window = times.ramp, times.fast, times.window
+    assert fast == pytest.approx(FakeContext(0.3, 0.03).ramp_time(grid.FIRST_SLEW_NS), rel=1e-12, abs=0)
+    assert 0 < times.release < times.capture < times.side < times.fall_edge < times.stop
+
+    # each fast ramp, the D ramp after the side's CLK ramp included, ends before the next begins,
+    # and the clear's own ramp starts after the D ramp ends
+    edges = [times.release, times.capture, times.side, times.side + fast]
+    assert edges[0] - fast / 2 > 0
+    assert all(later - earlier >= fast * (1 - 1e-12) for earlier, later in zip(edges, edges[1:]))
+    assert times.fall_edge - ramp / 2 > edges[-1] + fast / 2
+    assert times.fall_edge - times.release >= ramp * (1 - 1e-12)
+    assert times.side - times.capture == pytest.approx(max(window / 2, fast), rel=1e-12, abs=0)
+    low_phase = fast + delay.LOW_PHASE_NS * NS * 2 ** doublings
+    # the clear's own ramp starts a whole low phase after the D ramp, so that the master has
+    # settled before the energy window opens
+    assert times.fall_edge - (times.side + fast) == pytest.approx(low_phase + ramp / 2, rel=1e-12, abs=0)
+    assert times.fall_energy[0] - (times.side + fast) == pytest.approx(low_phase, rel=1e-12, abs=0)
+
+    start, stop = times.fall_energy
+    assert start == pytest.approx(times.fall_edge - ramp / 2, rel=1e-12, abs=0)
+    assert stop - start == pytest.approx(window, rel=1e-12, abs=0)
+    assert start > times.side + 1.5 * fast
+    assert stop < times.stop
+
+
+@pytest.mark.parametrize("side", cells.CLEAR_SIDES)
+def test_clear_deck_sets_q_then_the_side_state(clear_context, pwl_points, side):
+    ctx = clear_context
+
+    def pwl_level(text, net, time):
+        return [level for moment, level in pwl_points(text, net) if moment <= time][-1]
+
+    window = 2 * NS
+    text = delay.clear_deck(ctx, CLEAR_ARC, side, 0.1, 0.01, window, 1e-12).text
+    times = delay.clear_timeline(ctx, 0.1, window)
+    capture = times.capture - times.fast / 2
+    clear = times.fall_edge - times.ramp / 2
+    vdd = ctx.vdd
+    assert [pwl_level(text, net, capture) for net in ("clk", "d", "reset_b")] == [0.0, vdd, vdd]
+    assert [pwl_level(text, net, clear) for net in ("clk", "d", "reset_b")] == [side["CLK"] * vdd,
+                                                                                side["D"] * vdd, vdd]
+    assert pwl_level(text, "reset_b", times.stop) == 0.0
+
+
+def test_clear_deck_measures_only_the_fall(clear_context):
+    ctx = clear_context
+    deck = delay.clear_deck(ctx, CLEAR_ARC, {"CLK": 1, "D": 0}, 0.1, 0.01, 2 * NS, 1e-12)
+    assert sorted(deck.measures) == sorted(CLEAR_MEASURES)
+    assert deck.may_fail == ["fall_delay", "fall_slew"]
+
+    times = delay.clear_timeline(ctx, 0.1, 2 * NS)
+    line = next(line for line in deck.text.splitlines() if line.startswith(".meas tran fall_delay "))
+    trigger = ctx.level(ctx.conventions.input_threshold_pct_fall)
+    assert f"trig v(reset_b) val={trigger:.9g} td={times.fall_edge - times.ramp:.9g} fall=1 targ v(out)" in line
+    assert not any("rise" in line for line in deck.text.splitlines() if line.startswith(".meas"))
+
+
+def fall_values(before=VDD, after=0.0):
+    return {"before_fall": before, "after_fall": after, "fall_delay": 0.3 * NS, "fall_slew": 0.05 * NS}
+
+
+@pytest.mark.parametrize("before, after", [(VDD, 0.0), (0.9 * VDD + 1e-4, 0.1 * VDD - 1e-4)])
+def test_read_point_of_a_settled_fall(before, after):
+    point = delay.read_point(FakeContext(0.3, 0.03), fall_values(before, after), 0.01, 2 * NS, "deck", 0.0,
+                             edges=("fall",))
+    assert point == pytest.approx({"fall_delay": 0.3, "fall_slew": 0.05}, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("before, after", [(VDD, VDD), (0.9 * VDD - 1e-4, 0.0), (VDD, 0.1 * VDD + 1e-4)])
+def test_read_point_of_a_fall_that_did_not_settle(before, after):
+    with pytest.raises(delay.WindowTooShort, match="did not settle.*before_fall"):
+        delay.read_point(FakeContext(0.3, 0.03), fall_values(before, after), 0.01, 2 * NS, "deck", 0.0,
+                         edges=("fall",))
+
+
+@pytest.mark.parametrize("share, passes", [(1 + 1e-9, True), (1 - 1e-9, False)])
+def test_read_point_of_a_fall_needs_three_spans(share, passes):
+    """The fall of 0.3 ns delay and 0.05 ns slew needs 1.05 ns after half a ramp of 0.1 ns."""
+    window = (3 * 0.35 + 0.05) * NS * share
+    if passes:
+        delay.read_point(FakeContext(0.3, 0.03), fall_values(), 0.01, window, "deck", 0.1 * NS, edges=("fall",))
+    else:
+        with pytest.raises(delay.WindowTooShort, match="needs a window of 1.05 ns"):
+            delay.read_point(FakeContext(0.3, 0.03), fall_values(), 0.01, window, "deck", 0.1 * NS,
+                             edges=("fall",))
+
+
+def test_read_point_of_a_settled_fall_without_its_delay_fails():
+    values = fall_values()
+    del values["fall_delay"]
+    with pytest.raises(delay.MeasurementError, match="deck: the output settled but fall_delay failed"):
+        delay.read_point(FakeContext(0.3, 0.03), values, 0.01, 2 * NS, "deck", 0.0, edges=("fall",))
+
+
+def test_states_before_a_clear_side_state():
+    assert delay.states_before(CLEAR_ARC, {"CLK": 1, "D": 0}) == {"fall": {"CLK": 1, "D": 0, "RESET_B": 1, "Q": 1}}
+
+
+def test_states_before_every_dfrtp_point_are_reachable():
+    cell = cells.lookup(CLEAR)
+    for arc in cell.arcs:
+        for side in arc.side_states:
+            for state in delay.states_before(arc, side).values():
+                assert state in cell.leakage_states()
+
+
+def test_clear_point_energy_has_only_the_fall():
+    ctx = FakeContext(0.3, 0.03)
+    times = delay.clear_timeline(ctx, 0.1, 2 * NS)
+    energies = delay.point_energies(ctx, {"fall_supply": 45e-15, "fall_load": -20e-15}, CLEAR_ARC,
+                                    {"CLK": 0, "D": 1}, times, "deck")
+    assert energies == pytest.approx({"fall_energy": (45e-15 - 1e-9 * times.window) / 1e-12}, rel=1e-9, abs=0)
+    with pytest.raises(delay.MeasurementError, match="deck: fall_supply missing"):
+        delay.point_energies(ctx, {"fall_load": 0.0}, CLEAR_ARC, {"CLK": 0, "D": 1}, times, "deck")
+
+
+def clear_points(delays, energies):
+    return [{"fall_delay": value, "fall_slew": value / 2, "fall_energy": energy,
+             "window_doublings": index % 2, "step_reruns": 0}
+            for index, (value, energy) in enumerate(zip(delays, energies))]
+
+
+@pytest.mark.parametrize("delays, energies", [
+    ((0.20, 0.25, 0.31, 0.22), (0.010, 0.020, 0.040, 0.050)),
+    ((0.22, 0.31, 0.25, 0.20), (0.050, 0.040, 0.020, 0.010)),
+])
+def test_clear_takes_the_slowest_side_and_the_mean_energy_of_each_when(delays, energies):
+    points = clear_points(delays, energies)
+    merged = delay.slowest_over_sides(CLEAR_ARC, points)
+    assert merged.pop("sides") == points
+    assert merged == pytest.approx({
+        "fall_delay": 0.31, "fall_slew": 0.155,
+        "fall_energy@CLK": (energies[2] + energies[3]) / 2,
+        "fall_energy@!CLK&D": energies[1],
+        "fall_energy@!CLK&!D": energies[0],
+        "window_doublings": 1, "step_reruns": 0,
+    }, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_clear_with_a_wrong_number_of_side_points_fails(count):
+    points = clear_points([0.2] * count, [0.01] * count)
+    with pytest.raises(delay.MeasurementError, match=f"RESET_B to Q: {count} side points for 4 side states"):
+        delay.slowest_over_sides(CLEAR_ARC, points)
+
+
+def test_clear_when_that_bills_no_side_fails():
+    arc = dataclasses.replace(CLEAR_ARC, side_states=cells.CLEAR_SIDES[1:])
+    with pytest.raises(delay.MeasurementError, match="no side state is billed on when '!CLK&!D'"):
+        delay.slowest_over_sides(arc, clear_points([0.2] * 3, [0.01] * 3))
+
+
+def test_clear_point_measured_over_its_four_side_states(fake_decks):
+    ctx = FakeContext(delay_ns=0.2, slew_ns=0.05)
+    store = {}
+    delay.measure_points(ctx, CLEAR_ARC, [(0.01, 0.05)], store, delay.job_tag(CLEAR_ARC, "grid"))
+
+    assert [list(batch) for batch in ctx.batches] == [[f"clear-grid-side{index}-10ps-50fF-w0-s0"
+                                                       for index in range(4)]]
+    point = store[(0.01, 0.05)]
+    assert len(point.pop("sides")) == 4
+    energy = (45e-15 - 1e-9 * NS) / 1e-12
+    assert point == pytest.approx({"fall_delay": 0.2, "fall_slew": 0.05, "fall_energy@CLK": energy,
+                                   "fall_energy@!CLK&D": energy, "fall_energy@!CLK&!D": energy,
+                                   "window_doublings": 0, "step_reruns": 0}, rel=1e-9, abs=0)

@@ -5,24 +5,32 @@
 import copy
 import dataclasses
 import re
+from collections import Counter
 
 import pytest
 
 from fortick import cells
 from fortick.cells import StateError
-from fortick.characterise import energy
+from fortick.characterise import delay, energy
 from fortick.characterise.context import NS, Context
 from fortick.characterise.delay import WindowTooShort
 from fortick.characterise.energy import EnergyError
 
 FLOP     = "sky130_fd_sc_hd__dfxtp_4"
+CLEAR    = "sky130_fd_sc_hd__dfrtp_1"
 VDD      = 1.8
 PREPARED = {"CLK": 1, "D": 0, "Q": 0}
+PINS     = ("CLK", "D", "RESET_B")
 
 
 @pytest.fixture(scope="module")
 def flop():
     return cells.lookup(FLOP)
+
+
+@pytest.fixture(scope="module")
+def clear_flop():
+    return cells.lookup(CLEAR)
 
 
 def levels(clk, d, q):
@@ -274,7 +282,7 @@ FLOP_INPUT_GROUPS = [
 
 def planted_energy(pin, state):
     """A value for each event and slew that no other event or slew shares."""
-    code = 8 * (pin == "D") + 4 * state["CLK"] + 2 * state["D"] + state["Q"] + 1
+    code = 2 ** len(state) * PINS.index(pin) + int("".join(str(level) for level in state.values()), 2) + 1
     return [0.001 * code + 0.0001 * position for position in range(len(SLEWS))]
 
 
@@ -290,7 +298,8 @@ def planted_events(cell):
 def planted_arcs():
     tables = {"rise_delay": [[0.3, 0.5], [0.4, 0.6]], "rise_energy": copy.deepcopy(RISE_ENERGY),
               "fall_energy": copy.deepcopy(FALL_ENERGY)}
-    return [{"related_pin": "CLK", "output": "Q", "index_1": INDEX_1, "index_2": INDEX_2, "tables": tables}]
+    return [{"related_pin": "CLK", "output": "Q", "timing_type": "rising_edge", "power_whens": [""],
+             "index_1": INDEX_1, "index_2": INDEX_2, "tables": tables}]
 
 
 @pytest.fixture
@@ -358,3 +367,121 @@ def test_missing_energy_table_fails(flop, table):
     del arcs[0]["tables"][table]
     with pytest.raises(EnergyError, match=f"arc CLK to Q has no {table} table"):
         energy.groups(flop, arcs, planted_events(flop))
+
+
+# ------------------------------------------------------------------------------
+# dfrtp_1
+# ------------------------------------------------------------------------------
+
+CLEARED      = {"CLK": 0, "D": 0, "RESET_B": 0, "Q": 0}
+CLEAR_ENERGY = {
+    "CLK":     [[0.0121, 0.0154], [0.0133, 0.0167]],
+    "!CLK&D":  [[0.0102, 0.0131], [0.0111, 0.0142]],
+    "!CLK&!D": [[0.0064, 0.0092], [0.0071, 0.0103]],
+}
+
+# The when of the clear group that bills RESET_B falling with Q high, by CLK and D
+CLEAR_BILLS = [
+    # CLK D  when
+    (0,   0, "!CLK&!D"),
+    (0,   1, "!CLK&D"),
+    (1,   0, "CLK"),
+    (1,   1, "CLK"),
+]
+
+
+def clear_arc():
+    """The clear arc as characterise writes it, with a rise table that its groups must not take."""
+    tables = {"fall_delay": [[0.21, 0.36], [0.27, 0.44]], "rise_energy@CLK": [[0.5, 0.5], [0.5, 0.5]]}
+    tables.update({delay.energy_key("fall", when): copy.deepcopy(values) for when, values in CLEAR_ENERGY.items()})
+    return {"related_pin": "RESET_B", "output": "Q", "timing_type": "clear", "power_whens": list(CLEAR_ENERGY),
+            "index_1": INDEX_1, "index_2": INDEX_2, "tables": tables}
+
+
+@pytest.fixture
+def clear_assigned(clear_flop):
+    return energy.groups(clear_flop, planted_arcs() + [clear_arc()], planted_events(clear_flop))
+
+
+def test_clear_flop_walk_starts_cleared_without_prepare_edges(clear_flop):
+    prepare, steps = energy.walk(clear_flop)
+    assert prepare == []
+    assert steps[0].event.state == CLEARED
+
+
+def test_clear_flop_walk_reaches_every_event_that_moves_no_output(clear_flop):
+    _, steps = energy.walk(clear_flop)
+    measured = [(step.event.pin, step.event.before) for step in steps if step.measured]
+    assert len(measured) == len(set(measured)) == 30
+    assert set(measured) == held_events(clear_flop)
+
+    reachable = clear_flop.leakage_states()
+    state = CLEARED
+    for index, step in enumerate(steps):
+        assert step.event == cells.event(clear_flop, state, step.event.pin), f"step {index}"
+        state = dict(step.event.after)
+        assert state in reachable, f"step {index}"
+
+
+def test_clear_flop_input_groups_by_pin(clear_assigned):
+    inputs = clear_assigned["inputs"]
+    assert Counter(item["pin"] for item in inputs) == {"CLK": 6, "D": 6, "RESET_B": 4}
+    clears = [item["when"] for item in inputs if item["pin"] == "RESET_B"]
+    assert all(cells.when_levels(when)["Q"] == 0 for when in clears)
+    assert clears == ["!CLK&!D&!Q", "!CLK&D&!Q", "CLK&!D&!Q", "CLK&D&!Q"]
+
+
+def test_clear_flop_events_are_billed_once(clear_flop, clear_assigned):
+    billed = [tuple(item[kind]) for item in clear_assigned["inputs"] for kind in ("rise_power", "fall_power")]
+    for item in planted_events(clear_flop)["events"]:
+        assert billed.count(tuple(item["energy_pj"])) == 1, (item["pin"], item["state"])
+    zeros = [(item["pin"], item["when"]) for item in clear_assigned["inputs"] if item["rise_power"] == [0.0] * 3]
+    assert zeros == [("CLK", "!D&RESET_B&Q"), ("CLK", "D&RESET_B&!Q")]
+
+
+@pytest.mark.parametrize("clk, d, when", CLEAR_BILLS)
+def test_clear_with_q_high_is_billed_on_q(clear_flop, clear_assigned, clk, d, when):
+    state = {"CLK": clk, "D": d, "RESET_B": 1, "Q": 1}
+    item = cells.event(clear_flop, state, "RESET_B")
+    assert (item.edge, item.toggled) == ("fall", ("Q",))
+    assert cells.billing_arc(clear_flop, "RESET_B", "Q").power_when(state) == when
+
+    own = [group["when"] for group in clear_assigned["inputs"] if group["pin"] == "RESET_B"]
+    assert item.when(clear_flop) not in own
+    holders = [group["fall_power"] for group in clear_assigned["outputs"]
+               if (group["related_pin"], group["when"]) == ("RESET_B", when)]
+    assert holders == [CLEAR_ENERGY[when]]
+
+
+def test_clear_groups_by_when_hold_only_fall_power():
+    found = energy.output_groups([clear_arc()])
+    assert [(group["pin"], group["related_pin"], group["when"]) for group in found] == \
+        [("Q", "RESET_B", "CLK"), ("Q", "RESET_B", "!CLK&D"), ("Q", "RESET_B", "!CLK&!D")]
+    for group in found:
+        assert group == {"pin": "Q", "related_pin": "RESET_B", "when": group["when"],
+                         "index_1": INDEX_1, "index_2": INDEX_2, "fall_power": CLEAR_ENERGY[group["when"]]}
+
+
+def test_clocked_and_clear_groups_of_one_output(clear_assigned):
+    assert [(group["related_pin"], group["when"], sorted(key for key in group if key.endswith("_power")))
+            for group in clear_assigned["outputs"]] == [
+        ("CLK",     "",        ["fall_power", "rise_power"]),
+        ("RESET_B", "CLK",     ["fall_power"]),
+        ("RESET_B", "!CLK&D",  ["fall_power"]),
+        ("RESET_B", "!CLK&!D", ["fall_power"]),
+    ]
+
+
+@pytest.mark.parametrize("when", list(CLEAR_ENERGY))
+def test_missing_clear_energy_table_fails(when):
+    arc = clear_arc()
+    del arc["tables"][f"fall_energy@{when}"]
+    with pytest.raises(EnergyError, match=re.escape(f"arc RESET_B to Q has no fall_energy@{when} table")):
+        energy.output_groups([arc])
+
+
+def test_clear_energy_without_its_when_fails():
+    arc = clear_arc()
+    arc["tables"]["fall_energy"] = arc["tables"].pop("fall_energy@CLK")
+    with pytest.raises(EnergyError, match=re.escape("arc RESET_B to Q has no fall_energy@CLK table")):
+        energy.output_groups([arc])

@@ -4,6 +4,7 @@
 
 import pytest
 
+from fortick import cells
 from fortick.characterise import delay, energy, leakage
 from fortick.characterise.context import PF, PJ
 from fortick.spice import Deck, measure_energy, measure_names
@@ -17,8 +18,9 @@ def billed(cell, groups, step, slew, load):
     item = step.event
     if item.toggled:
         output = item.toggled[0]
+        when = cells.billing_arc(cell, item.pin, output).power_when(item.state)
         group = next(entry for entry in groups["outputs"]
-                     if entry["pin"] == output and entry["related_pin"] == item.pin)
+                     if (entry["pin"], entry["related_pin"], entry["when"]) == (output, item.pin, when))
         rises = dict(item.after)[output] == 1
         table = group["rise_power" if rises else "fall_power"]
         assert group["index_1"] == [slew] and group["index_2"] == [load]
@@ -44,10 +46,12 @@ def test_supply_energy_is_the_sum_of_the_groups(flop_context):
     # every event that moves no output, and Q's own point at the same slew and load
     events = energy.characterise(ctx, [SLEW])
     store = {}
-    delay.measure_points(ctx, ctx.cell.arcs[0], [(SLEW, load)], store, "sum")
+    clocked = ctx.cell.arcs[0]
+    delay.measure_points(ctx, clocked, [(SLEW, load)], store, "sum")
     point = store[(SLEW, load)]
-    arc = {"output": "Q", "related_pin": "CLK", "index_1": [SLEW], "index_2": [load],
-           "tables": {"rise_energy": [[point["rise_energy"]]], "fall_energy": [[point["fall_energy"]]]}}
+    arc = {"output": "Q", "related_pin": "CLK", "timing_type": clocked.timing_type,
+           "power_whens": list(clocked.power_whens), "index_1": [SLEW], "index_2": [load],
+           "tables": {name: [[point[name]]] for name in delay.energy_keys(clocked)}}
     groups = energy.groups(ctx.cell, [arc], events)
 
     # the same walk in one deck, its supply energy taken over all of it at once

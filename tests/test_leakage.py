@@ -7,8 +7,10 @@ import pytest
 
 from fortick import cells
 from fortick.characterise import leakage
+from fortick.characterise.context import NS
 from fortick.characterise.leakage import (SETTLED, LeakageError, check_nodes, check_outputs, mean_power,
                                           node_levels, operating_points, state_power)
+from fortick.characterise.sequence import Schedule
 
 VDD     = 1.8
 LIMIT   = SETTLED * VDD
@@ -214,3 +216,78 @@ def test_real_operating_point_from_the_other_state_fails(flop_context):
     values = next(iter(ctx.run({"leakage": leakage.leakage_deck(ctx, states, held[::-1])}).values()))
     with pytest.raises(LeakageError, match=r"leakage state !CLK&!D&!Q: \S+ held"):
         operating_points(values, states, held, nodes, ctx.cell.outputs, ctx.vdd)
+
+
+# ------------------------------------------------------------------------------
+# Clear flop sequence
+# ------------------------------------------------------------------------------
+
+CLEAR      = cells.lookup("sky130_fd_sc_hd__dfrtp_1")
+RAMP       = leakage.RAMP_NS * NS
+STEP       = leakage.STEP_NS * NS
+UNREACHED  = {"CLK": 0, "D": 1, "RESET_B": 0, "Q": 1}
+
+
+class Recorder(Schedule):
+    """A schedule that also keeps each call, to walk the cell's state model through them."""
+
+    def __init__(self, vdd, initial):
+        super().__init__(vdd, initial)
+        self.calls = []
+
+    def at(self, mid, ramp_time, **levels):
+        self.calls.append((mid, levels))
+        super().at(mid, ramp_time, **levels)
+
+
+def level_at(source, time):
+    """Level of a PWL source at a time, between its points."""
+    points = source.points
+    for (before, low), (after, high) in zip(points, points[1:]):
+        if before <= time <= after:
+            return low + (high - low) * (time - before) / (after - before)
+    return points[-1][1]
+
+
+def sequenced(state):
+    """The schedule of the clear flop's sequence for a state, its returned time and the model's state."""
+    schedule = Recorder(VDD, {pin: 0 for pin in CLEAR.inputs})
+    last = leakage.SEQUENCES["flop_clear"](schedule, state, RAMP, STEP)
+
+    # RESET_B starts low, so Q starts cleared
+    reached = {pin: 0 for pin in CLEAR.state_pins}
+    for _, levels in sorted(schedule.calls, key=lambda call: call[0]):
+        for pin, level in levels.items():
+            reached = cells.next_state(CLEAR, reached, pin, level)
+    return schedule, last, reached
+
+
+def test_clear_flop_has_twelve_leakage_states():
+    states = CLEAR.leakage_states()
+    assert len(states) == 12
+    assert UNREACHED not in states
+
+
+@pytest.mark.parametrize("state", CLEAR.leakage_states(), ids=cells.when_text)
+def test_clear_sequence_sets_each_state(state):
+    schedule, last, reached = sequenced(state)
+    assert reached == state
+
+    # every ramp is over half a ramp after the returned time, a step before the levels are read
+    settled = last + RAMP / 2
+    assert max(source.points[-1][0] for source in schedule.sources.values()) <= settled * (1 + 1e-12)
+    assert {pin: level_at(source, settled) / VDD for pin, source in schedule.sources.items()} == pytest.approx(
+        {pin: state[pin] for pin in CLEAR.inputs}, rel=0, abs=1e-12)
+
+
+def test_clear_sequence_cannot_hold_q_high_while_cleared():
+    _, _, reached = sequenced(UNREACHED)
+    assert reached == dict(UNREACHED, Q=0)
+
+
+def test_clear_state_deck_holds_one_copy_a_state(clear_context):
+    states = CLEAR.leakage_states()
+    deck = leakage.state_deck(clear_context, states)
+    copies = [line.split()[0] for line in deck.text.splitlines() if line.startswith("x")]
+    assert copies == [f"x{copy}" for copy in range(12)]
+    assert len(deck.measures) == 12 * len(leakage.probed_nodes(clear_context))

@@ -343,6 +343,31 @@ CLK_D_NOT_Q_RISE = [0.0030, 0.0031, 0.0032]
 CLK_D_NOT_Q_FALL = [0.0035, 0.0036, 0.0037]
 
 
+@pytest.mark.parametrize("damage, message", [
+    (lambda arc: arc.__setitem__("related_pin", "D"),        "is not a searched arc of the cell"),
+    (lambda arc: arc.__setitem__("timing_type", "recovery_rising"), "is not a searched arc of the cell"),
+    (lambda arc: arc.__setitem__("pin", "RESET_B"),          "is not a searched arc of the cell"),
+])
+def test_constraint_arc_that_no_search_gives(kit, release, damage, message):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    damage(data["constraints"][0])
+    with pytest.raises(LibertyError, match=message):
+        liberty.library_text(*release, [(flop, data)], ["damaged"])
+
+
+def test_searched_tables_by_arc():
+    clear = cells.lookup("dfrtp_1")
+    arc = {"pin": "RESET_B", "related_pin": "CLK"}
+    assert liberty.searched_tables(clear, dict(arc, timing_type="recovery_rising")) == ["rise_constraint"]
+    assert liberty.searched_tables(clear, dict(arc, timing_type="removal_rising")) == ["rise_constraint"]
+    assert liberty.searched_tables(clear, {"pin": "RESET_B", "related_pin": "RESET_B",
+                                           "timing_type": "min_pulse_width"}) == ["fall_constraint"]
+    assert liberty.searched_tables(clear, {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising"}) \
+        == ["fall_constraint", "rise_constraint"]
+    assert liberty.searched_tables(cells.lookup("dfxtp_4"), dict(arc, timing_type="recovery_rising")) == []
+
+
 def power_group(library, pin, when=None):
     groups = only(only(library, "cell", FLOP), "pin", pin).get_groups("internal_power")
     found = [group for group in groups if when is None or text_of(group, "when") == when]
@@ -600,17 +625,6 @@ def test_no_cells(release):
         liberty.library_text(*release, [], [])
 
 
-def test_smallest_cmax_over_arcs(kit, release):
-    flop = cells.lookup("dfxtp_4")
-    for first, second in ((0.25, 0.19), (0.19, 0.25)):
-        data = cell_data(kit, flop, cmax=first)
-        extra = copy.deepcopy(data["arcs"][0])
-        extra["cmax_pf"] = second
-        data["arcs"].append(extra)
-        parsed = parse_liberty(liberty.library_text(*release, [(flop, data)], []))
-        assert only(only(parsed, "cell", FLOP), "pin", "Q")["max_capacitance"] == pytest.approx(0.19)
-
-
 # ------------------------------------------------------------------------------
 # Sample cut
 # ------------------------------------------------------------------------------
@@ -747,3 +761,192 @@ def test_sample_without_limits(sample_tree, capsys):
     (sample_tree.parent.parent / "signoff" / "sample.limits.toml").write_text("[library]\n")
     assert sample("--check") == 2
     assert "sample.limits.toml" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Clear flop
+# ------------------------------------------------------------------------------
+
+CLEAR_TABLES = {
+    "fall_delay": [[0.24, 0.41], [0.33, 0.52]],
+    "fall_slew":  [[0.02, 0.64], [0.04, 0.69]],
+}
+CLEAR_POWER = {
+    "CLK":     [[0.0121, 0.0154], [0.0133, 0.0167]],
+    "!CLK&D":  [[0.0102, 0.0131], [0.0111, 0.0142]],
+    "!CLK&!D": [[0.0064, 0.0092], [0.0071, 0.0103]],
+}
+RELEASE_SLEWS = [0.01, 0.1, 0.5, 1.5]
+RELEASE = {
+    "recovery_rising": [[0.121, 0.162, 0.233], [0.118, 0.157, 0.225], [0.104, 0.141, 0.211], [0.087, 0.125, 0.196]],
+    "removal_rising":  [[-0.052, -0.094, -0.141], [-0.047, -0.088, -0.136], [-0.031, -0.072, -0.12],
+                        [-0.012, -0.055, -0.103]],
+}
+CLEAR_PULSE_SLEWS = [0.01, 1.5]
+CLEAR_PULSE       = [0.3126, 0.5341]
+
+
+def clear_data(kit, clocked_cmax=0.25, clear_cmax=0.25):
+    """cell_data of dfrtp_1 with the clear arc, its three energy groups and the RESET_B constraints."""
+    clear = cells.lookup(CLEAR)
+    data = cell_data(kit, clear, clocked_cmax)
+    data["arcs"].append({"related_pin": "RESET_B", "output": "Q", "timing_type": "clear",
+                         "timing_sense": "positive_unate", "index_1": SLEWS, "index_2": LOADS,
+                         "tables": copy.deepcopy(CLEAR_TABLES), "cmax_pf": clear_cmax})
+    data["energy_groups"]["outputs"] += [{"pin": "Q", "related_pin": "RESET_B", "when": when, "index_1": SLEWS,
+                                          "index_2": LOADS, "fall_power": copy.deepcopy(values)}
+                                         for when, values in CLEAR_POWER.items()]
+    data["constraints"] += [{"pin": "RESET_B", "related_pin": "CLK", "timing_type": timing_type, "failed": [],
+                             "index_1": RELEASE_SLEWS, "index_2": CONSTRAINT_SLEWS,
+                             "rise_constraint": copy.deepcopy(values)}
+                            for timing_type, values in RELEASE.items()]
+    data["constraints"].append({"pin": "RESET_B", "related_pin": "RESET_B", "timing_type": "min_pulse_width",
+                                "failed": [], "index_1": CLEAR_PULSE_SLEWS, "index_2": None,
+                                "fall_constraint": list(CLEAR_PULSE)})
+    return data
+
+
+@pytest.fixture(scope="module")
+def clear_library(kit, release):
+    clear = cells.lookup(CLEAR)
+    return parse_liberty(liberty.library_text(*release, [(clear, clear_data(kit))], ["clear flop"]))
+
+
+def clear_timings(library, pin, timing_type):
+    found = [group for group in only(only(library, "cell", CLEAR), "pin", pin).get_groups("timing")
+             if text_of(group, "timing_type") == timing_type]
+    assert len(found) == 1
+    return found[0]
+
+
+def table_kinds(group):
+    return [table.group_name for table in group.groups]
+
+
+def test_clear_timing_group_holds_fall_tables_alone(clear_library):
+    timing = clear_timings(clear_library, "Q", "clear")
+    assert text_of(timing, "related_pin") == "RESET_B"
+    assert text_of(timing, "timing_sense") == "positive_unate"
+    assert table_kinds(timing) == ["cell_fall", "fall_transition"]
+    for kind, quantity in (("cell_fall", "fall_delay"), ("fall_transition", "fall_slew")):
+        table = only(timing, kind)
+        assert name_of(table) == "del_1_2_2"
+        assert table.get_array("values").tolist() == CLEAR_TABLES[quantity]
+
+
+def test_clocked_arc_of_the_clear_flop_keeps_both_edges(clear_library):
+    timing = clear_timings(clear_library, "Q", "rising_edge")
+    assert text_of(timing, "related_pin") == "CLK"
+    assert table_kinds(timing) == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+
+
+def test_clear_power_groups_hold_fall_power_alone(clear_library):
+    groups = only(only(clear_library, "cell", CLEAR), "pin", "Q").get_groups("internal_power")
+    clears = [group for group in groups if text_of(group, "related_pin") == "RESET_B"]
+    assert [text_of(group, "when") for group in clears] == list(CLEAR_POWER)
+    for group in clears:
+        assert table_kinds(group) == ["fall_power"]
+        table = only(group, "fall_power")
+        assert name_of(table) == "power_outputs_1"
+        assert table.get_array("values").tolist() == CLEAR_POWER[text_of(group, "when")]
+    clocked = [group for group in groups if text_of(group, "related_pin") == "CLK"]
+    assert [table_kinds(group) for group in clocked] == [["fall_power", "rise_power"]]
+    assert clocked[0].get("when") is None
+
+
+@pytest.mark.parametrize("timing_type", list(RELEASE))
+def test_release_constraints_hold_rise_constraint_alone(clear_library, timing_type):
+    timing = clear_timings(clear_library, "RESET_B", timing_type)
+    assert text_of(timing, "related_pin") == "CLK"
+    assert table_kinds(timing) == ["rise_constraint"]
+    table = only(timing, "rise_constraint")
+    assert name_of(table) == "vio_4_3_1"
+    assert kits.number_list(table["index_1"]) == RELEASE_SLEWS
+    assert kits.number_list(table["index_2"]) == CONSTRAINT_SLEWS
+    assert table.get_array("values").tolist() == RELEASE[timing_type]
+
+
+def test_clear_pulse_width_holds_fall_constraint_alone(clear_library):
+    timing = clear_timings(clear_library, "RESET_B", "min_pulse_width")
+    assert text_of(timing, "related_pin") == "RESET_B"
+    assert table_kinds(timing) == ["fall_constraint"]
+    table = only(timing, "fall_constraint")
+    assert name_of(table) == "constraint_2_0_1"
+    assert table.get("index_2") is None
+    assert table.get_array("values").tolist() == [CLEAR_PULSE]
+
+
+def test_clear_constraint_templates(clear_library):
+    templates = {name_of(group): template_text(group) for group in clear_library.get_groups("lu_table_template")}
+    assert templates["vio_4_3_1"] == {"variable_1": "related_pin_transition",
+                                      "variable_2": "constrained_pin_transition",
+                                      "index_1": [1, 2, 3, 4], "index_2": [1, 2, 3]}
+    assert templates["constraint_2_0_1"] == {"variable_1": "related_pin_transition", "index_1": [1, 2]}
+
+
+@pytest.mark.parametrize("position, timing_type", [(0, "setup_rising"), (3, "recovery_rising"),
+                                                   (4, "removal_rising"), (5, "min_pulse_width")])
+def test_constraint_without_tables_is_refused(kit, release, position, timing_type):
+    clear = cells.lookup(CLEAR)
+    data = clear_data(kit)
+    arc = data["constraints"][position]
+    assert arc["timing_type"] == timing_type
+    arc.pop("rise_constraint", None)
+    arc.pop("fall_constraint", None)
+    with pytest.raises(LibertyError, match=f"{arc['pin']} has neither rise_constraint nor fall_constraint"):
+        liberty.library_text(*release, [(clear, data)], ["damaged"])
+
+
+@pytest.mark.parametrize("position, extra, kept", [(3, "fall_constraint", "rise_constraint"),
+                                                   (4, "fall_constraint", "rise_constraint"),
+                                                   (5, "rise_constraint", "fall_constraint")])
+def test_constraint_with_a_table_no_search_gives_is_refused(kit, release, position, extra, kept):
+    clear = cells.lookup(CLEAR)
+    data = clear_data(kit)
+    arc = data["constraints"][position]
+    arc[extra] = arc[kept]
+    with pytest.raises(LibertyError, match=f"holds {extra}, which its searches do not give"):
+        liberty.library_text(*release, [(clear, data)], ["damaged"])
+
+
+@pytest.mark.parametrize("when", list(CLEAR_POWER))
+def test_clear_power_group_without_fall_power_is_refused(kit, release, when):
+    clear = cells.lookup(CLEAR)
+    data = clear_data(kit)
+    group = next(item for item in data["energy_groups"]["outputs"] if item["when"] == when)
+    group["rise_power"] = group.pop("fall_power")
+    with pytest.raises(LibertyError, match=re.escape(f"internal_power of Q ({when}): fall_power {BAD_TABLE}")):
+        liberty.library_text(*release, [(clear, data)], [])
+
+
+def test_smallest_cmax_over_arcs(kit, release):
+    clear = cells.lookup(CLEAR)
+    for clocked, cleared in ((0.25, 0.19), (0.19, 0.25)):
+        data = clear_data(kit, clocked, cleared)
+        parsed = parse_liberty(liberty.library_text(*release, [(clear, data)], []))
+        assert only(only(parsed, "cell", CLEAR), "pin", "Q")["max_capacitance"] == pytest.approx(0.19)
+
+
+def without_clear_arc(data):
+    data["arcs"].pop()
+
+
+def with_group_of_d(data):
+    data["energy_groups"]["outputs"][0]["related_pin"] = "D"
+
+
+def with_second_clear_arc(data):
+    data["arcs"].append(copy.deepcopy(data["arcs"][-1]))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (without_clear_arc,     "internal_power of Q related to RESET_B matches 0 arcs, not one"),
+    (with_group_of_d,       "internal_power of Q related to D matches 0 arcs, not one"),
+    (with_second_clear_arc, "internal_power of Q related to RESET_B matches 2 arcs, not one"),
+])
+def test_output_power_group_needs_one_arc_of_its_pin(kit, release, damage, message):
+    clear = cells.lookup(CLEAR)
+    data = clear_data(kit)
+    damage(data)
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        liberty.library_text(*release, [(clear, data)], [])

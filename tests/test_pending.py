@@ -164,3 +164,31 @@ def test_garbled_left_out_line(folder):
     libraries = written(folder, " * Left out: half a line\n")
     (folder / "pending").write_text("plan:sdf  later\n")
     assert main(["pending", "--file", str(folder / "pending"), "--liberty", str(libraries)]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Arcs of the clear flop
+# ------------------------------------------------------------------------------
+
+CLEAR_LEFT_OUT = (" * Left out: sky130_fd_sc_hd__dfrtp_1 min_pulse_width of RESET_B at tt_105C_1v62, 1 searches "
+                  "failed, first clear_clock_low at 0.5 and 0.5 ns: not closed after 24 trials.\n"
+                  " * Left out: sky130_fd_sc_hd__dfrtp_1 recovery_rising of RESET_B at tt_105C_1v62, listed as "
+                  "missing its bound: constraints bench 1.3 of the allowance.\n")
+CLEAR_PULSE    = "arc:dfrtp_1/tt_105C_1v62/min_pulse_width/RESET_B"
+CLOCK_PULSE    = "arc:dfrtp_1/tt_105C_1v62/min_pulse_width/CLK"
+RECOVERY       = "arc:dfrtp_1/tt_105C_1v62/recovery_rising/RESET_B"
+
+
+@pytest.mark.parametrize("listed, missing", [
+    ((CLEAR_PULSE, RECOVERY),  ()),
+    ((CLOCK_PULSE, RECOVERY),  (CLEAR_PULSE,)),
+    ((CLEAR_PULSE,),           (RECOVERY,)),
+    ((),                       (CLEAR_PULSE, RECOVERY)),
+], ids=["both listed", "clock pulse for the clear pulse", "recovery unlisted", "none listed"])
+def test_left_out_clear_arcs_need_their_own_rows(folder, capsys, listed, missing):
+    libraries = written(folder, CLEAR_LEFT_OUT)
+    (folder / "pending").write_text("plan:sdf  later\n" + "".join(f"{key}  bench miss\n" for key in listed))
+    status = main(["pending", "--file", str(folder / "pending"), "--liberty", str(libraries)])
+    out = capsys.readouterr().out
+    assert status == (1 if missing else 0)
+    assert [line.split("no row ")[1].split()[0] for line in out.splitlines() if "no row" in line] == list(missing)

@@ -217,7 +217,7 @@ def cell_points(ctx, families):
         family, _, pair, lookups = case
         seeds = {kind.name: lookups[kind.table] for kind in family.kinds}
         steps = {kind.name: constraints.STEP_NS for kind in family.kinds}
-        return constraints.search_pair(ctx, family, pair, seeds, steps, f"{ctx.cell.short} {family.pin}")
+        return constraints.search_pair(ctx, family, pair, seeds, steps, f"{ctx.cell.short} {family.tag}")
 
     with ThreadPoolExecutor(max_workers=len(cases)) as executor:
         results = list(executor.map(search, cases))

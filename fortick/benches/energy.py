@@ -178,11 +178,13 @@ def power_groups(library, cell):
             tables = {}
             for name in TABLES:
                 found = group.get_groups(name)
-                if len(found) != 1:
+                if len(found) > 1:
                     raise BenchError(f"{what} has {len(found)} {name} tables, not one")
-                tables[name] = read_table(found[0], f"{what} {name}", two_axes=bool(related))
-            if tables["rise_power"].index_1 != tables["fall_power"].index_1 \
-                    or tables["rise_power"].index_2 != tables["fall_power"].index_2:
+                if found:
+                    tables[name] = read_table(found[0], f"{what} {name}", two_axes=bool(related))
+            if not tables:
+                raise BenchError(f"{what} has neither rise_power nor fall_power")
+            if len({(table.index_1, table.index_2) for table in tables.values()}) != 1:
                 raise BenchError(f"{what}: rise_power and fall_power differ in their index")
             groups[key] = tables
     return groups
@@ -211,7 +213,8 @@ class Bill:
 
 
 def bill_of(cell, event):
-    """The table that bills an event, and the input table that holds 0 for it where an output bills it."""
+    """The table that bills an event, and the input table that holds 0 for it where an output
+    bills it and the input has a group in that state, else None."""
     own = Bill(event.pin, "", event.when(cell), f"{event.edge}_power")
     if not event.toggled:
         return own, None
@@ -220,22 +223,51 @@ def bill_of(cell, event):
                          f"{', '.join(event.toggled)}, and the bench bills an edge on one output")
     output = event.toggled[0]
     edge = "rise" if dict(event.after)[output] else "fall"
-    return Bill(output, event.pin, "", f"{edge}_power"), own
+    arc = catalogue.billing_arc(cell, event.pin, output)
+    bill = Bill(output, event.pin, arc.power_when(event.state), f"{edge}_power")
+    grouped = dict(event.state, **{event.pin: 0})
+    if grouped not in catalogue.input_group_states(cell, event.pin):
+        return bill, None
+    return bill, own
+
+
+def expected_tables(cell):
+    """The tables that the catalogue bills, by group key: both edges of every input group and of
+    every state an output group of a clocked arc bills, the timed edges of the others."""
+    wanted = {}
+    for arc in cell.arcs:
+        for when in arc.power_whens:
+            wanted[(arc.output, arc.related, when)] = {f"{edge}_power" for edge in arc.edges}
+    for pin in cell.inputs:
+        others = [name for name in cell.state_pins if name != pin]
+        for state in catalogue.input_group_states(cell, pin):
+            when = catalogue.when_text({name: state[name] for name in others})
+            wanted[(pin, "", when)] = set(TABLES)
+    return wanted
 
 
 def check_billing(cell, groups, where):
-    """Every group that the catalogue bills is present, no other is, and each input table of an
-    edge that moves an output holds 0."""
-    bills = [bill_of(cell, event) for event in catalogue.energy_events(cell)]
-    wanted = {bill.key for bill, _ in bills} | {(arc.output, arc.related, "") for arc in cell.arcs}
-    for pin, related, when in sorted(set(groups) - wanted):
+    """Every group and table that the catalogue bills is present, no other is, every event is
+    billed on one of them, and each input table of an edge that moves an output holds 0."""
+    wanted = expected_tables(cell)
+    for pin, related, when in sorted(set(groups) - set(wanted)):
         raise BenchError(f"{where}: {cell.name} pin {pin} internal_power ({group_name(related, when)}) "
                          "bills no event of the catalogue")
-    for pin, related, when in sorted(wanted - set(groups)):
-        raise BenchError(f"{where}: {cell.name} pin {pin} has no internal_power ({group_name(related, when)})")
+    for key in sorted(wanted):
+        pin, related, when = key
+        if key not in groups:
+            raise BenchError(f"{where}: {cell.name} pin {pin} has no internal_power ({group_name(related, when)})")
+        if set(groups[key]) != wanted[key]:
+            raise BenchError(f"{where}: {cell.name} pin {pin} internal_power ({group_name(related, when)}) holds "
+                             f"{', '.join(sorted(groups[key]))}, where the catalogue bills "
+                             f"{', '.join(sorted(wanted[key]))}")
 
     moved = []
-    for bill, zero in bills:
+    for event in catalogue.energy_events(cell):
+        bill, zero = bill_of(cell, event)
+        if bill.key not in groups or bill.table not in groups[bill.key]:
+            raise BenchError(f"{where}: {cell.name} {event.pin} {event.edge} from {event.state} is billed on "
+                             f"{bill.kind}, which the library lacks")
         if zero is None:
             continue
         table = groups[zero.key][zero.table]
@@ -307,19 +339,23 @@ def output_pairs(table):
 
 
 def output_points(ctx, groups, unit):
-    """Each output group against one copy a deck at slew and load pairs off its grid."""
+    """Each output group against one copy a deck at slew and load pairs off its grid, in every
+    side state of its arc, each against the group that its when condition bills."""
     points = []
     for arc in ctx.cell.arcs:
-        tables = groups[(arc.output, arc.related, "")]
-        pairs = output_pairs(tables["rise_power"])
+        first = groups[(arc.output, arc.related, arc.power_whens[0])]
+        pairs = output_pairs(next(iter(first.values())))
         store = {}
-        delay.measure_points(ctx, arc, pairs, store, "energy")
+        delay.measure_points(ctx, arc, pairs, store, delay.job_tag(arc, "energy"))
         for slew, load in pairs:
-            for edge in EDGES:
-                table = tables[f"{edge}_power"]
-                points.append(energy_point(ctx.cell.short, kind_name(arc.output, edge),
-                                           table.lookup(slew, load) * unit,
-                                           store[(slew, load)][f"{edge}_energy"] * PJ, slew, load))
+            for side, measured in zip(arc.side_states, store[(slew, load)]["sides"]):
+                when = arc.power_when(side)
+                state = f" at {catalogue.when_text(side)}" if len(arc.side_states) > 1 else ""
+                for edge in arc.edges:
+                    table = groups[(arc.output, arc.related, when)][f"{edge}_power"]
+                    points.append(energy_point(ctx.cell.short, kind_name(arc.output, edge, when) + state,
+                                               table.lookup(slew, load) * unit,
+                                               measured[f"{edge}_energy"] * PJ, slew, load))
     return points
 
 
@@ -352,10 +388,10 @@ def input_points(ctx, groups, unit, where):
 
 def covered(cell, groups, points, moved, where):
     """Every table of every group is compared at some point or is an input table held at 0."""
-    seen = {point.item for point in points if point.cell == cell.short}
+    seen = {point.item.split(" at ")[0] for point in points if point.cell == cell.short}
     held = {zero.kind for zero, _ in moved}
-    for (pin, related, when) in groups:
-        for edge in EDGES:
+    for (pin, related, when), tables in groups.items():
+        for edge in (edge for edge in EDGES if f"{edge}_power" in tables):
             kind = kind_name(pin, edge, when)
             if kind not in seen and kind not in held:
                 raise BenchError(f"{where}: {cell.name} {kind} was compared at no point")
@@ -405,11 +441,11 @@ def print_points(points, stream):
           f"Output groups are looked up bilinearly in input slew and load, input groups linearly in slew, "
           f"and the allowance is the error over the larger of {ENERGY_PCT:g}% of the direct value and "
           f"{ENERGY_FLOOR / FEMTOJOULE:g} fJ.", file=stream)
-    print(f"{'cell':<10} {'kind':<16} {'slew (ns)':>9} {'load (fF)':>9} {'Liberty (fJ)':>12} "
+    print(f"{'cell':<10} {'kind':<26} {'slew (ns)':>9} {'load (fF)':>9} {'Liberty (fJ)':>12} "
           f"{'direct (fJ)':>11} {'error (fJ)':>10} {'error (%)':>9} {'allowance':>9}", file=stream)
     for point in points:
         load = "-" if point.load is None else f"{point.load * PF / FEMTOFARAD:.4f}"
-        print(f"{point.cell:<10} {point.item:<16} {point.slew:>9.4f} {load:>9} "
+        print(f"{point.cell:<10} {point.item:<26} {point.slew:>9.4f} {load:>9} "
               f"{point.liberty / FEMTOJOULE:>12.3f} {point.bench / FEMTOJOULE:>11.3f} "
               f"{point.error / FEMTOJOULE:>+10.3f} {percent(point):>9} {point.allowance:>9.3f}", file=stream)
 
@@ -422,10 +458,10 @@ def percent(point):
 
 def print_kinds(points, stream):
     print("\nWorst error of each transition kind and when state, closest to its bound first.", file=stream)
-    print(f"{'kind':<16} {'points':>6} {'error (fJ)':>10} {'error (%)':>9} {'allowance':>9}", file=stream)
+    print(f"{'kind':<26} {'points':>6} {'error (fJ)':>10} {'error (%)':>9} {'allowance':>9}", file=stream)
     for row in summaries(points):
         share = "-" if row.error_share == float("inf") else f"{100.0 * row.error_share:.2f}"
-        print(f"{row.kind:<16} {row.points:>6} {row.error / FEMTOJOULE:>10.3f} {share:>9} "
+        print(f"{row.kind:<26} {row.points:>6} {row.error / FEMTOJOULE:>10.3f} {share:>9} "
               f"{row.worst.allowance:>9.3f}", file=stream)
 
 
@@ -435,7 +471,7 @@ def print_moved(moved, stream):
     print("\nEdges that move an output are billed on the output's group, and their input tables "
           "hold 0.", file=stream)
     for cell, zero, bill in moved:
-        print(f"{cell.short:<10} {zero.kind:<16} billed on {bill.kind}", file=stream)
+        print(f"{cell.short:<10} {zero.kind:<26} billed on {bill.kind}", file=stream)
 
 
 # ------------------------------------------------------------------------------

@@ -29,7 +29,17 @@ def flop_plans(cell):
     }
 
 
-PLANS = {"flop": flop_plans}
+def clear_flop_plans(cell):
+    """As the flop with the clear released, and RESET_B toggling with Q already low."""
+    released = [("RESET_B", 1)]
+    return {
+        "CLK":     {"initial": {"CLK": 0, "D": 0, "RESET_B": 0}, "prepare": released + [("CLK", 1), ("CLK", 0)]},
+        "D":       {"initial": {"CLK": 0, "D": 0, "RESET_B": 0}, "prepare": released + [("CLK", 1), (None, None)]},
+        "RESET_B": {"initial": {"CLK": 0, "D": 0, "RESET_B": 0}, "prepare": [(None, None)]},
+    }
+
+
+PLANS = {"flop": flop_plans, "flop_clear": clear_flop_plans}
 
 
 def middle_slew(conventions):

@@ -4,7 +4,7 @@
 
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from fortick.characterise import delay, grid
 from fortick.characterise.context import NS, PF
@@ -23,8 +23,12 @@ EXPECTED_ITERATIONS  = 10
 REACH_NS             = 0.6
 FIRST_STEP_NS        = 0.05
 STEP_NS              = 0.01
+TRIAL_STEP_SHARE     = 0.14
 STEP_PER_SLEW        = 0.2
 CLAMP_SHARE          = 0.45
+GUARD_SHARE          = 0.1
+GUARD_WIDTHS         = 10
+MODEL_PUSH_OUT       = 0.01
 WINDOW_DOUBLINGS     = delay.WINDOW_DOUBLINGS
 
 
@@ -38,8 +42,10 @@ class Kind:
 
     value is the level that Q must capture or keep. A toggling trial starts Q at the other
     level, a still trial starts it at value. moved names what the offset moves: the data edge
-    before the clock (setup), the data edge after it (hold), or the width of a high or low
-    clock pulse (high, low).
+    before the clock (setup), the data edge after it (hold), the width of a high or low clock
+    pulse (high, low), the release of the clear before the clock (recovery) or after it
+    (removal), or the width of a low pulse on the clear (clear). side holds the levels of
+    other pins, and against names the wide-margin copy that a toggling trial is timed against.
     """
 
     name:        str
@@ -48,6 +54,8 @@ class Kind:
     form:        str
     value:       int
     moved:       str
+    side:        tuple = ()
+    against:     str = ""
 
     @property
     def start(self):
@@ -56,6 +64,10 @@ class Kind:
     @property
     def table(self):
         return (self.timing_type, self.constraint)
+
+    @property
+    def reference(self):
+        return self.against or f"reference_{self.value}"
 
 
 FLOP_DATA = (
@@ -74,24 +86,53 @@ FLOP_CLOCK = (
     Kind("low_capture_0",  "min_pulse_width", "fall_constraint", "toggle", 0, "low"),
 )
 
+# Recovery captures a 1 on the edge after the release; removal keeps the cleared 0 through it
+CLEAR_RELEASE = (
+    Kind("recovery_rise", "recovery_rising", "rise_constraint", "toggle", 1, "recovery"),
+    Kind("removal_rise",  "removal_rising",  "rise_constraint", "still",  0, "removal"),
+)
+
+# A low pulse on the clear must pull Q low and hold it there, with the clock high, where the
+# master holds the captured 1, and with the clock low and D high, where the master follows D
+CLEAR_PULSE = (
+    Kind("clear_clock_high", "min_pulse_width", "fall_constraint", "toggle", 0, "clear",
+         (("CLK", 1), ("D", 1)), "clear_reference_high"),
+    Kind("clear_clock_low",  "min_pulse_width", "fall_constraint", "toggle", 0, "clear",
+         (("CLK", 0), ("D", 1)), "clear_reference_low"),
+)
+
 # Copies that capture with a wide margin, whose delays the push-out is taken against
 REFERENCES = (
     Kind("reference_1", "", "", "toggle", 1, "reference"),
     Kind("reference_0", "", "", "toggle", 0, "reference"),
 )
 
+# Copies that the clear pulls low and holds low, in each side state of the clear pulse
+CLEAR_REFERENCES = (
+    Kind("clear_reference_high", "", "", "toggle", 0, "clear_reference", (("CLK", 1), ("D", 1))),
+    Kind("clear_reference_low",  "", "", "toggle", 0, "clear_reference", (("CLK", 0), ("D", 1))),
+)
+
 # Where a search starts on the first slew pair of a table, before any neighbour is known
-FIRST_SEEDS_NS = {"setup": 0.1, "hold": 0.0, "high": 0.0, "low": 0.0}
+FIRST_SEEDS_NS = {"setup": 0.1, "hold": 0.0, "high": 0.0, "low": 0.0, "recovery": 0.1, "removal": 0.0,
+                  "clear": 0.0}
 
 
 @dataclass(frozen=True)
 class Family:
-    """The searches of one constrained pin, run in lockstep at each slew pair."""
+    """The searches of one constrained pin, run in lockstep at each slew pair, with other
+    inputs of the cell held at the levels of held."""
 
-    pin:     str
-    related: str
-    kinds:   tuple
-    pulse:   bool = False
+    pin:        str
+    related:    str
+    kinds:      tuple
+    pulse:      bool = False
+    held:       tuple = ()
+    references: tuple = REFERENCES
+
+    @property
+    def tag(self):
+        return f"{self.pin} {'pulse width' if self.pulse else 'constraints'}"
 
     @property
     def tables(self):
@@ -102,8 +143,16 @@ class Family:
         return found
 
 
+RELEASED = (("RESET_B", 1),)
+
 FAMILIES = {
     "flop": (Family("D", "CLK", FLOP_DATA), Family("CLK", "CLK", FLOP_CLOCK, pulse=True)),
+    "flop_clear": (
+        Family("D",       "CLK",     FLOP_DATA,     held=RELEASED),
+        Family("RESET_B", "CLK",     CLEAR_RELEASE, held=RELEASED),
+        Family("CLK",     "CLK",     FLOP_CLOCK,    pulse=True, held=RELEASED),
+        Family("RESET_B", "RESET_B", CLEAR_PULSE,   pulse=True, references=CLEAR_REFERENCES),
+    ),
 }
 
 
@@ -165,7 +214,7 @@ def judge(kind, values, copy, reference, vdd, where):
                                f"{most:.4g} s to 90%, not after the clock")
     if back is not None:
         return Outcome(False, None, f"Q moved back past 90% at {back / NS:.4f} ns")
-    share = push_out((half, most), reference[kind.value])
+    share = push_out((half, most), reference[kind.reference])
     return Outcome(share <= PUSH_OUT, share - PUSH_OUT, f"push-out {100 * share:.2f}%")
 
 
@@ -255,21 +304,25 @@ class Search:
 
         The push-out of a flop grows without bound as the offset nears the point where the
         capture fails, so a secant on its inverse, a hyperbola in the push-out, closes in far
-        fewer trials than one on the push-out itself. A bracket that did not halve over the
-        last two trials takes the middle, and a
-        secant trial aims CLAMP_SHARE of the resolution past the root, away from the end that
-        the last trial moved, so that the next trial can close the bracket from the other side.
-        A still trial's excursion jumps from near zero to the far rail, so its search bisects.
+        fewer trials than one on the push-out itself. A root outside the bracket, or a bracket
+        that did not halve over the last two trials, takes the middle. While the bracket is
+        wider than GUARD_WIDTHS resolutions, a trial keeps GUARD_SHARE of it from either end,
+        so that a root that lands beside a trial still narrows the bracket. A secant trial
+        aims CLAMP_SHARE of the resolution past the root, away from the end that the last
+        trial moved, so that the next trial can close the bracket from the other side. A still
+        trial's excursion jumps from near zero to the far rail, so its search bisects.
         """
         width = passing - fail
         middle = fail + width / 2
         self.brackets.append((fail, passing))
         candidate = middle
-        points = self.model_points(fail, passing)
+        points = self.model_points()
         if points is not None:
             (x1, p1), (x2, p2) = points
             asymptote = (p1 * x1 - p2 * x2) / (p1 - p2)
-            candidate = asymptote + p1 * (x1 - asymptote) / PUSH_OUT
+            root = asymptote + p1 * (x1 - asymptote) / PUSH_OUT
+            if fail < root < passing:
+                candidate = root
         if len(self.brackets) >= 3:
             earlier = self.brackets[-3]
             if width > (earlier[1] - earlier[0]) / 2:
@@ -277,22 +330,24 @@ class Search:
         margin = min(CLAMP_SHARE * RESOLUTION_NS, width / 2)
         if candidate != middle:
             candidate += -margin if self.trials[-1][1].passed else margin
-        return min(max(candidate, fail + margin), passing - margin)
+        guard = max(margin, GUARD_SHARE * width) if width > GUARD_WIDTHS * RESOLUTION_NS else margin
+        return min(max(candidate, fail + guard), passing - guard)
 
-    def model_points(self, fail, passing):
+    def model_points(self):
         """The two (offset, push-out) points whose push-outs lie nearest the limit, or None.
 
         Near the boundary the push-out of either side follows the hyperbola closely, while a
-        passing trial far out, whose push-out is almost nil, says little about where it bends.
+        push-out below MODEL_PUSH_OUT is mostly the noise of the step and says little about
+        where the curve bends.
         """
         if self.kind.form != "toggle":
             return None
         found = sorted((abs(outcome.score), offset, outcome.score + PUSH_OUT) for offset, outcome in self.trials
-                       if outcome.score is not None)
+                       if outcome.score is not None and outcome.score + PUSH_OUT >= MODEL_PUSH_OUT)
         if len(found) < 2:
             return None
         (_, x1, p1), (_, x2, p2) = found[:2]
-        if p1 == p2 or min(p1, p2) <= 0:
+        if p1 == p2:
             return None
         return (x1, p1), (x2, p2)
 
@@ -311,13 +366,15 @@ class Frame:
 
     The prepare edge stores the starting value, and the clock falls again at fall. The data
     takes its captured value at data_set, every searched edge lies within reach of the
-    measured edge, and the deck stops a phase after it.
+    measured edge, and the deck stops a phase after it at the least. The edges that only set
+    the state before the searched ones take the fast ramp of the smallest index slew.
     """
 
     clock_slew: float
     data_slew:  float
     clock_ramp: float
     data_ramp:  float
+    fast_ramp:  float
     phase:      float
     reach:      float
     prepare:    float
@@ -328,61 +385,88 @@ class Frame:
 
 
 def frame(ctx, clock_slew, data_slew, phase, pulse=False):
-    """The earliest searched edge comes after the prepare pulse's fall and a full data ramp
-    after data_set, so that a hold copy's data pulse is never narrower than its ramp. A pulse
-    deck runs on for a phase after the latest fall that a high pulse may take."""
+    """The earliest searched edge comes after the prepare pulse's fall, after a low pulse's
+    widest start, and a full ramp after data_set, and the measured edge a full ramp after the
+    fall, so that no pulse is narrower than its ramps.
+    A pulse deck runs on for a phase after the latest end that a pulse may take."""
     clock_ramp, data_ramp = ctx.ramp_time(clock_slew), ctx.ramp_time(data_slew)
+    fast = ctx.ramp_time(SLEWS_NS[0])
     reach = REACH_NS * NS + (clock_ramp + data_ramp) / 2
-    prepare = delay.FIRST_EDGE_NS * NS + clock_ramp
-    fall = prepare + max(phase / 2, clock_ramp)
-    data_set = prepare + phase / 4 + data_ramp / 2
-    earliest = max(fall + (clock_ramp + data_ramp) / 2, data_set + data_ramp)
-    edge = earliest + reach
+    prepare = delay.FIRST_EDGE_NS * NS + fast
+    fall = prepare + max(phase / 2, fast)
+    data_set = prepare + phase / 4 + fast / 2
+    earliest = max(fall + (fast + data_ramp) / 2, data_set + max(fast, data_ramp), prepare + max(fast, clock_ramp))
+    edge = max(earliest + reach, fall + max(fast, clock_ramp))
     stop = edge + phase + (reach + clock_ramp if pulse else 0.0)
-    return Frame(clock_slew, data_slew, clock_ramp, data_ramp, phase, reach, prepare, fall, data_set, edge, stop)
+    return Frame(clock_slew, data_slew, clock_ramp, data_ramp, fast, phase, reach, prepare, fall, data_set,
+                 edge, stop)
 
 
 def bounds(kind, times):
     """Least and greatest offset in ns that a search may try."""
     reach = times.reach / NS
-    if kind.moved in ("high", "low"):
+    if kind.moved in ("high", "low", "clear"):
         return times.clock_ramp / NS, reach
     return -reach, reach
 
 
 def copy_lines(ctx, family, copy, kind, offset, times):
-    """Sources, instance and load of one copy, with offset in ns."""
-    clock, data = ("CLK", "D") if family.pulse else (family.related, family.pin)
-    clock_ramp, data_ramp = times.clock_ramp, times.data_ramp
+    """Sources, instance and load of one copy, with offset in ns; returns the lines, the related
+    net and edge that time the copy, and its output net."""
+    clock, data = "CLK", "D"
+    clock_ramp, data_ramp, fast = times.clock_ramp, times.data_ramp, times.fast_ramp
     shift = offset * NS
-    schedule = Schedule(ctx.vdd, {clock: 0, data: kind.start}, suffix=f"_{copy}")
-    schedule.at(times.prepare, clock_ramp, **{clock: 1})
+    initial = {pin: level for pin, level in family.held}
+    initial.update({clock: 0, data: kind.start})
+    if kind.moved in ("clear", "clear_reference"):
+        initial.update({data: 1, "RESET_B": 1})
+    if kind.moved in ("recovery", "removal"):
+        # The asserted clear already holds Q low, and a copy that starts from the operating
+        # point of these levels sees the settled cell: a clock pulse or a data edge while the
+        # clear is low leaves a node that settles over nanoseconds and moves removal by 40 ps
+        initial.update({data: 1, "RESET_B": 0})
+    schedule = Schedule(ctx.vdd, initial, suffix=f"_{copy}")
+    related = (schedule.net(clock), "rise")
+    if kind.moved not in ("recovery", "removal"):
+        schedule.at(times.prepare, fast, **{clock: 1})
 
     if kind.moved == "low":
-        schedule.at(times.data_set, data_ramp, **{data: kind.value})
+        schedule.at(times.data_set, fast, **{data: kind.value})
         schedule.at(times.edge - shift, clock_ramp, **{clock: 0})
         schedule.at(times.edge, clock_ramp, **{clock: 1})
+    elif kind.moved in ("clear", "clear_reference"):
+        side = dict(kind.side)
+        schedule.at(times.fall, fast, **{clock: side[clock]})
+        schedule.at(times.edge, clock_ramp, RESET_B=0)
+        if kind.moved == "clear":
+            schedule.at(times.edge + shift, clock_ramp, RESET_B=1)
+        related = (schedule.net("RESET_B"), "fall")
     else:
-        schedule.at(times.fall, clock_ramp, **{clock: 0})
+        if kind.moved not in ("recovery", "removal"):
+            schedule.at(times.fall, fast, **{clock: 0})
         if kind.moved == "setup":
             schedule.at(times.edge - shift, data_ramp, **{data: kind.value})
-        else:
-            schedule.at(times.data_set, data_ramp, **{data: kind.value})
+        elif kind.moved not in ("recovery", "removal"):
+            schedule.at(times.data_set, fast, **{data: kind.value})
+        if kind.moved == "recovery":
+            schedule.at(times.edge - shift, data_ramp, RESET_B=1)
         schedule.at(times.edge, clock_ramp, **{clock: 1})
         if kind.moved == "hold":
             schedule.at(times.edge + shift, data_ramp, **{data: 1 - kind.value})
+        if kind.moved == "removal":
+            schedule.at(times.edge + shift, data_ramp, RESET_B=1)
         if kind.moved == "high":
             schedule.at(times.edge + shift, clock_ramp, **{clock: 0})
 
     nets = ctx.supply_nets()
-    nets.update({clock: schedule.net(clock), data: schedule.net(data)})
+    nets.update({pin: schedule.net(pin) for pin in initial})
     output = f"q_{copy}"
     nets.update({pin: output for pin in ctx.cell.outputs})
     lines = schedule.lines() + [ctx.instance(copy, nets), f"cl_{copy} {output} 0 {LOAD_PF * PF:.6g}"]
-    return lines, schedule.net(clock), output
+    return lines, related, output
 
 
-def copy_measures(ctx, copy, kind, clock_net, output, times):
+def copy_measures(ctx, copy, kind, related, output, times):
     """Delays to 50% and 90% and the first move back, or the furthest excursion of a still copy.
 
     A reference copy also gives its 20 to 80% output edge, which sets the step of the trials.
@@ -393,17 +477,18 @@ def copy_measures(ctx, copy, kind, clock_net, output, times):
         extreme = "max" if kind.value == 0 else "min"
         return [f".meas tran peak_{copy} {extreme} v({output}) "
                 f"from={spice_number(times.edge - times.clock_ramp / 2)} to={spice_number(times.stop)}"]
+    related_net, related_edge = related
     edge = "rise" if kind.value else "fall"
     back = "fall" if kind.value else "rise"
     half = ctx.level(c.output_threshold_pct_rise if kind.value else c.output_threshold_pct_fall)
     most = ctx.vdd * (CROSSING_SHARE if kind.value else 1 - CROSSING_SHARE)
-    start = ctx.level(c.input_threshold_pct_rise)
+    start = ctx.level(getattr(c, f"input_threshold_pct_{related_edge}"))
     measures = [
-        measure_delay(f"half_{copy}", clock_net, "rise", output, edge, after, start, half),
-        measure_delay(f"most_{copy}", clock_net, "rise", output, edge, after, start, most),
+        measure_delay(f"half_{copy}", related_net, related_edge, output, edge, after, start, half),
+        measure_delay(f"most_{copy}", related_net, related_edge, output, edge, after, start, most),
         f".meas tran back_{copy} when v({output})={spice_number(most)} {back}=1 td={spice_number(after)}",
     ]
-    if kind.moved == "reference":
+    if kind.moved in ("reference", "clear_reference"):
         low = ctx.level(c.slew_lower_threshold_pct_rise if kind.value else c.slew_upper_threshold_pct_fall)
         high = ctx.level(c.slew_upper_threshold_pct_rise if kind.value else c.slew_lower_threshold_pct_fall)
         measures.append(measure_delay(f"edge_{copy}", output, edge, output, edge, after, low, high))
@@ -411,46 +496,64 @@ def copy_measures(ctx, copy, kind, clock_net, output, times):
 
 
 def copy_tag(copy, kind):
-    return f"ref{kind.value}" if kind.moved == "reference" else str(copy)
+    """Measure suffix of a copy; ngspice runs a measure's name into its value past 20
+    characters, so a wide-margin copy takes a short tag."""
+    if kind.moved in ("reference", "clear_reference"):
+        return "ref" + kind.name.split("_")[-1]
+    return str(copy)
+
+
+def deck_stop(times, trials):
+    """The frame's stop, or a phase after the end of the latest edge that a hold or removal copy
+    moves after the clock, where that comes later.
+
+    A slow data or clear ramp that starts before the clock can end well after it, and what it
+    does to Q shows only then, so a deck that stopped a phase after the clock would pass a
+    trial that fails.
+    """
+    latest = [times.edge + offset * NS + times.data_ramp / 2 + times.phase
+              for kind, offset in trials if kind.moved in ("hold", "removal")]
+    return max([times.stop] + latest)
 
 
 def lockstep_deck(ctx, family, times, trials, max_step):
     """One copy of the cell for each (kind, offset) trial, all at one slew pair."""
+    times = replace(times, stop=deck_stop(times, trials))
     body, measures, may_fail = [], [], []
     for copy, (kind, offset) in enumerate(trials):
         tag = copy_tag(copy, kind)
-        lines, clock_net, output = copy_lines(ctx, family, tag, kind, offset, times)
+        lines, related, output = copy_lines(ctx, family, tag, kind, offset, times)
         body += lines
-        measures += copy_measures(ctx, tag, kind, clock_net, output, times)
+        measures += copy_measures(ctx, tag, kind, related, output, times)
         if kind.form == "toggle":
             may_fail += [f"half_{tag}", f"most_{tag}", f"back_{tag}"]
-        if kind.moved == "reference":
+        if kind.moved in ("reference", "clear_reference"):
             may_fail.append(f"edge_{tag}")
-    searched = sum(kind.moved != "reference" for kind, _ in trials)
+    searched = sum(kind.moved not in ("reference", "clear_reference") for kind, _ in trials)
     what = f"{searched} searches" if searched else "wide-margin references"
     title = (f"{family.pin} against {family.related}, {what}, related slew {times.clock_slew:g} ns, "
              f"constrained slew {times.data_slew:g} ns")
     return ctx.deck("constraint", title, body, measures, times.stop, max_step, may_fail)
 
 
-def read_reference(values, times, where):
-    """50% and 90% delays of the wide-margin copies by captured value, and their fastest edge in ns."""
+def read_reference(values, family, times, where):
+    """50% and 90% delays of the wide-margin copies by name, and their fastest edge in ns."""
     reference, edges = {}, []
-    for value in (1, 0):
-        tag = f"ref{value}"
+    for kind in family.references:
+        tag = copy_tag(None, kind)
         if any(f"{name}_{tag}" not in values for name in ("half", "most", "edge")) or f"back_{tag}" in values:
-            raise WindowTooShort(f"{where}: the reference copy capturing {value} did not settle within a "
+            raise WindowTooShort(f"{where}: the wide-margin copy {tag} did not settle within a "
                                  f"phase of {times.phase / NS:.4g} ns")
         half, most = finite_value(values, f"half_{tag}", where), finite_value(values, f"most_{tag}", where)
         edge = finite_value(values, f"edge_{tag}", where)
         if not 0 < half < most or edge <= 0:
-            raise MeasurementError(f"{where}: reference delays of {half:.4g} s to 50% and {most:.4g} s to "
+            raise MeasurementError(f"{where}: {tag} delays of {half:.4g} s to 50% and {most:.4g} s to "
                                    f"90% and an edge of {edge:.4g} s are out of order")
         if delay.WINDOW_FACTOR * most > times.phase:
-            raise WindowTooShort(f"{where}: the reference capturing {value} needs a phase of "
+            raise WindowTooShort(f"{where}: the wide-margin copy {tag} needs a phase of "
                                  f"{delay.WINDOW_FACTOR * most / NS:.4g} ns, longer than "
                                  f"{times.phase / NS:.4g} ns")
-        reference[value] = (half, most)
+        reference[kind.name] = (half, most)
         edges.append(edge / NS)
     return reference, min(edges)
 
@@ -485,15 +588,17 @@ def outranked(searches):
 
 
 def trial_step(output_edge_ns):
-    """A share of the output's 20 to 80% edge.
+    """TRIAL_STEP_SHARE of the output's 20 to 80% edge.
 
     The clock and data ramps are straight lines between breakpoints, so unlike the delay
-    points the input slew sets no step here. In a comparison at the pair of 0.5 ns and 10 ps
-    at tt_025C_1v80, run from a script outside the repository while the searches were built,
-    a step of a tenth of the 10 ps slew and one of STEP_SHARE of the output edge gave the same
-    six results to 0.01 ps.
+    points the input slew sets no step here. A trial is judged against a reference copy run at
+    the same step, so much of the step's error in the crossing times cancels. At four slew
+    pairs of the D searches of dfxtp_4 at tt_025C_1v80, run from a script outside the
+    repository with the same seeds, a share of 0.14 moved each setup and hold result by at
+    most 0.16 ps from a share of 0.07 and took 58% of its job CPU, while 0.25 moved them by up
+    to 0.51 ps.
     """
-    return delay.STEP_SHARE * output_edge_ns * NS
+    return TRIAL_STEP_SHARE * output_edge_ns * NS
 
 
 def trial_phase(ctx, clock_slew, reference):
@@ -504,32 +609,44 @@ def trial_phase(ctx, clock_slew, reference):
     return max(delay.WINDOW_FACTOR * slowest + ramp / 2, ramp)
 
 
-def references(ctx, family, pair, tag):
-    """Reference delays and output edge of a pair, doubling the phase until they settle."""
-    doublings = 0
+def references(ctx, family, pair, tag, edge_ns=None):
+    """Reference delays and output edge of a pair, doubling the phase until they settle.
+
+    The step follows edge_ns, the fastest output edge that the family has measured so far at
+    its one load, or a low line before any. Where the pair's own edge turns out faster than
+    that, the job runs again once with the step that the edge sets.
+    """
+    doublings, rerun = 0, 0
+    step = trial_step(edge_ns if edge_ns else delay.LOW_EDGE_NS + delay.LOW_EDGE_NS_PF * LOAD_PF)
     while True:
         phase = delay.window_s(ctx, pair[0], LOAD_PF) * 2 ** doublings
         times = frame(ctx, pair[0], pair[1], phase, family.pulse)
-        name = pair_name(tag, pair, doublings, 0)
-        first_step = trial_step(delay.LOW_EDGE_NS + delay.LOW_EDGE_NS_PF * LOAD_PF)
-        deck = lockstep_deck(ctx, family, times, [(kind, 0.0) for kind in REFERENCES], first_step)
+        name = pair_name(tag, pair, doublings, 0) + (f"-s{rerun}" if rerun else "")
+        deck = lockstep_deck(ctx, family, times, [(kind, 0.0) for kind in family.references], step)
         values = ctx.run({name: deck}, item=tag, attempts={name: doublings})[name]
         try:
-            reference, edge = read_reference(values, times, f"{ctx.runs / name}")
-            return doublings, reference, edge
+            reference, edge = read_reference(values, family, times, f"{ctx.runs / name}")
         except WindowTooShort as error:
             if doublings == WINDOW_DOUBLINGS:
                 raise MeasurementError(f"{error}; still short after {WINDOW_DOUBLINGS} doublings") from error
             doublings += 1
+            continue
+        if step > trial_step(edge) * (1 + 1e-9):
+            if rerun == delay.STEP_RERUNS:
+                raise MeasurementError(f"{ctx.runs / name}: the reference step is still over the share of its "
+                                       f"{edge * 1000:.4g} ps edge after {rerun} reruns")
+            step, rerun = trial_step(edge), rerun + 1
+            continue
+        return doublings, reference, edge
 
 
-def search_pair(ctx, family, pair, seeds, steps, tag):
+def search_pair(ctx, family, pair, seeds, steps, tag, edge_ns=None):
     """Every search of a family at one (related, constrained) slew pair, one job an iteration.
 
-    A first job of two wide-margin copies gives the reference delays and the output edge that
+    A first job of the wide-margin copies gives the reference delays and the output edge that
     sets the step of every trial.
     """
-    doublings, reference, edge = references(ctx, family, pair, tag)
+    doublings, reference, edge = references(ctx, family, pair, tag, edge_ns)
     times = frame(ctx, pair[0], pair[1], trial_phase(ctx, pair[0], reference), family.pulse)
     searches = []
     for kind in family.kinds:
@@ -555,9 +672,9 @@ def search_pair(ctx, family, pair, seeds, steps, tag):
         "iterations": iteration,
         "window_doublings": doublings,
         "max_step_ps": round(max_step / NS * 1000, 4),
+        "edge_ns": round(edge, 6),
         "phase_ns": round(times.phase / NS, 4),
-        "reference_ns": {str(value): [round(item / NS, 6) for item in delays]
-                         for value, delays in reference.items()},
+        "reference_ns": {name: [round(item / NS, 6) for item in delays] for name, delays in reference.items()},
         "searches": {search.kind.name: {"result": search.result, "floored": search.floored,
                                         "bounded_by": search.bounded,
                                         "failure": search.failure, "trials": len(search.trials),
@@ -637,9 +754,11 @@ def measure_pairs(ctx, family, pairs, store, tag):
         else:
             wave = [pair for pair in pending if adjacent(pair, list(store), axes)] or pending
 
+        edges = [found["edge_ns"] for found in store.values()]
+
         def one(pair):
             seeds, steps = seeds_from(family, store, pair)
-            return pair, search_pair(ctx, family, pair, seeds, steps, tag)
+            return pair, search_pair(ctx, family, pair, seeds, steps, tag, min(edges, default=None))
 
         with ThreadPoolExecutor(max_workers=len(wave)) as executor:
             for pair, found in executor.map(one, wave):
@@ -774,17 +893,31 @@ def table_breakpoints(index_1, index_2, misses, added):
     return chosen[0], chosen[1]
 
 
-def characterise_family(ctx, family, slews=SLEWS_NS):
-    """Tables of one family over the grid, with centre checks and added breakpoints."""
-    tag = "pulse width" if family.pulse else "constraints"
+def spent(family, added):
+    """True once every axis holds all the points that refinement may add."""
+    return added[1] >= grid.ADDED_PER_AXIS and (family.pulse or added[2] >= grid.ADDED_PER_AXIS)
+
+
+def characterise_family(ctx, family, slews=SLEWS_NS, spent_centres=True):
+    """Tables of one family over the grid, with centre checks and added breakpoints.
+
+    Once every added point is spent, the centre searches can only report the misses that
+    remain, and spent_centres False skips them; the tables are the same either way.
+    """
+    tag = family.tag
     store = {}
     index_1, index_2 = list(slews), (None if family.pulse else list(slews))
     added = {1: 0, 2: 0}
     rounds = []
     while True:
         measure_pairs(ctx, family, pairs_of(family, index_1, index_2), store, tag)
-        measure_pairs(ctx, family, centre_pairs(family, index_1, index_2), store, tag)
         tables = {table: table_values(store, table, family, index_1, index_2) for table in family.tables}
+        if spent(family, added) and not spent_centres:
+            rounds.append({"index_1": index_1, "index_2": index_2, "misses": None, "worst_centre": None,
+                           "added_related": [], "added_constrained": [], "centres": "skipped"})
+            misses = None
+            break
+        measure_pairs(ctx, family, centre_pairs(family, index_1, index_2), store, tag)
         misses, worst = centre_misses(store, family, index_1, index_2, tables)
         if family.pulse:
             new_1 = pulse_breakpoints(store, family, tables, index_1, misses, added[1],
@@ -809,7 +942,7 @@ def characterise_family(ctx, family, slews=SLEWS_NS):
                   for line in failures(store, table, family)]
         arc = {"pin": family.pin, "related_pin": family.related, "timing_type": timing_type,
                "index_1": index_1, "index_2": index_2, "failed": failed, "refinement": rounds,
-               "remaining_misses": len(misses)}
+               "remaining_misses": None if misses is None else len(misses)}
         if not failed:
             arc.update(own)
         if family.pulse and not failed:
@@ -825,13 +958,14 @@ def characterise_family(ctx, family, slews=SLEWS_NS):
 def characterise(ctx):
     """Every constraint family of the cell; the families run side by side."""
     chosen = families(ctx.cell)
+    spent_centres = getattr(ctx, "spent_centres", True)
     with ThreadPoolExecutor(max_workers=len(chosen)) as executor:
-        found = list(executor.map(lambda family: characterise_family(ctx, family), chosen))
+        found = list(executor.map(lambda family: characterise_family(ctx, family, spent_centres=spent_centres),
+                                  chosen))
     arcs = [arc for family_arcs, _ in found for arc in family_arcs]
-    pairs = {family.pin if not family.pulse else f"{family.pin} pulse": family_pairs
-             for family, (_, family_pairs) in zip(chosen, found)}
+    pairs = {family.tag: family_pairs for family, (_, family_pairs) in zip(chosen, found)}
     return {"load_pf": LOAD_PF, "push_out": PUSH_OUT, "excursion_share": EXCURSION_SHARE,
-            "resolution_ns": RESOLUTION_NS, "arcs": arcs, "pairs": pairs}
+            "resolution_ns": RESOLUTION_NS, "spent_centres": spent_centres, "arcs": arcs, "pairs": pairs}
 
 
 def pair_counts(family):

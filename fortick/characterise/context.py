@@ -55,6 +55,7 @@ class Context(CellDecks):
     runs: Path
     results: Path
     model_folder: Path = None
+    spent_centres: bool = True
 
     def __post_init__(self):
         require_file(self.netlist, f"netlist of {self.cell.name}")

@@ -10,8 +10,6 @@ from fortick.characterise.sequence import Schedule
 from fortick.spice import measure_delay, measure_energy, measure_find, measure_integral, spice_number
 
 QUANTITIES       = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
-ENERGIES         = ("rise_energy", "fall_energy")
-TABLES           = QUANTITIES + ENERGIES
 CMAX_LOADS_PF    = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
 CMAX_NEAR        = (0.96, 1.0, 1.04)
 CMAX_EXTENSIONS  = 3
@@ -24,6 +22,7 @@ STEP_SHARE       = 0.07
 INPUT_STEP_SHARE = 0.1
 SPAN_PER_RAMP    = 0.25
 STEP_RERUNS      = 2
+RERUN_STEP_SHARE = 0.95
 LOW_PHASE_NS     = 1.0
 FIRST_EDGE_NS    = 0.1
 LOW_EDGE_NS      = 0.01
@@ -32,6 +31,28 @@ LOW_EDGE_NS_PF   = 1.0
 
 class MeasurementError(RuntimeError):
     pass
+
+
+def quantities(arc):
+    """Delay and slew tables of an arc, of the output edges that it times."""
+    return tuple(name for name in QUANTITIES if name.split("_")[0] in arc.edges)
+
+
+def energy_key(edge, when=""):
+    """Name of the energy table of one edge in one when state of the arc's output group."""
+    return f"{edge}_energy" + (f"@{when}" if when else "")
+
+
+def energy_keys(arc):
+    return tuple(energy_key(edge, when) for when in arc.power_whens for edge in arc.edges)
+
+
+def tables_of(arc):
+    return quantities(arc) + energy_keys(arc)
+
+
+def timed_edges(point):
+    return [edge for edge in ("rise", "fall") if f"{edge}_delay" in point]
 
 
 class WindowTooShort(MeasurementError):
@@ -63,7 +84,7 @@ def estimated_span_ns(ctx, store, slew_ns, load_pf):
         return estimated_edge_ns(ctx.ramp_time(slew_ns) / NS, load_pf)
     reference = min(slews)
     point = store[(reference, nearest)]
-    span = max(point["rise_delay"] + point["rise_slew"], point["fall_delay"] + point["fall_slew"])
+    span = max(point[f"{edge}_delay"] + point[f"{edge}_slew"] for edge in timed_edges(point))
     extra = (ctx.ramp_time(slew_ns) - ctx.ramp_time(reference)) / NS
     return span + SPAN_PER_RAMP * extra
 
@@ -77,8 +98,11 @@ def window_s(ctx, slew_ns, load_pf, store=None):
 
 
 def output_edge_ns(ctx, point):
-    """Fastest output edge of a measured point, as its 20 to 80% time."""
-    return min(point["rise_slew"], point["fall_slew"]) * ctx.conventions.slew_derate_from_library
+    """Fastest output edge of a measured point, as its 20 to 80% time, over its side states
+    where it keeps them."""
+    points = point.get("sides") or [point]
+    return min(side[f"{edge}_slew"] for side in points for edge in timed_edges(side)) \
+        * ctx.conventions.slew_derate_from_library
 
 
 def estimated_output_edge_ns(ctx, store, load_pf):
@@ -147,11 +171,10 @@ def timeline(ctx, slew_ns, window, doublings=0):
 
 def flop_deck(ctx, arc, side, slew_ns, load_pf, window, max_step, doublings=0):
     """One copy at one slew and load: Q rises at the second clock edge and falls at the third."""
-    conventions = ctx.conventions
     times = timeline(ctx, slew_ns, window, doublings)
     ramp, rise_edge, fall_edge = times.ramp, times.rise_edge, times.fall_edge
 
-    clock, data, output = arc.related, "D", arc.output
+    clock, data = arc.related, "D"
     initial = {clock: 0, data: 0}
     initial.update(side)
     schedule = Schedule(ctx.vdd, initial)
@@ -162,75 +185,132 @@ def flop_deck(ctx, arc, side, slew_ns, load_pf, window, max_step, doublings=0):
     schedule.at(rise_edge + window, ramp, **{data: 0})
     schedule.at(rise_edge + window + ramp, ramp, **{clock: 0})
     schedule.at(fall_edge, ramp, **{clock: 1})
+    return point_deck(ctx, arc, schedule, initial, times, {"rise": "rise", "fall": "rise"}, slew_ns, load_pf,
+                      max_step)
 
+
+@dataclass(frozen=True)
+class ClearTimeline:
+    """Edge times of a clear point's deck, in seconds, by the 50% point of each ramp; the edges
+    before the clear take the fast ramp of the smallest index slew."""
+
+    ramp:      float
+    fast:      float
+    window:    float
+    release:   float
+    capture:   float
+    side:      float
+    fall_edge: float
+    stop:      float
+
+    @property
+    def fall_energy(self):
+        return (self.fall_edge - self.ramp / 2, self.fall_edge + self.window - self.ramp / 2)
+
+
+def clear_timeline(ctx, slew_ns, window, doublings=0):
+    """The clear is released and a 1 clocked in, which gets half a window to settle. The clock and
+    data then take the side state, and the master gets a whole low phase to follow D before the
+    clear's ramp starts, where the energy window opens. Only the clear's own edge takes the
+    point's slew, so the edges before it take the fastest ramp."""
+    ramp = ctx.ramp_time(slew_ns)
+    fast = ctx.ramp_time(grid.FIRST_SLEW_NS)
+    low_phase = fast + LOW_PHASE_NS * NS * 2 ** doublings
+    release = FIRST_EDGE_NS * NS + fast
+    capture = release + low_phase
+    side = capture + max(window / 2, fast)
+    fall_edge = side + fast + low_phase + ramp / 2
+    return ClearTimeline(ramp, fast, window, release, capture, side, fall_edge, fall_edge + window)
+
+
+def clear_deck(ctx, arc, side, slew_ns, load_pf, window, max_step, doublings=0):
+    """One copy at one slew and load: Q set high, then pulled low by RESET_B falling in a side state."""
+    times = clear_timeline(ctx, slew_ns, window, doublings)
+    fast = times.fast
+    clear, clock, data = arc.related, "CLK", "D"
+    initial = {clock: 0, data: 1, clear: 0}
+    schedule = Schedule(ctx.vdd, initial)
+    schedule.at(times.release, fast, **{clear: 1})
+    schedule.at(times.capture, fast, **{clock: 1})
+    schedule.at(times.side, fast, **{clock: side[clock]})
+    schedule.at(times.side + fast, fast, **{data: side[data]})
+    schedule.at(times.fall_edge, times.ramp, **{clear: 0})
+    return point_deck(ctx, arc, schedule, initial, times, {"fall": "fall"}, slew_ns, load_pf, max_step)
+
+
+def point_deck(ctx, arc, schedule, initial, times, related_edges, slew_ns, load_pf, max_step):
+    """Sources, copy, load and measures of one point; related_edges gives the edge of the related
+    pin that times each output edge."""
+    conventions = ctx.conventions
+    ramp = times.ramp
     nets = ctx.supply_nets()
     nets.update({pin: schedule.net(pin) for pin in initial})
-    nets[output] = "out"
+    nets[arc.output] = "out"
     # The load hangs from a 0 V source, whose current gives the charge that the load draws
     body = schedule.lines() + [ctx.instance(0, nets), "vload out load 0", f"cl load 0 {load_pf * PF:.6g}"]
 
-    input_level = ctx.level(conventions.input_threshold_pct_rise)
-    rise_level = ctx.level(conventions.output_threshold_pct_rise)
-    fall_level = ctx.level(conventions.output_threshold_pct_fall)
-    low_rise = ctx.level(conventions.slew_lower_threshold_pct_rise)
-    high_rise = ctx.level(conventions.slew_upper_threshold_pct_rise)
-    low_fall = ctx.level(conventions.slew_lower_threshold_pct_fall)
-    high_fall = ctx.level(conventions.slew_upper_threshold_pct_fall)
-    rise_after = rise_edge - ramp
-    fall_after = fall_edge - ramp
-    clock_net = schedule.net(clock)
-    timed = [
-        measure_delay("rise_delay", clock_net, "rise", "out", "rise", rise_after, input_level, rise_level),
-        measure_delay("rise_slew", "out", "rise", "out", "rise", rise_after, low_rise, high_rise),
-        measure_delay("fall_delay", clock_net, "rise", "out", "fall", fall_after, input_level, fall_level),
-        measure_delay("fall_slew", "out", "fall", "out", "fall", fall_after, high_fall, low_fall),
-    ]
-    levels = [
-        measure_find("before_rise", "v(out)", rise_after),
-        measure_find("after_rise", "v(out)", rise_edge + SETTLED_AT * window),
-        measure_find("before_fall", "v(out)", fall_after),
-        measure_find("after_fall", "v(out)", fall_edge + SETTLED_AT * window),
-    ]
-    energies = []
-    for edge, (start, stop) in (("rise", times.rise_energy), ("fall", times.fall_energy)):
+    related_net = schedule.net(arc.related)
+    timed, levels, energies = [], [], []
+    for edge in arc.edges:
+        mid = getattr(times, f"{edge}_edge")
+        after = mid - ramp
+        settled = mid + SETTLED_AT * times.window
+        input_level = ctx.level(getattr(conventions, f"input_threshold_pct_{related_edges[edge]}"))
+        output_level = ctx.level(getattr(conventions, f"output_threshold_pct_{edge}"))
+        low = ctx.level(getattr(conventions, f"slew_lower_threshold_pct_{edge}"))
+        high = ctx.level(getattr(conventions, f"slew_upper_threshold_pct_{edge}"))
+        first, second = (low, high) if edge == "rise" else (high, low)
+        timed += [
+            measure_delay(f"{edge}_delay", related_net, related_edges[edge], "out", edge, after, input_level,
+                          output_level),
+            measure_delay(f"{edge}_slew", "out", edge, "out", edge, after, first, second),
+        ]
+        levels += [measure_find(f"before_{edge}", "v(out)", after),
+                   measure_find(f"after_{edge}", "v(out)", settled)]
+        start, stop = getattr(times, f"{edge}_energy")
         energies += [
             measure_energy(f"{edge}_supply", "vpwr", ctx.vdd, start, stop),
             measure_integral(f"{edge}_load", f"par('{spice_number(ctx.vdd)}*i(vload)')", start, stop),
         ]
 
     # An edge cut short by its window loses its crossing measures; the levels then tell why
-    may_fail = [name for name in QUANTITIES]
+    may_fail = list(quantities(arc))
     title = f"{arc.related} to {arc.output}, slew {slew_ns:g} ns, load {load_pf * 1000:.6g} fF"
     return ctx.deck("delay", title, body, timed + levels + energies, times.stop, max_step, may_fail)
 
 
-def read_point(ctx, values, load_pf, window, deck_name, ramp=0.0):
-    """Figures in ns of one point, after the settled-level and window checks.
+DECKS = {"clear": (clear_deck, clear_timeline)}
 
-    The energy window of an edge opens half a ramp before its clock's 50% point, so the part
-    of the window after that point, window less half a ramp, must hold three times the delay
-    plus slew.
+
+def deck_builder(arc):
+    """Deck and timeline functions of an arc's timing type."""
+    return DECKS.get(arc.timing_type, (flop_deck, timeline))
+
+
+def read_point(ctx, values, load_pf, window, deck_name, ramp=0.0, edges=("rise", "fall")):
+    """Figures in ns of one point's output edges, after the settled-level and window checks.
+
+    The energy window of an edge opens half a ramp before its related pin's 50% point, so the
+    part of the window after that point, window less half a ramp, must hold three times the
+    delay plus slew.
     """
     low = SETTLED_SHARE * ctx.vdd
     high = (1 - SETTLED_SHARE) * ctx.vdd
-    levels = {name: values[name] for name in ("before_rise", "after_rise", "before_fall", "after_fall")}
-    if not (levels["before_rise"] < low and levels["after_rise"] > high
-            and levels["before_fall"] > high and levels["after_fall"] < low):
+    levels = {f"{when}_{edge}": values[f"{when}_{edge}"] for edge in edges for when in ("before", "after")}
+    settled = all((levels[f"before_{edge}"] < low and levels[f"after_{edge}"] > high) if edge == "rise"
+                  else (levels[f"before_{edge}"] > high and levels[f"after_{edge}"] < low) for edge in edges)
+    if not settled:
         shown = ", ".join(f"{name} {level:.3g} V" for name, level in levels.items())
         raise WindowTooShort(f"{deck_name}: the output at {load_pf} pF did not settle to the intended "
                              f"rails inside a window of {window / NS:.4g} ns ({shown})")
 
-    missing = [name for name in QUANTITIES if name not in values]
+    wanted = [name for name in QUANTITIES if name.split("_")[0] in edges]
+    missing = [name for name in wanted if name not in values]
     if missing:
         raise MeasurementError(f"{deck_name}: the output settled but {', '.join(missing)} failed")
     derate = ctx.conventions.slew_derate_from_library
-    point = {
-        "rise_delay": values["rise_delay"] / NS,
-        "fall_delay": values["fall_delay"] / NS,
-        "rise_slew": values["rise_slew"] / NS / derate,
-        "fall_slew": values["fall_slew"] / NS / derate,
-    }
-    for edge in ("rise", "fall"):
+    point = {name: values[name] / NS / (derate if name.endswith("_slew") else 1.0) for name in wanted}
+    for edge in edges:
         span = point[f"{edge}_delay"] + point[f"{edge}_slew"]
         if span <= 0:
             raise MeasurementError(f"{deck_name}: {edge} delay plus slew of {span:.4g} ns is not positive")
@@ -242,21 +322,28 @@ def read_point(ctx, values, load_pf, window, deck_name, ramp=0.0):
     return point
 
 
-def point_energies(ctx, values, side, times, deck_name):
-    """Internal energy in pJ of the Q rise and fall of one point.
+def states_before(arc, side):
+    """Cell state before each timed output edge of a point's deck, for its leakage."""
+    if arc.timing_type == "clear":
+        return {"fall": dict(side, RESET_B=1, Q=1)}
+    return {"rise": dict({"CLK": 0, "D": 1, "Q": 0}, **side), "fall": dict({"CLK": 0, "D": 0, "Q": 1}, **side)}
+
+
+def point_energies(ctx, values, arc, side, times, deck_name):
+    """Internal energy in pJ of each timed output edge of one point.
 
     Each is the supply energy over the edge's energy window, less the leakage of the state
     before the edge over the window and, on the rise, less vdd times the charge that the load
     drew. Both integrals run over the same time points, so at C_max, where the load takes
     thirty times the cell's own energy, their step errors cancel instead of adding.
     """
-    before = {"rise": {"CLK": 0, "D": 1, "Q": 0}, "fall": {"CLK": 0, "D": 0, "Q": 1}}
     energies = {}
-    for edge, (start, stop) in (("rise", times.rise_energy), ("fall", times.fall_energy)):
+    for edge, before in states_before(arc, side).items():
+        start, stop = getattr(times, f"{edge}_energy")
         missing = [name for name in (f"{edge}_supply", f"{edge}_load") if name not in values]
         if missing:
             raise MeasurementError(f"{deck_name}: {', '.join(missing)} missing")
-        leakage = ctx.leakage_w(dict(before[edge], **side)) * (stop - start)
+        leakage = ctx.leakage_w(before) * (stop - start)
         load = values["rise_load"] if edge == "rise" else 0.0
         energies[f"{edge}_energy"] = (values[f"{edge}_supply"] - leakage - load) / PJ
     return energies
@@ -290,24 +377,25 @@ def measure_points(ctx, arc, points, store, tag):
             step = max_step_s(slew, estimated_output_edge_ns(ctx, store, load))
             pending[(side_index, slew, load)] = Trial(side, step)
 
+    build, frame = deck_builder(arc)
     found = {}
     while pending:
         decks, attempts, plans = {}, {}, {}
         for (side_index, slew, load), trial in pending.items():
             window = window_s(ctx, slew, load, store) * 2 ** trial.doublings
             name = point_name(tag, side_index, slew, load, trial)
-            decks[name] = flop_deck(ctx, arc, trial.side, slew, load, window, trial.max_step, trial.doublings)
+            decks[name] = build(ctx, arc, trial.side, slew, load, window, trial.max_step, trial.doublings)
             attempts[name] = trial.doublings
             plans[name] = ((side_index, slew, load), trial, window)
         results = ctx.run(decks, item=tag, attempts=attempts)
 
         again = {}
         for name, (key, trial, window) in plans.items():
-            _, slew, load = key
+            side_index, slew, load = key
             where = f"{ctx.runs / name}"
-            times = timeline(ctx, slew, window, trial.doublings)
+            times = frame(ctx, slew, window, trial.doublings)
             try:
-                point = read_point(ctx, results[name], load, window, where, times.ramp)
+                point = read_point(ctx, results[name], load, window, where, times.ramp, arc.edges)
             except WindowTooShort as error:
                 if trial.doublings == WINDOW_DOUBLINGS:
                     raise MeasurementError(f"{error}; still short after {WINDOW_DOUBLINGS} doublings") from error
@@ -319,25 +407,41 @@ def measure_points(ctx, arc, points, store, tag):
                 if trial.step_reruns == STEP_RERUNS:
                     raise MeasurementError(f"{where}: a step of {trial.max_step / NS * 1000:.3g} ps is still over a "
                                            f"tenth of the output edge after {STEP_RERUNS} reruns")
-                again[key] = replace(trial, max_step=needed, step_reruns=trial.step_reruns + 1)
+                # The edge of the rerun moves a little with its own step, so the rerun takes a
+                # step somewhat finer than the one that this edge sets
+                again[key] = replace(trial, max_step=needed * RERUN_STEP_SHARE, step_reruns=trial.step_reruns + 1)
                 continue
 
-            point.update(point_energies(ctx, results[name], trial.side, times, where))
+            point.update(point_energies(ctx, results[name], arc, trial.side, times, where))
             point["window_doublings"] = trial.doublings
             point["step_reruns"] = trial.step_reruns
-            found.setdefault((slew, load), []).append(point)
+            found.setdefault((slew, load), {})[side_index] = point
         pending = again
 
     for key, side_points in found.items():
-        store[key] = slowest_over_sides(side_points)
+        store[key] = slowest_over_sides(arc, [side_points[index] for index in sorted(side_points)])
     return len(found)
 
 
-def slowest_over_sides(points):
-    """Largest of each figure over the side states, as an arc without a when condition holds."""
-    merged = {quantity: max(point[quantity] for point in points) for quantity in TABLES}
+def slowest_over_sides(arc, points):
+    """Largest delay and slew over the side states, as an arc without a when condition holds, and
+    the mean energy of the side states that each when condition of the output group bills.
+
+    The points come in the order of the arc's side states, and each is kept under sides.
+    """
+    if len(points) != len(arc.side_states):
+        raise MeasurementError(f"{arc.related} to {arc.output}: {len(points)} side points for "
+                               f"{len(arc.side_states)} side states")
+    merged = {quantity: max(point[quantity] for point in points) for quantity in quantities(arc)}
+    for when in arc.power_whens:
+        billed = [point for point, side in zip(points, arc.side_states) if arc.power_when(side) == when]
+        if not billed:
+            raise MeasurementError(f"{arc.related} to {arc.output}: no side state is billed on when {when!r}")
+        for edge in arc.edges:
+            merged[energy_key(edge, when)] = sum(point[f"{edge}_energy"] for point in billed) / len(billed)
     for count in ("window_doublings", "step_reruns"):
         merged[count] = max(point[count] for point in points)
+    merged["sides"] = points
     return merged
 
 
@@ -398,21 +502,26 @@ def table(store, index_1, index_2, quantity):
     return [[store[(slew, load)][quantity] for load in index_2] for slew in index_1]
 
 
+def job_tag(arc, item):
+    """Job and tally name of an item; the clocked arc keeps the bare name."""
+    return item if arc.timing_type != "clear" else f"clear-{item}"
+
+
 def centre_misses(ctx, arc, store, index_1, index_2):
     centres_1 = grid.centres(index_1)
     centres_2 = grid.centres(index_2)
-    measure_points(ctx, arc, [(x, y) for x in centres_1 for y in centres_2], store, "centre")
+    measure_points(ctx, arc, [(x, y) for x in centres_1 for y in centres_2], store, job_tag(arc, "centre"))
 
-    tables = {quantity: table(store, index_1, index_2, quantity) for quantity in TABLES}
+    tables = {quantity: table(store, index_1, index_2, quantity) for quantity in tables_of(arc)}
     misses, worst = [], []
     for i, x in enumerate(centres_1):
         for j, y in enumerate(centres_2):
             cell_worst = 0.0
-            for quantity in TABLES:
+            for quantity in tables:
                 measured = store[(x, y)][quantity]
                 looked_up = grid.bilinear(index_1, index_2, tables[quantity], x, y)
                 error = abs(looked_up - measured)
-                floor = grid.ERROR_PJ if quantity in ENERGIES else grid.ERROR_NS
+                floor = grid.ERROR_NS if quantity in QUANTITIES else grid.ERROR_PJ
                 share = error / grid.allowed_error(measured, floor)
                 cell_worst = max(cell_worst, share)
                 worst.append({"slew": x, "load": y, "quantity": quantity,
@@ -422,9 +531,17 @@ def centre_misses(ctx, arc, store, index_1, index_2):
     return misses, tables, max(worst, key=lambda item: item["share"])
 
 
-def characterise_arc(ctx, arc):
+def characterise_arc(ctx, arc, cmax=None):
+    """Tables of one arc over the delay grid; C_max is searched unless the output's is given.
+
+    A clear shares the load index of its output's clocked arc, whose C_max sets max_capacitance,
+    so its slowest slew at C_max is recorded but not held to default_max_transition.
+    """
     store = {}
-    cmax, cmax_points = find_cmax(ctx, arc, store)
+    if cmax is None:
+        cmax, cmax_points = find_cmax(ctx, arc, store)
+    else:
+        cmax_points = []
 
     index_1 = grid.geometric(grid.FIRST_SLEW_NS, ctx.conventions.default_max_transition)
     index_2 = grid.geometric(grid.FIRST_LOAD_PF, cmax)
@@ -433,8 +550,8 @@ def characterise_arc(ctx, arc):
     while True:
         # The smallest slew's row first, so that every later point finds a measured output
         # edge at or below its own load to set its step
-        measure_points(ctx, arc, [(index_1[0], y) for y in index_2], store, "grid")
-        measure_points(ctx, arc, [(x, y) for x in index_1 for y in index_2], store, "grid")
+        measure_points(ctx, arc, [(index_1[0], y) for y in index_2], store, job_tag(arc, "grid"))
+        measure_points(ctx, arc, [(x, y) for x in index_1 for y in index_2], store, job_tag(arc, "grid"))
         misses, tables, worst = centre_misses(ctx, arc, store, index_1, index_2)
         new_1, new_2 = grid.choose_breakpoints(index_1, index_2, list(tables.values()), misses, added)
         rounds.append({"index_1": index_1, "index_2": index_2, "misses": len(misses),
@@ -447,8 +564,9 @@ def characterise_arc(ctx, arc):
         added[2] += len(new_2)
 
     corner_point = store[(index_1[-1], cmax)]
-    slowest = check_cmax(ctx.cell.name, cmax, max(corner_point["rise_slew"], corner_point["fall_slew"]),
-                         ctx.conventions.default_max_transition)
+    slowest = max(corner_point[f"{edge}_slew"] for edge in arc.edges)
+    if cmax_points:
+        check_cmax(ctx.cell.name, cmax, slowest, ctx.conventions.default_max_transition)
 
     return {
         "related_pin": arc.related,
@@ -456,6 +574,7 @@ def characterise_arc(ctx, arc):
         "timing_type": arc.timing_type,
         "timing_sense": arc.sense,
         "side_states": list(arc.side_states),
+        "power_whens": list(arc.power_whens),
         "index_1": index_1,
         "index_2": index_2,
         "tables": tables,

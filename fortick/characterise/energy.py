@@ -187,15 +187,19 @@ def measured_event(events, pin, state):
 
 
 def output_groups(arcs):
-    """internal_power of each output, from the energy tables of its arcs."""
+    """internal_power of each output, one group a when condition of each arc, from its energy
+    tables; a group holds the power of the output edges that its arc times."""
     groups = []
     for arc in arcs:
-        for name in ("rise_energy", "fall_energy"):
-            if name not in arc["tables"]:
-                raise EnergyError(f"arc {arc['related_pin']} to {arc['output']} has no {name} table")
-        groups.append({"pin": arc["output"], "related_pin": arc["related_pin"], "when": "",
-                       "index_1": arc["index_1"], "index_2": arc["index_2"],
-                       "rise_power": arc["tables"]["rise_energy"], "fall_power": arc["tables"]["fall_energy"]})
+        for when in arc.get("power_whens", [""]):
+            group = {"pin": arc["output"], "related_pin": arc["related_pin"], "when": when,
+                     "index_1": arc["index_1"], "index_2": arc["index_2"]}
+            for edge in catalogue.output_edges(arc["timing_type"]):
+                name = delay.energy_key(edge, when)
+                if name not in arc["tables"]:
+                    raise EnergyError(f"arc {arc['related_pin']} to {arc['output']} has no {name} table")
+                group[f"{edge}_power"] = arc["tables"][name]
+            groups.append(group)
     return groups
 
 
@@ -209,9 +213,7 @@ def input_groups(cell, events):
     groups = []
     for pin in cell.inputs:
         others = [name for name in cell.state_pins if name != pin]
-        for state in cell.leakage_states():
-            if state[pin] != 0:
-                continue
+        for state in catalogue.input_group_states(cell, pin):
             group = {"pin": pin, "when": catalogue.when_text({name: state[name] for name in others}),
                      "index_1": slews}
             for edge, level in (("rise", 0), ("fall", 1)):

@@ -19,16 +19,25 @@ class LeakageError(RuntimeError):
     pass
 
 
-def flop_sequence(schedule, state, ramp, step):
+def flop_sequence(schedule, state, ramp, step, start=0.0):
     """Clock Q in, then set the clock and data levels of the state."""
-    schedule.at(step, ramp, D=state["Q"])
-    schedule.at(2 * step, ramp, CLK=1)
-    schedule.at(3 * step, ramp, CLK=state["CLK"])
-    schedule.at(4 * step, ramp, D=state["D"])
-    return 4 * step
+    schedule.at(start + step, ramp, D=state["Q"])
+    schedule.at(start + 2 * step, ramp, CLK=1)
+    schedule.at(start + 3 * step, ramp, CLK=state["CLK"])
+    schedule.at(start + 4 * step, ramp, D=state["D"])
+    return start + 4 * step
 
 
-SEQUENCES = {"flop": flop_sequence}
+def clear_flop_sequence(schedule, state, ramp, step):
+    """Release the clear, clock Q in, set the clock and data, then assert the clear where the
+    state has it low."""
+    schedule.at(step, ramp, RESET_B=1)
+    last = flop_sequence(schedule, state, ramp, step, start=step) + step
+    schedule.at(last, ramp, RESET_B=state["RESET_B"])
+    return last
+
+
+SEQUENCES = {"flop": flop_sequence, "flop_clear": clear_flop_sequence}
 
 
 def copy_nets(ctx, copy, inputs):

@@ -18,7 +18,7 @@ def characterise_cell(ctx, netlist_kind):
     ctx.leakage = states
     with ThreadPoolExecutor(max_workers=1) as searching:
         searched = searching.submit(constraints.characterise, ctx)
-        arcs = [delay.characterise_arc(ctx, arc) for arc in ctx.cell.arcs]
+        arcs = characterise_arcs(ctx)
         found = searched.result()
     ctx.save("delay", {"arcs": arcs})
     ctx.save("constraints", found)
@@ -30,28 +30,46 @@ def characterise_cell(ctx, netlist_kind):
             "netlist": netlist_kind}
 
 
+def characterise_arcs(ctx):
+    """Clocked arcs first; a clear takes the load index of its output's clocked arc."""
+    found = {}
+    for arc in sorted(ctx.cell.arcs, key=lambda arc: arc.timing_type == "clear"):
+        cmax = found[arc.output]["cmax_pf"] if arc.timing_type == "clear" else None
+        result = delay.characterise_arc(ctx, arc, cmax)
+        found.setdefault(arc.output, result)
+        found[(arc.related, arc.output)] = result
+    return [found[(arc.related, arc.output)] for arc in ctx.cell.arcs]
+
+
 def plan(cell):
     """Job counts of one cell at one corner, before and at most after refinement.
 
-    Each delay point is one job; a point run again with a longer window adds one job a doubling.
-    A constraint slew pair is one reference job and one job an iteration, counted at the
-    measured mean of iterations and at most at the limit.
+    Each delay point is one job a side state; a point run again with a longer window adds one
+    job a doubling. A clear takes its output's C_max and runs no search of its own. A
+    constraint slew pair is one reference job and one job an iteration, counted at the measured
+    mean of iterations and at most at the limit.
     """
-    sides = sum(len(arc.side_states) for arc in cell.arcs)
     points = grid.GRID_POINTS
     refined = grid.GRID_POINTS + grid.ADDED_PER_AXIS
     cmax = len(delay.CMAX_LOADS_PF) + len(delay.CMAX_NEAR)
     cmax_most = cmax + 2 * (delay.CMAX_EXTENSIONS - 1)
-    rows = [
-        ("C_max search", cmax * sides, cmax_most * sides),
-        ("delay and slew grid", points * points * sides, refined * refined * sides),
-        ("centre checks", (points - 1) ** 2 * sides, (refined - 1) ** 2 * sides),
+    rows = []
+    for arc in cell.arcs:
+        sides = len(arc.side_states)
+        name = "clear" if arc.timing_type == "clear" else "delay"
+        if arc.timing_type != "clear":
+            rows.append(("C_max search", cmax * sides, cmax_most * sides))
+        rows += [
+            (f"{name} and slew grid", points * points * sides, refined * refined * sides),
+            (f"{name} centre checks", (points - 1) ** 2 * sides, (refined - 1) ** 2 * sides),
+        ]
+    rows += [
         ("pin capacitance", 1, 1),
         ("leakage states", 2, 2),
         ("input energy events", grid.GRID_POINTS, grid.GRID_POINTS),
     ]
     for family in constraints.FAMILIES.get(cell.kind, ()):
         pairs, most = constraints.pair_counts(family)
-        name = "pulse width searches" if family.pulse else f"{family.pin} constraint searches"
-        rows.append((name, pairs * (1 + constraints.EXPECTED_ITERATIONS), most * (1 + constraints.ITERATIONS)))
+        rows.append((f"{family.pin} {'pulse width' if family.pulse else 'constraint'} searches",
+                     pairs * (1 + constraints.EXPECTED_ITERATIONS), most * (1 + constraints.ITERATIONS)))
     return rows

@@ -47,6 +47,7 @@ The fortick command has the subcommands in Table 2.
 | `fortick corners --check CORNER` | says whether the kit ships CORNER |
 | `fortick characterise --corner C --cells LIST` | runs ngspice on every table of the cells at each corner, into build/runs/ and build/char/ |
 | `fortick characterise ... --plan` | prints the job counts and runs nothing |
+| `fortick characterise ... --skip-spent-centres` | skips the constraint centre searches that follow the last added points |
 | `fortick characterise ... --netlist plain` | simulates the kit's plain netlists instead, for comparison; no library is written from them |
 | `fortick liberty --corner C --cells LIST` | writes liberty/sky130_fd_sc_hd__C.lib from the results, leaving out the arcs that the arc rows of signoff/pending name |
 | `fortick sample` | cuts the locked sample cells from liberty/ into liberty/sample/ |
@@ -67,7 +68,7 @@ The Makefile targets are listed in Table 3.
 
 | target | does |
 |---|---|
-| `make sample` | extracts the netlists and characterises the sample from scratch into build/sample/ |
+| `make sample` | extracts the netlists and characterises the sample from scratch into build/sample/, without the spent centre searches |
 | `make libraries` | characterises every ready cell into build/ and rewrites liberty/ and its sample cut |
 | `make test` | runs pytest |
 | `make check-sample` | fails when liberty/sample/ is not the cut of liberty/ |
@@ -118,19 +119,47 @@ in Table 5.
 | CLK | | "!D&!Q", "!D&Q", "D&!Q", "D&Q" | rise_power and fall_power over the input slews |
 | D | | "!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q" | rise_power and fall_power over the input slews |
 
+A state with RESET_B low and Q high cannot be held, so dfrtp_1 has 12 reachable states, and
+only those are simulated for leakage and named in when conditions. Its clock and data groups are
+those of dfxtp_4 with the level of RESET_B added. A clear moves Q low, and the master latch
+flips with it only where it held a 1, so the clear's group on Q is split by the clock and data
+levels. The groups of dfrtp_1 are listed in Table 6.
+
+| pin | related pin | when | tables |
+|---|---|---|---|
+| Q | CLK | none | rise_power and fall_power over input slew and load, from the delay runs with RESET_B high |
+| Q | RESET_B | "CLK", "!CLK&D", "!CLK&!D" | fall_power over RESET_B slew and load, from the clear runs, each the mean of the side states that it bills |
+| CLK | | the six reachable states of D, RESET_B and Q | rise_power and fall_power over the input slews |
+| D | | the six reachable states of CLK, RESET_B and Q | rise_power and fall_power over the input slews |
+| RESET_B | | the four states of CLK and D with Q low | rise_power (release) and fall_power (with Q already low) over the input slews |
+
 ## 8 Constraints
 
-Setup and hold of D and the minimum pulse widths of CLK are searched on the offset between the
-constrained and the related edge, measured between their 50% points. A trial passes when Q
-captures or keeps the intended value. The searches of one pin at one slew pair run in lockstep,
-one ngspice job an iteration with one copy of the cell a search, so every copy of a deck shares
-its slews. A first job of two copies that capture with a wide margin gives the reference delays.
-The trials are judged in the two forms of Table 6.
+Setup and hold of D, recovery and removal of RESET_B, and the minimum pulse widths of CLK high
+and low and of RESET_B low are searched on the offset between the constrained and the related
+edge, measured between their 50% points. A trial passes when Q captures or keeps the intended
+value. The searches of one pin at one slew pair run in lockstep, one ngspice job an iteration
+with one copy of the cell a search, so every copy of a deck shares its slews. A first job of
+copies that capture or clear with a wide margin gives the reference delays. The edges that only
+set the cell's state before the searched ones take the ramp of the smallest index slew. The
+trials are judged in the two forms of Table 7.
 
-| form | Q before the clock edge | passes when |
+| form | Q before the related edge | passes when |
 |---|---|---|
 | toggling | at the level opposite to the one to be captured or kept | Q crosses 50% and 90% of its swing at most 10% later than the reference does, and never crosses back past 90% before the deck ends |
-| still | already at the level to be kept | Q stays within 10% of vdd of its rail from the clock edge to the end of that clock phase |
+| still | already at the level to be kept | Q stays within 10% of vdd of its rail from the related edge to the end of that clock phase |
+
+The searches of each timing type are listed in Table 8. Pins of dfrtp_1 that a search does not
+move are held at the levels that the table names.
+
+| timing type | pin, related pin | forms | held |
+|---|---|---|---|
+| setup_rising | D, CLK | toggling, capturing 1 and 0 | RESET_B high |
+| hold_rising | D, CLK | toggling and still, keeping 0 and 1 | RESET_B high |
+| recovery_rising | RESET_B, CLK | toggling: released before the clock, Q captures a 1 on that edge | D high |
+| removal_rising | RESET_B, CLK | still: released after the clock, the clear keeps Q low through it | D high |
+| min_pulse_width | CLK, CLK | toggling, a high or low pulse that captures 1 and 0 | RESET_B high |
+| min_pulse_width | RESET_B, RESET_B | toggling, a low pulse that pulls Q low, with CLK high and with CLK low | D high |
 
 Setup is searched in the toggling form and hold in both, and the larger hold is written. A
 search brackets its boundary from the result of the nearest measured pair, extrapolated along
@@ -151,3 +180,8 @@ characterisation report names the slews where the floor applied. Constraint and 
 tables get the centre checks of the delay tables, one added point an axis a round. A pulse
 table bends where the floor takes over, so where one end of a missed interval is floored and
 the other is not, its point goes to the slew whose ramp equals the unfloored value.
+
+Once both added points of every axis are spent, the centre searches of the last grid can no
+longer change a table and only count the misses that remain. `make libraries` runs them, and
+the characterisation report gives their count. `make sample` skips them with
+`--skip-spent-centres`, which leaves every table as it is.

@@ -196,3 +196,57 @@ CPU time, not a run on two cores. The CPU of the same jobs differs by up to 28% 
 here, so the estimate may reach about 38 minutes, still within the limit. The lockstep searches
 leave a core idle only while the last pairs of a wave finish, which the 8-core run of `make
 sample` showed as 543 s of wall time for 3932 CPU-s.
+
+## 8 dfrtp_1 and cheaper searches
+
+### 8.1 Machine
+
+The runs of this section were made on one 8-core machine of the project with `-j 8`, in the
+session that added dfrtp_1. The same 1344 jobs of the `make sample` run of Table 7 took 8105
+CPU-s there, against 3932 CPU-s in the session of section 7, so the figures of the two sections
+are not comparable job for job. One reference job that took 3.6 CPU-s alone took 4.2 CPU-s
+beside seven others.
+
+### 8.2 Changes to the searches
+
+The constraint searches of dfxtp_4 took 3810 and 3276 CPU-s at tt_025C_1v80 and tt_105C_1v62 in
+that first `make sample` run, 88% of its job CPU. Five changes cut the cost of a slew pair.
+
+- The edges that only set the state before the searched ones, the prepare pulse, the clock's
+  fall and the data's first edge, take the ramp of the 10 ps slew. At the pair of 1.5 ns and
+  10 ps, a deck now stops at 7.4 ns instead of 15.9 ns.
+- The reference job takes its step from the fastest output edge that the family has measured,
+  where it took a low line of 10.5 ps before.
+- The trials step at 0.14 times the reference's 20 to 80% edge, where they stepped at 0.07.
+  At four slew pairs of the D searches of dfxtp_4 at tt_025C_1v80, run from a script outside
+  the repository with the same seeds, 0.14 moved each setup and hold result by at most
+  0.16 ps from 0.07 and took 58% of its job CPU. A share of 0.25 moved them by up to 0.51 ps.
+- A secant root that lands beside a trial on a wide bracket is kept a tenth of the bracket
+  away from its ends, and a push-out below 1% is not fitted.
+- `make sample` skips the centre searches of the last grid once both added points of every
+  axis are spent. They can no longer change a table, and the report of `make libraries` gives
+  their misses.
+
+Two changes made for correctness cost CPU again. A hold or removal deck now runs a phase past
+the end of the latest data or clear edge that it moves, and the recovery and removal copies
+start from the operating point of their levels with no edge before the clock. Both were found
+by signoff's removal item of dfrtp_1, which failed at 578.2 ps against a table entry of
+550.7 ps at CLK 255 ps and RESET_B 1 ns, tt_025C_1v80, while the cell's copies started with a
+clock pulse under the asserted clear.
+
+### 8.3 Cost of a slew pair
+
+Table 10 gives the mean job CPU of a slew pair of each family in the first `make sample` run
+of this session and in the runs with the changes of 8.2 before the two correctness changes,
+from the result files of the job cache.
+
+| family | first run | with the changes |
+|---|---|---|
+| dfxtp_4 D | 83 CPU-s (3810 CPU-s for 46 pairs) | 31.4 CPU-s |
+| dfrtp_1 D | | 27.7 CPU-s |
+| dfrtp_1 RESET_B, recovery and removal | | 15.4 CPU-s |
+| CLK pulse width | | 11.5 to 12.6 CPU-s |
+| dfrtp_1 RESET_B pulse width | | 7.2 CPU-s |
+
+A D pair took 9.6 to 10.8 iterations and a RESET_B pair 12.7, where the removal search, which
+bisects, took 12.8 trials on average.
