@@ -387,7 +387,7 @@ def test_clear_timeline_keeps_its_edges_apart(slew, window_ns, doublings):
     assert all(later - earlier >= fast * (1 - 1e-12) for earlier, later in zip(edges, edges[1:]))
     assert times.fall_edge - ramp / 2 > edges[-1] + fast / 2
     assert times.fall_edge - times.release >= ramp * (1 - 1e-12)
-    assert times.side - times.capture == pytest.approx(max(window / 2, fast), rel=1e-12, abs=0)
+    assert times.side - times.capture == pytest.approx(max(window, fast), rel=1e-12, abs=0)
     low_phase = fast + delay.LOW_PHASE_NS * NS * 2 ** doublings
     # the clear's own ramp starts a whole low phase after the D ramp, so that the master has
     # settled before the energy window opens

@@ -128,11 +128,13 @@ def test_walk_starts_from_the_prepared_state(flop):
     assert steps[0].event.state == PREPARED
 
 
-def test_walk_measures_each_held_event_once(flop):
-    _, steps = energy.walk(flop)
+@pytest.mark.parametrize("fixture, count", [("flop", 14), ("clear_flop", 30)])
+def test_walk_measures_each_held_event_once(request, fixture, count):
+    cell = request.getfixturevalue(fixture)
+    _, steps = energy.walk(cell)
     measured = [(step.event.pin, step.event.before) for step in steps if step.measured]
-    assert len(measured) == len(set(measured)) == 14
-    assert set(measured) == held_events(flop)
+    assert len(measured) == len(set(measured)) == count
+    assert set(measured) == held_events(cell)
     assert not any(step.event.toggled for step in steps if step.measured)
 
 
@@ -409,12 +411,8 @@ def test_clear_flop_walk_starts_cleared_without_prepare_edges(clear_flop):
     assert steps[0].event.state == CLEARED
 
 
-def test_clear_flop_walk_reaches_every_event_that_moves_no_output(clear_flop):
+def test_clear_flop_walk_stays_in_reachable_states(clear_flop):
     _, steps = energy.walk(clear_flop)
-    measured = [(step.event.pin, step.event.before) for step in steps if step.measured]
-    assert len(measured) == len(set(measured)) == 30
-    assert set(measured) == held_events(clear_flop)
-
     reachable = clear_flop.leakage_states()
     state = CLEARED
     for index, step in enumerate(steps):

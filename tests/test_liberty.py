@@ -319,6 +319,9 @@ def test_unreadable_left_out_line():
     (lambda arc: arc["rise_constraint"][0].__setitem__(0, "0.1"),        "rise_constraint is missing"),
     (lambda arc: arc.__setitem__("index_2", [0.01]),         "no usable index_2"),
     (lambda arc: arc.__setitem__("index_1", None),           "no usable index_1"),
+    (lambda arc: arc.__setitem__("related_pin", "D"),        "is not a searched arc of the cell"),
+    (lambda arc: arc.__setitem__("timing_type", "recovery_rising"), "is not a searched arc of the cell"),
+    (lambda arc: arc.__setitem__("pin", "RESET_B"),          "is not a searched arc of the cell"),
 ])
 def test_misshapen_constraint_is_refused(kit, release, damage, message):
     flop = cells.lookup("dfxtp_4")
@@ -341,19 +344,6 @@ FLOP_INPUT_WHENS = {
 # The third CLK group, as cell_data fills it
 CLK_D_NOT_Q_RISE = [0.0030, 0.0031, 0.0032]
 CLK_D_NOT_Q_FALL = [0.0035, 0.0036, 0.0037]
-
-
-@pytest.mark.parametrize("damage, message", [
-    (lambda arc: arc.__setitem__("related_pin", "D"),        "is not a searched arc of the cell"),
-    (lambda arc: arc.__setitem__("timing_type", "recovery_rising"), "is not a searched arc of the cell"),
-    (lambda arc: arc.__setitem__("pin", "RESET_B"),          "is not a searched arc of the cell"),
-])
-def test_constraint_arc_that_no_search_gives(kit, release, damage, message):
-    flop = cells.lookup("dfxtp_4")
-    data = cell_data(kit, flop)
-    damage(data["constraints"][0])
-    with pytest.raises(LibertyError, match=message):
-        liberty.library_text(*release, [(flop, data)], ["damaged"])
 
 
 def test_searched_tables_by_arc():

@@ -209,7 +209,8 @@ class ClearTimeline:
 
 
 def clear_timeline(ctx, slew_ns, window, doublings=0):
-    """The clear is released and a 1 clocked in, which gets half a window to settle. The clock and
+    """The clear is released and a 1 clocked in, which gets a whole window to settle, because Q's
+    rise into a load near C_max still draws supply current after half of one. The clock and
     data then take the side state, and the master gets a whole low phase to follow D before the
     clear's ramp starts, where the energy window opens. Only the clear's own edge takes the
     point's slew, so the edges before it take the fastest ramp."""
@@ -218,7 +219,7 @@ def clear_timeline(ctx, slew_ns, window, doublings=0):
     low_phase = fast + LOW_PHASE_NS * NS * 2 ** doublings
     release = FIRST_EDGE_NS * NS + fast
     capture = release + low_phase
-    side = capture + max(window / 2, fast)
+    side = capture + max(window, fast)
     fall_edge = side + fast + low_phase + ramp / 2
     return ClearTimeline(ramp, fast, window, release, capture, side, fall_edge, fall_edge + window)
 

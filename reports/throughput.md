@@ -207,6 +207,16 @@ CPU-s there, against 3932 CPU-s in the session of section 7, so the figures of t
 are not comparable job for job. One reference job that took 3.6 CPU-s alone took 4.2 CPU-s
 beside seven others.
 
+The runs of this section that started from an empty job cache are listed in Table 10. The
+committed libraries come from the `make libraries` run, which also runs the centre searches of
+the last grid that `make sample` skips.
+
+| run | command | ngspice jobs | wall | command CPU |
+|---|---|---|---|---|
+| CI sample, dfxtp_4 only, before the changes of 8.2 | `make sample` | 1344 | 1147 s | 8105 s |
+| CI sample in the CI run of commit 3d1fafa | `make sample` | 4981 | 1011 s | 7891 s |
+| committed libraries, dfxtp_4 and dfrtp_1, final method | `make libraries` | 5775 | 1243 s | 9766 s |
+
 ### 8.2 Changes to the searches
 
 The constraint searches of dfxtp_4 took 3810 and 3276 CPU-s at tt_025C_1v80 and tt_105C_1v62 in
@@ -227,26 +237,55 @@ that first `make sample` run, 88% of its job CPU. Five changes cut the cost of a
   axis are spent. They can no longer change a table, and the report of `make libraries` gives
   their misses.
 
-Two changes made for correctness cost CPU again. A hold or removal deck now runs a phase past
+Three changes made for correctness cost CPU again. A hold or removal deck runs a phase past
 the end of the latest data or clear edge that it moves, and the recovery and removal copies
 start from the operating point of their levels with no edge before the clock. Both were found
 by signoff's removal item of dfrtp_1, which failed at 578.2 ps against a table entry of
 550.7 ps at CLK 255 ps and RESET_B 1 ns, tt_025C_1v80, while the cell's copies started with a
-clock pulse under the asserted clear.
+clock pulse under the asserted clear. After the CI run of 8.5, a clear point gives the captured 1
+a whole window to settle before the clear, where it gave half of one. Near C_max, Q's rise
+still drew supply current inside the clear's energy window, which put 3.7 fJ more on each clear
+group at 466.5 ps and 130.67 fF than at its neighbours and moved the delay there by 3.4 ps
+(three points run from a script outside the repository at tt_025C_1v80).
 
 ### 8.3 Cost of a slew pair
 
-Table 10 gives the mean job CPU of a slew pair of each family in the first `make sample` run
-of this session and in the runs with the changes of 8.2 before the two correctness changes,
-from the result files of the job cache.
+Table 11 gives the mean job CPU of a slew pair of each family, over both corners, in the first
+`make sample` run of this session and in the `make sample` run that CI made from a clean clone
+of commit 3d1fafa, which holds every change of 8.2. Both are read from the result files of the
+job cache.
 
-| family | first run | with the changes |
-|---|---|---|
-| dfxtp_4 D | 83 CPU-s (3810 CPU-s for 46 pairs) | 31.4 CPU-s |
-| dfrtp_1 D | | 27.7 CPU-s |
-| dfrtp_1 RESET_B, recovery and removal | | 15.4 CPU-s |
-| CLK pulse width | | 11.5 to 12.6 CPU-s |
-| dfrtp_1 RESET_B pulse width | | 7.2 CPU-s |
+| family | first run | CI run of 3d1fafa | iterations a pair in the CI run |
+|---|---|---|---|
+| dfxtp_4 D | 83 CPU-s | 31.4 CPU-s | 9.9 |
+| dfrtp_1 D | | 28.0 CPU-s | 10.4 |
+| dfrtp_1 RESET_B, recovery and removal | | 15.8 CPU-s | 13.2 |
+| CLK pulse width | | 10.4 and 11.0 CPU-s | 5.6 and 6.1 |
+| dfrtp_1 RESET_B pulse width | | 6.6 CPU-s | 7.6 |
 
-A D pair took 9.6 to 10.8 iterations and a RESET_B pair 12.7, where the removal search, which
-bisects, took 12.8 trials on average.
+The removal search bisects, because the excursion of Q jumps from its rail to the other, and it
+took most of the iterations of a RESET_B pair.
+
+### 8.4 Cost against the budget
+
+Table 12 gives the job CPU of that CI run against the budgets of Architecture, 9.2 Budgets,
+Table 11, tt_025C_1v80 first. The clear arc is one arc in four side states, so its budget is
+four times that of one arc pair in one side state.
+
+| item | budget | dfxtp_4 | dfrtp_1 | state |
+|---|---|---|---|---|
+| D constraints, 34 slew pairs a corner | 5 CPU-min | 19.1 and 16.5 CPU-min | 16.8 and 15.0 CPU-min | over |
+| RESET_B recovery and removal, 34 and 35 slew pairs | 5 CPU-min | | 9.3 and 8.8 CPU-min | over |
+| minimum pulse widths of one cell | 2 CPU-min | 1.4 and 1.2 CPU-min | 2.3 and 2.1 CPU-min | dfrtp_1 over |
+| clear arc, four side states, grid and centre checks | 8 CPU-min | | 11.4 and 11.9 CPU-min | over |
+| one cell at one corner | 10 to 25 CPU-min | 23.8 and 20.9 CPU-min | 44.3 and 42.1 CPU-min | dfrtp_1 over |
+| CI sample at both corners | 50 CPU-min | | 131.0 CPU-min | over by 2.6 times |
+
+### 8.5 CI on two cores
+
+CI from a clean clone of commit 3d1fafa with an empty HOME took 28.6 minutes of wall time on 8
+cores. The tests took 85 CPU-s, `make sample` 7891 CPU-s, the sign-off of the sample 1012 CPU-s
+and that of the libraries 831 CPU-s, about 9820 CPU-s in all. On a 2-core machine with both
+cores busy that is about 82 minutes, over CI's limit of 60 minutes and the budget of 50. This is
+an estimate from CPU time, not a run on two cores. The searches leave cores idle only while
+the last pairs of a wave finish, so the estimate holds as long as two cores stay busy.
