@@ -422,8 +422,9 @@ def copy_lines(ctx, family, copy, kind, offset, times):
         initial.update({data: 1, "RESET_B": 1})
     if kind.moved in ("recovery", "removal"):
         # The asserted clear already holds Q low, and a copy that starts from the operating
-        # point of these levels sees the settled cell: a clock pulse or a data edge while the
-        # clear is low leaves a node that settles over nanoseconds and moves removal by 40 ps
+        # point of these levels sees the settled cell. A clock pulse or a data edge while the
+        # clear is low leaves a node that settles over nanoseconds, and such copies put removal
+        # at CLK 255 ps and RESET_B 1 ns 96 ps short.
         initial.update({data: 1, "RESET_B": 0})
     schedule = Schedule(ctx.vdd, initial, suffix=f"_{copy}")
     related = (schedule.net(clock), "rise")
