@@ -176,8 +176,7 @@ class Event:
 
     def when(self, cell):
         """The state of the cell's other state pins, as the when condition of the pin's own group."""
-        levels = dict(self.before)
-        return when_text({name: levels[name] for name in cell.state_pins if name != self.pin})
+        return input_group_when(cell, self.pin, dict(self.before))
 
 
 def next_state(cell, state, pin, level):
@@ -207,6 +206,11 @@ def input_group_states(cell, pin):
     """States with pin low; the other pins of each name one internal_power group of pin, which
     bills pin rising from that state and falling back to it."""
     return [state for state in cell.leakage_states() if state[pin] == 0]
+
+
+def input_group_when(cell, pin, state):
+    """The when condition of pin's own group in state: the levels of the other state pins."""
+    return when_text({name: state[name] for name in cell.state_pins if name != pin})
 
 
 def billing_arc(cell, pin, output):

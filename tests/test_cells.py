@@ -183,3 +183,10 @@ def test_billing_arc_of_each_pin_that_moves_q(pin, timing_type):
 def test_pin_without_an_arc_fails_billing(pin, output):
     with pytest.raises(StateError, match=f"no arc of {pin} to {output} bills it"):
         cells.billing_arc(CLEAR, pin, output)
+
+
+@pytest.mark.parametrize("pin, when", [("RESET_B", "CLK&!D&!Q"), ("CLK", "!D&RESET_B&Q")])
+def test_input_group_when_names_the_other_pins(pin, when):
+    clear = cells.lookup("dfrtp_1")
+    state = {"CLK": 1, "D": 0, "RESET_B": 1, "Q": 1} if pin == "CLK" else {"CLK": 1, "D": 0, "RESET_B": 0, "Q": 0}
+    assert cells.input_group_when(clear, pin, state) == when

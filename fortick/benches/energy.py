@@ -232,17 +232,15 @@ def bill_of(cell, event):
 
 
 def expected_tables(cell):
-    """The tables that the catalogue bills, by group key: both edges of every input group and of
-    every state an output group of a clocked arc bills, the timed edges of the others."""
+    """The tables that the catalogue bills, by group key: the edges that its arc times for each
+    output group, and both edges for each input group."""
     wanted = {}
     for arc in cell.arcs:
         for when in arc.power_whens:
             wanted[(arc.output, arc.related, when)] = {f"{edge}_power" for edge in arc.edges}
     for pin in cell.inputs:
-        others = [name for name in cell.state_pins if name != pin]
         for state in catalogue.input_group_states(cell, pin):
-            when = catalogue.when_text({name: state[name] for name in others})
-            wanted[(pin, "", when)] = set(TABLES)
+            wanted[(pin, "", catalogue.input_group_when(cell, pin, state))] = set(TABLES)
     return wanted
 
 

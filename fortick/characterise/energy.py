@@ -212,10 +212,8 @@ def input_groups(cell, events):
     slews = events["slews"]
     groups = []
     for pin in cell.inputs:
-        others = [name for name in cell.state_pins if name != pin]
         for state in catalogue.input_group_states(cell, pin):
-            group = {"pin": pin, "when": catalogue.when_text({name: state[name] for name in others}),
-                     "index_1": slews}
+            group = {"pin": pin, "when": catalogue.input_group_when(cell, pin, state), "index_1": slews}
             for edge, level in (("rise", 0), ("fall", 1)):
                 before = dict(state, **{pin: level})
                 item = catalogue.event(cell, before, pin)
