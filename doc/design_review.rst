@@ -9,7 +9,8 @@ This document keeps the outcome of the reviews of the design in Fortick architec
 is the Fortick design review, with findings DR1 to DR14 and three risks that no case showed. The
 second review raised six cases against the same design. Runs of the first library found three
 faults in the plan, DR15 to DR17, and a review of the revised plan found five more, DR18 to
-DR22.
+DR22. Measurement of the libraries of steps 2 to 5 found R3-1 to R3-10, and a reading of the
+plan revised for them found R3-11 to R3-15.
 
 Each row gives the failing case, its severity where one was given, the fix or the reason why
 there is none yet, and the test or run that covers it. Design sections are cited by number and
@@ -450,3 +451,150 @@ The findings are given in Table 5.
      - tests/test_log.py shows that a changed runner digest and a changed ngspice version each
        miss the cache.
      - built
+
+6 Findings from measurement after step 5
+========================================
+
+The libraries of steps 2 to 5 were measured with OpenSTA, OpenROAD and Yosys, compared with
+direct runs at points drawn off the grid, and profiled for CPU. The ten findings are R3-1 to
+R3-10, and a reading of the plan revised for them added R3-11 to R3-15. Step 5a builds R3-4,
+R3-8, R3-11, R3-12 and R3-14. Step 5b builds the grids and benches of R3-1 to R3-3, R3-13 and
+R3-15, and step 5c the Liberty of R3-5 to R3-7, R3-9 and R3-10.
+
+The findings are given in Table 6.
+
+.. list-table:: Table 6. Findings R3-1 to R3-15
+   :header-rows: 1
+   :widths: 6 8 24 24 22 16
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - R3-1
+     - high
+     - With two added points at arithmetic middles, 14 of 60 unseen constraint pairs missed
+       5% or 2 ps, every miss in the first interval of an axis.
+     - Breakpoints at geometric middles until every centre is within half the bound, up to a
+       measured count limit, and an arc over the whole bound at that limit left out by name
+       (Architecture, 4.2 Grids).
+     - The constraints bench in every interval.
+     - later step, on the pending list. Step 5b.
+   * - R3-2
+     - high
+     - The constraints bench took no pair in the cell of both first intervals, so it passed
+       every arc of R3-1.
+     - Pairs in every interval of each axis at shares other than the middle (Architecture,
+       8.2 Benches).
+     - A bench test on a table that bends only in its first cell.
+     - later step, on the pending list. Step 5b.
+   * - R3-3
+     - high
+     - The bench calls the characterisation's search, so dropping the same-table condition
+       from ``outranked`` passed every test and gave setup 70 ps against a true 50 ps.
+     - An offset sweep judged by code written apart from the search, and tests of
+       ``outranked`` (Architecture, 8.2 Benches).
+     - tests/test_constraints.py holds ``outranked`` with a failure of its own table in both
+       orders, a pass above the other failure, and a failure of another table. The sweep is
+       not built.
+     - tests built in step 5a. The sweep is a later step, on the pending list. Step 5b.
+   * - R3-4
+     - high
+     - Hold of D rise at 10 ps and 10 ps moved by 4.3 ps when the time from the clock's fall
+       doubled from 0.63 ns, and no check saw it.
+     - Settle times set by a doubling test, as the step was (Architecture, 4.5 Constraints).
+     - ``fortick doubling`` at both corners on both sample cells, recorded in
+       reports/throughput.md, section 9.
+     - built in step 5a. The prepare pulse is high for at least 1 ns and the clock low for at
+       least 2 ns before the capturing edge. Doubling the low phase moves the hold of D rise
+       at 10 ps and 10 ps by at most 0.1 ps. The moves over 0.1 ps that remain stand on the
+       pending list with their figures.
+   * - R3-5
+     - high
+     - OpenSTA's internal power of dfrtp_1 falls to 0 W with RESET_B held low, because the
+       reset-state when strings name Q.
+     - When strings name only the pins that the reachable state needs (Architecture,
+       5 Liberty).
+     - report_power with RESET_B at duty 0 against a sum of the reset groups.
+     - later step, on the pending list. Step 5c.
+   * - R3-6
+     - medium
+     - Q's max_transition is 1.5 ns while its table reaches 1.500202 ns.
+     - C_max set where the slower edge stays within default_max_transition (Architecture,
+       4.2 Grids).
+     - A Liberty test over every output pin.
+     - later step, on the pending list. Step 5c.
+   * - R3-7
+     - medium
+     - 9 by 9 output power tables name the 7 by 7 template power_outputs_1.
+     - Power templates named by size (Architecture, 5 Liberty).
+     - A Liberty test that every table fits its template.
+     - later step, on the pending list. Step 5c.
+   * - R3-8
+     - high
+     - CI took 99.8 minutes on two cores against a limit of 60, with the D searches 54% of the
+       sample's job CPU, the clear arc 17% and recovery and removal 13%.
+     - Searches seeded from the committed library or a prediction, the CI sample at
+       tt_105C_1v62 on the committed grid, a deck stop tied to the moved ramps, and the clear
+       arc's centres in its slowest side states (Architecture, 4.4, 4.5, 9.2 and 9.3).
+     - CI from a clean clone on two cores, ``taskset -c 0,1``, in reports/throughput.md,
+       section 9.
+     - built in step 5a
+   * - R3-9
+     - low
+     - The energy bench's output points are the centres that the delay refinement checked.
+     - Shares other than the middle (Architecture, 8.2 Benches).
+     - The bench's point list in its test.
+     - later step, on the pending list. Step 5c.
+   * - R3-10
+     - low
+     - Fortick's tt_025C_1v80 library shares the kit's library name, so OpenSTA warns when it
+       reads both.
+     - A use beside the kit's library, stated and tested (Architecture, 5 Liberty).
+     - OpenSTA reads both libraries with no warning.
+     - later step, on the pending list. Step 5c.
+   * - R3-11
+     - high
+     - The sample at tt_105C_1v62 alone fails sign-off while the locked sample limits name
+       tt_025C_1v80 as well.
+     - The locked sample limits name tt_105C_1v62 only, and [[rebuilt]] compares that corner
+       (Architecture, 8.1 and 9.3).
+     - ``signoff run signoff/sample.toml`` on the one-corner sample in CI. ``fortick sample``
+       cuts only the corners of the locked sample limits, and tests/test_liberty.py flags a
+       leftover cut of another corner.
+     - built in step 5a
+   * - R3-12
+     - high
+     - A stop half a phase after the searched edge ends a removal deck of dfrtp_1 before its
+       RESET_B ramp ends.
+     - The stop is the later of half a phase after the clock and a whole phase after the
+       latest moved ramp, shown per family by a doubling run (Architecture, 4.5 Constraints).
+     - tests/test_constraints.py sets the stop just each side of the change from one rule to
+       the other. ``fortick doubling`` doubles the stop of every family at its 1.5 ns pair.
+     - built in step 5a
+   * - R3-13
+     - high
+     - Refining to the whole bound at centres leaves off-centre points up to twice the centre's
+       error.
+     - Refine to half the bound at centres (Architecture, 4.2 Grids).
+     - The constraints bench off the centres.
+     - later step, on the pending list. Step 5b.
+   * - R3-14
+     - medium
+     - At 31.4 CPU-s a pair, 15 CPU-min a pin buys one added point an axis, and the six cells'
+       sign-off adds about 14 minutes on two cores.
+     - Budgets as pairs times the measured CPU a pair, CI at 30 minutes on two cores with two
+       cells, and the six-cell projection from measured parts (Architecture, 9.2 Budgets).
+     - reports/throughput.md, section 9.
+     - built in step 5a for the CI sample and the projection. The refined budget of
+       ``make libraries`` is recorded after step 5b.
+   * - R3-15
+     - high
+     - A seeded sample, [[rebuilt]] and a bench that share the search's frame would all pass a
+       frame that has not settled.
+     - The offset sweep has its own deck with doubled settle times and stop (Architecture,
+       8.2 Benches).
+     - The sweep on every landing.
+     - later step, on the pending list. Step 5b.

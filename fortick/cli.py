@@ -16,7 +16,7 @@ from fortick import cells as catalogue
 from fortick import corner as corner_codec
 from fortick import kit as kits
 from fortick import digest, liberty, pending, report
-from fortick.characterise import energy
+from fortick.characterise import doubling, energy, seeds
 from fortick.characterise import run as characterise_run
 from fortick.characterise.context import Context
 from fortick.jobs import Pool, child_cpu_seconds
@@ -69,6 +69,17 @@ def locked_cells(path):
         raise UsageError(f"can't read the cell list of {path}: {error}") from error
 
 
+def locked_corners(path):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        names = [corner["name"] for corner in data["corner"]]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise UsageError(f"can't read the corners of {path}: {error}") from error
+    if not names:
+        raise UsageError(f"{path} names no corner")
+    return names
+
+
 def chosen_cells(text):
     if text == "sample":
         names = locked_cells(SAMPLE_LIMITS)
@@ -104,6 +115,8 @@ def command_characterise(arguments):
     cells, left_out = chosen_cells(arguments.cells)
     build = Path(arguments.build)
 
+    if arguments.seed_grid and not arguments.seed_library:
+        raise UsageError("--seed-grid takes the grid of a seed library, and none is given")
     if arguments.plan:
         print_plan(cells, corners)
         return 0
@@ -111,6 +124,7 @@ def command_characterise(arguments):
     shipped = kits.shipped_corners(kit)
     method = digest.method_digest()
     print_left_out(left_out)
+    seeded = seed_libraries(arguments.seed_library, corners, cells)
     reports, tasks = {}, []
     for requested in corners:
         text, _ = lookup_text(kit, requested, shipped)
@@ -127,6 +141,8 @@ def command_characterise(arguments):
             "netlist": arguments.netlist,
             "left_out": {cell.name: cell.not_yet for cell in left_out},
             "method_digest": method,
+            "seed_library": seeded[requested.name][0] if requested.name in seeded else None,
+            "seed_grid": arguments.seed_grid and requested.name in seeded,
             "cells": {},
         }
         tasks += [(requested, conventions, cell) for cell in cells]
@@ -139,7 +155,9 @@ def command_characterise(arguments):
         ctx = Context(kit, requested, conventions, cell, netlist_path(kit, cell, arguments.netlist), pool,
                       build / "runs" / requested.name / cell.name,
                       build / "char" / requested.name / cell.name, build / "models",
-                      spent_centres=not arguments.skip_spent_centres)
+                      spent_centres=not arguments.skip_spent_centres,
+                      seed_tables=seeded.get(requested.name, (None, {}))[1].get(cell.name),
+                      seed_grid=arguments.seed_grid and requested.name in seeded)
         begun = time.monotonic()
         data = characterise_run.characterise_cell(ctx, arguments.netlist)
         arc = data["arcs"][0]
@@ -190,6 +208,23 @@ def command_characterise(arguments):
     return status
 
 
+def seed_libraries(paths, corners, cells):
+    """Constraint tables of each seed library by the name of the one requested corner it fits."""
+    found = {}
+    for path in paths or []:
+        named = seeds.corner_name(path)
+        fitting = [corner for corner in corners if corner.name == named]
+        if not fitting:
+            requested = ", ".join(corner.name for corner in corners)
+            raise UsageError(f"seed library {path} is a library of {named}, not of a requested corner ({requested})")
+        corner = fitting[0]
+        if corner.name in found:
+            raise UsageError(f"two seed libraries for {corner.name}: {found[corner.name][0]} and {path}")
+        found[corner.name] = (str(path), seeds.read_seed_library(path, corner, cells))
+        print(f"seed library for {corner.name}: {path}")
+    return found
+
+
 def print_plan(cells, corners):
     print(f"{'cell':<26} {'item':<30} {'jobs':>5} {'at most':>8}")
     total, most = 0, 0
@@ -200,6 +235,61 @@ def print_plan(cells, corners):
             most += bound
     print(f"{len(cells)} cells at {len(corners)} corners: {total * len(corners)} jobs, "
           f"at most {most * len(corners)} after refinement")
+
+
+# ------------------------------------------------------------------------------
+# Settle times of the search frame
+# ------------------------------------------------------------------------------
+
+def command_doubling(arguments):
+    kit = kits.open_kit(arguments.kit)
+    corners = [corner_codec.parse(name) for name in arguments.corner]
+    cells, left_out = chosen_cells(arguments.cells)
+    print_left_out(left_out)
+    shipped = kits.shipped_corners(kit)
+    build = Path(arguments.build)
+    pool = Pool(arguments.jobs)
+    start_wall, start_cpu = time.monotonic(), child_cpu_seconds()
+
+    def one(item):
+        requested, cell = item
+        conventions = kits.read_conventions(kits.nearest_same_process(kit, requested, shipped).path)
+        ctx = Context(kit, requested, conventions, cell, netlist_path(kit, cell, "extracted"), pool,
+                      build / "runs" / requested.name / cell.name, build / "char" / requested.name / cell.name,
+                      build / "models")
+        return requested, cell, doubling.cell_moves(ctx)
+
+    tasks = [(requested, cell) for requested in corners for cell in cells]
+    with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as executor:
+        found = list(executor.map(one, tasks))
+
+    print(f"\n{'corner':<13} {'cell':<9} {'family':<20} {'pair (ps)':<12} {'table':<32} {'built (ps)':>10} "
+          f"{'high x2':>8} {'low x2':>8} {'stop x2':>8}")
+    moves = []
+    for requested, cell, cell_moves in found:
+        moves += cell_moves
+        rows = {}
+        for move in cell_moves:
+            rows.setdefault((move.family, move.pair, move.table), {})[move.variant] = move
+        for (family, pair, table), by_variant in rows.items():
+            built = next(iter(by_variant.values())).built
+            changes = [by_variant[name].change * 1000 for name, _ in doubling.VARIANTS]
+            slews = f"{pair[0] * 1000:g}/{pair[1] * 1000:g}"
+            print(f"{requested.name:<13} {cell.short:<9} {family:<20} {slews:<12} {' '.join(table):<32} "
+                  f"{built * 1000:>10.1f} " + " ".join(f"{change:>+8.2f}" for change in changes))
+
+    wall, cpu = time.monotonic() - start_wall, child_cpu_seconds() - start_cpu
+    worst = doubling.worst(moves)
+    print(f"\nworst move {worst.change * 1000:+.2f} ps, {worst.variant} doubled, {worst.family} "
+          f"{' '.join(worst.table)} at {worst.pair[0] * 1000:g} and {worst.pair[1] * 1000:g} ps; "
+          f"{pool.ran} jobs run, {pool.reused} reused, {wall:.0f} s wall, {cpu:.0f} CPU-s")
+    over = [move for move in moves if not move.held]
+    if over:
+        print(f"doubling: {len(over)} of {len(moves)} entries move by more than "
+              f"{doubling.LIMIT_NS * 1000:g} ps", file=sys.stderr)
+        return 1
+    print(f"doubling: every entry stays within {doubling.LIMIT_NS * 1000:g} ps")
+    return 0
 
 
 # ------------------------------------------------------------------------------
@@ -287,9 +377,10 @@ def command_liberty(arguments):
 def command_sample(arguments):
     keep = set(locked_cells(SAMPLE_LIMITS))
     source_dir, out = Path(arguments.source), Path(arguments.out)
-    sources = sorted(source_dir.glob("sky130_fd_sc_hd__*.lib"))
-    if not sources:
-        raise UsageError(f"no libraries in {source_dir}")
+    sources = [source_dir / f"sky130_fd_sc_hd__{name}.lib" for name in locked_corners(SAMPLE_LIMITS)]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise UsageError(f"no library of a sample corner: {', '.join(missing)}")
     stale = []
     for source in sources:
         text = liberty.cut(source.read_text(), keep, source.as_posix())
@@ -389,10 +480,23 @@ def parser():
     characterise.add_argument("--netlist", choices=("extracted", "plain"), default="extracted")
     characterise.add_argument("-j", "--jobs", type=int, default=None)
     characterise.add_argument("--plan", action="store_true", help="print the job counts and run nothing")
+    characterise.add_argument("--seed-library", action="append", metavar="FILE",
+                              help="a library of a requested corner whose constraint tables seed the searches")
+    characterise.add_argument("--seed-grid", action="store_true",
+                              help="search each constraint family on the seed library's grid, with no centre "
+                                   "searches")
     characterise.add_argument("--skip-spent-centres", action="store_true",
                               help="skip the constraint centre searches that can only report misses, once "
                                    "every added point is spent")
     characterise.set_defaults(handler=command_characterise)
+
+    frame = sub.add_parser("doubling", help="search the end slew pairs again with each settle time doubled")
+    frame.add_argument("--kit", default=kits.DEFAULT_KIT)
+    frame.add_argument("--corner", action="append", required=True)
+    frame.add_argument("--cells", default="all", help="sample, all or a comma list")
+    frame.add_argument("--build", default="build/doubling")
+    frame.add_argument("-j", "--jobs", type=int, default=None)
+    frame.set_defaults(handler=command_doubling)
 
     lib = sub.add_parser("liberty", help="write one library per corner from the results")
     lib.add_argument("--kit", default=kits.DEFAULT_KIT)
@@ -434,7 +538,8 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (kits.KitError, corner_codec.CornerNameError, catalogue.CellError, UsageError,
-            liberty.LibertyError, pending.PendingError, report.ReportError, digest.DigestError) as error:
+            liberty.LibertyError, pending.PendingError, report.ReportError, digest.DigestError,
+            seeds.SeedError, doubling.DoublingError) as error:
         print(f"fortick: {error}", file=sys.stderr)
         return 2
 

@@ -196,11 +196,17 @@ def run_job(job, ngspice=NGSPICE):
 PROGRESS_EVERY = 10
 
 
+def usable_cores():
+    """Cores that this process may run on, which taskset and CI containers narrow below the
+    machine's count."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 class Pool:
     """Runs jobs on at most `workers` ngspice processes, shared by every caller thread."""
 
     def __init__(self, workers=None, progress=True, stream=sys.stderr):
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or usable_cores()
         self.progress = progress
         self.stream = stream
         self.ran = 0

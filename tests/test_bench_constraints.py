@@ -341,7 +341,7 @@ def test_lockstep_deck_builds_on_the_bench_context(tmp_path, cell, family, says)
     ctx = BenchContext(cells.lookup(cell), VDD, conventions, tmp_path / "runs", tmp_path / "header.spice",
                        tmp_path / "cells.spice", None, {})
     pair = (0.206, 0.206) if family.pulse else (0.206, 1.1)
-    times = constraints.frame(ctx, *pair, 2 * NS, family.pulse)
+    times = constraints.frame(ctx, *pair, 2 * NS)
     trials = [(kind, constraints.bounds(kind, times)[1]) for kind in family.kinds]
     deck = constraints.lockstep_deck(ctx, family, times, trials, 1e-12)
     lines = deck.text.splitlines()

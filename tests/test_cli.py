@@ -45,13 +45,14 @@ FLOP_JOBS, FLOP_JOBS_AT_MOST = 302, 1418
 
 # dfrtp_1 adds the clear's grid and centres at the clocked arc's C_max over its four side
 # states, with no C_max search of its own, and the searches of RESET_B against CLK and of its
-# low pulse, which are counted as those of D and of CLK.
+# low pulse, which are counted as those of D and of CLK. A centre runs only the side states
+# slowest at its cell's corners, counted as two of the four, and at most all four.
 CLEAR_PLAN = [
     ("C_max search",                  9,    13),
     ("delay and slew grid",           49,   81),
     ("delay centre checks",           36,   64),
     ("clear and slew grid",           4 * 49,  4 * 81),
-    ("clear centre checks",           4 * 36,  4 * 64),
+    ("clear centre checks",           2 * 36,  4 * 64),
     ("pin capacitance",               1,    1),
     ("leakage states",                2,    2),
     ("input energy events",           7,    7),
@@ -60,7 +61,7 @@ CLEAR_PLAN = [
     ("CLK pulse width searches",      55,   225),
     ("RESET_B pulse width searches",  55,   225),
 ]
-CLEAR_JOBS, CLEAR_JOBS_AT_MOST = 840, 3248
+CLEAR_JOBS, CLEAR_JOBS_AT_MOST = 768, 3248
 
 
 @pytest.fixture(autouse=True)
@@ -453,7 +454,7 @@ def characterise(monkeypatch, own_folder):
 
     def run(failing, outcome, cells_text="dfxtp_4", options=()):
         def context(kit, requested, conventions, cell, *rest, **settings):
-            run.settings.append(settings)
+            run.settings[(requested.name, cell.name)] = settings
             if requested.name == failing and outcome is None:
                 return real_context(kit, requested, conventions, cell, *rest, **settings)
             tally = {"ran": 3, "reused": 0, "cpu_s": 1.5, "items": {}}
@@ -473,7 +474,7 @@ def characterise(monkeypatch, own_folder):
             path = own_folder / "build" / "char" / corner / "report.json"
             reports[corner] = json.loads(path.read_text()) if path.is_file() else None
         return status, reports
-    run.settings = []
+    run.settings = {}
     return run
 
 
@@ -514,7 +515,55 @@ def test_listed_exclusion_alone_leaves_the_command_passing(characterise, capsys)
 def test_skip_spent_centres_reaches_the_context(characterise, options, spent_centres):
     status, _ = characterise(None, None, cells_text="dfxtp_4,dfrtp_1", options=options)
     assert status == 0
-    assert characterise.settings == [{"spent_centres": spent_centres}] * 4
+    assert sorted(characterise.settings) == sorted((corner, cell) for corner in (TYPICAL, RELEASE)
+                                                   for cell in (FLOP, CLEAR))
+    unseeded = {"spent_centres": spent_centres, "seed_tables": None, "seed_grid": False}
+    assert list(characterise.settings.values()) == [unseeded] * 4
+
+
+# A seed library of tt_105C_1v62 whose setup table lies off the search grid
+SEED_RELATED     = [0.02, 0.37, 1.2]
+SEED_CONSTRAINED = [0.05, 0.9]
+SEED_SETUP       = [[0.071, 0.182], [-0.002, 0.097], [-0.006, 0.087]]
+SEED_LIBRARY = f"""library ("sky130_fd_sc_hd__{RELEASE}") {{
+    time_unit : "1ns";
+    nom_voltage : 1.62;
+    nom_temperature : 105.0;
+
+    cell ("{FLOP}") {{
+        pin ("D") {{
+            timing () {{
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("vio_3_2_1") {{
+                    index_1 ("0.02, 0.37, 1.2");
+                    index_2 ("0.05, 0.9");
+                    values ("0.071, 0.182", "-0.002, 0.097", "-0.006, 0.087");
+                }}
+            }}
+        }}
+    }}
+}}
+"""
+
+
+@pytest.mark.parametrize("grid", [True, False], ids=["seed grid", "search grid"])
+def test_seed_library_reaches_the_context(characterise, own_folder, capsys, grid):
+    seed = own_folder / "seed.lib"
+    seed.write_text(SEED_LIBRARY)
+    options = ("--seed-library", "seed.lib", "--seed-grid") if grid else ("--seed-library", "seed.lib")
+    status, reports = characterise(None, None, options=options)
+    assert status == 0
+    assert f"seed library for {RELEASE}: seed.lib" in capsys.readouterr().out
+
+    seeded = characterise.settings[(RELEASE, FLOP)]
+    assert seeded["seed_tables"] == {("D", "setup_rising", "rise_constraint"):
+                                     (SEED_RELATED, SEED_CONSTRAINED, SEED_SETUP)}
+    assert seeded["seed_grid"] is grid
+    assert characterise.settings[(TYPICAL, FLOP)]["seed_tables"] is None
+
+    assert (reports[RELEASE]["seed_library"], reports[RELEASE]["seed_grid"]) == ("seed.lib", grid)
+    assert (reports[TYPICAL]["seed_library"], reports[TYPICAL]["seed_grid"]) == (None, False)
 
 
 def test_results_record_the_method_digest(characterise):

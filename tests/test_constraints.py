@@ -350,23 +350,27 @@ def test_search_out_of_iterations(monkeypatch):
 def reference_frame(phase):
     return Frame(clock_slew=0.01, data_slew=0.01, clock_ramp=0.0167 * NS, data_ramp=0.0167 * NS,
                  fast_ramp=0.0167 * NS, phase=phase, reach=1.0167 * NS, prepare=0.1167 * NS, fall=0.6167 * NS,
-                 data_set=0.375 * NS, edge=1.7 * NS, stop=2.7 * NS)
+                 data_set=0.375 * NS, edge=1.7 * NS, tail=phase, stop=1.7 * NS + phase / 2)
 
 
 SLOW_DATA = Frame(clock_slew=0.01, data_slew=1.5, clock_ramp=0.0167 * NS, data_ramp=2.5 * NS, fast_ramp=0.0167 * NS,
                   phase=1.0 * NS, reach=1.85 * NS, prepare=0.1167 * NS, fall=0.6167 * NS, data_set=0.375 * NS,
-                  edge=4.0 * NS, stop=5.0 * NS)
+                  edge=4.0 * NS, tail=1.0 * NS, stop=4.5 * NS)
 RESET_KINDS = {kind.name: kind for kind in constraints.CLEAR_RELEASE}
 
 
 @pytest.mark.parametrize("name, offset, stop_ns", [
-    ("setup_rise",       0.5,  5.0),
-    ("recovery_rise",    0.5,  5.0),
-    ("hold_rise_toggle", -1.3, 5.0),
-    ("hold_rise_still",  0.5,  4.0 + 0.5 + 1.25 + 1.0),
-    ("removal_rise",     0.5,  4.0 + 0.5 + 1.25 + 1.0),
+    ("setup_rise",       0.5,   4.5),
+    ("recovery_rise",    0.5,   4.5),
+    ("hold_rise_toggle", -1.8,  4.5),                      # the ramp ends 1.05 ns before the half tail
+    ("hold_rise_toggle", -1.7,  4.0 - 1.7 + 1.25 + 1.0),   # and here 0.95 ns, just past it
+    ("hold_rise_still",  0.5,   4.0 + 0.5 + 1.25 + 1.0),
+    ("removal_rise",     0.5,   4.0 + 0.5 + 1.25 + 1.0),
+    ("high_capture_0",   0.6,   4.0 + 0.6 + 0.00835 + 1.0),
+    ("low_capture_1",    0.9,   4.5),                      # moves a ramp before the edge only
+    ("clear_clock_high", 0.6,   4.0 + 0.6 + 0.00835 + 1.0),
 ])
-def test_deck_runs_a_phase_past_the_latest_moved_edge(name, offset, stop_ns):
+def test_deck_runs_a_tail_past_the_latest_moved_edge(name, offset, stop_ns):
     kind = KINDS.get(name) or RESET_KINDS[name]
     assert constraints.deck_stop(SLOW_DATA, [(kind, offset)]) == pytest.approx(stop_ns * NS, rel=1e-12)
 
@@ -579,9 +583,18 @@ def test_bilinear_lookup(x, y, expected):
 RESULTS = {"setup_rise": 0.11, "setup_fall": 0.13, "hold_rise_toggle": -0.02,
            "hold_rise_still": -0.01, "hold_fall_toggle": 0.03, "hold_fall_still": 0.04}
 
+# Table entries of RESULTS, the larger of the two forms of each hold table
+ENTRIES = {("setup_rising", "rise_constraint"): 0.11, ("setup_rising", "fall_constraint"): 0.13,
+           ("hold_rising", "rise_constraint"): -0.01, ("hold_rising", "fall_constraint"): 0.04}
+
 
 def shifted(change):
     return found({name: result + change for name, result in RESULTS.items()})
+
+
+def by_kind(values, family=DATA):
+    """A value of each table spread over the kinds of that table."""
+    return {kind.name: values[kind.table] for kind in family.kinds}
 
 
 def test_first_seeds():
@@ -590,51 +603,86 @@ def test_first_seeds():
     assert steps == {kind.name: constraints.FIRST_STEP_NS for kind in DATA.kinds}
 
 
-def test_seeds_from_one_pair():
+def test_seeds_from_one_pair_are_its_table_entries():
     seeds, steps = constraints.seeds_from(DATA, {(0.01, 0.5): shifted(0.0)}, (0.5, 0.5))
-    assert seeds == RESULTS
+    assert seeds == by_kind(ENTRIES)
     step = constraints.STEP_NS + constraints.STEP_PER_SLEW * 0.49
     assert steps == pytest.approx({name: step for name in RESULTS}, rel=1e-12)
 
 
-@pytest.mark.parametrize("behind, nearest, pair", [
+@pytest.mark.parametrize("first, second, pair", [
     ((0.5, 0.5),  (1.0, 0.5),  (1.5, 0.5)),    # along the related slew
     ((0.5, 0.5),  (0.5, 1.0),  (0.5, 1.5)),    # along the constrained slew
     ((1.5, 0.5),  (1.0, 0.5),  (0.5, 0.5)),    # toward smaller slews
 ])
-def test_seeds_in_line(behind, nearest, pair):
-    # Results fall by 0.02 ns over the 0.5 ns from behind to nearest, and pair lies 0.5 ns further on
-    store = {behind: shifted(0.02), nearest: shifted(0.0), (0.01, 0.01): shifted(0.5)}
+def test_two_pairs_extrapolate_in_log_slew(first, second, pair):
+    # entries fall by 0.02 ns from first to second, and pair lies on the same line in log slew
+    store = {first: shifted(0.02), second: shifted(0.0)}
     seeds, steps = constraints.seeds_from(DATA, store, pair)
-    assert seeds == pytest.approx({name: result - 0.02 for name, result in RESULTS.items()}, rel=1e-9)
-    assert steps == pytest.approx({name: constraints.STEP_NS + 0.005 for name in RESULTS}, rel=1e-9)
-
-
-def test_pulse_seeds_along_the_diagonal():
-    widths = {"high_capture_1": 0.1, "high_capture_0": 0.12, "low_capture_1": 0.2, "low_capture_0": 0.25}
-    store = {(pair, pair): {"searches": {name: {"result": width * pair, "failure": ""}
-                                         for name, width in widths.items()}}
-             for pair in (0.5, 1.0)}
-    seeds, steps = constraints.seeds_from(CLOCK, store, (1.5, 1.5))
-    assert seeds == pytest.approx({name: 1.5 * width for name, width in widths.items()}, rel=1e-9)
-    assert steps == pytest.approx({name: constraints.STEP_NS + 0.5 * width / 4 for name, width in widths.items()},
+    axis = 0 if first[0] != second[0] else 1
+    share = math.log(pair[axis] / second[axis]) / math.log(second[axis] / first[axis])
+    assert seeds == pytest.approx(by_kind({table: value - 0.02 * share for table, value in ENTRIES.items()}),
                                   rel=1e-9)
+    distance = max(abs(a - b) for a, b in zip(second, pair))
+    assert steps == pytest.approx({name: constraints.STEP_NS + constraints.STEP_PER_SLEW * distance
+                                   for name in RESULTS}, rel=1e-9)
 
 
-def test_failed_pair_is_no_seed():
-    store = {(1.0, 0.5): found(RESULTS, failed=("setup_fall",)), (0.5, 0.5): shifted(0.02),
-             (0.01, 0.01): shifted(0.5)}
+def quadratic(pair):
+    x, y = math.log(pair[0]), math.log(pair[1])
+    return 0.05 + 0.01 * x - 0.02 * y + 0.003 * x * y + 0.002 * x * x - 0.001 * y * y
+
+
+SEVEN = [(0.01, 0.01), (0.01, 0.5), (0.5, 0.01), (0.5, 0.5), (1.5, 0.01), (0.01, 1.5), (1.5, 1.5)]
+
+
+def store_of(function, pairs):
+    return {pair: found({name: function(pair) for name in RESULTS}) for pair in pairs}
+
+
+def test_prediction_recovers_a_quadratic_in_log_slew():
+    # with six nearest pairs and one spare, a quadratic is found exactly, so the step is the
+    # resolution, in the last interval and off the grid on both axes
+    pair = (1.0, 0.9)
+    seeds, steps = constraints.seeds_from(DATA, store_of(quadratic, SEVEN), pair)
+    assert seeds == pytest.approx({name: quadratic(pair) for name in RESULTS}, abs=1e-12)
+    assert steps == pytest.approx({name: constraints.RESOLUTION_NS for name in RESULTS}, rel=1e-9)
+
+
+def test_prediction_error_sets_a_step_below_the_rule():
+    def bent(pair):
+        return quadratic(pair) + 0.004 * math.sqrt(pair[0] * pair[1])
+    pair = (1.0, 0.9)
+    seeds, steps = constraints.seeds_from(DATA, store_of(bent, SEVEN), pair)
+    error = abs(seeds["setup_rise"] - bent(pair))
+    rule = constraints.STEP_NS + constraints.STEP_PER_SLEW * 0.6
+    assert 0 < error < 0.002
+    assert constraints.RESOLUTION_NS < steps["setup_rise"] < rule
+    assert len(set(steps.values())) == 1
+
+
+def test_prediction_of_a_pulse_family_along_the_diagonal():
+    widths = {"high_capture_1": 0.1, "high_capture_0": 0.12, "low_capture_1": 0.2, "low_capture_0": 0.25}
+    line = {("min_pulse_width", "rise_constraint"): (0.12, 0.03), ("min_pulse_width", "fall_constraint"): (0.25, 0.05)}
+    store = {}
+    for slew in (0.01, 0.1, 0.5):
+        searches = {}
+        for kind in CLOCK.kinds:
+            base, slope = line[kind.table]
+            result = base + slope * math.log(slew) - (0.001 if widths[kind.name] < base else 0.0)
+            searches[kind.name] = {"result": result, "failure": ""}
+        store[(slew, slew)] = {"searches": searches}
+    seeds, steps = constraints.seeds_from(CLOCK, store, (1.5, 1.5))
+    expected = {table: base + slope * math.log(1.5) for table, (base, slope) in line.items()}
+    assert seeds == pytest.approx(by_kind(expected, CLOCK), abs=1e-12)
+    assert steps == pytest.approx({kind.name: constraints.RESOLUTION_NS for kind in CLOCK.kinds}, rel=1e-9)
+
+
+def test_failed_pair_is_left_out_of_the_prediction():
+    store = {(1.0, 0.5): found(RESULTS, failed=("setup_fall",)), (0.5, 0.5): shifted(0.02)}
     seeds, steps = constraints.seeds_from(DATA, store, (1.5, 0.5))
-    assert seeds == pytest.approx({name: result + 0.02 for name, result in RESULTS.items()}, rel=1e-9)
+    assert seeds == pytest.approx(by_kind({table: value + 0.02 for table, value in ENTRIES.items()}), rel=1e-9)
     step = constraints.STEP_NS + constraints.STEP_PER_SLEW * 1.0
-    assert steps == pytest.approx({name: step for name in RESULTS}, rel=1e-9)
-
-
-def test_failed_pair_is_not_behind():
-    store = {(1.0, 0.5): shifted(0.0), (0.5, 0.5): found(RESULTS, failed=("hold_fall_still",))}
-    seeds, steps = constraints.seeds_from(DATA, store, (1.5, 0.5))
-    assert seeds == RESULTS
-    step = constraints.STEP_NS + constraints.STEP_PER_SLEW * 0.5
     assert steps == pytest.approx({name: step for name in RESULTS}, rel=1e-9)
 
 
@@ -643,6 +691,68 @@ def test_only_failed_pairs_give_first_seeds():
     seeds, steps = constraints.seeds_from(DATA, store, (0.5, 0.01))
     assert seeds == {kind.name: constraints.FIRST_SEEDS_NS[kind.moved] for kind in DATA.kinds}
     assert steps == {kind.name: constraints.FIRST_STEP_NS for kind in DATA.kinds}
+
+
+# ------------------------------------------------------------------------------
+# Seed library
+# ------------------------------------------------------------------------------
+
+INDEX    = [0.01, 0.5, 1.5]
+SETUP    = [[0.10, 0.20, 0.30], [0.05, 0.15, 0.27], [0.01, 0.12, 0.25]]
+LIBRARY  = {("setup_rising", "rise_constraint"):  (INDEX, INDEX, SETUP),
+            ("setup_rising", "fall_constraint"):  (INDEX, INDEX, [[value + 0.04 for value in row] for row in SETUP]),
+            ("hold_rising", "rise_constraint"):   (INDEX, INDEX, [[-value for value in row] for row in SETUP]),
+            ("hold_rising", "fall_constraint"):   (INDEX, INDEX, [[0.02 - value for value in row] for row in SETUP])}
+
+
+@pytest.mark.parametrize("pair, row, column", [((0.01, 0.01), 0, 0), ((1.5, 0.5), 2, 1), ((0.5, 1.5), 1, 2)])
+def test_library_seeds_on_its_grid(pair, row, column):
+    seeds, steps = constraints.seeds_from(DATA, store_of(quadratic, SEVEN), pair, LIBRARY)
+    assert seeds == by_kind({table: values[row][column] for table, (_, _, values) in LIBRARY.items()})
+    assert steps == {name: constraints.RESOLUTION_NS for name in RESULTS}
+
+
+@pytest.mark.parametrize("pair", [(1.0, 0.5), (0.5, 0.5 * (1 + 1e-5))], ids=["off the grid", "just off"])
+def test_library_without_the_pair_falls_back_to_the_prediction(pair):
+    seeds, _ = constraints.seeds_from(DATA, store_of(quadratic, SEVEN), pair, LIBRARY)
+    assert seeds == pytest.approx({name: quadratic(pair) for name in RESULTS}, abs=1e-12)
+
+
+def test_grid_match_within_rounding():
+    pair = (0.5 * (1 + 1e-8), 1.5)
+    assert constraints.library_value(LIBRARY[("setup_rising", "rise_constraint")], pair, False) == 0.27
+
+
+def test_library_without_a_table_predicts_that_table_alone():
+    library = {table: item for table, item in LIBRARY.items() if table[0] != "hold_rising"}
+    seeds, steps = constraints.seeds_from(DATA, store_of(quadratic, SEVEN), (0.5, 0.5), library)
+    assert seeds["setup_rise"] == 0.15 and steps["setup_rise"] == constraints.RESOLUTION_NS
+    for name in ("hold_rise_toggle", "hold_rise_still", "hold_fall_toggle", "hold_fall_still"):
+        assert seeds[name] == pytest.approx(quadratic((0.5, 0.5)), abs=1e-12)
+
+
+def test_library_seeds_a_pulse_table():
+    library = {("min_pulse_width", "rise_constraint"): (INDEX, None, [0.16, 0.83, 2.5]),
+               ("min_pulse_width", "fall_constraint"): (INDEX, None, [0.22, 0.84, 2.5])}
+    seeds, _ = constraints.seeds_from(CLOCK, {}, (0.5, 0.5), library)
+    assert seeds == {"high_capture_1": 0.83, "high_capture_0": 0.83, "low_capture_1": 0.84, "low_capture_0": 0.84}
+
+
+@pytest.mark.parametrize("response", ["hyperbola near", "hyperbola negative", "logarithm", "still"])
+@pytest.mark.parametrize("distance", [-0.05, 0.05])
+def test_seed_far_off_still_finds_the_boundary(response, distance):
+    name, (boundary, respond) = RESPONSES[response]
+    search = run(Search(KINDS[name], boundary + distance, constraints.RESOLUTION_NS, LOW_NS, HIGH_NS), respond)
+    assert search.failure == ""
+    assert boundary <= search.result <= boundary + constraints.RESOLUTION_NS * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("response", list(RESPONSES))
+def test_seed_on_the_boundary_takes_two_trials(response):
+    name, (boundary, respond) = RESPONSES[response]
+    search = run(Search(KINDS[name], boundary, constraints.RESOLUTION_NS, LOW_NS, HIGH_NS), respond)
+    assert search.result == boundary
+    assert len(search.trials) == 2
 
 
 # ------------------------------------------------------------------------------
@@ -738,7 +848,7 @@ def test_data_deck():
 
 def test_pulse_deck():
     ctx = StandIn()
-    times = constraints.frame(ctx, 0.05, 0.05, 2.0 * NS, pulse=True)
+    times = constraints.frame(ctx, 0.05, 0.05, 2.0 * NS)
     trials = [(KINDS["high_capture_1"], 0.25), (KINDS["low_capture_0"], 0.3)]
     deck = constraints.lockstep_deck(ctx, CLOCK, times, trials, 1e-12)
 
@@ -776,7 +886,7 @@ def test_every_copy_keeps_its_edges_in_order(stand_in, family, pair, phase_ns, e
     # building the deck is the check
     ctx = stand_in()
     phase = ctx.ramp_time(pair[0]) if phase_ns is None else phase_ns * NS
-    times = constraints.frame(ctx, *pair, phase, family.pulse)
+    times = constraints.frame(ctx, *pair, phase)
     trials = [(kind, constraints.bounds(kind, times)[end]) for kind in family.kinds]
     trials += [(kind, 0.0) for kind in family.references]
     deck = constraints.lockstep_deck(ctx, family, times, trials, 1e-12)
@@ -822,7 +932,7 @@ def test_recovery_and_removal_copies(offset):
 
 def clear_deck(offset):
     ctx = ClearStandIn()
-    times = constraints.frame(ctx, 0.05, 0.05, 2.0 * NS, pulse=True)
+    times = constraints.frame(ctx, 0.05, 0.05, 2.0 * NS)
     trials = [(kind, offset) for kind in CLEAR_LOW.kinds] + [(kind, 0.0) for kind in CLEAR_LOW.references]
     return constraints.lockstep_deck(ctx, CLEAR_LOW, times, trials, 1e-12), times
 
@@ -855,7 +965,7 @@ def test_clear_pulse_copies(offset):
 
 def test_clear_copy_of_a_pulse_narrower_than_its_ramp_fails():
     ctx = ClearStandIn()
-    times = constraints.frame(ctx, 0.05, 0.05, 2.0 * NS, pulse=True)
+    times = constraints.frame(ctx, 0.05, 0.05, 2.0 * NS)
     least, _ = constraints.bounds(KINDS["clear_clock_low"], times)
     constraints.lockstep_deck(ctx, CLEAR_LOW, times, [(KINDS["clear_clock_low"], least)], 1e-12)
     with pytest.raises(spice.StimulusError, match="narrower than the full-swing ramp time"):
@@ -945,6 +1055,63 @@ def test_unspent_refinement_runs_every_centre(monkeypatch):
     assert len(found[False][1]) == 9 + 4
 
 
+class Recorded(MadeUp):
+    """MadeUp that also keeps the seeds of each pair."""
+
+    def __init__(self):
+        super().__init__()
+        self.seeds = {}
+
+    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None):
+        self.seeds[pair] = dict(seeds)
+        return super().__call__(ctx, family, pair, seeds, steps, tag, edge_ns)
+
+
+RELATED  = [0.01, 0.2, 0.5, 1.5]
+HELD     = {("D", table[0], table[1]): (RELATED, INDEX, [[0.1 * i + 0.01 * j for j in range(3)] for i in range(4)])
+            for table in DATA.tables}
+
+
+def seeded(monkeypatch, tables, seed_grid, family=DATA):
+    search = Recorded()
+    monkeypatch.setattr(constraints, "search_pair", search)
+    ctx = SimpleNamespace(conventions=REFINED.conventions, seed_tables=tables, seed_grid=seed_grid)
+    arcs, _ = constraints.characterise_family(ctx, family)
+    return search, arcs
+
+
+def test_seed_grid_measures_the_library_grid_alone(monkeypatch):
+    search, arcs = seeded(monkeypatch, HELD, True)
+    assert sorted(search.pairs) == sorted((x, y) for x in RELATED for y in INDEX)
+    for arc in arcs:
+        assert (arc["index_1"], arc["index_2"]) == (RELATED, INDEX)
+        assert arc["refinement"][-1]["centres"] == "seed library grid"
+        assert arc["remaining_misses"] is None
+    assert search.seeds[(0.5, 1.5)]["setup_rise"] == pytest.approx(0.22, abs=1e-12)
+
+
+def test_seed_library_without_its_grid_refines(monkeypatch):
+    search, arcs = seeded(monkeypatch, HELD, False)
+    centres = set(constraints.centre_pairs(DATA, [0.01, 0.5, 1.5], [0.01, 0.5, 1.5]))
+    assert centres <= set(search.pairs)
+    assert "centres" not in arcs[0]["refinement"][0]
+    assert search.seeds[(0.5, 1.5)]["setup_rise"] == pytest.approx(0.22, abs=1e-12)
+
+
+def test_seed_grid_without_the_family_refines(monkeypatch):
+    search, arcs = seeded(monkeypatch, {("RESET_B", *table): item for (_, *table), item in HELD.items()}, True)
+    assert set(constraints.centre_pairs(DATA, [0.01, 0.5, 1.5], [0.01, 0.5, 1.5])) <= set(search.pairs)
+    assert "centres" not in arcs[0]["refinement"][0]
+
+
+def test_seed_grid_of_tables_that_differ_in_index_fails(monkeypatch):
+    tables = dict(HELD)
+    key = ("D", "hold_rising", "fall_constraint")
+    tables[key] = (INDEX, INDEX, SETUP)
+    with pytest.raises(MeasurementError, match="differ in their index"):
+        seeded(monkeypatch, tables, True)
+
+
 @pytest.mark.parametrize("spent_centres", [True, False])
 def test_characterise_passes_the_context_choice(monkeypatch, spent_centres):
     chosen = []
@@ -987,3 +1154,37 @@ def test_family_tags_differ():
 ])
 def test_pair_name(tag, pair, doublings, iteration, name):
     assert constraints.pair_name(tag, pair, doublings, iteration) == name
+
+
+# ------------------------------------------------------------------------------
+# Searches of one table
+# ------------------------------------------------------------------------------
+
+def traced(name, trials):
+    search = Search(KINDS[name], 0.0, constraints.FIRST_STEP_NS, LOW_NS, HIGH_NS)
+    for offset, passed in trials:
+        search.record(offset, Outcome(passed, None, ""))
+    return search
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_outranked_by_a_failure_of_its_table_in_either_order(order):
+    toggle = traced("hold_rise_toggle", [(-0.03, False), (-0.02, True)])
+    still = traced("hold_rise_still", [(-0.035, True), (-0.04, True)])
+    constraints.outranked([toggle, still][::order])
+    assert still.result == -0.04 and still.bounded == "hold_rise_toggle"
+    assert toggle.result is None and toggle.bounded == ""
+
+
+def test_search_passing_above_the_other_failure_goes_on():
+    toggle = traced("hold_rise_toggle", [(-0.03, False), (-0.02, True)])
+    still = traced("hold_rise_still", [(-0.025, True), (-0.05, False)])
+    constraints.outranked([toggle, still])
+    assert still.result is None and toggle.result is None
+
+
+def test_failure_of_another_table_outranks_nothing():
+    setup = traced("setup_rise", [(0.2, False), (0.3, True)])
+    hold = traced("hold_rise_still", [(0.1, True), (0.05, True)])
+    constraints.outranked([setup, hold])
+    assert hold.result is None and hold.bounded == ""

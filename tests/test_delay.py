@@ -12,6 +12,7 @@ import pytest
 from fortick import cells
 from fortick.characterise import delay, grid, leakage, run
 from fortick.characterise.context import NS
+from fortick.characterise.delay import MeasurementError
 
 VDD   = 1.8
 FLOP  = "sky130_fd_sc_hd__dfxtp_4"
@@ -197,11 +198,51 @@ def test_slowest_side_state_kept(first, second):
               {"rise_delay": second, "fall_delay": first, "rise_slew": 0.2, "fall_slew": 0.1,
                "rise_energy": 0.04, "fall_energy": 0.05, "window_doublings": 2, "step_reruns": 0}]
     merged = delay.slowest_over_sides(SCAN_ARC, points)
-    sides = merged.pop("sides")
+    assert merged.pop("sides") == points
+    assert merged.pop("side_indices") == [0, 1]
     assert merged == pytest.approx({"rise_delay": 0.35, "fall_delay": 0.35, "rise_slew": 0.2, "fall_slew": 0.2,
                                     "rise_energy": 0.045, "fall_energy": 0.045, "window_doublings": 2,
                                     "step_reruns": 1}, rel=1e-12, abs=0)
-    assert sides == points
+    assert delay.slowest_over_sides(SCAN_ARC, points[::-1], [1, 0])["rise_energy"] == \
+        pytest.approx(0.045, rel=1e-12, abs=0)
+
+
+def scan_point(delay_ns, slew_ns):
+    """A merged two-side point of SCAN_ARC from each side's delay and slew."""
+    sides = [{"rise_delay": value, "fall_delay": value, "rise_slew": slew, "fall_slew": slew,
+              "rise_energy": 0.04, "fall_energy": 0.04, "window_doublings": 0, "step_reruns": 0}
+             for value, slew in zip(delay_ns, slew_ns)]
+    return delay.slowest_over_sides(SCAN_ARC, sides)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (0, 1, (0, 1)),
+    (1, 0, (0, 1)),
+    (0, 0, (0,)),
+    (1, 1, (1,)),
+])
+def test_slowest_sides_over_the_corners(first, second, expected):
+    """Each corner has one side slower by a femtosecond in delay and slew alike."""
+    def slower(side):
+        values = [0.300, 0.300]
+        values[side] += 1e-6
+        return scan_point(values, [value / 3 for value in values])
+
+    store = {(0.01, 0.001): slower(first), (0.03, 0.001): slower(second),
+             (0.01, 0.003): slower(first), (0.03, 0.003): slower(second)}
+    assert delay.slowest_sides(SCAN_ARC, store, list(store)) == expected
+
+
+@pytest.mark.parametrize("delays, slews", [((0.31, 0.30), (0.10, 0.11)), ((0.30, 0.31), (0.11, 0.10))])
+def test_slowest_sides_take_delay_and_slew_apart(delays, slews):
+    store = {(0.01, 0.001): scan_point(delays, slews)}
+    assert delay.slowest_sides(SCAN_ARC, store, [(0.01, 0.001)]) == (0, 1)
+
+
+def test_slowest_sides_of_a_missing_corner_fails():
+    store = {(0.01, 0.001): scan_point((0.30, 0.31), (0.10, 0.11))}
+    with pytest.raises(KeyError):
+        delay.slowest_sides(SCAN_ARC, store, [(0.01, 0.001), (0.03, 0.001)])
 
 
 # ------------------------------------------------------------------------------
@@ -221,14 +262,16 @@ def test_plan_counts_every_side_state():
 
 
 def test_plan_of_the_clear_flop():
-    """The clear runs its four side states on the clocked arc's loads, with no C_max search."""
+    """The clear runs its four side states on the clocked arc's loads, with no C_max search, and
+    its centres at the CENTRE_SIDES slowest of them."""
+    assert delay.CENTRE_SIDES == 2
     rows = run.plan(cells.lookup(CLEAR))
     assert [(item, jobs, most) for item, jobs, most in rows[:5]] == [
         ("C_max search",        9,   13),
         ("delay and slew grid", 49,  81),
         ("delay centre checks", 36,  64),
         ("clear and slew grid", 196, 324),
-        ("clear centre checks", 144, 256),
+        ("clear centre checks", 72,  256),
     ]
     names = [item for item, *_ in rows]
     assert names.count("C_max search") == 1
@@ -287,12 +330,49 @@ STORE = {
 }
 
 
-def test_span_from_the_nearest_larger_load_and_smallest_slew():
+def test_span_from_the_nearest_larger_load_and_nearest_smaller_slew():
     ctx = FakeContext(0.3, 0.03)
-    extra = (0.5 - 0.01) / 0.6
-    assert delay.estimated_span_ns(ctx, STORE, 0.5, 0.002) == pytest.approx(0.35 + delay.SPAN_PER_RAMP * extra,
+    extra = (0.3 - 0.01) / 0.6
+    assert delay.estimated_span_ns(ctx, STORE, 0.3, 0.002) == pytest.approx(0.35 + delay.SPAN_PER_RAMP * extra,
                                                                              rel=1e-9, abs=0)
+    assert delay.estimated_span_ns(ctx, STORE, 0.5, 0.002) == pytest.approx(0.43, rel=1e-9, abs=0)
     assert delay.estimated_span_ns(ctx, STORE, 0.01, 0.02) == pytest.approx(0.56, rel=1e-9, abs=0)
+
+
+def slope_store(share):
+    """Spans at a load of 10 fF, growing from 30 to 90 ps at share times the slope that
+    SLOPE_MARGIN lifts to SPAN_PER_RAMP; the other points must not be read."""
+    assert (delay.SPAN_PER_RAMP, delay.SLOPE_MARGIN) == (0.25, 1.25)
+    # out of slew order, as refinement leaves a store
+    return {
+        (0.50, 0.010):  {"rise_delay": 2.00, "rise_slew": 0.90, "fall_delay": 2.00, "fall_slew": 0.90},
+        (0.09, 0.010):  {"rise_delay": 0.40 + 0.02 * share, "rise_slew": 0.10, "fall_delay": 0.38,
+                         "fall_slew": 0.08},
+        (0.03, 0.010):  {"rise_delay": 0.40, "rise_slew": 0.10, "fall_delay": 0.38, "fall_slew": 0.08},
+        (0.01, 0.010):  {"rise_delay": 0.40, "rise_slew": 0.10, "fall_delay": 0.38, "fall_slew": 0.08},
+        (0.03, 0.020):  {"rise_delay": 0.90, "rise_slew": 0.40, "fall_delay": 0.90, "fall_slew": 0.40},
+        (0.15, 0.005):  {"rise_delay": 0.10, "rise_slew": 0.02, "fall_delay": 0.10, "fall_slew": 0.02},
+    }
+
+
+@pytest.mark.parametrize("share, slew, expected", [
+    (1 + 1e-6, 0.06, 0.5125),
+    (1 - 1e-6, 0.06, 0.5125),
+    (1 + 1e-6, 0.15, 0.545000045),
+    (1 - 1e-6, 0.15, 0.54499998),
+])
+def test_span_grows_by_the_measured_slope_past_the_floor(share, slew, expected):
+    """Between 30 and 90 ps the flat slope below 30 ps gives SPAN_PER_RAMP. Past 90 ps the
+    slope from 30 to 90 ps, share times 0.2, takes SLOPE_MARGIN and wins only above 0.2."""
+    ctx = FakeContext(0.3, 0.03)
+    assert delay.estimated_span_ns(ctx, slope_store(share), slew, 0.008) == pytest.approx(expected, rel=1e-12,
+                                                                                          abs=0)
+
+
+def test_span_does_not_shrink_with_a_falling_slope():
+    ctx = FakeContext(0.3, 0.03)
+    store = slope_store(-1.0)
+    assert delay.estimated_span_ns(ctx, store, 0.15, 0.008) == pytest.approx(0.48 + 0.25 * 0.1, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("rise, fall", [((0.40, 0.16), (0.42, 0.09)), ((0.42, 0.09), (0.40, 0.16))])
@@ -313,9 +393,9 @@ def test_span_falls_back_to_the_generous_formula():
 
 def test_window_holds_three_spans_after_half_a_ramp():
     ctx = FakeContext(0.3, 0.03)
-    ramp = 0.5 / 0.6
-    span = 0.35 + delay.SPAN_PER_RAMP * (0.5 - 0.01) / 0.6
-    assert delay.window_s(ctx, 0.5, 0.002, STORE) == pytest.approx((3 * span + ramp / 2) * NS, rel=1e-9, abs=0)
+    ramp = 0.3 / 0.6
+    span = 0.35 + delay.SPAN_PER_RAMP * (0.3 - 0.01) / 0.6
+    assert delay.window_s(ctx, 0.3, 0.002, STORE) == pytest.approx((3 * span + ramp / 2) * NS, rel=1e-9, abs=0)
     quick = {"rise_delay": 0.15, "rise_slew": 0.03, "fall_delay": 0.16, "fall_slew": 0.02}
     assert delay.window_s(ctx, 0.01, 0.0001, {(0.01, 0.001): quick}) == pytest.approx(1.0 * NS, rel=1e-9, abs=0)
 
@@ -506,6 +586,7 @@ def test_clear_takes_the_slowest_side_and_the_mean_energy_of_each_when(delays, e
     points = clear_points(delays, energies)
     merged = delay.slowest_over_sides(CLEAR_ARC, points)
     assert merged.pop("sides") == points
+    assert merged.pop("side_indices") == [0, 1, 2, 3]
     assert merged == pytest.approx({
         "fall_delay": 0.31, "fall_slew": 0.155,
         "fall_energy@CLK": (energies[2] + energies[3]) / 2,
@@ -515,11 +596,37 @@ def test_clear_takes_the_slowest_side_and_the_mean_energy_of_each_when(delays, e
     }, rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("count", [3, 5])
-def test_clear_with_a_wrong_number_of_side_points_fails(count):
+@pytest.mark.parametrize("count, indices, shown", [
+    (3, None,      r"3 side points for side states \[0, 1, 2, 3\]"),
+    (5, None,      r"5 side points for side states \[0, 1, 2, 3\]"),
+    (2, (0, 2, 3), r"2 side points for side states \[0, 2, 3\]"),
+    (2, (3,),      r"2 side points for side states \[3\]"),
+    (0, (),        r"0 side points for side states \[\]"),
+])
+def test_clear_with_a_wrong_number_of_side_points_fails(count, indices, shown):
     points = clear_points([0.2] * count, [0.01] * count)
-    with pytest.raises(delay.MeasurementError, match=f"RESET_B to Q: {count} side points for 4 side states"):
-        delay.slowest_over_sides(CLEAR_ARC, points)
+    with pytest.raises(delay.MeasurementError, match=f"RESET_B to Q: {shown}"):
+        delay.slowest_over_sides(CLEAR_ARC, points, indices)
+
+
+@pytest.mark.parametrize("indices, energies", [
+    ((0, 2, 3), {"fall_energy@CLK": 0.045, "fall_energy@!CLK&!D": 0.010}),
+    ((3, 2, 0), {"fall_energy@CLK": 0.045, "fall_energy@!CLK&!D": 0.010}),
+    ((1, 2),    {"fall_energy@!CLK&D": 0.020}),
+    ((1, 3),    {"fall_energy@!CLK&D": 0.020}),
+])
+@pytest.mark.parametrize("delays", [(0.20, 0.25, 0.31, 0.22), (0.31, 0.22, 0.20, 0.25)])
+def test_clear_partial_sides_bill_only_the_whens_they_cover(indices, energies, delays):
+    """CLK bills sides 2 and 3, !CLK&D side 1 and !CLK&!D side 0."""
+    every = clear_points(delays, (0.010, 0.020, 0.040, 0.050))
+    points = [every[index] for index in indices]
+    merged = delay.slowest_over_sides(CLEAR_ARC, points, indices)
+    assert merged.pop("sides") == points
+    assert merged.pop("side_indices") == list(indices)
+    slowest = max(delays[index] for index in indices)
+    assert merged == pytest.approx({"fall_delay": slowest, "fall_slew": slowest / 2, **energies,
+                                    "window_doublings": max(index % 2 for index in indices), "step_reruns": 0},
+                                   rel=1e-12, abs=0)
 
 
 def test_clear_when_that_bills_no_side_fails():
@@ -537,7 +644,170 @@ def test_clear_point_measured_over_its_four_side_states(fake_decks):
                                                        for index in range(4)]]
     point = store[(0.01, 0.05)]
     assert len(point.pop("sides")) == 4
+    assert point.pop("side_indices") == [0, 1, 2, 3]
     energy = (45e-15 - 1e-9 * NS) / 1e-12
     assert point == pytest.approx({"fall_delay": 0.2, "fall_slew": 0.05, "fall_energy@CLK": energy,
                                    "fall_energy@!CLK&D": energy, "fall_energy@!CLK&!D": energy,
                                    "window_doublings": 0, "step_reruns": 0}, rel=1e-9, abs=0)
+
+
+# ------------------------------------------------------------------------------
+# Partial side states
+# ------------------------------------------------------------------------------
+
+POINT        = (0.01, 0.05)
+FAKE_ENERGY  = (45e-15 - 1e-9 * NS) / 1e-12
+
+
+def stored_clear_point(indices):
+    """A clear point of store that ran only indices, slower in delay and faster in slew than
+    the FakeContext(0.2, 0.05) that runs the rest."""
+    sides = [{"fall_delay": 0.25, "fall_slew": 0.04, "fall_energy": 0.010 * (index + 1),
+              "window_doublings": int(index == 2), "step_reruns": 0} for index in indices]
+    return delay.slowest_over_sides(CLEAR_ARC, sides, indices)
+
+
+@pytest.mark.parametrize("stored, energies", [
+    ((0, 1, 2), {"fall_energy@CLK": (0.030 + FAKE_ENERGY) / 2, "fall_energy@!CLK&D": 0.020,
+                 "fall_energy@!CLK&!D": 0.010}),
+    ((2,),      {"fall_energy@CLK": (0.030 + FAKE_ENERGY) / 2, "fall_energy@!CLK&D": FAKE_ENERGY,
+                 "fall_energy@!CLK&!D": FAKE_ENERGY}),
+])
+def test_stored_partial_point_runs_only_its_missing_sides(fake_decks, stored, energies):
+    ctx = FakeContext(delay_ns=0.2, slew_ns=0.05)
+    store = {POINT: stored_clear_point(stored)}
+    before = list(store[POINT]["sides"])
+    assert delay.measure_points(ctx, CLEAR_ARC, [POINT], store, "clear-grid") == 1
+
+    missing = [index for index in range(4) if index not in stored]
+    assert [list(batch) for batch in ctx.batches] == [[f"clear-grid-side{index}-10ps-50fF-w0-s0"
+                                                       for index in missing]]
+    point = store[POINT]
+    assert point.pop("side_indices") == [0, 1, 2, 3]
+    sides = point.pop("sides")
+    assert [sides[index] for index in stored] == before
+    assert point == pytest.approx({"fall_delay": 0.25, "fall_slew": 0.05, **energies,
+                                   "window_doublings": 1, "step_reruns": 0}, rel=1e-9, abs=0)
+
+
+def test_point_runs_only_the_sides_asked_for(fake_decks):
+    ctx = FakeContext(delay_ns=0.2, slew_ns=0.05)
+    store = {}
+    delay.measure_points(ctx, CLEAR_ARC, [POINT], store, "clear-centre", {POINT: (1, 2)})
+
+    assert [list(batch) for batch in ctx.batches] == [["clear-centre-side1-10ps-50fF-w0-s0",
+                                                       "clear-centre-side2-10ps-50fF-w0-s0"]]
+    point = store[POINT]
+    assert point["side_indices"] == [1, 2]
+    assert "fall_energy@CLK" not in point and "fall_energy@!CLK&!D" not in point
+    assert point["fall_energy@!CLK&D"] == pytest.approx(FAKE_ENERGY, rel=1e-9, abs=0)
+
+
+def test_point_with_every_side_asked_for_runs_nothing(fake_decks):
+    ctx = FakeContext(delay_ns=0.2, slew_ns=0.05)
+    store = {POINT: stored_clear_point((0, 1, 2))}
+    assert delay.measure_points(ctx, CLEAR_ARC, [POINT], store, "clear-centre", {POINT: (0, 2)}) == 0
+    assert ctx.batches == []
+    assert store[POINT]["side_indices"] == [0, 1, 2]
+
+
+@pytest.mark.parametrize("chosen", [(1, 4), (-1,)], ids=["past the last", "negative"])
+def test_side_index_outside_the_arc_fails_before_any_deck(fake_decks, chosen):
+    ctx = FakeContext(delay_ns=0.2, slew_ns=0.05)
+    store = {}
+    with pytest.raises(MeasurementError, match="no side states"):
+        delay.measure_points(ctx, CLEAR_ARC, [POINT], store, "clear-centre", {POINT: chosen})
+    assert ctx.batches == [] and store == {}
+
+
+@pytest.mark.parametrize("indices", [(0, 7), (2, 3, 3), (-1,)], ids=["past the last", "repeated", "negative"])
+def test_merge_of_side_states_outside_the_arc_fails(indices):
+    points = [{"fall_delay": 0.2, "fall_slew": 0.05, "fall_energy": 0.03, "window_doublings": 0, "step_reruns": 0}
+              for _ in indices]
+    with pytest.raises(MeasurementError, match="not distinct states"):
+        delay.slowest_over_sides(CLEAR_ARC, points, indices)
+
+
+# ------------------------------------------------------------------------------
+# Centre checks
+# ------------------------------------------------------------------------------
+
+INDEX_1 = [0.01, 0.03]
+INDEX_2 = [0.001, 0.003]
+CENTRE  = (0.02, 0.002)
+
+
+def clear_sides(delays, slews, energies):
+    return [{"fall_delay": value, "fall_slew": slew, "fall_energy": energy, "window_doublings": 0,
+             "step_reruns": 0} for value, slew, energy in zip(delays, slews, energies)]
+
+
+# side 0 has the slowest delay and side 1 the slowest slew at every corner
+CORNER_SIDES = clear_sides((0.40, 0.30, 0.35, 0.20), (0.10, 0.12, 0.09, 0.05), (0.010, 0.020, 0.030, 0.040))
+
+
+@pytest.mark.parametrize("above", [True, False])
+@pytest.mark.parametrize("share, missed", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_centre_runs_the_slowest_sides_and_skips_uncovered_energy(monkeypatch, above, share, missed):
+    """The corners look up a delay of 0.4 ns at the centre, whose own delay misses it by share
+    times REFINE_SHARE of the 5% bound, above or below."""
+    bound = grid.REFINE_SHARE * grid.ERROR_PCT / 100 * share
+    measured = 0.4 / (1 - bound) if above else 0.4 / (1 + bound)
+    centre_sides = clear_sides((measured, 0.30, 0.35, 0.20), (0.10, 0.12, 0.09, 0.05),
+                               (0.010, 0.020, 0.030, 0.040))
+    calls = []
+
+    def measure(ctx, arc, points, store, tag, sides=None):
+        calls.append((tag, list(points), dict(sides)))
+        for point in points:
+            store[point] = delay.slowest_over_sides(arc, [centre_sides[index] for index in sides[point]],
+                                                    sides[point])
+        return len(points)
+    monkeypatch.setattr(delay, "measure_points", measure)
+
+    store = {(x, y): delay.slowest_over_sides(CLEAR_ARC, CORNER_SIDES) for x in INDEX_1 for y in INDEX_2}
+    misses, tables, worst = delay.centre_misses(None, CLEAR_ARC, store, INDEX_1, INDEX_2)
+
+    assert calls == [("clear-centre", [CENTRE], {CENTRE: (0, 1)})]
+    assert "fall_energy@CLK" not in store[CENTRE]
+    assert sum(tables["fall_energy@CLK"], []) == pytest.approx([0.035] * 4, rel=1e-12, abs=0)
+    assert worst["quantity"] == "fall_delay"
+    assert worst["share"] == pytest.approx(grid.REFINE_SHARE * share, rel=1e-9, abs=0)
+    assert [(i, j) for _, i, j in misses] == ([(0, 0)] if missed else [])
+
+
+# ------------------------------------------------------------------------------
+# Grid order
+# ------------------------------------------------------------------------------
+
+def test_grid_rows_run_from_the_smallest_slew(monkeypatch):
+    """A refinement round adds a slew between the first two, and its row takes its place."""
+    ctx = SimpleNamespace(conventions=SimpleNamespace(default_max_transition=1.5), cell=SimpleNamespace(name=FLOP))
+    rows = []
+
+    def measure(ctx, arc, points, store, tag, sides=None):
+        rows.append((tag, points))
+        for point in points:
+            store[point] = {"rise_slew": 0.5, "fall_slew": 0.4, "window_doublings": 0, "step_reruns": 0}
+        return len(points)
+
+    rounds = iter([[(1.0, 0, 0)], []])
+
+    def misses(ctx, arc, store, index_1, index_2):
+        return next(rounds), {}, {}
+
+    def breakpoints(index_1, index_2, tables, misses, added):
+        return [round((index_1[0] + index_1[1]) / 2, 7)], []
+
+    monkeypatch.setattr(delay, "measure_points", measure)
+    monkeypatch.setattr(delay, "centre_misses", misses)
+    monkeypatch.setattr(grid, "choose_breakpoints", breakpoints)
+    result = delay.characterise_arc(ctx, ARC, cmax=0.2)
+
+    first = grid.geometric(grid.FIRST_SLEW_NS, 1.5)
+    second = grid.merged(first, [round((first[0] + first[1]) / 2, 7)])
+    loads = grid.geometric(grid.FIRST_LOAD_PF, 0.2)
+    assert result["index_1"] == second and len(second) == len(first) + 1
+    assert [tag for tag, _ in rows] == ["grid"] * (len(first) + len(second))
+    assert [points for _, points in rows] == [[(x, y) for y in loads] for x in first + second]
+    assert all(a < b for a, b in zip(first, first[1:])) and all(a < b for a, b in zip(second, second[1:]))

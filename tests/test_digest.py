@@ -44,16 +44,21 @@ def copy_package(target):
 
 @pytest.fixture
 def tree(tmp_path, monkeypatch):
-    """A project root whose libraries and sample cut carry its own method digest."""
+    """A project root whose libraries and sample cut carry its own method digest.
+
+    liberty/ holds both corners and the sample cut the release corner alone.
+    """
     root = copy_package(tmp_path / "project")
     monkeypatch.chdir(root)
     (root / "signoff").mkdir()
-    (root / "signoff" / "sample.limits.toml").write_text(f'[library]\ncells = ["{FLOP}"]\n')
+    (root / "signoff" / "sample.limits.toml").write_text(
+        f'[[corner]]\nname = "tt_105C_1v62"\n\n[library]\ncells = ["{FLOP}"]\n')
     (root / "liberty").mkdir()
     current = digest.method_digest(root)
     for name in (RELEASE, SHIPPED):
         (root / "liberty" / name).write_text(library(["Generated for the test.", digest.comment_line(current)]))
     assert cli.main(["sample", "--source", "liberty", "--out", "liberty/sample"]) == 0
+    assert sorted(path.name for path in (root / "liberty" / "sample").iterdir()) == [RELEASE]
     return root
 
 
@@ -121,16 +126,16 @@ def test_missing_method_files(tree, capsys):
 
 def test_clean_tree_passes(tree, capsys):
     assert check() == 0
-    assert f"4 libraries carry the current method digest {digest.method_digest(tree)[:12]}" in capsys.readouterr().out
+    assert f"3 libraries carry the current method digest {digest.method_digest(tree)[:12]}" in capsys.readouterr().out
 
 
 def test_changed_method_file_fails(tree, capsys):
     edit(tree / "fortick/characterise/grid.py", "REFINE_SHARE     = 0.5", "REFINE_SHARE     = 1.0")
     assert check() == 1
     out = capsys.readouterr().out
-    assert out.count("run make libraries") == 4
-    assert f"stale: liberty/{RELEASE} was written by method" in out
-    assert f"stale: liberty/sample/{SHIPPED} was written by method" in out
+    assert out.count("run make libraries") == 3
+    assert f"stale: liberty/{SHIPPED} was written by method" in out
+    assert f"stale: liberty/sample/{RELEASE} was written by method" in out
 
 
 @pytest.mark.parametrize("stale", [RELEASE, SHIPPED])
@@ -152,9 +157,11 @@ def test_digest_one_digit_off(tree, capsys):
 
 
 def test_stale_sample_cut_fails(tree, capsys):
-    edit(tree / "liberty" / "sample" / SHIPPED, digest.method_digest(tree), DIGEST_A)
+    edit(tree / "liberty" / "sample" / RELEASE, digest.method_digest(tree), DIGEST_A)
     assert check() == 1
-    assert f"stale: liberty/sample/{SHIPPED}" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert f"stale: liberty/sample/{RELEASE}" in out
+    assert out.count("stale:") == 1
 
 
 @pytest.mark.parametrize("comment, message", [

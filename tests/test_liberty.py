@@ -4,6 +4,7 @@
 
 import copy
 import re
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
@@ -692,19 +693,41 @@ def test_cut_without_comment_block(two_cells):
 # Sample check command
 # ------------------------------------------------------------------------------
 
+RELEASE_LIBRARY = "sky130_fd_sc_hd__tt_105C_1v62.lib"
+TYPICAL_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def sample_limits(*corners):
+    tables = "".join(f'[[corner]]\nname = "{corner}"\n\n' for corner in corners)
+    return tables + f'[library]\ncells = ["{FLOP}"]\n'
+
+
+@pytest.fixture(scope="module")
+def two_cells_typical(kit):
+    typical = codec.parse("tt_025C_1v80")
+    chosen = [cells.lookup("dfxtp_4"), cells.lookup("dfrtp_1")]
+    return liberty.library_text(typical, kits.conventions_for(kit, typical),
+                                [(cell, cell_data(kit, cell)) for cell in chosen], ["two cell library"])
+
+
 @pytest.fixture
 def sample_tree(tmp_path, monkeypatch, two_cells):
+    """liberty/ holding the library of the one sample corner, tt_105C_1v62."""
     monkeypatch.chdir(tmp_path)
     (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "sample.limits.toml").write_text(f'[library]\ncells = ["{FLOP}"]\n')
+    (tmp_path / "signoff" / "sample.limits.toml").write_text(sample_limits("tt_105C_1v62"))
     (tmp_path / "liberty").mkdir()
-    source = tmp_path / "liberty" / "sky130_fd_sc_hd__tt_105C_1v62.lib"
+    source = tmp_path / "liberty" / RELEASE_LIBRARY
     source.write_text(two_cells)
     return source
 
 
 def sample(*extra):
     return cli.main(["sample", "--source", "liberty", "--out", "liberty/sample", *extra])
+
+
+def write_sample_limits(text):
+    Path("signoff/sample.limits.toml").write_text(text)
 
 
 def test_sample_check_without_cut(sample_tree, capsys):
@@ -751,6 +774,70 @@ def test_sample_without_limits(sample_tree, capsys):
     (sample_tree.parent.parent / "signoff" / "sample.limits.toml").write_text("[library]\n")
     assert sample("--check") == 2
     assert "sample.limits.toml" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Sample corners
+# ------------------------------------------------------------------------------
+
+def test_sample_cuts_only_the_sample_corner(sample_tree, two_cells_typical, capsys):
+    (sample_tree.parent / TYPICAL_LIBRARY).write_text(two_cells_typical)
+    assert sample() == 0
+    assert sorted(path.name for path in (sample_tree.parent / "sample").iterdir()) == [RELEASE_LIBRARY]
+    assert capsys.readouterr().out == f"wrote liberty/sample/{RELEASE_LIBRARY}\n"
+    assert sample("--check") == 0
+
+
+def test_sample_cuts_every_sample_corner(sample_tree, two_cells_typical):
+    (sample_tree.parent / TYPICAL_LIBRARY).write_text(two_cells_typical)
+    write_sample_limits(sample_limits("tt_105C_1v62", "tt_025C_1v80"))
+    assert sample() == 0
+    out = sample_tree.parent / "sample"
+    assert sorted(path.name for path in out.iterdir()) == [TYPICAL_LIBRARY, RELEASE_LIBRARY]
+    assert name_of(parse_liberty((out / TYPICAL_LIBRARY).read_text())) == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert cell_names((out / TYPICAL_LIBRARY).read_text()) == [FLOP]
+
+
+def test_sample_check_flags_a_cut_of_another_corner(sample_tree, two_cells_typical, capsys):
+    (sample_tree.parent / TYPICAL_LIBRARY).write_text(two_cells_typical)
+    assert sample() == 0
+    leftover = liberty.cut(two_cells_typical, {FLOP}, f"liberty/{TYPICAL_LIBRARY}")
+    (sample_tree.parent / "sample" / TYPICAL_LIBRARY).write_text(leftover)
+    capsys.readouterr()
+
+    assert sample("--check") == 1
+    stale = [line for line in capsys.readouterr().out.splitlines() if line.startswith("stale:")]
+    assert stale == [f"stale: liberty/sample/{TYPICAL_LIBRARY} has no source in liberty"]
+
+
+@pytest.mark.parametrize("extra", [(), ("--check",)], ids=["cut", "check"])
+def test_sample_corner_missing_from_the_source_fails(sample_tree, two_cells_typical, capsys, extra):
+    sample_tree.unlink()
+    (sample_tree.parent / TYPICAL_LIBRARY).write_text(two_cells_typical)
+    assert sample(*extra) == 2
+    assert f"no library of a sample corner: liberty/{RELEASE_LIBRARY}" in capsys.readouterr().err
+    assert not (sample_tree.parent / "sample").exists()
+
+
+def test_one_of_two_sample_corners_missing_fails(sample_tree, capsys):
+    write_sample_limits(sample_limits("tt_105C_1v62", "tt_025C_1v80"))
+    assert sample() == 2
+    err = capsys.readouterr().err
+    assert f"no library of a sample corner: liberty/{TYPICAL_LIBRARY}\n" in err
+    assert RELEASE_LIBRARY not in err
+    assert not (sample_tree.parent / "sample").exists()
+
+
+@pytest.mark.parametrize("corners", [
+    "",
+    '[[corner]]\nprocess = "tt"\n\n',
+    'corner = "tt_105C_1v62"\n',
+], ids=["no corner table", "corner without a name", "corner as a string"])
+def test_sample_limits_without_a_readable_corner_fail(sample_tree, capsys, corners):
+    write_sample_limits(corners + f'[library]\ncells = ["{FLOP}"]\n')
+    assert sample() == 2
+    assert "can't read the corners of signoff/sample.limits.toml" in capsys.readouterr().err
+    assert not (sample_tree.parent / "sample").exists()
 
 
 # ------------------------------------------------------------------------------
@@ -940,3 +1027,9 @@ def test_output_power_group_needs_one_arc_of_its_pin(kit, release, damage, messa
     damage(data)
     with pytest.raises(LibertyError, match=re.escape(message)):
         liberty.library_text(*release, [(clear, data)], [])
+
+
+def test_sample_limits_with_an_empty_corner_list_fail(sample_tree, capsys):
+    write_sample_limits(f'corner = []\n[library]\ncells = ["{FLOP}"]\n')
+    assert sample("--check") == 2
+    assert "signoff/sample.limits.toml names no corner" in capsys.readouterr().err

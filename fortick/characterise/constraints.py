@@ -6,6 +6,8 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 
+import numpy
+
 from fortick.characterise import delay, grid
 from fortick.characterise.context import NS, PF
 from fortick.characterise.delay import MeasurementError, WindowTooShort
@@ -21,6 +23,10 @@ RESOLUTION_NS        = 0.0001
 ITERATIONS           = 24
 EXPECTED_ITERATIONS  = 10
 REACH_NS             = 0.6
+PREPARE_SHARE        = 0.5
+HIGH_PHASE_NS        = 1.0
+LOW_PHASE_NS         = 2.0
+STOP_SHARE           = 0.5
 FIRST_STEP_NS        = 0.05
 STEP_NS              = 0.01
 TRIAL_STEP_SHARE     = 0.14
@@ -29,6 +35,8 @@ CLAMP_SHARE          = 0.45
 GUARD_SHARE          = 0.1
 GUARD_WIDTHS         = 10
 MODEL_PUSH_OUT       = 0.01
+PREDICTION_POINTS    = 9
+GRID_MATCH           = 1e-6
 WINDOW_DOUBLINGS     = delay.WINDOW_DOUBLINGS
 
 
@@ -361,13 +369,31 @@ def describe(offset):
 # ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
+class Settle:
+    """Multiples of the settle times of a frame, 1 as built.
+
+    high scales the prepare pulse's high phase, low the low phase before the capturing edge,
+    and stop the time that a deck runs on after its capturing edge and after its latest moved
+    ramp. The doubling runs set each to 2 in turn.
+    """
+
+    high: float = 1.0
+    low:  float = 1.0
+    stop: float = 1.0
+
+
+BUILT = Settle()
+
+
+@dataclass(frozen=True)
 class Frame:
     """Edge times of one lockstep deck in seconds, by the 50% point of each ramp.
 
     The prepare edge stores the starting value, and the clock falls again at fall. The data
     takes its captured value at data_set, every searched edge lies within reach of the
-    measured edge, and the deck stops a phase after it at the least. The edges that only set
-    the state before the searched ones take the fast ramp of the smallest index slew.
+    measured edge, and the deck runs on for STOP_SHARE of tail after that edge and for tail
+    after the latest moved ramp. The edges that only set the state before the searched ones
+    take the fast ramp of the smallest index slew.
     """
 
     clock_slew: float
@@ -381,25 +407,28 @@ class Frame:
     fall:       float
     data_set:   float
     edge:       float
+    tail:       float
     stop:       float
 
 
-def frame(ctx, clock_slew, data_slew, phase, pulse=False):
+def frame(ctx, clock_slew, data_slew, phase, settle=BUILT):
     """The earliest searched edge comes after the prepare pulse's fall, after a low pulse's
     widest start, and a full ramp after data_set, and the measured edge a full ramp after the
-    fall, so that no pulse is narrower than its ramps.
-    A pulse deck runs on for a phase after the latest end that a pulse may take."""
+    fall, so that no pulse is narrower than its ramps. The clock stays low for at least
+    LOW_PHASE_NS before the measured edge, so that the master has settled on its value."""
     clock_ramp, data_ramp = ctx.ramp_time(clock_slew), ctx.ramp_time(data_slew)
     fast = ctx.ramp_time(SLEWS_NS[0])
     reach = REACH_NS * NS + (clock_ramp + data_ramp) / 2
     prepare = delay.FIRST_EDGE_NS * NS + fast
-    fall = prepare + max(phase / 2, fast)
-    data_set = prepare + phase / 4 + fast / 2
+    high = settle.high * max(PREPARE_SHARE * phase, fast, HIGH_PHASE_NS * NS)
+    fall = prepare + high
+    data_set = prepare + high / 2 + fast / 2
     earliest = max(fall + (fast + data_ramp) / 2, data_set + max(fast, data_ramp), prepare + max(fast, clock_ramp))
-    edge = max(earliest + reach, fall + max(fast, clock_ramp))
-    stop = edge + phase + (reach + clock_ramp if pulse else 0.0)
+    low = max(earliest + reach, fall + max(fast, clock_ramp), fall + LOW_PHASE_NS * NS) - fall
+    edge = fall + settle.low * low
+    tail = settle.stop * phase
     return Frame(clock_slew, data_slew, clock_ramp, data_ramp, fast, phase, reach, prepare, fall, data_set,
-                 edge, stop)
+                 edge, tail, edge + STOP_SHARE * tail)
 
 
 def bounds(kind, times):
@@ -505,15 +534,17 @@ def copy_tag(copy, kind):
 
 
 def deck_stop(times, trials):
-    """The frame's stop, or a phase after the end of the latest edge that a hold or removal copy
-    moves after the clock, where that comes later.
+    """STOP_SHARE of the tail after the capturing edge, or the whole tail after the end of the
+    latest ramp that a copy moves after that edge, where that comes later.
 
     A slow data or clear ramp that starts before the clock can end well after it, and what it
-    does to Q shows only then, so a deck that stopped a phase after the clock would pass a
-    trial that fails.
+    does to Q shows only then, so a deck that stopped soon after the clock would pass a trial
+    that fails. The trailing edge of a high clock pulse or of a clear pulse counts the same.
     """
-    latest = [times.edge + offset * NS + times.data_ramp / 2 + times.phase
-              for kind, offset in trials if kind.moved in ("hold", "removal")]
+    ramps = {"hold": times.data_ramp, "removal": times.data_ramp, "high": times.clock_ramp,
+             "clear": times.clock_ramp}
+    latest = [times.edge + offset * NS + ramps[kind.moved] / 2 + times.tail
+              for kind, offset in trials if kind.moved in ramps]
     return max([times.stop] + latest)
 
 
@@ -610,7 +641,7 @@ def trial_phase(ctx, clock_slew, reference):
     return max(delay.WINDOW_FACTOR * slowest + ramp / 2, ramp)
 
 
-def references(ctx, family, pair, tag, edge_ns=None):
+def references(ctx, family, pair, tag, edge_ns=None, settle=BUILT):
     """Reference delays and output edge of a pair, doubling the phase until they settle.
 
     The step follows edge_ns, the fastest output edge that the family has measured so far at
@@ -621,7 +652,7 @@ def references(ctx, family, pair, tag, edge_ns=None):
     step = trial_step(edge_ns if edge_ns else delay.LOW_EDGE_NS + delay.LOW_EDGE_NS_PF * LOAD_PF)
     while True:
         phase = delay.window_s(ctx, pair[0], LOAD_PF) * 2 ** doublings
-        times = frame(ctx, pair[0], pair[1], phase, family.pulse)
+        times = frame(ctx, pair[0], pair[1], phase, settle)
         name = pair_name(tag, pair, doublings, 0) + (f"-s{rerun}" if rerun else "")
         deck = lockstep_deck(ctx, family, times, [(kind, 0.0) for kind in family.references], step)
         values = ctx.run({name: deck}, item=tag, attempts={name: doublings})[name]
@@ -641,14 +672,14 @@ def references(ctx, family, pair, tag, edge_ns=None):
         return doublings, reference, edge
 
 
-def search_pair(ctx, family, pair, seeds, steps, tag, edge_ns=None):
+def search_pair(ctx, family, pair, seeds, steps, tag, edge_ns=None, settle=BUILT):
     """Every search of a family at one (related, constrained) slew pair, one job an iteration.
 
     A first job of the wide-margin copies gives the reference delays and the output edge that
     sets the step of every trial.
     """
-    doublings, reference, edge = references(ctx, family, pair, tag, edge_ns)
-    times = frame(ctx, pair[0], pair[1], trial_phase(ctx, pair[0], reference), family.pulse)
+    doublings, reference, edge = references(ctx, family, pair, tag, edge_ns, settle)
+    times = frame(ctx, pair[0], pair[1], trial_phase(ctx, pair[0], reference), settle)
     searches = []
     for kind in family.kinds:
         low, high = bounds(kind, times)
@@ -702,50 +733,111 @@ def adjacent(pair, others, axes):
     return False
 
 
-def seeds_from(family, store, pair):
-    """Seed and first step of each search at pair, from the nearest measured pair.
+def library_value(table, pair, pulse):
+    """The seed library's value at pair, where pair lies on its grid, else None."""
+    index_1, index_2, values = table
+    row = [i for i, slew in enumerate(index_1) if math.isclose(slew, pair[0], rel_tol=GRID_MATCH)]
+    if pulse:
+        return values[row[0]] if row else None
+    column = [j for j, slew in enumerate(index_2) if math.isclose(slew, pair[1], rel_tol=GRID_MATCH)]
+    return values[row[0]][column[0]] if row and column else None
 
-    Where a second measured pair lies in line with the nearest and pair, the seed is the
-    straight line through their results and the step a quarter of its change, else the
-    nearest result with a step that grows with the slew distance.
+
+def seeds_from(family, store, pair, library=None):
+    """Seed and first step of each search at pair, alike for the kinds of one table.
+
+    Where the seed library holds the pair on its grid, its value is the seed and the step is
+    the resolution. Elsewhere the seed is a prediction from the measured pairs, with its
+    expected error as the step, and before any pair has been measured, the first seeds.
     """
+    library = library or {}
     done = [other for other, found in store.items() if not any_failed(found)]
-    if not done:
-        first = {kind.name: FIRST_SEEDS_NS[kind.moved] for kind in family.kinds}
-        return first, {kind.name: FIRST_STEP_NS for kind in family.kinds}
-    nearest = min(done, key=lambda other: (log_distance(other, pair), other))
-    distance = max(abs(a - b) for a, b in zip(nearest, pair))
-    axis = in_line(nearest, pair)
-    behind = sorted((other for other in done if other != nearest and axis is not None
-                     and in_line(other, nearest) == axis and in_line(other, pair) == axis
-                     and (other[axis] - nearest[axis]) * (pair[axis] - nearest[axis]) < 0),
-                    key=lambda other: abs(other[axis] - nearest[axis]))
-
     seeds, steps = {}, {}
-    for kind in family.kinds:
-        result = store[nearest]["searches"][kind.name]["result"]
-        seeds[kind.name], steps[kind.name] = result, STEP_NS + STEP_PER_SLEW * distance
-        if behind:
-            other = behind[0]
-            slope = (result - store[other]["searches"][kind.name]["result"]) / (nearest[axis] - other[axis])
-            change = slope * (pair[axis] - nearest[axis])
-            seeds[kind.name], steps[kind.name] = result + change, STEP_NS + abs(change) / 4
+    for table in family.tables:
+        kinds = [kind for kind in family.kinds if kind.table == table]
+        value = library_value(library[table], pair, family.pulse) if table in library else None
+        if value is not None:
+            seed, step = value, RESOLUTION_NS
+        elif not done:
+            for kind in kinds:
+                seeds[kind.name], steps[kind.name] = FIRST_SEEDS_NS[kind.moved], FIRST_STEP_NS
+            continue
+        else:
+            points = [(other, entry(store[other], table, family)) for other in done]
+            seed, error = prediction(points, pair, family.pulse)
+            nearest = min(done, key=lambda other: (log_distance(other, pair), other))
+            step = STEP_NS + STEP_PER_SLEW * max(abs(a - b) for a, b in zip(nearest, pair))
+            if error is not None:
+                step = min(step, max(error, RESOLUTION_NS))
+        for kind in kinds:
+            seeds[kind.name], steps[kind.name] = seed, step
     return seeds, steps
 
 
-def in_line(first, second):
-    """The axis along which two pairs differ where they share the other, else None."""
-    differ = [axis for axis in (0, 1) if first[axis] != second[axis]]
-    if first[0] == first[1] and second[0] == second[1]:
-        return 0
-    return differ[0] if len(differ) == 1 else None
+# ------------------------------------------------------------------------------
+# Prediction
+# ------------------------------------------------------------------------------
+
+TERMS_2D = (lambda x, y: 1.0, lambda x, y: x, lambda x, y: y, lambda x, y: x * y,
+            lambda x, y: x * x, lambda x, y: y * y)
+TERMS_1D = (lambda x, y: 1.0, lambda x, y: x, lambda x, y: x * x)
+
+
+def log_point(pair):
+    return math.log(pair[0]), math.log(pair[1])
+
+
+def chosen_terms(coordinates, pulse, most):
+    """The first terms of a low-order polynomial in log slew, each kept where it adds to the rank
+    of the fit over coordinates, up to most terms."""
+    chosen, rank = [], 0
+    for term in TERMS_1D if pulse else TERMS_2D:
+        if len(chosen) == most:
+            break
+        trial = chosen + [term]
+        matrix = numpy.array([[each(x, y) for each in trial] for x, y in coordinates])
+        if numpy.linalg.matrix_rank(matrix) > rank:
+            chosen, rank = trial, rank + 1
+    return chosen
+
+
+def fitted(coordinates, values, terms, at):
+    matrix = numpy.array([[term(x, y) for term in terms] for x, y in coordinates])
+    solution = numpy.linalg.lstsq(matrix, numpy.array(values), rcond=None)[0]
+    return float(sum(weight * term(*at) for weight, term in zip(solution, terms)))
+
+
+def prediction(points, pair, pulse):
+    """Value at pair of a least-squares polynomial in log slew through the nearest measured
+    points, and its expected error, or None where no point is spare.
+
+    The fit keeps one point spare beyond its terms once three are known, and the expected error
+    is the root mean square of the errors that the same terms make at each nearest point when
+    it is left out of the fit.
+    """
+    nearest = sorted(points, key=lambda point: (log_distance(point[0], pair), point[0]))[:PREDICTION_POINTS]
+    coordinates = [log_point(other) for other, _ in nearest]
+    values = [value for _, value in nearest]
+    if len(nearest) == 1:
+        return values[0], None
+    most = 2 if len(nearest) == 2 else len(nearest) - 1
+    terms = chosen_terms(coordinates, pulse, most)
+    value = fitted(coordinates, values, terms, log_point(pair))
+    if len(nearest) == 2:
+        return value, None
+    errors = []
+    for left in range(len(nearest)):
+        others = [index for index in range(len(nearest)) if index != left]
+        guess = fitted([coordinates[i] for i in others], [values[i] for i in others], terms, coordinates[left])
+        errors.append(guess - values[left])
+    return value, math.sqrt(sum(error * error for error in errors) / len(errors))
 
 
 def any_failed(found):
     return any(item["failure"] for item in found["searches"].values())
 
 
-def measure_pairs(ctx, family, pairs, store, tag):
+def measure_pairs(ctx, family, pairs, store, tag, library=None):
     """Searches at every pair not yet in store, in waves that each start from a measured neighbour."""
     pending = sorted(set(pairs) - set(store))
     while pending:
@@ -756,9 +848,12 @@ def measure_pairs(ctx, family, pairs, store, tag):
             wave = [pair for pair in pending if adjacent(pair, list(store), axes)] or pending
 
         edges = [found["edge_ns"] for found in store.values()]
+        measured = dict(store)
 
+        # Each pair of a wave seeds from the pairs measured before the wave, so that its trials
+        # do not depend on which of its neighbours in the wave finished first
         def one(pair):
-            seeds, steps = seeds_from(family, store, pair)
+            seeds, steps = seeds_from(family, measured, pair, library)
             return pair, search_pair(ctx, family, pair, seeds, steps, tag, min(edges, default=None))
 
         with ThreadPoolExecutor(max_workers=len(wave)) as executor:
@@ -899,26 +994,48 @@ def spent(family, added):
     return added[1] >= grid.ADDED_PER_AXIS and (family.pulse or added[2] >= grid.ADDED_PER_AXIS)
 
 
+def seed_tables(ctx, family):
+    """The family's tables in the context's seed library, by (timing_type, constraint)."""
+    held = getattr(ctx, "seed_tables", None) or {}
+    return {table: held[(family.pin, *table)] for table in family.tables if (family.pin, *table) in held}
+
+
+def seed_grid(family, library):
+    """The one index of a family's tables in the seed library."""
+    indices = {(tuple(index_1), tuple(index_2) if index_2 else None) for index_1, index_2, _ in library.values()}
+    if len(indices) != 1:
+        raise MeasurementError(f"the seed library's tables of {family.tag} differ in their index")
+    index_1, index_2 = indices.pop()
+    return list(index_1), (None if family.pulse else list(index_2))
+
+
 def characterise_family(ctx, family, slews=SLEWS_NS, spent_centres=True):
     """Tables of one family over the grid, with centre checks and added breakpoints.
 
     Once every added point is spent, the centre searches can only report the misses that
-    remain, and spent_centres False skips them; the tables are the same either way.
+    remain, and spent_centres False skips them; the tables are the same either way. With
+    seed_grid set on the context, a family that the seed library holds is measured on that
+    library's grid alone, with no centre searches.
     """
     tag = family.tag
     store = {}
+    library = seed_tables(ctx, family)
     index_1, index_2 = list(slews), (None if family.pulse else list(slews))
     added = {1: 0, 2: 0}
     rounds = []
+    fixed = bool(library) and getattr(ctx, "seed_grid", False)
+    if fixed:
+        index_1, index_2 = seed_grid(family, library)
     while True:
-        measure_pairs(ctx, family, pairs_of(family, index_1, index_2), store, tag)
+        measure_pairs(ctx, family, pairs_of(family, index_1, index_2), store, tag, library)
         tables = {table: table_values(store, table, family, index_1, index_2) for table in family.tables}
-        if spent(family, added) and not spent_centres:
+        if fixed or (spent(family, added) and not spent_centres):
             rounds.append({"index_1": index_1, "index_2": index_2, "misses": None, "worst_centre": None,
-                           "added_related": [], "added_constrained": [], "centres": "skipped"})
+                           "added_related": [], "added_constrained": [],
+                           "centres": "seed library grid" if fixed else "skipped"})
             misses = None
             break
-        measure_pairs(ctx, family, centre_pairs(family, index_1, index_2), store, tag)
+        measure_pairs(ctx, family, centre_pairs(family, index_1, index_2), store, tag, library)
         misses, worst = centre_misses(store, family, index_1, index_2, tables)
         if family.pulse:
             new_1 = pulse_breakpoints(store, family, tables, index_1, misses, added[1],

@@ -56,6 +56,8 @@ class Context(CellDecks):
     results: Path
     model_folder: Path = None
     spent_centres: bool = True
+    seed_tables: dict = None
+    seed_grid: bool = False
 
     def __post_init__(self):
         require_file(self.netlist, f"netlist of {self.cell.name}")

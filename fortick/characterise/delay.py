@@ -21,6 +21,8 @@ WINDOW_DOUBLINGS = 3
 STEP_SHARE       = 0.07
 INPUT_STEP_SHARE = 0.1
 SPAN_PER_RAMP    = 0.25
+SLOPE_MARGIN     = 1.25
+CENTRE_SIDES     = 2
 STEP_RERUNS      = 2
 RERUN_STEP_SHARE = 0.95
 LOW_PHASE_NS     = 1.0
@@ -69,24 +71,34 @@ def estimated_edge_ns(ramp_ns, load_pf):
 
 
 def estimated_span_ns(ctx, store, slew_ns, load_pf):
-    """Delay plus slew of a point, from the nearest load measured at or above its own.
+    """Delay plus slew of a point, from its measured neighbours at the nearest load measured at
+    or above its own.
 
-    Both grow with the load, so the nearest larger load is a high estimate. A slower clock
-    ramp adds at most SPAN_PER_RAMP of its extra ramp time, from the fastest slew measured
-    there. A point that needs more is run again with a longer window.
+    Both grow with the load, so the nearest larger load is a high estimate. From the nearest
+    slew measured at or below the point's own, a slower ramp adds its extra ramp time times
+    the larger of SPAN_PER_RAMP and SLOPE_MARGIN times the growth measured between the two
+    nearest such slews. A point that needs more is run again with a longer window.
     """
     above = [load for (_, load) in store if load >= load_pf]
     if not above:
         return estimated_edge_ns(ctx.ramp_time(slew_ns) / NS, load_pf)
     nearest = min(above)
-    slews = [slew for (slew, load) in store if load == nearest and slew <= slew_ns]
+    slews = sorted(slew for (slew, load) in store if load == nearest and slew <= slew_ns)
     if not slews:
         return estimated_edge_ns(ctx.ramp_time(slew_ns) / NS, load_pf)
-    reference = min(slews)
-    point = store[(reference, nearest)]
-    span = max(point[f"{edge}_delay"] + point[f"{edge}_slew"] for edge in timed_edges(point))
-    extra = (ctx.ramp_time(slew_ns) - ctx.ramp_time(reference)) / NS
-    return span + SPAN_PER_RAMP * extra
+
+    def span(slew):
+        point = store[(slew, nearest)]
+        return max(point[f"{edge}_delay"] + point[f"{edge}_slew"] for edge in timed_edges(point))
+
+    def ramp(slew):
+        return ctx.ramp_time(slew) / NS
+
+    growth = SPAN_PER_RAMP
+    if len(slews) >= 2 and ramp(slews[-1]) > ramp(slews[-2]):
+        measured = (span(slews[-1]) - span(slews[-2])) / (ramp(slews[-1]) - ramp(slews[-2]))
+        growth = max(growth, SLOPE_MARGIN * measured)
+    return span(slews[-1]) + growth * (ramp(slew_ns) - ramp(slews[-1]))
 
 
 def window_s(ctx, slew_ns, load_pf, store=None):
@@ -363,20 +375,27 @@ def point_name(tag, side_index, slew, load, trial):
             f"-w{trial.doublings}-s{trial.step_reruns}")
 
 
-def measure_points(ctx, arc, points, store, tag):
-    """Figures at (slew, load) points not yet in store, slowest over the side states.
+def measure_points(ctx, arc, points, store, tag, sides=None):
+    """Figures at (slew, load) points, slowest over the side states that each has run.
 
-    Each point is one copy in its own deck. A point whose edge does not complete inside its
-    window is run again with the window doubled, at most WINDOW_DOUBLINGS times. A point whose
-    measured output edge turns out faster than its step allowed is run again with the step
-    that the edge sets, at most STEP_RERUNS times.
+    sides gives the side indices to run at a point, all of them where it gives none, and a
+    point of store runs only the side states that it lacks. Each point is one copy in its own
+    deck. A point whose edge does not complete inside its window is run again with the window
+    doubled, at most WINDOW_DOUBLINGS times. A point whose measured output edge turns out
+    faster than its step allowed is run again with the step that the edge sets, at most
+    STEP_RERUNS times.
     """
-    wanted = sorted(set(points) - set(store))
+    every = tuple(range(len(arc.side_states)))
     pending = {}
-    for side_index, side in enumerate(arc.side_states):
-        for slew, load in wanted:
-            step = max_step_s(slew, estimated_output_edge_ns(ctx, store, load))
-            pending[(side_index, slew, load)] = Trial(side, step)
+    for slew, load in sorted(set(points)):
+        have = store[(slew, load)]["side_indices"] if (slew, load) in store else ()
+        chosen = (sides or {}).get((slew, load), every)
+        if not set(chosen) <= set(every):
+            raise MeasurementError(f"{arc.related} to {arc.output}: no side states {sorted(set(chosen) - set(every))}")
+        for side_index in chosen:
+            if side_index not in have:
+                step = max_step_s(slew, estimated_output_edge_ns(ctx, store, load))
+                pending[(side_index, slew, load)] = Trial(arc.side_states[side_index], step)
 
     build, frame = deck_builder(arc)
     found = {}
@@ -420,30 +439,55 @@ def measure_points(ctx, arc, points, store, tag):
         pending = again
 
     for key, side_points in found.items():
-        store[key] = slowest_over_sides(arc, [side_points[index] for index in sorted(side_points)])
+        if key in store:
+            side_points.update(zip(store[key]["side_indices"], store[key]["sides"]))
+        indices = sorted(side_points)
+        store[key] = slowest_over_sides(arc, [side_points[index] for index in indices], indices)
     return len(found)
 
 
-def slowest_over_sides(arc, points):
-    """Largest delay and slew over the side states, as an arc without a when condition holds, and
-    the mean energy of the side states that each when condition of the output group bills.
+def slowest_over_sides(arc, points, indices=None):
+    """Largest delay and slew over the side states run, as an arc without a when condition
+    holds, and the mean energy of the side states that each when condition of the output
+    group bills, where every one of them ran.
 
-    The points come in the order of the arc's side states, and each is kept under sides.
+    The points come in the order of indices, all of the arc's side states where it is None,
+    and each is kept under sides.
     """
-    if len(points) != len(arc.side_states):
-        raise MeasurementError(f"{arc.related} to {arc.output}: {len(points)} side points for "
-                               f"{len(arc.side_states)} side states")
+    indices = list(range(len(arc.side_states))) if indices is None else list(indices)
+    if len(points) != len(indices) or not points:
+        raise MeasurementError(f"{arc.related} to {arc.output}: {len(points)} side points for side states "
+                               f"{indices}")
+    if len(set(indices)) != len(indices) or not all(0 <= index < len(arc.side_states) for index in indices):
+        raise MeasurementError(f"{arc.related} to {arc.output}: side states {indices} are not distinct states "
+                               f"of the {len(arc.side_states)} that the arc has")
     merged = {quantity: max(point[quantity] for point in points) for quantity in quantities(arc)}
     for when in arc.power_whens:
-        billed = [point for point, side in zip(points, arc.side_states) if arc.power_when(side) == when]
-        if not billed:
+        billing = [index for index, side in enumerate(arc.side_states) if arc.power_when(side) == when]
+        if not billing:
             raise MeasurementError(f"{arc.related} to {arc.output}: no side state is billed on when {when!r}")
+        if not set(billing) <= set(indices):
+            continue
+        billed = [points[indices.index(index)] for index in billing]
         for edge in arc.edges:
             merged[energy_key(edge, when)] = sum(point[f"{edge}_energy"] for point in billed) / len(billed)
     for count in ("window_doublings", "step_reruns"):
         merged[count] = max(point[count] for point in points)
     merged["sides"] = points
+    merged["side_indices"] = indices
     return merged
+
+
+def slowest_sides(arc, store, corners):
+    """Side indices that give the largest delay or slew at one of the corners, each point of
+    which ran every side state."""
+    chosen = set()
+    for corner in corners:
+        point = store[corner]
+        for quantity in quantities(arc):
+            values = [side[quantity] for side in point["sides"]]
+            chosen.add(point["side_indices"][values.index(max(values))])
+    return tuple(sorted(chosen))
 
 
 # ------------------------------------------------------------------------------
@@ -509,9 +553,19 @@ def job_tag(arc, item):
 
 
 def centre_misses(ctx, arc, store, index_1, index_2):
+    """Grid cells whose centre the lookup misses by more than REFINE_SHARE of the bound.
+
+    A centre runs only the side states that were slowest at one of its cell's four corners, so
+    a table of energy is checked there only for a when state all of whose side states ran.
+    """
     centres_1 = grid.centres(index_1)
     centres_2 = grid.centres(index_2)
-    measure_points(ctx, arc, [(x, y) for x in centres_1 for y in centres_2], store, job_tag(arc, "centre"))
+    sides = {}
+    for i, x in enumerate(centres_1):
+        for j, y in enumerate(centres_2):
+            corners = [(index_1[a], index_2[b]) for a in (i, i + 1) for b in (j, j + 1)]
+            sides[(x, y)] = slowest_sides(arc, store, corners)
+    measure_points(ctx, arc, list(sides), store, job_tag(arc, "centre"), sides)
 
     tables = {quantity: table(store, index_1, index_2, quantity) for quantity in tables_of(arc)}
     misses, worst = [], []
@@ -519,6 +573,8 @@ def centre_misses(ctx, arc, store, index_1, index_2):
         for j, y in enumerate(centres_2):
             cell_worst = 0.0
             for quantity in tables:
+                if quantity not in store[(x, y)]:
+                    continue
                 measured = store[(x, y)][quantity]
                 looked_up = grid.bilinear(index_1, index_2, tables[quantity], x, y)
                 error = abs(looked_up - measured)
@@ -549,10 +605,11 @@ def characterise_arc(ctx, arc, cmax=None):
     added = {1: 0, 2: 0}
     rounds = []
     while True:
-        # The smallest slew's row first, so that every later point finds a measured output
-        # edge at or below its own load to set its step
-        measure_points(ctx, arc, [(index_1[0], y) for y in index_2], store, job_tag(arc, "grid"))
-        measure_points(ctx, arc, [(x, y) for x in index_1 for y in index_2], store, job_tag(arc, "grid"))
+        # Row by row from the smallest slew, so that every later point finds a measured output
+        # edge at or below its own load to set its step, and the two rows below it to set its
+        # window
+        for x in index_1:
+            measure_points(ctx, arc, [(x, y) for y in index_2], store, job_tag(arc, "grid"))
         misses, tables, worst = centre_misses(ctx, arc, store, index_1, index_2)
         new_1, new_2 = grid.choose_breakpoints(index_1, index_2, list(tables.values()), misses, added)
         rounds.append({"index_1": index_1, "index_2": index_2, "misses": len(misses),

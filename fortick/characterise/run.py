@@ -45,7 +45,8 @@ def plan(cell):
     """Job counts of one cell at one corner, before and at most after refinement.
 
     Each delay point is one job a side state; a point run again with a longer window adds one
-    job a doubling. A clear takes its output's C_max and runs no search of its own. A
+    job a doubling. A centre runs only the side states that were slowest at its cell's corners,
+    counted at CENTRE_SIDES. A clear takes its output's C_max and runs no search of its own. A
     constraint slew pair is one reference job and one job an iteration, counted at the measured
     mean of iterations and at most at the limit.
     """
@@ -61,7 +62,8 @@ def plan(cell):
             rows.append(("C_max search", cmax * sides, cmax_most * sides))
         rows += [
             (f"{name} and slew grid", points * points * sides, refined * refined * sides),
-            (f"{name} centre checks", (points - 1) ** 2 * sides, (refined - 1) ** 2 * sides),
+            (f"{name} centre checks", (points - 1) ** 2 * min(sides, delay.CENTRE_SIDES),
+             (refined - 1) ** 2 * sides),
         ]
     rows += [
         ("pin capacitance", 1, 1),

@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# seeds.py   Constraint tables of a seed library
+# ------------------------------------------------------------------------------
+
+from fortick import kit as kits
+
+KIT_PREFIX      = "sky130_fd_sc_hd__"
+TIME_UNIT       = "1ns"
+VOLTAGE_MATCH_V = 0.001
+TEMP_MATCH_C    = 0.5
+
+
+class SeedError(RuntimeError):
+    pass
+
+
+def read_header(path):
+    try:
+        return kits.read_header(path)
+    except kits.KitError as error:
+        raise SeedError(f"seed library {path}: {error}") from error
+
+
+def corner_name(path):
+    """The corner that a library is named for, from its library group."""
+    header = read_header(path)
+    name = kits.unquote(header.args[0]) if header.args else ""
+    if not name.startswith(KIT_PREFIX):
+        raise SeedError(f"seed library {path} is named {name or 'nothing'}, not {KIT_PREFIX}CORNER")
+    return name.removeprefix(KIT_PREFIX)
+
+
+def check_corner(path, header, corner):
+    """The seed library must be one written for corner, in ns."""
+    name = kits.unquote(header.args[0]) if header.args else ""
+    if name != KIT_PREFIX + corner.name:
+        raise SeedError(f"seed library {path} is {name or 'unnamed'}, not a library of corner {corner.name}")
+    try:
+        voltage = kits.number(header, "nom_voltage", path)
+        temperature = kits.number(header, "nom_temperature", path)
+    except kits.KitError as error:
+        raise SeedError(f"seed library {path}: {error}") from error
+    if abs(voltage - corner.vdd) > VOLTAGE_MATCH_V or abs(temperature - corner.temp) > TEMP_MATCH_C:
+        raise SeedError(f"seed library {path} is at {voltage:g} V and {temperature:g} C, not at the "
+                        f"{corner.vdd:g} V and {corner.temp:g} C of {corner.name}")
+    unit = kits.unquote(header["time_unit"]).lower() if header.get("time_unit") is not None else None
+    if unit != TIME_UNIT:
+        raise SeedError(f"seed library {path}: time_unit is {unit!r}, not {TIME_UNIT}")
+
+
+def read_seed_library(path, corner, cells):
+    """Constraint tables of each cell, by cell name and then (pin, timing_type, constraint).
+
+    Every cell must be in the library. An arc that the library left out has no table, and its
+    searches fall back to the prediction from measured pairs.
+    """
+    header = read_header(path)
+    check_corner(path, header, corner)
+
+    tables = {}
+    for cell in cells:
+        try:
+            tables[cell.name] = kits.constraint_tables(path, cell.name)
+        except kits.KitError as error:
+            raise SeedError(f"seed library {path} can't seed {cell.name} at {corner.name}: {error}") from error
+        except Exception as error:
+            raise SeedError(f"seed library {path}: cell {cell.name} is not valid Liberty ({error})") from error
+        for key, table in tables[cell.name].items():
+            check_shape(f"seed library {path}: {cell.name} {' '.join(key)}", *table)
+    return tables
+
+
+def check_shape(where, index_1, index_2, values):
+    """A table's values must fill its index, one row a related slew."""
+    if index_2 is None:
+        if len(values) != len(index_1):
+            raise SeedError(f"{where} has {len(values)} values for {len(index_1)} slews")
+        return
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        shape = " and ".join(str(len(row)) for row in values)
+        raise SeedError(f"{where} has rows of {shape} values for {len(index_1)} by {len(index_2)} slews")

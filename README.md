@@ -8,9 +8,9 @@ against.
 
 ## 1 Set-up
 
-A fresh machine needs two commands. The first characterises the CI sample at both corners and
-writes its Liberty into build/sample/liberty/. The second runs the tests, the sample build and
-both sign-off configurations, and is the command that CI calls.
+A fresh machine needs two commands. The first characterises the CI sample at the requested
+corner tt_105C_1v62 and writes its Liberty into build/sample/liberty/. The second runs the tests,
+the sample build and both sign-off configurations, and is the command that CI calls.
 
 ```
 make sample
@@ -49,8 +49,11 @@ The fortick command has the subcommands in Table 2.
 | `fortick characterise ... --plan` | prints the job counts and runs nothing |
 | `fortick characterise ... --skip-spent-centres` | skips the constraint centre searches that follow the last added points |
 | `fortick characterise ... --netlist plain` | simulates the kit's plain netlists instead, for comparison; no library is written from them |
+| `fortick characterise ... --seed-library FILE` | starts each constraint search at FILE's value where FILE holds the slew pair on its grid; FILE must be a library of a requested corner that holds every cell |
+| `fortick characterise ... --seed-grid` | searches each constraint family on the seed library's grid, with no centre searches |
+| `fortick doubling --corner C --cells LIST` | searches each constraint family at its smallest and largest slew pairs again with each settle time of the frame doubled, and fails when an entry moves by more than 0.1 ps |
 | `fortick liberty --corner C --cells LIST` | writes liberty/sky130_fd_sc_hd__C.lib from the results, leaving out the arcs that the arc rows of signoff/pending name |
-| `fortick sample` | cuts the locked sample cells from liberty/ into liberty/sample/ |
+| `fortick sample` | cuts the locked sample cells of the locked sample corners from liberty/ into liberty/sample/ |
 | `fortick sample --check` | fails when liberty/sample/ differs from a fresh cut of liberty/ |
 | `fortick digest` | prints the method files and their digest |
 | `fortick digest --check FOLDER ...` | fails when a library in a FOLDER records no digest or another method's |
@@ -68,7 +71,7 @@ The Makefile targets are listed in Table 3.
 
 | target | does |
 |---|---|
-| `make sample` | extracts the netlists and characterises the sample from scratch into build/sample/, without the spent centre searches |
+| `make sample` | extracts the netlists and characterises the sample at tt_105C_1v62 from scratch into build/sample/, its constraint searches seeded from the committed library and on its grid |
 | `make libraries` | characterises every ready cell into build/ and rewrites liberty/ and its sample cut |
 | `make test` | runs pytest |
 | `make check-sample` | fails when liberty/sample/ is not the cut of liberty/ |
@@ -162,11 +165,37 @@ move are held at the levels that the table names.
 | min_pulse_width | RESET_B, RESET_B | toggling, a low pulse that pulls Q low, with CLK high and with CLK low | D high |
 
 Setup is searched in the toggling form and hold in both, and the larger hold is written. A
-search brackets its boundary from the result of the nearest measured pair, extrapolated along
-a row or column where two lie in line, and then closes the bracket to 0.1 ps. A toggling search
-steps to the root of a hyperbola through two push-outs, and a still search bisects. A search
-that passes at an offset where another search of the same table has failed stops there,
+search brackets its boundary from a seed and then closes the bracket to 0.1 ps. A toggling
+search steps to the root of a hyperbola through two push-outs, and a still search bisects. A
+search that passes at an offset where another search of the same table has failed stops there,
 because its boundary can no longer be the larger.
+
+Every kind of one table starts at the same seed. With `--seed-library`, the seed is the
+library's entry at the slew pair, where the pair lies on that library's grid, and the first
+step is 0.1 ps, doubled on each trial that fails to bracket. Elsewhere the seed is a
+least-squares polynomial in log slew through the nine nearest measured pairs of the family,
+with one pair spare beyond its terms, and the first step is the root mean square of the
+errors that the same fit makes at each of those pairs left out, within 0.1 ps and the rule of
+10 ps plus a fifth of the slew distance. The pairs of one wave seed from the pairs measured
+before the wave, so their trials do not depend on which of them finished first. A seed only
+places trials. The result is the least passing offset of a bracket of two simulated trials,
+so a seed that is wrong costs iterations and never moves a result.
+
+The frame of a lockstep deck is set by the settle times of Table 9. The state before the
+searched edges is set by clocking alone, with no operating point placed on internal nodes.
+
+| settle time | value | doubled by `fortick doubling` |
+|---|---|---|
+| high phase of the prepare pulse, which stores Q's starting value | the larger of half the clock phase and 1 ns | yes |
+| low phase of the clock before the capturing edge | at least 2 ns, and longer where the reach of the searched edges needs it | yes |
+| run after the capturing edge | half the clock phase | yes |
+| run after the latest ramp that a hold, removal, high-pulse or clear-pulse copy moves | the clock phase | yes, with the one above |
+
+The clock phase is three times the slower reference delay to 90% plus half the clock ramp.
+`fortick doubling` searches each family at its smallest and largest slew pairs as built and
+again with each settle time doubled, the doubled searches seeded at the built entries, and
+fails when an entry moves by more than 0.1 ps. The moves measured by its runs are recorded in
+reports/throughput.md, and those over 0.1 ps stand on the pending list.
 
 A search that does not close within 24 trials fails its arc. An arc whose tables miss the
 constraints bench stands on the pending list under arc:CELL/CORNER/TIMING_TYPE/PIN with its
@@ -183,5 +212,12 @@ the other is not, its point goes to the slew whose ramp equals the unfloored val
 
 Once both added points of every axis are spent, the centre searches of the last grid can no
 longer change a table and only count the misses that remain. `make libraries` runs them, and
-the characterisation report gives their count. `make sample` skips them with
-`--skip-spent-centres`, which leaves every table as it is.
+the characterisation report gives their count. `--skip-spent-centres` skips them and leaves
+every table as it is.
+
+`make sample` seeds every search from the committed library of tt_105C_1v62 and, with
+`--seed-grid`, searches each family on that library's grid with no centre searches. A family
+all of whose arcs the library leaves out has no grid there and is refined as in `make libraries`,
+with the spent centres skipped. The clear arc's centre checks run only the side states that
+were slowest at one of the four corners of their grid cell, and a clear energy group is
+checked at a centre only where every side state that it bills ran there.
