@@ -541,7 +541,8 @@ The findings are given in Table 6.
        arc's centres in its slowest side states (Architecture, 4.4, 4.5, 9.2 and 9.3).
      - CI from a clean clone on two cores, ``taskset -c 0,1``, in reports/throughput.md,
        section 9.
-     - built in step 5a
+     - built in step 5a. CI of commit c210d50 took 21.1 minutes on two cores, and the CI
+       sample 21.0 CPU-min, with each seeded constraint family within its budget.
    * - R3-9
      - low
      - The energy bench's output points are the centres that the delay refinement checked.

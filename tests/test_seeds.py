@@ -117,30 +117,25 @@ def test_library_of_another_corner_fails(write_seed):
         read(path)
 
 
-@pytest.mark.parametrize("voltage", ["1.622", "1.618", "1.6211", "1.6189"])
-def test_voltage_off_the_corner_fails(write_seed, voltage):
-    path = write_seed(seed_text(nom_voltage=voltage))
-    message = f"{path} is at {voltage} V and 105 C, not at the 1.62 V and 105 C of {RELEASE}"
+@pytest.mark.parametrize("attribute, value, shown", [
+    ("nom_voltage",     "1.622",  "1.622 V and 105 C"),
+    ("nom_voltage",     "1.618",  "1.618 V and 105 C"),
+    ("nom_voltage",     "1.6211", "1.6211 V and 105 C"),
+    ("nom_voltage",     "1.6189", "1.6189 V and 105 C"),
+    ("nom_temperature", "105.6",  "1.62 V and 105.6 C"),
+    ("nom_temperature", "104.4",  "1.62 V and 104.4 C"),
+])
+def test_condition_off_the_corner_fails(write_seed, attribute, value, shown):
+    path = write_seed(seed_text(**{attribute: value}))
+    message = f"{path} is at {shown}, not at the 1.62 V and 105 C of {RELEASE}"
     with pytest.raises(SeedError, match=re.escape(message)):
         read(path)
 
 
-@pytest.mark.parametrize("voltage", ["1.6209", "1.6191"])
-def test_voltage_within_a_millivolt_passes(write_seed, voltage):
-    assert list(read(write_seed(seed_text(nom_voltage=voltage)))) == [FLOP]
-
-
-@pytest.mark.parametrize("temperature", ["105.6", "104.4"])
-def test_temperature_off_the_corner_fails(write_seed, temperature):
-    path = write_seed(seed_text(nom_temperature=temperature))
-    message = f"{path} is at 1.62 V and {temperature} C, not at the 1.62 V and 105 C of {RELEASE}"
-    with pytest.raises(SeedError, match=re.escape(message)):
-        read(path)
-
-
-@pytest.mark.parametrize("temperature", ["105.4", "104.6"])
-def test_temperature_within_half_a_degree_passes(write_seed, temperature):
-    assert list(read(write_seed(seed_text(nom_temperature=temperature)))) == [FLOP]
+@pytest.mark.parametrize("attribute, value", [("nom_voltage", "1.6209"), ("nom_voltage", "1.6191"),
+                                              ("nom_temperature", "105.4"), ("nom_temperature", "104.6")])
+def test_condition_within_the_corner_passes(write_seed, attribute, value):
+    assert list(read(write_seed(seed_text(**{attribute: value})))) == [FLOP]
 
 
 @pytest.mark.parametrize("unit, shown", [('"1ps"', "'1ps'"), (None, "None")], ids=["picoseconds", "missing"])

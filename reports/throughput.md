@@ -2,9 +2,11 @@
 
 ## 1 Runs
 
-The figures below come from runs on one 8-core machine of the project, with `-j 8`. Sections 1
-to 6 give the runs of the session that built one point a deck and the energy of dfxtp_4, and
-section 7 those of the session that built its constraints. Job CPU is the user and system
+The figures below come from runs on one 8-core machine of the project, with `-j 8` unless a
+run says otherwise. Sections 1 to 6 give the runs of the session that built one point a deck
+and the energy of dfxtp_4, section 7 those of the session that built its constraints, section
+8 those of the session that added dfrtp_1, and section 9 those of the session that seeded the
+searches and moved the CI sample to tt_105C_1v62. Job CPU is the user and system
 time of each ngspice process, read from that process's own resource usage when it is reaped,
 and summed over the jobs of an item. Command CPU is the user and system time of all child
 processes of the command. Wall time is elapsed time.
@@ -289,3 +291,156 @@ and that of the libraries 831 CPU-s, about 9820 CPU-s in all. On a 2-core machin
 cores busy that is about 82 minutes, over CI's limit of 60 minutes and the budget of 50. This is
 an estimate from CPU time, not a run on two cores. The searches leave cores idle only while
 the last pairs of a wave finish, so the estimate holds as long as two cores stay busy.
+
+## 9 Seeded searches and the sample at tt_105C_1v62
+
+### 9.1 Runs
+
+The runs of this section were made on one 8-core machine of the project, in the session that
+seeded the searches and set the frame by doubling. Each started from an empty job cache. The
+`fortick doubling` run shared the machine with `make libraries` for most of its time, two
+workers beside eight, so the CPU of both is high by that contention. The runs are listed in
+Table 13.
+
+| run | command | ngspice jobs | wall | CPU |
+|---|---|---|---|---|
+| committed libraries, both corners | `make libraries` | 4722 | 978 s | 6554 job CPU-s |
+| settle times doubled, sample cells at both corners | `fortick doubling --corner tt_025C_1v80 --corner tt_105C_1v62 --cells sample -j 2` | 560 | 703 s | 1111 CPU-s |
+| tests, sample, sample cut, digests and both sign-off runs | `make check` | 1100 in the sample | 602 s | 2481 CPU-s of the command |
+| CI sample at tt_105C_1v62, inside that `make check` | `make sample` | 1100 | 203 s | 1447 job CPU-s |
+| CI from a clean clone of commit c210d50 with an empty HOME, on two cores | `taskset -c 0,1 bash .ci/run` | 1100 in the sample | 1267 s | 2312 CPU-s of the command |
+
+### 9.2 Cost by family
+
+`make sample` now runs at tt_105C_1v62 only. Its constraint searches start at the committed
+library's entries with a first step of 0.1 ps and keep that library's grid, so a pair whose
+boundary has not moved takes one reference job and two trials. The recovery of dfrtp_1 is left
+out of the committed library at this corner, so its searches start from the prediction and
+take more trials than the removal beside them. Table 14 gives the job CPU of each family at
+tt_105C_1v62 before and after, the copy-steps after (copies times simulated time over the
+maximum step, summed over the jobs), and the budgets of Architecture, 9.2 Budgets, Table 11.
+The figures before are those of the CI run of commit 3d1fafa in Table 12, on eight cores. The
+figures after come from the result files and decks of the two `make sample` runs of Table 13,
+on two cores in CI and on eight in `make check`, read by a script outside the repository. Both
+ran the same jobs with the same copy-steps, and the CPU of a job was up to a quarter higher
+with eight jobs at once.
+
+| item | before | after, 2 cores | after, 8 cores | copy-steps | budget | state |
+|---|---|---|---|---|---|---|
+| D constraints of dfxtp_4, 25 slew pairs | 16.5 CPU-min | 2.66 CPU-min | 3.45 CPU-min | 0.52 M | 5 CPU-min | within |
+| D constraints of dfrtp_1, 25 slew pairs | 15.0 CPU-min | 2.48 CPU-min | 3.06 CPU-min | 0.46 M | 5 CPU-min | within |
+| RESET_B recovery and removal, 25 slew pairs | 8.8 CPU-min | 2.62 CPU-min | 3.02 CPU-min | 0.40 M | 5 CPU-min | within |
+| minimum pulse widths of dfxtp_4 | 1.2 CPU-min | 0.38 CPU-min | 0.46 CPU-min | 0.07 M | 2 CPU-min | within |
+| minimum pulse widths of dfrtp_1, CLK and RESET_B | 2.1 CPU-min | 0.48 CPU-min | 0.68 CPU-min | 0.10 M | 2 CPU-min | within |
+| clear arc, four side states, grid and centre checks | 11.9 CPU-min | 6.48 CPU-min | 6.24 CPU-min | 0.96 M | 8 CPU-min | within |
+| dfxtp_4, all tables | 20.9 CPU-min | 5.8 CPU-min | 6.9 CPU-min | 1.17 M | | |
+| dfrtp_1, all tables | 42.1 CPU-min | 15.2 CPU-min | 17.2 CPU-min | 2.79 M | | |
+| CI sample | 63.0 CPU-min at this corner, 131.0 at both | 21.0 CPU-min | 24.1 CPU-min | 3.96 M | 25 CPU-min | within |
+
+The clear arc fell by half. In `make libraries` at tt_105C_1v62 its centre checks ran 164
+jobs in the side states that were slowest at a corner of their cell, against 376 jobs over all
+four side states in the `make libraries` run of commit e344a41. Its grid ran row by row, each
+row's windows following the growth of delay plus slew with the ramp measured on the two rows
+below, and 285 grid jobs ran against 380, because fewer windows were doubled.
+
+Without a seed library, `make libraries` predicts each search's seed from the measured pairs
+of its family. Table 15 compares its job CPU with the `make libraries` run of commit e344a41,
+from the two characterisation reports. The new run searched 46 slew pairs in each D and
+RESET_B family, 47 in the RESET_B family at tt_105C_1v62. This run shared the machine with the `fortick doubling` run, so its figures are
+high by that contention.
+
+| item | tt_025C_1v80, e344a41 | tt_025C_1v80, now | tt_105C_1v62, e344a41 | tt_105C_1v62, now |
+|---|---|---|---|---|
+| D constraints of dfxtp_4 | 25.2 CPU-min | 16.8 CPU-min | 21.3 CPU-min | 14.9 CPU-min |
+| D constraints of dfrtp_1 | 21.3 CPU-min | 14.4 CPU-min | 19.6 CPU-min | 13.4 CPU-min |
+| RESET_B recovery and removal | 12.6 CPU-min | 8.6 CPU-min | 11.3 CPU-min | 7.9 CPU-min |
+| clear arc, grid and centre checks | 13.7 CPU-min | 6.8 CPU-min | 12.5 CPU-min | 6.2 CPU-min |
+| dfxtp_4, all tables | 30.5 CPU-min | 20.9 CPU-min | 26.3 CPU-min | 18.7 CPU-min |
+| dfrtp_1, all tables | 55.2 CPU-min | 36.1 CPU-min | 50.8 CPU-min | 33.6 CPU-min |
+
+### 9.3 Settle times
+
+The frame's settle times are the prepare pulse's high phase, the clock's low phase before
+the capturing edge and the run after the last edges. With the frame of commit e344a41, whose
+low phase at 10 ps and 10 ps was 0.63 ns, doubling that low phase moved the hold of D rise of
+dfxtp_4 at tt_025C_1v80 by 1.28 ps (a run from a script outside the repository, with the half
+phase stop). The low phase is now at least 2 ns and the high phase at least 1 ns. Table 16
+gives the largest move of any entry of each family at its smallest and largest slew pair
+when each settle time is doubled, from the `fortick doubling` run of Table 13. A move of
+0.1 ps is one step of the resolution.
+
+| corner | family | prepare high phase doubled | low phase doubled | stop doubled |
+|---|---|---|---|---|
+| tt_025C_1v80 | D of dfxtp_4 | +0.15 ps | -0.16 ps | 0 |
+| tt_025C_1v80 | D of dfrtp_1 | +0.26 ps | -0.10 ps | 0 |
+| tt_025C_1v80 | RESET_B recovery and removal | +0.10 ps | -0.50 ps | +0.10 ps |
+| tt_025C_1v80 | CLK pulse width of dfxtp_4 | 0 | +0.10 ps | 0 |
+| tt_025C_1v80 | CLK pulse width of dfrtp_1 | +0.10 ps | +0.14 ps | 0 |
+| tt_025C_1v80 | RESET_B pulse width | +0.40 ps | +0.60 ps | -0.10 ps |
+| tt_105C_1v62 | D of dfxtp_4 | +0.34 ps | -0.82 ps | +0.10 ps |
+| tt_105C_1v62 | D of dfrtp_1 | +0.60 ps | -0.92 ps | 0 |
+| tt_105C_1v62 | RESET_B recovery and removal | +0.30 ps | -0.14 ps | +0.30 ps |
+| tt_105C_1v62 | CLK pulse width of dfxtp_4 | +0.10 ps | +0.15 ps | 0 |
+| tt_105C_1v62 | CLK pulse width of dfrtp_1 | +0.19 ps | +0.30 ps | 0 |
+| tt_105C_1v62 | RESET_B pulse width | +0.50 ps | +0.90 ps | 0 |
+
+The moves over 0.1 ps are the setup of D falling with the high phase doubled, the hold of D
+falling at the 1.5 ns pair with the low phase doubled, recovery at the 1.5 ns pair and the
+RESET_B pulse width at 10 ps. 25 of 180 entries move by more than 0.1 ps, and the worst moves
+by 0.92 ps, under half of the 2 ps bound. Runs of the same families with the high and low
+phases at 2 ns and 4 ns, and for dfxtp_4 and the RESET_B family at tt_025C_1v80 at 4 ns and
+8 ns (from a script outside the repository), moved the same entries by nearly as much: the
+setup of D falling of dfrtp_1 at 10 ps by 0.51 ps at tt_105C_1v62 for 2 ns against 0.60 ps
+for 1 ns, and the RESET_B pulse width by 0.40 ps and 0.60 ps at tt_025C_1v80 for either. These
+entries settle far more slowly than a frame can afford, so longer settle times were not taken,
+and the moves stand on the pending list as plan:frame-settle. Doubling the stop moved
+recovery at the 1.5 ns pair of tt_105C_1v62 by 0.3 ps and no other entry of the RESET_B family
+or of the 1.5 ns pairs by more than 0.1 ps.
+
+The committed libraries moved against those of commit e344a41 by at most the amounts of
+Table 17, on the grid points that both hold. Both corners kept the same constraint grids, and
+the pulse tables took other added slews.
+
+| table | tt_025C_1v80 | tt_105C_1v62 |
+|---|---|---|
+| hold_rising rise_constraint | -1.92 ps (dfrtp_1, 10 ps and 10 ps) | -6.32 ps (dfrtp_1, 10 ps and 10 ps) |
+| hold_rising fall_constraint | -0.21 ps | -0.25 ps |
+| setup_rising rise_constraint | left out | +0.20 ps |
+| setup_rising fall_constraint | left out | +0.45 ps |
+| recovery_rising | -0.47 ps | left out |
+| removal_rising | +0.06 ps | +0.07 ps |
+| min_pulse_width of CLK | +0.31 ps | +0.42 ps |
+| min_pulse_width of RESET_B | +1.86 ps | +2.44 ps |
+| CLK to Q delay and slew | +0.01 ps | +0.06 ps |
+| RESET_B to Q delay and slew | -1.19 ps (delay at 122.5 ps and 141.4 fF) | -0.29 ps |
+
+### 9.4 CI on two cores
+
+CI ran from a clean clone of commit c210d50 with an empty HOME under `taskset -c 0,1` on an
+otherwise idle machine, and ended with exit 0. The job pool and `make` took their size from
+the two cores that the process may use. Its parts are given in Table 18, from the `time` lines
+of its log.
+
+| part | wall | CPU |
+|---|---|---|
+| environment, pending list, netlists, sample cut and digest checks | 0.8 min | not timed apart |
+| tests, 1554 passed | 1.2 min | 71 CPU-s |
+| `make sample` | 10.7 min | 1267 CPU-s |
+| sign-off of the sample, SIGNOFF PASS, with the swap fault | 3.3 min | 320 CPU-s |
+| sign-off of the libraries, SIGNOFF OPEN on the four cells not characterised yet | 5.2 min | 605 CPU-s |
+| CI | 21.1 min | 2312 CPU-s |
+
+CI took 21.1 minutes against the 30-minute budget of Architecture, 9.2 Budgets, Table 11 and
+CI's limit of 60 minutes, where the CI of commit e344a41 took 99.8 minutes on two cores of
+this machine. The clone has no shared folder beside it, so signoff's lock check had nothing
+to compare there and printed N/A, while the same check passed in the `make check` run.
+
+### 9.5 Six cells
+
+The sign-off of the libraries took 605 CPU-s for two cells at two corners in that run, or
+151 CPU-s a cell and corner, against the budget of 200 CPU-s. Four more cells at two corners
+would add about 1210 CPU-s to it, about 11 minutes at the 1.82 cores that the CI run kept busy on
+average, which projects the six-cell CI to about 32 minutes. The CI sample and its
+sign-off stay at two cells. The projection leaves out the net benches, the trees, playback,
+sweep and paths benches, which are not built yet and so have no measured run, and it stands
+on the pending list until they do.
