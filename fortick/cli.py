@@ -109,6 +109,13 @@ def netlist_path(kit, cell, kind):
     return kit.plain_spice
 
 
+def cell_context(kit, requested, conventions, cell, netlist, pool, build, **options):
+    """Context of one cell at one corner, with its runs and results under build."""
+    return Context(kit, requested, conventions, cell, netlist_path(kit, cell, netlist), pool,
+                   build / "runs" / requested.name / cell.name, build / "char" / requested.name / cell.name,
+                   build / "models", **options)
+
+
 def command_characterise(arguments):
     kit = kits.open_kit(arguments.kit)
     corners = [corner_codec.parse(name) for name in arguments.corner]
@@ -152,12 +159,10 @@ def command_characterise(arguments):
 
     def characterise_one(item):
         requested, conventions, cell = item
-        ctx = Context(kit, requested, conventions, cell, netlist_path(kit, cell, arguments.netlist), pool,
-                      build / "runs" / requested.name / cell.name,
-                      build / "char" / requested.name / cell.name, build / "models",
-                      spent_centres=not arguments.skip_spent_centres,
-                      seed_tables=seeded.get(requested.name, (None, {}))[1].get(cell.name),
-                      seed_grid=arguments.seed_grid and requested.name in seeded)
+        ctx = cell_context(kit, requested, conventions, cell, arguments.netlist, pool, build,
+                           spent_centres=not arguments.skip_spent_centres,
+                           seed_tables=seeded.get(requested.name, (None, {}))[1].get(cell.name),
+                           seed_grid=arguments.seed_grid and requested.name in seeded)
         begun = time.monotonic()
         data = characterise_run.characterise_cell(ctx, arguments.netlist)
         arc = data["arcs"][0]
@@ -254,9 +259,7 @@ def command_doubling(arguments):
     def one(item):
         requested, cell = item
         conventions = kits.read_conventions(kits.nearest_same_process(kit, requested, shipped).path)
-        ctx = Context(kit, requested, conventions, cell, netlist_path(kit, cell, "extracted"), pool,
-                      build / "runs" / requested.name / cell.name, build / "char" / requested.name / cell.name,
-                      build / "models")
+        ctx = cell_context(kit, requested, conventions, cell, "extracted", pool, build)
         return requested, cell, doubling.cell_moves(ctx)
 
     tasks = [(requested, cell) for requested in corners for cell in cells]

@@ -4,10 +4,8 @@
 
 from fortick import kit as kits
 
-KIT_PREFIX      = "sky130_fd_sc_hd__"
-TIME_UNIT       = "1ns"
-VOLTAGE_MATCH_V = 0.001
-TEMP_MATCH_C    = 0.5
+KIT_PREFIX = "sky130_fd_sc_hd__"
+TIME_UNIT  = "1ns"
 
 
 class SeedError(RuntimeError):
@@ -21,10 +19,13 @@ def read_header(path):
         raise SeedError(f"seed library {path}: {error}") from error
 
 
+def library_name(header):
+    return kits.unquote(header.args[0]) if header.args else ""
+
+
 def corner_name(path):
     """The corner that a library is named for, from its library group."""
-    header = read_header(path)
-    name = kits.unquote(header.args[0]) if header.args else ""
+    name = library_name(read_header(path))
     if not name.startswith(KIT_PREFIX):
         raise SeedError(f"seed library {path} is named {name or 'nothing'}, not {KIT_PREFIX}CORNER")
     return name.removeprefix(KIT_PREFIX)
@@ -32,7 +33,7 @@ def corner_name(path):
 
 def check_corner(path, header, corner):
     """The seed library must be one written for corner, in ns."""
-    name = kits.unquote(header.args[0]) if header.args else ""
+    name = library_name(header)
     if name != KIT_PREFIX + corner.name:
         raise SeedError(f"seed library {path} is {name or 'unnamed'}, not a library of corner {corner.name}")
     try:
@@ -40,7 +41,8 @@ def check_corner(path, header, corner):
         temperature = kits.number(header, "nom_temperature", path)
     except kits.KitError as error:
         raise SeedError(f"seed library {path}: {error}") from error
-    if abs(voltage - corner.vdd) > VOLTAGE_MATCH_V or abs(temperature - corner.temp) > TEMP_MATCH_C:
+    if (abs(voltage - corner.vdd) > kits.VOLTAGE_MATCH_V
+            or abs(temperature - corner.temp) > kits.TEMPERATURE_MATCH_C):
         raise SeedError(f"seed library {path} is at {voltage:g} V and {temperature:g} C, not at the "
                         f"{corner.vdd:g} V and {corner.temp:g} C of {corner.name}")
     unit = kits.unquote(header["time_unit"]).lower() if header.get("time_unit") is not None else None
