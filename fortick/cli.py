@@ -162,6 +162,7 @@ def command_characterise(arguments):
         ctx = cell_context(kit, requested, conventions, cell, arguments.netlist, pool, build,
                            spent_centres=not arguments.skip_spent_centres,
                            seed_tables=seeded.get(requested.name, (None, {}))[1].get(cell.name),
+                           seed_left_out=seed_left_out(seeded, requested, cell),
                            seed_grid=arguments.seed_grid and requested.name in seeded)
         begun = time.monotonic()
         data = characterise_run.characterise_cell(ctx, arguments.netlist)
@@ -228,6 +229,15 @@ def seed_libraries(paths, corners, cells):
         found[corner.name] = (str(path), seeds.read_seed_library(path, corner, cells))
         print(f"seed library for {corner.name}: {path}")
     return found
+
+
+def seed_left_out(seeded, requested, cell):
+    """(timing_type, pin) of each arc of the cell that the corner's seed library leaves out, or
+    None without a seed library."""
+    if requested.name not in seeded:
+        return None
+    named = seeds.read_left_out(seeded[requested.name][0])
+    return {(timing_type, pin) for name, timing_type, pin in named if name == cell.name}
 
 
 def print_plan(cells, corners):

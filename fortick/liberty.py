@@ -264,8 +264,11 @@ def constraint_lines(arc):
 
 
 def written_constraints(data):
-    """Constraint arcs that searched to the end and are not listed as missing their bound."""
-    return [arc for arc in data.get("constraints", []) if not arc.get("failed") and not arc.get("listed")]
+    """Constraint arcs that searched to the end, whose worst centre lies within the bound, and
+    that are not listed as missing their bound."""
+    return [arc for arc in data.get("constraints", [])
+            if not arc.get("failed") and not arc.get("over_bound") and not arc.get("skipped")
+            and not arc.get("listed")]
 
 
 def measured_power(value):
@@ -479,12 +482,20 @@ LEFT_OUT = re.compile(r"^ \* Left out: (\S+) (\S+) of (\S+) at (\S+), (.*)\.$")
 
 
 def left_out_arcs(cell, data, corner):
-    """Constraint arcs of a cell whose searches failed, with the first failure as the reason, and
-    those that the pending list names as missing their bound, with the list's reason."""
+    """Constraint arcs of a cell whose searches failed, with the first failure as the reason,
+    those whose worst centre misses the whole bound once refinement is spent, and those that
+    the pending list names as missing their bound, with the list's reason."""
     found = []
     for arc in data.get("constraints", []):
         if arc.get("failed"):
             reason = f"{len(arc['failed'])} searches failed, first {arc['failed'][0]}"
+        elif arc.get("skipped"):
+            reason = arc["skipped"]
+        elif arc.get("over_bound"):
+            worst = arc["worst_centre"]
+            reason = (f"worst centre {worst['share']:.2f} times the bound in {worst['table'][1]} at "
+                      f"{worst['pair'][0] * 1000:.4g} ps and {worst['pair'][1] * 1000:.4g} ps on a grid of "
+                      f"{len(arc['index_1'])} by {len(arc['index_2'] or [0])}")
         elif arc.get("listed"):
             reason = f"listed as missing its bound: {arc['listed']}"
         else:

@@ -12,6 +12,10 @@ MODEL_CHECKS    = ("lock", "logic", "liberty", "arcs", "reference", "spec", "reb
 ACCURACY_CHECKS = ("reference", "spec")
 ACCURACY_ITEMS  = re.compile(r"delay|slew|\*")
 
+# The offset sweep judges whether the search's frame has settled, not a table off its grid,
+# so its row alone of the spec rows may stand on the list while the frame is open
+FRAME_SPECS     = ("offset_error",)
+
 
 class PendingError(RuntimeError):
     pass
@@ -68,6 +72,8 @@ def accuracy_problem(row, configurations):
         return f"{row.key} names no sign-off check"
     check = parts[1]
     item = ":".join(parts[2:])
+    if check == "spec" and item in FRAME_SPECS:
+        return None
     if check in ACCURACY_CHECKS:
         return f"{row.key} holds the accuracy check {check}"
     if check == "arcs" and (not item or ACCURACY_ITEMS.search(item)):

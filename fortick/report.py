@@ -9,7 +9,7 @@ from pathlib import Path
 from fortick import cells as catalogue
 from fortick import kit as kits
 from fortick import pending
-from fortick.characterise import energy
+from fortick.characterise import energy, grid
 
 
 ITEM_NAMES = {"cmax": "C_max search", "grid": "delay and slew grid", "centre": "centre check",
@@ -19,6 +19,7 @@ ITEM_NAMES = {"cmax": "C_max search", "grid": "delay and slew grid", "centre": "
               "CLK pulse width": "CLK pulse width search", "RESET_B pulse width": "RESET_B pulse width search"}
 KIT_CELL_FOLDER = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 PENDING         = "signoff/pending"
+HALF_BOUND      = grid.REFINE_SHARE
 
 
 class ReportError(RuntimeError):
@@ -127,7 +128,8 @@ def constraint_lines(name, found, kit_file, listed=None):
              f"{found['load_pf'] * 1000:g} fF. Rows are the related pin's slew and columns the constrained "
              "pin's." + (f" The kit's own value from {kit_file} follows in brackets, read for this comparison "
                          "only." if kit_file else ""), ""]
-    differences, refined = [], set()
+    lines += centre_table(found["arcs"])
+    differences = []
     for arc in found["arcs"]:
         where = f"{arc['timing_type']} of {arc['pin']}"
         if arc["failed"]:
@@ -142,15 +144,17 @@ def constraint_lines(name, found, kit_file, listed=None):
                 slews = ", ".join(f"{slew * 1000:g} ps" for slew, flag in zip(arc["index_1"], floored) if flag)
                 lines += [f"The ramp-time floor applied at {slews}.", ""]
         rounds = arc.get("refinement") or []
-        family = (arc["pin"], arc["related_pin"])
-        if rounds and rounds[-1].get("worst_centre") and family not in refined:
-            refined.add(family)
-            worst = rounds[-1]["worst_centre"]
-            lines += [f"After {len(rounds) - 1} refinement rounds, {arc['remaining_misses']} centres of the tables "
-                      f"of {arc['pin']} against {arc['related_pin']} miss by more than half the bound, the worst "
-                      f"by {worst['share']:.2f} times "
-                      f"the bound, in {' '.join(worst['table'])} at {worst['pair'][0] * 1000:g} and "
-                      f"{worst['pair'][1] * 1000:g} ps.", ""]
+        worst = arc.get("worst_centre")
+        if worst:
+            grid_size = f"{len(arc['index_1'])} by {len(arc['index_2'])}" if arc["index_2"] else f"{len(arc['index_1'])}"
+            verdict = ("over the whole bound, so the library leaves it out" if arc.get("over_bound")
+                       else "within half the bound" if worst["share"] <= HALF_BOUND
+                       else "between half and the whole bound")
+            lines += [f"The worst centre of {where} on its final grid of {grid_size} points, after "
+                      f"{len(rounds) - 1} refinement rounds, misses by {worst['share']:.2f} of the bound, "
+                      f"{verdict}: {worst['table'][1]} at {worst['pair'][0] * 1000:.4g} and "
+                      f"{worst['pair'][1] * 1000:.4g} ps, lookup {worst['lookup'] * 1000:.2f} ps against "
+                      f"{worst['measured'] * 1000:.2f} ps searched.", ""]
         reason = (listed or {}).get((arc["timing_type"], arc["pin"]))
         if reason:
             lines += [f"The library of this corner leaves {where} out, because the pending list names it: "
@@ -167,6 +171,24 @@ def constraint_lines(name, found, kit_file, listed=None):
                   f"{sum(iterations) / len(iterations):.1f} on average, with "
                   f"{sum(pair['window_doublings'] for pair in pairs)} window doublings.", ""]
     return lines
+
+
+def centre_table(arcs):
+    """Final grid and worst centre of each arc, where its centres were searched."""
+    rows = [arc for arc in arcs if arc.get("worst_centre")]
+    if not rows:
+        return []
+    lines = ["The final grid of each arc and its worst centre, as a share of the larger of 5% and 2 ps, are "
+             "given in the table below.", "",
+             "| arc | grid | rounds | worst centre | table | related, constrained (ps) |",
+             "|---|---|---|---|---|---|"]
+    for arc in rows:
+        worst = arc["worst_centre"]
+        size = f"{len(arc['index_1'])} by {len(arc['index_2'])}" if arc["index_2"] else f"{len(arc['index_1'])}"
+        lines.append(f"| {arc['timing_type']} of {arc['pin']} | {size} | {len(arc['refinement']) - 1} | "
+                     f"{worst['share']:.2f} | {worst['table'][1]} | {worst['pair'][0] * 1000:.4g}, "
+                     f"{worst['pair'][1] * 1000:.4g} |")
+    return lines + [""]
 
 
 def constraint_table(arc, kind, kit, differences):

@@ -2,6 +2,7 @@
 # test_bench_constraints.py   Constraints bench: allowances, points, tables, runs
 # ------------------------------------------------------------------------------
 
+import bisect
 import math
 import threading
 
@@ -92,6 +93,8 @@ INDEX_1 = (0.01, 0.2, 1.0)
 INDEX_2 = (0.02, 0.3, 0.9)
 VALUES  = ((0.11, 0.17, 0.29), (0.13, 0.23, 0.41), (0.19, 0.31, 0.53))
 ROW     = (0.21, 0.27, 0.44)
+GRIDS   = [(3, 3), (5, 7), (7, 5)]
+SIZES   = ["3x3", "5x7", "7x5"]
 D_DATA  = constraints.families(cells.lookup(FLOP))[0]
 PULSE   = constraints.families(cells.lookup(FLOP))[1]
 CLEARED = constraints.families(cells.lookup(CLEAR))
@@ -115,58 +118,129 @@ def bilinear_by_hand(values, i, j, share_1, share_2):
             + share_1 * (1 - share_2) * values[i + 1][j] + share_1 * share_2 * values[i + 1][j + 1])
 
 
+def refined(count):
+    """The first constraint slews with geometric middles added, in the widest interval first."""
+    index = list(constraints.SLEWS_NS)
+    while len(index) < count:
+        widest = max(range(len(index) - 1), key=lambda interval: index[interval + 1] / index[interval])
+        index.insert(widest + 1, round(math.sqrt(index[widest] * index[widest + 1]), 7))
+    return tuple(index)
+
+
+def log_share(slew, index):
+    """Interval of an index that holds a slew, and the slew's share of it in log slew."""
+    interval = bisect.bisect_right(index, slew) - 1
+    lower, upper = index[interval], index[interval + 1]
+    return interval, math.log(slew / lower) / math.log(upper / lower)
+
+
+def off_the_grid(slew, index):
+    middles = [math.sqrt(lower * upper) for lower, upper in zip(index, index[1:])]
+    return not any(math.isclose(slew, point, rel_tol=1e-6) for point in list(index) + middles)
+
+
+def linear_share(slew, index, interval):
+    return (slew - index[interval]) / (index[interval + 1] - index[interval])
+
+
 def test_pairs_lie_off_the_grid_in_both_axes():
     table = read(table_text("rise_constraint", INDEX_1, VALUES, INDEX_2), two_axes=True)
     pairs = bench.points_of(D_DATA, table)
-    assert pairs == [(0.086, 0.66), (0.76, 0.104), (0.48, 0.78)]
+    assert pairs == [(0.0245646, 0.1331355), (0.6170339, 0.4171168)]
     for related, constrained in pairs:
-        assert related not in INDEX_1 and related not in (0.105, 0.6)
-        assert constrained not in INDEX_2 and constrained not in (0.16, 0.6)
-    assert any(related > INDEX_1[-2] and constrained > INDEX_2[-2] for related, constrained in pairs)
+        assert related not in INDEX_1 and related not in (0.0447214, 0.4472136)
+        assert constrained not in INDEX_2 and constrained not in (0.0774597, 0.5196152)
 
 
-@pytest.mark.parametrize("which, cell, shares", [
-    (0, (0, 1), (0.4, 0.6)),
-    (1, (1, 0), (0.7, 0.3)),
-    (2, (1, 1), (0.35, 0.8)),
-], ids=["first related interval", "first constrained interval", "both last intervals"])
-def test_bilinear_lookup_by_hand(which, cell, shares):
+def test_share_is_taken_in_log_slew():
+    # a linear share of 0.3 from 10 ps to 200 ps would give 67 ps, not 24.6 ps
+    assert bench.at_share(INDEX_1, 0, 0.3) == pytest.approx(0.01 * 20 ** 0.3, rel=0, abs=1e-7)
+    assert bench.at_share(INDEX_2, 1, 0.7) == pytest.approx(0.3 * 3 ** 0.7, rel=0, abs=1e-7)
+
+
+@pytest.mark.parametrize("points_1, points_2", GRIDS, ids=SIZES)
+def test_pairs_sample_every_interval_of_both_axes(points_1, points_2):
+    index_1, index_2 = refined(points_1), refined(points_2)
+    values = [[0.1 + row + column / 10 for column in range(points_2)] for row in range(points_1)]
+    table = read(table_text("rise_constraint", index_1, values, index_2), two_axes=True)
+    pairs = bench.points_of(D_DATA, table)
+    assert len(pairs) == max(points_1, points_2) - 1
+
+    found = [(log_share(related, index_1), log_share(constrained, index_2)) for related, constrained in pairs]
+    assert {first for (first, _), _ in found} == set(range(points_1 - 1))
+    assert {second for _, (second, _) in found} == set(range(points_2 - 1))
+    assert (found[0][0][0], found[0][1][0]) == (0, 0)
+
+    # shares alternate from pair to pair, and the constrained axis takes the other one
+    for number, ((_, first), (_, second)) in enumerate(found):
+        assert first == pytest.approx((0.3, 0.7)[number % 2], abs=1e-5)
+        assert second == pytest.approx((0.7, 0.3)[number % 2], abs=1e-5)
+    for related, constrained in pairs:
+        assert off_the_grid(related, index_1) and off_the_grid(constrained, index_2)
+
+
+@pytest.mark.parametrize("which, cell", [(0, (0, 0)), (1, (1, 1))],
+                         ids=["both first intervals", "both last intervals"])
+def test_bilinear_lookup_by_hand(which, cell):
     table = read(table_text("rise_constraint", INDEX_1, VALUES, INDEX_2), two_axes=True)
-    pair = bench.points_of(D_DATA, table)[which]
+    related, constrained = bench.points_of(D_DATA, table)[which]
+    shares = (linear_share(related, INDEX_1, cell[0]), linear_share(constrained, INDEX_2, cell[1]))
     expected = bilinear_by_hand(VALUES, *cell, *shares)
-    assert bench.lookup(table, pair, D_DATA) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert bench.lookup(table, (related, constrained), D_DATA) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_pulse_slews_lie_off_the_grid():
     table = read(table_text("rise_constraint", INDEX_1, [ROW]), two_axes=False)
     pairs = bench.points_of(PULSE, table)
-    assert pairs == [(0.086, 0.086), (0.76, 0.76)]
-    assert not {slew for pair in pairs for slew in pair} & set(INDEX_1 + (0.105, 0.6))
+    assert pairs == [(0.0245646, 0.0245646), (0.6170339, 0.6170339)]
+    assert not {slew for pair in pairs for slew in pair} & set(INDEX_1 + (0.0447214, 0.4472136))
 
 
-@pytest.mark.parametrize("which, expected", [(0, 0.21 + 0.4 * 0.06), (1, 0.27 + 0.7 * 0.17)],
-                         ids=["first interval", "last interval"])
+def test_pulse_slews_sample_every_interval():
+    index = refined(6)
+    table = read(table_text("rise_constraint", index, [[0.2 + point / 10 for point in range(6)]]), two_axes=False)
+    pairs = bench.points_of(PULSE, table)
+    assert all(related == constrained for related, constrained in pairs)
+    found = [log_share(slew, index) for slew, _ in pairs]
+    assert [interval for interval, _ in found] == [0, 1, 2, 3, 4]
+    assert [share for _, share in found] == pytest.approx([0.3, 0.7, 0.3, 0.7, 0.3], abs=1e-5)
+    assert all(off_the_grid(slew, index) for slew, _ in pairs)
+
+
+@pytest.mark.parametrize("which, expected", [
+    (0, 0.21 + (0.0245646 - 0.01) / 0.19 * 0.06),
+    (1, 0.27 + (0.6170339 - 0.2) / 0.8 * 0.17),
+], ids=["first interval", "last interval"])
 def test_linear_lookup_by_hand(which, expected):
     table = read(table_text("rise_constraint", INDEX_1, [ROW]), two_axes=False)
     pair = bench.points_of(PULSE, table)[which]
     assert bench.lookup(table, pair, PULSE) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
-def test_shares_avoid_grid_points_and_centres():
-    shares = [share for pair in bench.PAIR_SHARES for _, share in pair] + [s for _, s in bench.PULSE_SHARES]
-    assert not set(shares) & {0.0, 0.5, 1.0}
-    assert all(0 < share < 1 for share in shares)
+def test_shares_avoid_grid_points_and_middles():
+    assert not set(bench.SHARES) & {0.0, 0.5, 1.0}
+    assert all(0 < share < 1 for share in bench.SHARES)
 
 
-@pytest.mark.parametrize("interval, share, says", [
-    (2, 0.4, "has no interval 2"),
-    (-3, 0.4, "has no interval -3"),
-    (0, 0.5, "meets a grid point or a centre"),
-    (-1, 1.0, "meets a grid point or a centre"),
-], ids=["past the end", "before the start", "centre", "grid point"])
-def test_slew_that_the_grid_held_fails(interval, share, says):
-    with pytest.raises(BenchError, match=says):
-        bench.at_share(INDEX_1, interval, share)
+@pytest.mark.parametrize("interval, passes", [(0, True), (-1, False), (1, True), (2, False)],
+                         ids=["first interval", "before the first", "last interval", "past the last"])
+def test_interval_just_inside_and_past_the_index(interval, passes):
+    if passes:
+        assert INDEX_1[interval] < bench.at_share(INDEX_1, interval, 0.3) < INDEX_1[interval + 1]
+    else:
+        with pytest.raises(BenchError, match=f"has no interval {interval}"):
+            bench.at_share(INDEX_1, interval, 0.3)
+
+
+@pytest.mark.parametrize("index, interval, share", [
+    (INDEX_1,    0, 0.5),
+    (INDEX_1,    1, 1.0),
+    (INDEX_1,    0, 0.0),
+    (refined(5), 2, 0.5),
+], ids=["geometric middle", "upper grid point", "lower grid point", "middle of an added interval"])
+def test_slew_that_the_grid_held_fails(index, interval, share):
+    with pytest.raises(BenchError, match="meets a grid point or a geometric middle"):
+        bench.at_share(index, interval, share)
 
 
 # ------------------------------------------------------------------------------
@@ -187,17 +261,30 @@ REMOVAL  = {"rise": ((-0.12, -0.19, -0.33), (-0.05, -0.13, -0.27), (0.04, -0.03,
 CLEARS   = {"fall": (0.31, 0.9, 2.52)}
 RELEASES = {"recovery_rising": RECOVERY, "removal_rising": REMOVAL}
 
+# The bench's slews on this index, at 0.3 and 0.7 of each interval in log slew
+FIRST_LOW   = round(0.01 * 50 ** 0.3, 7)
+FIRST_HIGH  = round(0.01 * 50 ** 0.7, 7)
+LAST_LOW    = round(0.5 * 3 ** 0.3, 7)
+LAST_HIGH   = round(0.5 * 3 ** 0.7, 7)
+FIRST_PAIR  = (FIRST_LOW, FIRST_HIGH)
+LAST_PAIR   = (LAST_HIGH, LAST_LOW)
+FIRST_CELL  = (0, 0, linear_share(FIRST_LOW, SLEWS, 0), linear_share(FIRST_HIGH, SLEWS, 0))
+LAST_CELL   = (1, 1, linear_share(LAST_HIGH, SLEWS, 1), linear_share(LAST_LOW, SLEWS, 1))
 
-def constraint_group(timing_type, tables, two_axes=True, related="CLK"):
+Q_PIN       = ['    pin ("Q") {', '      direction : "output";', "      timing () {",
+               '        related_pin : "CLK";', '        timing_type : "rising_edge";', "      }", "    }"]
+
+
+def constraint_group(timing_type, tables, two_axes=True, related="CLK", index_1=SLEWS, index_2=SLEWS):
     lines = ["      timing () {"]
     for sense in ("fall", "rise"):
         if sense not in tables:
             continue
-        template = "vio_3_3_1" if two_axes else "constraint_3_0_1"
-        lines += [f'        {sense}_constraint ("{template}") {{', f'          index_1("{listed(SLEWS)}");']
+        template = f"vio_{len(index_1)}_{len(index_2)}_1" if two_axes else f"constraint_{len(index_1)}_0_1"
+        lines += [f'        {sense}_constraint ("{template}") {{', f'          index_1("{listed(index_1)}");']
         if two_axes:
             rows = ", ".join(f'"{listed(row)}"' for row in tables[sense])
-            lines += [f'          index_2("{listed(SLEWS)}");', f"          values({rows});"]
+            lines += [f'          index_2("{listed(index_2)}");', f"          values({rows});"]
         else:
             lines.append(f'          values("{listed(tables[sense])}");')
         lines.append("        }")
@@ -221,8 +308,7 @@ def liberty_text(cell=FLOP, data=True, pulse=True, clear=False):
             body += constraint_group(timing_type, tables)
         body += constraint_group("min_pulse_width", CLEARS, two_axes=False, related="RESET_B")
         body.append("    }")
-    body += ['    pin ("Q") {', '      direction : "output";', "      timing () {",
-             '        related_pin : "CLK";', '        timing_type : "rising_edge";', "      }", "    }"]
+    body += Q_PIN
     return library_text("constraints_bench_test", VDD, SLEWS, CLEAR if clear else cell, body,
                         header=['  time_unit : "1ns";'])
 
@@ -433,12 +519,12 @@ def test_liberty_met_by_its_own_searches(run, stand_in, capsys, printed_figures)
     arcs = {" ".join(row[1:4]) for row in point_rows(output)}
     assert arcs == {"setup_rising D rise", "setup_rising D fall", "hold_rising D rise", "hold_rising D fall",
                     "min_pulse_width CLK rise", "min_pulse_width CLK fall"}
-    assert len(point_rows(output)) == 4 * 3 + 2 * 2
+    assert len(point_rows(output)) == 4 * 2 + 2 * 2
     assert {" ".join(row[1:4]) for row in summary_rows(output)} == arcs
 
     pairs = sorted((pin, pair) for pin, pair, _, _, _ in search.calls)
-    assert pairs == [("CLK", (0.206, 0.206)), ("CLK", (1.2, 1.2)),
-                     ("D", (0.206, 1.1)), ("D", (0.85, 1.3)), ("D", (1.2, 0.157))]
+    assert pairs == [("CLK", (FIRST_LOW, FIRST_LOW)), ("CLK", (LAST_HIGH, LAST_HIGH)),
+                     ("D", FIRST_PAIR), ("D", LAST_PAIR)]
     assert all(set(steps.values()) == {constraints.STEP_NS} for _, _, _, steps, _ in search.calls)
     assert {tag for _, _, _, _, tag in search.calls} == {"dfxtp_4 D constraints", "dfxtp_4 CLK pulse width"}
 
@@ -449,8 +535,10 @@ def test_clear_flop_met_by_its_own_searches(run, stand_in, capsys, printed_figur
     output = capsys.readouterr().out
     assert f"left out: {FLOP}" in output
 
-    # removal's one search is still and answers 1 ps below its lookup, half the 2 ps floor
-    assert printed_figures(output) == {"constraint_allowance": 0.5}
+    # removal's one search is still and answers 1 ps below its lookup, which lies nearest zero
+    # at the pair in the last intervals, where 5% of the direct value bounds it
+    figure = printed_figures(output)["constraint_allowance"]
+    assert figure == pytest.approx(PS / (0.05 * (REMOVAL_LAST + PS)), rel=0, abs=5e-5)
     assert " ".join(summary_rows(output)[0][1:4]) == "removal_rising RESET_B rise"
     assert all(float(row[-1]) == 0.0 for row in summary_rows(output)[1:])
 
@@ -458,23 +546,23 @@ def test_clear_flop_met_by_its_own_searches(run, stand_in, capsys, printed_figur
     assert arcs == {"setup_rising D rise", "setup_rising D fall", "hold_rising D rise", "hold_rising D fall",
                     "recovery_rising RESET_B rise", "removal_rising RESET_B rise",
                     "min_pulse_width CLK rise", "min_pulse_width CLK fall", "min_pulse_width RESET_B fall"}
-    assert len(point_rows(output)) == 4 * 3 + 2 * 3 + 2 * 2 + 1 * 2
+    assert len(point_rows(output)) == 4 * 2 + 2 * 2 + 2 * 2 + 1 * 2
 
     calls = sorted((tag, pair) for _, pair, _, _, tag in search.calls)
-    assert calls == [("dfrtp_1 CLK pulse width", (0.206, 0.206)), ("dfrtp_1 CLK pulse width", (1.2, 1.2)),
-                     ("dfrtp_1 D constraints", (0.206, 1.1)), ("dfrtp_1 D constraints", (0.85, 1.3)),
-                     ("dfrtp_1 D constraints", (1.2, 0.157)),
-                     ("dfrtp_1 RESET_B constraints", (0.206, 1.1)), ("dfrtp_1 RESET_B constraints", (0.85, 1.3)),
-                     ("dfrtp_1 RESET_B constraints", (1.2, 0.157)),
-                     ("dfrtp_1 RESET_B pulse width", (0.206, 0.206)), ("dfrtp_1 RESET_B pulse width", (1.2, 1.2))]
+    assert calls == [("dfrtp_1 CLK pulse width", (FIRST_LOW, FIRST_LOW)),
+                     ("dfrtp_1 CLK pulse width", (LAST_HIGH, LAST_HIGH)),
+                     ("dfrtp_1 D constraints", FIRST_PAIR), ("dfrtp_1 D constraints", LAST_PAIR),
+                     ("dfrtp_1 RESET_B constraints", FIRST_PAIR), ("dfrtp_1 RESET_B constraints", LAST_PAIR),
+                     ("dfrtp_1 RESET_B pulse width", (FIRST_LOW, FIRST_LOW)),
+                     ("dfrtp_1 RESET_B pulse width", (LAST_HIGH, LAST_HIGH))]
 
     # each search starts from its own table's lookup
     seeds = {(tag, pair): seeds for _, pair, seeds, _, tag in search.calls}
-    release = seeds[("dfrtp_1 RESET_B constraints", (0.206, 1.1))]
-    assert release["recovery_rise"] == pytest.approx(bilinear_by_hand(RECOVERY["rise"], 0, 1, 0.4, 0.6), rel=1e-12)
-    assert release["removal_rise"] == pytest.approx(bilinear_by_hand(REMOVAL["rise"], 0, 1, 0.4, 0.6), rel=1e-12)
-    clearing = seeds[("dfrtp_1 RESET_B pulse width", (0.206, 0.206))]
-    expected = CLEARS["fall"][0] + 0.4 * (CLEARS["fall"][1] - CLEARS["fall"][0])
+    release = seeds[("dfrtp_1 RESET_B constraints", FIRST_PAIR)]
+    assert release["recovery_rise"] == pytest.approx(bilinear_by_hand(RECOVERY["rise"], *FIRST_CELL), rel=1e-12)
+    assert release["removal_rise"] == pytest.approx(bilinear_by_hand(REMOVAL["rise"], *FIRST_CELL), rel=1e-12)
+    clearing = seeds[("dfrtp_1 RESET_B pulse width", (FIRST_LOW, FIRST_LOW))]
+    expected = CLEARS["fall"][0] + linear_share(FIRST_LOW, SLEWS, 0) * (CLEARS["fall"][1] - CLEARS["fall"][0])
     assert clearing == pytest.approx({"clear_clock_high": expected, "clear_clock_low": expected}, rel=1e-12)
 
 
@@ -483,32 +571,32 @@ def test_seeds_are_the_liberty_lookups(run, stand_in, capsys):
     assert run(liberty_text()) == 0
     capsys.readouterr()
     seeds = {pair: seeds for pin, pair, seeds, _, _ in search.calls if pin == "D"}
-    # the first pair lies at 0.4 of the first CLK interval and 0.6 of the last D interval
-    expected = bilinear_by_hand(HOLD["fall"], 0, 1, 0.4, 0.6)
-    assert seeds[(0.206, 1.1)]["hold_fall_still"] == pytest.approx(expected, rel=1e-12, abs=0)
-    assert seeds[(0.206, 1.1)]["hold_fall_toggle"] == seeds[(0.206, 1.1)]["hold_fall_still"]
+    # the first pair lies at 0.3 of the first CLK interval and 0.7 of the first D interval
+    expected = bilinear_by_hand(HOLD["fall"], *FIRST_CELL)
+    assert seeds[FIRST_PAIR]["hold_fall_still"] == pytest.approx(expected, rel=1e-12, abs=0)
+    assert seeds[FIRST_PAIR]["hold_fall_toggle"] == seeds[FIRST_PAIR]["hold_fall_still"]
     pulse = {pair: seeds for pin, pair, seeds, _, _ in search.calls if pin == "CLK"}
-    expected = PULSES["rise"][1] + 0.7 * (PULSES["rise"][2] - PULSES["rise"][1])
-    assert pulse[(1.2, 1.2)]["high_capture_0"] == pytest.approx(expected, rel=1e-12, abs=0)
+    expected = PULSES["rise"][1] + linear_share(LAST_HIGH, SLEWS, 1) * (PULSES["rise"][2] - PULSES["rise"][1])
+    assert pulse[(LAST_HIGH, LAST_HIGH)]["high_capture_0"] == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_pairs_of_a_cell_run_at_once(run, stand_in, capsys):
-    # each stand-in waits for all five, which only pairs that run at once can reach
-    stand_in(barrier=threading.Barrier(5, timeout=30))
+    # each stand-in waits for all four, which only pairs that run at once can reach
+    stand_in(barrier=threading.Barrier(4, timeout=30))
     assert run(liberty_text()) == 0
     capsys.readouterr()
 
 
-# Hold fall lies near 0.03 ns at the pair in the last CLK interval, where 2 ps bounds it.
-# Pulse width rise is least at the first slew, 0.4 of the way from 0.18 to 0.84 ns, where
+# Hold rise lies near -25 ps at the pair in the last intervals, where 2 ps bounds it. Pulse
+# width rise is least at the first slew, 0.3 of the way from 10 to 500 ps in log slew, where
 # 5% of the direct value bounds it.
-HOLD_FALL_BOUND   = 2 * PS
-PULSE_RISE_LEAST  = PULSES["rise"][0] + 0.4 * (PULSES["rise"][1] - PULSES["rise"][0])
+HOLD_RISE_BOUND   = 2 * PS
+PULSE_RISE_LEAST  = PULSES["rise"][0] + linear_share(FIRST_LOW, SLEWS, 0) * (PULSES["rise"][1] - PULSES["rise"][0])
 PULSE_RISE_BOUND  = 0.05 * PULSE_RISE_LEAST / 0.95
 
 
 @pytest.mark.parametrize("arc, bound, passes", [
-    ("hold_rising D fall", HOLD_FALL_BOUND, True), ("hold_rising D fall", HOLD_FALL_BOUND, False),
+    ("hold_rising D rise", HOLD_RISE_BOUND, True), ("hold_rising D rise", HOLD_RISE_BOUND, False),
     ("min_pulse_width CLK rise", PULSE_RISE_BOUND, True), ("min_pulse_width CLK rise", PULSE_RISE_BOUND, False),
 ], ids=["floor inside", "floor past", "percentage inside", "percentage past"])
 def test_arc_just_inside_and_past_its_bound(run, stand_in, capsys, printed_figures, arc, bound, passes):
@@ -520,18 +608,21 @@ def test_arc_just_inside_and_past_its_bound(run, stand_in, capsys, printed_figur
 
 
 # The clear's pulse width is least at the first slew, where 5% of the direct value bounds it.
-# Removal lies near -9 ps at the pair in the last CLK interval, where 2 ps bounds it; its one
-# search is still, so its direct value lies 1 ps below the stand-in's shift.
-CLEAR_LEAST = CLEARS["fall"][0] + 0.4 * (CLEARS["fall"][1] - CLEARS["fall"][0])
-CLEAR_BOUND = 0.05 * CLEAR_LEAST / 0.95
+# Removal lies nearest zero, near -101 ps, at the pair in the last intervals. Its one search
+# is still, so its direct value lies 1 ps below the stand-in's shift, and a shift toward
+# zero shrinks the 5% that bounds it.
+CLEAR_LEAST   = CLEARS["fall"][0] + linear_share(FIRST_LOW, SLEWS, 0) * (CLEARS["fall"][1] - CLEARS["fall"][0])
+CLEAR_BOUND   = 0.05 * CLEAR_LEAST / 0.95
+REMOVAL_LAST  = -bilinear_by_hand(REMOVAL["rise"], *LAST_CELL)
+REMOVAL_BOUND = 0.05 * REMOVAL_LAST / 1.05
 
 
 @pytest.mark.parametrize("arc, bound, offset, passes", [
-    ("min_pulse_width RESET_B fall",  CLEAR_BOUND,      0.0,  True),
-    ("min_pulse_width RESET_B fall",  CLEAR_BOUND,      0.0,  False),
-    ("removal_rising RESET_B rise",   HOLD_FALL_BOUND,  PS,   True),
-    ("removal_rising RESET_B rise",   HOLD_FALL_BOUND,  PS,   False),
-], ids=["clear pulse inside", "clear pulse past", "removal floor inside", "removal floor past"])
+    ("min_pulse_width RESET_B fall",  CLEAR_BOUND,    0.0,  True),
+    ("min_pulse_width RESET_B fall",  CLEAR_BOUND,    0.0,  False),
+    ("removal_rising RESET_B rise",   REMOVAL_BOUND,  PS,   True),
+    ("removal_rising RESET_B rise",   REMOVAL_BOUND,  PS,   False),
+], ids=["clear pulse inside", "clear pulse past", "removal percentage inside", "removal percentage past"])
 def test_clear_arc_just_inside_and_past_its_bound(run, stand_in, capsys, printed_figures, arc, bound, offset,
                                                   passes):
     stand_in(shifts={arc: offset + bound * (0.99 if passes else 1.01)})
@@ -628,7 +719,7 @@ def test_failed_direct_search_fails(run, stand_in, capsys):
     stand_in(failing="hold_rise_still")
     assert run(liberty_text()) == 1
     captured = capsys.readouterr()
-    assert "direct search hold_rise_still of pin D at related slew 0.206 ns" in captured.err
+    assert f"direct search hold_rise_still of pin D at related slew {FIRST_LOW:g} ns" in captured.err
     assert "every trial fails up to the offset limit" in captured.err
     assert "allowance =" not in captured.out
 
@@ -681,31 +772,147 @@ def test_netlist_without_the_cell_fails(run, stand_in, capsys, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Tables that bend inside one cell
+# ------------------------------------------------------------------------------
+
+# Made-up truths in ns, c0 + c1 r + c2 c + c3 r c over the related and constrained slews r
+# and c, and c0 + c1 s over the pulse slew s. A Liberty table holds each of them exactly
+# between its points. The bump stands on setup rise alone, 8 ps high at the geometric centre
+# of the first cell.
+TRUTHS  = {"setup_rising D rise":       (0.021,  0.11,   0.07,   0.05),
+           "setup_rising D fall":       (0.026,  0.13,   0.08,   0.04),
+           "hold_rising D rise":        (0.015,  0.07,  -0.09,  -0.02),
+           "hold_rising D fall":        (0.018,  0.05,  -0.11,   0.03),
+           "min_pulse_width CLK rise":  (0.17,   0.6),
+           "min_pulse_width CLK fall":  (0.19,   0.61)}
+BUMPED  = "setup_rising D rise"
+BUMP_NS = 8 * PS
+
+
+def hat(slew, lower, upper):
+    """1 at the geometric middle of an interval, falling to 0 at its ends and outside in log slew."""
+    share = math.log(slew / lower) / math.log(upper / lower)
+    return max(0.0, 1.0 - abs(2.0 * share - 1.0))
+
+
+def truth(arc, pair, index_1, index_2, bumped):
+    """The made-up value of an arc at a slew pair, with the bump inside the first cell where asked."""
+    related, constrained = pair
+    terms = TRUTHS[arc]
+    if len(terms) == 2:
+        return terms[0] + terms[1] * related
+    value = terms[0] + terms[1] * related + terms[2] * constrained + terms[3] * related * constrained
+    if arc == bumped:
+        value += BUMP_NS * hat(related, *index_1[:2]) * hat(constrained, *index_2[:2])
+    return value
+
+
+def truth_text(index_1, index_2, bumped):
+    """The flop's constraint tables, each its truth at the grid points."""
+    def over_both(arc):
+        return [[truth(arc, (related, constrained), index_1, index_2, bumped) for constrained in index_2]
+                for related in index_1]
+
+    def over_one(arc):
+        return [truth(arc, (slew, slew), index_1, index_2, bumped) for slew in index_1]
+
+    body = ['    pin ("CLK") {', '      direction : "input";']
+    pulses = {sense: over_one(f"min_pulse_width CLK {sense}") for sense in ("rise", "fall")}
+    body += constraint_group("min_pulse_width", pulses, two_axes=False, index_1=index_1)
+    body += ["    }", '    pin ("D") {', '      direction : "input";']
+    for timing_type in TABLES:
+        tables = {sense: over_both(f"{timing_type} D {sense}") for sense in ("rise", "fall")}
+        body += constraint_group(timing_type, tables, index_1=index_1, index_2=index_2)
+    body += ["    }", *Q_PIN]
+    return library_text("constraints_bench_test", VDD, SLEWS, FLOP, body, header=['  time_unit : "1ns";'])
+
+
+@pytest.fixture
+def truth_search(monkeypatch):
+    """search_pair that answers every search with the truth of its table at the pair."""
+    def install(index_1, index_2, bumped):
+        def search(ctx, family, pair, seeds, steps, tag):
+            return {"searches": {kind.name: {"result": truth(bench.arc_name(family, kind.table), pair, index_1,
+                                                             index_2, bumped),
+                                             "floored": False, "failure": "", "trials": 3}
+                                 for kind in family.kinds}}
+        monkeypatch.setattr(constraints, "search_pair", search)
+    return install
+
+
+@pytest.mark.parametrize("points_1, points_2", GRIDS, ids=SIZES)
+def test_bilinear_truth_passes(run, truth_search, capsys, printed_figures, points_1, points_2):
+    index_1, index_2 = refined(points_1), refined(points_2)
+    for arc, terms in TRUTHS.items():
+        if len(terms) == 4:
+            corners = {truth(arc, (related, constrained), index_1, index_2, None)
+                       for related in (index_1[0], index_1[-1]) for constrained in (index_2[0], index_2[-1])}
+            assert len(corners) == 4
+
+    truth_search(index_1, index_2, None)
+    assert run(truth_text(index_1, index_2, None)) == 0
+    figure = printed_figures(capsys.readouterr().out)["constraint_allowance"]
+    assert figure == pytest.approx(0.0, rel=0, abs=1e-3)
+
+
+@pytest.mark.parametrize("points_1, points_2", GRIDS, ids=SIZES)
+def test_bend_inside_the_first_cell_fails(run, truth_search, capsys, printed_figures, points_1, points_2):
+    index_1, index_2 = refined(points_1), refined(points_2)
+    for pair in [(related, constrained) for related in index_1 for constrained in index_2]:
+        assert truth(BUMPED, pair, index_1, index_2, BUMPED) == truth(BUMPED, pair, index_1, index_2, None)
+
+    truth_search(index_1, index_2, BUMPED)
+    assert run(truth_text(index_1, index_2, BUMPED)) == 0
+    output = capsys.readouterr().out
+    figure = printed_figures(output)["constraint_allowance"]
+
+    # at 0.3 and 0.7 of the first cell in log slew the bump stands at 0.6 times 0.6 of its height
+    pair = (index_1[0] * (index_1[1] / index_1[0]) ** 0.3, index_2[0] * (index_2[1] / index_2[0]) ** 0.7)
+    direct = truth(BUMPED, pair, index_1, index_2, BUMPED)
+    assert figure == pytest.approx(0.36 * BUMP_NS / max(0.05 * abs(direct), 2 * PS), rel=1e-3)
+    assert figure > 1.0
+    assert " ".join(summary_rows(output)[0][1:4]) == BUMPED
+
+
+# ------------------------------------------------------------------------------
 # One direct search on the extracted flop
 # ------------------------------------------------------------------------------
 
 def test_pulse_search_on_the_extracted_flop(flop_context):
     # seeded above the boundary with the bench's first step, as a Liberty lookup seeds it
     ctx = flop_context
-    slew = bench.at_share(constraints.SLEWS_NS, *bench.PULSE_SHARES[0])
+    slew = bench.at_share(constraints.SLEWS_NS, 0, bench.SHARES[0])
     seeds = {kind.name: 0.4 for kind in PULSE.kinds}
     steps = {kind.name: constraints.STEP_NS for kind in PULSE.kinds}
     found = constraints.search_pair(ctx, PULSE, (slew, slew), seeds, steps, f"dfxtp_4 {PULSE.tag}")
     ramp = ctx.ramp_time(slew) / NS
+
+    def trials(kind, passed):
+        return [offset for offset, outcome, _ in found["searches"][kind.name]["trace"] if outcome == passed]
+
     for kind in PULSE.kinds:
         search = found["searches"][kind.name]
         assert search["failure"] == ""
-        passes = [offset for offset, passed, _ in search["trace"] if passed]
-        fails = [offset for offset, passed, _ in search["trace"] if not passed]
         assert search["result"] >= ramp
+        assert round(search["result"], 7) in trials(kind, True)
         if search["floored"]:
-            assert search["result"] == ramp and not fails
-        else:
-            assert search["result"] - max(fails) <= constraints.RESOLUTION_NS * (1 + 1e-9)
-        assert round(search["result"], 7) in passes
+            assert search["result"] == ramp and not trials(kind, False)
+
+    def closed(kind):
+        gap = found["searches"][kind.name]["result"] - max(trials(kind, False))
+        return gap <= constraints.RESOLUTION_NS * (1 + 1e-9)
+
+    # a search may stop short where another of its table failed, but the entry is closed
     for table in PULSE.tables:
-        assert constraints.entry(found, table, PULSE) == max(
-            found["searches"][kind.name]["result"] for kind in PULSE.kinds if kind.table == table)
+        kinds = [kind for kind in PULSE.kinds if kind.table == table]
+        widest = max(kinds, key=lambda kind: found["searches"][kind.name]["result"])
+        assert constraints.entry(found, table, PULSE) == found["searches"][widest.name]["result"]
+        for kind in kinds:
+            if found["searches"][kind.name]["floored"]:
+                continue
+            result = round(found["searches"][kind.name]["result"], 7)
+            stopped = any(result in trials(other, False) for other in kinds if other is not kind)
+            assert closed(kind) or (stopped and kind is not widest)
 
 
 # ------------------------------------------------------------------------------
@@ -725,7 +932,7 @@ def test_arc_named_left_out_needs_no_table(run, stand_in, capsys, printed_figure
     out = capsys.readouterr().out
     assert f"left out: {FLOP} hold_rising of D (named in the library's header)" in out
     assert [row[1] for row in point_rows(out)].count("hold_rising") == 0
-    assert [row[1] for row in point_rows(out)].count("setup_rising") == 6
+    assert [row[1] for row in point_rows(out)].count("setup_rising") == 2 * 2
     assert "constraint_allowance" in printed_figures(out)
 
 

@@ -13,6 +13,7 @@ from liberty.parser import parse_liberty
 from fortick import cells, cli, digest
 from fortick import liberty as liberty_module
 from fortick.kit import unquote
+from fortick.characterise import constraints
 from fortick.characterise import run as characterise_run
 from fortick.cells import when_text
 from fortick.jobs import JobError
@@ -28,9 +29,13 @@ PLAN   = ["characterise", "--corner", TYPICAL, "--cells", "dfxtp_4", "--plan"]
 # its six loads and three near the crossing, and at most two more loads in each of two
 # widenings. The grid is 7 by 7 points, and at most 9 by 9 after two added breakpoints an axis.
 # The centres are 6 by 6, and at most 8 by 8. The energy events take one deck a slew. The D
-# searches run at 9 grid pairs and 4 centres, and at most 25 and 16; the clock's pulses at 3
-# slews and 2 centres, and at most 5 and 4. Each pair is one reference job and 10 iterations,
+# searches run at 9 grid pairs and 4 centres, and at most SIDE squared and SIDE - 1 squared
+# for SIDE points an axis once refinement is spent; the clock's pulses at 3 slews and 2
+# centres, and at most SIDE and SIDE - 1. Each pair is one reference job and 10 iterations,
 # and at most 24.
+SIDE          = 3 + constraints.ADDED_PER_AXIS
+PAIRS_AT_MOST = 25 * (SIDE ** 2 + (SIDE - 1) ** 2)
+PULSE_AT_MOST = 25 * (2 * SIDE - 1)
 FLOP_PLAN = [
     ("C_max search",              9,    13),
     ("delay and slew grid",       49,   81),
@@ -38,10 +43,10 @@ FLOP_PLAN = [
     ("pin capacitance",           1,    1),
     ("leakage states",            2,    2),
     ("input energy events",       7,    7),
-    ("D constraint searches",     143,  1025),
-    ("CLK pulse width searches",  55,   225),
+    ("D constraint searches",     143,  PAIRS_AT_MOST),
+    ("CLK pulse width searches",  55,   PULSE_AT_MOST),
 ]
-FLOP_JOBS, FLOP_JOBS_AT_MOST = 302, 1418
+FLOP_JOBS, FLOP_JOBS_AT_MOST = 302, 168 + PAIRS_AT_MOST + PULSE_AT_MOST
 
 # dfrtp_1 adds the clear's grid and centres at the clocked arc's C_max over its four side
 # states, with no C_max search of its own, and the searches of RESET_B against CLK and of its
@@ -56,12 +61,12 @@ CLEAR_PLAN = [
     ("pin capacitance",               1,    1),
     ("leakage states",                2,    2),
     ("input energy events",           7,    7),
-    ("D constraint searches",         143,  1025),
-    ("RESET_B constraint searches",   143,  1025),
-    ("CLK pulse width searches",      55,   225),
-    ("RESET_B pulse width searches",  55,   225),
+    ("D constraint searches",         143,  PAIRS_AT_MOST),
+    ("RESET_B constraint searches",   143,  PAIRS_AT_MOST),
+    ("CLK pulse width searches",      55,   PULSE_AT_MOST),
+    ("RESET_B pulse width searches",  55,   PULSE_AT_MOST),
 ]
-CLEAR_JOBS, CLEAR_JOBS_AT_MOST = 768, 3248
+CLEAR_JOBS, CLEAR_JOBS_AT_MOST = 768, 748 + 2 * PAIRS_AT_MOST + 2 * PULSE_AT_MOST
 
 
 @pytest.fixture(autouse=True)
@@ -517,7 +522,7 @@ def test_skip_spent_centres_reaches_the_context(characterise, options, spent_cen
     assert status == 0
     assert sorted(characterise.settings) == sorted((corner, cell) for corner in (TYPICAL, RELEASE)
                                                    for cell in (FLOP, CLEAR))
-    unseeded = {"spent_centres": spent_centres, "seed_tables": None, "seed_grid": False}
+    unseeded = {"spent_centres": spent_centres, "seed_tables": None, "seed_left_out": None, "seed_grid": False}
     assert list(characterise.settings.values()) == [unseeded] * 4
 
 
@@ -525,7 +530,10 @@ def test_skip_spent_centres_reaches_the_context(characterise, options, spent_cen
 SEED_RELATED     = [0.02, 0.37, 1.2]
 SEED_CONSTRAINED = [0.05, 0.9]
 SEED_SETUP       = [[0.071, 0.182], [-0.002, 0.097], [-0.006, 0.087]]
-SEED_LIBRARY = f"""library ("sky130_fd_sc_hd__{RELEASE}") {{
+SEED_LIBRARY = f"""/*
+ * Left out: {FLOP} hold_rising of D at {RELEASE}, worst centre 1.20 times the bound.
+ */
+library ("sky130_fd_sc_hd__{RELEASE}") {{
     time_unit : "1ns";
     nom_voltage : 1.62;
     nom_temperature : 105.0;
@@ -560,7 +568,9 @@ def test_seed_library_reaches_the_context(characterise, own_folder, capsys, grid
     assert seeded["seed_tables"] == {("D", "setup_rising", "rise_constraint"):
                                      (SEED_RELATED, SEED_CONSTRAINED, SEED_SETUP)}
     assert seeded["seed_grid"] is grid
+    assert seeded["seed_left_out"] == {("hold_rising", "D")}
     assert characterise.settings[(TYPICAL, FLOP)]["seed_tables"] is None
+    assert characterise.settings[(TYPICAL, FLOP)]["seed_left_out"] is None
 
     assert (reports[RELEASE]["seed_library"], reports[RELEASE]["seed_grid"]) == ("seed.lib", grid)
     assert (reports[TYPICAL]["seed_library"], reports[TYPICAL]["seed_grid"]) == (None, False)

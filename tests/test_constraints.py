@@ -976,7 +976,7 @@ def test_clear_copy_of_a_pulse_narrower_than_its_ramp_fails():
 # Refinement
 # ------------------------------------------------------------------------------
 
-ADDED = grid.ADDED_PER_AXIS
+ADDED = constraints.ADDED_PER_AXIS
 
 
 @pytest.mark.parametrize("related, constrained, expected", [
@@ -991,6 +991,205 @@ def test_spent_on_both_axes(related, constrained, expected):
 @pytest.mark.parametrize("related, expected", [(ADDED - 1, False), (ADDED, True)])
 def test_pulse_spent_on_its_one_axis(related, expected):
     assert constraints.spent(CLOCK, {1: related, 2: 0}) is expected
+
+
+# ------------------------------------------------------------------------------
+# Breakpoints at geometric middles
+# ------------------------------------------------------------------------------
+
+SPLIT = [0.01, 0.5, 1.5]
+
+
+@pytest.mark.parametrize("misses", [[(1.9, 0, 1), (1.5, 1, 0)], [(1.5, 1, 0), (1.9, 0, 1)]],
+                         ids=["worst first", "worst last"])
+def test_breakpoints_split_the_worst_interval_of_each_axis(misses):
+    new_1, new_2 = constraints.new_breakpoints(SPLIT, SPLIT, misses, {1: 0, 2: 0}, False)
+    assert new_1 == [pytest.approx(math.sqrt(0.01 * 0.5), abs=1e-7)]
+    assert new_2 == [pytest.approx(math.sqrt(0.5 * 1.5), abs=1e-7)]
+
+
+def test_breakpoints_take_the_lower_of_equal_intervals():
+    new_1, new_2 = constraints.new_breakpoints(SPLIT, SPLIT, [(1.6, 1, 1), (1.6, 0, 0)], {1: 0, 2: 0}, False)
+    assert new_1 == new_2 == [pytest.approx(0.0707107, abs=1e-7)]
+
+
+def bent_table(axis, size=0.02):
+    """A table over SPLIT by SPLIT that is a parabola in slew along one axis and straight
+    along the other, with corners that all differ."""
+    def value(x, y):
+        bent, straight = (x, y) if axis == 1 else (y, x)
+        return 0.05 + size * bent ** 2 + 0.01 * straight
+    return [[value(x, y) for y in SPLIT] for x in SPLIT]
+
+
+@pytest.mark.parametrize("axis", [1, 2])
+def test_bend_along_one_axis_takes_a_point_on_that_axis(axis):
+    tables = {SETUP_RISE: bent_table(axis)}
+    share_1, share_2 = constraints.axis_shares(SPLIT, SPLIT, tables, 0, 0)
+    assert (share_1 > 0.95) if axis == 1 else (share_2 > 0.95)
+    new_1, new_2 = constraints.new_breakpoints(SPLIT, SPLIT, [(0.8, 0, 0)], {1: 0, 2: 0}, False, tables)
+    assert (new_1, new_2) == (([0.0707107], []) if axis == 1 else ([], [0.0707107]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_table_credits_its_own_axis(order):
+    # setup bends along the related axis and hold along the constrained one, so a miss of
+    # twice the bound sends a point to each
+    tables = dict(list({SETUP_RISE: bent_table(1), HOLD_FALL: bent_table(2)}.items())[::order])
+    assert constraints.axis_shares(SPLIT, SPLIT, tables, 0, 0) == pytest.approx((0.5, 0.5), abs=0.05)
+    new_1, new_2 = constraints.new_breakpoints(SPLIT, SPLIT, [(2.2, 0, 0)], {1: 0, 2: 0}, False, tables)
+    assert (new_1, new_2) == ([0.0707107], [0.0707107])
+
+
+def test_bend_by_hand():
+    # y = x^2 over 0.01, 0.5, 1.5: the chord of the first interval misses its geometric middle
+    # m by (m - 0.01) (0.5 - m), and a straight line in slew does not bend at all
+    m = math.sqrt(0.01 * 0.5)
+    assert constraints.bend(SPLIT, [x * x for x in SPLIT], 0) == pytest.approx((m - 0.01) * (0.5 - m), rel=1e-6)
+    assert constraints.bend(SPLIT, [0.3 - 2 * x for x in SPLIT], 1) == pytest.approx(0.0, abs=1e-15)
+    assert constraints.bend(SPLIT[:2], [0.1, 0.2], 0) == 0.0
+
+
+def test_breakpoints_stop_at_the_limit_of_each_axis():
+    misses = [(3.0, 0, 0)]
+    spent_1 = {1: constraints.ADDED_PER_AXIS, 2: constraints.ADDED_PER_AXIS - 1}
+    assert constraints.new_breakpoints(SPLIT, SPLIT, misses, spent_1, False) == ([], [0.0707107])
+    spent_2 = {1: constraints.ADDED_PER_AXIS - 1, 2: constraints.ADDED_PER_AXIS}
+    assert constraints.new_breakpoints(SPLIT, SPLIT, misses, spent_2, False) == ([0.0707107], [])
+
+
+def test_pulse_breakpoints_stay_on_one_axis():
+    assert constraints.new_breakpoints(SPLIT, None, [(2.0, 1, 0)], {1: 0, 2: 0}, True) == ([0.8660254], [])
+
+
+def test_centres_are_geometric_middles():
+    assert constraints.centre_pairs(DATA, SPLIT, [0.01, 1.5]) == [(0.0707107, 0.1224745), (0.8660254, 0.1224745)]
+    assert constraints.centre_pairs(CLOCK, SPLIT, None) == [(0.0707107, 0.0707107), (0.8660254, 0.8660254)]
+
+
+def centre_store(family, index_1, index_2, offsets):
+    """Searches on a plane under 40 ps, where the bound is 2 ps, with offsets in ns added at the
+    named centre pairs and tables."""
+    store = {}
+    pairs = constraints.pairs_of(family, index_1, index_2) + constraints.centre_pairs(family, index_1, index_2)
+    for pair in pairs:
+        searches = {}
+        for kind in family.kinds:
+            value = 0.001 + 0.002 * pair[0] + 0.003 * pair[1] + offsets.get((pair, kind.table), 0.0)
+            searches[kind.name] = {"result": value, "floored": False, "failure": ""}
+        store[pair] = {"searches": searches}
+    tables = {table: constraints.table_values(store, table, family, index_1, index_2) for table in family.tables}
+    return store, tables
+
+
+SETUP_RISE = ("setup_rising", "rise_constraint")
+HOLD_FALL  = ("hold_rising", "fall_constraint")
+
+
+@pytest.mark.parametrize("share, missed", [(grid.REFINE_SHARE * 0.99, False), (grid.REFINE_SHARE * 1.01, True)],
+                         ids=["just inside half", "just past half"])
+def test_centre_miss_just_past_half_the_bound(share, missed):
+    centre = constraints.centre_pairs(DATA, SPLIT, SPLIT)[0]
+    store, tables = centre_store(DATA, SPLIT, SPLIT, {(centre, SETUP_RISE): share * grid.ERROR_NS})
+    misses, worst = constraints.centre_misses(store, DATA, SPLIT, SPLIT, tables)
+    assert [(i, j) for _, i, j in misses] == ([(0, 0)] if missed else [])
+    assert worst["setup_rising"]["share"] == pytest.approx(share, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 0.7), (0.7, 1.5)])
+def test_worst_centre_of_each_timing_type_in_either_order(first, second):
+    centres = constraints.centre_pairs(DATA, SPLIT, SPLIT)
+    offsets = {(centres[0], SETUP_RISE): first * grid.ERROR_NS, (centres[3], SETUP_RISE): second * grid.ERROR_NS,
+               (centres[1], HOLD_FALL): -0.4 * grid.ERROR_NS}
+    store, tables = centre_store(DATA, SPLIT, SPLIT, offsets)
+    _, worst = constraints.centre_misses(store, DATA, SPLIT, SPLIT, tables)
+    assert worst["setup_rising"]["share"] == pytest.approx(1.5, rel=1e-6)
+    assert worst["setup_rising"]["pair"] == list(centres[0] if first > second else centres[3])
+    assert worst["hold_rising"]["share"] == pytest.approx(0.4, rel=1e-6)
+    assert constraints.worst_of(worst)["share"] == pytest.approx(1.5, rel=1e-6)
+
+
+class Bent:
+    """search_pair on a boundary that is flat but for a step of height ns along the related
+    axis below 20 ps, so that refinement cannot close the first interval."""
+
+    def __init__(self, height, timing_type="setup_rising"):
+        self.height, self.timing_type = height, timing_type
+
+    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None):
+        searches = {}
+        for kind in family.kinds:
+            bend = self.height if kind.timing_type == self.timing_type and pair[0] < 0.02 else 0.0
+            searches[kind.name] = {"result": 0.01 + bend, "floored": False, "failure": "", "trials": 3}
+        return {"iterations": 3, "window_doublings": 0, "edge_ns": 0.05, "searches": searches}
+
+
+class Bumped:
+    """search_pair on a plane under 40 ps with a bump of height ns in setup_rising at every
+    pair off the starting grid."""
+
+    def __init__(self, height):
+        self.height = height
+
+    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None):
+        off = pair[0] not in SPLIT or pair[1] not in SPLIT
+        searches = {}
+        for kind in family.kinds:
+            bump = self.height if off and kind.timing_type == "setup_rising" else 0.0
+            searches[kind.name] = {"result": 0.01 + 0.002 * pair[0] + 0.003 * pair[1] + bump,
+                                   "floored": False, "failure": "", "trials": 3}
+        return {"iterations": 3, "window_doublings": 0, "edge_ns": 0.05, "searches": searches}
+
+
+@pytest.mark.parametrize("height, over", [(0.00199, False), (0.00201, True)], ids=["inside", "past"])
+def test_arc_just_past_the_whole_bound_at_the_limit(monkeypatch, height, over):
+    # With no point to add, the first centres are the final ones, each off by the bump
+    monkeypatch.setattr(constraints, "ADDED_PER_AXIS", 0)
+    monkeypatch.setattr(constraints, "search_pair", Bumped(height))
+    arcs, _ = constraints.characterise_family(REFINED, DATA)
+    by_type = {arc["timing_type"]: arc for arc in arcs}
+    setup = by_type["setup_rising"]
+    assert setup["index_1"] == setup["index_2"] == SPLIT
+    assert setup["remaining_misses"] == 4
+    assert setup["worst_centre"]["share"] == pytest.approx(height / grid.ERROR_NS, rel=1e-6)
+    assert setup["over_bound"] is over
+    assert by_type["hold_rising"]["over_bound"] is False
+    assert by_type["hold_rising"]["worst_centre"]["share"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_refinement_stops_at_the_limit_of_each_axis(monkeypatch):
+    monkeypatch.setattr(constraints, "ADDED_PER_AXIS", 2)
+    monkeypatch.setattr(constraints, "search_pair", Bumped(0.01))
+    arcs, _ = constraints.characterise_family(REFINED, DATA)
+    assert [len(arcs[0]["index_1"]), len(arcs[0]["index_2"])] == [5, 5]
+    assert len(arcs[0]["refinement"]) == 3
+    assert arcs[0]["refinement"][-1]["added_related"] == arcs[0]["refinement"][-1]["added_constrained"] == []
+    assert arcs[0]["over_bound"] is True
+
+
+class Bent:
+    """search_pair on a boundary that falls as the inverse of the related slew, 5 ps at 10 ps."""
+
+    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None):
+        searches = {kind.name: {"result": 0.00005 / pair[0], "floored": False, "failure": "", "trials": 3}
+                    for kind in family.kinds}
+        return {"iterations": 3, "window_doublings": 0, "edge_ns": 0.05, "searches": searches}
+
+
+def test_added_breakpoints_are_geometric_middles(monkeypatch):
+    # Linear interpolation of c/x misses the geometric middle of [a, r a] by c/a (sqrt(r) - 1)^2 / r,
+    # so the first interval is split until that is under 1 ps
+    monkeypatch.setattr(constraints, "search_pair", Bent())
+    arcs, _ = constraints.characterise_family(REFINED, DATA)
+    for round_ in arcs[0]["refinement"]:
+        middles = [math.sqrt(a * b) for a, b in zip(round_["index_1"], round_["index_1"][1:])]
+        for point in round_["added_related"]:
+            assert min(abs(point - middle) for middle in middles) < 1e-7
+    index = arcs[0]["index_1"]
+    assert index[1] < 0.0707107
+    ratio = index[1] / index[0]
+    assert 0.005 * (math.sqrt(ratio) - 1) ** 2 / ratio <= grid.REFINE_SHARE * grid.ERROR_NS
+    assert arcs[0]["remaining_misses"] == 0 and arcs[0]["over_bound"] is False
 
 
 class MadeUp:
@@ -1012,7 +1211,9 @@ REFINED = SimpleNamespace(conventions=SimpleNamespace(ramp_swing_per_slew=1 / 0.
 
 
 def refined(monkeypatch, family, spent_centres):
+    # Two added points leave centres of this boundary missing, so the last round is spent
     search = MadeUp()
+    monkeypatch.setattr(constraints, "ADDED_PER_AXIS", 2)
     monkeypatch.setattr(constraints, "search_pair", search)
     arcs, pairs = constraints.characterise_family(REFINED, family, spent_centres=spent_centres)
     return search.pairs, arcs, pairs
@@ -1133,11 +1334,12 @@ def test_characterise_passes_the_context_choice(monkeypatch, spent_centres):
 # ------------------------------------------------------------------------------
 
 def test_pair_counts():
-    # Three slews and two added on each axis, with the centres between them
-    assert constraints.pair_counts(DATA) == (9 + 4, 25 + 16)
-    assert constraints.pair_counts(CLOCK) == (3 + 2, 5 + 4)
-    assert constraints.pair_counts(RELEASE) == (9 + 4, 25 + 16)
-    assert constraints.pair_counts(CLEAR_LOW) == (3 + 2, 5 + 4)
+    # Three slews and at most ADDED_PER_AXIS added on each axis, with the centres between them
+    most = 3 + constraints.ADDED_PER_AXIS
+    assert constraints.pair_counts(DATA) == (9 + 4, most * most + (most - 1) ** 2)
+    assert constraints.pair_counts(CLOCK) == (3 + 2, most + most - 1)
+    assert constraints.pair_counts(RELEASE) == (9 + 4, most * most + (most - 1) ** 2)
+    assert constraints.pair_counts(CLEAR_LOW) == (3 + 2, most + most - 1)
 
 
 def test_family_tags_differ():
@@ -1188,3 +1390,101 @@ def test_failure_of_another_table_outranks_nothing():
     hold = traced("hold_rise_still", [(0.1, True), (0.05, True)])
     constraints.outranked([setup, hold])
     assert hold.result is None and hold.bounded == ""
+
+
+def lockstep(boundaries, order):
+    """Searches of the named kinds run together to the end on step boundaries, in the given
+    order, with outranked applied after each round as search_pair does."""
+    searches = [Search(KINDS[name], 0.0, constraints.FIRST_STEP_NS, LOW_NS, HIGH_NS) for name in boundaries]
+    searches = searches[::order]
+    while True:
+        trials = [(search, search.next_offset()) for search in searches]
+        trials = [(search, offset) for search, offset in trials if offset is not None]
+        if not trials:
+            break
+        for search, offset in trials:
+            search.record(offset, Outcome(offset >= boundaries[search.kind.name], None, ""))
+        constraints.outranked(searches)
+    return {search.kind.name: search for search in searches}
+
+
+@pytest.mark.parametrize("toggle, still", [(-0.02, -0.05), (-0.05, -0.02)], ids=["toggle later", "still later"])
+@pytest.mark.parametrize("order", [1, -1], ids=["toggle first", "still first"])
+def test_table_takes_the_later_of_unequal_boundaries(toggle, still, order):
+    searches = lockstep({"hold_rise_toggle": toggle, "hold_rise_still": still}, order)
+    found = {"searches": {name: {"result": search.result, "floored": False, "failure": search.failure}
+                          for name, search in searches.items()}}
+    written = constraints.entry(found, ("hold_rising", "rise_constraint"), DATA)
+    assert written == pytest.approx(max(toggle, still), abs=constraints.RESOLUTION_NS)
+    assert written >= max(toggle, still)
+
+    # the earlier boundary stops at a passing offset above it, outranked by the later one
+    earlier = "hold_rise_still" if still < toggle else "hold_rise_toggle"
+    later = "hold_rise_toggle" if earlier == "hold_rise_still" else "hold_rise_still"
+    assert searches[later].bounded == ""
+    assert searches[earlier].bounded in ("", later)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_failed_search_of_another_table_stops_nothing(order):
+    setup = traced("setup_rise", [(0.2, False), (0.3, False)])
+    setup.failure = "every trial fails up to the offset limit of 1.0000 ns"
+    hold = traced("hold_rise_still", [(0.1, True), (0.05, True)])
+    constraints.outranked([setup, hold][::order])
+    assert hold.result is None and hold.bounded == "" and not hold.closed
+    assert hold.next_offset() is not None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_failed_search_of_the_same_table_stops_nothing(order):
+    toggle = traced("hold_rise_toggle", [(-0.03, False), (-0.02, False)])
+    toggle.failure = "not closed after 24 trials"
+    still = traced("hold_rise_still", [(-0.035, True), (-0.04, True)])
+    constraints.outranked([toggle, still][::order])
+    assert still.result is None and still.bounded == ""
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_later_setup_boundary_leaves_hold_alone(order):
+    # setup fails at offsets where hold already passes; only a search of the hold table may
+    # stop a hold search early
+    searches = lockstep({"setup_rise": 0.05, "hold_rise_toggle": -0.02, "hold_rise_still": -0.05}, order)
+    found = {"searches": {name: {"result": search.result, "floored": False, "failure": search.failure}
+                          for name, search in searches.items()}}
+    assert constraints.entry(found, ("hold_rising", "rise_constraint"), DATA) == pytest.approx(
+        -0.02, abs=constraints.RESOLUTION_NS)
+    assert constraints.entry(found, ("setup_rising", "rise_constraint"), DATA) == pytest.approx(
+        0.05, abs=constraints.RESOLUTION_NS)
+
+
+# ------------------------------------------------------------------------------
+# Families that the seed library leaves out
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("named, skipped", [
+    ({("setup_rising", "D"), ("hold_rising", "D")}, True),
+    ({("setup_rising", "D")},                       False),
+    ({("hold_rising", "D")},                        False),
+    ({("setup_rising", "RESET_B"), ("hold_rising", "RESET_B")}, False),
+])
+def test_family_that_the_seed_library_leaves_out(monkeypatch, named, skipped):
+    search = Recorded()
+    monkeypatch.setattr(constraints, "search_pair", search)
+    held = {key: item for key, item in HELD.items() if (key[1], key[0]) not in named}
+    ctx = SimpleNamespace(conventions=REFINED.conventions, seed_tables=held, seed_grid=True, seed_left_out=named)
+    arcs, pairs = constraints.characterise_family(ctx, DATA)
+    assert [arc["timing_type"] for arc in arcs] == ["setup_rising", "hold_rising"]
+    if skipped:
+        assert search.pairs == [] and pairs == []
+        assert all(arc["skipped"] and arc["index_1"] is None and "rise_constraint" not in arc for arc in arcs)
+    else:
+        assert search.pairs and not any(arc.get("skipped") for arc in arcs)
+
+
+def test_without_a_seed_grid_nothing_is_skipped(monkeypatch):
+    search = Recorded()
+    monkeypatch.setattr(constraints, "search_pair", search)
+    named = {("setup_rising", "D"), ("hold_rising", "D")}
+    ctx = SimpleNamespace(conventions=REFINED.conventions, seed_tables={}, seed_grid=False, seed_left_out=named)
+    arcs, _ = constraints.characterise_family(ctx, DATA)
+    assert search.pairs and not any(arc.get("skipped") for arc in arcs)

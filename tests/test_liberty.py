@@ -307,6 +307,40 @@ def test_failed_arc_is_left_out_and_named(kit, release):
     assert liberty.read_left_out(text) == [(FLOP, "hold_rising", "D", "tt_105C_1v62")]
 
 
+@pytest.mark.parametrize("over", [False, True], ids=["within the bound", "over the bound"])
+def test_arc_over_the_bound_at_its_centres_is_left_out_and_named(kit, release, over):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    setup = data["constraints"][0]
+    setup["worst_centre"] = {"share": 1.01 if over else 0.99, "pair": [0.0707107, 0.0265915],
+                             "table": ["setup_rising", "fall_constraint"], "lookup": 0.05, "measured": 0.047}
+    setup["over_bound"] = over
+    left_out = liberty.left_out_arcs(flop, data, "tt_025C_1v80")
+    comment = liberty.header_comment("fortick/liberty.py", "fortick liberty", "kit.lib", "lookup", "0" * 64, left_out)
+    text = liberty.library_text(*release, [(flop, data)], comment)
+    timing_types = [text_of(group, "timing_type") for group in
+                    only(only(parse_liberty(text), "cell", FLOP), "pin", "D").get_groups("timing")]
+    assert timing_types == (["hold_rising"] if over else ["setup_rising", "hold_rising"])
+    assert liberty.read_left_out(text) == ([(FLOP, "setup_rising", "D", "tt_025C_1v80")] if over else [])
+    if over:
+        assert ("worst centre 1.01 times the bound in fall_constraint at 70.71 ps and 26.59 ps on a grid "
+                "of 3 by 3") in text
+
+
+def test_arc_skipped_by_the_seed_library_is_left_out_and_named(kit, release):
+    flop = cells.lookup("dfxtp_4")
+    data = cell_data(kit, flop)
+    hold = data["constraints"][1]
+    for kind in ("rise_constraint", "fall_constraint"):
+        del hold[kind]
+    hold.update(index_1=None, index_2=None, skipped="the seed library leaves every arc of the family out")
+    left_out = liberty.left_out_arcs(flop, data, "tt_105C_1v62")
+    assert [item["reason"] for item in left_out] == ["the seed library leaves every arc of the family out"]
+    text = liberty.library_text(*release, [(flop, data)], liberty.header_comment(
+        "fortick/liberty.py", "fortick liberty", "kit.lib", "lookup", "0" * 64, left_out))
+    assert liberty.read_left_out(text) == [(FLOP, "hold_rising", "D", "tt_105C_1v62")]
+
+
 def test_unreadable_left_out_line():
     with pytest.raises(LibertyError, match="unreadable"):
         liberty.read_left_out("/*\n * Left out: something\n */\n")

@@ -59,11 +59,21 @@ ARC_ITEMS      = "can hold the delay and slew items of arcs"
     ("sample:arcs:sky130_fd_sc_hd__dfxtp_4/*/slew",                         ARC_ITEMS),
     ("sample:arcs:*",                                                       ARC_ITEMS),
     ("sample:spec:receiver_delay_allowance",                                f"{ACCURACY_CHECK} spec"),
+    ("sample:spec:constraint_allowance",                                    f"{ACCURACY_CHECK} spec"),
+    ("sample:spec",                                                         f"{ACCURACY_CHECK} spec"),
+    ("sample:spec:offset_*",                                                f"{ACCURACY_CHECK} spec"),
+    ("sample:spec:offset_error_ps",                                         f"{ACCURACY_CHECK} spec"),
     ("*:reference",                                                         f"{ACCURACY_CHECK} reference"),
 ])
 def test_accuracy_rows_refused(folder, key, reason):
     _, problems = screen(folder, f"{key}  a reason\n")
     assert problems == [f"{key} {reason}"]
+
+
+@pytest.mark.parametrize("key", ["sample:spec:offset_error", "fortick:spec:offset_error"])
+def test_frame_row_of_the_offset_sweep_may_stand(folder, key):
+    _, problems = screen(folder, f"{key}  the frame has not settled\n")
+    assert problems == []
 
 
 def test_only_the_accuracy_row_is_named(folder):

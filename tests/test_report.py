@@ -78,17 +78,25 @@ def test_iterations_over_pairs():
             "average, with 1 window doublings.") in lines
 
 
-def test_centre_misses_after_refinement():
+def centre(share, pair, table, lookup=0.0512, measured=0.0498):
+    return {"share": share, "pair": pair, "table": list(table), "lookup": lookup, "measured": measured}
+
+
+@pytest.mark.parametrize("share, verdict", [
+    (0.49, "within half the bound"),
+    (0.51, "between half and the whole bound"),
+    (1.70, "over the whole bound, so the library leaves it out"),
+])
+def test_worst_centre_of_each_arc(share, verdict):
     data = found()
-    data["arcs"][0]["remaining_misses"] = 3
-    data["arcs"][0]["refinement"] = [
-        {"worst_centre": {"share": 4.2, "pair": [1.0, 0.255], "table": ["setup_rising", "fall_constraint"]}},
-        {"worst_centre": {"share": 1.7, "pair": [1.25, 0.07125], "table": ["hold_rising", "rise_constraint"]}}]
-    data["arcs"].append(dict(data["arcs"][0], timing_type="hold_rising"))
+    data["arcs"][0]["refinement"] = [{}, {}]
+    data["arcs"][0]["worst_centre"] = centre(share, [1.25, 0.07125], ("setup_rising", "fall_constraint"))
+    data["arcs"][0]["over_bound"] = share > 1.0
     lines = report.constraint_lines(FLOP, data, None)
-    expected = ("After 1 refinement rounds, 3 centres of the tables of D against CLK miss by more than half the "
-                "bound, the worst by 1.70 times the bound, in hold_rising rise_constraint at 1250 and 71.25 ps.")
-    assert lines.count(expected) == 1
+    assert (f"The worst centre of setup_rising of D on its final grid of 3 by 3 points, after 1 refinement "
+            f"rounds, misses by {share:.2f} of the bound, {verdict}: fall_constraint at 1250 and 71.25 ps, "
+            f"lookup 51.20 ps against 49.80 ps searched.") in lines
+    assert f"| setup_rising of D | 3 by 3 | 1 | {share:.2f} | fall_constraint | 1250, 71.25 |" in lines
 
 
 # ------------------------------------------------------------------------------
@@ -132,14 +140,18 @@ def test_constraint_arcs_of_one_table():
     assert "The ramp-time floor applied at 500 ps, 1500 ps." in lines
 
 
-def test_centre_misses_of_each_family_of_a_pin():
-    lines = report.constraint_lines(CLEAR, clear_found(), None)
-    misses = [line for line in lines if line.startswith("After ")]
-    assert misses == [
-        "After 1 refinement rounds, 2 centres of the tables of RESET_B against CLK miss by more than half the bound, "
-        "the worst by 1.30 times the bound, in removal_rising rise_constraint at 255 and 1000 ps.",
-        "After 1 refinement rounds, 1 centres of the tables of RESET_B against RESET_B miss by more than half the "
-        "bound, the worst by 0.80 times the bound, in min_pulse_width fall_constraint at 255 and 255 ps."]
+def test_worst_centres_of_each_arc_of_a_pin():
+    found = clear_found()
+    shares = {"recovery_rising": 1.3, "removal_rising": 0.4, "min_pulse_width": 0.8}
+    for arc in found["arcs"]:
+        arc["worst_centre"] = centre(shares[arc["timing_type"]], [0.255, 1.0], (arc["timing_type"], "rise_constraint"))
+    lines = report.constraint_lines(CLEAR, found, None)
+    worst = [line for line in lines if line.startswith("The worst centre of ")]
+    assert [line.split(" on its final grid")[0] for line in worst] == [
+        "The worst centre of recovery_rising of RESET_B", "The worst centre of removal_rising of RESET_B",
+        "The worst centre of min_pulse_width of RESET_B"]
+    assert "misses by 1.30 of the bound" in worst[0] and "misses by 0.40 of the bound" in worst[1]
+    assert "final grid of 3 points" in worst[2]
 
 
 def test_skipped_centres_name_no_misses():
@@ -148,7 +160,7 @@ def test_skipped_centres_name_no_misses():
         arc["remaining_misses"] = None
         arc["refinement"][-1] = {"misses": None, "worst_centre": None, "centres": "skipped"}
     lines = report.constraint_lines(CLEAR, found, None)
-    assert not any(line.startswith("After ") for line in lines)
+    assert not any(line.startswith("The worst centre") or line.startswith("| recovery") for line in lines)
     assert "The searches took 2 slew pairs, each one reference job and 8 to 11 iterations, 9.5 on average, " \
            "with 0 window doublings." in lines
 

@@ -267,3 +267,19 @@ def test_missing_seed_library_fails(characterise, tmp_path, capsys):
     path = tmp_path / "absent.lib"
     assert characterise("--seed-library", str(path)) == 2
     assert f"seed library {path}" in capsys.readouterr().err
+
+
+def test_left_out_arcs_of_a_seed_library(tmp_path):
+    path = tmp_path / "seed.lib"
+    path.write_text("/*\n * Left out: sky130_fd_sc_hd__dfxtp_4 setup_rising of D at tt_105C_1v62, worst centre 1.9.\n"
+                    " * Left out: sky130_fd_sc_hd__dfrtp_1 recovery_rising of RESET_B at tt_105C_1v62, failed.\n"
+                    " */\nlibrary (x) {\n}\n")
+    assert seeds.read_left_out(path) == {("sky130_fd_sc_hd__dfxtp_4", "setup_rising", "D"),
+                                         ("sky130_fd_sc_hd__dfrtp_1", "recovery_rising", "RESET_B")}
+
+
+def test_garbled_left_out_line_of_a_seed_library_fails(tmp_path):
+    path = tmp_path / "seed.lib"
+    path.write_text("/*\n * Left out: dfxtp_4 setup\n */\n")
+    with pytest.raises(SeedError, match="unreadable left-out line"):
+        seeds.read_left_out(path)

@@ -292,19 +292,23 @@ def pulse_widths(report):
     return found
 
 
-def check_reports(finished, tables, clock_slew=None, setup=True):
-    """Setup, hold and pulse width printed against hand lookups of the tables; without setup,
-    the max report must find no path."""
+def check_reports(finished, tables, clock_slew=None, setup=True, hold=True):
+    """Setup, hold and pulse width printed against hand lookups of the tables; without setup or
+    hold, the max or min report must find no path. Without a hold path to print it, the clock
+    slew is the one set, or 0 for the ideal clock."""
     reports = sections(finished)
     setup_report, hold_report = reports[SETUP_TITLE], reports[HOLD_TITLE]
 
-    assert "library hold time" in hold_report
-    slack(hold_report)
-
     # Slews the checks used
-    printed_clock_slew, _ = pin_row(hold_report, "launch/CLK")
-    if clock_slew is not None:
-        assert printed_clock_slew == pytest.approx(clock_slew, abs=1e-4)
+    if hold:
+        assert "library hold time" in hold_report
+        slack(hold_report)
+        printed_clock_slew, _ = pin_row(hold_report, "launch/CLK")
+        if clock_slew is not None:
+            assert printed_clock_slew == pytest.approx(clock_slew, abs=1e-4)
+    else:
+        assert "No paths found" in hold_report
+        printed_clock_slew = 0.0 if clock_slew is None else clock_slew
 
     # OpenSTA prints the setup time as a negative delay on the required time.
     if setup:
@@ -316,9 +320,10 @@ def check_reports(finished, tables, clock_slew=None, setup=True):
     else:
         assert "No paths found" in setup_report
 
-    data_slew, kind = pin_row(hold_report, "capture/D")
-    expected = lookup(*tables[("hold_rising", kind)], printed_clock_slew, data_slew)
-    assert figure(hold_report, "library hold time") == pytest.approx(expected, abs=0.001)
+    if hold:
+        data_slew, kind = pin_row(hold_report, "capture/D")
+        expected = lookup(*tables[("hold_rising", kind)], printed_clock_slew, data_slew)
+        assert figure(hold_report, "library hold time") == pytest.approx(expected, abs=0.001)
 
     # Pulse widths on both clock pins
     widths = pulse_widths(reports[PULSE_TITLE])
@@ -436,7 +441,7 @@ def test_period_not_a_number_fails(full_liberty, tmp_path):
 
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "tt_105C_1v62"])
 @pytest.mark.parametrize("settings", [FIRST_INTERVALS, LAST_INTERVALS], ids=["first", "last"])
-def test_committed_library_checks(tmp_path, settings, corner):
+def test_committed_library_checks(request, tmp_path, settings, corner):
     committed = ROOT / "liberty" / f"sky130_fd_sc_hd__{corner}.lib"
     left_out = {timing_type for cell, timing_type, pin, _ in read_left_out(committed.read_text()) if cell == FLOP}
     tables = constraint_tables(committed)
@@ -448,7 +453,15 @@ def test_committed_library_checks(tmp_path, settings, corner):
     if missing:
         pytest.fail(f"liberty/{committed.name} lacks in {FLOP}: {', '.join(missing)}, and its header does "
                     "not name them as left out")
-    assert left_out <= {"setup_rising"}, f"the hold or pulse width checks of {committed.name} cannot run"
+    assert left_out <= {"setup_rising", "hold_rising"}, f"the pulse width checks of {committed.name} cannot run"
+
+    # A listed miss: with neither setup nor hold of D in the library, OpenSTA checks CLK as
+    # sequential_clock_pulse_width with a required width of 0 instead of the library's table
+    if {"setup_rising", "hold_rising"} <= left_out:
+        request.applymarker(pytest.mark.xfail(strict=True, reason="OpenSTA requires no pulse width on CLK "
+                                              "while setup and hold of D are left out (signoff/pending, "
+                                              "plan:sta-pulse-width-without-d)"))
 
     finished = run_sta(tmp_path / "sta", committed, **settings)
-    check_reports(finished, tables, settings.get("clock_slew"), setup="setup_rising" not in left_out)
+    check_reports(finished, tables, settings.get("clock_slew"), setup="setup_rising" not in left_out,
+                  hold="hold_rising" not in left_out)

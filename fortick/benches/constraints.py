@@ -31,36 +31,42 @@ TIMING_TYPES        = {"setup_rising": True, "hold_rising": True, "recovery_risi
 # Points off the grid
 # ------------------------------------------------------------------------------
 
-# A pair is (interval, share) of the related slew axis, then of the constrained one, with
-# the share measured linearly in slew and -1 for the last interval. No share is 0, 0.5 or
-# 1, so that no point meets a grid point or a centre where the characterisation's own
-# checks ran.
-PAIR_SHARES         = (((0, 0.4),   (-1, 0.6)),
-                       ((-1, 0.7),  (0, 0.3)),
-                       ((-1, 0.35), (-1, 0.8)))
-PULSE_SHARES        = ((0, 0.4),
-                       (-1, 0.7))
+# Shares of an interval in log slew. The characterisation checked each table at the
+# geometric middle of each interval, share 0.5, so the bench looks on either side of it.
+SHARES              = (0.3, 0.7)
+MEET_TOLERANCE      = 1e-6
 
 
 def at_share(index, interval, share):
-    """Slew at a share of one interval of an index, counted from the end where negative."""
-    intervals = len(index) - 1
-    if not -intervals <= interval < intervals:
+    """Slew at a share of one interval of an index, the share taken in log slew."""
+    if not 0 <= interval < len(index) - 1:
         raise BenchError(f"an index of {len(index)} points has no interval {interval}")
-    lower = interval % intervals
-    slew = round(index[lower] + share * (index[lower + 1] - index[lower]), 7)
-    if slew in index or slew in grid.centres(index):
+    lower, upper = index[interval], index[interval + 1]
+    slew = round(lower * (upper / lower) ** share, 7)
+    held = list(index) + grid.log_centres(index)
+    if any(math.isclose(slew, point, rel_tol=MEET_TOLERANCE) for point in held):
         raise BenchError(f"slew {slew:g} ns at share {share:g} of interval {interval} meets a grid point "
-                         "or a centre of the index")
+                         "or a geometric middle of the index")
     return slew
 
 
 def points_of(family, table):
-    """Slew pairs of a family, as (related, constrained); a pulse family has one slew on both."""
+    """Slew pairs of a family, as (related, constrained); a pulse family has one slew on both.
+
+    Pair k lies in interval k of each axis, held at the last interval of the shorter axis,
+    so max(n1, n2) pairs sample every interval of both axes and the cell of both first
+    intervals. The share alternates from pair to pair and the constrained axis takes the
+    other one, so that no pair lies on its cell's diagonal.
+    """
     if family.pulse:
-        slews = [at_share(table.index_1, interval, share) for interval, share in PULSE_SHARES]
+        slews = [at_share(table.index_1, interval, SHARES[interval % 2])
+                 for interval in range(len(table.index_1) - 1)]
         return [(slew, slew) for slew in slews]
-    return [(at_share(table.index_1, *first), at_share(table.index_2, *second)) for first, second in PAIR_SHARES]
+
+    related, constrained = len(table.index_1) - 1, len(table.index_2) - 1
+    return [(at_share(table.index_1, min(pair, related - 1), SHARES[pair % 2]),
+             at_share(table.index_2, min(pair, constrained - 1), SHARES[(pair + 1) % 2]))
+            for pair in range(max(related, constrained))]
 
 
 def lookup(table, pair, family):
@@ -275,7 +281,8 @@ def run_bench(library, locked, setting, pool, stream=None):
 
 def print_points(points, stream):
     print(f"\nSetup, hold and pulse width from the Liberty lookup against a direct search at slew pairs "
-          f"off the grid. Tables over both slews are looked up bilinearly, pulse width tables linearly, "
+          f"off the grid, in every interval of each axis at {SHARES[0]:g} or {SHARES[1]:g} of it in log slew. "
+          f"Tables over both slews are looked up bilinearly, pulse width tables linearly, "
           f"and the allowance is the error over the larger of {CONSTRAINT_PCT:g}% of the direct value and "
           f"{CONSTRAINT_FLOOR_NS / PICOSECOND_NS:g} ps.", file=stream)
     print(f"{'cell':<10} {'arc':<24} {'related (ns)':>12} {'constrained (ns)':>16} {'Liberty (ns)':>12} "

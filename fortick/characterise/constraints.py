@@ -37,6 +37,7 @@ GUARD_WIDTHS         = 10
 MODEL_PUSH_OUT       = 0.01
 PREDICTION_POINTS    = 9
 GRID_MATCH           = 1e-6
+ADDED_PER_AXIS       = 5
 WINDOW_DOUBLINGS     = delay.WINDOW_DOUBLINGS
 
 
@@ -415,7 +416,9 @@ def frame(ctx, clock_slew, data_slew, phase, settle=BUILT):
     """The earliest searched edge comes after the prepare pulse's fall, after a low pulse's
     widest start, and a full ramp after data_set, and the measured edge a full ramp after the
     fall, so that no pulse is narrower than its ramps. The clock stays low for at least
-    LOW_PHASE_NS before the measured edge, so that the master has settled on its value."""
+    LOW_PHASE_NS before the measured edge, so that the master has taken its value long before
+    it. Doubling that phase still moves some entries at slow ramps by up to a picosecond, as
+    fortick doubling and the offsets bench measure."""
     clock_ramp, data_ramp = ctx.ramp_time(clock_slew), ctx.ramp_time(data_slew)
     fast = ctx.ramp_time(SLEWS_NS[0])
     reach = REACH_NS * NS + (clock_ramp + data_ramp) / 2
@@ -888,8 +891,8 @@ def pairs_of(family, index_1, index_2):
 
 def centre_pairs(family, index_1, index_2):
     if family.pulse:
-        return [(slew, slew) for slew in grid.centres(index_1)]
-    return [(x, y) for x in grid.centres(index_1) for y in grid.centres(index_2)]
+        return [(slew, slew) for slew in grid.log_centres(index_1)]
+    return [(x, y) for x in grid.log_centres(index_1) for y in grid.log_centres(index_2)]
 
 
 def table_values(store, table, family, index_1, index_2):
@@ -910,10 +913,11 @@ def complete(values):
 
 
 def centre_misses(store, family, index_1, index_2, tables):
-    """Grid cells whose centre the lookup misses by more than REFINE_SHARE of the bound."""
-    misses, worst = [], None
-    centres_1 = grid.centres(index_1)
-    centres_2 = [None] if family.pulse else grid.centres(index_2)
+    """Grid cells whose geometric centre the lookup misses by more than REFINE_SHARE of the
+    bound, and the worst centre of each timing type, largest share first among equals."""
+    misses, worst = [], {}
+    centres_1 = grid.log_centres(index_1)
+    centres_2 = [None] if family.pulse else grid.log_centres(index_2)
     for i, x in enumerate(centres_1):
         for j, y in enumerate(centres_2):
             pair = (x, x) if family.pulse else (x, y)
@@ -925,79 +929,120 @@ def centre_misses(store, family, index_1, index_2, tables):
                 looked_up = lookup(values, family, index_1, index_2, pair)
                 share = abs(looked_up - measured) / grid.allowed_error(measured)
                 cell_worst = max(cell_worst, share)
-                if worst is None or share > worst["share"]:
-                    worst = {"pair": list(pair), "table": list(table), "measured": measured,
-                             "lookup": looked_up, "share": share}
+                held = worst.get(table[0])
+                if held is None or share > held["share"]:
+                    worst[table[0]] = {"pair": list(pair), "table": list(table), "measured": measured,
+                                       "lookup": looked_up, "share": share}
             if cell_worst > grid.REFINE_SHARE:
                 misses.append((cell_worst, i, 0 if j is None else j))
     return misses, worst
 
 
-def floored_at(store, family, table, slew):
-    """True where the written value of a pulse table at slew is the ramp-time floor."""
-    found = store[(slew, slew)]["searches"]
-    results = [(found[kind.name]["result"], found[kind.name]["floored"]) for kind in family.kinds
-               if kind.table == table]
-    return max(results)[1]
-
-
-def kinks(store, family, tables, index, interval, ramp_per_slew):
-    """Slews inside an interval where a table's value meets the ramp-time floor.
-
-    A pulse table follows the search where the pulse is wide against its ramp and the floor
-    beyond, so it bends where the two meet. Where one end of the interval is floored and the
-    other is not, the bend lies near the slew whose ramp equals the unfloored value.
-    """
-    low, high = index[interval], index[interval + 1]
-    found = []
-    for table, values in tables.items():
-        if floored_at(store, family, table, high) and not floored_at(store, family, table, low):
-            slew = round(values[interval] / ramp_per_slew, 7)
-            if low < slew < high:
-                found.append(slew)
+def worst_of(by_timing_type):
+    """The worst centre over every timing type, the first of equals."""
+    found = None
+    for item in by_timing_type.values():
+        if found is None or item["share"] > found["share"]:
+            found = item
     return found
 
 
-def pulse_breakpoints(store, family, tables, index, misses, added, ramp_per_slew):
-    """New slews for the intervals whose centres missed: the floor's bends where they lie in
-    the interval, else its middle."""
-    chosen = []
-    for _, i, _ in sorted(misses, reverse=True):
-        for slew in kinks(store, family, tables, index, i, ramp_per_slew) or [round((index[i] + index[i + 1]) / 2, 7)]:
-            if added + len(chosen) < grid.ADDED_PER_AXIS and slew not in chosen:
-                chosen.append(slew)
-    return sorted(chosen)
+def middle(index, interval):
+    return round(math.sqrt(index[interval] * index[interval + 1]), 7)
 
 
-def table_breakpoints(index_1, index_2, misses, added):
-    """At most one new point an axis a round, at the middle of the interval whose centres miss most.
+def bend(index, values, interval):
+    """Miss of linear interpolation at the geometric middle of one interval, from the second
+    divided difference through that interval and the nearer neighbour point, which reads 0 on
+    a straight line in slew and exactly on a parabola."""
+    if len(index) < 3:
+        return 0.0
+    start = min(max(interval - 1, 0), len(index) - 3)
+    x, y = index[start:start + 3], values[start:start + 3]
+    second = ((y[2] - y[1]) / (x[2] - x[1]) - (y[1] - y[0]) / (x[1] - x[0])) / (x[2] - x[0])
+    at = middle(index, interval)
+    return abs(second * (at - index[interval]) * (index[interval + 1] - at))
 
-    These tables bend hardest near the small slews. A parabola through three points cannot
-    place that bend, so the measured misses choose the interval.
+
+def axis_shares(index_1, index_2, tables, i, j):
+    """Shares of a cell's centre miss that bends along each axis explain, largest table first.
+
+    A table that bends along one axis only gains nothing from a point on the other, so each
+    axis is credited with the larger of its bends at the two edges of the cell.
     """
-    chosen = []
-    for axis, index in ((1, index_1), (2, index_2)):
-        worst = {}
-        for share, i, j in misses:
-            interval = i if axis == 1 else j
-            worst[interval] = max(worst.get(interval, 0.0), share)
-        if added[axis] >= grid.ADDED_PER_AXIS or not worst:
-            chosen.append([])
+    bends_1, bends_2 = 0.0, 0.0
+    for values in tables.values():
+        if not complete(values):
             continue
-        interval = max(worst, key=lambda key: (worst[key], -key))
-        chosen.append([round((index[interval] + index[interval + 1]) / 2, 7)])
-    return chosen[0], chosen[1]
+        bends_1 = max(bends_1, *(bend(index_1, [row[column] for row in values], i) for column in (j, j + 1)))
+        bends_2 = max(bends_2, *(bend(index_2, values[row], j) for row in (i, i + 1)))
+    total = bends_1 + bends_2
+    if total <= 0:
+        return 0.5, 0.5
+    return bends_1 / total, bends_2 / total
+
+
+def new_breakpoints(index_1, index_2, misses, added, pulse, tables=None):
+    """At most one new point an axis a round, at the geometric middle of the interval whose
+    centres miss most, the lower interval of equals.
+
+    These tables bend hardest near the small slews, in log slew as much as in slew, so the
+    split follows the centres that were checked. A two-axis cell's miss is credited to each
+    axis by the share that its bends explain, and an axis takes a point only where its credit
+    reaches REFINE_SHARE of the bound or it has the larger credit of the round, so that points
+    go to the axis along which the table bends.
+    """
+    if pulse:
+        credits = {1: [(share, i) for share, i, _ in misses], 2: []}
+    else:
+        credits = {1: [], 2: []}
+        for share, i, j in misses:
+            share_1, share_2 = axis_shares(index_1, index_2, tables or {}, i, j)
+            credits[1].append((share * share_1, i))
+            credits[2].append((share * share_2, j))
+
+    best = {}
+    for axis in (1, 2):
+        worst = {}
+        for credit, interval in credits[axis]:
+            worst[interval] = max(worst.get(interval, 0.0), credit)
+        if worst and added[axis] < ADDED_PER_AXIS:
+            interval = max(worst, key=lambda key: (worst[key], -key))
+            best[axis] = (worst[interval], interval)
+    if not best:
+        return [], []
+    leading = max(best, key=lambda axis: (best[axis][0], -axis))
+    chosen = {axis: [middle(index_1 if axis == 1 else index_2, interval)]
+              for axis, (credit, interval) in best.items()
+              if axis == leading or credit >= grid.REFINE_SHARE}
+    return chosen.get(1, []), chosen.get(2, [])
 
 
 def spent(family, added):
     """True once every axis holds all the points that refinement may add."""
-    return added[1] >= grid.ADDED_PER_AXIS and (family.pulse or added[2] >= grid.ADDED_PER_AXIS)
+    return added[1] >= ADDED_PER_AXIS and (family.pulse or added[2] >= ADDED_PER_AXIS)
 
 
 def seed_tables(ctx, family):
     """The family's tables in the context's seed library, by (timing_type, constraint)."""
     held = getattr(ctx, "seed_tables", None) or {}
     return {table: held[(family.pin, *table)] for table in family.tables if (family.pin, *table) in held}
+
+
+def left_out_by_seed(ctx, family):
+    """True where the context's seed library names every timing type of the family as left out,
+    so that a sample on that library's grid has nothing of the family to rebuild."""
+    named = getattr(ctx, "seed_left_out", None)
+    if not getattr(ctx, "seed_grid", False) or named is None:
+        return False
+    return all((table[0], family.pin) in named for table in family.tables)
+
+
+def skipped_arcs(family, reason):
+    return [{"pin": family.pin, "related_pin": family.related, "timing_type": timing_type, "index_1": None,
+             "index_2": None, "failed": [], "refinement": [], "remaining_misses": None, "worst_centre": None,
+             "over_bound": False, "skipped": reason}
+            for timing_type in dict.fromkeys(table[0] for table in family.tables)]
 
 
 def seed_grid(family, library):
@@ -1012,13 +1057,19 @@ def seed_grid(family, library):
 def characterise_family(ctx, family, slews=SLEWS_NS, spent_centres=True):
     """Tables of one family over the grid, with centre checks and added breakpoints.
 
-    Once every added point is spent, the centre searches can only report the misses that
-    remain, and spent_centres False skips them; the tables are the same either way. With
-    seed_grid set on the context, a family that the seed library holds is measured on that
-    library's grid alone, with no centre searches.
+    Each round splits, on each axis, the interval whose geometric centres miss most, until
+    every centre lies within REFINE_SHARE of the bound or ADDED_PER_AXIS points are spent. A
+    timing type whose worst centre then misses the whole bound is marked over_bound, and the
+    library leaves it out. Once every added point is spent, the centre searches can only report
+    the misses that remain, and spent_centres False skips them; the tables are the same either
+    way, and no timing type is then marked. With seed_grid set on the context, a family that
+    the seed library holds is measured on that library's grid alone, with no centre searches,
+    and a family whose every arc the seed library names as left out is not searched.
     """
     tag = family.tag
-    store = {}
+    if left_out_by_seed(ctx, family):
+        return skipped_arcs(family, "the seed library leaves every arc of the family out"), []
+    store, worst = {}, {}
     library = seed_tables(ctx, family)
     index_1, index_2 = list(slews), (None if family.pulse else list(slews))
     added = {1: 0, 2: 0}
@@ -1031,20 +1082,16 @@ def characterise_family(ctx, family, slews=SLEWS_NS, spent_centres=True):
         tables = {table: table_values(store, table, family, index_1, index_2) for table in family.tables}
         if fixed or (spent(family, added) and not spent_centres):
             rounds.append({"index_1": index_1, "index_2": index_2, "misses": None, "worst_centre": None,
-                           "added_related": [], "added_constrained": [],
+                           "worst_by_arc": None, "added_related": [], "added_constrained": [],
                            "centres": "seed library grid" if fixed else "skipped"})
-            misses = None
+            misses, worst = None, None
             break
         measure_pairs(ctx, family, centre_pairs(family, index_1, index_2), store, tag, library)
         misses, worst = centre_misses(store, family, index_1, index_2, tables)
-        if family.pulse:
-            new_1 = pulse_breakpoints(store, family, tables, index_1, misses, added[1],
-                                      ctx.conventions.ramp_swing_per_slew)
-            new_2 = []
-        else:
-            new_1, new_2 = table_breakpoints(index_1, index_2, misses, added)
+        new_1, new_2 = new_breakpoints(index_1, index_2, misses, added, family.pulse, tables)
         rounds.append({"index_1": index_1, "index_2": index_2, "misses": len(misses),
-                       "worst_centre": worst, "added_related": new_1, "added_constrained": new_2})
+                       "worst_centre": worst_of(worst), "worst_by_arc": worst,
+                       "added_related": new_1, "added_constrained": new_2})
         if not misses or not (new_1 or new_2):
             break
         index_1 = grid.merged(index_1, new_1)
@@ -1058,9 +1105,11 @@ def characterise_family(ctx, family, slews=SLEWS_NS, spent_centres=True):
         own = {table[1]: values for table, values in tables.items() if table[0] == timing_type}
         failed = [line for table in family.tables if table[0] == timing_type
                   for line in failures(store, table, family)]
+        centre = (worst or {}).get(timing_type)
         arc = {"pin": family.pin, "related_pin": family.related, "timing_type": timing_type,
                "index_1": index_1, "index_2": index_2, "failed": failed, "refinement": rounds,
-               "remaining_misses": None if misses is None else len(misses)}
+               "remaining_misses": None if misses is None else len(misses), "worst_centre": centre,
+               "over_bound": bool(centre and centre["share"] > 1.0)}
         if not failed:
             arc.update(own)
         if family.pulse and not failed:
@@ -1088,7 +1137,7 @@ def characterise(ctx):
 
 def pair_counts(family):
     """Slew pairs of a family before refinement, and at most after it."""
-    size, most = len(SLEWS_NS), len(SLEWS_NS) + grid.ADDED_PER_AXIS
+    size, most = len(SLEWS_NS), len(SLEWS_NS) + ADDED_PER_AXIS
     if family.pulse:
         return size + (size - 1), most + (most - 1)
     return size * size + (size - 1) ** 2, most * most + (most - 1) ** 2

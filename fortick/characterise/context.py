@@ -57,6 +57,7 @@ class Context(CellDecks):
     model_folder: Path = None
     spent_centres: bool = True
     seed_tables: dict = None
+    seed_left_out: set = None
     seed_grid: bool = False
 
     def __post_init__(self):

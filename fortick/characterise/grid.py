@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import bisect
+import math
 
 import numpy
 from scipy.interpolate import RegularGridInterpolator
@@ -56,6 +57,13 @@ def refine_limit(reference, floor=ERROR_NS):
 
 def centres(axis):
     return [round((a + b) / 2, 7) for a, b in zip(axis, axis[1:])]
+
+
+def log_centres(axis):
+    """Geometric middles of the intervals, where constraint tables are checked and split."""
+    if any(point <= 0 for point in axis):
+        raise ValueError(f"geometric middles need positive points, got {axis}")
+    return [round(math.sqrt(a * b), 7) for a, b in zip(axis, axis[1:])]
 
 
 def curvature_estimate(axis, column, index):

@@ -2,7 +2,10 @@
 # seeds.py   Constraint tables of a seed library
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 from fortick import kit as kits
+from fortick import liberty
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
 TIME_UNIT  = "1ns"
@@ -70,6 +73,15 @@ def read_seed_library(path, corner, cells):
         for key, table in tables[cell.name].items():
             check_shape(f"seed library {path}: {cell.name} {' '.join(key)}", *table)
     return tables
+
+
+def read_left_out(path):
+    """(cell, timing_type, pin) of each arc that a seed library names as left out."""
+    try:
+        named = liberty.read_left_out(Path(path).read_text())
+    except liberty.LibertyError as error:
+        raise SeedError(f"seed library {path}: {error}") from error
+    return {(cell, timing_type, pin) for cell, timing_type, pin, _ in named}
 
 
 def check_shape(where, index_1, index_2, values):

@@ -52,13 +52,13 @@ The fortick command has the subcommands in Table 2.
 | `fortick characterise ... --seed-library FILE` | starts each constraint search at FILE's value where FILE holds the slew pair on its grid; FILE must be a library of a requested corner that holds every cell |
 | `fortick characterise ... --seed-grid` | searches each constraint family on the seed library's grid, with no centre searches |
 | `fortick doubling --corner C --cells LIST` | searches each constraint family at its smallest and largest slew pairs again with each settle time of the frame doubled, and fails when an entry moves by more than 0.1 ps |
-| `fortick liberty --corner C --cells LIST` | writes liberty/sky130_fd_sc_hd__C.lib from the results, leaving out the arcs that the arc rows of signoff/pending name |
+| `fortick liberty --corner C --cells LIST` | writes liberty/sky130_fd_sc_hd__C.lib from the results, leaving out the arcs whose worst centre misses the whole bound and those that the arc rows of signoff/pending name |
 | `fortick sample` | cuts the locked sample cells of the locked sample corners from liberty/ into liberty/sample/ |
 | `fortick sample --check` | fails when liberty/sample/ differs from a fresh cut of liberty/ |
 | `fortick digest` | prints the method files and their digest |
 | `fortick digest --check FOLDER ...` | fails when a library in a FOLDER records no digest or another method's |
 | `fortick report --corner C` | writes reports/characterisation.md from the results |
-| `fortick pending` | prints signoff/pending and fails on a row that holds an accuracy check, or when a written library leaves out an arc that no row lists |
+| `fortick pending` | prints signoff/pending and fails on a row that holds an accuracy check, or when a written library leaves out an arc that no row lists. The offset sweep's spec row offset_error judges the frame, not a table off its grid, and is the one spec row that may stand |
 
 LIST is `sample` (the locked cells of signoff/sample.limits.toml), `all` (those of
 signoff/fortick.limits.toml) or names separated by commas. A cell that the catalogue can't
@@ -88,8 +88,8 @@ reader, so a change to any of them fails `make check-digest` until the libraries
 
 The repository holds the package in fortick/, its SPICE deck templates in fortick/decks/, the
 benches that sign-off runs in fortick/benches/, the sign-off configurations and the pending list
-in signoff/, the written libraries in liberty/, tests in tests/, the design review table in doc/
-and short generated reports in reports/.
+in signoff/, the written libraries in liberty/, tests in tests/, the design review table and the
+record of the constraint grids in doc/, and short generated reports in reports/.
 
 ## 6 Sign-off benches
 
@@ -100,10 +100,15 @@ benches of this release are listed in Table 4.
 |---|---|---|
 | pins | each rise and fall capacitance with a constant-current edge timed between the slew thresholds, and each leakage state with a transient held until its supply current settles | pin_capacitance (capacitance_allowance at most 1.0, 5% or 0.05 fF), pin_leakage (leakage_allowance at most 1.0, 5% or 1 pW) |
 | energy | each internal_power group interpolated at slews and loads off the grid with a direct run of the same event | internal_energy (energy_allowance at most 1.0, 5% or 2 fJ) |
-| constraints | each setup, hold and pulse-width table interpolated at slew pairs off the grid in both axes and in the last interval with a direct search at that pair | constraint_allowance (at most 1.0, 5% or 2 ps) |
+| constraints | each setup, hold and pulse-width table interpolated at slew pairs off the grid with a direct search at that pair, one pair in every interval of each axis and one in the cell of both first intervals, at 0.3 or 0.7 of the interval in log slew | constraint_allowance (at most 1.0, 5% or 2 ps) |
+| offsets | each constraint table at its family's grid pair of slowest ramps against nine fixed offsets 0.25 ps apart about the table's value, one copy an offset, in a deck of its own with every settle time and the stop doubled, read from the waveforms by code apart from the search | offset_error (offset_error_ps at most 0.5 ps) |
 
 Both configurations carry every bench. In signoff/sample.toml it judges the sample just built
-in build/sample/liberty/, and in signoff/fortick.toml the committed libraries. A cell of the
+in build/sample/liberty/, and in signoff/fortick.toml the committed libraries. The constraints
+bench calls the characterisation's own search, so a fault that both share would not show in its
+figure. The offsets bench is the second method. It places each kind's boundary at the least
+swept offset above which every offset passes, takes the larger of two forms itself, and fails a
+table that it cannot place within the sweep. A cell of the
 locked cell list that the library lacks is printed as left out.
 
 ## 7 Energy groups
@@ -205,19 +210,31 @@ and `fortick pending` fails while such an arc has no row.
 
 A pulse cannot be narrower at 50% than the full-swing ramp of its slew, so the pulse-width
 searches start at that floor, and a table entry that passes there is the floor. The
-characterisation report names the slews where the floor applied. Constraint and pulse-width
-tables get the centre checks of the delay tables, one added point an axis a round. A pulse
-table bends where the floor takes over, so where one end of a missed interval is floored and
-the other is not, its point goes to the slew whose ramp equals the unfloored value.
+characterisation report names the slews where the floor applied.
 
-Once both added points of every axis are spent, the centre searches of the last grid can no
-longer change a table and only count the misses that remain. `make libraries` runs them, and
-the characterisation report gives their count. `--skip-spent-centres` skips them and leaves
-every table as it is.
+Constraint and pulse-width tables are checked by a direct search at the geometric middle of
+every grid cell. Where the lookup misses a centre by more than half of 5% or 2 ps, the interval
+whose centres miss most gains a point at its geometric middle, at most one point an axis a
+round, and the family's tables are measured again. A two-axis cell's miss is credited to each
+axis by the share that the table's bend along that axis explains, so a table that bends along
+one axis only gains points on that axis. Refinement ends when every centre lies within half the
+bound or when an axis holds five added points. The count limit and the grids that it gave are
+recorded in doc/constraint_grids.rst.
+
+An arc whose worst centre still misses the whole bound at the limit is left out of the library,
+named in its header with that figure, and stands on the pending list under
+arc:CELL/CORNER/TIMING_TYPE/PIN. An arc between half and the whole bound stays in and stands
+under centre:CELL/CORNER/TIMING_TYPE/PIN, and the constraints bench judges it off the centres.
+The characterisation report gives each arc's final grid and worst centre.
+
+Once the added points of every axis are spent, the centre searches of the last grid can no
+longer change a table and only report the misses that remain. `make libraries` runs them,
+because they decide which arcs are left out. `--skip-spent-centres` skips them and leaves every
+table as it is.
 
 `make sample` seeds every search from the committed library of tt_105C_1v62 and, with
 `--seed-grid`, searches each family on that library's grid with no centre searches. A family
-all of whose arcs the library leaves out has no grid there and is refined as in `make libraries`,
-with the spent centres skipped. The clear arc's centre checks run only the side states that
+all of whose arcs the library's header names as left out is not searched, and the sample
+library leaves those arcs out as the committed one does. The clear arc's centre checks run only the side states that
 were slowest at one of the four corners of their grid cell, and a clear energy group is
 checked at a centre only where every side state that it bills ran there.
