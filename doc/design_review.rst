@@ -457,9 +457,9 @@ The findings are given in Table 5.
 
 The libraries of steps 2 to 5 were measured with OpenSTA, OpenROAD and Yosys, compared with
 direct runs at points drawn off the grid, and profiled for CPU. The ten findings are R3-1 to
-R3-10, and a reading of the plan revised for them added R3-11 to R3-15. Step 5a builds R3-4,
-R3-8, R3-11, R3-12 and R3-14. Step 5b builds the grids and benches of R3-1 to R3-3, R3-13 and
-R3-15, and step 5c the Liberty of R3-5 to R3-7, R3-9 and R3-10.
+R3-10, and a reading of the plan revised for them added R3-11 to R3-15. Step 5a built R3-4,
+R3-8, R3-11, R3-12 and R3-14. Step 5b built the grids and benches of R3-1 to R3-3, R3-13 and
+R3-15, and step 5c builds the Liberty of R3-5 to R3-7, R3-9 and R3-10.
 
 The findings are given in Table 6.
 
@@ -480,26 +480,40 @@ The findings are given in Table 6.
      - Breakpoints at geometric middles until every centre is within half the bound, up to a
        measured count limit, and an arc over the whole bound at that limit left out by name
        (Architecture, 4.2 Grids).
-     - The constraints bench in every interval.
-     - later step, on the pending list. Step 5b.
+     - tests/test_constraints.py splits the worst interval of each axis at its geometric
+       middle in both orders, credits a miss to the axis along which a made-up table bends,
+       stops at the limit, and marks an arc over the whole bound just past 1.0 and not just
+       under it. The constraints bench samples every interval. The limit of five added points
+       an axis and the grids that it gave are recorded in doc/constraint_grids.rst.
+     - built in step 5b. After five added points an axis, eight arcs still miss the whole
+       bound at a centre, by 1.02 to 1.81 times, and are left out and listed by name under
+       arc:. Hold of D at tt_105C_1v62 ends at 0.78 and 0.86 and stays in, listed under
+       centre:.
    * - R3-2
      - high
      - The constraints bench took no pair in the cell of both first intervals, so it passed
        every arc of R3-1.
      - Pairs in every interval of each axis at shares other than the middle (Architecture,
        8.2 Benches).
-     - A bench test on a table that bends only in its first cell.
-     - later step, on the pending list. Step 5b.
+     - tests/test_bench_constraints.py runs the bench on a made-up table that bends only in its
+       first cell, which fails at 1.44 of the bound, and on one that is bilinear there, which
+       passes. The pairs cover every interval of 3 by 3, 5 by 7 and 7 by 5 indices at 0.3 and
+       0.7 of the interval in log slew.
+     - built in step 5b. The sign-off runs give constraint_allowance 0.424 for the sample and
+       0.591 for the committed libraries, whose worst pair is min_pulse_width of CLK falling of
+       dfxtp_4 at 174.7 ps and tt_025C_1v80.
    * - R3-3
      - high
      - The bench calls the characterisation's search, so dropping the same-table condition
        from ``outranked`` passed every test and gave setup 70 ps against a true 50 ps.
      - An offset sweep judged by code written apart from the search, and tests of
        ``outranked`` (Architecture, 8.2 Benches).
-     - tests/test_constraints.py holds ``outranked`` with a failure of its own table in both
-       orders, a pass above the other failure, and a failure of another table. The sweep is
-       not built.
-     - tests built in step 5a. The sweep is a later step, on the pending list. Step 5b.
+     - tests/test_constraints.py runs searches of one table to the end in lockstep with
+       unequal boundaries in both orders, a later setup boundary beside two hold searches, and
+       failed searches of the same table and of another. With the same-table condition
+       dropped, three of these tests fail, in a run made while they were written and not kept
+       as a fault. The offsets bench reads its own waveforms and places each boundary itself.
+     - built in step 5b
    * - R3-4
      - high
      - Hold of D rise at 10 ps and 10 ps moved by 4.3 ps when the time from the clock's fall
@@ -580,8 +594,11 @@ The findings are given in Table 6.
      - Refining to the whole bound at centres leaves off-centre points up to twice the centre's
        error.
      - Refine to half the bound at centres (Architecture, 4.2 Grids).
-     - The constraints bench off the centres.
-     - later step, on the pending list. Step 5b.
+     - tests/test_constraints.py counts a centre just past half the bound as a miss and one
+       just inside as none. The constraints bench judges the arcs that stay in off the
+       centres.
+     - built in step 5b. Three arcs end between half and the whole bound and stand on the
+       pending list under centre:.
    * - R3-14
      - medium
      - At 31.4 CPU-s a pair, 15 CPU-min a pin buys one added point an axis, and the six cells'
@@ -597,5 +614,10 @@ The findings are given in Table 6.
        frame that has not settled.
      - The offset sweep has its own deck with doubled settle times and stop (Architecture,
        8.2 Benches).
-     - The sweep on every landing.
-     - later step, on the pending list. Step 5b.
+     - The offsets bench in both sign-off configurations. tests/test_bench_offsets.py checks
+       its edges at doubled settle times, its crossing reader against a hand-made ramp and an
+       RC delay against R times C times ln 2, and its pass rule just inside and just past
+       each limit.
+     - built in step 5b. The bench places every table at tt_025C_1v80 within 0.0001 ps, and
+       hold_rising fall_constraint of D of both flops at tt_105C_1v62 0.75 ps below the table,
+       over its 0.5 ps limit. Its spec row stands on the pending list beside plan:frame-settle.

@@ -525,7 +525,7 @@ def test_liberty_met_by_its_own_searches(run, stand_in, capsys, printed_figures)
     pairs = sorted((pin, pair) for pin, pair, _, _, _ in search.calls)
     assert pairs == [("CLK", (FIRST_LOW, FIRST_LOW)), ("CLK", (LAST_HIGH, LAST_HIGH)),
                      ("D", FIRST_PAIR), ("D", LAST_PAIR)]
-    assert all(set(steps.values()) == {constraints.STEP_NS} for _, _, _, steps, _ in search.calls)
+    assert all(set(steps.values()) == {bench.CONSTRAINT_FLOOR_NS} for _, _, _, steps, _ in search.calls)
     assert {tag for _, _, _, _, tag in search.calls} == {"dfxtp_4 D constraints", "dfxtp_4 CLK pulse width"}
 
 
@@ -883,7 +883,7 @@ def test_pulse_search_on_the_extracted_flop(flop_context):
     ctx = flop_context
     slew = bench.at_share(constraints.SLEWS_NS, 0, bench.SHARES[0])
     seeds = {kind.name: 0.4 for kind in PULSE.kinds}
-    steps = {kind.name: constraints.STEP_NS for kind in PULSE.kinds}
+    steps = {kind.name: bench.CONSTRAINT_FLOOR_NS for kind in PULSE.kinds}
     found = constraints.search_pair(ctx, PULSE, (slew, slew), seeds, steps, f"dfxtp_4 {PULSE.tag}")
     ramp = ctx.ramp_time(slew) / NS
 
@@ -899,7 +899,10 @@ def test_pulse_search_on_the_extracted_flop(flop_context):
             assert search["result"] == ramp and not trials(kind, False)
 
     def closed(kind):
-        gap = found["searches"][kind.name]["result"] - max(trials(kind, False))
+        failing = trials(kind, False)
+        if not failing:
+            return False
+        gap = found["searches"][kind.name]["result"] - max(failing)
         return gap <= constraints.RESOLUTION_NS * (1 + 1e-9)
 
     # a search may stop short where another of its table failed, but the entry is closed

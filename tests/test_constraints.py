@@ -1462,23 +1462,26 @@ def test_later_setup_boundary_leaves_hold_alone(order):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("named, skipped", [
-    ({("setup_rising", "D"), ("hold_rising", "D")}, True),
-    ({("setup_rising", "D")},                       False),
-    ({("hold_rising", "D")},                        False),
-    ({("setup_rising", "RESET_B"), ("hold_rising", "RESET_B")}, False),
+    ({("setup_rising", "D"), ("hold_rising", "D")},             {"setup_rising", "hold_rising"}),
+    ({("setup_rising", "D")},                                   {"setup_rising"}),
+    ({("hold_rising", "D")},                                    {"hold_rising"}),
+    ({("setup_rising", "RESET_B"), ("hold_rising", "RESET_B")}, set()),
 ])
-def test_family_that_the_seed_library_leaves_out(monkeypatch, named, skipped):
+def test_timing_types_that_the_seed_library_leaves_out(monkeypatch, named, skipped):
     search = Recorded()
     monkeypatch.setattr(constraints, "search_pair", search)
     held = {key: item for key, item in HELD.items() if (key[1], key[0]) not in named}
     ctx = SimpleNamespace(conventions=REFINED.conventions, seed_tables=held, seed_grid=True, seed_left_out=named)
     arcs, pairs = constraints.characterise_family(ctx, DATA)
     assert [arc["timing_type"] for arc in arcs] == ["setup_rising", "hold_rising"]
-    if skipped:
-        assert search.pairs == [] and pairs == []
-        assert all(arc["skipped"] and arc["index_1"] is None and "rise_constraint" not in arc for arc in arcs)
-    else:
-        assert search.pairs and not any(arc.get("skipped") for arc in arcs)
+    for arc in arcs:
+        if arc["timing_type"] in skipped:
+            assert arc["skipped"] and arc["index_1"] is None and "rise_constraint" not in arc
+        else:
+            assert not arc.get("skipped") and arc["index_1"] == RELATED and "rise_constraint" in arc
+    searched = {name for seeds in search.seeds.values() for name in seeds}
+    assert searched == {kind.name for kind in DATA.kinds if kind.timing_type not in skipped}
+    assert (pairs == []) is (skipped == {"setup_rising", "hold_rising"})
 
 
 def test_without_a_seed_grid_nothing_is_skipped(monkeypatch):

@@ -210,8 +210,10 @@ def search_value(cell, family, found, kind, pair):
 def cell_points(ctx, families):
     """Each table of each family against one lockstep search a slew pair, every pair at once.
 
-    Each search starts from the Liberty lookup of its table, with the characterisation's
-    step for a seed that lies close to the boundary.
+    Each search starts from the Liberty lookup of its table with a first step of the bound's
+    floor, 2 ps, since a lookup that meets the bound lies that close to the boundary. The step
+    only places trials; the result is the least passing offset of a bracket at the search's
+    resolution.
     """
     cases = []
     for family, tables in families:
@@ -222,7 +224,7 @@ def cell_points(ctx, families):
     def search(case):
         family, _, pair, lookups = case
         seeds = {kind.name: lookups[kind.table] for kind in family.kinds}
-        steps = {kind.name: constraints.STEP_NS for kind in family.kinds}
+        steps = {kind.name: CONSTRAINT_FLOOR_NS for kind in family.kinds}
         return constraints.search_pair(ctx, family, pair, seeds, steps, f"{ctx.cell.short} {family.tag}")
 
     with ThreadPoolExecutor(max_workers=len(cases)) as executor:

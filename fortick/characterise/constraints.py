@@ -1030,12 +1030,12 @@ def seed_tables(ctx, family):
 
 
 def left_out_by_seed(ctx, family):
-    """True where the context's seed library names every timing type of the family as left out,
-    so that a sample on that library's grid has nothing of the family to rebuild."""
+    """Timing types of the family that the context's seed library names as left out, where the
+    sample keeps that library's grid, so that they have nothing to rebuild."""
     named = getattr(ctx, "seed_left_out", None)
     if not getattr(ctx, "seed_grid", False) or named is None:
-        return False
-    return all((table[0], family.pin) in named for table in family.tables)
+        return set()
+    return {table[0] for table in family.tables if (table[0], family.pin) in named}
 
 
 def skipped_arcs(family, reason):
@@ -1064,11 +1064,19 @@ def characterise_family(ctx, family, slews=SLEWS_NS, spent_centres=True):
     the misses that remain, and spent_centres False skips them; the tables are the same either
     way, and no timing type is then marked. With seed_grid set on the context, a family that
     the seed library holds is measured on that library's grid alone, with no centre searches,
-    and a family whose every arc the seed library names as left out is not searched.
+    and the kinds of a timing type that the seed library names as left out are not searched.
     """
+    left_out = left_out_by_seed(ctx, family)
+    if left_out:
+        skipped = {arc["timing_type"]: arc for arc in skipped_arcs(family, "the seed library leaves it out")
+                   if arc["timing_type"] in left_out}
+        kept = replace(family, kinds=tuple(kind for kind in family.kinds if kind.timing_type not in left_out))
+        found, pairs = characterise_family(ctx, kept, slews, spent_centres) if kept.kinds else ([], [])
+        searched = {arc["timing_type"]: arc for arc in found}
+        order = dict.fromkeys(table[0] for table in family.tables)
+        return [skipped.get(timing_type) or searched[timing_type] for timing_type in order], pairs
+
     tag = family.tag
-    if left_out_by_seed(ctx, family):
-        return skipped_arcs(family, "the seed library leaves every arc of the family out"), []
     store, worst = {}, {}
     library = seed_tables(ctx, family)
     index_1, index_2 = list(slews), (None if family.pulse else list(slews))

@@ -202,6 +202,12 @@ again with each settle time doubled, the doubled searches seeded at the built en
 fails when an entry moves by more than 0.1 ps. The moves measured by its runs are recorded in
 reports/throughput.md, and those over 0.1 ps stand on the pending list.
 
+The offsets bench of section 6 doubles every settle time and the stop at once, in a deck of its
+own at each family's pair of slowest ramps, on every sign-off run. It places every table of
+tt_025C_1v80 within 0.0001 ps and hold_rising fall_constraint of D of both flops at
+tt_105C_1v62 0.75 ps below the table, over its 0.5 ps limit, so its spec row stands on the
+pending list beside the doubling moves.
+
 A search that does not close within 24 trials fails its arc. An arc whose tables miss the
 constraints bench stands on the pending list under arc:CELL/CORNER/TIMING_TYPE/PIN with its
 measured error, and `fortick liberty` leaves every arc so listed out of the library of that
@@ -233,8 +239,8 @@ because they decide which arcs are left out. `--skip-spent-centres` skips them a
 table as it is.
 
 `make sample` seeds every search from the committed library of tt_105C_1v62 and, with
-`--seed-grid`, searches each family on that library's grid with no centre searches. A family
-all of whose arcs the library's header names as left out is not searched, and the sample
-library leaves those arcs out as the committed one does. The clear arc's centre checks run only the side states that
+`--seed-grid`, searches each family on that library's grid with no centre searches. The
+searches of an arc that the library's header names as left out are not run, and the sample
+library leaves that arc out as the committed one does. The clear arc's centre checks run only the side states that
 were slowest at one of the four corners of their grid cell, and a clear energy group is
 checked at a centre only where every side state that it bills ran there.
