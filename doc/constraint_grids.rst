@@ -246,5 +246,4 @@ predicted and refined by `make libraries` is therefore its pairs times the CPU a
 
 The CI sample searches each family on its committed grid alone, 64 pairs for a two-axis
 family, seeded from the committed library, and leaves out a family whose every arc the
-committed library leaves out. Its cost on two cores is recorded in reports/throughput.md,
-section 10.
+committed library leaves out. Its cost on two cores is recorded in Throughput, 10.

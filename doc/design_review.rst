@@ -484,7 +484,7 @@ The findings are given in Table 6.
        middle in both orders, credits a miss to the axis along which a made-up table bends,
        stops at the limit, and marks an arc over the whole bound just past 1.0 and not just
        under it. The constraints bench samples every interval. The limit of five added points
-       an axis and the grids that it gave are recorded in doc/constraint_grids.rst.
+       an axis and the grids that it gave are recorded in Fortick constraint grids, 2 and 3.
      - built in step 5b. After five added points an axis, eight arcs still miss the whole
        bound at a centre, by 1.02 to 1.81 times, and are left out and listed by name under
        arc:. Hold of D at tt_105C_1v62 ends at 0.78 and 0.86 and stays in, listed under
@@ -606,8 +606,11 @@ The findings are given in Table 6.
      - Budgets as pairs times the measured CPU a pair, CI at 30 minutes on two cores with two
        cells, and the six-cell projection from measured parts (Architecture, 9.2 Budgets).
      - reports/throughput.md, section 9.
-     - built in step 5a for the CI sample and the projection. The refined budget of
-       ``make libraries`` is recorded after step 5b.
+     - built in step 5a for the CI sample and the projection. The budgets of the refined
+       grids of step 5b, as pairs times the CPU a pair, are recorded in Fortick constraint grids,
+       4 Cost and in Throughput, 10. CI of commit f72c6a4 took 32.4 minutes on two cores,
+       and the sign-off of the libraries and the six-cell projection are over their budgets,
+       on the pending list.
    * - R3-15
      - high
      - A seeded sample, [[rebuilt]] and a bench that share the search's frame would all pass a

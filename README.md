@@ -225,7 +225,7 @@ round, and the family's tables are measured again. A two-axis cell's miss is cre
 axis by the share that the table's bend along that axis explains, so a table that bends along
 one axis only gains points on that axis. Refinement ends when every centre lies within half the
 bound or when an axis holds five added points. The count limit and the grids that it gave are
-recorded in doc/constraint_grids.rst.
+recorded in Fortick constraint grids, 2 and 3.
 
 An arc whose worst centre still misses the whole bound at the limit is left out of the library,
 named in its header with that figure, and stands on the pending list under

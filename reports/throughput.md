@@ -444,3 +444,83 @@ average, which projects the six-cell CI to about 32 minutes. The CI sample and i
 sign-off stay at two cells. The projection leaves out the net benches, the trees, playback,
 sweep and paths benches, which are not built yet and so have no measured run, and it stands
 on the pending list until they do.
+
+## 10 Refined constraint grids
+
+### 10.1 Runs
+
+The runs of this section were made on one 8-core machine of the project, in the session that
+refined the constraint grids to half the bound. The two `make libraries` runs shared the
+machine with other ngspice jobs for part of their time, so their CPU is high by that
+contention. The CI runs had the machine to themselves on cores 0 and 1. The runs are listed
+in Table 19.
+
+| run | command | ngspice jobs | wall | CPU |
+|---|---|---|---|---|
+| committed libraries, both axes refined each round | `make libraries` | 6568 run, 2326 reused | 1135 s | 8039 CPU-s |
+| committed libraries, each miss credited to the axes by their bends | `make libraries` | 3775 run, 4912 reused | 748 s | 5741 CPU-s |
+| libraries written again for the method digest, from the job cache | `make libraries` | 8687 reused | 45 s | 0 |
+| CI from a clean clone of commit 8a6b1c9 with an empty HOME, on two cores | `taskset -c 0,1 bash .ci/run` | 2407 in the sample | about 47 min | 5276 CPU-s in its timed parts |
+| CI from a clean clone of commit f72c6a4 with an empty HOME, on two cores | `taskset -c 0,1 bash .ci/run` | 1324 in the sample | 1945 s | 3612 CPU-s in its timed parts |
+
+The second `make libraries` run reused the jobs of the first up to the first round where the
+two ways of choosing an axis part. Its grids are the committed ones, and
+Fortick constraint grids, 3 and 4 give them with the CPU of each family, read back from the job
+cache.
+
+### 10.2 Budgets
+
+Table 20 sets the budgets of Architecture, 9.2 Budgets, Table 11 against the runs of Table 19.
+A constrained pin's budget is now its slew pairs times the measured CPU a pair. For
+`make libraries` the pairs are those of the final grid, its final centres and the centres of
+earlier rounds. For the CI sample they are the 64 pairs of the committed grid. The figures of
+`make libraries` come from Fortick constraint grids, 4 Cost, Table 3, and those of the CI sample from
+the result files of the CI run of commit f72c6a4, read by a script outside the repository.
+
+| item | budget | measured | state |
+|---|---|---|---|
+| constraints of D, seeded on the committed grid (CI sample) | 64 pairs at 4.5 to 4.8 CPU-s, 4.8 to 5.1 CPU-min | 5.10 CPU-min for dfxtp_4, 4.78 for dfrtp_1 | within |
+| constraints of RESET_B against CLK, seeded on the committed grid (CI sample) | 64 pairs at 2.2 CPU-s, 2.3 CPU-min | 2.33 CPU-min | within |
+| constraints of D, predicted and refined (`make libraries`) | 137 pairs at 11.6 to 14.9 CPU-s, 26 to 34 CPU-min | 26.4 to 33.7 CPU-min | within |
+| constraints of RESET_B against CLK, predicted and refined (`make libraries`) | 138 pairs at 7 to 8 CPU-s, 17 to 18 CPU-min | 16.7 and 17.6 CPU-min | within |
+| minimum pulse widths of one cell at one corner | 2 CPU-min | 0.53 and 0.78 CPU-min in the CI sample, 2.1 to 3.7 CPU-min in `make libraries` | over in `make libraries` |
+| one cell at one corner, all tables, `make libraries` | 15 to 60 CPU-min | 33.4 to 38.1 for dfxtp_4, 55.9 and 60.8 for dfrtp_1 | over for dfrtp_1 at tt_025C_1v80 |
+| CI sample | 25 CPU-min | 24.9 CPU-min | within |
+| sign-off of the committed libraries, per cell and corner | 200 CPU-s | 1263 CPU-s for two cells at two corners, 316 CPU-s each | over |
+| CI from a clean clone on 2 cores | 30 min with two cells, 35 min for this step | 32.4 min | over the 30 and within the 35 |
+
+The CI sample searches no arc that the committed library leaves out. Before that change, the
+CI run of commit 8a6b1c9 searched setup of D and recovery on the committed grids and took
+22.4 CPU-min for the two D pins and 5.8 CPU-min for RESET_B, about nine jobs a pair, with
+none of those results written. The sign-off grew because the constraints bench now takes a
+pair in every interval, seven for an 8 by 8 table where it took three, and because the
+offsets bench runs at both corners. The minimum pulse widths and dfrtp_1 at tt_025C_1v80
+over their budgets stand on the pending list.
+
+### 10.3 CI on two cores
+
+CI ran from a clean clone of commit f72c6a4 with an empty HOME under `taskset -c 0,1` on an
+otherwise idle machine, and ended with exit 0. Its parts are given in Table 21, from the
+`time` lines of its log.
+
+| part | wall | CPU |
+|---|---|---|
+| environment, pending list and netlists | 0.7 min | not timed apart |
+| tests, 1689 passed and 2 expected failures | 1.5 min | 89 CPU-s |
+| `make sample` | 12.6 min | 1503 CPU-s |
+| sign-off of the sample, SIGNOFF OPEN on offset_error | 6.9 min | 758 CPU-s |
+| sign-off of the libraries, SIGNOFF OPEN on offset_error and the four cells not characterised yet | 10.7 min | 1263 CPU-s |
+| CI | 32.4 min | 3612 CPU-s in the timed parts |
+
+The CI run of commit 8a6b1c9 took about 47 minutes: 21.1 for `make sample`, 9.8 for the
+sample's sign-off and 13.8 for the libraries' sign-off. The sample's sign-off fell from 9.8 to
+6.9 minutes and the libraries' from 13.8 to 10.7 when the constraints bench began each search
+at its lookup with a first step of 2 ps, the floor of its bound, instead of 10 ps.
+
+### 10.4 Six cells
+
+At 316 CPU-s a cell and corner, four more cells at two corners would add about 2528 CPU-s to
+the libraries' sign-off, about 23 minutes at the 1.86 cores that the CI run kept busy on
+average, which projects the six-cell CI to about 55 minutes against the 50 minutes of
+Architecture, 9.2 Budgets, Table 11. The projection leaves out the net benches, which are not
+built yet, and it stands on the pending list.
