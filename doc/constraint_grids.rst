@@ -1,6 +1,6 @@
-=============================
+========================
 Fortick constraint grids
-=============================
+========================
 
 1 Method
 ========
@@ -17,8 +17,8 @@ A two-axis cell's miss is credited to each axis by the share that the tables' be
 axis explain. A bend is the miss of the chord at the geometric middle of an interval, read from
 the second divided difference through the interval and its nearer neighbour point. An axis
 takes a point where its credit reaches half the bound or where its credit is the larger of the
-round. Refinement ends when every centre lies within half the bound or when an axis has taken
-its limit of added points. Centres are checked at half the bound because a bend inside a cell
+round. Each axis takes at most the limit of added points, and refinement ends when every centre
+lies within half the bound or no axis can take another. Centres are checked at half the bound because a bend inside a cell
 can put a point off the centre at up to twice the centre's error (Fortick design review, 6,
 R3-13).
 
@@ -31,8 +31,10 @@ that stays in at pairs off the centres.
 =============
 
 The limit is five added points an axis, so a grid holds at most 8 by 8 slew pairs. It is set by
-the cost of the CI sample, which rebuilds each table on its committed grid. Section 4 gives the
-cost that the limit buys.
+the cost of the CI sample, which rebuilds each table on its committed grid. With five, CI took
+32.4 minutes on two cores (Throughput, 10.3) against the 35 minutes set for the refined grids,
+and a sixth point an axis would take each two-axis family of the sample from 64 to 81 pairs.
+Section 4 gives the cost that the limit buys.
 
 Two `make libraries` runs at the limit of five were made in the session that built the
 refinement. The first added a point to both axes in every round. The second credited each
@@ -245,5 +247,5 @@ predicted and refined by `make libraries` is therefore its pairs times the CPU a
 137 pairs at 12 to 15 CPU-s for D and 7 to 8 CPU-s for RESET_B against CLK.
 
 The CI sample searches each family on its committed grid alone, 64 pairs for a two-axis
-family, seeded from the committed library, and leaves out a family whose every arc the
-committed library leaves out. Its cost on two cores is recorded in Throughput, 10.
+family, seeded from the committed library, and runs no search of an arc that the committed
+library leaves out. Its cost on two cores is recorded in Throughput, 10.

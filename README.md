@@ -223,9 +223,9 @@ every grid cell. Where the lookup misses a centre by more than half of 5% or 2 p
 whose centres miss most gains a point at its geometric middle, at most one point an axis a
 round, and the family's tables are measured again. A two-axis cell's miss is credited to each
 axis by the share that the table's bend along that axis explains, so a table that bends along
-one axis only gains points on that axis. Refinement ends when every centre lies within half the
-bound or when an axis holds five added points. The count limit and the grids that it gave are
-recorded in Fortick constraint grids, 2 and 3.
+one axis only gains points on that axis. Each axis takes at most five added points, and
+refinement ends when every centre lies within half the bound or no axis can take another. The
+count limit and the grids that it gave are recorded in Fortick constraint grids, 2 and 3.
 
 An arc whose worst centre still misses the whole bound at the limit is left out of the library,
 named in its header with that figure, and stands on the pending list under
@@ -241,6 +241,6 @@ table as it is.
 `make sample` seeds every search from the committed library of tt_105C_1v62 and, with
 `--seed-grid`, searches each family on that library's grid with no centre searches. The
 searches of an arc that the library's header names as left out are not run, and the sample
-library leaves that arc out as the committed one does. The clear arc's centre checks run only the side states that
-were slowest at one of the four corners of their grid cell, and a clear energy group is
-checked at a centre only where every side state that it bills ran there.
+library leaves that arc out as the committed one does. The clear arc's centre checks run only
+the side states that were slowest at one of the four corners of their grid cell, and a clear
+energy group is checked at a centre only where every side state that it bills ran there.
