@@ -215,7 +215,8 @@ def command_characterise(arguments):
 
 
 def seed_libraries(paths, corners, cells):
-    """Constraint tables of each seed library by the name of the one requested corner it fits."""
+    """Path, constraint tables and left-out arcs of each seed library, by the name of the one
+    requested corner it fits."""
     found = {}
     for path in paths or []:
         named = seeds.corner_name(path)
@@ -226,7 +227,7 @@ def seed_libraries(paths, corners, cells):
         corner = fitting[0]
         if corner.name in found:
             raise UsageError(f"two seed libraries for {corner.name}: {found[corner.name][0]} and {path}")
-        found[corner.name] = (str(path), seeds.read_seed_library(path, corner, cells))
+        found[corner.name] = (str(path), seeds.read_seed_library(path, corner, cells), seeds.read_left_out(path))
         print(f"seed library for {corner.name}: {path}")
     return found
 
@@ -236,8 +237,7 @@ def seed_left_out(seeded, requested, cell):
     None without a seed library."""
     if requested.name not in seeded:
         return None
-    named = seeds.read_left_out(seeded[requested.name][0])
-    return {(timing_type, pin) for name, timing_type, pin in named if name == cell.name}
+    return {(timing_type, pin) for name, timing_type, pin in seeded[requested.name][2] if name == cell.name}
 
 
 def print_plan(cells, corners):

@@ -481,6 +481,13 @@ LEFT_OUT_LINE = "Left out: {cell} {timing_type} of {pin} at {corner}, {reason}."
 LEFT_OUT = re.compile(r"^ \* Left out: (\S+) (\S+) of (\S+) at (\S+), (.*)\.$")
 
 
+def grid_size(arc):
+    """A constraint arc's grid as "8 by 8", or "8 slews" for a pulse width over one slew."""
+    if arc["index_2"]:
+        return f"{len(arc['index_1'])} by {len(arc['index_2'])}"
+    return f"{len(arc['index_1'])} slews"
+
+
 def left_out_arcs(cell, data, corner):
     """Constraint arcs of a cell whose searches failed, with the first failure as the reason,
     those whose worst centre misses the whole bound once refinement is spent, and those that
@@ -495,7 +502,7 @@ def left_out_arcs(cell, data, corner):
             worst = arc["worst_centre"]
             reason = (f"worst centre {worst['share']:.2f} times the bound in {worst['table'][1]} at "
                       f"{worst['pair'][0] * 1000:.4g} ps and {worst['pair'][1] * 1000:.4g} ps on a grid of "
-                      f"{len(arc['index_1'])} by {len(arc['index_2'] or [0])}")
+                      f"{grid_size(arc)}")
         elif arc.get("listed"):
             reason = f"listed as missing its bound: {arc['listed']}"
         else:

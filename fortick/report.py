@@ -146,11 +146,10 @@ def constraint_lines(name, found, kit_file, listed=None):
         rounds = arc.get("refinement") or []
         worst = arc.get("worst_centre")
         if worst:
-            grid_size = f"{len(arc['index_1'])} by {len(arc['index_2'])}" if arc["index_2"] else f"{len(arc['index_1'])}"
             verdict = ("over the whole bound, so the library leaves it out" if arc.get("over_bound")
                        else "within half the bound" if worst["share"] <= HALF_BOUND
                        else "between half and the whole bound")
-            lines += [f"The worst centre of {where} on its final grid of {grid_size} points, after "
+            lines += [f"The worst centre of {where} on its final grid of {grid_points(arc)} points, after "
                       f"{len(rounds) - 1} refinement rounds, misses by {worst['share']:.2f} of the bound, "
                       f"{verdict}: {worst['table'][1]} at {worst['pair'][0] * 1000:.4g} and "
                       f"{worst['pair'][1] * 1000:.4g} ps, lookup {worst['lookup'] * 1000:.2f} ps against "
@@ -173,6 +172,11 @@ def constraint_lines(name, found, kit_file, listed=None):
     return lines
 
 
+def grid_points(arc):
+    """A constraint arc's grid as "8 by 8", or "8" for a pulse width over one slew."""
+    return f"{len(arc['index_1'])} by {len(arc['index_2'])}" if arc["index_2"] else f"{len(arc['index_1'])}"
+
+
 def centre_table(arcs):
     """Final grid and worst centre of each arc, where its centres were searched."""
     rows = [arc for arc in arcs if arc.get("worst_centre")]
@@ -184,7 +188,7 @@ def centre_table(arcs):
              "|---|---|---|---|---|---|"]
     for arc in rows:
         worst = arc["worst_centre"]
-        size = f"{len(arc['index_1'])} by {len(arc['index_2'])}" if arc["index_2"] else f"{len(arc['index_1'])}"
+        size = grid_points(arc)
         lines.append(f"| {arc['timing_type']} of {arc['pin']} | {size} | {len(arc['refinement']) - 1} | "
                      f"{worst['share']:.2f} | {worst['table'][1]} | {worst['pair'][0] * 1000:.4g}, "
                      f"{worst['pair'][1] * 1000:.4g} |")

@@ -244,8 +244,9 @@ def cell_points(ctx, families):
 # Bench
 # ------------------------------------------------------------------------------
 
-def run_bench(library, locked, setting, pool, stream=None):
-    stream = stream or sys.stdout
+def cell_cases(library, locked, setting, pool, stream):
+    """Bench context and constraint families of each judged cell, every cell read and checked
+    before any search runs; prints the cells and arcs left out."""
     pins.check_corner(library, setting)
     conventions, _ = energy.read_header(library)
     check_time_unit(library)
@@ -255,19 +256,23 @@ def run_bench(library, locked, setting, pool, stream=None):
     if not present:
         raise BenchError(f"{library.path} holds none of the configuration's cells")
 
-    chosen = []
+    cases = []
     for cell in present:
         pins.require_subckt(cell, setting.netlist)
-        left_out = left_out_arcs(library, cell)
-        for timing_type, pin in sorted(left_out):
+        named = left_out_arcs(library, cell)
+        for timing_type, pin in sorted(named):
             print(f"left out: {cell.name} {timing_type} of {pin} (named in the library's header)", file=stream)
-        chosen.append((cell, family_tables(library, cell, constraint_tables(library, cell), left_out)))
-
-    points = []
-    for cell, families in chosen:
+        families = family_tables(library, cell, constraint_tables(library, cell), named)
         ctx = BenchContext(cell, setting.vdd, conventions, setting.folder / "runs", setting.header,
                            setting.netlist, pool, {})
-        points += cell_points(ctx, families)
+        cases.append((ctx, families))
+    return cases
+
+
+def run_bench(library, locked, setting, pool, stream=None):
+    stream = stream or sys.stdout
+    points = [point for ctx, families in cell_cases(library, locked, setting, pool, stream)
+              for point in cell_points(ctx, families)]
 
     figure = pins.worst(points, "constraint").allowance
     print_points(points, stream)

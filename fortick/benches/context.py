@@ -57,10 +57,14 @@ class BenchContext(CellDecks):
         return self.leakage[key]
 
     def deck(self, template, title, body, measures, stop, max_step, may_fail=()):
+        return self.filled("bench", f"{template} deck, {title}", body, measures, stop, max_step, may_fail)
+
+    def filled(self, template, title, body, measures, stop, max_step, may_fail=(), **values):
+        """A bench template of fortick/benches filled for this cell, with any further values."""
         return spice.fill(
-            "bench",
+            template,
             package="fortick.benches",
-            title=f"{self.cell.name}, {template} deck, {title}",
+            title=f"{self.cell.name}, {title}",
             measures=measures,
             may_fail=may_fail,
             header=Path(self.header).resolve(),
@@ -71,6 +75,7 @@ class BenchContext(CellDecks):
             stop=spice.spice_number(stop),
             max_step=spice.spice_number(max_step),
             min_break=spice.spice_number(max_step * MIN_BREAK_SHARE),
+            **values,
         )
 
     def run(self, decks, item=None, attempts=None):

@@ -11,13 +11,11 @@ import numpy
 
 from fortick import spice
 from fortick.benches import constraints as bench
-from fortick.benches import energy, pins
-from fortick.benches.context import BenchContext
+from fortick.benches import pins
 from fortick.benches.pins import BenchError
-from fortick.characterise.constraints import (HIGH_PHASE_NS, LOAD_PF, LOW_PHASE_NS, PREPARE_SHARE, REACH_NS,
-                                              SLEWS_NS, STOP_SHARE, TRIAL_STEP_SHARE)
-from fortick.characterise.context import MIN_BREAK_SHARE, NS, PF
-from fortick.characterise.delay import FIRST_EDGE_NS, MeasurementError
+from fortick.characterise.constraints import LOAD_PF, STOP_SHARE, TRIAL_STEP_SHARE, frame
+from fortick.characterise.context import NS, PF
+from fortick.characterise.delay import MeasurementError
 from fortick.characterise.sequence import Schedule
 from fortick.jobs import Job
 
@@ -78,31 +76,14 @@ class Timeline:
     tail:       float
 
 
-def search_low_phase(prepare, high, fast, clock_ramp, data_ramp):
-    """The search's low phase before the related edge.
-
-    It holds LOW_PHASE_NS, a clock ramp, and the reach of the swept edges after the latest of
-    the clock's fall, the end of the data's setting ramp and the end of the prepare ramp.
-    """
-    fall = prepare + high
-    data_set = prepare + (high + fast) / 2
-    reach = REACH_NS * NS + (clock_ramp + data_ramp) / 2
-    earliest = max(fall + (fast + data_ramp) / 2, data_set + max(fast, data_ramp),
-                   prepare + max(fast, clock_ramp))
-    return max(earliest + reach - fall, max(fast, clock_ramp), LOW_PHASE_NS * NS)
-
-
 def timeline(ctx, pair, phase):
-    clock_ramp, data_ramp = ctx.ramp_time(pair[0]), ctx.ramp_time(pair[1])
-    fast = ctx.ramp_time(SLEWS_NS[0])
-    prepare = FIRST_EDGE_NS * NS + fast
-    high = max(PREPARE_SHARE * phase, fast, HIGH_PHASE_NS * NS)
-    low = search_low_phase(prepare, high, fast, clock_ramp, data_ramp)
-
-    # every settle time doubled
-    fall = prepare + SETTLE * high
-    return Timeline(clock_ramp, data_ramp, fast, phase, prepare, fall,
-                    prepare + (SETTLE * high + fast) / 2, fall + SETTLE * low, SETTLE * phase)
+    """The search's frame at the pair and phase, with every settle time doubled."""
+    search = frame(ctx, pair[0], pair[1], phase)
+    high, low = search.fall - search.prepare, search.edge - search.fall
+    fall = search.prepare + SETTLE * high
+    return Timeline(search.clock_ramp, search.data_ramp, search.fast_ramp, phase, search.prepare, fall,
+                    search.prepare + (SETTLE * high + search.fast_ramp) / 2, fall + SETTLE * low,
+                    SETTLE * search.tail)
 
 
 def stop_time(times, trials):
@@ -244,23 +225,7 @@ def sweep_deck(ctx, family, pair, times, copies, max_step, what):
     vectors = " ".join(f"v({net})" for copy in copies for net in copy.vectors)
     title = (f"{family.pin} against {family.related}, {what}, related slew {pair[0]:g} ns, "
              f"constrained slew {pair[1]:g} ns")
-    deck = spice.fill(
-        "offsets",
-        package="fortick.benches",
-        title=f"{ctx.cell.name}, {title}",
-        measures=[],
-        header=Path(ctx.header).resolve(),
-        netlist=Path(ctx.netlist).resolve(),
-        vdd=spice.spice_number(ctx.vdd),
-        body="\n".join(body),
-        step=spice.spice_number(max_step),
-        stop=spice.spice_number(stop),
-        max_step=spice.spice_number(max_step),
-        min_break=spice.spice_number(max_step * MIN_BREAK_SHARE),
-        digits=DIGITS,
-        vectors=vectors,
-        waves=WAVES,
-    )
+    deck = ctx.filled("offsets", title, body, [], stop, max_step, digits=DIGITS, vectors=vectors, waves=WAVES)
     return deck, stop
 
 
@@ -628,25 +593,8 @@ def sweep_family(ctx, family, tables):
 
 def run_bench(library, locked, setting, pool, stream=None):
     stream = stream or sys.stdout
-    pins.check_corner(library, setting)
-    conventions, _ = energy.read_header(library)
-    bench.check_time_unit(library)
-    present, left_out = pins.judged_cells(library, locked)
-    for name in left_out:
-        print(f"left out: {name} (in the cell list, not in the library)", file=stream)
-    if not present:
-        raise BenchError(f"{library.path} holds none of the configuration's cells")
-
-    cases = []
-    for cell in present:
-        pins.require_subckt(cell, setting.netlist)
-        left_out = bench.left_out_arcs(library, cell)
-        for timing_type, pin in sorted(left_out):
-            print(f"left out: {cell.name} {timing_type} of {pin} (named in the library's header)", file=stream)
-        ctx = BenchContext(cell, setting.vdd, conventions, setting.folder / "runs", setting.header,
-                           setting.netlist, pool, {})
-        for family, tables in bench.family_tables(library, cell, bench.constraint_tables(library, cell), left_out):
-            cases.append((ctx, family, tables))
+    cases = [(ctx, family, tables) for ctx, families in bench.cell_cases(library, locked, setting, pool, stream)
+             for family, tables in families]
 
     with ThreadPoolExecutor(max_workers=len(cases)) as executor:
         rows = [row for found in executor.map(lambda case: sweep_family(*case), cases) for row in found]

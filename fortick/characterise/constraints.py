@@ -940,15 +940,11 @@ def centre_misses(store, family, index_1, index_2, tables):
 
 def worst_of(by_timing_type):
     """The worst centre over every timing type, the first of equals."""
-    found = None
-    for item in by_timing_type.values():
-        if found is None or item["share"] > found["share"]:
-            found = item
-    return found
+    return max(by_timing_type.values(), key=lambda item: item["share"], default=None)
 
 
 def middle(index, interval):
-    return round(math.sqrt(index[interval] * index[interval + 1]), 7)
+    return grid.log_centres(index[interval:interval + 2])[0]
 
 
 def bend(index, values, interval):
@@ -1038,11 +1034,10 @@ def left_out_by_seed(ctx, family):
     return {table[0] for table in family.tables if (table[0], family.pin) in named}
 
 
-def skipped_arcs(family, reason):
-    return [{"pin": family.pin, "related_pin": family.related, "timing_type": timing_type, "index_1": None,
-             "index_2": None, "failed": [], "refinement": [], "remaining_misses": None, "worst_centre": None,
-             "over_bound": False, "skipped": reason}
-            for timing_type in dict.fromkeys(table[0] for table in family.tables)]
+def skipped_arc(family, timing_type, reason):
+    return {"pin": family.pin, "related_pin": family.related, "timing_type": timing_type, "index_1": None,
+            "index_2": None, "failed": [], "refinement": [], "remaining_misses": None, "worst_centre": None,
+            "over_bound": False, "skipped": reason}
 
 
 def seed_grid(family, library):
@@ -1068,13 +1063,12 @@ def characterise_family(ctx, family, slews=SLEWS_NS, spent_centres=True):
     """
     left_out = left_out_by_seed(ctx, family)
     if left_out:
-        skipped = {arc["timing_type"]: arc for arc in skipped_arcs(family, "the seed library leaves it out")
-                   if arc["timing_type"] in left_out}
         kept = replace(family, kinds=tuple(kind for kind in family.kinds if kind.timing_type not in left_out))
         found, pairs = characterise_family(ctx, kept, slews, spent_centres) if kept.kinds else ([], [])
         searched = {arc["timing_type"]: arc for arc in found}
         order = dict.fromkeys(table[0] for table in family.tables)
-        return [skipped.get(timing_type) or searched[timing_type] for timing_type in order], pairs
+        return [searched.get(timing_type) or skipped_arc(family, timing_type, "the seed library leaves it out")
+                for timing_type in order], pairs
 
     tag = family.tag
     store, worst = {}, {}
