@@ -96,9 +96,10 @@ The findings are given in Table 1 in the order of delivery.
        again (Architecture, 4.5 Constraints and 9.2 Budgets, Table 11).
      - reports/throughput.md, section 7, with the job counts of ``fortick characterise --plan``
        and the CPU of each pin by run.
-     - built in step 4. The D searches of dfxtp_4 take about 30 CPU-min a corner, six times
-       the 5 CPU-min budget, and reports/throughput.md says so with the figures. Step 11
-       compares throughput with other characterisers.
+     - built in step 4. The D searches of dfxtp_4 took 15.0 to 19.1 CPU-min a corner for 34
+       slew pairs, three to four times the 5 CPU-min budget (Throughput, 8.4, Table 12). Seeded
+       on the committed grid, those of the CI sample took 5.10 CPU-min for 64 pairs
+       (Throughput, 10.2, Table 20). Step 11 compares throughput with other characterisers.
    * - DR6
      - medium
      - A constraint found to 1 ps could move by 1 ps on another machine, twice the 0.5 ps that
@@ -407,8 +408,9 @@ The findings are given in Table 5.
        measured pin (Architecture, 4.5 Constraints and Table 11).
      - reports/throughput.md, section 7, with the CPU of one pin by run and a CI time
        estimated for two cores from job CPU.
-     - built in step 4. Each deck holds one slew pair, and its step is 0.07 times the output
-       edge that its reference copies measured. The CI estimate for two cores is given in
+     - built in step 4. Each deck holds one slew pair, and its trials step at 0.14 times the
+       output edge that its reference copies measured, which moved no setup or hold result by
+       more than 0.16 ps from a step of 0.07 (Throughput, 8.2). CI on two cores is measured in
        reports/throughput.md.
    * - DR19
      - high
@@ -428,9 +430,9 @@ The findings are given in Table 5.
        meets the searched width.
      - The constraints bench at points off the grid in both axes and in the last interval, in
        both configurations.
-     - built in step 4. Both corners spend both points of each axis and keep centre misses.
-       The bench passes at tt_105C_1v62 and misses by 1.11 of its allowance on setup of D at
-       tt_025C_1v80, so that arc is left out of that library and stands on the pending list.
+     - built in step 4, and replaced in step 5b by the refinement of R3-1, which splits at
+       geometric middles with up to five added points an axis. The arcs that still miss the
+       whole bound at a centre are left out by name, as R3-1 gives.
    * - DR21
      - high
      - A hold trial with Q toggling at the clock edge failed the rule that Q must stay within

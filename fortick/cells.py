@@ -64,6 +64,27 @@ class Cell:
                 states.append(state)
         return states
 
+    def state_when(self, state, free=()):
+        """The when condition of a reachable state: every input but those in free, and an
+        output only where the inputs named leave it open in the reachable states.
+
+        OpenSTA weighs a when by the probabilities of the pins it names, taken as independent,
+        and takes Q's from D. A condition such as "!RESET_B&!Q" then weighs 0 while the clear
+        holds Q low, so an output that the inputs already fix is left out. Inputs stay, since
+        a condition without one would also weigh the states of its other level.
+        """
+        named = {name: level for name, level in state.items() if name not in free}
+        reachable = self.leakage_states()
+        selected = selected_states(reachable, named)
+        if not selected:
+            raise StateError(f"{self.name}: {when_text(named)} is not a reachable state")
+        for name in self.outputs:
+            if name in named:
+                fewer = {other: level for other, level in named.items() if other != name}
+                if selected_states(reachable, fewer) == selected:
+                    named = fewer
+        return when_text({name: named[name] for name in self.state_pins if name in named})
+
 
 def output_edges(timing_type):
     """Output edges that an arc of a timing type times; a clear only pulls its output low."""
@@ -87,6 +108,11 @@ def when_levels(when):
 
 def satisfies(state, when):
     return all(state.get(name) == level for name, level in when_levels(when).items())
+
+
+def selected_states(states, levels):
+    """The states that agree with every named level."""
+    return [state for state in states if all(state[name] == level for name, level in levels.items())]
 
 
 # ------------------------------------------------------------------------------
@@ -209,8 +235,9 @@ def input_group_states(cell, pin):
 
 
 def input_group_when(cell, pin, state):
-    """The when condition of pin's own group in state: the levels of the other state pins."""
-    return when_text({name: state[name] for name in cell.state_pins if name != pin})
+    """The when condition of pin's own group in state: the levels of the other state pins that
+    the reachable states need."""
+    return cell.state_when(state, free=(pin,))
 
 
 def billing_arc(cell, pin, output):

@@ -15,7 +15,7 @@ from pathlib import Path
 from fortick import cells as catalogue
 from fortick import corner as corner_codec
 from fortick import kit as kits
-from fortick import digest, liberty, pending, report
+from fortick import beside, digest, liberty, pending, report
 from fortick.characterise import doubling, energy, seeds
 from fortick.characterise import run as characterise_run
 from fortick.characterise.context import Context
@@ -130,6 +130,7 @@ def command_characterise(arguments):
 
     shipped = kits.shipped_corners(kit)
     method = digest.method_digest()
+    commit = digest.source_commit()
     print_left_out(left_out)
     seeded = seed_libraries(arguments.seed_library, corners, cells)
     reports, tasks = {}, []
@@ -148,6 +149,8 @@ def command_characterise(arguments):
             "netlist": arguments.netlist,
             "left_out": {cell.name: cell.not_yet for cell in left_out},
             "method_digest": method,
+            "source": commit,
+            "command_line": "fortick " + " ".join(shlex.quote(part) for part in arguments.argv),
             "seed_library": seeded[requested.name][0] if requested.name in seeded else None,
             "seed_grid": arguments.seed_grid and requested.name in seeded,
             "cells": {},
@@ -378,9 +381,14 @@ def command_liberty(arguments):
             print(f"left out: {liberty.LEFT_OUT_LINE.format(**item).removeprefix('Left out: ')}")
 
         text, _ = lookup_text(kit, requested, shipped)
+        try:
+            run = f"{report['command_line']} {digest.source_text(report.get('source'))}"
+        except (KeyError, digest.DigestError) as error:
+            raise UsageError(f"{report_path}: no command or commit recorded ({error}); "
+                             f"run fortick characterise again") from error
         comment = liberty.header_comment(
             "fortick/liberty.py", "fortick " + " ".join(shlex.quote(part) for part in arguments.argv),
-            f"$PDK_ROOT/sky130A/libs.ref/{kit.name}/lib/{source.path.name}", text, method, left_out_arcs)
+            f"$PDK_ROOT/sky130A/libs.ref/{kit.name}/lib/{source.path.name}", text, method, left_out_arcs, run)
         path = out / f"sky130_fd_sc_hd__{requested.name}.lib"
         path.write_text(liberty.library_text(requested, conventions, written, comment))
         print(f"wrote {path} with {len(written)} cells")
@@ -414,6 +422,28 @@ def command_sample(arguments):
         if stale or extra:
             return 1
         print(f"{out} equals the cut of {source_dir}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Use beside the kit's library
+# ------------------------------------------------------------------------------
+
+def command_beside(arguments):
+    kit = kits.open_kit(arguments.kit)
+    requested = corner_codec.parse(arguments.corner)
+    found = kits.find_shipped(kit, requested)
+    if found is None:
+        raise UsageError(f"kit {kit.name} ships no library of {requested.name}, so there is none to read beside")
+    ours = Path(arguments.liberty) / f"sky130_fd_sc_hd__{requested.name}.lib"
+    if not ours.is_file():
+        raise UsageError(f"no Fortick library {ours}")
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    target = out / f"sky130_fd_sc_hd__{requested.name}_kit_rest.lib"
+    target.write_text(beside.kit_rest(found.path, ours))
+    print(f"wrote {target}")
+    print(f"read both with: read_liberty {target}; read_liberty {ours}")
     return 0
 
 
@@ -526,6 +556,13 @@ def parser():
     sample.add_argument("--check", action="store_true", help="fail where the committed cut is stale")
     sample.set_defaults(handler=command_sample)
 
+    rest = sub.add_parser("beside", help="write the kit's library of a corner less the cells of Fortick's")
+    rest.add_argument("--kit", default=kits.DEFAULT_KIT)
+    rest.add_argument("--corner", required=True)
+    rest.add_argument("--liberty", default="liberty", help="folder of Fortick's libraries")
+    rest.add_argument("--out", default="build/beside")
+    rest.set_defaults(handler=command_beside)
+
     method = sub.add_parser("digest", help="print the method digest, or check the libraries' digests")
     method.add_argument("--root", default=".", help="project root that holds the fortick package")
     method.add_argument("--check", nargs="+", metavar="FOLDER", help="fail where a library's digest is stale")
@@ -552,7 +589,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (kits.KitError, corner_codec.CornerNameError, catalogue.CellError, UsageError,
             liberty.LibertyError, pending.PendingError, report.ReportError, digest.DigestError,
-            seeds.SeedError, doubling.DoublingError) as error:
+            seeds.SeedError, doubling.DoublingError, beside.BesideError) as error:
         print(f"fortick: {error}", file=sys.stderr)
         return 2
 

@@ -4,6 +4,7 @@
 
 import hashlib
 import re
+import subprocess
 from pathlib import Path
 
 # Relative to the project's root, which holds the fortick package
@@ -56,6 +57,43 @@ def method_digest(root=PACKAGE_ROOT):
 
 def comment_line(value):
     return f"Method digest: {value}"
+
+
+# ------------------------------------------------------------------------------
+# Commit of a run
+# ------------------------------------------------------------------------------
+
+def git(root, *arguments):
+    try:
+        finished = subprocess.run(["git", "-C", str(root), *arguments], stdout=subprocess.PIPE,
+                                  stderr=subprocess.DEVNULL, text=True, check=False)
+    except OSError:
+        return None
+    return finished.stdout if finished.returncode == 0 else None
+
+
+def source_commit(root=PACKAGE_ROOT):
+    """The commit checked out under root, and whether a method file differs from it; a commit of
+    None outside a git work tree."""
+    root = Path(root)
+    commit = git(root, "rev-parse", "--short=12", "HEAD")
+    if commit is None:
+        return {"commit": None, "method_changes": None}
+    changed = git(root, "status", "--porcelain", "--", *method_files(root))
+    if changed is None:
+        raise DigestError(f"git status fails under {root}")
+    return {"commit": commit.strip(), "method_changes": bool(changed.strip())}
+
+
+def source_text(source):
+    """A run's commit as the header and reports give it."""
+    if not isinstance(source, dict) or "commit" not in source:
+        raise DigestError(f"no commit recorded for the run ({source!r})")
+    if source["commit"] is None:
+        return "outside a git work tree, so at no recorded commit"
+    if source["method_changes"]:
+        return f"at commit {source['commit']} with uncommitted changes to the method files"
+    return f"at commit {source['commit']}"
 
 
 # ------------------------------------------------------------------------------

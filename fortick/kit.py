@@ -221,6 +221,7 @@ class Conventions:
     voltage_map: list
     pg_types: dict
     ramp_swing_per_slew: float
+    defines: tuple = ()
 
     def full_swing_time(self, slew):
         return slew * self.ramp_swing_per_slew
@@ -234,6 +235,9 @@ TEMPLATE_KINDS = {
     "power_outputs":   re.compile(r"^power_outputs_1$"),
 }
 POWER_PINS = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+
+# Attributes outside the Liberty standard that Fortick writes, each declared as the kit's header does
+WRITTEN_DEFINES = ("violation_delay_degrade_pct",)
 
 
 def number_list(value):
@@ -265,6 +269,17 @@ def ramp_factor(header, path):
     if max(factors) - min(factors) > 1e-3 * max(factors):
         raise KitError(f"{path}: normalized_driver_waveform ramp differs between slews")
     return sum(factors) / len(factors)
+
+
+def written_defines(header, path):
+    """(attribute, group, type) of each define that Fortick's libraries need, from the header."""
+    found = {}
+    for define in header.defines:
+        found.setdefault(str(define.attribute_name), (str(define.group_name), str(define.attribute_type)))
+    missing = [name for name in WRITTEN_DEFINES if name not in found]
+    if missing:
+        raise KitError(f"{path}: header has no define for {', '.join(missing)}")
+    return tuple((name,) + found[name] for name in WRITTEN_DEFINES)
 
 
 def read_conventions(path):
@@ -315,6 +330,7 @@ def read_conventions(path):
         voltage_map=voltage_map,
         pg_types=dict(POWER_PINS),
         ramp_swing_per_slew=ramp_factor(header, path),
+        defines=written_defines(header, path),
     )
 
     if conventions.time_unit != "1ns" or conventions.capacitive_load_unit != (1.0, "pf"):

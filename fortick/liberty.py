@@ -6,10 +6,18 @@ import math
 import re
 
 from fortick import __version__, digest
-from fortick.cells import output_edges, when_text
+from fortick.cells import output_edges
 from fortick.characterise import constraints
 
-INDENT = "    "
+INDENT         = "    "
+
+# The kit's own library of a corner has the kit's name, so Fortick's carries a prefix of its own
+# and OpenSTA can read the two together
+LIBRARY_PREFIX = "fortick_sky130_fd_sc_hd__"
+
+
+def library_name(corner_name):
+    return LIBRARY_PREFIX + corner_name
 
 
 class LibertyError(RuntimeError):
@@ -58,6 +66,21 @@ def delay_template(index_1, index_2):
     return f"del_1_{len(index_1)}_{len(index_2)}"
 
 
+def power_template(conventions, sizes):
+    """A power template named by the kit's name of its kind and the table's size, as
+    power_outputs_1_9_9 for a 9 by 9 output table and power_inputs_1_7 for an input table."""
+    kind = "power_inputs" if len(sizes) == 1 else "power_outputs"
+    return "_".join([conventions.template_names[kind]] + [str(size) for size in sizes])
+
+
+def power_sizes(item, output):
+    """Index lengths of an internal_power group, or None where an index is not a list."""
+    axes = [item.get("index_1")] + ([item.get("index_2")] if output else [])
+    if not all(isinstance(axis, list) for axis in axes):
+        return None
+    return tuple(len(axis) for axis in axes)
+
+
 def constraint_template(arc):
     if arc["index_2"] is None:
         return f"constraint_{len(arc['index_1'])}_0_1"
@@ -81,10 +104,11 @@ def constraint_template_lines(arcs):
     return lines
 
 
-def header_lines(name, corner, conventions, templates, slew_index, power_templates=(None, None),
+def header_lines(name, corner, conventions, templates, slew_index, power_templates=None,
                  constraint_arcs=()):
     c = conventions
-    lines = [
+    lines = [f"define({attribute},{group_name},{kind});" for attribute, group_name, kind in c.defines]
+    lines += [
         'technology("cmos");',
         'delay_model : "table_lookup";',
         'bus_naming_style : "%s[%d]";',
@@ -131,21 +155,13 @@ def header_lines(name, corner, conventions, templates, slew_index, power_templat
             f'index_2("{", ".join(str(n) for n in range(1, len(index_2) + 1))}");',
         ])
     lines += constraint_template_lines(constraint_arcs)
-    power_inputs, power_outputs = power_templates
-    if power_inputs:
-        name, size = power_inputs
-        lines += group(f'power_lut_template ("{name}")', [
-            'variable_1 : "input_transition_time";',
-            f'index_1("{", ".join(str(n) for n in range(1, size + 1))}");',
-        ])
-    if power_outputs:
-        name, (rows, columns) = power_outputs
-        lines += group(f'power_lut_template ("{name}")', [
-            'variable_1 : "input_transition_time";',
-            'variable_2 : "total_output_net_capacitance";',
-            f'index_1("{", ".join(str(n) for n in range(1, rows + 1))}");',
-            f'index_2("{", ".join(str(n) for n in range(1, columns + 1))}");',
-        ])
+    for template, sizes in sorted((power_templates or {}).items()):
+        body = ['variable_1 : "input_transition_time";']
+        if len(sizes) == 2:
+            body.append('variable_2 : "total_output_net_capacitance";')
+        body += [f'index_{axis}("{", ".join(str(n) for n in range(1, size + 1))}");'
+                 for axis, size in enumerate(sizes, start=1)]
+        lines += group(f'power_lut_template ("{template}")', body)
     lines += group('lu_table_template ("driver_waveform_template")', [
         'variable_1 : "input_net_transition";',
         'variable_2 : "normalized_voltage";',
@@ -287,7 +303,7 @@ def checked_leakage(cell, data):
     if not isinstance(rows, list) or not rows:
         raise LibertyError(f"{cell.name}: no leakage state measured")
 
-    wanted = [when_text(state) for state in cell.leakage_states()]
+    wanted = [cell.state_when(state) for state in cell.leakage_states()]
     seen = []
     for row in rows:
         when = row.get("when") if isinstance(row, dict) else None
@@ -332,8 +348,9 @@ def checked_powers(cell, item, axes, kinds=("fall_power", "rise_power")):
             raise LibertyError(f"{where}: {kind} is missing, misshapen or not all finite numbers")
 
 
-def input_power_lines(cell, item, template):
+def input_power_lines(cell, item, conventions):
     checked_powers(cell, item, ("index_1",))
+    template = power_template(conventions, power_sizes(item, output=False))
     body = []
     for kind in ("fall_power", "rise_power"):
         body += table_group(kind, template, item["index_1"], None, item[kind])
@@ -342,9 +359,10 @@ def input_power_lines(cell, item, template):
     return group("internal_power ()", body)
 
 
-def output_power_lines(cell, item, template, edges=("rise", "fall")):
+def output_power_lines(cell, item, conventions, edges=("rise", "fall")):
     """A group of the output edges that its arc times; a clear's group has no rise_power."""
     checked_powers(cell, item, ("index_1", "index_2"), [f"{edge}_power" for edge in edges])
+    template = power_template(conventions, power_sizes(item, output=True))
     body = []
     if "fall" in edges:
         body += table_group("fall_power", template, item["index_1"], item["index_2"], item["fall_power"])
@@ -371,7 +389,6 @@ def cell_lines(cell, data, conventions):
     energy = data.get("energy_groups")
     if not energy or not energy.get("inputs") or not energy.get("outputs"):
         raise LibertyError(f"{cell.name}: no internal_power groups measured")
-    templates = conventions.template_names
 
     for pin in sorted(cell.inputs):
         if pin not in capacitance:
@@ -387,7 +404,7 @@ def cell_lines(cell, data, conventions):
             f"fall_capacitance : {num(figures['fall_capacitance'])};",
         ]
         for item in own:
-            body += input_power_lines(cell, item, templates["power_inputs"])
+            body += input_power_lines(cell, item, conventions)
         body += [
             f"max_transition : {num(conventions.default_max_transition)};",
             'related_ground_pin : "VGND";',
@@ -413,8 +430,7 @@ def cell_lines(cell, data, conventions):
             if len(timed) != 1:
                 raise LibertyError(f"{cell.name}: internal_power of {pin} related to {item['related_pin']} "
                                    f"matches {len(timed)} arcs, not one")
-            body += output_power_lines(cell, item, templates["power_outputs"],
-                                       output_edges(timed[0]["timing_type"]))
+            body += output_power_lines(cell, item, conventions, output_edges(timed[0]["timing_type"]))
         body += [f"max_capacitance : {num(min(arc['cmax_pf'] for arc in own))};",
                 f"max_transition : {num(conventions.default_max_transition)};",
                 'power_down_function : "(!VPWR + VGND)";',
@@ -431,7 +447,7 @@ def cell_lines(cell, data, conventions):
 # ------------------------------------------------------------------------------
 
 def library_text(corner, conventions, cells, comment):
-    name = f"sky130_fd_sc_hd__{corner.name}"
+    name = library_name(corner.name)
     templates, slew_index = {}, None
     for _, data in cells:
         for arc in data["arcs"]:
@@ -440,17 +456,15 @@ def library_text(corner, conventions, cells, comment):
     if not cells:
         raise LibertyError(f"{name}: no cell to write")
 
-    # The kit names one template a kind; each table carries its own index, so the template's
-    # size is that of the first table written
-    power_inputs, power_outputs = None, None
+    # One power template a table size; a misshapen group is refused when its cell is written
+    power_templates = {}
     for _, data in cells:
-        for item in (data.get("energy_groups") or {}).get("inputs", []):
-            if isinstance(item.get("index_1"), list):
-                power_inputs = power_inputs or (conventions.template_names["power_inputs"], len(item["index_1"]))
-        for item in (data.get("energy_groups") or {}).get("outputs", []):
-            if isinstance(item.get("index_1"), list) and isinstance(item.get("index_2"), list):
-                power_outputs = power_outputs or (conventions.template_names["power_outputs"],
-                                                  (len(item["index_1"]), len(item["index_2"])))
+        groups = data.get("energy_groups") or {}
+        for output in (False, True):
+            for item in groups.get("outputs" if output else "inputs", []):
+                sizes = power_sizes(item, output)
+                if sizes:
+                    power_templates[power_template(conventions, sizes)] = sizes
 
     constraint_arcs = []
     for cell, data in cells:
@@ -458,8 +472,7 @@ def library_text(corner, conventions, cells, comment):
             checked_constraint(cell, arc)
             constraint_arcs.append(arc)
     lines = ["/*"] + [f" * {line}" if line else " *" for line in comment] + [" */"]
-    body = header_lines(name, corner, conventions, templates, slew_index, (power_inputs, power_outputs),
-                        constraint_arcs)
+    body = header_lines(name, corner, conventions, templates, slew_index, power_templates, constraint_arcs)
     for cell, data in sorted(cells, key=lambda item: item[0].name):
         body.append("")
         body += cell_lines(cell, data, conventions)
@@ -467,10 +480,13 @@ def library_text(corner, conventions, cells, comment):
     return "\n".join(lines) + "\n"
 
 
-def header_comment(generator, command, conventions_file, lookup, method, left_out=()):
+def header_comment(generator, command, conventions_file, lookup, method, left_out=(), run=None):
+    """The header comment; run names the characterisation that made every figure of the
+    library, its command and commit."""
     return [
         f"Generated by fortick {__version__} ({generator}); edit the generator, not this file.",
         f"Command: {command}",
+    ] + ([f"Results of: {run}."] if run else []) + [
         f"Conventions from the header of {conventions_file}; no table value of any kit Liberty is read.",
         f"Corner: {lookup}.",
         digest.comment_line(method),

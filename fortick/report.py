@@ -7,6 +7,7 @@ import statistics
 from pathlib import Path
 
 from fortick import cells as catalogue
+from fortick import digest
 from fortick import kit as kits
 from fortick import pending
 from fortick.characterise import energy, grid
@@ -35,7 +36,13 @@ def load(path):
 
 def corner_section(number, build, name):
     report = load(build / "char" / name / "report.json")
+    try:
+        run = f"`{report['command_line']}` {digest.source_text(report.get('source'))}"
+    except (KeyError, digest.DigestError) as error:
+        raise ReportError(f"{build / 'char' / name / 'report.json'}: no command or commit recorded ({error})") \
+            from error
     lines = [f"## {number} {name}", "",
+             f"Every figure of this section comes from the results of {run}. "
              f"The corner lookup gave: {report['lookup']}. The conventions came from the header of "
              f"{report['conventions']}. The run took {report['command']['wall_s']:.0f} s of wall time and "
              f"{report['command']['cpu_s']:.0f} CPU-s for {report['command']['jobs_run']} ngspice jobs "
@@ -61,7 +68,8 @@ def corner_section(number, build, name):
             sides = len(arc.get("side_states") or [{}])
             lines += [
                 f"| {timed}, C_max | {arc['cmax_pf'] * 1000:.1f} fF |",
-                f"| {timed}, slowest slew of the grid run at C_max | {arc['cmax_slowest_slew_ns'] * 1000:.1f} ps |",
+                f"| {timed}, slowest slew at C_max, largest input slew and largest over the input slews | "
+                f"{arc['cmax_slowest_slew_ns'] * 1000:.1f} ps, {arc['cmax_column_slew_ns'] * 1000:.1f} ps |",
                 f"| {timed}, grid, slews by loads, side states | {len(arc['index_1'])} by {len(arc['index_2'])}, "
                 f"{sides} |",
                 f"| {timed}, refinement rounds | {len(arc['refinement'])} |",

@@ -2,54 +2,14 @@
 # two_flop.tcl   Setup, hold and pulse width of two dfxtp_4
 # ------------------------------------------------------------------------------
 
-# ------------------------------------------------------------------------------
-# Settings
-# ------------------------------------------------------------------------------
-
-proc setting {name default} {
-    if {[info exists ::env($name)]} {
-        return $::env($name)
-    }
-    return $default
-}
-
-proc number_setting {name default} {
-    set value [setting $name $default]
-    if {![string is double -strict $value]} {
-        error "$name is not a number: $value"
-    }
-    return $value
-}
-
-# ------------------------------------------------------------------------------
-# Reading
-# ------------------------------------------------------------------------------
-
-# OpenSTA only warns about a malformed table or an unknown cell and goes on with
-# part of the design, so a reading step that prints a warning fails here.
-proc strictly {args} {
-    sta::redirect_string_begin
-    set failed [catch {uplevel 1 $args} message]
-    set log [sta::redirect_string_end]
-    puts -nonewline $log
-    if {$failed} {
-        error $message
-    }
-    if {[regexp -line {^Warning} $log]} {
-        error "[lindex $args 0] printed warnings"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] reading.tcl]
 
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
 proc check_two_flop {} {
-    # The Liberty file is named by the environment variable TWO_FLOP_LIBERTY.
-    if {![info exists ::env(TWO_FLOP_LIBERTY)]} {
-        error "TWO_FLOP_LIBERTY names no Liberty file"
-    }
-    set liberty $::env(TWO_FLOP_LIBERTY)
+    set liberty [required_setting TWO_FLOP_LIBERTY "Liberty file"]
     set verilog [file join [file dirname [file normalize [info script]]] .. tests cases two_flop.v]
 
     # Times in ns and loads in pF, the library units
@@ -82,12 +42,4 @@ proc check_two_flop {} {
     report_check_types -min_pulse_width -verbose -digits 4 -max_count $count
 }
 
-# Exit with a status of its own, since sta without -exit returns 0 after an error.
-if {[catch {check_two_flop} message]} {
-    if {![string match "Error*" $message]} {
-        set message "Error: $message"
-    }
-    puts $message
-    exit 1
-}
-exit 0
+run_checked check_two_flop

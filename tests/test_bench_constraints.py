@@ -222,11 +222,13 @@ def test_shares_avoid_grid_points_and_middles():
     assert all(0 < share < 1 for share in bench.SHARES)
 
 
-@pytest.mark.parametrize("interval, passes", [(0, True), (-1, False), (1, True), (2, False)],
-                         ids=["first interval", "before the first", "last interval", "past the last"])
+@pytest.mark.parametrize("interval, passes", [(0, True), (-3, False), (1, True), (2, False), (-1, True), (-2, True)],
+                         ids=["first interval", "before the first", "last interval", "past the last",
+                              "last from the end", "first from the end"])
 def test_interval_just_inside_and_past_the_index(interval, passes):
     if passes:
-        assert INDEX_1[interval] < bench.at_share(INDEX_1, interval, 0.3) < INDEX_1[interval + 1]
+        position = interval % (len(INDEX_1) - 1)
+        assert INDEX_1[position] < bench.at_share(INDEX_1, interval, 0.3) < INDEX_1[position + 1]
     else:
         with pytest.raises(BenchError, match=f"has no interval {interval}"):
             bench.at_share(INDEX_1, interval, 0.3)
@@ -237,14 +239,16 @@ def test_interval_just_inside_and_past_the_index(interval, passes):
     (INDEX_1,    1, 1.0),
     (INDEX_1,    0, 0.0),
     (refined(5), 2, 0.5),
-], ids=["geometric middle", "upper grid point", "lower grid point", "middle of an added interval"])
+    (INDEX_1,    0, math.log(10.5) / math.log(20)),
+], ids=["geometric middle", "upper grid point", "lower grid point", "middle of an added interval",
+        "arithmetic middle"])
 def test_slew_that_the_grid_held_fails(index, interval, share):
-    with pytest.raises(BenchError, match="meets a grid point or a geometric middle"):
+    with pytest.raises(BenchError, match="meets a grid point or a middle"):
         bench.at_share(index, interval, share)
 
 
 # ------------------------------------------------------------------------------
-# A hand-written library of the flop
+# Library of made-up constraint tables, written by the test
 # ------------------------------------------------------------------------------
 
 SLEWS    = (0.01, 0.5, 1.5)

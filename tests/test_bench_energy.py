@@ -15,6 +15,7 @@ from fortick.kit import KitError
 from fortick.benches import energy, pins
 from fortick.benches.pins import BenchError
 from fortick.characterise import energy as events
+from fortick.characterise import grid
 from fortick.spice import Deck
 
 VDD     = 1.8
@@ -131,17 +132,42 @@ def test_linear_lookup_by_hand(slew, expected):
     assert table.lookup(slew) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
-def test_points_are_interval_centres():
-    index = (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 1.5)
-    assert [energy.interval_centre(index, interval) for interval in energy.INPUT_INTERVALS] == \
-        [0.03, 0.12, 0.91]
-    table = energy.Table("Q rise_power", index_1=index, index_2=(1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0), values=())
-    assert energy.output_pairs(table) == [(0.03, 3.5), (0.12, 5.5), (0.91, 6.5)]
+def log_share(point, index):
+    """(interval, share in log) of a point inside an index."""
+    position = max(number for number, start in enumerate(index[:-1]) if start < point)
+    lower, upper = index[position], index[position + 1]
+    return position, math.log(point / lower) / math.log(upper / lower)
+
+
+def test_points_lie_at_shares_off_every_middle():
+    slews = (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 1.5)
+    loads = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0)
+    table = energy.Table("Q rise_power", index_1=slews, index_2=loads, values=())
+    pairs = energy.output_pairs(table)
+    found = [(log_share(slew, slews), log_share(load, loads)) for slew, load in pairs]
+    assert [(slew[0], load[0]) for slew, load in found] == [(1, 2), (3, 4), (5, 5)]
+    assert [slew[1] for slew, _ in found] == pytest.approx([0.3, 0.7, 0.3], abs=1e-5)
+    assert [load[1] for _, load in found] == pytest.approx([0.7, 0.3, 0.7], abs=1e-5)
+
+    # 0.02 to 0.04 at 0.3 in log slew is 0.02 * 2 ** 0.3, where the arithmetic middle is 0.03
+    assert pairs[0][0] == pytest.approx(0.02 * 2 ** 0.3, abs=1e-7)
+    for slew, load in pairs:
+        assert slew not in slews + tuple(grid.centres(slews)) + tuple(grid.log_centres(slews))
+        assert load not in loads + tuple(grid.centres(loads)) + tuple(grid.log_centres(loads))
+
+
+def test_input_slews_lie_at_shares():
+    slews = (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 1.5)
+    groups = {("CLK", "", "D"): {"rise_power": energy.Table("CLK rise_power", slews, None, ())}}
+    found = [log_share(slew, slews) for slew in energy.input_slews(cells.lookup(FLOP), groups, "test")]
+    assert [interval for interval, _ in found] == [1, 3, 5]
+    assert [share for _, share in found] == pytest.approx([0.3, 0.7, 0.3], abs=1e-5)
 
 
 def test_index_too_short_for_the_intervals_fails():
+    table = energy.Table("Q rise_power", index_1=(0.01, 0.1, 1.0, 1.5), index_2=(1.0, 2.0, 3.0, 4.0, 5.0, 6.0), values=())
     with pytest.raises(BenchError, match="has no interval 3"):
-        energy.interval_centre((0.01, 0.1, 1.0, 1.5), 3)
+        energy.output_pairs(table)
 
 
 @pytest.mark.parametrize("text, says", [
@@ -235,7 +261,7 @@ def test_capturing_clock_of_the_clear_flop_holds_0_on_clk(state, bill, zero):
 
 
 @pytest.mark.parametrize("state, bill", [
-    ((0, 1, 0, 0), ("CLK", "", "D&!RESET_B&!Q", "rise_power")),
+    ((0, 1, 0, 0), ("CLK", "", "D&!RESET_B", "rise_power")),
     ((1, 1, 1, 1), ("D", "", "CLK&RESET_B&Q", "fall_power")),
     ((1, 0, 0, 0), ("RESET_B", "", "CLK&!D&!Q", "rise_power")),
     ((1, 1, 1, 0), ("RESET_B", "", "CLK&D&!Q", "fall_power")),
@@ -256,12 +282,14 @@ def test_expected_tables_of_the_clear_flop():
         others = [name for name in clear.state_pins if name != pin]
         for state in clear.leakage_states():
             if state[pin] == 0:
-                wanted[(pin, "", cells.when_text({name: state[name] for name in others}))] = both
+                wanted[(pin, "", clear.state_when(state, free=(pin,)))] = both
     found = energy.expected_tables(clear)
     assert found == wanted
     assert sorted(when for pin, _, when in found if pin == "RESET_B") == \
         ["!CLK&!D&!Q", "!CLK&D&!Q", "CLK&!D&!Q", "CLK&D&!Q"]
     assert [sum(pin == name for pin, _, _ in found) for name in ("CLK", "D", "RESET_B", "Q")] == [6, 6, 4, 4]
+    assert sorted(when for pin, _, when in found if pin == "CLK") == \
+        ["!D&!RESET_B", "!D&RESET_B&!Q", "!D&RESET_B&Q", "D&!RESET_B", "D&RESET_B&!Q", "D&RESET_B&Q"]
 
 
 def billed_groups(cell):

@@ -270,10 +270,27 @@ def test_when_in_any_order_gives_the_catalogue_order():
     assert pins.state_of(cells.lookup(FLOP), "Q&!CLK&D") == {"CLK": 0, "D": 1, "Q": 1}
 
 
-@pytest.mark.parametrize("when", ["!CLK&D", "!CLK&D&Q&D", "!CLK&D&Q&RESET_B", "!CLK&!!D&Q", ""])
-def test_when_that_is_not_a_state_fails(when):
+@pytest.mark.parametrize("when, state", [
+    ("CLK&D&!RESET_B",    {"CLK": 1, "D": 1, "RESET_B": 0, "Q": 0}),
+    ("!RESET_B&!D&CLK",   {"CLK": 1, "D": 0, "RESET_B": 0, "Q": 0}),
+    ("!CLK&D&!RESET_B&!Q", {"CLK": 0, "D": 1, "RESET_B": 0, "Q": 0}),
+])
+def test_when_without_the_pins_that_the_clear_fixes(when, state):
+    assert pins.state_of(cells.lookup("dfrtp_1"), when) == state
+
+
+@pytest.mark.parametrize("cell, when", [
+    (FLOP,      "!CLK&D"),
+    (FLOP,      "!CLK&D&Q&D"),
+    (FLOP,      "!CLK&D&Q&RESET_B"),
+    (FLOP,      "!CLK&!!D&Q"),
+    (FLOP,      ""),
+    ("dfrtp_1", "CLK&D&RESET_B"),
+    ("dfrtp_1", "CLK&D&!RESET_B&Q"),
+])
+def test_when_that_is_not_one_state_fails(cell, when):
     with pytest.raises(BenchError, match="when"):
-        pins.state_of(cells.lookup(FLOP), when)
+        pins.state_of(cells.lookup(cell), when)
 
 
 # ------------------------------------------------------------------------------

@@ -190,3 +190,75 @@ def test_input_group_when_names_the_other_pins(pin, when):
     clear = cells.lookup("dfrtp_1")
     state = {"CLK": 1, "D": 0, "RESET_B": 1, "Q": 1} if pin == "CLK" else {"CLK": 1, "D": 0, "RESET_B": 0, "Q": 0}
     assert cells.input_group_when(clear, pin, state) == when
+
+
+# ------------------------------------------------------------------------------
+# When conditions that the reachable states need
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pin, state, when", [
+    ("CLK",     {"CLK": 0, "D": 1, "RESET_B": 0, "Q": 0}, "D&!RESET_B"),
+    ("CLK",     {"CLK": 0, "D": 0, "RESET_B": 0, "Q": 0}, "!D&!RESET_B"),
+    ("D",       {"CLK": 1, "D": 0, "RESET_B": 0, "Q": 0}, "CLK&!RESET_B"),
+    ("CLK",     {"CLK": 0, "D": 1, "RESET_B": 1, "Q": 0}, "D&RESET_B&!Q"),
+    ("RESET_B", {"CLK": 0, "D": 1, "RESET_B": 0, "Q": 0}, "!CLK&D&!Q"),
+])
+def test_reset_groups_name_no_q(pin, state, when):
+    assert cells.input_group_when(CLEAR, pin, state) == when
+
+
+@pytest.mark.parametrize("state, when", [
+    ({"CLK": 1, "D": 1, "RESET_B": 0, "Q": 0}, "CLK&D&!RESET_B"),
+    ({"CLK": 1, "D": 1, "RESET_B": 1, "Q": 0}, "CLK&D&RESET_B&!Q"),
+])
+def test_leakage_state_names_no_q_under_the_clear(state, when):
+    assert CLEAR.state_when(state) == when
+
+
+@pytest.mark.parametrize("name, state, when", [
+    ("dlxtp_1",  {"GATE": 1, "D": 1, "Q": 1},    "GATE&D"),
+    ("dlxtp_1",  {"GATE": 0, "D": 1, "Q": 0},    "!GATE&D&!Q"),
+    ("dlclkp_2", {"CLK": 0, "GATE": 1, "GCLK": 0}, "!CLK&GATE"),
+    ("dlclkp_2", {"CLK": 1, "GATE": 1, "GCLK": 1}, "CLK&GATE&GCLK"),
+])
+def test_output_that_the_inputs_fix_is_left_out(name, state, when):
+    assert cells.lookup(name).state_when(state) == when
+
+
+def test_q_high_keeps_reset_b_named():
+    assert CLEAR.state_when({"CLK": 1, "D": 0, "RESET_B": 1, "Q": 1}) == "CLK&!D&RESET_B&Q"
+
+
+def test_flop_without_clear_names_every_pin():
+    flop = cells.lookup("dfxtp_4")
+    assert [flop.state_when(state) for state in flop.leakage_states()] == \
+        [cells.when_text(state) for state in flop.leakage_states()]
+
+
+def test_unreachable_state_fails():
+    with pytest.raises(StateError, match="not a reachable state"):
+        CLEAR.state_when({"CLK": 0, "D": 0, "RESET_B": 0, "Q": 1})
+
+
+@pytest.mark.parametrize("name", sorted(cells.CATALOGUE))
+def test_groups_of_a_pin_are_exclusive_complete_and_least(name):
+    """Each group of a pin names every other input and an output only where the inputs leave
+    it open, and the groups of a pin share no state and hold every state they bill."""
+    cell = cells.CATALOGUE[name]
+    reachable = cell.leakage_states()
+    for pin in cell.inputs:
+        owned = []
+        for state in cells.input_group_states(cell, pin):
+            when = cells.input_group_when(cell, pin, state)
+            levels = cells.when_levels(when)
+            chosen = cells.selected_states(reachable, levels)
+            assert chosen == cells.selected_states(reachable, {key: state[key] for key in cell.state_pins
+                                                               if key != pin})
+            assert set(cell.inputs) - {pin} <= set(levels), f"{when} leaves out an input"
+            for dropped in set(levels) & set(cell.outputs):
+                fewer = {key: level for key, level in levels.items() if key != dropped}
+                assert cells.selected_states(reachable, fewer) != chosen, f"{when} needs no {dropped}"
+            owned += chosen
+        wanted = [state for state in reachable if dict(state, **{pin: 0}) in reachable
+                  and dict(state, **{pin: 0}) in cells.input_group_states(cell, pin)]
+        assert sorted(map(str, owned)) == sorted(map(str, wanted))

@@ -27,7 +27,7 @@ PLAN   = ["characterise", "--corner", TYPICAL, "--cells", "dfxtp_4", "--plan"]
 
 # Jobs of dfxtp_4 at one corner, counted from the grid sizes apart from the plan. C_max runs
 # its six loads and three near the crossing, and at most two more loads in each of two
-# widenings. The grid is 7 by 7 points, and at most 9 by 9 after two added breakpoints an axis.
+# widenings and four approaches from below. The grid is 7 by 7 points, and at most 9 by 9 after two added breakpoints an axis.
 # The centres are 6 by 6, and at most 8 by 8. The energy events take one deck a slew. The D
 # searches run at 9 grid pairs and 4 centres, and at most SIDE squared and SIDE - 1 squared
 # for SIDE points an axis once refinement is spent; the clock's pulses at 3 slews and 2
@@ -37,7 +37,7 @@ SIDE          = 3 + constraints.ADDED_PER_AXIS
 PAIRS_AT_MOST = 25 * (SIDE ** 2 + (SIDE - 1) ** 2)
 PULSE_AT_MOST = 25 * (2 * SIDE - 1)
 FLOP_PLAN = [
-    ("C_max search",              9,    13),
+    ("C_max search",              9,    17),
     ("delay and slew grid",       49,   81),
     ("delay centre checks",       36,   64),
     ("pin capacitance",           1,    1),
@@ -46,14 +46,14 @@ FLOP_PLAN = [
     ("D constraint searches",     143,  PAIRS_AT_MOST),
     ("CLK pulse width searches",  55,   PULSE_AT_MOST),
 ]
-FLOP_JOBS, FLOP_JOBS_AT_MOST = 302, 168 + PAIRS_AT_MOST + PULSE_AT_MOST
+FLOP_JOBS, FLOP_JOBS_AT_MOST = 302, 172 + PAIRS_AT_MOST + PULSE_AT_MOST
 
 # dfrtp_1 adds the clear's grid and centres at the clocked arc's C_max over its four side
 # states, with no C_max search of its own, and the searches of RESET_B against CLK and of its
 # low pulse, which are counted as those of D and of CLK. A centre runs only the side states
 # slowest at its cell's corners, counted as two of the four, and at most all four.
 CLEAR_PLAN = [
-    ("C_max search",                  9,    13),
+    ("C_max search",                  9,    17),
     ("delay and slew grid",           49,   81),
     ("delay centre checks",           36,   64),
     ("clear and slew grid",           4 * 49,  4 * 81),
@@ -66,7 +66,7 @@ CLEAR_PLAN = [
     ("CLK pulse width searches",      55,   PULSE_AT_MOST),
     ("RESET_B pulse width searches",  55,   PULSE_AT_MOST),
 ]
-CLEAR_JOBS, CLEAR_JOBS_AT_MOST = 768, 748 + 2 * PAIRS_AT_MOST + 2 * PULSE_AT_MOST
+CLEAR_JOBS, CLEAR_JOBS_AT_MOST = 768, 752 + 2 * PAIRS_AT_MOST + 2 * PULSE_AT_MOST
 
 
 @pytest.fixture(autouse=True)
@@ -257,11 +257,16 @@ def constraints_result(cell=None):
     return {"arcs": arcs}
 
 
-def write_results(folder, corner, summaries, netlist="extracted", method="current"):
+RUN_SOURCE = {"commit": "0123456789ab", "method_changes": False}
+
+
+def write_results(folder, corner, summaries, netlist="extracted", method="current", source=RUN_SOURCE):
     """A report and the result files of each cell that has no failure."""
     char = folder / "build" / "char" / corner
     char.mkdir(parents=True)
-    report = {"netlist": netlist, "cells": summaries}
+    report = {"netlist": netlist, "cells": summaries, "command_line": f"fortick characterise --corner {corner}"}
+    if source is not None:
+        report["source"] = source
     if method is not None:
         report["method_digest"] = digest.method_digest() if method == "current" else method
     (char / "report.json").write_text(json.dumps(report))
@@ -269,7 +274,7 @@ def write_results(folder, corner, summaries, netlist="extracted", method="curren
         if "failed" in summary:
             continue
         cell = cells.lookup(name)
-        states = [{"when": when_text(state), "power_nw": 0.01} for state in cell.leakage_states()]
+        states = [{"when": cell.state_when(state), "power_nw": 0.01} for state in cell.leakage_states()]
         pins = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0019, "capacitance": 0.0018}
                 for pin in cell.inputs}
         files = {"delay": delay_result(cell), "capacitance": {"slew_ns": 0.12, "pins": pins},
@@ -533,7 +538,7 @@ SEED_SETUP       = [[0.071, 0.182], [-0.002, 0.097], [-0.006, 0.087]]
 SEED_LIBRARY = f"""/*
  * Left out: {FLOP} hold_rising of D at {RELEASE}, worst centre 1.20 times the bound.
  */
-library ("sky130_fd_sc_hd__{RELEASE}") {{
+library ("fortick_sky130_fd_sc_hd__{RELEASE}") {{
     time_unit : "1ns";
     nom_voltage : 1.62;
     nom_temperature : 105.0;
@@ -579,6 +584,25 @@ def test_seed_library_reaches_the_context(characterise, own_folder, capsys, grid
 def test_results_record_the_method_digest(characterise):
     _, reports = characterise(None, None)
     assert reports[TYPICAL]["method_digest"] == reports[RELEASE]["method_digest"] == digest.method_digest()
+
+
+def test_results_record_the_command_and_commit(characterise):
+    _, reports = characterise(None, None)
+    assert reports[RELEASE]["source"] == digest.source_commit()
+    assert reports[RELEASE]["command_line"].startswith("fortick characterise --corner")
+
+
+def test_liberty_names_the_run_and_commit(own_folder):
+    write_results(own_folder, TYPICAL, {FLOP: {"cmax_pf": 0.25}})
+    assert liberty(TYPICAL) == 0
+    head = (own_folder / "out" / f"sky130_fd_sc_hd__{TYPICAL}.lib").read_text().split(" */")[0]
+    assert f" * Results of: fortick characterise --corner {TYPICAL} at commit 0123456789ab.\n" in head
+
+
+def test_liberty_without_a_recorded_commit_fails(own_folder, capsys):
+    write_results(own_folder, TYPICAL, {FLOP: {"cmax_pf": 0.25}}, source=None)
+    assert liberty(TYPICAL) == 2
+    assert "no command or commit recorded" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------

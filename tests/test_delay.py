@@ -251,7 +251,7 @@ def test_slowest_sides_of_a_missing_corner_fails():
 
 def test_plan_counts_one_job_a_point():
     rows = dict((item, (jobs, most)) for item, jobs, most in run.plan(cells.lookup(FLOP)))
-    assert rows["C_max search"] == (9, 13)
+    assert rows["C_max search"] == (9, 17)
     assert rows["delay and slew grid"] == (49, 81)
     assert rows["delay centre checks"] == (36, 64)
 
@@ -267,7 +267,7 @@ def test_plan_of_the_clear_flop():
     assert delay.CENTRE_SIDES == 2
     rows = run.plan(cells.lookup(CLEAR))
     assert [(item, jobs, most) for item, jobs, most in rows[:5]] == [
-        ("C_max search",        9,   13),
+        ("C_max search",        9,   17),
         ("delay and slew grid", 49,  81),
         ("delay centre checks", 36,  64),
         ("clear and slew grid", 196, 324),

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import shutil
+import subprocess
 
 import pytest
 
@@ -211,3 +212,52 @@ def test_digest_printed_with_its_files(tree, capsys):
     out = capsys.readouterr().out.splitlines()
     assert out[-1] == f"method digest {digest.method_digest(tree)}"
     assert out[:-1] == digest.method_files(tree)
+
+
+# ------------------------------------------------------------------------------
+# Commit of a run
+# ------------------------------------------------------------------------------
+
+def commit_all(root):
+    for arguments in (["init", "-q"], ["add", "-A"],
+                      ["-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "-m", "x"]):
+        subprocess.run(["git", "-C", str(root), *arguments], check=True, stdout=subprocess.DEVNULL)
+    return subprocess.run(["git", "-C", str(root), "rev-parse", "--short=12", "HEAD"], check=True,
+                          stdout=subprocess.PIPE, text=True).stdout.strip()
+
+
+def test_commit_of_a_clean_tree(tmp_path):
+    root = copy_package(tmp_path / "project")
+    commit = commit_all(root)
+    assert digest.source_commit(root) == {"commit": commit, "method_changes": False}
+    assert digest.source_text(digest.source_commit(root)) == f"at commit {commit}"
+
+
+@pytest.mark.parametrize("name, changed", [("fortick/cells.py", True), ("fortick/decks/delay.sp", True),
+                                           (OUTSIDE_METHOD, False)])
+def test_commit_with_a_changed_file(tmp_path, name, changed):
+    root = copy_package(tmp_path / "project")
+    commit = commit_all(root)
+    with open(root / name, "a") as handle:
+        handle.write("\n")
+    assert digest.source_commit(root) == {"commit": commit, "method_changes": changed}
+
+
+def test_commit_with_a_new_method_file(tmp_path):
+    root = copy_package(tmp_path / "project")
+    commit_all(root)
+    (root / "fortick" / "characterise" / "added.py").write_text("")
+    assert digest.source_commit(root)["method_changes"] is True
+    assert "uncommitted changes" in digest.source_text(digest.source_commit(root))
+
+
+def test_commit_outside_a_work_tree(tmp_path):
+    root = copy_package(tmp_path / "project")
+    assert digest.source_commit(root) == {"commit": None, "method_changes": None}
+    assert digest.source_text(digest.source_commit(root)) == "outside a git work tree, so at no recorded commit"
+
+
+@pytest.mark.parametrize("source", [None, {}, "0123456789ab"])
+def test_missing_commit_record_fails(source):
+    with pytest.raises(digest.DigestError, match="no commit recorded"):
+        digest.source_text(source)

@@ -267,18 +267,128 @@ def test_crossing_without_straddle(points):
 
 
 # ------------------------------------------------------------------------------
-# C_max second run
+# C_max search and second run
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("slowest", [1.5 * 0.981, 1.5, 1.5 * 1.019])
-def test_cmax_check_within_two_percent(slowest):
-    assert delay.check_cmax("cell", 0.5, slowest, 1.5) == slowest
+# C_max's band is 0.997 to 0.999 of 1.5 ns, 1.4955 to 1.4985 ns
+@pytest.mark.parametrize("slowest", [1.4955, 1.497, 1.4985])
+def test_cmax_check_within_band(slowest):
+    assert delay.check_cmax("cell", 0.5, [1.2, 1.4, slowest], 1.5) == slowest
 
 
-@pytest.mark.parametrize("slowest", [1.5 * 0.979, 1.5 * 1.021, 0.75, 3.0])
-def test_cmax_check_past_two_percent(slowest):
+@pytest.mark.parametrize("slowest", [1.49549, 1.49851, 1.500202, 0.75, 3.0])
+def test_cmax_check_past_band(slowest):
     with pytest.raises(delay.MeasurementError, match="C_max"):
-        delay.check_cmax("cell", 0.5, slowest, 1.5)
+        delay.check_cmax("cell", 0.5, [1.2, 1.4, slowest], 1.5)
+
+
+@pytest.mark.parametrize("column", [[1.4985, 1.50001, 1.497], [1.50001, 1.4985, 1.497]])
+def test_cmax_check_column_past_the_limit(column):
+    with pytest.raises(delay.MeasurementError, match="an input slew gives"):
+        delay.check_cmax("cell", 0.5, column, 1.5)
+
+
+@pytest.mark.parametrize("column", [[1.4998, 1.5, 1.497], [1.5, 1.4998, 1.497]])
+def test_cmax_check_column_at_the_limit(column):
+    assert delay.check_cmax("cell", 0.5, column, 1.5) == 1.497
+
+
+@pytest.mark.parametrize("slowest, under, over", [
+    ([(0.1, 1.2), (0.2, 1.6), (0.15, 1.49)], (0.15, 1.49), (0.2, 1.6)),
+    ([(0.2, 1.6), (0.15, 1.49), (0.1, 1.2)], (0.15, 1.49), (0.2, 1.6)),
+    ([(0.1, 1.2), (0.15, 1.5), (0.16, 1.5001)], (0.15, 1.5), (0.16, 1.5001)),
+    ([(0.16, 1.5001), (0.15, 1.5), (0.1, 1.2)], (0.15, 1.5), (0.16, 1.5001)),
+    ([(0.16, 1.5), (0.15, 1.4985), (0.1, 1.2)], (0.15, 1.4985), (0.16, 1.5)),
+])
+def test_closest_under_either_order(slowest, under, over):
+    limit = 1.4985 if over == (0.16, 1.5) else 1.5
+    assert delay.closest_under(slowest, limit) == (under, over)
+
+
+@pytest.mark.parametrize("slowest", [
+    [(0.10, 1.20), (0.16, 1.52), (0.15, 1.51)],
+    [(0.15, 1.51), (0.16, 1.52), (0.10, 1.20)],
+])
+def test_approach_by_secant_of_the_nearest_runs(slowest):
+    # The two runs over the limit lie nearest 1.49925 ns, and their secant reaches it below both
+    load = delay.approach_load(slowest, (0.10, 1.20), (0.15, 1.51), 1.49925)
+    assert load == pytest.approx(0.15 - 0.01075 / 0.01 * 0.01)
+
+
+def test_approach_inside_the_bracket():
+    # A secant that leaves the bracket gives way to its middle
+    slowest = [(0.10, 1.20), (0.11, 1.21), (0.20, 1.80)]
+    assert delay.approach_load(slowest, (0.11, 1.21), (0.20, 1.80), 1.20) == pytest.approx(0.155)
+
+
+def test_closest_under_missing_side():
+    assert delay.closest_under([(0.1, 1.2)], 1.5) == ((0.1, 1.2), None)
+    assert delay.closest_under([(0.1, 1.6)], 1.5) == (None, (0.1, 1.6))
+    assert delay.closest_under([], 1.5) == (None, None)
+
+
+class SlewModel:
+    """Stands in for ngspice in find_cmax: a slowest slew for each load run."""
+
+    def __init__(self, slew_of):
+        self.slew_of = slew_of
+        self.loads = []
+
+    def measure(self, ctx, arc, points, store, tag, sides=None):
+        for slew, load in points:
+            if (slew, load) not in store:
+                self.loads.append(load)
+                value = self.slew_of(load)
+                store[(slew, load)] = {"rise_slew": value, "fall_slew": 0.5 * value}
+
+
+def cmax_context():
+    return SimpleNamespace(conventions=SimpleNamespace(default_max_transition=1.5),
+                           cell=SimpleNamespace(name="cell"))
+
+
+CLOCKED = SimpleNamespace(edges=("rise", "fall"))
+
+
+@pytest.mark.parametrize("slew_of", [
+    lambda load: 0.05 + 7.0 * load,                        # straight
+    lambda load: 0.05 + 3.2 * load - 1.0 * load * load,    # bends down, so a chord lands over
+    lambda load: 0.05 + 4.0 * load + 9.0 * load * load,    # bends up
+], ids=["straight", "concave", "convex"])
+def test_cmax_is_a_run_load_within_the_limit(monkeypatch, slew_of):
+    model = SlewModel(slew_of)
+    monkeypatch.setattr(delay, "measure_points", model.measure)
+    cmax, points = delay.find_cmax(cmax_context(), CLOCKED, {})
+
+    assert cmax in model.loads
+    assert delay.within_cmax(slew_of(cmax), 1.5)
+    assert dict(points)[cmax] == slew_of(cmax)
+    assert len(model.loads) <= len(delay.CMAX_LOADS_PF) + len(delay.CMAX_NEAR) + delay.CMAX_APPROACHES
+
+
+def test_cmax_from_a_chord_that_lands_over(monkeypatch):
+    """A crossing interpolated between the near runs gives 1.5002 ns; an approach goes into the band."""
+    def slew_of(load):
+        return 1.5002 + 10.0 * (load - 0.150600) if load > 0.14 else 10.0 * load
+    model = SlewModel(slew_of)
+    monkeypatch.setattr(delay, "measure_points", model.measure)
+    cmax, _ = delay.find_cmax(cmax_context(), CLOCKED, {})
+    assert delay.within_cmax(slew_of(cmax), 1.5)
+
+
+def test_cmax_fails_when_no_approach_closes(monkeypatch):
+    """A slew that jumps past the limit leaves no load close under it."""
+    model = SlewModel(lambda load: 1.2 if load < 0.17 else 1.8)
+    monkeypatch.setattr(delay, "measure_points", model.measure)
+    with pytest.raises(delay.MeasurementError, match="approaches"):
+        delay.find_cmax(cmax_context(), CLOCKED, {})
+
+
+def test_cmax_fails_when_slew_never_reaches(monkeypatch):
+    model = SlewModel(lambda load: 0.1)
+    monkeypatch.setattr(delay, "measure_points", model.measure)
+    with pytest.raises(delay.MeasurementError, match="never reaches"):
+        delay.find_cmax(cmax_context(), CLOCKED, {})
 
 
 # ------------------------------------------------------------------------------

@@ -319,6 +319,18 @@ def test_ramp_missing(header_text, write_header):
         kits.read_conventions(write_header(header_text[:start] + header_text[end:]))
 
 
+def test_define_of_the_degrade_attribute_read(header_text, write_header):
+    assert kits.read_conventions(write_header(header_text)).defines == \
+        (("violation_delay_degrade_pct", "timing", "string"),)
+
+
+def test_define_of_the_degrade_attribute_missing(header_text, write_header):
+    line = "    define(violation_delay_degrade_pct,timing,string);\n"
+    assert line in header_text
+    with pytest.raises(KitError, match="no define for violation_delay_degrade_pct"):
+        kits.read_conventions(write_header(header_text.replace(line, "")))
+
+
 # ------------------------------------------------------------------------------
 # Cell views
 # ------------------------------------------------------------------------------

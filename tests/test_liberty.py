@@ -50,12 +50,11 @@ def input_power_groups(cell):
     """One group a pin and state of the other state pins, each value of its own."""
     groups = []
     for pin in cell.inputs:
-        others = [name for name in cell.state_pins if name != pin]
         for state in cell.leakage_states():
             if state[pin]:
                 continue
             first = 0.001 * (len(groups) + 1)
-            groups.append({"pin": pin, "when": when_text({name: state[name] for name in others}),
+            groups.append({"pin": pin, "when": cell.state_when(state, free=(pin,)),
                            "index_1": POWER_SLEWS,
                            "rise_power": [first + 0.0001 * position for position in range(len(POWER_SLEWS))],
                            "fall_power": [first + 0.0005 + 0.0001 * position for position in range(len(POWER_SLEWS))]})
@@ -65,7 +64,7 @@ def input_power_groups(cell):
 def cell_data(kit, cell, cmax=0.25):
     arc = {"related_pin": "CLK", "output": "Q", "timing_type": "rising_edge", "timing_sense": "non_unate",
            "index_1": SLEWS, "index_2": LOADS, "tables": copy.deepcopy(TABLES), "cmax_pf": cmax}
-    states = [{"when": when_text(state), "power_nw": 0.001 * (index + 1)}
+    states = [{"when": cell.state_when(state), "power_nw": 0.001 * (index + 1)}
               for index, state in enumerate(cell.leakage_states())]
     output = {"pin": "Q", "related_pin": "CLK", "when": "", "index_1": SLEWS, "index_2": LOADS,
               "rise_power": copy.deepcopy(TABLES["rise_energy"]), "fall_power": copy.deepcopy(TABLES["fall_energy"])}
@@ -113,7 +112,7 @@ def text_of(group, attribute):
 # ------------------------------------------------------------------------------
 
 def test_library_name(library):
-    assert name_of(library) == "sky130_fd_sc_hd__tt_105C_1v62"
+    assert name_of(library) == "fortick_sky130_fd_sc_hd__tt_105C_1v62"
 
 
 def test_operating_conditions(library):
@@ -413,7 +412,7 @@ def test_input_power_whens(library):
 ])
 def test_input_power_round_trip(library, kind, values):
     table = only(power_group(library, "CLK", "D&!Q"), kind)
-    assert name_of(table) == "power_inputs_1"
+    assert name_of(table) == "power_inputs_1_3"
     assert kits.number_list(table["index_1"]) == POWER_SLEWS
     assert table.get_array("values").tolist() == [pytest.approx(values, rel=1e-9)]
 
@@ -427,7 +426,7 @@ def test_output_power_round_trip(library, kind, quantity):
     assert text_of(group, "related_pin") == "CLK"
     assert group.get("when") is None
     table = only(group, kind)
-    assert name_of(table) == "power_outputs_1"
+    assert name_of(table) == "power_outputs_1_2_2"
     assert kits.number_list(table["index_1"]) == SLEWS
     assert kits.number_list(table["index_2"]) == LOADS
     assert table.get_array("values").tolist() == TABLES[quantity]
@@ -439,11 +438,11 @@ def template_text(template):
 
 
 def test_power_templates(library):
-    assert template_text(only(library, "power_lut_template", "power_inputs_1")) == {
+    assert template_text(only(library, "power_lut_template", "power_inputs_1_3")) == {
         "variable_1": "input_transition_time",
         "index_1":    [1, 2, 3],
     }
-    assert template_text(only(library, "power_lut_template", "power_outputs_1")) == {
+    assert template_text(only(library, "power_lut_template", "power_outputs_1_2_2")) == {
         "variable_1": "input_transition_time",
         "variable_2": "total_output_net_capacitance",
         "index_1":    [1, 2],
@@ -453,9 +452,9 @@ def test_power_templates(library):
 
 def test_power_templates_name_the_kit_variables(library, header_text, write_header):
     kit_header = parse_liberty(write_header(header_text).read_text())
-    for name in ("power_inputs_1", "power_outputs_1"):
+    for name, kit_name in (("power_inputs_1_3", "power_inputs_1"), ("power_outputs_1_2_2", "power_outputs_1")):
         ours = template_text(only(library, "power_lut_template", name))
-        theirs = template_text(only(kit_header, "power_lut_template", name))
+        theirs = template_text(only(kit_header, "power_lut_template", kit_name))
         variables = [key for key in theirs if key.startswith("variable_")]
         assert [ours[key] for key in variables] == [theirs[key] for key in variables]
         assert sorted(ours) == sorted(theirs)
@@ -684,7 +683,7 @@ def test_cut_keeps_named_cells(two_cells):
     assert cell_names(kept) == [FLOP]
     assert f"Cut from liberty/sky130_fd_sc_hd__tt_105C_1v62.lib by fortick sample, keeping {FLOP}." in kept
     assert "Not in the source library" not in kept
-    assert name_of(parse_liberty(kept)) == "sky130_fd_sc_hd__tt_105C_1v62"
+    assert name_of(parse_liberty(kept)) == "fortick_sky130_fd_sc_hd__tt_105C_1v62"
 
 
 def test_cut_names_missing_cells(two_cells):
@@ -828,7 +827,7 @@ def test_sample_cuts_every_sample_corner(sample_tree, two_cells_typical):
     assert sample() == 0
     out = sample_tree.parent / "sample"
     assert sorted(path.name for path in out.iterdir()) == [TYPICAL_LIBRARY, RELEASE_LIBRARY]
-    assert name_of(parse_liberty((out / TYPICAL_LIBRARY).read_text())) == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert name_of(parse_liberty((out / TYPICAL_LIBRARY).read_text())) == "fortick_sky130_fd_sc_hd__tt_025C_1v80"
     assert cell_names((out / TYPICAL_LIBRARY).read_text()) == [FLOP]
 
 
@@ -958,7 +957,7 @@ def test_clear_power_groups_hold_fall_power_alone(clear_library):
     for group in clears:
         assert table_kinds(group) == ["fall_power"]
         table = only(group, "fall_power")
-        assert name_of(table) == "power_outputs_1"
+        assert name_of(table) == "power_outputs_1_2_2"
         assert table.get_array("values").tolist() == CLEAR_POWER[text_of(group, "when")]
     clocked = [group for group in groups if text_of(group, "related_pin") == "CLK"]
     assert [table_kinds(group) for group in clocked] == [["fall_power", "rise_power"]]

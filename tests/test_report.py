@@ -190,7 +190,8 @@ CLEAR_ENERGY = {"CLK":     [[0.011, 0.012], [0.013, 0.014]],
 def delay_arc(related, timing_type, tables, cmax, **extra):
     worst = {"share": 0.42, "quantity": next(iter(tables)), "slew": 0.1224745, "load": 0.0102}
     return {"related_pin": related, "output": "Q", "timing_type": timing_type, "index_1": DELAY_SLEWS,
-            "index_2": LOADS, "tables": tables, "cmax_pf": cmax, "cmax_slowest_slew_ns": 1.47,
+            "index_2": LOADS, "tables": tables, "cmax_pf": cmax, "cmax_slowest_slew_ns": 1.4962,
+            "cmax_column_slew_ns": 1.4977,
             "refinement": [{"worst_centre": worst}], "remaining_misses": 0, "points": 49,
             "points_with_window_doublings": 2, "points_with_step_reruns": 1, **extra}
 
@@ -228,6 +229,8 @@ def write_build(root):
     (folder / "report.json").write_text(json.dumps({
         "lookup": "tt_105C_1v62 absent", "conventions": "sky130_fd_sc_hd__tt_100C_1v80.lib", "present": False,
         "command": {"wall_s": 100.0, "cpu_s": 900.0, "jobs_run": 415, "jobs_reused": 0, "workers": 2},
+        "command_line": "fortick characterise --corner tt_105C_1v62 --cells dfrtp_1",
+        "source": {"commit": "0123456789ab", "method_changes": False},
         "cells": {CLEAR: summary}}))
     (root / "signoff").mkdir()
     (root / "signoff" / "pending").write_text("plan:sdf  no SDF writer yet\n")
@@ -251,6 +254,25 @@ def test_report_of_the_clear_flop(clear_report):
     assert "| recovery and removal search jobs, job CPU | 110, 220.0 s |" in lines
     assert "| RESET_B pulse width search jobs, job CPU | 60, 120.0 s |" in lines
     assert "| leakage over 12 states | 10.0 to 120.0 pW, mean 65.0 pW |" in lines
+    assert ("| CLK to Q, slowest slew at C_max, largest input slew and largest over the input slews | "
+            "1496.2 ps, 1497.7 ps |") in lines
+
+
+def test_report_names_the_run_and_commit(clear_report):
+    assert any(line.startswith("Every figure of this section comes from the results of `fortick characterise "
+                               "--corner tt_105C_1v62 --cells dfrtp_1` at commit 0123456789ab. ")
+               for line in clear_report)
+
+
+def test_report_without_a_recorded_commit_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_build(tmp_path)
+    path = tmp_path / "build" / "char" / "tt_105C_1v62" / "report.json"
+    record = json.loads(path.read_text())
+    del record["source"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(report.ReportError, match="no command or commit recorded"):
+        report.write(tmp_path / "build", ["tt_105C_1v62"], tmp_path / "report.md", "fortick report")
 
 
 def test_report_of_the_clear_energy(clear_report):

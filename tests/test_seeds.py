@@ -35,7 +35,7 @@ def numbers(values):
     return ", ".join(str(value) for value in values)
 
 
-def seed_text(name=f"sky130_fd_sc_hd__{RELEASE}", rows=None, **header):
+def seed_text(name=f"fortick_sky130_fd_sc_hd__{RELEASE}", rows=None, **header):
     """A library of one flop with a setup table and a pulse-width table; a header value of
     None leaves that attribute out."""
     attributes = {**HEADER, **header}
@@ -74,7 +74,7 @@ def seed_text(name=f"sky130_fd_sc_hd__{RELEASE}", rows=None, **header):
 
 
 def other_corner_text():
-    return seed_text(name=f"sky130_fd_sc_hd__{TYPICAL}", nom_voltage="1.80", nom_temperature="25.0")
+    return seed_text(name=f"fortick_sky130_fd_sc_hd__{TYPICAL}", nom_voltage="1.80", nom_temperature="25.0")
 
 
 @pytest.fixture
@@ -113,7 +113,7 @@ def test_corner_named_by_the_library_group(write_seed):
 
 def test_library_of_another_corner_fails(write_seed):
     path = write_seed(other_corner_text())
-    with pytest.raises(SeedError, match=f"sky130_fd_sc_hd__{TYPICAL}, not a library of corner {RELEASE}"):
+    with pytest.raises(SeedError, match=f"fortick_sky130_fd_sc_hd__{TYPICAL}, not a library of corner {RELEASE}"):
         read(path)
 
 
@@ -152,11 +152,14 @@ def test_header_without_a_nominal_condition_fails(write_seed, attribute):
         read(path)
 
 
-@pytest.mark.parametrize("name, shown", [(f"fortick_{RELEASE}", f"fortick_{RELEASE}"), ("", "nothing")],
-                         ids=["other prefix", "unnamed"])
-def test_library_not_named_for_the_kit_fails(write_seed, name, shown):
+@pytest.mark.parametrize("name, shown", [
+    (f"nokit_{RELEASE}",           f"nokit_{RELEASE}"),
+    (f"sky130_fd_sc_hd__{RELEASE}", f"sky130_fd_sc_hd__{RELEASE}"),
+    ("",                           "nothing"),
+], ids=["other prefix", "the kit's own name", "unnamed"])
+def test_library_not_named_as_fortick_writes_fails(write_seed, name, shown):
     path = write_seed(seed_text(name=name))
-    with pytest.raises(SeedError, match=f"is named {shown}, not sky130_fd_sc_hd__CORNER"):
+    with pytest.raises(SeedError, match=f"is named {shown}, not fortick_sky130_fd_sc_hd__CORNER"):
         seeds.corner_name(path)
     with pytest.raises(SeedError, match=f"not a library of corner {RELEASE}"):
         read(path)

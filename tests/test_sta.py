@@ -2,23 +2,19 @@
 # test_sta.py   OpenSTA setup, hold and pulse width on two flops
 # ------------------------------------------------------------------------------
 
-import bisect
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from liberty_groups import name_of, only
+from sta_runs import lookup, lookup_line, run_script
 
 from fortick import kit as kits
 from fortick.liberty import read_left_out
 
 ROOT      = Path(__file__).resolve().parent.parent
-SCRIPT    = ROOT / "sta" / "two_flop.tcl"
 COMMITTED = ROOT / "liberty" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 FLOP      = "sky130_fd_sc_hd__dfxtp_4"
 
@@ -197,26 +193,6 @@ def constraint_tables(path):
     return tables
 
 
-def interval(axis, x):
-    """Interval holding x, the end intervals reaching past the axis as OpenSTA does."""
-    return min(max(bisect.bisect_right(axis, x) - 1, 0), len(axis) - 2)
-
-
-def lookup(clock_axis, data_axis, values, clock_slew, data_slew):
-    row    = interval(clock_axis, clock_slew)
-    column = interval(data_axis, data_slew)
-    t = (clock_slew - clock_axis[row]) / (clock_axis[row + 1] - clock_axis[row])
-    u = (data_slew - data_axis[column]) / (data_axis[column + 1] - data_axis[column])
-    return ((1 - t) * (1 - u) * values[row][column]     + (1 - t) * u * values[row][column + 1]
-            + t * (1 - u) * values[row + 1][column]     + t * u * values[row + 1][column + 1])
-
-
-def lookup_line(axis, values, x):
-    position = interval(axis, x)
-    t = (x - axis[position]) / (axis[position + 1] - axis[position])
-    return (1 - t) * values[position] + t * values[position + 1]
-
-
 def test_lookup_off_the_grid():
     axis_1 = [0.1, 0.3, 0.7]
     axis_2 = [0.2, 0.6, 1.0]
@@ -235,16 +211,7 @@ def test_lookup_off_the_grid():
 # ------------------------------------------------------------------------------
 
 def run_sta(folder, liberty, options=("-exit",), **settings):
-    if shutil.which("sta") is None:
-        pytest.fail("sta is not on PATH")
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("TWO_FLOP_")}
-    if liberty is not None:
-        environment["TWO_FLOP_LIBERTY"] = str(liberty)
-    for name, value in settings.items():
-        environment[f"TWO_FLOP_{name.upper()}"] = str(value)
-    folder.mkdir(exist_ok=True)
-    return subprocess.run(["sta", "-no_init", "-no_splash", *options, str(SCRIPT)], cwd=folder, env=environment,
-                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return run_script("two_flop", folder, "TWO_FLOP", liberty, options, **settings)
 
 
 def sections(finished):

@@ -12,7 +12,8 @@ from fortick import liberty as writer
 from fortick.benches import energy, pins
 from fortick.benches.context import BenchContext
 from fortick.benches.pins import BenchError, Point
-from fortick.characterise import constraints, grid
+from fortick.benches.points import SHARES, at_share
+from fortick.characterise import constraints
 from fortick.characterise.delay import MeasurementError
 
 CONSTRAINT_PCT      = 5.0
@@ -30,25 +31,6 @@ TIMING_TYPES        = {"setup_rising": True, "hold_rising": True, "recovery_risi
 # ------------------------------------------------------------------------------
 # Points off the grid
 # ------------------------------------------------------------------------------
-
-# Shares of an interval in log slew. The characterisation checked each table at the
-# geometric middle of each interval, share 0.5, so the bench looks on either side of it.
-SHARES              = (0.3, 0.7)
-MEET_TOLERANCE      = 1e-6
-
-
-def at_share(index, interval, share):
-    """Slew at a share of one interval of an index, the share taken in log slew."""
-    if not 0 <= interval < len(index) - 1:
-        raise BenchError(f"an index of {len(index)} points has no interval {interval}")
-    lower, upper = index[interval], index[interval + 1]
-    slew = round(lower * (upper / lower) ** share, 7)
-    held = list(index) + grid.log_centres(index)
-    if any(math.isclose(slew, point, rel_tol=MEET_TOLERANCE) for point in held):
-        raise BenchError(f"slew {slew:g} ns at share {share:g} of interval {interval} meets a grid point "
-                         "or a geometric middle of the index")
-    return slew
-
 
 def points_of(family, table):
     """Slew pairs of a family, as (related, constrained); a pulse family has one slew on both.

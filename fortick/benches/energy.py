@@ -10,13 +10,16 @@ from fortick import kit as kits
 from fortick.benches import pins
 from fortick.benches.context import BenchContext
 from fortick.benches.pins import BenchError, Point, finite, positive
+from fortick.benches.points import SHARES, at_share
 from fortick.characterise import delay, energy, grid
 from fortick.characterise.context import PF, PJ
 
 ENERGY_PCT       = 5.0
 ENERGY_FLOOR     = 2e-15
 
-# Interval of each axis whose centre is simulated; -1 is the last interval
+# Interval of each axis that a point lies in, -1 the last, and its share of the interval in log
+# slew and log load. The delay refinement checked every interval's arithmetic middle, so the
+# shares keep off it and off the geometric middle, and a pair's two axes take unlike shares.
 OUTPUT_INTERVALS = ((1, 2), (3, 4), (-1, -1))
 INPUT_INTERVALS  = (1, 3, -1)
 
@@ -80,15 +83,6 @@ def summaries(points):
 # ------------------------------------------------------------------------------
 # Lookups
 # ------------------------------------------------------------------------------
-
-def interval_centre(index, interval):
-    """Centre of one interval of an index, counted from the end where negative."""
-    intervals = len(index) - 1
-    if not -intervals <= interval < intervals:
-        raise BenchError(f"an index of {len(index)} points has no interval {interval}")
-    position = interval % intervals
-    return round((index[position] + index[position + 1]) / 2, 7)
-
 
 @dataclass(frozen=True)
 class Table:
@@ -332,8 +326,9 @@ def leakage_by_state(library, cell):
 # ------------------------------------------------------------------------------
 
 def output_pairs(table):
-    return [(interval_centre(table.index_1, slew), interval_centre(table.index_2, load))
-            for slew, load in OUTPUT_INTERVALS]
+    """Pair k at share SHARES[k % 2] of its slew interval and the other share of its load interval."""
+    return [(at_share(table.index_1, slew, SHARES[number % 2]), at_share(table.index_2, load, SHARES[(number + 1) % 2]))
+            for number, (slew, load) in enumerate(OUTPUT_INTERVALS)]
 
 
 def output_points(ctx, groups, unit):
@@ -363,7 +358,7 @@ def input_slews(cell, groups, where):
         raise BenchError(f"{where}: the input internal_power groups of {cell.name} do not share one "
                          "slew index")
     index = indices.pop()
-    return [interval_centre(index, interval) for interval in INPUT_INTERVALS]
+    return [at_share(index, interval, SHARES[number % 2]) for number, interval in enumerate(INPUT_INTERVALS)]
 
 
 def input_points(ctx, groups, unit, where):

@@ -226,7 +226,8 @@ def pin_capacitances(library, cell, pin):
 
 
 def state_of(cell, when):
-    """Pin levels of a when condition, in the catalogue's order of state pins."""
+    """The one reachable state that a when condition singles out, in the catalogue's order of
+    state pins; a pin that the named ones fix in every reachable state may go unnamed."""
     levels = {}
     for term in when.split("&"):
         term = term.strip()
@@ -235,10 +236,10 @@ def state_of(cell, when):
             raise BenchError(f"{cell.name}: when {when!r} names {name!r}, which is not a state pin "
                              f"({', '.join(cell.state_pins)}) named once")
         levels[name] = 0 if term.startswith("!") else 1
-    missing = [pin for pin in cell.state_pins if pin not in levels]
-    if missing:
-        raise BenchError(f"{cell.name}: when {when!r} leaves {', '.join(missing)} open")
-    return {pin: levels[pin] for pin in cell.state_pins}
+    fits = catalogue.selected_states(cell.leakage_states(), levels)
+    if len(fits) != 1:
+        raise BenchError(f"{cell.name}: when {when!r} fits {len(fits)} reachable states, not one")
+    return {pin: fits[0][pin] for pin in cell.state_pins}
 
 
 def leakage_states(library, cell):

@@ -13,7 +13,9 @@ QUANTITIES       = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
 CMAX_LOADS_PF    = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
 CMAX_NEAR        = (0.96, 1.0, 1.04)
 CMAX_EXTENSIONS  = 3
-CMAX_TOLERANCE   = 0.02
+CMAX_BAND        = (0.997, 0.999)
+CMAX_AIM         = 0.998
+CMAX_APPROACHES  = 4
 SETTLED_SHARE    = 0.1
 SETTLED_AT       = 0.9
 WINDOW_FACTOR    = 3.0
@@ -505,38 +507,89 @@ def crossing_load(points, target):
     return None
 
 
-def check_cmax(cell, cmax, slowest, target):
-    """The grid's own run at C_max must give the slew that defined it."""
-    if abs(slowest - target) > CMAX_TOLERANCE * target:
+def within_cmax(slowest, target):
+    """True where a slowest slew lies inside CMAX_BAND of target."""
+    return CMAX_BAND[0] * target <= slowest <= CMAX_BAND[1] * target
+
+
+def check_cmax(cell, cmax, column, target):
+    """The grid's own runs at C_max: the largest input slew's must give the slew that defined
+    C_max, and no input slew's may pass target. column runs from the least input slew."""
+    if not within_cmax(column[-1], target):
         raise MeasurementError(f"{cell}: the grid run at C_max {cmax} pF gives a slowest slew of "
-                               f"{slowest:.4g} ns, not {target} ns")
-    return slowest
+                               f"{column[-1]:.6g} ns, outside {CMAX_BAND[0] * target:.6g} to "
+                               f"{CMAX_BAND[1] * target:.6g} ns")
+    if max(column) > target:
+        raise MeasurementError(f"{cell}: at C_max {cmax} pF an input slew gives a slowest slew of "
+                               f"{max(column):.6g} ns, past {target} ns")
+    return column[-1]
+
+
+def closest_under(slowest, limit):
+    """The largest load whose slowest slew stays within limit, and the least load past it."""
+    under = [(load, slew) for load, slew in slowest if slew <= limit]
+    over = [(load, slew) for load, slew in slowest if slew > limit]
+    return (max(under) if under else None), (min(over) if over else None)
+
+
+def approach_load(slowest, under, over, aim):
+    """Secant through the two runs nearest aim in slew, kept inside the bracket of under and
+    over; the middle of the bracket where the secant leaves it."""
+    (load_a, slew_a), (load_b, slew_b) = sorted(slowest, key=lambda point: (abs(point[1] - aim), point[0]))[:2]
+    if slew_a != slew_b:
+        load = load_a + (aim - slew_a) * (load_b - load_a) / (slew_b - slew_a)
+        if under[0] < load < over[0]:
+            return load
+    return 0.5 * (under[0] + over[0])
 
 
 def find_cmax(ctx, arc, store):
+    """The largest load at which the slower output edge, at the largest input slew, lies inside
+    CMAX_BAND of default_max_transition.
+
+    C_max is a load that ran, never one interpolated between runs, so the grid's corner point
+    is that very run. The band stays 0.1% under the limit because the C_max column can peak at
+    a middle input slew, by up to 0.02% over the largest input slew's figure in the runs of
+    Throughput, 11. Each approach aims at the middle of the band, since runs of nearly equal
+    loads differ by a few parts in 1e5.
+    """
     slew = ctx.conventions.default_max_transition
     target = ctx.conventions.default_max_transition
+
+    def slowest():
+        return sorted((load, max(store[(s, load)][f"{edge}_slew"] for edge in arc.edges))
+                      for (s, load) in store if s == slew)
+
+    # Bracket
     loads = list(CMAX_LOADS_PF)
     estimate = None
     for _ in range(CMAX_EXTENSIONS):
         measure_points(ctx, arc, [(slew, load) for load in loads], store, "cmax")
-        slowest = [(load, max(store[(s, load)]["rise_slew"], store[(s, load)]["fall_slew"]))
-                   for (s, load) in store if s == slew]
-        estimate = crossing_load(slowest, target)
+        estimate = crossing_load(slowest(), target)
         if estimate is not None:
             break
         loads = [loads[-1] * 2, loads[-1] * 4]
     if estimate is None:
         raise MeasurementError(f"{ctx.cell.name}: output slew never reaches {target} ns up to {loads[-1]} pF")
 
-    near = [round(estimate * factor, 6) for factor in CMAX_NEAR]
-    measure_points(ctx, arc, [(slew, load) for load in near], store, "cmax")
-    slowest = [(load, max(store[(s, load)]["rise_slew"], store[(s, load)]["fall_slew"]))
-               for (s, load) in store if s == slew]
-    refined = crossing_load(slowest, target)
-    if refined is None:
-        raise MeasurementError(f"{ctx.cell.name}: C_max bracket lost near {estimate:.4g} pF")
-    return round(refined, 6), sorted(slowest)
+    # Close in from below
+    limit = CMAX_BAND[1] * target
+    measure_points(ctx, arc, [(slew, round(estimate * factor, 6)) for factor in CMAX_NEAR], store, "cmax")
+    for _ in range(CMAX_APPROACHES):
+        under, over = closest_under(slowest(), limit)
+        if under is None or over is None:
+            raise MeasurementError(f"{ctx.cell.name}: C_max bracket lost near {estimate:.4g} pF")
+        if within_cmax(under[1], target):
+            return under[0], slowest()
+        aimed = round(approach_load(slowest(), under, over, CMAX_AIM * target), 6)
+        if not under[0] < aimed < over[0]:
+            break
+        measure_points(ctx, arc, [(slew, aimed)], store, "cmax")
+    under, _ = closest_under(slowest(), limit)
+    if under is None or not within_cmax(under[1], target):
+        raise MeasurementError(f"{ctx.cell.name}: no load with a slowest slew of {CMAX_BAND[0] * target:.6g} to "
+                               f"{limit:.6g} ns after {CMAX_APPROACHES} approaches near {estimate:.4g} pF")
+    return under[0], slowest()
 
 
 # ------------------------------------------------------------------------------
@@ -621,10 +674,10 @@ def characterise_arc(ctx, arc, cmax=None):
         added[1] += len(new_1)
         added[2] += len(new_2)
 
-    corner_point = store[(index_1[-1], cmax)]
-    slowest = max(corner_point[f"{edge}_slew"] for edge in arc.edges)
+    column = [max(store[(x, cmax)][f"{edge}_slew"] for edge in arc.edges) for x in index_1]
+    slowest = column[-1]
     if cmax_points:
-        check_cmax(ctx.cell.name, cmax, slowest, ctx.conventions.default_max_transition)
+        check_cmax(ctx.cell.name, cmax, column, ctx.conventions.default_max_transition)
 
     return {
         "related_pin": arc.related,
@@ -639,6 +692,7 @@ def characterise_arc(ctx, arc, cmax=None):
         "cmax_pf": cmax,
         "cmax_points": cmax_points,
         "cmax_slowest_slew_ns": slowest,
+        "cmax_column_slew_ns": max(column),
         "refinement": rounds,
         "remaining_misses": len(misses),
         "points": len(store),

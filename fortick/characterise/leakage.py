@@ -122,6 +122,8 @@ def characterise(ctx):
 
     values = next(iter(ctx.run({"leakage": leakage_deck(ctx, states, held)}, item="leakage").values()))
     rows = operating_points(values, states, held, nodes, ctx.cell.outputs, ctx.vdd)
+    for row in rows:
+        row["when"] = ctx.cell.state_when(row["state"])
     return {"states": rows, "cell_leakage_power_nw": mean_power(rows), "gmin": 1e-15}
 
 

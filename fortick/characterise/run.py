@@ -53,7 +53,7 @@ def plan(cell):
     points = grid.GRID_POINTS
     refined = grid.GRID_POINTS + grid.ADDED_PER_AXIS
     cmax = len(delay.CMAX_LOADS_PF) + len(delay.CMAX_NEAR)
-    cmax_most = cmax + 2 * (delay.CMAX_EXTENSIONS - 1)
+    cmax_most = cmax + 2 * (delay.CMAX_EXTENSIONS - 1) + delay.CMAX_APPROACHES
     rows = []
     for arc in cell.arcs:
         sides = len(arc.side_states)

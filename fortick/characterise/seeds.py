@@ -7,7 +7,6 @@ from pathlib import Path
 from fortick import kit as kits
 from fortick import liberty
 
-KIT_PREFIX = "sky130_fd_sc_hd__"
 TIME_UNIT  = "1ns"
 
 
@@ -29,15 +28,15 @@ def library_name(header):
 def corner_name(path):
     """The corner that a library is named for, from its library group."""
     name = library_name(read_header(path))
-    if not name.startswith(KIT_PREFIX):
-        raise SeedError(f"seed library {path} is named {name or 'nothing'}, not {KIT_PREFIX}CORNER")
-    return name.removeprefix(KIT_PREFIX)
+    if not name.startswith(liberty.LIBRARY_PREFIX):
+        raise SeedError(f"seed library {path} is named {name or 'nothing'}, not {liberty.LIBRARY_PREFIX}CORNER")
+    return name.removeprefix(liberty.LIBRARY_PREFIX)
 
 
 def check_corner(path, header, corner):
     """The seed library must be one written for corner, in ns."""
     name = library_name(header)
-    if name != KIT_PREFIX + corner.name:
+    if name != liberty.library_name(corner.name):
         raise SeedError(f"seed library {path} is {name or 'unnamed'}, not a library of corner {corner.name}")
     try:
         voltage = kits.number(header, "nom_voltage", path)

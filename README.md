@@ -29,7 +29,9 @@ missing.
 |---|---|
 | ngspice 45 | every simulation, one thread a job |
 | signoff | netlist extraction (`signoff extract`) and the project's sign-off (`signoff run`) |
-| OpenSTA (`sta`) | the two-flop setup, hold and pulse-width check of sta/two_flop.tcl in the tests |
+| OpenSTA (`sta`) | the tests' scripts in sta/, the two-flop setup, hold and pulse-width check, the power of dfrtp_1 held in reset and running, and the read beside the kit's library |
+| OpenROAD (`openroad`) | the read of Fortick's library beside the kit's in the tests |
+| git | the commit that each characterisation run records |
 | Python 3.11 | the fortick package |
 | sky130A in $PDK_ROOT | the kit's Liberty headers, LEF, layout and the combined device models |
 
@@ -52,7 +54,8 @@ The fortick command has the subcommands in Table 2.
 | `fortick characterise ... --seed-library FILE` | starts each constraint search at FILE's value where FILE holds the slew pair on its grid; FILE must be a library of a requested corner that holds every cell |
 | `fortick characterise ... --seed-grid` | searches each constraint family on the seed library's grid, with no centre searches |
 | `fortick doubling --corner C --cells LIST` | searches each constraint family at its smallest and largest slew pairs again with each settle time of the frame doubled, and fails when an entry moves by more than 0.1 ps |
-| `fortick liberty --corner C --cells LIST` | writes liberty/sky130_fd_sc_hd__C.lib from the results, leaving out the arcs whose worst centre misses the whole bound and those that the arc rows of signoff/pending name |
+| `fortick liberty --corner C --cells LIST` | writes liberty/sky130_fd_sc_hd__C.lib, the library fortick_sky130_fd_sc_hd__C, from the results, leaving out the arcs whose worst centre misses the whole bound and those that the arc rows of signoff/pending name |
+| `fortick beside --corner C` | writes the kit's library of C less the cells of Fortick's into build/beside/, for reading beside Fortick's (section 9) |
 | `fortick sample` | cuts the locked sample cells of the locked sample corners from liberty/ into liberty/sample/ |
 | `fortick sample --check` | fails when liberty/sample/ differs from a fresh cut of liberty/ |
 | `fortick digest` | prints the method files and their digest |
@@ -83,6 +86,10 @@ method, `make libraries` regenerates them, and both are committed together. Each
 comment records the method digest, a sha256 over the deck templates, fortick/characterise/, the cell
 catalogue, the Liberty writer, the job runner, the stimulus builder and log reader, and the kit
 reader, so a change to any of them fails `make check-digest` until the libraries are regenerated.
+The header also names the `fortick characterise` command that made the results and the commit it
+ran at, with a note where the method files differed from that commit, and the characterisation
+report names the same run. The committed libraries are therefore made from a commit that holds
+the method, and committed after it.
 
 ## 5 Layout
 
@@ -128,17 +135,21 @@ in Table 5.
 | D | | "!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q" | rise_power and fall_power over the input slews |
 
 A state with RESET_B low and Q high cannot be held, so dfrtp_1 has 12 reachable states, and
-only those are simulated for leakage and named in when conditions. Its clock and data groups are
-those of dfxtp_4 with the level of RESET_B added. A clear moves Q low, and the master latch
-flips with it only where it held a 1, so the clear's group on Q is split by the clock and data
-levels. The groups of dfrtp_1 are listed in Table 6.
+only those are simulated for leakage and named in when conditions. A when condition names every
+other input, and names an output only where the inputs leave it open in the reachable states.
+OpenSTA weighs a when condition by the probabilities of the pins it names, taken as independent,
+and takes Q's from D, so a condition that named Q under a low RESET_B would weigh nothing while
+the clear is held. Its clock and data groups are those of dfxtp_4 with the level of RESET_B
+added, and with no Q where RESET_B is low. A clear moves Q low, and the master latch flips with
+it only where it held a 1, so the clear's group on Q is split by the clock and data levels. The
+groups of dfrtp_1 are listed in Table 6.
 
 | pin | related pin | when | tables |
 |---|---|---|---|
 | Q | CLK | none | rise_power and fall_power over input slew and load, from the delay runs with RESET_B high |
 | Q | RESET_B | "CLK", "!CLK&D", "!CLK&!D" | fall_power over RESET_B slew and load, from the clear runs, each the mean of the side states that it bills |
-| CLK | | the six reachable states of D, RESET_B and Q | rise_power and fall_power over the input slews |
-| D | | the six reachable states of CLK, RESET_B and Q | rise_power and fall_power over the input slews |
+| CLK | | "!D&!RESET_B", "D&!RESET_B" and the four states of D and Q with RESET_B high | rise_power and fall_power over the input slews |
+| D | | "!CLK&!RESET_B", "CLK&!RESET_B" and the four states of CLK and Q with RESET_B high | rise_power and fall_power over the input slews |
 | RESET_B | | the four states of CLK and D with Q low | rise_power (release) and fall_power (with Q already low) over the input slews |
 
 ## 8 Constraints
@@ -244,3 +255,45 @@ searches of an arc that the library's header names as left out are not run, and 
 library leaves that arc out as the committed one does. The clear arc's centre checks run only
 the side states that were slowest at one of the four corners of their grid cell, and a clear
 energy group is checked at a centre only where every side state that it bills ran there.
+
+## 9 Libraries in use
+
+Each library is named fortick_sky130_fd_sc_hd__CORNER and lies in liberty/sky130_fd_sc_hd__CORNER.lib.
+The file keeps the kit's naming, which the locked sign-off limits name, and the library's own
+name differs from the kit's so that OpenSTA and OpenROAD read both in one run. The header
+declares violation_delay_degrade_pct with the define that the kit's header gives it. Every table
+names a template of its own size, built from the kit's template names in Table 10. The
+driver_waveform_template keeps the kit's placeholder indices of 2 by 2, as the kit writes it.
+
+| tables | template | example |
+|---|---|---|
+| delay and transition | del_1_N_M | del_1_9_8 |
+| setup, hold, recovery and removal | vio_N_M_1 | vio_8_8_1 |
+| minimum pulse width | constraint_N_0_1 | constraint_8_0_1 |
+| input pin power | power_inputs_1_N | power_inputs_1_7 |
+| output pin power | power_outputs_1_N_M | power_outputs_1_9_8 |
+
+max_capacitance of an output is its C_max, and max_transition is default_max_transition. C_max
+is the largest load run in the search at which the slower output edge at the largest input slew
+lies between 0.997 and 0.999 of default_max_transition. It is a load that ran, so the table's
+corner entry is that run. The band stays 0.1% under the limit because the C_max column of a
+table peaks at a middle input slew, up to 0.02% over the largest input slew's entry. No
+transition entry of a written library passes its pin's max_transition, and
+tests/test_committed_liberty.py checks every output of both libraries and the sample cut.
+
+OpenSTA links an instance to the first library read that holds its cell, and then times every
+cell from the cell of the same name in the last library read. With the whole kit library read
+beside Fortick's, the kit's dfxtp_4 and dfrtp_1 therefore take Fortick's tables, and OpenSTA warns
+(1111) of each constraint arc that Fortick's library leaves out. To use the two together, read
+the kit's library less Fortick's cells, which `fortick beside` writes, as below.
+
+```
+fortick beside --corner tt_025C_1v80
+read_liberty build/beside/sky130_fd_sc_hd__tt_025C_1v80_kit_rest.lib
+read_liberty liberty/sky130_fd_sc_hd__tt_025C_1v80.lib
+```
+
+The two may be read in either order. OpenSTA and OpenROAD then read them with no warning, link
+dfxtp_4 and dfrtp_1 to Fortick's library and every other cell to the kit's, and time the flop from
+Fortick's tables, as tests/test_sta_beside.py checks. The kit ships no library at tt_105C_1v62, so
+Fortick's library of that corner is read alone or beside libraries of other kits' cells.
