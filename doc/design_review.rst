@@ -461,7 +461,7 @@ The libraries of steps 2 to 5 were measured with OpenSTA, OpenROAD and Yosys, co
 direct runs at points drawn off the grid, and profiled for CPU. The ten findings are R3-1 to
 R3-10, and a reading of the plan revised for them added R3-11 to R3-15. Step 5a built R3-4,
 R3-8, R3-11, R3-12 and R3-14. Step 5b built the grids and benches of R3-1 to R3-3, R3-13 and
-R3-15, and step 5c builds the Liberty of R3-5 to R3-7, R3-9 and R3-10.
+R3-15, and step 5c built the Liberty of R3-5 to R3-7, R3-9 and R3-10.
 
 The findings are given in Table 6.
 
@@ -490,7 +490,8 @@ The findings are given in Table 6.
      - built in step 5b. After five added points an axis, eight arcs still miss the whole
        bound at a centre, by 1.02 to 1.81 times, and are left out and listed by name under
        arc:. Hold of D at tt_105C_1v62 ends at 0.78 and 0.86 and stays in, listed under
-       centre:.
+       centre:. The figures are those of the libraries of commit 75c3cf6, from
+       ``make libraries`` at commit d4e94e3.
    * - R3-2
      - high
      - The constraints bench took no pair in the cell of both first intervals, so it passed
@@ -501,9 +502,9 @@ The findings are given in Table 6.
        first cell, which fails at 1.44 of the bound, and on one that is bilinear there, which
        passes. The pairs cover every interval of 3 by 3, 5 by 7 and 7 by 5 indices at 0.3 and
        0.7 of the interval in log slew.
-     - built in step 5b. The sign-off runs give constraint_allowance 0.424 for the sample and
-       0.591 for the committed libraries, whose worst pair is min_pulse_width of CLK falling of
-       dfxtp_4 at 174.7 ps and tt_025C_1v80.
+     - built in step 5b. The sign-off runs in the CI of commit 75c3cf6 give
+       constraint_allowance 0.4325 for the sample and 0.5905 for the committed libraries, whose
+       worst pair is min_pulse_width of CLK falling of dfxtp_4 at 174.7 ps and tt_025C_1v80.
    * - R3-3
      - high
      - The bench calls the characterisation's search, so dropping the same-table condition
@@ -525,29 +526,52 @@ The findings are given in Table 6.
        reports/throughput.md, section 9.
      - built in step 5a. The prepare pulse is high for at least 1 ns and the clock low for at
        least 2 ns before the capturing edge. Doubling the low phase moves the hold of D rise
-       at 10 ps and 10 ps by at most 0.1 ps. The moves over 0.1 ps that remain stand on the
+       at 10 ps and 10 ps by at most 0.1 ps in the doubling run of Throughput, 9.1, Table 13. The moves over 0.1 ps that remain stand on the
        pending list with their figures.
    * - R3-5
      - high
      - OpenSTA's internal power of dfrtp_1 falls to 0 W with RESET_B held low, because the
        reset-state when strings name Q.
      - When strings name only the pins that the reachable state needs (Architecture,
-       5 Liberty).
-     - report_power with RESET_B at duty 0 against a sum of the reset groups.
-     - later step, on the pending list. Step 5c.
+       5 Liberty). A condition names every other input, and an output only where the inputs
+       leave it open in the reachable states, so a group under a low RESET_B names no Q.
+     - tests/test_sta_power.py runs report_power on one dfrtp_1 with D held at 1 and a 200 MHz
+       clock, RESET_B at duty 0 and 1, at clock slews of 0.1 ns and 1.2 ns, in both
+       committed libraries. Internal power must be the hand sum of the one CLK group that the
+       held state meets, and leakage that of the two clock levels, within 1%. A copy of a
+       library with Q put back into the reset conditions gives 0 W and fails.
+       tests/test_cells.py and tests/test_committed_liberty.py check that the groups of each
+       pin share no state and hold every state they bill.
+     - built in step 5c. On the libraries of commit 75c3cf6 at tt_105C_1v62, OpenSTA gives
+       12.03 uW at duty 0 and 7.128 uW at duty 1 at 0.1 ns, and the hand sums agree to within
+       0.0001% at both corners and slews.
    * - R3-6
      - medium
      - Q's max_transition is 1.5 ns while its table reaches 1.500202 ns.
      - C_max set where the slower edge stays within default_max_transition (Architecture,
-       4.2 Grids).
-     - A Liberty test over every output pin.
-     - later step, on the pending list. Step 5c.
+       4.2 Grids). C_max is the largest load run in its search whose slower edge at the
+       largest input slew lies between 0.997 and 0.999 of the limit, so the table's corner
+       entry is that run. The band's margin of 0.1% covers the C_max column's peak at a middle
+       input slew, which the first run of this change measured at up to 0.02% over the
+       largest input slew's entry (Throughput, 11).
+     - tests/test_committed_liberty.py over every output of both libraries and the sample cut,
+       and on a made-up table with an entry just past the limit in its first row and in its
+       last. tests/test_grid.py checks the band just inside and just past each end, a
+       column entry just past the limit, and the search on straight, bending and jumping slew
+       curves.
+     - built in step 5c. The largest transition entry of either library is 1497.3 ps, rise of
+       dfxtp_4 at tt_105C_1v62, in the ``make libraries`` run at commit d4e94e3.
    * - R3-7
      - medium
      - 9 by 9 output power tables name the 7 by 7 template power_outputs_1.
-     - Power templates named by size (Architecture, 5 Liberty).
-     - A Liberty test that every table fits its template.
-     - later step, on the pending list. Step 5c.
+     - Power templates named by size (Architecture, 5 Liberty), as power_inputs_1_7 and
+       power_outputs_1_9_8. The header also carries the kit's define of
+       violation_delay_degrade_pct.
+     - tests/test_committed_liberty.py checks that every table of both libraries and the
+       sample cut fits its template, the driver waveform template excepted as the kit has it,
+       with made-up templates one row short and one column long, and that the define is the
+       kit's.
+     - built in step 5c
    * - R3-8
      - high
      - CI took 99.8 minutes on two cores against a limit of 60, with the D searches 54% of the
@@ -562,16 +586,31 @@ The findings are given in Table 6.
    * - R3-9
      - low
      - The energy bench's output points are the centres that the delay refinement checked.
-     - Shares other than the middle (Architecture, 8.2 Benches).
-     - The bench's point list in its test.
-     - later step, on the pending list. Step 5c.
+     - Shares other than the middle (Architecture, 8.2 Benches). The output points lie at 0.3
+       or 0.7 of their interval in log slew and the other share in log load, and the input
+       slews at 0.3 or 0.7 in log slew. A point that meets a grid point or an arithmetic or
+       geometric middle fails the bench.
+     - tests/test_bench_energy.py checks the point list's intervals and shares on a made-up
+       index, and tests/test_bench_constraints.py the refusal of a point at an arithmetic
+       middle.
+     - built in step 5c. In the CI of commit 75c3cf6 the worst point of the libraries is Q
+       fall of dfxtp_4 at tt_025C_1v80, 0.836 ns and 398.0 fF, 59.07 fJ in the table against
+       58.58 fJ direct, energy_allowance 0.166. That of the sample is Q fall of dfxtp_4 at
+       tt_105C_1v62, 0.836 ns and 366.4 fF, 0.112.
    * - R3-10
      - low
      - Fortick's tt_025C_1v80 library shares the kit's library name, so OpenSTA warns when it
        reads both.
-     - A use beside the kit's library, stated and tested (Architecture, 5 Liberty).
-     - OpenSTA reads both libraries with no warning.
-     - later step, on the pending list. Step 5c.
+     - A use beside the kit's library, stated and tested (Architecture, 5 Liberty). Fortick's
+       library is named fortick_sky130_fd_sc_hd__CORNER, and ``fortick beside`` writes the
+       kit's library of the corner less Fortick's cells, since OpenSTA times a cell from the
+       last library read that holds it. README, 9 says how the two are read.
+     - tests/test_sta_beside.py reads that pair in OpenSTA in both orders and in OpenROAD with
+       no warning, checks that the flop links to Fortick's library and the inverter to the
+       kit's, and that the flop's delay is Fortick's table by hand lookup. With the whole kit
+       library, OpenSTA must print no warning 1140 and warn 1111 only of the arcs that
+       Fortick's header names as left out.
+     - built in step 5c
    * - R3-11
      - high
      - The sample at tt_105C_1v62 alone fails sign-off while the locked sample limits name
@@ -610,9 +649,9 @@ The findings are given in Table 6.
      - reports/throughput.md, section 9.
      - built in step 5a for the CI sample and the projection. The budgets of the refined
        grids of step 5b, as pairs times the CPU a pair, are recorded in Fortick constraint grids,
-       4 Cost and in Throughput, 10. CI of commit f72c6a4 took 32.4 minutes on two cores,
+       4 Cost and in Throughput, 10. CI of commit 75c3cf6 took 32.3 minutes on two cores,
        and the sign-off of the libraries and the six-cell projection are over their budgets,
-       on the pending list.
+       on the pending list (Throughput, 11.3 and 11.4).
    * - R3-15
      - high
      - A seeded sample, [[rebuilt]] and a bench that share the search's frame would all pass a
@@ -623,6 +662,7 @@ The findings are given in Table 6.
        its edges at doubled settle times, its crossing reader against a hand-made ramp and an
        RC delay against R times C times ln 2, and its pass rule just inside and just past
        each limit.
-     - built in step 5b. The bench places every table at tt_025C_1v80 within 0.0001 ps, and
-       hold_rising fall_constraint of D of both flops at tt_105C_1v62 0.75 ps below the table,
-       over its 0.5 ps limit. Its spec row stands on the pending list beside plan:frame-settle.
+     - built in step 5b. In the CI of commit 75c3cf6 the bench placed every table at
+       tt_025C_1v80 within 0.0001 ps, and hold_rising fall_constraint of D of both flops at
+       tt_105C_1v62 0.75 ps below the table, over its 0.5 ps limit. Its spec row stands on the
+       pending list beside plan:frame-settle.

@@ -106,7 +106,7 @@ benches of this release are listed in Table 4.
 | bench | compares | spec rows |
 |---|---|---|
 | pins | each rise and fall capacitance with a constant-current edge timed between the slew thresholds, and each leakage state with a transient held until its supply current settles | pin_capacitance (capacitance_allowance at most 1.0, 5% or 0.05 fF), pin_leakage (leakage_allowance at most 1.0, 5% or 1 pW) |
-| energy | each internal_power group interpolated at slews and loads off the grid with a direct run of the same event | internal_energy (energy_allowance at most 1.0, 5% or 2 fJ) |
+| energy | each internal_power group interpolated with a direct run of the same event at slews and loads at 0.3 or 0.7 of an interval in log slew and log load, off the grid and off the middles that the delay refinement checked | internal_energy (energy_allowance at most 1.0, 5% or 2 fJ) |
 | constraints | each setup, hold and pulse-width table interpolated at slew pairs off the grid with a direct search at that pair, one pair in every interval of each axis and one in the cell of both first intervals, at 0.3 or 0.7 of the interval in log slew | constraint_allowance (at most 1.0, 5% or 2 ps) |
 | offsets | each constraint table at its family's grid pair of slowest ramps against nine fixed offsets 0.25 ps apart about the table's value, one copy an offset, in a deck of its own with every settle time and the stop doubled, read from the waveforms by code apart from the search | offset_error (offset_error_ps at most 0.5 ps) |
 
@@ -214,10 +214,10 @@ fails when an entry moves by more than 0.1 ps. The moves measured by its runs ar
 reports/throughput.md, and those over 0.1 ps stand on the pending list.
 
 The offsets bench of section 6 doubles every settle time and the stop at once, in a deck of its
-own at each family's pair of slowest ramps, on every sign-off run. It places every table of
-tt_025C_1v80 within 0.0001 ps and hold_rising fall_constraint of D of both flops at
-tt_105C_1v62 0.75 ps below the table, over its 0.5 ps limit, so its spec row stands on the
-pending list beside the doubling moves.
+own at each family's pair of slowest ramps, on every sign-off run. In the CI of commit 75c3cf6
+it placed every table of tt_025C_1v80 within 0.0001 ps and hold_rising fall_constraint of D of
+both flops at tt_105C_1v62 0.75 ps below the table, over its 0.5 ps limit, so its spec row
+stands on the pending list beside the doubling moves.
 
 A search that does not close within 24 trials fails its arc. An arc whose tables miss the
 constraints bench stands on the pending list under arc:CELL/CORNER/TIMING_TYPE/PIN with its
@@ -277,7 +277,8 @@ max_capacitance of an output is its C_max, and max_transition is default_max_tra
 is the largest load run in the search at which the slower output edge at the largest input slew
 lies between 0.997 and 0.999 of default_max_transition. It is a load that ran, so the table's
 corner entry is that run. The band stays 0.1% under the limit because the C_max column of a
-table peaks at a middle input slew, up to 0.02% over the largest input slew's entry. No
+table can peak at a middle input slew, by up to 0.02% over the largest input slew's entry in
+the runs of Throughput, 11. No
 transition entry of a written library passes its pin's max_transition, and
 tests/test_committed_liberty.py checks every output of both libraries and the sample cut.
 

@@ -5,8 +5,14 @@
 The figures below come from runs on one 8-core machine of the project, with `-j 8` unless a
 run says otherwise. Sections 1 to 6 give the runs of the session that built one point a deck
 and the energy of dfxtp_4, section 7 those of the session that built its constraints, section
-8 those of the session that added dfrtp_1, and section 9 those of the session that seeded the
-searches and moved the CI sample to tt_105C_1v62. Job CPU is the user and system
+8 those of the session that added dfrtp_1, section 9 those of the session that seeded the
+searches and moved the CI sample to tt_105C_1v62, section 10 those of the session that refined
+the constraint grids, and section 11 those of the session that set C_max under
+default_max_transition. Each session recorded its runs with its commits: sections 1 to 6 in
+commits 96d7366 to d7538aa, section 7 in 0d8b449 and d283a31, section 8 in 3d1fafa and
+62bab02, section 9 in 71f0432 for the libraries of commit c210d50, section 10 in 4974be7 for
+the libraries of commit 8a6b1c9, and section 11 with the libraries of commit 75c3cf6. A CI
+run names the commit that it cloned. Job CPU is the user and system
 time of each ngspice process, read from that process's own resource usage when it is reaped,
 and summed over the jobs of an item. Command CPU is the user and system time of all child
 processes of the command. Wall time is elapsed time.
@@ -522,5 +528,73 @@ at its lookup with a first step of 2 ps, the floor of its bound, instead of 10 p
 At 316 CPU-s a cell and corner, four more cells at two corners would add about 2528 CPU-s to
 the libraries' sign-off, about 23 minutes at the 1.86 cores that the CI run kept busy on
 average, which projects the six-cell CI to about 55 minutes against the 50 minutes of
+Architecture, 9.2 Budgets, Table 11. The projection leaves out the net benches, which are not
+built yet, and it stands on the pending list.
+
+## 11 C_max under default_max_transition
+
+### 11.1 Runs
+
+The runs of this section were made on one 8-core machine of the project, in the session that
+set C_max under default_max_transition. The two characterise runs came before commit d4e94e3
+and were made with the method of that commit but for the band, which the first run set at
+0.999 to 1.0 of the limit and the second at 0.997 to 0.999, as built. They reran the delay
+and clear grids, whose loads follow C_max, and reused every other job. The runs are listed in
+Table 22.
+
+| run | command | ngspice jobs | wall | CPU |
+|---|---|---|---|---|
+| C_max band 0.999 to 1.0 | `fortick characterise` at both corners, all cells, 8 workers | 1135 run, 7496 reused | 143 s | 1004 CPU-s |
+| C_max band 0.997 to 0.999, as built | the same command with 6 workers | 1165 run, 7470 reused | 163 s | 940 CPU-s |
+| committed libraries at commit d4e94e3, from the job cache | `make libraries JOBS=8` | 8635 reused | 48 s | 0 |
+| CI from a clean clone of commit 75c3cf6 with an empty HOME, on two cores | `taskset -c 0,1 bash .ci/run` | 1322 in the sample | 1936 s | 3572 CPU-s in its timed parts |
+
+### 11.2 C_max and the largest transition
+
+The first run took C_max within 0.1% under the limit at the largest input slew, and the C_max
+column then peaked at the input slew of 0.65 ns in every arc, over the limit in one. Table 23
+gives the largest input slew's entry and the column's peak of each clocked arc in both runs,
+against the libraries of commit a589dce, whose C_max was interpolated between runs.
+
+| corner | cell | C_max, a589dce | corner entry, a589dce | peak, first run | C_max, as built | corner entry, as built | peak, as built |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | dfrtp_1 | 141.446 fF | 1500.053 ps | 1499.417 ps | 141.159 fF | 1497.025 ps | 1497.171 ps |
+| tt_025C_1v80 | dfxtp_4 | 566.849 fF | 1500.050 ps | 1499.998 ps | 565.704 fF | 1497.033 ps | 1497.061 ps |
+| tt_105C_1v62 | dfrtp_1 | 129.619 fF | 1500.170 ps | 1499.448 ps | 129.356 fF | 1497.148 ps | 1497.197 ps |
+| tt_105C_1v62 | dfxtp_4 | 519.487 fF | 1500.290 ps | 1500.230 ps | 518.436 fF | 1497.277 ps | 1497.277 ps |
+
+The peak stood up to 0.02% over the largest input slew's entry in the first run, so the built
+band keeps 0.1% under the limit. C_max fell by 0.20% in each arc, and no transition entry of
+either library now passes 1.5 ns. In the built run each search closed in one approach from
+below, ten loads in all.
+The clear arc of dfrtp_1 refined on the new loads to 9 by 8 points at both corners, with its
+worst centre at 0.497 of the bound at tt_025C_1v80 and 0.419 at tt_105C_1v62, so no centre
+miss over half the bound is left where two remained before.
+
+### 11.3 CI on two cores
+
+CI ran from a clean clone of commit 75c3cf6 with an empty HOME under `taskset -c 0,1` on a
+machine whose other cores were idle for most of the run, and ended with exit 0 after 1936 s,
+186% of one core on average by `/usr/bin/time`. Its parts are given in Table 24, from the
+`time` lines of its log.
+
+| part | wall | CPU |
+|---|---|---|
+| environment, pending list and netlists | 0.7 min | not timed apart |
+| tests, 1813 passed and 2 expected failures | 1.5 min | 91 CPU-s |
+| `make sample` | 13.0 min | 1533 CPU-s |
+| sign-off of the sample, SIGNOFF OPEN on offset_error | 7.4 min | 799 CPU-s |
+| sign-off of the libraries, SIGNOFF OPEN on offset_error and the four cells not characterised yet | 9.7 min | 1149 CPU-s |
+| CI | 32.3 min | 3572 CPU-s in the timed parts |
+
+The sign-off of the libraries took 287 CPU-s a cell and corner against the 200 of
+Architecture, 9.2 Budgets, Table 11, and CI 32.3 minutes against the 30 of two cells. Both
+stand on the pending list.
+
+### 11.4 Six cells
+
+At 287 CPU-s a cell and corner, four more cells at two corners would add about 2300 CPU-s to
+the libraries' sign-off, about 20.5 minutes at the 1.87 cores that the CI run kept busy on
+average, which projects the six-cell CI to about 53 minutes against the 50 minutes of
 Architecture, 9.2 Budgets, Table 11. The projection leaves out the net benches, which are not
 built yet, and it stands on the pending list.
