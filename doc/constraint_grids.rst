@@ -31,14 +31,16 @@ that stays in at pairs off the centres.
 =============
 
 The limit is five added points an axis, so a grid holds at most 8 by 8 slew pairs. It is set by
-the cost of the CI sample, which rebuilds each table on its committed grid. With five, CI took
-32.4 minutes on two cores (Throughput, 10.3) against the 35 minutes set for the refined grids,
+the cost of the CI sample, which rebuilds each table on its committed grid. With five, CI of
+commit f72c6a4 took 32.4 minutes on two cores (Throughput, 10.3), and CI of commit 75c3cf6
+32.3 minutes (Throughput, 11.3), against the 35 minutes set for the refined grids,
 and a sixth point an axis would take each two-axis family of the sample from 64 to 81 pairs.
 Section 4 gives the cost that the limit buys.
 
 Two `make libraries` runs at the limit of five were made in the session that built the
 refinement. The first added a point to both axes in every round. The second credited each
-miss to the axes by their bends, as section 1 describes, and made the committed libraries.
+miss to the axes by their bends, as section 1 describes, and made the libraries of commit
+8a6b1c9.
 Table 1 compares the worst centre of each arc after the two runs, as a share of the bound.
 
 .. list-table:: Table 1. Worst centre after five added points an axis
