@@ -103,6 +103,11 @@ def print_left_out(left_out):
 # Characterisation
 # ------------------------------------------------------------------------------
 
+def library_path(folder, corner_name):
+    """A corner's library file in folder, named as the kit names its own."""
+    return Path(folder) / f"{catalogue.KIT_PREFIX}{corner_name}.lib"
+
+
 def netlist_path(kit, cell, kind):
     if kind == "extracted":
         return Path("build/extracted") / f"{cell.name}.spice"
@@ -381,15 +386,11 @@ def command_liberty(arguments):
             print(f"left out: {liberty.LEFT_OUT_LINE.format(**item).removeprefix('Left out: ')}")
 
         text, _ = lookup_text(kit, requested, shipped)
-        try:
-            run = f"{report['command_line']} {digest.source_text(report.get('source'))}"
-        except (KeyError, digest.DigestError) as error:
-            raise UsageError(f"{report_path}: no command or commit recorded ({error}); "
-                             f"run fortick characterise again") from error
+        run = " ".join(digest.run_of(report, report_path))
         comment = liberty.header_comment(
             "fortick/liberty.py", "fortick " + " ".join(shlex.quote(part) for part in arguments.argv),
             f"$PDK_ROOT/sky130A/libs.ref/{kit.name}/lib/{source.path.name}", text, method, left_out_arcs, run)
-        path = out / f"sky130_fd_sc_hd__{requested.name}.lib"
+        path = library_path(out, requested.name)
         path.write_text(liberty.library_text(requested, conventions, written, comment))
         print(f"wrote {path} with {len(written)} cells")
     return status
@@ -398,7 +399,7 @@ def command_liberty(arguments):
 def command_sample(arguments):
     keep = set(locked_cells(SAMPLE_LIMITS))
     source_dir, out = Path(arguments.source), Path(arguments.out)
-    sources = [source_dir / f"sky130_fd_sc_hd__{name}.lib" for name in locked_corners(SAMPLE_LIMITS)]
+    sources = [library_path(source_dir, name) for name in locked_corners(SAMPLE_LIMITS)]
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise UsageError(f"no library of a sample corner: {', '.join(missing)}")
@@ -435,12 +436,12 @@ def command_beside(arguments):
     found = kits.find_shipped(kit, requested)
     if found is None:
         raise UsageError(f"kit {kit.name} ships no library of {requested.name}, so there is none to read beside")
-    ours = Path(arguments.liberty) / f"sky130_fd_sc_hd__{requested.name}.lib"
+    ours = library_path(arguments.liberty, requested.name)
     if not ours.is_file():
         raise UsageError(f"no Fortick library {ours}")
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    target = out / f"sky130_fd_sc_hd__{requested.name}_kit_rest.lib"
+    target = out / f"{catalogue.KIT_PREFIX}{requested.name}_kit_rest.lib"
     target.write_text(beside.kit_rest(found.path, ours))
     print(f"wrote {target}")
     print(f"read both with: read_liberty {target}; read_liberty {ours}")

@@ -85,6 +85,17 @@ def source_commit(root=PACKAGE_ROOT):
     return {"commit": commit.strip(), "method_changes": bool(changed.strip())}
 
 
+def run_of(record, where):
+    """The command line and the commit text of a characterisation run, from its report record."""
+    try:
+        if "command_line" not in record:
+            raise DigestError("no command line")
+        return record["command_line"], source_text(record.get("source"))
+    except DigestError as error:
+        raise DigestError(f"{where}: no command or commit recorded ({error}); run fortick characterise again") \
+            from error
+
+
 def source_text(source):
     """A run's commit as the header and reports give it."""
     if not isinstance(source, dict) or "commit" not in source:

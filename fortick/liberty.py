@@ -6,14 +6,14 @@ import math
 import re
 
 from fortick import __version__, digest
-from fortick.cells import output_edges
+from fortick.cells import KIT_PREFIX, output_edges
 from fortick.characterise import constraints
 
 INDENT         = "    "
 
 # The kit's own library of a corner has the kit's name, so Fortick's carries a prefix of its own
 # and OpenSTA can read the two together
-LIBRARY_PREFIX = "fortick_sky130_fd_sc_hd__"
+LIBRARY_PREFIX = "fortick_" + KIT_PREFIX
 
 
 def library_name(corner_name):

@@ -37,12 +37,11 @@ def load(path):
 def corner_section(number, build, name):
     report = load(build / "char" / name / "report.json")
     try:
-        run = f"`{report['command_line']}` {digest.source_text(report.get('source'))}"
-    except (KeyError, digest.DigestError) as error:
-        raise ReportError(f"{build / 'char' / name / 'report.json'}: no command or commit recorded ({error})") \
-            from error
+        command, commit = digest.run_of(report, build / "char" / name / "report.json")
+    except digest.DigestError as error:
+        raise ReportError(str(error)) from error
     lines = [f"## {number} {name}", "",
-             f"Every figure of this section comes from the results of {run}. "
+             f"Every figure of this section comes from the results of `{command}` {commit}. "
              f"The corner lookup gave: {report['lookup']}. The conventions came from the header of "
              f"{report['conventions']}. The run took {report['command']['wall_s']:.0f} s of wall time and "
              f"{report['command']['cpu_s']:.0f} CPU-s for {report['command']['jobs_run']} ngspice jobs "

@@ -261,3 +261,18 @@ def test_commit_outside_a_work_tree(tmp_path):
 def test_missing_commit_record_fails(source):
     with pytest.raises(digest.DigestError, match="no commit recorded"):
         digest.source_text(source)
+
+
+def test_run_of_a_record():
+    record = {"command_line": "fortick characterise --corner tt_105C_1v62",
+              "source": {"commit": "0123456789ab", "method_changes": True}}
+    assert digest.run_of(record, "report.json") == \
+        ("fortick characterise --corner tt_105C_1v62",
+         "at commit 0123456789ab with uncommitted changes to the method files")
+
+
+@pytest.mark.parametrize("record", [{"source": {"commit": None, "method_changes": None}},
+                                    {"command_line": "fortick characterise"}])
+def test_run_of_an_incomplete_record_fails(record):
+    with pytest.raises(digest.DigestError, match="report.json: no command or commit recorded"):
+        digest.run_of(record, "report.json")
