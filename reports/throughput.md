@@ -11,9 +11,9 @@ the constraint grids, and section 11 those of the session that set C_max under
 default_max_transition. Each session recorded its runs with its commits: sections 1 to 6 in
 commits 96d7366 to d7538aa, section 7 in 0d8b449 and d283a31, section 8 in 3d1fafa and
 62bab02, section 9 in 71f0432 for the libraries of commit c210d50, section 10 in 4974be7 for
-the libraries of commit 8a6b1c9, and section 11 with the libraries of commit 75c3cf6. A CI
-run names the commit that it cloned. Job CPU is the user and system
-time of each ngspice process, read from that process's own resource usage when it is reaped,
+the libraries of commit 8a6b1c9, and section 11 with the libraries of commit 75c3cf6 and of
+the commit after d2eeef1. A CI run names the commit that it cloned. Job CPU is the user and
+system time of each ngspice process, read from that process's own resource usage when it is reaped,
 and summed over the jobs of an item. Command CPU is the user and system time of all child
 processes of the command. Wall time is elapsed time.
 
@@ -547,6 +547,7 @@ Table 22.
 | C_max band 0.999 to 1.0 | `fortick characterise` at both corners, all cells, 8 workers | 1135 run, 7496 reused | 143 s | 1004 CPU-s |
 | C_max band 0.997 to 0.999, as built | the same command with 6 workers | 1165 run, 7470 reused | 163 s | 940 CPU-s |
 | committed libraries at commit d4e94e3, from the job cache | `make libraries JOBS=8` | 8635 reused | 48 s | 0 |
+| the same libraries at commit d2eeef1, whose Liberty writer changed no table | `make libraries JOBS=8` | 8635 reused | 48 s | 0 |
 | CI from a clean clone of commit 75c3cf6 with an empty HOME, on two cores | `taskset -c 0,1 bash .ci/run` | 1322 in the sample | 1936 s | 3572 CPU-s in its timed parts |
 
 ### 11.2 C_max and the largest transition
