@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import math
 import shlex
 import sys
 import time
@@ -15,8 +16,8 @@ from pathlib import Path
 from fortick import cells as catalogue
 from fortick import corner as corner_codec
 from fortick import kit as kits
-from fortick import beside, digest, liberty, pending, report
-from fortick.characterise import doubling, energy, seeds
+from fortick import beside, digest, liberty, pending, projection, report
+from fortick.characterise import constraints, doubling, energy, seeds
 from fortick.characterise import run as characterise_run
 from fortick.characterise.context import Context
 from fortick.jobs import Pool, child_cpu_seconds
@@ -258,6 +259,31 @@ def print_plan(cells, corners):
             most += bound
     print(f"{len(cells)} cells at {len(corners)} corners: {total * len(corners)} jobs, "
           f"at most {most * len(corners)} after refinement")
+    print_projection(projection.read_parts(projection.PARTS_FILE))
+
+
+def print_projection(parts, budget=None):
+    """CI on two cores with six cells at two corners, from the measured parts, at the budget of
+    pairs a two-axis family that keeps it within the limit, or at budget where given."""
+    largest = projection.largest_budget(parts)
+    pairs = largest if budget is None else budget
+    print(f"\nCI on 2 cores, {projection.CELLS} cells at {projection.CORNERS} corners, {pairs} pairs a two-axis "
+          f"family, from the parts measured by {parts.run}")
+    for name, minutes in projection.terms(parts, pairs).items():
+        print(f"  {name:<28} {minutes:>6.1f} min")
+    print(f"projection: {projection.projection_minutes(parts, pairs):.1f} min against "
+          f"{projection.LIMIT_MINUTES:g} min")
+    print(f"budget of pairs a two-axis family: {largest}")
+
+    side = math.isqrt(largest)
+    if side >= projection.START_POINTS:
+        jobs = 1 + constraints.EXPECTED_ITERATIONS
+        plan = projection.refinement_plan(side, side, jobs)
+        least, most = (plan.searches * cpu / 3600 for cpu in (parts.least_cpu_per_search_s,
+                                                               parts.most_cpu_per_search_s))
+        print(f"make libraries, one two-axis family refined to {side} by {side} pairs: {plan.searches} searches "
+              f"in {plan.rounds} rounds, {least:.1f} to {most:.1f} CPU-h at the CPU a search measured by "
+              f"{parts.search_run}, serial depth {plan.serial_jobs} jobs")
 
 
 # ------------------------------------------------------------------------------
@@ -590,7 +616,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (kits.KitError, corner_codec.CornerNameError, catalogue.CellError, UsageError,
             liberty.LibertyError, pending.PendingError, report.ReportError, digest.DigestError,
-            seeds.SeedError, doubling.DoublingError, beside.BesideError) as error:
+            seeds.SeedError, doubling.DoublingError, beside.BesideError, projection.ProjectionError) as error:
         print(f"fortick: {error}", file=sys.stderr)
         return 2
 

@@ -450,22 +450,24 @@ def cell_text(path, cell):
     raise KitError(f"{path}: cell {cell} is not closed")
 
 
-def constraint_tables(path, cell):
-    """Setup, hold, recovery, removal and pulse-width tables of one kit cell, by (pin, timing_type,
-    table), in ns.
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
+DELAY_TYPES      = ("rising_edge", "clear")
+DELAY_KINDS      = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-    Fortick reads them only to compare its own searches with the kit in a report.
-    """
+
+def timing_tables(path, cell, timing_types, kinds):
+    """Tables of the given kinds in the timing groups of one cell whose timing_type is listed, by
+    (pin, timing_type, table), in ns and pF."""
     library = parse_liberty(cell_text(path, cell))
     tables = {}
     for pin_group in library.get_groups("cell")[0].get_groups("pin"):
         pin = unquote(pin_group.args[0])
         for timing in pin_group.get_groups("timing"):
             timing_type = unquote(timing.get("timing_type", ""))
-            if timing_type not in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising",
-                                   "min_pulse_width"):
+            if timing_type not in timing_types:
                 continue
-            for kind in ("rise_constraint", "fall_constraint"):
+            for kind in kinds:
                 for table in timing.get_groups(kind):
                     index_1 = number_list(table["index_1"])
                     index_2 = number_list(table["index_2"]) if table.get("index_2") is not None else None
@@ -473,3 +475,18 @@ def constraint_tables(path, cell):
                     values = [[float(x) for x in unquote(row).split(",")] for row in rows]
                     tables[(pin, timing_type, kind)] = (index_1, index_2, values if index_2 else values[0])
     return tables
+
+
+def constraint_tables(path, cell):
+    """Setup, hold, recovery, removal and pulse-width tables of one kit cell, by (pin, timing_type,
+    table), in ns.
+
+    Fortick reads them only to compare its own searches with the kit in a report.
+    """
+    return timing_tables(path, cell, CONSTRAINT_TYPES, CONSTRAINT_KINDS)
+
+
+def delay_tables(path, cell):
+    """Delay and transition tables of the clocked and clear arcs of one cell, by (output,
+    timing_type, table), in ns against ns and pF."""
+    return timing_tables(path, cell, DELAY_TYPES, DELAY_KINDS)

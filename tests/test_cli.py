@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import pytest
 from liberty.parser import parse_liberty
 
-from fortick import cells, cli, digest
+from fortick import cells, cli, digest, projection
 from fortick import liberty as liberty_module
 from fortick.kit import unquote
 from fortick.characterise import constraints
@@ -69,9 +69,13 @@ CLEAR_PLAN = [
 CLEAR_JOBS, CLEAR_JOBS_AT_MOST = 768, 752 + 2 * PAIRS_AT_MOST + 2 * PULSE_AT_MOST
 
 
+PARTS = Path(__file__).resolve().parents[1] / "reports" / "ci_parts.toml"
+
+
 @pytest.fixture(autouse=True)
 def own_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(projection, "PARTS_FILE", PARTS)
     return tmp_path
 
 
@@ -141,6 +145,23 @@ def test_plan_prints_counts_and_runs_nothing(capsys, monkeypatch, own_folder):
     rows = re.findall(rf"^{FLOP}\s+(.+?)\s+(\d+)\s+(\d+)$", out, re.MULTILINE)
     assert [(item, int(jobs), int(most)) for item, jobs, most in rows] == FLOP_PLAN
     assert list(own_folder.iterdir()) == []
+
+
+def test_plan_prints_the_six_cell_projection(capsys):
+    assert cli.main(PLAN) == 0
+    out = capsys.readouterr().out
+    parts = projection.read_parts(PARTS)
+    budget = projection.largest_budget(parts)
+    lines = [line for line in out.splitlines() if "projection" in line and "min" in line]
+    assert lines == [f"projection: {projection.projection_minutes(parts, budget):.1f} min against 55 min"]
+    assert f"budget of pairs a two-axis family: {budget}" in out
+    assert projection.projection_minutes(parts, budget) <= 55.0 < projection.projection_minutes(parts, budget + 1)
+
+
+def test_plan_without_measured_parts_fails(capsys, monkeypatch, own_folder):
+    monkeypatch.setattr(projection, "PARTS_FILE", own_folder / "ci_parts.toml")
+    assert cli.main(PLAN) == 2
+    assert "no file of measured CI parts" in capsys.readouterr().err
 
 
 def test_plan_scales_with_corners(capsys):

@@ -1116,7 +1116,7 @@ class Bent:
     def __init__(self, height, timing_type="setup_rising"):
         self.height, self.timing_type = height, timing_type
 
-    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None):
+    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None, seeded=False):
         searches = {}
         for kind in family.kinds:
             bend = self.height if kind.timing_type == self.timing_type and pair[0] < 0.02 else 0.0
@@ -1131,7 +1131,7 @@ class Bumped:
     def __init__(self, height):
         self.height = height
 
-    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None):
+    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None, seeded=False):
         off = pair[0] not in SPLIT or pair[1] not in SPLIT
         searches = {}
         for kind in family.kinds:
@@ -1170,7 +1170,7 @@ def test_refinement_stops_at_the_limit_of_each_axis(monkeypatch):
 class Bent:
     """search_pair on a boundary that falls as the inverse of the related slew, 5 ps at 10 ps."""
 
-    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None):
+    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None, seeded=False):
         searches = {kind.name: {"result": 0.00005 / pair[0], "floored": False, "failure": "", "trials": 3}
                     for kind in family.kinds}
         return {"iterations": 3, "window_doublings": 0, "edge_ns": 0.05, "searches": searches}
@@ -1199,7 +1199,7 @@ class MadeUp:
     def __init__(self):
         self.pairs = []
 
-    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None):
+    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None, seeded=False):
         self.pairs.append(pair)
         boundary = 0.05 + 0.3 * math.sqrt(pair[0]) + 0.2 * math.sqrt(pair[1])
         searches = {kind.name: {"result": boundary + 0.001 * index, "floored": False, "failure": "", "trials": 3}
@@ -1245,7 +1245,7 @@ def test_spent_centres_skip_only_the_last_round(monkeypatch, family):
 
 def test_unspent_refinement_runs_every_centre(monkeypatch):
     # a boundary that the grid already holds stops after the first round either way
-    def straight(ctx, family, pair, seeds, steps, tag, edge_ns=None):
+    def straight(ctx, family, pair, seeds, steps, tag, edge_ns=None, seeded=False):
         searches = {kind.name: {"result": 0.1 + 0.2 * pair[0] + 0.1 * pair[1], "floored": False, "failure": "",
                                 "trials": 3} for kind in family.kinds}
         return {"iterations": 3, "window_doublings": 0, "edge_ns": 0.05, "searches": searches}
@@ -1263,7 +1263,7 @@ class Recorded(MadeUp):
         super().__init__()
         self.seeds = {}
 
-    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None):
+    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None, seeded=False):
         self.seeds[pair] = dict(seeds)
         return super().__call__(ctx, family, pair, seeds, steps, tag, edge_ns)
 

@@ -35,9 +35,13 @@ def numbers(values):
     return ", ".join(str(value) for value in values)
 
 
-def seed_text(name=f"fortick_sky130_fd_sc_hd__{RELEASE}", rows=None, **header):
-    """A library of one flop with a setup table and a pulse-width table; a header value of
-    None leaves that attribute out."""
+LOADS       = [0.0005, 0.02]
+CELL_RISE   = [[0.31, 0.35], [0.33, 0.38], [0.42, 0.47]]
+
+
+def seed_text(name=f"fortick_sky130_fd_sc_hd__{RELEASE}", rows=None, delay=None, **header):
+    """A library of one flop with a setup table and a pulse-width table, and with delay rows
+    a cell_rise table of Q; a header value of None leaves that attribute out."""
     attributes = {**HEADER, **header}
     rows = rows or [numbers(row) for row in SETUP_RISE]
     values = ", ".join(f'"{row}"' for row in rows)
@@ -67,6 +71,22 @@ def seed_text(name=f"fortick_sky130_fd_sc_hd__{RELEASE}", rows=None, **header):
         "                }",
         "            }",
         "        }",
+    ]
+    if delay is not None:
+        lines += [
+            '        pin ("Q") {',
+            "            timing () {",
+            '                related_pin : "CLK";',
+            '                timing_type : "rising_edge";',
+            '                cell_rise ("delay_3_2") {',
+            f'                    index_1 ("{numbers(RELATED)}");',
+            f'                    index_2 ("{numbers(LOADS)}");',
+            "                    values (" + ", ".join(f'"{row}"' for row in delay) + ");",
+            "                }",
+            "            }",
+            "        }",
+        ]
+    lines += [
         "    }",
         "}",
     ]
@@ -100,6 +120,18 @@ def test_tables_by_pin_timing_type_and_constraint(write_seed):
         ("D", "setup_rising", "rise_constraint"):      (RELATED, CONSTRAINED, SETUP_RISE),
         ("CLK", "min_pulse_width", "rise_constraint"): (PULSE_SLEWS, None, PULSE_HIGH),
     }}
+
+
+def test_delay_tables_of_the_clocked_arc(write_seed):
+    tables = read(write_seed(seed_text(delay=[numbers(row) for row in CELL_RISE])))
+    assert tables[FLOP][("Q", "rising_edge", "cell_rise")] == (RELATED, LOADS, CELL_RISE)
+    assert len(tables[FLOP]) == 3
+
+
+def test_delay_table_that_does_not_fill_its_index_fails(write_seed):
+    path = write_seed(seed_text(delay=[numbers(row) for row in CELL_RISE[:2]]))
+    with pytest.raises(SeedError, match=r"Q rising_edge cell_rise has rows of 2 and 2 values for 3 by 2 slews"):
+        read(path)
 
 
 def test_corner_named_by_the_library_group(write_seed):

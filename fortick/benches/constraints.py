@@ -260,6 +260,7 @@ def run_bench(library, locked, setting, pool, stream=None):
     print_points(points, stream)
     print_arcs(points, stream)
     print("", file=stream)
+    pins.print_cost(pool, stream)
     print(f"constraint_allowance = {figure:.4f}", file=stream)
     return {"constraint_allowance": figure}
 

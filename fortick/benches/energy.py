@@ -421,6 +421,7 @@ def run_bench(library, locked, setting, pool, stream=None):
     print_kinds(points, stream)
     print_moved(moved, stream)
     print("", file=stream)
+    pins.print_cost(pool, stream)
     print(f"energy_allowance = {figure:.4f}", file=stream)
     return {"energy_allowance": figure}
 

@@ -603,6 +603,7 @@ def run_bench(library, locked, setting, pool, stream=None):
     print_kinds(rows, stream)
     print_tables(rows, stream)
     print("", file=stream)
+    pins.print_cost(pool, stream)
     print(f"offset_error_ps = {figure:.4f}", file=stream)
     return {"offset_error_ps": figure}
 

@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,7 +20,7 @@ from fortick.characterise import capacitance, leakage
 from fortick.characterise.context import NS, subckt_ports
 from fortick.characterise.sequence import Schedule
 from fortick.cli import UsageError, locked_cells
-from fortick.jobs import Job, JobError, Pool
+from fortick.jobs import Job, JobError, Pool, child_cpu_seconds
 
 CAPACITANCE_PCT     = 5.0
 CAPACITANCE_FLOOR   = 0.05e-15
@@ -721,6 +722,7 @@ def run_bench(library, locked, setting, pool, stream=None):
         "leakage_allowance":     worst([row[0] for row in leakages], "leakage").allowance,
     }
     print("", file=stream)
+    print_cost(pool, stream)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}", file=stream)
     return figures
@@ -770,6 +772,17 @@ def parser(name, description):
 
 
 BENCH_ERRORS = (BenchError, JobError, UsageError, kits.KitError, spice.StimulusError, spice.DeckError)
+
+
+def cpu_seconds():
+    """CPU of this process and of its ended children, the ngspice jobs among them."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + child_cpu_seconds()
+
+
+def print_cost(pool, stream):
+    """The bench's ngspice jobs and CPU since the process began, before its figures."""
+    print(f"bench cost: {pool.ran} ngspice jobs, {pool.reused} reused, {cpu_seconds():.1f} CPU-s", file=stream)
 
 
 def bench_main(name, description, run, argv=None, environment=None, errors=()):

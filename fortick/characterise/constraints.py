@@ -39,6 +39,7 @@ PREDICTION_POINTS    = 9
 GRID_MATCH           = 1e-6
 ADDED_PER_AXIS       = 5
 WINDOW_DOUBLINGS     = delay.WINDOW_DOUBLINGS
+SEEDED_STEP_SHARE    = 1.0
 
 
 # ------------------------------------------------------------------------------
@@ -121,6 +122,9 @@ CLEAR_REFERENCES = (
     Kind("clear_reference_high", "", "", "toggle", 0, "clear_reference", (("CLK", 1), ("D", 1))),
     Kind("clear_reference_low",  "", "", "toggle", 0, "clear_reference", (("CLK", 0), ("D", 1))),
 )
+
+# The arc of the seed library that times each kind of wide-margin copy
+REFERENCE_ARCS = {"reference": "rising_edge", "clear_reference": "clear"}
 
 # Where a search starts on the first slew pair of a table, before any neighbour is known
 FIRST_SEEDS_NS = {"setup": 0.1, "hold": 0.0, "high": 0.0, "low": 0.0, "recovery": 0.1, "removal": 0.0,
@@ -237,7 +241,8 @@ class Search:
 
     A trial passes for offsets above the boundary. The result is the least passing offset
     of a bracket no wider than RESOLUTION_NS. low and high bound the offsets; a search whose
-    floor is set ends at low when a trial there passes.
+    floor is set ends at low when a trial there passes. besides counts the trials that a seeded
+    opening ran beside the seed, which do not double the widening step.
     """
 
     kind:     Kind
@@ -252,6 +257,7 @@ class Search:
     bounded:  str = ""
     failure:  str = ""
     brackets: list = field(default_factory=list)
+    besides:  int = 0
 
     @property
     def closed(self):
@@ -304,7 +310,7 @@ class Search:
             side = "fails" if direction > 0 else "passes"
             self.failure = f"every trial {side} up to the offset limit of {limit:.4f} ns"
             return None
-        widening = len(self.trials) - 1
+        widening = len(self.trials) - 1 - self.besides
         candidate = offset + direction * self.step * 2 ** widening
         return min(candidate, limit) if direction > 0 else max(candidate, limit)
 
@@ -675,21 +681,34 @@ def references(ctx, family, pair, tag, edge_ns=None, settle=BUILT):
         return doublings, reference, edge
 
 
-def search_pair(ctx, family, pair, seeds, steps, tag, edge_ns=None, settle=BUILT):
-    """Every search of a family at one (related, constrained) slew pair, one job an iteration.
-
-    A first job of the wide-margin copies gives the reference delays and the output edge that
-    sets the step of every trial.
-    """
-    doublings, reference, edge = references(ctx, family, pair, tag, edge_ns, settle)
-    times = frame(ctx, pair[0], pair[1], trial_phase(ctx, pair[0], reference), settle)
+def new_searches(family, times, seeds, steps):
     searches = []
     for kind in family.kinds:
         low, high = bounds(kind, times)
         searches.append(Search(kind, seeds[kind.name], steps[kind.name], low, high, floor=family.pulse))
-    max_step = trial_step(edge)
+    return searches
 
-    iteration = 0
+
+def search_pair(ctx, family, pair, seeds, steps, tag, edge_ns=None, settle=BUILT, seeded=False):
+    """Every search of a family at one (related, constrained) slew pair, one job an iteration.
+
+    A first job of the wide-margin copies gives the reference delays and the output edge that
+    sets the step of every trial. Where every seed comes from the seed library (seeded) and
+    its delay tables give the references, the pair opens instead with one job that holds the
+    wide-margin copies and each seed with the offset one resolution below it, which closes
+    every search whose seed holds.
+    """
+    estimate = estimated_references(ctx, family, pair) if seeded else None
+    opening = seeded_opening(ctx, family, pair, seeds, steps, tag, estimate, settle) if estimate else None
+    if opening and opening["accepted"]:
+        doublings, reference, edge = 0, opening["reference"], opening["edge"]
+        times, searches, max_step, iteration = opening["times"], opening["searches"], opening["max_step"], 1
+    else:
+        doublings, reference, edge = references(ctx, family, pair, tag, edge_ns, settle)
+        times = frame(ctx, pair[0], pair[1], trial_phase(ctx, pair[0], reference), settle)
+        searches = new_searches(family, times, seeds, steps)
+        max_step, iteration = trial_step(edge), 0
+
     while True:
         trials = [(search, search.next_offset()) for search in searches]
         trials = [(search, offset) for search, offset in trials if offset is not None]
@@ -706,6 +725,7 @@ def search_pair(ctx, family, pair, seeds, steps, tag, edge_ns=None, settle=BUILT
     return {
         "iterations": iteration,
         "window_doublings": doublings,
+        "seeded_opening": None if opening is None else opening["outcome"],
         "max_step_ps": round(max_step / NS * 1000, 4),
         "edge_ns": round(edge, 6),
         "phase_ns": round(times.phase / NS, 4),
@@ -717,6 +737,89 @@ def search_pair(ctx, family, pair, seeds, steps, tag, edge_ns=None, settle=BUILT
                                                   for offset, outcome in search.trials]}
                      for search in searches},
     }
+
+
+# ------------------------------------------------------------------------------
+# Seeded pairs in one job
+# ------------------------------------------------------------------------------
+
+def estimated_references(ctx, family, pair):
+    """Delays to 50% and 90% in s of each wide-margin copy at pair, and their fastest 20 to
+    80% edge in ns, from the seed library's delay and transition tables at the related slew and
+    the search load, or None where the library lacks a table.
+
+    The transition stands for the edge, and the delay plus the whole transition for the delay
+    to 90%, which a straight edge reaches after two thirds of it, so the frame errs long.
+    """
+    held = getattr(ctx, "seed_tables", None) or {}
+    reference, edges = {}, []
+    for kind in family.references:
+        timing_type = REFERENCE_ARCS[kind.moved]
+        outputs = [arc.output for arc in ctx.cell.arcs if arc.timing_type == timing_type]
+        if not outputs:
+            return None
+        sense = "rise" if kind.value else "fall"
+        found = [held.get((outputs[0], timing_type, name)) for name in (f"cell_{sense}", f"{sense}_transition")]
+        if any(table is None or table[1] is None for table in found):
+            return None
+        half, edge = (grid.bilinear(*table, pair[0], LOAD_PF) for table in found)
+        edge *= ctx.conventions.slew_derate_from_library
+        if half <= 0 or edge <= 0:
+            return None
+        reference[kind.name] = (half * NS, (half + edge) * NS)
+        edges.append(edge)
+    return reference, min(edges)
+
+
+def seeded_opening(ctx, family, pair, seeds, steps, tag, estimate, settle=BUILT):
+    """The one job of a seeded pair: the wide-margin copies, and each search's seed with the
+    offset one resolution below it where that lies within the search's bounds.
+
+    The deck's phase and step follow the estimate, the step SEEDED_STEP_SHARE of the one that
+    the estimated edge sets, so that it stays at or under the step of the pair's own edge. The
+    trials stand only where the references that the deck measured need no longer phase and
+    no finer step than the deck had; otherwise the pair runs as an unseeded one would, and
+    this job is spent.
+    """
+    estimated, estimated_edge = estimate
+    phase = trial_phase(ctx, pair[0], estimated)
+    max_step = trial_step(SEEDED_STEP_SHARE * estimated_edge)
+    times = frame(ctx, pair[0], pair[1], phase, settle)
+    searches = new_searches(family, times, seeds, steps)
+
+    trials = []
+    for search in searches:
+        first = search.next_offset()
+        trials.append((search, first))
+        beside = first - RESOLUTION_NS
+        if beside >= search.low:
+            trials.append((search, beside))
+
+    copies = [(search.kind, offset) for search, offset in trials] + [(kind, 0.0) for kind in family.references]
+    deck = lockstep_deck(ctx, family, times, copies, max_step)
+    name = f"{pair_name(tag, pair, 0, 1)}-seeded"
+    values = ctx.run({name: deck}, item=tag)[name]
+    where = f"{ctx.runs / name}"
+    opening = {"accepted": False, "times": times, "searches": searches, "max_step": max_step}
+    try:
+        reference, edge = read_reference(values, family, times, where)
+    except WindowTooShort as error:
+        return {**opening, "outcome": f"spent: {error}"}
+    needed_phase, needed_step = trial_phase(ctx, pair[0], reference), trial_step(edge)
+    if needed_phase > phase * (1 + 1e-9):
+        return {**opening, "outcome": f"spent: the references need a phase of {needed_phase / NS:.4g} ns, "
+                                      f"longer than the deck's {phase / NS:.4g} ns"}
+    if max_step > needed_step * (1 + 1e-9):
+        return {**opening, "outcome": f"spent: the references' {edge * 1000:.4g} ps edge needs a step under "
+                                      f"{needed_step / NS * 1000:.4g} ps, finer than the deck's "
+                                      f"{max_step / NS * 1000:.4g} ps"}
+
+    for copy, (search, offset) in enumerate(trials):
+        search.record(offset, judge(search.kind, values, copy, reference, ctx.vdd, where))
+    for search in searches:
+        search.besides = len(search.trials) - 1
+    outranked(searches)
+    return {**opening, "accepted": True, "reference": reference, "edge": edge, "outcome": "one job"}
 
 
 # ------------------------------------------------------------------------------
@@ -744,6 +847,12 @@ def library_value(table, pair, pulse):
         return values[row[0]] if row else None
     column = [j for j, slew in enumerate(index_2) if math.isclose(slew, pair[1], rel_tol=GRID_MATCH)]
     return values[row[0]][column[0]] if row and column else None
+
+
+def library_seeded(family, pair, library):
+    """True where the seed library holds every table of the family at pair on its grid."""
+    return all(table in library and library_value(library[table], pair, family.pulse) is not None
+               for table in family.tables)
 
 
 def seeds_from(family, store, pair, library=None):
@@ -857,7 +966,8 @@ def measure_pairs(ctx, family, pairs, store, tag, library=None):
         # do not depend on which of its neighbours in the wave finished first
         def one(pair):
             seeds, steps = seeds_from(family, measured, pair, library)
-            return pair, search_pair(ctx, family, pair, seeds, steps, tag, min(edges, default=None))
+            return pair, search_pair(ctx, family, pair, seeds, steps, tag, min(edges, default=None),
+                                     seeded=library_seeded(family, pair, library or {}))
 
         with ThreadPoolExecutor(max_workers=len(wave)) as executor:
             for pair, found in executor.map(one, wave):

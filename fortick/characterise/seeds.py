@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# seeds.py   Constraint tables of a seed library
+# seeds.py   Constraint and delay tables of a seed library
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
@@ -53,10 +53,12 @@ def check_corner(path, header, corner):
 
 
 def read_seed_library(path, corner, cells):
-    """Constraint tables of each cell, by cell name and then (pin, timing_type, constraint).
+    """Constraint, delay and transition tables of each cell, by cell name and then (pin,
+    timing_type, table).
 
     Every cell must be in the library. An arc that the library left out has no table, and its
-    searches fall back to the prediction from measured pairs.
+    searches fall back to the prediction from measured pairs. The delay and transition tables
+    of the clocked and clear arcs set the frame of a seeded pair's one deck.
     """
     header = read_header(path)
     check_corner(path, header, corner)
@@ -64,7 +66,7 @@ def read_seed_library(path, corner, cells):
     tables = {}
     for cell in cells:
         try:
-            tables[cell.name] = kits.constraint_tables(path, cell.name)
+            tables[cell.name] = {**kits.constraint_tables(path, cell.name), **kits.delay_tables(path, cell.name)}
         except kits.KitError as error:
             raise SeedError(f"seed library {path} can't seed {cell.name} at {corner.name}: {error}") from error
         except Exception as error:

@@ -48,7 +48,7 @@ The fortick command has the subcommands in Table 2.
 | `fortick corners` | lists the 16 corners shipped in the kit, with process, voltage, temperature and file |
 | `fortick corners --check CORNER` | says whether the kit ships CORNER |
 | `fortick characterise --corner C --cells LIST` | runs ngspice on every table of the cells at each corner, into build/runs/ and build/char/ |
-| `fortick characterise ... --plan` | prints the job counts and runs nothing |
+| `fortick characterise ... --plan` | prints the job counts, the six-cell CI projection on two cores from reports/ci_parts.toml with the budget of pairs a two-axis family, and the make libraries cost of one family refined to that budget, and runs nothing |
 | `fortick characterise ... --skip-spent-centres` | skips the constraint centre searches that follow the last added points |
 | `fortick characterise ... --netlist plain` | simulates the kit's plain netlists instead, for comparison; no library is written from them |
 | `fortick characterise ... --seed-library FILE` | starts each constraint search at FILE's value where FILE holds the slew pair on its grid; FILE must be a library of a requested corner that holds every cell |
@@ -250,7 +250,15 @@ because they decide which arcs are left out. `--skip-spent-centres` skips them a
 table as it is.
 
 `make sample` seeds every search from the committed library of tt_105C_1v62 and, with
-`--seed-grid`, searches each family on that library's grid with no centre searches. The
+`--seed-grid`, searches each family on that library's grid with no centre searches. A slew pair
+whose every table holds a seed opens with one job. Its deck holds the wide-margin copies, each
+seed, and each seed less the resolution of 0.1 ps, so a search whose seed holds closes in that
+job. The deck's phase and step come from the seed library's delay and transition tables of the
+arc that times the wide-margin copies, at the pair's related slew and the search load. The
+transition stands for the output edge and the delay plus the transition for the delay to 90%.
+Where the references that the deck measured need a longer phase or a finer step than it had,
+the job is spent and the pair runs as an unseeded one does. A search whose seed misses goes on
+from the bracket of that job, its first step one resolution. The
 searches of an arc that the library's header names as left out are not run, and the sample
 library leaves that arc out as the committed one does. The clear arc's centre checks run only
 the side states that were slowest at one of the four corners of their grid cell, and a clear
