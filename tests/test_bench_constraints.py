@@ -5,6 +5,7 @@
 import bisect
 import math
 import threading
+from types import SimpleNamespace
 
 import pytest
 from liberty.parser import parse_liberty
@@ -478,9 +479,11 @@ class StandIn:
         self.failing = failing
         self.barrier = barrier
         self.calls = []
+        self.edges = []
 
-    def __call__(self, ctx, family, pair, seeds, steps, tag):
+    def __call__(self, ctx, family, pair, seeds, steps, tag, edge_ns=None):
         self.calls.append((family.pin, pair, dict(seeds), dict(steps), tag))
+        self.edges.append(edge_ns)
         if self.barrier is not None:
             self.barrier.wait()
         searches = {}
@@ -729,7 +732,7 @@ def test_failed_direct_search_fails(run, stand_in, capsys):
 
 
 def test_search_without_a_result_fails(run, monkeypatch, capsys):
-    def empty(ctx, family, pair, seeds, steps, tag):
+    def empty(ctx, family, pair, seeds, steps, tag, edge_ns=None):
         return {"searches": {kind.name: {"result": None, "floored": False, "failure": "", "trials": 0}
                              for kind in family.kinds}}
     monkeypatch.setattr(constraints, "search_pair", empty)
@@ -835,7 +838,7 @@ def truth_text(index_1, index_2, bumped):
 def truth_search(monkeypatch):
     """search_pair that answers every search with the truth of its table at the pair."""
     def install(index_1, index_2, bumped):
-        def search(ctx, family, pair, seeds, steps, tag):
+        def search(ctx, family, pair, seeds, steps, tag, edge_ns=None):
             return {"searches": {kind.name: {"result": truth(bench.arc_name(family, kind.table), pair, index_1,
                                                              index_2, bumped),
                                              "floored": False, "failure": "", "trials": 3}
@@ -961,3 +964,33 @@ def test_garbled_left_out_line_fails(run, stand_in, capsys):
     stand_in()
     assert run("/*\n * Left out: half a line\n */\n" + liberty_text()) == 1
     assert "unreadable left-out line" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# First guess of the reference edge
+# ------------------------------------------------------------------------------
+
+def test_library_without_delay_tables_gives_no_edge_guess(run, stand_in):
+    search = stand_in()
+    assert run(liberty_text()) == 0
+    assert search.edges and set(search.edges) == {None}
+
+
+def test_edge_guess_from_the_transition_at_the_search_load():
+    # rows at 0.01 and 1.5 ns against loads 0.0001 and 0.0101 pF; the search load of 0.0005 pF
+    # lies 0.04 of the way along, and a related slew of 0.3 ns 0.29 / 1.49 of the way down
+    slews, loads = [0.01, 1.5], [0.0001, 0.0101]
+    rise, fall = [[0.030, 0.040], [0.036, 0.048]], [[0.028, 0.038], [0.033, 0.044]]
+    tables = {("Q", "rising_edge", "cell_rise"):       (slews, loads, [[0.30, 0.35], [0.40, 0.46]]),
+              ("Q", "rising_edge", "cell_fall"):       (slews, loads, [[0.29, 0.34], [0.39, 0.45]]),
+              ("Q", "rising_edge", "rise_transition"): (slews, loads, rise),
+              ("Q", "rising_edge", "fall_transition"): (slews, loads, fall)}
+    ctx = SimpleNamespace(seed_tables=tables, conventions=SimpleNamespace(slew_derate_from_library=1.0),
+                          cell=SimpleNamespace(arcs=(SimpleNamespace(output="Q", timing_type="rising_edge"),)))
+    column, row = 0.04, 0.29 / 1.49
+    at = lambda rows, i: rows[i][0] + column * (rows[i][1] - rows[i][0])
+    fall_edge = at(fall, 0) + row * (at(fall, 1) - at(fall, 0))
+    family = constraints.FAMILIES["flop"][0]
+    assert bench.reference_edge_ns(ctx, family, (0.3, 0.7)) == pytest.approx(0.99 * fall_edge, rel=1e-12)
+    bare = SimpleNamespace(seed_tables={}, conventions=ctx.conventions, cell=ctx.cell)
+    assert bench.reference_edge_ns(bare, family, (0.3, 0.7)) is None

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -493,3 +494,53 @@ def test_library_with_none_of_the_cells_fails(tmp_path):
     with pytest.raises(BenchError, match="none of the configuration's cells"):
         pins.run_bench(library, [FLOP], pins.Setting("tt_025C_1v80", VDD, 25.0, tmp_path, tmp_path, tmp_path),
                        Pool(1, progress=False))
+
+
+# ------------------------------------------------------------------------------
+# Runs shared by the sign-off configurations
+# ------------------------------------------------------------------------------
+
+SUBCKT_A = ".subckt cell_a A Y VPWR VGND\nm1 Y A VGND VGND nfet\n.ends\n"
+SUBCKT_B = ".subckt cell_b A Y VPWR VGND\nm1 Y A VPWR VPWR pfet\n.ends\n"
+
+
+def configuration(tmp_path, name, netlist_text):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "header.spice").write_text("* tt_105C_1v62\n.include models.spice\n")
+    (folder / "cells.spice").write_text(netlist_text)
+    return {"SIGNOFF_CORNER": "tt_105C_1v62", "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "105",
+            "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(folder / "header.spice"),
+            "SIGNOFF_NETLIST": str(folder / "cells.spice")}
+
+
+def test_configurations_share_a_cell_file_and_the_corner_header(tmp_path):
+    shared = tmp_path / "shared"
+    one = pins.setting_from(configuration(tmp_path, "sample", "* two cells\n" + SUBCKT_A), shared)
+    other = pins.setting_from(configuration(tmp_path, "full", SUBCKT_B + "* and a\n" + SUBCKT_A), shared)
+    cell = SimpleNamespace(name="cell_a")
+    assert one.cell_netlist(cell) == other.cell_netlist(cell)
+    assert one.cell_netlist(cell).read_text() == SUBCKT_A
+    assert one.header == other.header and one.header.parent == (shared / "files").resolve()
+    assert one.runs == other.runs == (shared / "runs" / "tt_105C_1v62").resolve()
+
+
+def test_another_subckt_text_gets_another_file(tmp_path):
+    shared = tmp_path / "shared"
+    one = pins.setting_from(configuration(tmp_path, "sample", SUBCKT_A), shared)
+    changed = pins.setting_from(configuration(tmp_path, "full", SUBCKT_A.replace("nfet", "nfet_lvt")), shared)
+    cell = SimpleNamespace(name="cell_a")
+    assert one.cell_netlist(cell) != changed.cell_netlist(cell)
+
+
+def test_without_a_shared_folder_the_run_keeps_its_own(tmp_path):
+    setting = pins.setting_from(configuration(tmp_path, "sample", SUBCKT_A))
+    assert setting.runs == tmp_path / "sample" / "run" / "runs"
+    assert setting.cell_netlist(SimpleNamespace(name="cell_a")) == (tmp_path / "sample" / "cells.spice").resolve()
+
+
+@pytest.mark.parametrize("text", [SUBCKT_B, SUBCKT_A.replace(".ends\n", "")], ids=["missing", "unclosed"])
+def test_cell_without_a_whole_subckt_fails(tmp_path, text):
+    setting = pins.setting_from(configuration(tmp_path, "sample", text), tmp_path / "shared")
+    with pytest.raises(BenchError, match="no complete .subckt cell_a"):
+        setting.cell_netlist(SimpleNamespace(name="cell_a"))

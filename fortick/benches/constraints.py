@@ -20,6 +20,7 @@ CONSTRAINT_PCT      = 5.0
 CONSTRAINT_FLOOR_NS = 0.002
 
 PICOSECOND_NS       = 1e-3
+PICOFARAD           = 1e-12
 TIME_UNIT           = "1ns"
 SENSES              = {"rise_constraint": "rise", "fall_constraint": "fall"}
 
@@ -189,6 +190,18 @@ def search_value(cell, family, found, kind, pair):
     return result
 
 
+def reference_edge_ns(ctx, family, pair):
+    """First guess of the wide-margin copies' output edge, SEEDED_STEP_SHARE of the Liberty's
+    transition at the pair's related slew and the search load, or None without that table.
+
+    A guess sets only the step of the first reference deck, which runs again where its own
+    edge asks a finer one; without a guess that deck takes a step three times finer than the
+    trials need.
+    """
+    estimate = constraints.estimated_references(ctx, family, pair)
+    return None if estimate is None else constraints.SEEDED_STEP_SHARE * estimate[1]
+
+
 def cell_points(ctx, families):
     """Each table of each family against one lockstep search a slew pair, every pair at once.
 
@@ -207,7 +220,8 @@ def cell_points(ctx, families):
         family, _, pair, lookups = case
         seeds = {kind.name: lookups[kind.table] for kind in family.kinds}
         steps = {kind.name: CONSTRAINT_FLOOR_NS for kind in family.kinds}
-        return constraints.search_pair(ctx, family, pair, seeds, steps, f"{ctx.cell.short} {family.tag}")
+        return constraints.search_pair(ctx, family, pair, seeds, steps, f"{ctx.cell.short} {family.tag}",
+                                       edge_ns=reference_edge_ns(ctx, family, pair))
 
     with ThreadPoolExecutor(max_workers=len(cases)) as executor:
         results = list(executor.map(search, cases))
@@ -245,8 +259,9 @@ def cell_cases(library, locked, setting, pool, stream):
         for timing_type, pin in sorted(named):
             print(f"left out: {cell.name} {timing_type} of {pin} (named in the library's header)", file=stream)
         families = family_tables(library, cell, constraint_tables(library, cell), named)
-        ctx = BenchContext(cell, setting.vdd, conventions, setting.folder / "runs", setting.header,
-                           setting.netlist, pool, {})
+        ctx = BenchContext(cell, setting.vdd, conventions, setting.runs, setting.header,
+                           setting.cell_netlist(cell), pool, {})
+        ctx.seed_tables = kits.delay_tables(library.path, cell.name) if library.farads == PICOFARAD else {}
         cases.append((ctx, families))
     return cases
 

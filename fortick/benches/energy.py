@@ -409,8 +409,8 @@ def run_bench(library, locked, setting, pool, stream=None):
         pins.require_subckt(cell, setting.netlist)
         groups = power_groups(library, cell)
         held = check_billing(cell, groups, library.path)
-        ctx = BenchContext(cell, setting.vdd, conventions, setting.folder / "runs", setting.header,
-                           setting.netlist, pool, leakage_by_state(library, cell))
+        ctx = BenchContext(cell, setting.vdd, conventions, setting.runs, setting.header,
+                           setting.cell_netlist(cell), pool, leakage_by_state(library, cell))
         found = output_points(ctx, groups, unit) + input_points(ctx, groups, unit, library.path)
         covered(cell, groups, found, held, library.path)
         points += found

@@ -480,12 +480,13 @@ def reference_phase(ctx, family, pair, tag):
 
     The phase is three times the slower reference's delay to 90% plus half a clock ramp, and
     the step TRIAL_STEP_SHARE of the faster reference's 20 to 80% edge. The deck's own phase
-    starts from a guess and doubles until each reference settles within a third of it. Where
+    starts from a guess and doubles until each reference settles within a third of it. Its
+    step starts from the Liberty's transition, or from FIRST_OUTPUT_NS without one, and where
     the measured edge asks a finer step than the deck took, the deck runs again at that step.
     """
     ramp = ctx.ramp_time(pair[0])
     phase = WINDOW_FACTOR * (FIRST_DELAY_NS * NS + ramp / 2) + ramp / 2
-    step = TRIAL_STEP_SHARE * FIRST_OUTPUT_NS * NS
+    step = TRIAL_STEP_SHARE * (bench.reference_edge_ns(ctx, family, pair) or FIRST_OUTPUT_NS) * NS
     copies = reference_copies(family)
     nets = [net for copy in copies for net in copy.vectors]
     doublings, reruns = 0, 0

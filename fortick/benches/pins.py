@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import hashlib
 import math
 import os
 import re
@@ -506,10 +507,11 @@ def capacitance_rows(cases, library, setting, pool):
         decks, names, jobs = {}, {}, []
         for index in waiting:
             case = cases[index]
+            netlist = setting.cell_netlist(case.cell)
             decks[index] = capacitance_deck(case.cell, case.pin, library, setting.vdd, case.currents,
-                                            setting.header, setting.netlist)
+                                            setting.header, netlist)
             names[index] = f"{case.cell.short}-{case.pin}-capacitance-{run}"
-            jobs.append(Job(names[index], decks[index][0], setting.netlist, header_text, setting.folder / "runs"))
+            jobs.append(Job(names[index], decks[index][0], netlist, header_text, setting.runs))
         results = pool.run(jobs)
 
         still = []
@@ -629,8 +631,9 @@ def state_name(state):
 
 def leakage_rows(cases, setting, pool):
     header_text = setting.header.read_text()
-    jobs = [Job(case.job, leakage_deck(case.cell, case.state, setting.vdd, setting.header, setting.netlist),
-                setting.netlist, header_text, setting.folder / "runs")
+    jobs = [Job(case.job, leakage_deck(case.cell, case.state, setting.vdd, setting.header,
+                                       setting.cell_netlist(case.cell)),
+                setting.cell_netlist(case.cell), header_text, setting.runs)
             for case in cases]
     results = pool.run(jobs)
     rows = []
@@ -646,15 +649,61 @@ def leakage_rows(cases, setting, pool):
 
 @dataclass
 class Setting:
-    corner: str
-    vdd: float
+    """signoff's corner and files for one bench run, and the folder of runs that both sign-off
+    configurations share.
+
+    Jobs run under shared, each deck reading the corner header and its cell's subcircuit from
+    copies named by their content, so a deck that the other configuration already ran at the
+    same corner is the same job and is not run again.
+    """
+
+    corner:      str
+    vdd:         float
     temperature: float
-    folder: Path
-    header: Path
-    netlist: Path
+    folder:      Path
+    header:      Path
+    netlist:     Path
+    shared:      Path = None
+
+    @property
+    def runs(self):
+        return self.folder / "runs" if self.shared is None else self.shared / "runs" / self.corner
+
+    def cell_netlist(self, cell):
+        """The cell's subcircuit alone, as a file named by its content under shared."""
+        if self.shared is None:
+            return self.netlist
+        return content_file(self.shared / "files", cell.name, subckt_text(self.netlist, cell.name))
 
 
-def setting_from(environment):
+def subckt_text(netlist, name):
+    """The lines of one .subckt of a netlist, through its .ends."""
+    found, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        if inside:
+            found.append(line)
+            if head == ".ends":
+                return "\n".join(found) + "\n"
+    raise BenchError(f"{netlist}: no complete .subckt {name}")
+
+
+def content_file(folder, stem, text):
+    """A file of text under folder named by stem and its digest, written once."""
+    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
+    path = (Path(folder) / f"{stem}-{digest}.spice").resolve()
+    if not path.is_file() or path.read_text() != text:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_name(f"{path.name}.{os.getpid()}.part")
+        partial.write_text(text)
+        os.replace(partial, path)
+    return path
+
+
+def setting_from(environment, shared=None):
     missing = [name for name in ENVIRONMENT if not environment.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; signoff sets them when it runs the bench")
@@ -664,13 +713,17 @@ def setting_from(environment):
     netlist = Path(environment["SIGNOFF_NETLIST"])
     if not netlist.is_file():
         raise BenchError(f"netlist not found: {netlist}")
+    corner = environment["SIGNOFF_CORNER"]
+    if shared is not None:
+        header = content_file(Path(shared) / "files", f"header-{corner}", header.read_text())
     return Setting(
-        corner=environment["SIGNOFF_CORNER"],
+        corner=corner,
         vdd=positive(environment["SIGNOFF_VDD"], "SIGNOFF_VDD"),
         temperature=finite(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP"),
         folder=Path(environment["SIGNOFF_DIR"]),
         header=header.resolve(),
         netlist=netlist.resolve(),
+        shared=None if shared is None else Path(shared).resolve(),
     )
 
 
@@ -768,6 +821,9 @@ def parser(name, description):
                          help="Liberty under test, where $SIGNOFF_CORNER stands for the corner's name")
     command.add_argument("--limits", required=True, help="locked limits file whose [library] cells are judged")
     command.add_argument("-j", "--jobs", type=int, default=1, help="ngspice processes at once")
+    command.add_argument("--shared", metavar="FOLDER",
+                         help="run the jobs in FOLDER, shared by the sign-off configurations, so that a job "
+                              "that another configuration ran at the corner is not run again")
     return command
 
 
@@ -790,7 +846,7 @@ def bench_main(name, description, run, argv=None, environment=None, errors=()):
     arguments = parser(name, description).parse_args(argv)
     environment = os.environ if environment is None else environment
     try:
-        setting = setting_from(environment)
+        setting = setting_from(environment, arguments.shared)
         library = read_library(arguments.liberty.replace("$SIGNOFF_CORNER", setting.corner))
         print(f"{name} bench at {setting.corner}: {library.path} against {setting.netlist}")
         run(library, locked_cells(arguments.limits), setting, Pool(workers=arguments.jobs, progress=False))

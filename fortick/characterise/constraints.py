@@ -39,7 +39,7 @@ PREDICTION_POINTS    = 9
 GRID_MATCH           = 1e-6
 ADDED_PER_AXIS       = 5
 WINDOW_DOUBLINGS     = delay.WINDOW_DOUBLINGS
-SEEDED_STEP_SHARE    = 1.0
+SEEDED_STEP_SHARE    = 0.99
 
 
 # ------------------------------------------------------------------------------
