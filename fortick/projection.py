@@ -42,6 +42,8 @@ class Parts:
     sample_cells:              int
     sample_corners:            int
     libraries_signoff_cpu_s:   float
+    shared_cell_corners:       int
+    shared_cpu_s:              float
     net_benches_minutes:       float
     search_run:                str
     least_cpu_per_search_s:    float
@@ -63,6 +65,8 @@ FIELDS = {
     "sample_cells":            ("signoff_sample",    "cells",                 int),
     "sample_corners":          ("signoff_sample",    "corners",               int),
     "libraries_signoff_cpu_s": ("signoff_libraries", "cpu_per_cell_corner_s", float),
+    "shared_cell_corners":     ("signoff_libraries", "shared_cell_corners",   int),
+    "shared_cpu_s":            ("signoff_libraries", "shared_cpu_s",          float),
     "net_benches_minutes":     ("net_benches",       "minutes",               float),
     "search_run":              ("make_libraries",    "run",                   str),
     "least_cpu_per_search_s":  ("make_libraries",    "least_cpu_per_search_s", float),
@@ -114,6 +118,14 @@ def read_parts(path=PARTS_FILE):
 # Projection
 # ------------------------------------------------------------------------------
 
+def libraries_signoff_cpu_s(parts, cells, corners):
+    unshared = cells * corners - parts.shared_cell_corners
+    if unshared < 0:
+        raise ProjectionError(f"{cells} cells at {corners} corners hold fewer cell corners than the "
+                              f"{parts.shared_cell_corners} shared with the sample")
+    return parts.libraries_signoff_cpu_s * unshared + parts.shared_cpu_s
+
+
 def sample_pairs(parts, budget):
     return parts.two_axis_families * budget + parts.pulse_families * parts.pulse_pairs
 
@@ -127,7 +139,7 @@ def terms(parts, budget, cells=CELLS, corners=CORNERS):
         "tests":                    parts.tests_minutes,
         "sample":                   minutes(sample_cpu),
         "sign-off of the sample":   minutes(parts.sample_signoff_cpu_s * parts.sample_cells * parts.sample_corners),
-        "sign-off of the libraries": minutes(parts.libraries_signoff_cpu_s * cells * corners),
+        "sign-off of the libraries": minutes(libraries_signoff_cpu_s(parts, cells, corners)),
         "net benches":              parts.net_benches_minutes,
     }
 

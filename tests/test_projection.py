@@ -31,6 +31,8 @@ corners               = 1
 
 [signoff_libraries]
 cpu_per_cell_corner_s = 300.0
+shared_cell_corners   = 2
+shared_cpu_s          = 60.0
 
 [net_benches]
 minutes = 5.0
@@ -54,16 +56,16 @@ def parts(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_projection_against_a_hand_sum(parts):
-    # 1 + 2 + ((3 * 100 + 3 * 8) * 4 + 600) / 120 + 800 / 120 + 300 * 12 / 120 + 5
-    hand = 1.0 + 2.0 + 1896.0 / 120 + 800.0 / 120 + 3600.0 / 120 + 5.0
+    # 1 + 2 + ((3 * 100 + 3 * 8) * 4 + 600) / 120 + 800 / 120 + (300 * 10 + 60) / 120 + 5
+    hand = 1.0 + 2.0 + 1896.0 / 120 + 800.0 / 120 + 3060.0 / 120 + 5.0
     assert projection.projection_minutes(parts, 100) == pytest.approx(hand, abs=1e-9)
-    assert hand == pytest.approx(60.4667, abs=1e-4)
+    assert hand == pytest.approx(55.9667, abs=1e-4)
 
 
 def test_terms_name_every_part(parts):
     found = projection.terms(parts, 100)
     assert found["sample"] == pytest.approx(15.8)
-    assert found["sign-off of the libraries"] == pytest.approx(30.0)
+    assert found["sign-off of the libraries"] == pytest.approx(25.5)
     assert found["net benches"] == 5.0
 
 
@@ -78,10 +80,15 @@ def test_cells_and_corners_scale_the_libraries_sign_off(parts):
 # ------------------------------------------------------------------------------
 
 def test_largest_budget_is_the_last_within_the_limit(parts):
-    # fixed part 50.4667 min, 0.1 min a pair: 45 pairs give 54.9667 and 46 give 55.0667
-    assert projection.largest_budget(parts, 55.0) == 45
-    assert projection.projection_minutes(parts, 45) <= 55.0
-    assert projection.projection_minutes(parts, 46) > 55.0
+    # fixed part 45.9667 min, 0.1 min a pair: 90 pairs give 54.9667 and 91 give 55.0667
+    assert projection.largest_budget(parts, 55.0) == 90
+    assert projection.projection_minutes(parts, 90) <= 55.0
+    assert projection.projection_minutes(parts, 91) > 55.0
+
+
+def test_fewer_cell_corners_than_shared_fails(parts):
+    with pytest.raises(ProjectionError, match="fewer cell corners than the 2 shared"):
+        projection.projection_minutes(parts, 100, cells=1, corners=1)
 
 
 def test_limit_just_under_the_fixed_part_leaves_no_budget(parts):
