@@ -251,3 +251,41 @@ predicted and refined by `make libraries` is therefore its pairs times the CPU a
 The CI sample searches each family on its committed grid alone, 64 pairs for a two-axis
 family, seeded from the committed library, and runs no search of an arc that the committed
 library leaves out. Its cost on two cores is recorded in Throughput, 10.
+
+5 Budget of pairs
+=================
+
+The refinement of step 5e spends a budget of slew pairs a two-axis family instead of a count
+an axis. The budget is the largest that keeps the projection of CI on two cores with six
+cells at two corners within 55 minutes, by Architecture, 9.2 Budgets, Table 11.
+``fortick characterise --plan`` prints that projection and the budget from the measured parts
+in reports/ci_parts.toml.
+
+The parts are those of the CI of commit 449ec22 on two cores, with the CPU a pair of a sample
+run in the same session that searched every arc, 7.27 CPU-s a pair of a two-axis family and
+4.40 a pulse-width pair (Throughput, 12.1 and 12.7). CI searches neither setup of D nor
+recovery today, since the committed library leaves them out, and the refinement is to bring
+them back. Table 4 gives the projection at the grids of today and at the budget.
+
+.. list-table:: Table 4. Six-cell CI on two cores against the pairs a two-axis family
+   :header-rows: 1
+
+   * - pairs a two-axis family
+     - sample
+     - whole CI
+   * - 64, the 8 by 8 grids of today
+     - 21.1 min
+     - 61.8 min
+   * - 31
+     - 14.4 min
+     - 55.1 min
+   * - 30, the budget
+     - 14.2 min
+     - 54.9 min
+
+The budget is 30 pairs a two-axis family, fewer than the 64 of the grids of today. The sign-off
+of the libraries takes 25.9 minutes of the projection, at 271.6 CPU-s for each of the ten cell
+corners that the sample's sign-off does not share, and the sample 14.2 minutes. With the
+families that CI searches today, at 4.35 CPU-s a pair, the budget would be 51 pairs. The budget
+stands on the pending list under plan:budget-six-cell-ci until the projection at the grids
+that the refinement needs fits within 55 minutes.

@@ -10,7 +10,8 @@ is the Fortick design review, with findings DR1 to DR14 and three risks that no 
 second review raised six cases against the same design. Runs of the first library found three
 faults in the plan, DR15 to DR17, and a review of the revised plan found five more, DR18 to
 DR22. Measurement of the libraries of steps 2 to 5 found R3-1 to R3-10, and a reading of the
-plan revised for them found R3-11 to R3-15.
+plan revised for them found R3-11 to R3-15. Measurement after step 5c found R4-1 and R4-2, and
+a reading of the plan revised for them found R4-3 to R4-7.
 
 Each row gives the failing case, its severity where one was given, the fix or the reason why
 there is none yet, and the test or run that covers it. Design sections are cited by number and
@@ -666,3 +667,102 @@ The findings are given in Table 6.
        tt_025C_1v80 within 0.0001 ps, and hold_rising fall_constraint of D of both flops at
        tt_105C_1v62 0.75 ps below the table, over its 0.5 ps limit. Its spec row stands on the
        pending list beside plan:frame-settle.
+
+7 Findings from measurement after step 5c
+=========================================
+
+The libraries of steps 5a to 5c were run through CI on two cores, compared with direct runs at
+unseen points drawn at random, and read against their characterisation report, which gave
+R4-1 and R4-2. A reading of the plan revised for them added R4-3 to R4-7. Step 5d builds R4-5
+and R4-7, and step 5e the refinement of R4-1 to R4-4 and R4-6, whose parts stand on the
+pending list under plan:constraint-budget-refinement until it lands.
+
+The findings are given in Table 7.
+
+.. list-table:: Table 7. Findings R4-1 to R4-7
+   :header-rows: 1
+   :widths: 6 8 24 24 22 16
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - R4-1
+     - high
+     - With five added points an axis, eight arcs miss a centre by 1.02 to 1.81 times the
+       bound and are left out, so OpenSTA has no setup check of D at either corner, no hold
+       check at tt_025C_1v80 and no recovery check of dfrtp_1.
+     - A budget of slew pairs a family instead of a count an axis (Architecture, 4.2 Grids).
+     - Every arc of the libraries present again, in step 5e.
+     - open until step 5e. The eight arcs stand on the pending list under arc:.
+   * - R4-2
+     - high
+     - The worst centre of setup of D of dfxtp_4 at tt_105C_1v62 lies at a related slew of
+       658 ps, which the related axis lacks while the constrained axis holds it.
+     - The axis is chosen by direct searches at the middles of the worst cell's edges
+       (Architecture, 4.2 Grids).
+     - A test on a made-up surface that bends only along the related axis in one cell, in
+       step 5e.
+     - open until step 5e
+   * - R4-3
+     - high
+     - A chord misses a curve that is straight in slew near the arithmetic middle of a wide
+       interval, 2.66 times the bound at (1500 ps, 306.6 ps), while the geometric centres
+       read 0.51.
+     - Two probes a cell, at its geometric and its arithmetic centre (Architecture, 4.2
+       Grids).
+     - A test on a surface straight in slew with a bend inside a wide interval, in step 5e.
+     - open until step 5e
+   * - R4-4
+     - high
+     - A pulse width that meets its ramp floor inside an interval leaves a crease that the
+       middles miss, 1.10 times the bound at 206 ps.
+     - Both results kept at every point, and their crossing searched and added as a
+       breakpoint (Architecture, 4.2 Grids).
+     - A test on a pulse table with a floor crease inside an interval, in step 5e.
+     - open until step 5e
+   * - R4-5
+     - high
+     - At 4.7 CPU-s a seeded pair, grids of about 132 pairs take the sample to about 42
+       CPU-min, and six cells' sign-off at 287 CPU-s a cell and corner take CI to about 60
+       minutes on two cores before the net benches.
+     - One job a seeded pair where the seed holds, and the budget of pairs a family set from
+       the six-cell projection that ``fortick characterise --plan`` prints (Architecture, 4.5
+       Constraints and 9.2 Budgets). The sign-off benches share their runs between the two
+       configurations at the corner that both judge, and their first reference decks take
+       their step from the Liberty's transition.
+     - tests/test_seeded.py closes a seed 0.05 ps above the boundary in one job, finds the
+       boundary from a seed 0.05 ps below it, 1 ps above and 1 ps below, keeps unequal setup
+       and hold boundaries in both orders, spends the job where the estimate's step or phase
+       falls short, and checks the estimate off the grid in both axes and in the last
+       interval. tests/test_projection.py checks the projection against a hand sum and the
+       budget just each side of the limit. CI on two cores and the projection are in
+       Throughput, 12.
+     - built in step 5d. In the CI of commit 449ec22 every seeded pair of the sample opened
+       in one job, 1.17 jobs a pair, at 4.32 CPU-s a pair, no less than the three-job method
+       of the same session. Three entries moved by more than 0.1 ps against the committed
+       cut, on the pending list. The libraries' sign-off fell from 1292.8 to 640.9 CPU-s, and
+       CI took 30.2 minutes on two cores. The budget of pairs is 30, and the six-cell projection
+       at the 64 pairs of today's grids is 61.8 minutes, on the pending list (Throughput, 12).
+   * - R4-6
+     - medium
+     - An arc kept between half and the whole bound at its centres can miss the whole bound
+       off them, so the constraints bench would fail on every landing.
+     - An arc whose worst probe exceeds half the bound at the budget is left out and listed by
+       name (Architecture, 4.2 Grids).
+     - The pending screen's refusal of a centre row and the constraints bench on every
+       landing, in step 5e.
+     - open until step 5e. Three arcs stand on the pending list under centre:.
+   * - R4-7
+     - low
+     - A 12 by 11 grid with centres and edge middles is 483 searches, 93 to 120 CPU-min for
+       one constrained pin at one corner, and its rounds run one after another.
+     - The make libraries row restated from the formula with the rounds' serial depth,
+       printed by ``--plan`` (Architecture, 9.2 Budgets).
+     - tests/test_projection.py counts the searches, rounds and serial depth of a 4 by 4 grid,
+       of 5 by 4 and 4 by 5, and of a pulse table by hand. The make libraries run of step 5e
+       is to be recorded in Throughput.
+     - built in step 5d. At the budget of 30 pairs ``--plan`` prints a 5 by 5 family of 97
+       searches in 4 rounds, 0.3 to 0.4 CPU-h, with a serial depth of 165 jobs.

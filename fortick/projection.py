@@ -22,8 +22,8 @@ class ProjectionError(RuntimeError):
 class Parts:
     """Measured parts of one CI run on two cores, and the run that measured them.
 
-    The sample's constraint searches cost cpu_per_pair_s a slew pair; its other tables cost
-    sample_other_cpu_s. An unseeded search of make libraries costs between the least and the
+    The sample's two-axis constraint families cost cpu_per_pair_s a slew pair and its pulse-width
+    families pulse_cpu_per_pair_s; its other tables cost sample_other_cpu_s. An unseeded search of make libraries costs between the least and the
     most CPU a search that search_run measured. Each sign-off costs its CPU a cell and corner, and busy_cores turns CPU
     into minutes at the mean load that the run kept. The sample's two-axis families each take
     the budget of pairs, and its pulse-width families pulse_pairs each.
@@ -38,6 +38,7 @@ class Parts:
     two_axis_families:         int
     pulse_families:            int
     pulse_pairs:               int
+    pulse_cpu_per_pair_s:      float
     sample_signoff_cpu_s:      float
     sample_cells:              int
     sample_corners:            int
@@ -61,6 +62,7 @@ FIELDS = {
     "two_axis_families":       ("sample",            "two_axis_families",     int),
     "pulse_families":          ("sample",            "pulse_families",        int),
     "pulse_pairs":             ("sample",            "pulse_pairs",           int),
+    "pulse_cpu_per_pair_s":    ("sample",            "pulse_cpu_per_pair_s",  float),
     "sample_signoff_cpu_s":    ("signoff_sample",    "cpu_per_cell_corner_s", float),
     "sample_cells":            ("signoff_sample",    "cells",                 int),
     "sample_corners":          ("signoff_sample",    "corners",               int),
@@ -126,18 +128,18 @@ def libraries_signoff_cpu_s(parts, cells, corners):
     return parts.libraries_signoff_cpu_s * unshared + parts.shared_cpu_s
 
 
-def sample_pairs(parts, budget):
-    return parts.two_axis_families * budget + parts.pulse_families * parts.pulse_pairs
+def sample_cpu_s(parts, budget):
+    return (parts.two_axis_families * budget * parts.cpu_per_pair_s
+            + parts.pulse_families * parts.pulse_pairs * parts.pulse_cpu_per_pair_s + parts.sample_other_cpu_s)
 
 
 def terms(parts, budget, cells=CELLS, corners=CORNERS):
     """Minutes of each part of CI with cells at corners and budget pairs a two-axis family."""
     minutes = lambda cpu_s: cpu_s / parts.busy_cores / SECONDS
-    sample_cpu = sample_pairs(parts, budget) * parts.cpu_per_pair_s + parts.sample_other_cpu_s
     return {
         "environment and netlists": parts.fixed_minutes,
         "tests":                    parts.tests_minutes,
-        "sample":                   minutes(sample_cpu),
+        "sample":                   minutes(sample_cpu_s(parts, budget)),
         "sign-off of the sample":   minutes(parts.sample_signoff_cpu_s * parts.sample_cells * parts.sample_corners),
         "sign-off of the libraries": minutes(libraries_signoff_cpu_s(parts, cells, corners)),
         "net benches":              parts.net_benches_minutes,

@@ -23,6 +23,7 @@ other_cpu_s       = 600.0
 two_axis_families = 3
 pulse_families    = 3
 pulse_pairs       = 8
+pulse_cpu_per_pair_s = 2.5
 
 [signoff_sample]
 cpu_per_cell_corner_s = 400.0
@@ -56,15 +57,15 @@ def parts(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_projection_against_a_hand_sum(parts):
-    # 1 + 2 + ((3 * 100 + 3 * 8) * 4 + 600) / 120 + 800 / 120 + (300 * 10 + 60) / 120 + 5
-    hand = 1.0 + 2.0 + 1896.0 / 120 + 800.0 / 120 + 3060.0 / 120 + 5.0
+    # 1 + 2 + (3 * 100 * 4 + 3 * 8 * 2.5 + 600) / 120 + 800 / 120 + (300 * 10 + 60) / 120 + 5
+    hand = 1.0 + 2.0 + 1860.0 / 120 + 800.0 / 120 + 3060.0 / 120 + 5.0
     assert projection.projection_minutes(parts, 100) == pytest.approx(hand, abs=1e-9)
-    assert hand == pytest.approx(55.9667, abs=1e-4)
+    assert hand == pytest.approx(55.6667, abs=1e-4)
 
 
 def test_terms_name_every_part(parts):
     found = projection.terms(parts, 100)
-    assert found["sample"] == pytest.approx(15.8)
+    assert found["sample"] == pytest.approx(15.5)
     assert found["sign-off of the libraries"] == pytest.approx(25.5)
     assert found["net benches"] == 5.0
 
@@ -80,10 +81,10 @@ def test_cells_and_corners_scale_the_libraries_sign_off(parts):
 # ------------------------------------------------------------------------------
 
 def test_largest_budget_is_the_last_within_the_limit(parts):
-    # fixed part 45.9667 min, 0.1 min a pair: 90 pairs give 54.9667 and 91 give 55.0667
-    assert projection.largest_budget(parts, 55.0) == 90
-    assert projection.projection_minutes(parts, 90) <= 55.0
-    assert projection.projection_minutes(parts, 91) > 55.0
+    # fixed part 45.6667 min, 0.1 min a pair: 93 pairs give 54.9667 and 94 give 55.0667
+    assert projection.largest_budget(parts, 55.0) == 93
+    assert projection.projection_minutes(parts, 93) <= 55.0
+    assert projection.projection_minutes(parts, 94) > 55.0
 
 
 def test_fewer_cell_corners_than_shared_fails(parts):

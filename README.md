@@ -96,7 +96,9 @@ the method, and committed after it.
 The repository holds the package in fortick/, its SPICE deck templates in fortick/decks/, the
 benches that sign-off runs in fortick/benches/, the sign-off configurations and the pending list
 in signoff/, the written libraries in liberty/, tests in tests/, the design review table and the
-record of the constraint grids in doc/, and short generated reports in reports/.
+record of the constraint grids in doc/, and in reports/ the generated characterisation report,
+the throughput record and reports/ci_parts.toml, the measured parts of CI on two cores that
+`fortick characterise --plan` projects from, each naming the run that measured it.
 
 ## 6 Sign-off benches
 
@@ -117,6 +119,16 @@ figure. The offsets bench is the second method. It places each kind's boundary a
 swept offset above which every offset passes, takes the larger of two forms itself, and fails a
 table that it cannot place within the sweep. A cell of the
 locked cell list that the library lacks is printed as left out.
+
+With `--shared build/bench`, as both configurations give it, a bench runs its jobs in
+build/bench/runs/CORNER/, and each deck reads the corner header and its cell's subcircuit from
+copies in build/bench/files/ named by their content. Both configurations judge dfxtp_4 and
+dfrtp_1 at tt_105C_1v62, so a deck of the libraries' sign-off that the sample's sign-off already
+ran is the same job and is not run again. A job's key holds its deck, its netlist and header
+text, the ngspice release and the job runner, so any change to those runs it afresh. Each bench
+prints its ngspice jobs run and reused and its CPU before its figures. The first reference deck
+of the constraints and offsets benches takes its step from the Liberty's transition at the
+pair's related slew and the search load.
 
 ## 7 Energy groups
 

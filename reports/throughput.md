@@ -7,12 +7,12 @@ run says otherwise. Sections 1 to 6 give the runs of the session that built one 
 and the energy of dfxtp_4, section 7 those of the session that built its constraints, section
 8 those of the session that added dfrtp_1, section 9 those of the session that seeded the
 searches and moved the CI sample to tt_105C_1v62, section 10 those of the session that refined
-the constraint grids, and section 11 those of the session that set C_max under
-default_max_transition. Each session recorded its runs with its commits: sections 1 to 6 in
+the constraint grids, section 11 those of the session that set C_max under
+default_max_transition, and section 12 those of the session that made a seeded pair one job. Each session recorded its runs with its commits: sections 1 to 6 in
 commits 96d7366 to d7538aa, section 7 in 0d8b449 and d283a31, section 8 in 3d1fafa and
 62bab02, section 9 in 71f0432 for the libraries of commit c210d50, section 10 in 4974be7 for
 the libraries of commit 8a6b1c9, and section 11 with the libraries of commit 75c3cf6 and of
-the commit after d2eeef1. A CI run names the commit that it cloned. Job CPU is the user and
+the commit after d2eeef1, and section 12 in the commit that follows 449ec22. A CI run names the commit that it cloned. Job CPU is the user and
 system time of each ngspice process, read from that process's own resource usage when it is reaped,
 and summed over the jobs of an item. Command CPU is the user and system time of all child
 processes of the command. Wall time is elapsed time.
@@ -599,3 +599,176 @@ the libraries' sign-off, about 20.5 minutes at the 1.87 cores that the CI run ke
 average, which projects the six-cell CI to about 53 minutes against the 50 minutes of
 Architecture, 9.2 Budgets, Table 11. The projection leaves out the net benches, which are not
 built yet, and it stands on the pending list.
+
+## 12 One job a seeded pair and the sign-off by part
+
+### 12.1 Runs
+
+The runs of this section were made on one 8-core machine of the project in one session. The
+two samples of Table 25 that compare the methods ran for most of their time together on two
+workers each, the three-job sample pinned to cores 4 and 5, while the tail of the first
+`make libraries` run held other cores, so their CPU is comparable with each other and high against an idle machine. The
+sample that searched every arc was seeded from a library written, for that run only, from the
+results of `make libraries` with every constraint arc in it. It is the one measure of the CPU
+a pair of the families as step 5e will search them. The runs are listed in Table 25.
+
+| run | command | ngspice jobs | wall | CPU |
+|---|---|---|---|---|
+| libraries at commit b120b45 from an empty job cache | `make libraries JOBS=6` | 8635 | 33.7 min | 11978 CPU-s |
+| libraries at commits c8002f3 and 16404d6, from the job cache | `make libraries` | 8635 reused | 52 s | 0 job CPU-s |
+| sample, three jobs a seeded pair, the method of commit b120b45 | `fortick characterise ... --seed-grid` on cores 4 and 5, `-j 2` | 1322 | 852 s | 1674 CPU-s |
+| sample, one job a seeded pair, the method of commit c8002f3 | the same command, `-j 2` | 938 | 901 s | 1774 CPU-s |
+| sample, one job a seeded pair, every arc searched, the method of commit 16404d6 | the same command on cores 2 and 3 with a seed library that writes every arc | 1015 | 1149 s | 2269 CPU-s |
+| CI from a clean clone of commit 97a3fcc with an empty HOME, on two cores | `taskset -c 0,1 bash .ci/run` | 938 in the sample | 33.8 min | 3794 CPU-s |
+| CI from a clean clone of commit 449ec22 with an empty HOME, on two cores | `taskset -c 0,1 bash .ci/run` | 929 in the sample | 30.2 min | 3289 CPU-s |
+
+The run from an empty job cache took 63.1 CPU-min for dfrtp_1 at tt_025C_1v80 and 58.3 at
+tt_105C_1v62, 41.3 and 35.8 for dfxtp_4, and 2.2 to 2.5 CPU-min for a cell's CLK pulse widths.
+Its D families took 11.9 to 15.9 CPU-s a search and its RESET_B families 8.0 to 8.4. Every table
+that it wrote equals that of the committed libraries.
+
+### 12.2 Jobs and CPU a seeded pair
+
+A seeded pair now opens with one deck of the wide-margin copies, each seed and each seed less
+0.1 ps. Table 26 gives the jobs and CPU a pair of the two samples that ran side by side, by
+family, with the families that the committed library holds at tt_105C_1v62 (hold of D, not
+setup, and removal, not recovery).
+
+| family | pairs | jobs a pair, three jobs | jobs a pair, one job | CPU a pair, three jobs | CPU a pair, one job |
+|---|---|---|---|---|---|
+| D of dfxtp_4, hold | 64 | 3.00 | 1.22 | 5.38 s | 5.97 s |
+| D of dfrtp_1, hold | 64 | 3.11 | 1.17 | 4.76 s | 5.48 s |
+| RESET_B of dfrtp_1, removal | 64 | 3.00 | 1.08 | 2.43 s | 2.24 s |
+| CLK pulse width of both flops | 15 | 2.87 | 1.53 | 5.05 s | 5.36 s |
+| RESET_B pulse width | 6 | 2.83 | 2.33 | 2.82 s | 3.52 s |
+| all | 213 | 3.02 | 1.22 | 4.21 s | 4.59 s |
+
+The jobs a pair fell from 3.02 to 1.22, and the CPU a pair did not fall. Each deck of the two
+samples was run again alone on the idle machine for eight pairs of D, five of RESET_B and four
+CLK pulse widths. The one deck took 15% more CPU than the three for D, 5% less for RESET_B and
+8% less for the CLK pulse widths. ngspice starts in about 0.25 s on this machine, so two saved
+starts are worth about 0.5 s a pair. In a D deck of ten copies the load of the device models
+took 84 us an iteration a copy, against 45 to 68 us in the decks of two and four copies of the
+same pair, with the same timepoints and iterations, which costs more than the starts save. In
+the two CI runs the sample took 4.05 and 4.32 CPU-s a pair in 1.22 and 1.17 jobs, against the
+4.5 to 4.8 CPU-s in about three jobs of the CI of commit 75c3cf6 on another day.
+
+With every arc searched the one-job sample took 9.41 CPU-s a pair for D of dfxtp_4, 8.16 for D
+of dfrtp_1 and 4.24 for RESET_B, 7.27 CPU-s a pair of a two-axis family on average, and 4.40
+for the pulse widths. These are the figures of the projection in section 12.5.
+
+### 12.3 Entries against the committed cut
+
+A result is still the least passing offset of a bracket of two simulated trials at 0.1 ps. A
+search whose seed misses goes on from the bracket of the one deck with a first step of one
+resolution, so a boundary that noise moves by less than 0.1 ps moves its entry by 0.1 ps at
+most. Table 27 gives the entries of the sample that moved against the committed cut.
+
+| run | entries | moved | over 0.1 ps | largest moves |
+|---|---|---|---|---|
+| sample, three jobs a seeded pair | 356 | 16 | 2 | 0.255 ps and 0.145 ps, hold_rising of D of dfrtp_1 |
+| sample, one job a seeded pair, the method of commit c8002f3 | 356 | 28 | 3 | 0.206, 0.200 and 0.145 ps, hold_rising of D |
+| CI of commit 449ec22 | 356 | 26 | 3 | 0.200, 0.195 and 0.145 ps, hold_rising of D |
+
+Both methods move a few entries by more than 0.1 ps. The reference delays of one pair differ
+by up to 0.15 ps between a deck of two copies and a deck of ten, with the same step, and the
+push-out of a hold trial near its boundary moves by 0.003 a picosecond, so the boundary moves
+by up to 0.2 ps with the deck that holds it. The miss stands on the pending list.
+
+### 12.4 Where the sign-off's CPU goes
+
+Each bench now prints its ngspice jobs and CPU before its figures, and signoff's report gives
+each group's wall time. signoff runs its groups side by side on the two cores, so a group's
+wall time holds the time it waited. Its own groups took the CPU of the configuration less that
+of its benches. Table 28 gives both CI runs by part.
+
+| configuration | part | CI of 97a3fcc | CI of 449ec22 |
+|---|---|---|---|
+| sample | pins bench | 24.8 CPU-s | 25.5 CPU-s |
+| sample | energy bench | 57.1 CPU-s | 74.4 CPU-s |
+| sample | constraints bench | 297.7 CPU-s, 254 jobs | 270.4 CPU-s, 253 jobs |
+| sample | offsets bench | 329.4 CPU-s, 25 jobs | 281.6 CPU-s, 25 jobs |
+| sample | signoff's logic, liberty, arcs, rebuilt and the swap fault | 106.7 CPU-s | 113.3 CPU-s |
+| sample | whole | 815.7 CPU-s, 7.5 min | 765.2 CPU-s, 7.2 min |
+| libraries | pins bench, tt_025C_1v80 and tt_105C_1v62 | 22.7 and 22.0 CPU-s | 23.0 and 1.6 CPU-s |
+| libraries | energy bench | 61.2 and 68.2 CPU-s | 61.5 and 1.7 CPU-s |
+| libraries | constraints bench | 184.5 and 317.4 CPU-s | 174.3 and 26.5 CPU-s |
+| libraries | offsets bench | 253.1 and 287.9 CPU-s | 241.7 and 25.3 CPU-s |
+| libraries | signoff's logic, liberty, arcs, reference and two faults | 75.8 CPU-s | 85.3 CPU-s |
+| libraries | whole | 1292.8 CPU-s, 11.0 min | 640.9 CPU-s, 5.6 min |
+
+The benches took 87% of the sample's sign-off and 94% of the libraries' in the CI of commit
+97a3fcc, and the offsets and constraints benches 77% and 81%. signoff's own groups took 53 and
+19 CPU-s a cell and corner.
+
+### 12.5 Cuts
+
+Two cuts were made, and neither drops a point, a corner, a cell or a check or moves a bound.
+
+- Both configurations judge dfxtp_4 and dfrtp_1 at tt_105C_1v62 with the same benches. The
+  benches now run their jobs in build/bench/runs/CORNER/ and read the corner header and each
+  cell's subcircuit from copies named by their content, so a deck of the libraries' sign-off
+  that the sample's sign-off ran is the same job. At tt_105C_1v62 the libraries' sign-off ran
+  26 of 331 bench jobs, those whose decks differ from the sample's because a table entry
+  differs, for 55.1 CPU-s against 695.5 in the CI of commit 97a3fcc. The swap fault's energy
+  bench, which signoff runs in its own copy of the project, ran its 26 jobs afresh.
+- The first reference deck of a constraints bench search took its step from a low guess of
+  the output edge, three times finer than the trials need, and so did the offsets bench's. Both
+  now take it from the Liberty's transition at the pair's related slew and the search load,
+  0.99 of it, and run again only where the deck's own edge asks a finer step. The constraints
+  bench of the sample fell from 297.7 to 270.4 CPU-s and the offsets bench from 329.4 to 281.6.
+
+The libraries' sign-off fell from 1292.8 to 640.9 CPU-s, 160 CPU-s a cell and corner on
+average. A cell corner that no other configuration judges still costs 271.6 CPU-s, the benches
+of tt_025C_1v80 over its two cells and a quarter of signoff's own groups, against the 200 of
+Architecture, 9.2 Budgets, Table 11, and the two that the sample shares cost 97.7 CPU-s
+together. The row stays on the pending list with these figures.
+
+### 12.6 CI on two cores
+
+CI ran from a clean clone of commit 449ec22 with an empty HOME under `taskset -c 0,1` on a
+machine whose other cores were idle, and ended with exit 0 after 1813 s, 181% of one core on
+average by `/usr/bin/time`. Its parts are given in Table 29, from the `time` lines of its log.
+
+| part | wall | CPU |
+|---|---|---|
+| environment, pending list and netlists | 0.7 min | not timed apart |
+| tests, 1863 passed and 2 expected failures | 2.1 min | 120 CPU-s |
+| `make sample` | 14.6 min | 1718 CPU-s |
+| sign-off of the sample, SIGNOFF OPEN on offset_error | 7.2 min | 765 CPU-s |
+| sign-off of the libraries, SIGNOFF OPEN on offset_error and the four cells not characterised yet | 5.6 min | 641 CPU-s |
+| CI | 30.2 min | 3289 CPU-s |
+
+CI took 30.2 minutes against the 35 of two cells on the refined grids. The sample's job CPU was
+1711 CPU-s against 1539 for the same jobs in the CI of commit 97a3fcc, 11% more on the same
+machine, within the spread that Architecture, 9.2 Budgets gives for measured CPU.
+
+### 12.7 Six-cell projection and the budget of pairs
+
+`fortick characterise --plan` prints the projection of CI on two cores with six cells at two
+corners from reports/ci_parts.toml, which holds the parts of the CI of commit 449ec22 and the
+CPU a pair of the sample that searched every arc. The two-axis families of the sample take the
+budget of pairs each, its pulse widths 7 pairs each. Table 30 gives the projection's parts at
+the grids of today and at the budget.
+
+| part | 64 pairs a two-axis family | 30 pairs, the budget |
+|---|---|---|
+| environment and netlists | 0.7 min | 0.7 min |
+| tests | 2.1 min | 2.1 min |
+| sample, 7.27 CPU-s a two-axis pair | 21.1 min | 14.2 min |
+| sign-off of the sample | 7.1 min | 7.1 min |
+| sign-off of the libraries, ten cell corners at 271.6 CPU-s and the two shared | 25.9 min | 25.9 min |
+| net benches, their budget | 5.0 min | 5.0 min |
+| projection | 61.8 min | 54.9 min |
+
+The largest budget that keeps the projection within 55 minutes is 30 pairs a two-axis family,
+and 31 pairs give 55.1 minutes. The grids of today hold 64 pairs, so with every arc searched
+the six-cell CI projects to 61.8 minutes. With the families that CI searches today, at 4.35
+CPU-s a pair, the budget would be 51 pairs and today's grids would project to 56.5 minutes.
+The sign-off of the libraries is the largest part. The projection leaves the constraints bench
+at its cost of today, though it takes one pair an interval of the longer axis and so grows with
+the grid. The budget and the projection stand on the pending list.
+
+`--plan` also prints the cost of refining one two-axis family to the budget in `make
+libraries`, by the formula of Architecture, 9.2 Budgets: at 5 by 5 pairs, 97 searches in 4
+rounds, 0.3 to 0.4 CPU-h at 11.9 to 15.9 CPU-s a search, with a serial depth of 165 jobs.
