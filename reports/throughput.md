@@ -677,10 +677,9 @@ by up to 0.2 ps with the deck that holds it. The miss stands on the pending list
 
 ### 12.4 Where the sign-off's CPU goes
 
-Each bench now prints its ngspice jobs and CPU before its figures, and signoff's report gives
-each group's wall time. signoff runs its groups side by side on the two cores, so a group's
-wall time holds the time it waited. Its own groups took the CPU of the configuration less that
-of its benches. Table 28 gives both CI runs by part.
+Each bench now prints its ngspice jobs and CPU before its figures. signoff's own groups took
+the CPU of the configuration, from the `time` line of the CI log, less that of its benches.
+Table 28 gives both CI runs by part.
 
 | configuration | part | CI of 97a3fcc | CI of 449ec22 |
 |---|---|---|---|
@@ -697,7 +696,27 @@ of its benches. Table 28 gives both CI runs by part.
 | libraries | signoff's logic, liberty, arcs, reference and two faults | 75.8 CPU-s | 85.3 CPU-s |
 | libraries | whole | 1292.8 CPU-s, 11.0 min | 640.9 CPU-s, 5.6 min |
 
-The benches took 87% of the sample's sign-off and 94% of the libraries' in the CI of commit
+signoff's report gives each group's wall time and no CPU of its own. It runs its groups side by
+side on the two cores, so their wall times overlap and hold the time that each waited. Table
+29 gives them for both runs.
+
+| configuration | group | CI of 97a3fcc | CI of 449ec22 |
+|---|---|---|---|
+| sample | logic | 35.1 s | 38 s |
+| sample | liberty | 0.8 s | 1 s |
+| sample | arcs | 77.4 s | 285 s |
+| sample | spec, the four benches | 365.8 s | 343 s |
+| sample | rebuilt | 0.0 s | 0 s |
+| sample | faults, the swap fault | 83.4 s | 87 s |
+| libraries | logic | 36.2 s | 37.2 s |
+| libraries | liberty | 1.9 s | 1.6 s |
+| libraries | arcs | 442.2 s | 211.3 s |
+| libraries | reference | 4.2 s | 3.9 s |
+| libraries | spec, the four benches | 637.6 s | 305.3 s |
+| libraries | faults, two | 20.3 s | 32.0 s |
+
+The arcs group ran beside the benches and waited on them, so its wall time follows theirs. The
+benches took 87% of the sample's sign-off and 94% of the libraries' in the CI of commit
 97a3fcc, and the offsets and constraints benches 77% and 81%. signoff's own groups took 53 and
 19 CPU-s a cell and corner.
 
@@ -728,7 +747,7 @@ together. The row stays on the pending list with these figures.
 
 CI ran from a clean clone of commit 449ec22 with an empty HOME under `taskset -c 0,1` on a
 machine whose other cores were idle, and ended with exit 0 after 1813 s, 181% of one core on
-average by `/usr/bin/time`. Its parts are given in Table 29, from the `time` lines of its log.
+average by `/usr/bin/time`. Its parts are given in Table 30, from the `time` lines of its log.
 
 | part | wall | CPU |
 |---|---|---|
@@ -748,7 +767,7 @@ machine, within the spread that Architecture, 9.2 Budgets gives for measured CPU
 `fortick characterise --plan` prints the projection of CI on two cores with six cells at two
 corners from reports/ci_parts.toml, which holds the parts of the CI of commit 449ec22 and the
 CPU a pair of the sample that searched every arc. The two-axis families of the sample take the
-budget of pairs each, its pulse widths 7 pairs each. Table 30 gives the projection's parts at
+budget of pairs each, its pulse widths 7 pairs each. Table 31 gives the projection's parts at
 the grids of today and at the budget.
 
 | part | 64 pairs a two-axis family | 30 pairs, the budget |
