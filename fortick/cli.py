@@ -262,16 +262,15 @@ def print_plan(cells, corners):
     print_projection(projection.read_parts(projection.PARTS_FILE))
 
 
-def print_projection(parts, budget=None):
+def print_projection(parts):
     """CI on two cores with six cells at two corners, from the measured parts, at the budget of
-    pairs a two-axis family that keeps it within the limit, or at budget where given."""
+    pairs a two-axis family that keeps it within the limit."""
     largest = projection.largest_budget(parts)
-    pairs = largest if budget is None else budget
-    print(f"\nCI on 2 cores, {projection.CELLS} cells at {projection.CORNERS} corners, {pairs} pairs a two-axis "
-          f"family, from the parts measured by {parts.run}")
-    for name, minutes in projection.terms(parts, pairs).items():
+    print(f"\nCI on 2 cores, {projection.CELLS} cells at {projection.CORNERS} corners, {largest} pairs a "
+          f"two-axis family, from the parts measured by {parts.run}")
+    for name, minutes in projection.terms(parts, largest).items():
         print(f"  {name:<28} {minutes:>6.1f} min")
-    print(f"projection: {projection.projection_minutes(parts, pairs):.1f} min against "
+    print(f"projection: {projection.projection_minutes(parts, largest):.1f} min against "
           f"{projection.LIMIT_MINUTES:g} min")
     print(f"budget of pairs a two-axis family: {largest}")
 

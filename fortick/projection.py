@@ -22,11 +22,15 @@ class ProjectionError(RuntimeError):
 class Parts:
     """Measured parts of one CI run on two cores, and the run that measured them.
 
-    The sample's two-axis constraint families cost cpu_per_pair_s a slew pair and its pulse-width
-    families pulse_cpu_per_pair_s; its other tables cost sample_other_cpu_s. An unseeded search of make libraries costs between the least and the
-    most CPU a search that search_run measured. Each sign-off costs its CPU a cell and corner, and busy_cores turns CPU
-    into minutes at the mean load that the run kept. The sample's two-axis families each take
-    the budget of pairs, and its pulse-width families pulse_pairs each.
+    The sample's two-axis constraint families take the budget of pairs each at cpu_per_pair_s a
+    pair, its pulse-width families pulse_pairs each at pulse_cpu_per_pair_s, and its other
+    tables sample_other_cpu_s. Each sign-off costs its CPU a cell and corner, and busy_cores
+    turns CPU into minutes at the mean load that the run kept. An unseeded search of make
+    libraries costs between the least and the most CPU a search that search_run measured.
+
+    The libraries' sign-off reuses the sample sign-off's bench runs at the cell corners that
+    both judge, shared_cell_corners of them, which cost shared_cpu_s together; every other cell
+    corner costs libraries_signoff_cpu_s.
     """
 
     run:                       str
@@ -53,26 +57,26 @@ class Parts:
 
 # Each field's section and key in the parts file, and its type
 FIELDS = {
-    "run":                     ("",                  "run",                   str),
-    "busy_cores":              ("ci",                "busy_cores",            float),
-    "fixed_minutes":           ("ci",                "fixed_minutes",         float),
-    "tests_minutes":           ("tests",             "minutes",               float),
-    "cpu_per_pair_s":          ("sample",            "cpu_per_pair_s",        float),
-    "sample_other_cpu_s":      ("sample",            "other_cpu_s",           float),
-    "two_axis_families":       ("sample",            "two_axis_families",     int),
-    "pulse_families":          ("sample",            "pulse_families",        int),
-    "pulse_pairs":             ("sample",            "pulse_pairs",           int),
-    "pulse_cpu_per_pair_s":    ("sample",            "pulse_cpu_per_pair_s",  float),
-    "sample_signoff_cpu_s":    ("signoff_sample",    "cpu_per_cell_corner_s", float),
-    "sample_cells":            ("signoff_sample",    "cells",                 int),
-    "sample_corners":          ("signoff_sample",    "corners",               int),
-    "libraries_signoff_cpu_s": ("signoff_libraries", "cpu_per_cell_corner_s", float),
-    "shared_cell_corners":     ("signoff_libraries", "shared_cell_corners",   int),
-    "shared_cpu_s":            ("signoff_libraries", "shared_cpu_s",          float),
-    "net_benches_minutes":     ("net_benches",       "minutes",               float),
-    "search_run":              ("make_libraries",    "run",                   str),
+    "run":                     ("",                  "run",                    str),
+    "busy_cores":              ("ci",                "busy_cores",             float),
+    "fixed_minutes":           ("ci",                "fixed_minutes",          float),
+    "tests_minutes":           ("tests",             "minutes",                float),
+    "cpu_per_pair_s":          ("sample",            "cpu_per_pair_s",         float),
+    "sample_other_cpu_s":      ("sample",            "other_cpu_s",            float),
+    "two_axis_families":       ("sample",            "two_axis_families",      int),
+    "pulse_families":          ("sample",            "pulse_families",         int),
+    "pulse_pairs":             ("sample",            "pulse_pairs",            int),
+    "pulse_cpu_per_pair_s":    ("sample",            "pulse_cpu_per_pair_s",   float),
+    "sample_signoff_cpu_s":    ("signoff_sample",    "cpu_per_cell_corner_s",  float),
+    "sample_cells":            ("signoff_sample",    "cells",                  int),
+    "sample_corners":          ("signoff_sample",    "corners",                int),
+    "libraries_signoff_cpu_s": ("signoff_libraries", "cpu_per_cell_corner_s",  float),
+    "shared_cell_corners":     ("signoff_libraries", "shared_cell_corners",    int),
+    "shared_cpu_s":            ("signoff_libraries", "shared_cpu_s",           float),
+    "net_benches_minutes":     ("net_benches",       "minutes",                float),
+    "search_run":              ("make_libraries",    "run",                    str),
     "least_cpu_per_search_s":  ("make_libraries",    "least_cpu_per_search_s", float),
-    "most_cpu_per_search_s":   ("make_libraries",    "most_cpu_per_search_s", float),
+    "most_cpu_per_search_s":   ("make_libraries",    "most_cpu_per_search_s",  float),
 }
 
 
@@ -84,8 +88,8 @@ POSITIVE = ("busy_cores", "cpu_per_pair_s", "least_cpu_per_search_s", "most_cpu_
 # ------------------------------------------------------------------------------
 
 def read_parts(path=PARTS_FILE):
-    """Parts from a TOML file; a missing file, section or key, or a value that is not a positive
-    number, fails."""
+    """Parts from a TOML file; a missing file, section or key, a run that names nothing, or a
+    value that is not a number, is negative, or is zero where it divides or prices, fails."""
     path = Path(path)
     if not path.is_file():
         raise ProjectionError(f"{path}: no file of measured CI parts")

@@ -259,9 +259,9 @@ def cell_cases(library, locked, setting, pool, stream):
         for timing_type, pin in sorted(named):
             print(f"left out: {cell.name} {timing_type} of {pin} (named in the library's header)", file=stream)
         families = family_tables(library, cell, constraint_tables(library, cell), named)
+        delay = kits.delay_tables(library.path, cell.name) if library.farads == PICOFARAD else {}
         ctx = BenchContext(cell, setting.vdd, conventions, setting.runs, setting.header,
-                           setting.cell_netlist(cell), pool, {})
-        ctx.seed_tables = kits.delay_tables(library.path, cell.name) if library.farads == PICOFARAD else {}
+                           setting.cell_netlist(cell), pool, {}, delay)
         cases.append((ctx, families))
     return cases
 

@@ -29,7 +29,8 @@ class BenchContext(CellDecks):
     """What the characterisation's deck builders and readers ask of a context, on signoff's
     corner header and netlist instead of the kit's model file.
 
-    conventions are those of the Liberty under test, as the energy bench reads them.
+    conventions are those of the Liberty under test, as the energy bench reads them, and
+    seed_tables its delay and transition tables, which guess the first reference step.
     """
 
     cell: catalogue.Cell
@@ -40,6 +41,7 @@ class BenchContext(CellDecks):
     netlist: Path
     pool: Pool
     leakage: dict
+    seed_tables: dict = None
 
     def __post_init__(self):
         self.ports = subckt_ports(self.netlist, self.cell.name)

@@ -9,7 +9,7 @@ import os
 import re
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -631,10 +631,11 @@ def state_name(state):
 
 def leakage_rows(cases, setting, pool):
     header_text = setting.header.read_text()
-    jobs = [Job(case.job, leakage_deck(case.cell, case.state, setting.vdd, setting.header,
-                                       setting.cell_netlist(case.cell)),
-                setting.cell_netlist(case.cell), header_text, setting.runs)
-            for case in cases]
+    jobs = []
+    for case in cases:
+        netlist = setting.cell_netlist(case.cell)
+        deck = leakage_deck(case.cell, case.state, setting.vdd, setting.header, netlist)
+        jobs.append(Job(case.job, deck, netlist, header_text, setting.runs))
     results = pool.run(jobs)
     rows = []
     for case in cases:
@@ -664,16 +665,20 @@ class Setting:
     header:      Path
     netlist:     Path
     shared:      Path = None
+    cells:       dict = field(default_factory=dict, compare=False, repr=False)
 
     @property
     def runs(self):
         return self.folder / "runs" if self.shared is None else self.shared / "runs" / self.corner
 
     def cell_netlist(self, cell):
-        """The cell's subcircuit alone, as a file named by its content under shared."""
+        """The cell's subcircuit alone, as a file named by its content under shared, cut once."""
         if self.shared is None:
             return self.netlist
-        return content_file(self.shared / "files", cell.name, subckt_text(self.netlist, cell.name))
+        if cell.name not in self.cells:
+            self.cells[cell.name] = content_file(self.shared / "files", cell.name,
+                                                 subckt_text(self.netlist, cell.name))
+        return self.cells[cell.name]
 
 
 def subckt_text(netlist, name):
