@@ -2,6 +2,7 @@
 # test_bench_energy.py   Energy bench: allowances, lookups, groups, whole runs
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import math
 import re
 
@@ -383,6 +384,91 @@ def test_group_without_tables_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Hidden clock edges after each history of D
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, rises, falls", [(FLOP, 2, 4), (CLEAR, 4, 6)], ids=["flop", "clear flop"])
+def test_hidden_clock_edges(name, rises, falls):
+    found = energy.hidden_clock_edges(cells.lookup(name))
+    assert [item.edge for item in found].count("rise") == rises
+    assert [item.edge for item in found].count("fall") == falls
+    assert all(item.pin == "CLK" and not item.toggled for item in found)
+
+
+def phases(cell):
+    """For each measured step: its event, its history, and the edges since the last clock edge before it."""
+    prepare, steps, histories = energy.history_steps(cell)
+    found, since = [], []
+    labels = iter(histories)
+    for step in steps:
+        if step.measured:
+            found.append((step.event, next(labels), since))
+        since = [] if step.event.pin == "CLK" else since + [step.event]
+    return prepare, steps, found
+
+
+@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
+def test_history_steps_leave_from_the_state_before(name):
+    cell = cells.lookup(name)
+    prepare, steps, _ = phases(cell)
+    _, state = cells.PREPARE[cell.kind]
+    for index, step in enumerate(steps):
+        assert step.event == cells.event(cell, state, step.event.pin), f"step {index}"
+        state = dict(step.event.after)
+        assert state in cell.leakage_states(), f"step {index}"
+
+
+@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
+def test_each_hidden_clock_edge_after_both_histories(name):
+    cell = cells.lookup(name)
+    _, _, found = phases(cell)
+    hidden = energy.hidden_clock_edges(cell)
+    assert [(item, history) for item, history, _ in found] == \
+        [(item, history) for item in hidden for history in ("D held", "D toggled")]
+
+
+@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
+def test_phase_opens_with_the_opposite_clock_edge(name):
+    cell = cells.lookup(name)
+    _, steps, found = phases(cell)
+    measured = [index for index, step in enumerate(steps) if step.measured]
+    for (item, history, since), index in zip(found, measured):
+        opening = steps[index - 1 - len(since)].event
+        assert opening.pin == "CLK" and opening.edge != item.edge, (item, history)
+        assert not opening.toggled and all(edge.pin == "D" and not edge.toggled for edge in since)
+
+
+@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
+def test_d_holds_or_moves_away_and_back(name):
+    cell = cells.lookup(name)
+    _, _, found = phases(cell)
+    for item, history, since in found:
+        state = item.state
+        # a falling clock from a state where D is unlike a Q that the clear does not hold low
+        # needs D moved once after the rising clock that opened the phase
+        moved = int(state["CLK"] == 1 and state["D"] != state["Q"] and state.get("RESET_B", 1) == 1)
+        if history == "D held":
+            assert len(since) == moved, item
+        else:
+            assert len(since) == moved + 2, item
+            away, back = since[-2:]
+            assert away.state == state and back.after == item.before and away.edge != back.edge, item
+
+
+def test_phase_opening_of_a_cell_without_d_fails():
+    flop = cells.lookup(FLOP)
+    renamed = dataclasses.replace(flop, inputs=("CLK", "DATA"))
+    with pytest.raises(BenchError, match=f"{FLOP} has no pin D"):
+        energy.phase_opening(renamed, energy.hidden_clock_edges(flop)[0])
+
+
+def test_history_steps_of_a_kind_without_state_model_fail():
+    made_up = dataclasses.replace(cells.lookup(FLOP), kind="made_up_kind")
+    with pytest.raises(BenchError, match=f"{FLOP}: no state model for kind made_up_kind"):
+        energy.history_steps(made_up)
+
+
+# ------------------------------------------------------------------------------
 # Bench context
 # ------------------------------------------------------------------------------
 
@@ -511,6 +597,24 @@ RAISED = {
 }
 TRUE_PJ = {kind: 0.0 if nodes is None else sum(NODES_FF[node] for node in nodes) * VDD ** 2 / 1000
            for kind, nodes in RAISED.items()}
+HIDDEN  = ("CLK rise !D&!Q", "CLK rise D&Q", "CLK fall !D&!Q", "CLK fall D&Q", "CLK fall D&!Q", "CLK fall !D&Q")
+
+# The same flop with a node k that keeps a memory of the master. A move of m empties k at any
+# slew, since the charge that leaves k follows the swing of m and not its rate, and the clock's
+# high phase fills k again from VPWR. A rising clock after a low phase in which the master moved
+# therefore draws KEEPER_FF times vdd squared more than one after a low phase in which it held.
+KEEPER_FF = 1.0
+KEEPER_PJ = KEEPER_FF * VDD ** 2 / 1000
+HISTORY_FLOP = IDEAL_FLOP.replace(".ends", "\n".join([
+    f"bk_up VPWR k i = 0.2m*{high('CLK', 1.3, 0.08)}*(1.8-v(k))",
+    f"bk_down k VGND i = {5 * KEEPER_FF:g}f*abs(ddt(v(m)))*v(k)",
+    f"ck k VGND {KEEPER_FF:g}f",
+    f"rk k VGND {NODE_OHMS:g}",
+    ".ends"]))
+
+# A rising clock that moves Q always follows a move of the master, so Q's groups carry k in
+# every history, and the walk reaches each hidden rising clock after a low phase in which D held
+WALKED_PJ = {"Q rise": TRUE_PJ["Q rise"] + KEEPER_PJ, "Q fall": TRUE_PJ["Q fall"] + KEEPER_PJ}
 
 
 def high_nodes(state):
@@ -598,6 +702,7 @@ def test_ideal_flop_meets_its_own_energies(bench, capsys, printed_figures):
     assert f"left out: {CLEAR}" in output
 
     kinds = {kind for kind, nodes in RAISED.items() if nodes is not None}
+    kinds |= {f"{kind} after {history}" for kind in HIDDEN for history in ("D held", "D toggled")}
     assert {row[0] for row in summary_rows(output)} == kinds
     assert all(row[1] == "3" for row in summary_rows(output))
     moved = [line.split(maxsplit=1)[1] for line in output.splitlines()
@@ -624,6 +729,60 @@ def test_swapped_hidden_and_switching_energy_misses(bench, capsys, printed_figur
                "CLK rise !D&!Q": TRUE_PJ["Q rise"]}
     assert bench(liberty_text(swapped)) == 0
     assert printed_figures(capsys.readouterr().out)["energy_allowance"] > 5
+
+
+@pytest.fixture(scope="session")
+def history_files(tmp_path_factory, signoff_files):
+    folder = tmp_path_factory.mktemp("energy_history")
+    _, header, _, limits = signoff_files
+    netlist = folder / "cells.spice"
+    netlist.write_text(HISTORY_FLOP)
+    return folder, header, netlist, limits
+
+
+@pytest.fixture
+def history_bench(history_files, bench_command):
+    return bench_command(energy.main, *history_files)
+
+
+def point_rows(text):
+    """Kind, slew and direct energy in fJ of each printed point."""
+    table = text.split("Energy of each event")[1].split("\n\n")[0].splitlines()[2:]
+    rows = []
+    for line in table:
+        words = line.split()
+        rows.append((" ".join(words[1:-7]), float(words[-7]), float(words[-4])))
+    return rows
+
+
+def test_toggled_history_draws_the_keeper_by_hand(history_bench, capsys):
+    assert history_bench(liberty_text(WALKED_PJ)) == 0
+    rows = point_rows(capsys.readouterr().out)
+    for kind in ("CLK rise D&Q", "CLK rise !D&!Q"):
+        held = {slew: energy for name, slew, energy in rows if name == f"{kind} after D held"}
+        toggled = {slew: energy for name, slew, energy in rows if name == f"{kind} after D toggled"}
+        assert len(held) == len(toggled) == 3 and set(held) == set(toggled)
+        for slew in held:
+            assert toggled[slew] - held[slew] == pytest.approx(KEEPER_PJ * 1000, rel=0.03), (kind, slew)
+    for kind in ("CLK fall D&Q", "CLK fall D&!Q"):
+        held = [energy for name, _, energy in rows if name == f"{kind} after D held"]
+        toggled = [energy for name, _, energy in rows if name == f"{kind} after D toggled"]
+        assert toggled == pytest.approx(held, abs=0.03 * KEEPER_PJ * 1000)
+
+
+def test_figure_of_one_history_misses_the_other(history_bench, capsys, printed_figures):
+    # The walk's figure lies KEEPER_PJ, 1.62 times the 2 fJ floor, below the toggled history
+    assert history_bench(liberty_text(WALKED_PJ)) == 0
+    output = capsys.readouterr().out
+    assert printed_figures(output)["energy_allowance"] == pytest.approx(KEEPER_PJ / 0.002, rel=0.03)
+    assert summary_rows(output)[0][0] in ("CLK rise D&Q after D toggled", "CLK rise !D&!Q after D toggled")
+
+
+def test_figure_between_the_histories_passes(history_bench, capsys, printed_figures):
+    middle = {kind: TRUE_PJ[kind] + KEEPER_PJ / 2 for kind in ("CLK rise D&Q", "CLK rise !D&!Q")}
+    assert history_bench(liberty_text(dict(WALKED_PJ, **middle))) == 0
+    output = capsys.readouterr().out
+    assert printed_figures(output)["energy_allowance"] == pytest.approx(KEEPER_PJ / 2 / 0.002, rel=0.03)
 
 
 def drop_table(text, kind):

@@ -12,7 +12,10 @@ from fortick.benches.context import BenchContext
 from fortick.benches.pins import BenchError, Point, finite, positive
 from fortick.benches.points import SHARES, at_share
 from fortick.characterise import delay, energy, grid
-from fortick.characterise.context import PF, PJ
+from fortick.characterise.context import NS, PF, PJ
+from fortick.characterise.delay import MeasurementError, WindowTooShort
+from fortick.characterise.sequence import Schedule
+from fortick.spice import measure_energy, measure_find
 
 ENERGY_PCT       = 5.0
 ENERGY_FLOOR     = 2e-15
@@ -361,9 +364,8 @@ def input_slews(cell, groups, where):
     return [at_share(index, interval, SHARES[number % 2]) for number, interval in enumerate(INPUT_INTERVALS)]
 
 
-def input_points(ctx, groups, unit, where):
+def input_points(ctx, groups, unit, slews):
     """Each event that moves no output against the input group that bills it, at slews off the index."""
-    slews = input_slews(ctx.cell, groups, where)
     measured = energy.characterise(ctx, slews)
     points = []
     for item in measured["events"]:
@@ -373,6 +375,154 @@ def input_points(ctx, groups, unit, where):
         for slew, direct in zip(slews, item["energy_pj"]):
             points.append(energy_point(ctx.cell.short, bill.kind, table.lookup(slew) * unit, direct * PJ, slew))
     return sorted(points, key=lambda point: (point.item, point.slew))
+
+
+# ------------------------------------------------------------------------------
+# Hidden clock edges after each history of D
+# ------------------------------------------------------------------------------
+
+# The phase before a clock edge that moves no output opens with the opposite clock edge. D holds
+# through it in the first history and moves away and back in the second, which flips the master
+# latch twice while Q holds. The charge that this leaves inside the cell moves the energy of the
+# next clock edge, and no when condition can name it.
+DATA_PIN  = "D"
+HISTORIES = ("D held", "D toggled")
+
+
+def hidden_clock_edges(cell):
+    """Each clock edge that moves no output, from each reachable state, in catalogue order."""
+    return [item for item in catalogue.energy_events(cell) if item.pin in cell.clocks and not item.toggled]
+
+
+def phase_opening(cell, item):
+    """The opposite clock edge that opens the phase before a clock edge, and the D edges after it
+    that reach the edge's state.
+
+    D holds where the opening edge lands in that state, and moves once where the state holds a
+    Q that the opening edge could not have captured from the same D.
+    """
+    if DATA_PIN not in cell.inputs:
+        raise BenchError(f"{cell.name} has no pin {DATA_PIN}, whose history the bench moves")
+    state = item.state
+    reachable = cell.leakage_states()
+    for moved in ((item.pin,), (item.pin, DATA_PIN)):
+        before = dict(state, **{pin: 1 - state[pin] for pin in moved})
+        if before not in reachable:
+            continue
+        opening = catalogue.event(cell, before, item.pin)
+        if opening.toggled:
+            continue
+        reached = dict(opening.after)
+        if reached == state:
+            return opening, []
+        data = catalogue.event(cell, reached, DATA_PIN)
+        if dict(data.after) == state and not data.toggled:
+            return opening, [data]
+    raise BenchError(f"{cell.name}: no opposite clock edge opens a phase that reaches {item.pin} {item.edge} "
+                     f"from {item.state}")
+
+
+def history_steps(cell):
+    """Edges from the prepared state through each hidden clock edge after each history of D.
+
+    Returns the prepare edges, the steps, and the history of each measured step in order.
+    """
+    if cell.kind not in catalogue.PREPARE:
+        raise BenchError(f"{cell.name}: no state model for kind {cell.kind}")
+    prepare, state = catalogue.PREPARE[cell.kind]
+    steps, histories = [], []
+    for item in hidden_clock_edges(cell):
+        opening, fill = phase_opening(cell, item)
+        for history in HISTORIES:
+            path = energy.shortest_path(cell, state, {(opening.pin, opening.before)})
+            if path is None:
+                raise BenchError(f"{cell.name}: no way from {state} to {item.pin} {opening.edge} from "
+                                 f"{opening.state}")
+            moves = list(fill)
+            if history == "D toggled":
+                away = catalogue.event(cell, item.state, DATA_PIN)
+                moves += [away, catalogue.event(cell, dict(away.after), DATA_PIN)]
+            if any(move.toggled for move in moves):
+                raise BenchError(f"{cell.name}: a move of {DATA_PIN} before {item.pin} {item.edge} from "
+                                 f"{item.state} moves an output")
+            steps += [energy.Step(edge, False) for edge in path + moves] + [energy.Step(item, True)]
+            histories.append(history)
+            state = dict(item.after)
+    return list(prepare), steps, histories
+
+
+def history_deck(ctx, slew_ns, slot, prepare, steps, doublings=0):
+    """One copy taken through the history steps at one input slew, each edge in a slot of its own."""
+    ramp = ctx.ramp_time(slew_ns)
+    slot = slot * 2 ** doublings
+    schedule = Schedule(ctx.vdd, {pin: 0 for pin in ctx.cell.inputs})
+
+    first = delay.FIRST_EDGE_NS * NS + ramp
+    for index, (pin, level) in enumerate(prepare):
+        schedule.at(first + index * slot, ramp, **{pin: level})
+    start = first + len(prepare) * slot
+
+    windows, measures = [], []
+    for index, step in enumerate(steps):
+        mid = start + index * slot
+        schedule.at(mid, ramp, **{step.event.pin: step.event.level})
+        window = (mid - ramp / 2, mid + slot - ramp / 2)
+        windows.append(window)
+        for output in ctx.cell.outputs:
+            measures.append(measure_find(f"{output.lower()}_{index}", f"v({output.lower()})", window[1]))
+        if step.measured:
+            measures.append(measure_energy(f"energy_{index}", "vpwr", ctx.vdd, *window))
+
+    nets = ctx.supply_nets()
+    nets.update({pin: schedule.net(pin) for pin in ctx.cell.inputs})
+    nets.update({output: output.lower() for output in ctx.cell.outputs})
+    body = schedule.lines() + [ctx.instance(0, nets)]
+    body += [f"cl_{output.lower()} {output.lower()} 0 {energy.EVENT_LOAD_PF * PF:.6g}"
+             for output in ctx.cell.outputs]
+
+    edge = delay.LOW_EDGE_NS + delay.LOW_EDGE_NS_PF * energy.EVENT_LOAD_PF
+    title = f"{len(steps)} history edges at slew {slew_ns:g} ns"
+    deck = ctx.deck("energy", title, body, measures, start + len(steps) * slot, delay.max_step_s(slew_ns, edge))
+    return deck, windows
+
+
+def history_energies(ctx, slews):
+    """Energy in pJ of each hidden clock edge after each history, as (event, history, energies)."""
+    prepare, steps, histories = history_steps(ctx.cell)
+    pending, found = {slew: 0 for slew in slews}, {}
+    while pending:
+        decks, plans = {}, {}
+        for slew, doublings in pending.items():
+            name = f"history-{slew * 1000:.4g}ps-w{doublings}"
+            decks[name], windows = history_deck(ctx, slew, energy.slot_s(ctx, slew), prepare, steps, doublings)
+            plans[name] = (slew, doublings, windows)
+        results = ctx.run(decks, attempts={name: plan[1] for name, plan in plans.items()})
+
+        again = {}
+        for name, (slew, doublings, windows) in plans.items():
+            try:
+                found[slew] = energy.read_events(ctx, results[name], steps, windows, f"{ctx.runs / name}")
+            except WindowTooShort as error:
+                if doublings == energy.WINDOW_DOUBLINGS:
+                    raise MeasurementError(f"{error}; still short after {doublings} doublings") from error
+                again[slew] = doublings + 1
+        pending = again
+
+    measured = [step.event for step in steps if step.measured]
+    return [(item, history, [found[slew][number]["energy_pj"] for slew in slews])
+            for number, (item, history) in enumerate(zip(measured, histories))]
+
+
+def history_points(ctx, groups, unit, slews):
+    """Each hidden clock edge after each history against the group that bills it."""
+    points = []
+    for item, history, energies in history_energies(ctx, slews):
+        bill, _ = bill_of(ctx.cell, item)
+        table = groups[bill.key][bill.table]
+        for slew, direct in zip(slews, energies):
+            points.append(energy_point(ctx.cell.short, f"{bill.kind} after {history}", table.lookup(slew) * unit,
+                                       direct * PJ, slew))
+    return points
 
 
 # ------------------------------------------------------------------------------
@@ -411,7 +561,9 @@ def run_bench(library, locked, setting, pool, stream=None):
         held = check_billing(cell, groups, library.path)
         ctx = BenchContext(cell, setting.vdd, conventions, setting.runs, setting.header,
                            setting.cell_netlist(cell), pool, leakage_by_state(library, cell))
-        found = output_points(ctx, groups, unit) + input_points(ctx, groups, unit, library.path)
+        slews = input_slews(cell, groups, library.path)
+        found = (output_points(ctx, groups, unit) + input_points(ctx, groups, unit, slews)
+                 + history_points(ctx, groups, unit, slews))
         covered(cell, groups, found, held, library.path)
         points += found
         moved += [(cell, zero, bill) for zero, bill in held]
@@ -435,11 +587,11 @@ def print_points(points, stream):
           f"Output groups are looked up bilinearly in input slew and load, input groups linearly in slew, "
           f"and the allowance is the error over the larger of {ENERGY_PCT:g}% of the direct value and "
           f"{ENERGY_FLOOR / FEMTOJOULE:g} fJ.", file=stream)
-    print(f"{'cell':<10} {'kind':<26} {'slew (ns)':>9} {'load (fF)':>9} {'Liberty (fJ)':>12} "
+    print(f"{'cell':<10} {'kind':<38} {'slew (ns)':>9} {'load (fF)':>9} {'Liberty (fJ)':>12} "
           f"{'direct (fJ)':>11} {'error (fJ)':>10} {'error (%)':>9} {'allowance':>9}", file=stream)
     for point in points:
         load = "-" if point.load is None else f"{point.load * PF / FEMTOFARAD:.4f}"
-        print(f"{point.cell:<10} {point.item:<26} {point.slew:>9.4f} {load:>9} "
+        print(f"{point.cell:<10} {point.item:<38} {point.slew:>9.4f} {load:>9} "
               f"{point.liberty / FEMTOJOULE:>12.3f} {point.bench / FEMTOJOULE:>11.3f} "
               f"{point.error / FEMTOJOULE:>+10.3f} {percent(point):>9} {point.allowance:>9.3f}", file=stream)
 
@@ -452,10 +604,10 @@ def percent(point):
 
 def print_kinds(points, stream):
     print("\nWorst error of each transition kind and when state, closest to its bound first.", file=stream)
-    print(f"{'kind':<26} {'points':>6} {'error (fJ)':>10} {'error (%)':>9} {'allowance':>9}", file=stream)
+    print(f"{'kind':<38} {'points':>6} {'error (fJ)':>10} {'error (%)':>9} {'allowance':>9}", file=stream)
     for row in summaries(points):
         share = "-" if row.error_share == float("inf") else f"{100.0 * row.error_share:.2f}"
-        print(f"{row.kind:<26} {row.points:>6} {row.error / FEMTOJOULE:>10.3f} {share:>9} "
+        print(f"{row.kind:<38} {row.points:>6} {row.error / FEMTOJOULE:>10.3f} {share:>9} "
               f"{row.worst.allowance:>9.3f}", file=stream)
 
 
@@ -465,7 +617,7 @@ def print_moved(moved, stream):
     print("\nEdges that move an output are billed on the output's group, and their input tables "
           "hold 0.", file=stream)
     for cell, zero, bill in moved:
-        print(f"{cell.short:<10} {zero.kind:<26} billed on {bill.kind}", file=stream)
+        print(f"{cell.short:<10} {zero.kind:<38} billed on {bill.kind}", file=stream)
 
 
 # ------------------------------------------------------------------------------

@@ -108,7 +108,7 @@ benches of this release are listed in Table 4.
 | bench | compares | spec rows |
 |---|---|---|
 | pins | each rise and fall capacitance with a constant-current edge timed between the slew thresholds, and each leakage state with a transient held until its supply current settles | pin_capacitance (capacitance_allowance at most 1.0, 5% or 0.05 fF), pin_leakage (leakage_allowance at most 1.0, 5% or 1 pW) |
-| energy | each internal_power group interpolated with a direct run of the same event at slews and loads at 0.3 or 0.7 of an interval in log slew and log load, off the grid and off the middles that the delay refinement checked | internal_energy (energy_allowance at most 1.0, 5% or 2 fJ) |
+| energy | each internal_power group interpolated with a direct run of the same event at slews and loads at 0.3 or 0.7 of an interval in log slew and log load, off the grid and off the middles that the delay refinement checked, and each clock edge that moves no output also after a phase, opened by the opposite clock edge, in which D held and after one in which D moved away and back | internal_energy (energy_allowance at most 1.0, 5% or 2 fJ) |
 | constraints | each setup, hold and pulse-width table interpolated at slew pairs off the grid with a direct search at that pair, one pair in every interval of each axis and one in the cell of both first intervals, at 0.3 or 0.7 of the interval in log slew | constraint_allowance (at most 1.0, 5% or 2 ps) |
 | offsets | each constraint table at its family's grid pair of slowest ramps against nine fixed offsets 0.25 ps apart about the table's value, one copy an offset, in a deck of its own with every settle time and the stop doubled, read from the waveforms by code apart from the search | offset_error (offset_error_ps at most 0.5 ps) |
 
