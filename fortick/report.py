@@ -16,6 +16,7 @@ from fortick.characterise import energy, grid
 ITEM_NAMES = {"cmax": "C_max search", "grid": "delay and slew grid", "centre": "centre check",
               "clear-grid": "clear grid", "clear-centre": "clear centre check",
               "capacitance": "pin capacitance", "leakage": "leakage state", "energy": "input energy event",
+              "energy history": "clock edge history",
               "D constraints": "D setup and hold search", "RESET_B constraints": "recovery and removal search",
               "CLK pulse width": "CLK pulse width search", "RESET_B pulse width": "RESET_B pulse width search"}
 KIT_CELL_FOLDER = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
@@ -121,6 +122,20 @@ def energy_lines(name, delay, events):
     for item in groups["inputs"]:
         lines.append(f"| {item['pin']} | {item['when']} | {item['rise_power'][middle] * 1000:.2f} | "
                      f"{item['fall_power'][middle] * 1000:.2f} |")
+
+    lines += ["", f"The clock edges of {name} that move no output are given in the table below at the same "
+              "slew, in fJ, after the walk and after a phase opened by the opposite clock edge in which D held "
+              "or moved away and back. The CLK group holds the middle of the least and the greatest.", "",
+              "| edge | when | walk | D held | D toggled | group |", "|---|---|---|---|---|---|"]
+    for item in energy.hidden_clock_edges(cell):
+        try:
+            found = energy.history_energies(events, item.pin, item.state)
+        except energy.EnergyError as error:
+            raise ReportError(f"{name}: {error}") from error
+        figures = [found[history][middle] * 1000 for history in ("walk", *energy.HISTORIES)]
+        written = energy.middle(found.values())[middle] * 1000
+        lines.append(f"| {item.pin} {item.edge} | {item.when(cell)} | "
+                     + " | ".join(f"{value:.2f}" for value in figures) + f" | {written:.2f} |")
     return lines + [""]
 
 

@@ -2,7 +2,6 @@
 # test_bench_energy.py   Energy bench: allowances, lookups, groups, whole runs
 # ------------------------------------------------------------------------------
 
-import dataclasses
 import math
 import re
 
@@ -12,6 +11,7 @@ from liberty.parser import parse_liberty
 from bench_liberty import library_text, listed
 
 from fortick import cells
+from fortick.jobs import Pool
 from fortick.kit import KitError
 from fortick.benches import energy, pins
 from fortick.benches.pins import BenchError
@@ -384,91 +384,6 @@ def test_group_without_tables_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Hidden clock edges after each history of D
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("name, rises, falls", [(FLOP, 2, 4), (CLEAR, 4, 6)], ids=["flop", "clear flop"])
-def test_hidden_clock_edges(name, rises, falls):
-    found = energy.hidden_clock_edges(cells.lookup(name))
-    assert [item.edge for item in found].count("rise") == rises
-    assert [item.edge for item in found].count("fall") == falls
-    assert all(item.pin == "CLK" and not item.toggled for item in found)
-
-
-def phases(cell):
-    """For each measured step: its event, its history, and the edges since the last clock edge before it."""
-    prepare, steps, histories = energy.history_steps(cell)
-    found, since = [], []
-    labels = iter(histories)
-    for step in steps:
-        if step.measured:
-            found.append((step.event, next(labels), since))
-        since = [] if step.event.pin == "CLK" else since + [step.event]
-    return prepare, steps, found
-
-
-@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
-def test_history_steps_leave_from_the_state_before(name):
-    cell = cells.lookup(name)
-    prepare, steps, _ = phases(cell)
-    _, state = cells.PREPARE[cell.kind]
-    for index, step in enumerate(steps):
-        assert step.event == cells.event(cell, state, step.event.pin), f"step {index}"
-        state = dict(step.event.after)
-        assert state in cell.leakage_states(), f"step {index}"
-
-
-@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
-def test_each_hidden_clock_edge_after_both_histories(name):
-    cell = cells.lookup(name)
-    _, _, found = phases(cell)
-    hidden = energy.hidden_clock_edges(cell)
-    assert [(item, history) for item, history, _ in found] == \
-        [(item, history) for item in hidden for history in ("D held", "D toggled")]
-
-
-@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
-def test_phase_opens_with_the_opposite_clock_edge(name):
-    cell = cells.lookup(name)
-    _, steps, found = phases(cell)
-    measured = [index for index, step in enumerate(steps) if step.measured]
-    for (item, history, since), index in zip(found, measured):
-        opening = steps[index - 1 - len(since)].event
-        assert opening.pin == "CLK" and opening.edge != item.edge, (item, history)
-        assert not opening.toggled and all(edge.pin == "D" and not edge.toggled for edge in since)
-
-
-@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
-def test_d_holds_or_moves_away_and_back(name):
-    cell = cells.lookup(name)
-    _, _, found = phases(cell)
-    for item, history, since in found:
-        state = item.state
-        # a falling clock from a state where D is unlike a Q that the clear does not hold low
-        # needs D moved once after the rising clock that opened the phase
-        moved = int(state["CLK"] == 1 and state["D"] != state["Q"] and state.get("RESET_B", 1) == 1)
-        if history == "D held":
-            assert len(since) == moved, item
-        else:
-            assert len(since) == moved + 2, item
-            away, back = since[-2:]
-            assert away.state == state and back.after == item.before and away.edge != back.edge, item
-
-
-def test_phase_opening_of_a_cell_without_d_fails():
-    flop = cells.lookup(FLOP)
-    renamed = dataclasses.replace(flop, inputs=("CLK", "DATA"))
-    with pytest.raises(BenchError, match=f"{FLOP} has no pin D"):
-        energy.phase_opening(renamed, energy.hidden_clock_edges(flop)[0])
-
-
-def test_history_steps_of_a_kind_without_state_model_fail():
-    made_up = dataclasses.replace(cells.lookup(FLOP), kind="made_up_kind")
-    with pytest.raises(BenchError, match=f"{FLOP}: no state model for kind made_up_kind"):
-        energy.history_steps(made_up)
-
-
-# ------------------------------------------------------------------------------
 # Bench context
 # ------------------------------------------------------------------------------
 
@@ -770,6 +685,24 @@ def test_toggled_history_draws_the_keeper_by_hand(history_bench, capsys):
         assert toggled == pytest.approx(held, abs=0.03 * KEEPER_PJ * 1000)
 
 
+def test_characterised_clock_figure_lies_between_the_histories_by_hand(history_files, tmp_path):
+    folder, header, netlist, _ = history_files
+    path = tmp_path / "tt_025C_1v80.lib"
+    path.write_text(liberty_text(WALKED_PJ))
+    library = pins.read_library(path)
+    conventions, _ = energy.read_header(library)
+    flop = cells.lookup(FLOP)
+    ctx = energy.BenchContext(flop, VDD, conventions, folder / "characterised", header, netlist,
+                              Pool(2, progress=False), energy.leakage_by_state(library, flop))
+    measured = events.characterise(ctx, [0.1])
+    for kind, state in (("CLK rise D&Q", {"CLK": 0, "D": 1, "Q": 1}), ("CLK rise !D&!Q", {"CLK": 0, "D": 0, "Q": 0})):
+        found = events.history_energies(measured, "CLK", state)
+        assert found["walk"] == pytest.approx(found["D held"], abs=1e-5)
+        assert found["D toggled"][0] - found["D held"][0] == pytest.approx(KEEPER_PJ, rel=0.03)
+        billed = events.billed_event(flop, measured, cells.event(flop, state, "CLK"))
+        assert billed == pytest.approx([TRUE_PJ[kind] + KEEPER_PJ / 2], rel=0.01)
+
+
 def test_figure_of_one_history_misses_the_other(history_bench, capsys, printed_figures):
     # The walk's figure lies KEEPER_PJ, 1.62 times the 2 fJ floor, below the toggled history
     assert history_bench(liberty_text(WALKED_PJ)) == 0
@@ -839,14 +772,12 @@ def test_failed_ngspice_run_fails(bench, capsys, tmp_path):
 
 
 def test_event_left_unmeasured_fails(bench, capsys, monkeypatch):
-    measure = events.characterise
+    measure = events.walk_events
 
     def without_one(ctx, slews):
-        measured = measure(ctx, slews)
-        measured["events"] = [item for item in measured["events"]
-                              if (item["pin"], item["state"]) != ("CLK", {"CLK": 1, "D": 1, "Q": 0})]
-        return measured
-    monkeypatch.setattr(events, "characterise", without_one)
+        return [item for item in measure(ctx, slews)
+                if (item["pin"], item["state"]) != ("CLK", {"CLK": 1, "D": 1, "Q": 0})]
+    monkeypatch.setattr(events, "walk_events", without_one)
     assert bench(liberty_text()) == 1
     captured = capsys.readouterr()
     assert "CLK fall D&!Q was compared at no point" in captured.err

@@ -43,10 +43,11 @@ FLOP_PLAN = [
     ("pin capacitance",           1,    1),
     ("leakage states",            2,    2),
     ("input energy events",       7,    7),
+    ("clock edge histories",      7,    7),
     ("D constraint searches",     143,  PAIRS_AT_MOST),
     ("CLK pulse width searches",  55,   PULSE_AT_MOST),
 ]
-FLOP_JOBS, FLOP_JOBS_AT_MOST = 302, 172 + PAIRS_AT_MOST + PULSE_AT_MOST
+FLOP_JOBS, FLOP_JOBS_AT_MOST = 309, 179 + PAIRS_AT_MOST + PULSE_AT_MOST
 
 # dfrtp_1 adds the clear's grid and centres at the clocked arc's C_max over its four side
 # states, with no C_max search of its own, and the searches of RESET_B against CLK and of its
@@ -61,12 +62,13 @@ CLEAR_PLAN = [
     ("pin capacitance",               1,    1),
     ("leakage states",                2,    2),
     ("input energy events",           7,    7),
+    ("clock edge histories",          7,    7),
     ("D constraint searches",         143,  PAIRS_AT_MOST),
     ("RESET_B constraint searches",   143,  PAIRS_AT_MOST),
     ("CLK pulse width searches",      55,   PULSE_AT_MOST),
     ("RESET_B pulse width searches",  55,   PULSE_AT_MOST),
 ]
-CLEAR_JOBS, CLEAR_JOBS_AT_MOST = 768, 752 + 2 * PAIRS_AT_MOST + 2 * PULSE_AT_MOST
+CLEAR_JOBS, CLEAR_JOBS_AT_MOST = 775, 759 + 2 * PAIRS_AT_MOST + 2 * PULSE_AT_MOST
 
 
 PARTS = Path(__file__).resolve().parents[1] / "reports" / "ci_parts.toml"
@@ -248,11 +250,16 @@ def event_energy(position):
 
 
 def events_result(cell):
-    """Each event that moves no output, as characterise writes it, with values of its own."""
+    """Each event that moves no output, as characterise writes it, with values of its own, and
+    each clock edge among them after both histories of D with the walk's values."""
     held = [item for item in cells.energy_events(cell) if not item.toggled]
+    histories = [{"pin": item.pin, "edge": item.edge, "state": item.state,
+                  **{history: event_energy(position) for history in ("D held", "D toggled")}}
+                 for position, item in enumerate(held) if item.pin == "CLK"]
     return {"slews": ENERGY_SLEWS, "load_pf": 0.05,
             "events": [{"pin": item.pin, "edge": item.edge, "state": item.state, "energy_pj": event_energy(position)}
-                       for position, item in enumerate(held)]}
+                       for position, item in enumerate(held)],
+            "histories": histories}
 
 
 CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]

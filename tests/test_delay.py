@@ -275,8 +275,8 @@ def test_plan_of_the_clear_flop():
     ]
     names = [item for item, *_ in rows]
     assert names.count("C_max search") == 1
-    assert names[5:8] == ["pin capacitance", "leakage states", "input energy events"]
-    assert sorted(names[8:]) == ["CLK pulse width searches", "D constraint searches",
+    assert names[5:9] == ["pin capacitance", "leakage states", "input energy events", "clock edge histories"]
+    assert sorted(names[9:]) == ["CLK pulse width searches", "D constraint searches",
                                  "RESET_B constraint searches", "RESET_B pulse width searches"]
 
 

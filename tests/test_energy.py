@@ -158,6 +158,113 @@ def test_walk_of_a_kind_without_state_model(flop):
 
 
 # ------------------------------------------------------------------------------
+# Clock edges after each history of D
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, rises, falls", [(FLOP, 2, 4), (CLEAR, 4, 6)], ids=["flop", "clear flop"])
+def test_hidden_clock_edges(name, rises, falls):
+    found = energy.hidden_clock_edges(cells.lookup(name))
+    assert [item.edge for item in found].count("rise") == rises
+    assert [item.edge for item in found].count("fall") == falls
+    assert all(item.pin == "CLK" and not item.toggled for item in found)
+
+
+def phases(cell):
+    """For each measured step: its event, its history, and the edges since the last clock edge before it."""
+    prepare, steps, histories = energy.history_walk(cell)
+    found, since = [], []
+    labels = iter(histories)
+    for step in steps:
+        if step.measured:
+            found.append((step.event, next(labels), since))
+        since = [] if step.event.pin == "CLK" else since + [step.event]
+    return prepare, steps, found
+
+
+@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
+def test_history_walk_leaves_from_the_state_before(name):
+    cell = cells.lookup(name)
+    _, steps, _ = phases(cell)
+    _, state = cells.PREPARE[cell.kind]
+    for index, step in enumerate(steps):
+        assert step.event == cells.event(cell, state, step.event.pin), f"step {index}"
+        state = dict(step.event.after)
+        assert state in cell.leakage_states(), f"step {index}"
+
+
+@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
+def test_each_hidden_clock_edge_after_both_histories(name):
+    cell = cells.lookup(name)
+    _, _, found = phases(cell)
+    hidden = energy.hidden_clock_edges(cell)
+    measured = [(item, history) for item, history, _ in found]
+    assert len(measured) == len(set(measured)) == 2 * len(hidden)
+    assert set(measured) == {(item, history) for item in hidden for history in ("D held", "D toggled")}
+
+
+@pytest.mark.parametrize("name, count", [(FLOP, 38), (CLEAR, 63)], ids=["flop", "clear flop"])
+def test_history_walk_lets_a_measured_edge_open_the_next_phase(name, count):
+    # a clock toggling with D held measures a rise and a fall in two edges
+    _, steps, found = phases(cells.lookup(name))
+    assert len(steps) == count
+    assert any(first.measured and second.measured for first, second in zip(steps, steps[1:]))
+
+
+def test_history_walk_is_the_same_on_every_call(flop):
+    assert energy.history_walk(flop) == energy.history_walk(flop)
+
+
+@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
+def test_phase_opens_with_the_opposite_clock_edge(name):
+    cell = cells.lookup(name)
+    _, steps, found = phases(cell)
+    measured = [index for index, step in enumerate(steps) if step.measured]
+    for (item, history, since), index in zip(found, measured):
+        opening = steps[index - 1 - len(since)].event
+        assert opening.pin == "CLK" and opening.edge != item.edge, (item, history)
+        assert not opening.toggled and all(edge.pin == "D" and not edge.toggled for edge in since)
+
+
+@pytest.mark.parametrize("name", [FLOP, CLEAR], ids=["flop", "clear flop"])
+def test_d_holds_or_moves_away_and_back(name):
+    cell = cells.lookup(name)
+    _, _, found = phases(cell)
+    for item, history, since in found:
+        state = item.state
+        # a falling clock from a state where D is unlike a Q that the clear does not hold low
+        # needs D moved once after the rising clock that opened the phase
+        moved = int(state["CLK"] == 1 and state["D"] != state["Q"] and state.get("RESET_B", 1) == 1)
+        if history == "D held":
+            assert len(since) == moved, item
+        else:
+            assert len(since) == moved + 2, item
+            away, back = since[-2:]
+            assert away.state == state and back.after == item.before and away.edge != back.edge, item
+
+
+def test_phase_opening_of_a_cell_without_d_fails():
+    flop = cells.lookup(FLOP)
+    renamed = dataclasses.replace(flop, inputs=("CLK", "DATA"))
+    with pytest.raises(StateError, match=f"{FLOP} has no pin D"):
+        energy.phase_opening(renamed, energy.hidden_clock_edges(flop)[0])
+
+
+def test_history_walk_of_a_kind_without_state_model_fails():
+    made_up = dataclasses.replace(cells.lookup(FLOP), kind="made_up_kind")
+    with pytest.raises(StateError, match=f"{FLOP}: no state model for kind made_up_kind"):
+        energy.history_walk(made_up)
+
+
+def test_clock_edge_without_an_opening_edge_fails(flop, monkeypatch):
+    # with Q high only under a low clock, nothing opens the low phase before CLK rising from D&Q
+    monkeypatch.setitem(cells.REACHABLE, "flop", lambda state: not (state["CLK"] == 1 and state["Q"] == 1))
+    item = cells.event(flop, levels(0, 1, 1), "CLK")
+    with pytest.raises(StateError, match=re.escape(f"no opposite clock edge opens a phase that reaches CLK rise "
+                                                   f"from {levels(0, 1, 1)}")):
+        energy.phase_opening(flop, item)
+
+
+# ------------------------------------------------------------------------------
 # Reading the events
 # ------------------------------------------------------------------------------
 
@@ -289,12 +396,17 @@ def planted_energy(pin, state):
 
 
 def planted_events(cell):
-    """The events that characterise writes, those that move no output, in walk order."""
+    """The events that characterise writes, those that move no output, in walk order, and each
+    clock edge after both histories of D with the walk's energy."""
     _, steps = energy.walk(cell)
+    histories = [{"pin": item.pin, "edge": item.edge, "state": item.state,
+                  **{history: planted_energy(item.pin, item.state) for history in energy.HISTORIES}}
+                 for item in energy.hidden_clock_edges(cell)]
     return {"slews": SLEWS, "load_pf": 0.05,
             "events": [{"pin": step.event.pin, "edge": step.event.edge, "state": step.event.state,
                         "energy_pj": planted_energy(step.event.pin, step.event.state)}
-                       for step in steps if step.measured]}
+                       for step in steps if step.measured],
+            "histories": histories}
 
 
 def planted_arcs():
@@ -360,6 +472,58 @@ def test_missing_event_fails(flop, pin, edge, clk, d, q):
     events["events"] = [item for item in events["events"] if (item["pin"], item["state"]) != (pin, state)]
     assert len(events["events"]) == 13
     with pytest.raises(EnergyError, match=re.escape(f"no energy measured for {pin} from {state}")):
+        energy.groups(flop, planted_arcs(), events)
+
+
+# At each slew a different one of the three is the least and another the greatest
+WALK    = [0.0120, 0.0162, 0.0171]
+HELD    = [0.0131, 0.0149, 0.0150]
+TOGGLED = [0.0152, 0.0140, 0.0163]
+
+
+@pytest.mark.parametrize("order", [("walk", "D held", "D toggled"), ("D toggled", "D held", "walk")])
+def test_clock_group_holds_the_middle_of_its_histories(flop, order):
+    events = planted_events(flop)
+    energies = {"walk": WALK, "D held": HELD, "D toggled": TOGGLED}
+    state = levels(0, 1, 1)
+    next(item for item in events["events"] if (item["pin"], item["state"]) == ("CLK", state))["energy_pj"] = WALK
+    entry = next(item for item in events["histories"] if (item["pin"], item["state"]) == ("CLK", state))
+    for history in energy.HISTORIES:
+        entry[history] = energies[history]
+    assert energy.middle([energies[name] for name in order]) == pytest.approx([0.0136, 0.0151, 0.01605], abs=1e-12)
+
+    found = energy.groups(flop, planted_arcs(), events)
+    group = next(item for item in found["inputs"] if (item["pin"], item["when"]) == ("CLK", "D&Q"))
+    assert group["rise_power"] == pytest.approx([0.0136, 0.0151, 0.01605], abs=1e-12)
+    assert group["fall_power"] == planted_energy("CLK", levels(1, 1, 1))
+
+
+def test_data_group_keeps_the_walk(flop):
+    events = planted_events(flop)
+    events["histories"].append({"pin": "D", "edge": "rise", "state": levels(0, 0, 1), "D held": HELD,
+                                "D toggled": TOGGLED})
+    found = energy.groups(flop, planted_arcs(), events)
+    group = next(item for item in found["inputs"] if (item["pin"], item["when"]) == ("D", "!CLK&Q"))
+    assert group["rise_power"] == planted_energy("D", levels(0, 0, 1))
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda entry, events: entry.pop("D toggled"), "after D toggled"),
+    (lambda entry, events: entry.pop("D held"),    "after D held"),
+    (lambda entry, events: events["histories"].remove(entry), "after each history of D"),
+], ids=["toggled", "held", "both"])
+def test_clock_edge_without_a_history_fails(flop, change, says):
+    events = planted_events(flop)
+    entry = next(item for item in events["histories"] if (item["pin"], item["state"]) == ("CLK", levels(1, 0, 1)))
+    change(entry, events)
+    with pytest.raises(EnergyError, match=re.escape(f"no energy measured for CLK from {levels(1, 0, 1)} {says}")):
+        energy.groups(flop, planted_arcs(), events)
+
+
+def test_results_without_histories_fail(flop):
+    events = planted_events(flop)
+    del events["histories"]
+    with pytest.raises(EnergyError, match="after each history of D"):
         energy.groups(flop, planted_arcs(), events)
 
 

@@ -212,7 +212,15 @@ def write_build(root):
     events = {"slews": ENERGY_SLEWS, "load_pf": 0.05,
               "events": [{"pin": item.pin, "edge": item.edge, "state": item.state,
                           "energy_pj": [0.001 * (position + 1)] * len(ENERGY_SLEWS)}
-                         for position, item in enumerate(held)]}
+                         for position, item in enumerate(held)],
+              "histories": [{"pin": item.pin, "edge": item.edge, "state": item.state,
+                             "D held": [0.001 * (position + 1) + 0.0004] * len(ENERGY_SLEWS),
+                             "D toggled": [0.001 * (position + 1) + 0.0021] * len(ENERGY_SLEWS)}
+                            for position, item in enumerate(held) if item.pin == "CLK" and item.edge == "rise"]
+                           + [{"pin": item.pin, "edge": item.edge, "state": item.state,
+                               "D held": [0.001 * (position + 1) - 0.0008] * len(ENERGY_SLEWS),
+                               "D toggled": [0.001 * (position + 1) - 0.0003] * len(ENERGY_SLEWS)}
+                              for position, item in enumerate(held) if item.pin == "CLK" and item.edge == "fall"]}
     states = [{"power_nw": 0.01 * (position + 1)} for position in range(len(cell.leakage_states()))]
     items = {"grid": 49, "clear-grid": 196, "RESET_B constraints": 110, "RESET_B pulse width": 60}
     summary = {"jobs_run": 415, "job_cpu_s": 900.0, "jobs_by_item": items,
@@ -285,3 +293,35 @@ def test_report_of_the_clear_energy(clear_report):
     # a low RESET_B holds Q low, so its groups are the four levels of CLK and D with Q low
     whens = [line.split(" | ")[1] for line in clear_report if line.startswith("| RESET_B | ")]
     assert whens == ["!CLK&!D&!Q", "!CLK&D&!Q", "CLK&!D&!Q", "CLK&D&!Q"]
+
+
+def test_report_of_the_clock_edges_after_each_history(clear_report):
+    rows = [line for line in clear_report if line.startswith("| CLK rise | ") or line.startswith("| CLK fall | ")]
+    assert len(rows) == 10
+    held = [item for item in cells.energy_events(cells.lookup(CLEAR)) if not item.toggled]
+
+    # a rise lies 0.4 and 2.1 fJ above the walk after the two histories, a fall 0.8 and 0.3 below
+    position = next(number for number, item in enumerate(held)
+                    if (item.pin, item.edge, item.state) == ("CLK", "rise", {"CLK": 0, "D": 1, "RESET_B": 1, "Q": 1}))
+    walk = 1.0 * (position + 1)
+    assert (f"| CLK rise | D&RESET_B&Q | {walk:.2f} | {walk + 0.4:.2f} | {walk + 2.1:.2f} | {walk + 1.05:.2f} |"
+            in rows)
+    position = next(number for number, item in enumerate(held)
+                    if (item.pin, item.edge, item.state) == ("CLK", "fall", {"CLK": 1, "D": 0, "RESET_B": 0, "Q": 0}))
+    walk = 1.0 * (position + 1)
+    assert f"| CLK fall | !D&!RESET_B | {walk:.2f} | {walk - 0.8:.2f} | {walk - 0.3:.2f} | {walk - 0.4:.2f} |" in rows
+
+    # the CLK group of the input table holds the same middle
+    group = next(line for line in clear_report if line.startswith("| CLK | !D&!RESET_B | "))
+    assert group.split(" | ")[3] == f"{walk - 0.4:.2f} |"
+
+
+def test_report_without_the_histories_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_build(tmp_path)
+    path = tmp_path / "build" / "char" / "tt_105C_1v62" / CLEAR / "energy.json"
+    events = json.loads(path.read_text())
+    del events["histories"]
+    path.write_text(json.dumps(events))
+    with pytest.raises(report.ReportError, match="after each history of D"):
+        report.write(tmp_path / "build", ["tt_105C_1v62"], tmp_path / "report.md", "fortick report")

@@ -12,10 +12,7 @@ from fortick.benches.context import BenchContext
 from fortick.benches.pins import BenchError, Point, finite, positive
 from fortick.benches.points import SHARES, at_share
 from fortick.characterise import delay, energy, grid
-from fortick.characterise.context import NS, PF, PJ
-from fortick.characterise.delay import MeasurementError, WindowTooShort
-from fortick.characterise.sequence import Schedule
-from fortick.spice import measure_energy, measure_find
+from fortick.characterise.context import PF, PJ
 
 ENERGY_PCT       = 5.0
 ENERGY_FLOOR     = 2e-15
@@ -366,9 +363,8 @@ def input_slews(cell, groups, where):
 
 def input_points(ctx, groups, unit, slews):
     """Each event that moves no output against the input group that bills it, at slews off the index."""
-    measured = energy.characterise(ctx, slews)
     points = []
-    for item in measured["events"]:
+    for item in energy.walk_events(ctx, slews):
         event = catalogue.event(ctx.cell, item["state"], item["pin"])
         bill, _ = bill_of(ctx.cell, event)
         table = groups[bill.key][bill.table]
@@ -378,150 +374,21 @@ def input_points(ctx, groups, unit, slews):
 
 
 # ------------------------------------------------------------------------------
-# Hidden clock edges after each history of D
+# Clock edges after each history of D
 # ------------------------------------------------------------------------------
 
-# The phase before a clock edge that moves no output opens with the opposite clock edge. D holds
-# through it in the first history and moves away and back in the second, which flips the master
-# latch twice while Q holds. The charge that this leaves inside the cell moves the energy of the
-# next clock edge, and no when condition can name it.
-DATA_PIN  = "D"
-HISTORIES = ("D held", "D toggled")
-
-
-def hidden_clock_edges(cell):
-    """Each clock edge that moves no output, from each reachable state, in catalogue order."""
-    return [item for item in catalogue.energy_events(cell) if item.pin in cell.clocks and not item.toggled]
-
-
-def phase_opening(cell, item):
-    """The opposite clock edge that opens the phase before a clock edge, and the D edges after it
-    that reach the edge's state.
-
-    D holds where the opening edge lands in that state, and moves once where the state holds a
-    Q that the opening edge could not have captured from the same D.
-    """
-    if DATA_PIN not in cell.inputs:
-        raise BenchError(f"{cell.name} has no pin {DATA_PIN}, whose history the bench moves")
-    state = item.state
-    reachable = cell.leakage_states()
-    for moved in ((item.pin,), (item.pin, DATA_PIN)):
-        before = dict(state, **{pin: 1 - state[pin] for pin in moved})
-        if before not in reachable:
-            continue
-        opening = catalogue.event(cell, before, item.pin)
-        if opening.toggled:
-            continue
-        reached = dict(opening.after)
-        if reached == state:
-            return opening, []
-        data = catalogue.event(cell, reached, DATA_PIN)
-        if dict(data.after) == state and not data.toggled:
-            return opening, [data]
-    raise BenchError(f"{cell.name}: no opposite clock edge opens a phase that reaches {item.pin} {item.edge} "
-                     f"from {item.state}")
-
-
-def history_steps(cell):
-    """Edges from the prepared state through each hidden clock edge after each history of D.
-
-    Returns the prepare edges, the steps, and the history of each measured step in order.
-    """
-    if cell.kind not in catalogue.PREPARE:
-        raise BenchError(f"{cell.name}: no state model for kind {cell.kind}")
-    prepare, state = catalogue.PREPARE[cell.kind]
-    steps, histories = [], []
-    for item in hidden_clock_edges(cell):
-        opening, fill = phase_opening(cell, item)
-        for history in HISTORIES:
-            path = energy.shortest_path(cell, state, {(opening.pin, opening.before)})
-            if path is None:
-                raise BenchError(f"{cell.name}: no way from {state} to {item.pin} {opening.edge} from "
-                                 f"{opening.state}")
-            moves = list(fill)
-            if history == "D toggled":
-                away = catalogue.event(cell, item.state, DATA_PIN)
-                moves += [away, catalogue.event(cell, dict(away.after), DATA_PIN)]
-            if any(move.toggled for move in moves):
-                raise BenchError(f"{cell.name}: a move of {DATA_PIN} before {item.pin} {item.edge} from "
-                                 f"{item.state} moves an output")
-            steps += [energy.Step(edge, False) for edge in path + moves] + [energy.Step(item, True)]
-            histories.append(history)
-            state = dict(item.after)
-    return list(prepare), steps, histories
-
-
-def history_deck(ctx, slew_ns, slot, prepare, steps, doublings=0):
-    """One copy taken through the history steps at one input slew, each edge in a slot of its own."""
-    ramp = ctx.ramp_time(slew_ns)
-    slot = slot * 2 ** doublings
-    schedule = Schedule(ctx.vdd, {pin: 0 for pin in ctx.cell.inputs})
-
-    first = delay.FIRST_EDGE_NS * NS + ramp
-    for index, (pin, level) in enumerate(prepare):
-        schedule.at(first + index * slot, ramp, **{pin: level})
-    start = first + len(prepare) * slot
-
-    windows, measures = [], []
-    for index, step in enumerate(steps):
-        mid = start + index * slot
-        schedule.at(mid, ramp, **{step.event.pin: step.event.level})
-        window = (mid - ramp / 2, mid + slot - ramp / 2)
-        windows.append(window)
-        for output in ctx.cell.outputs:
-            measures.append(measure_find(f"{output.lower()}_{index}", f"v({output.lower()})", window[1]))
-        if step.measured:
-            measures.append(measure_energy(f"energy_{index}", "vpwr", ctx.vdd, *window))
-
-    nets = ctx.supply_nets()
-    nets.update({pin: schedule.net(pin) for pin in ctx.cell.inputs})
-    nets.update({output: output.lower() for output in ctx.cell.outputs})
-    body = schedule.lines() + [ctx.instance(0, nets)]
-    body += [f"cl_{output.lower()} {output.lower()} 0 {energy.EVENT_LOAD_PF * PF:.6g}"
-             for output in ctx.cell.outputs]
-
-    edge = delay.LOW_EDGE_NS + delay.LOW_EDGE_NS_PF * energy.EVENT_LOAD_PF
-    title = f"{len(steps)} history edges at slew {slew_ns:g} ns"
-    deck = ctx.deck("energy", title, body, measures, start + len(steps) * slot, delay.max_step_s(slew_ns, edge))
-    return deck, windows
-
-
-def history_energies(ctx, slews):
-    """Energy in pJ of each hidden clock edge after each history, as (event, history, energies)."""
-    prepare, steps, histories = history_steps(ctx.cell)
-    pending, found = {slew: 0 for slew in slews}, {}
-    while pending:
-        decks, plans = {}, {}
-        for slew, doublings in pending.items():
-            name = f"history-{slew * 1000:.4g}ps-w{doublings}"
-            decks[name], windows = history_deck(ctx, slew, energy.slot_s(ctx, slew), prepare, steps, doublings)
-            plans[name] = (slew, doublings, windows)
-        results = ctx.run(decks, attempts={name: plan[1] for name, plan in plans.items()})
-
-        again = {}
-        for name, (slew, doublings, windows) in plans.items():
-            try:
-                found[slew] = energy.read_events(ctx, results[name], steps, windows, f"{ctx.runs / name}")
-            except WindowTooShort as error:
-                if doublings == energy.WINDOW_DOUBLINGS:
-                    raise MeasurementError(f"{error}; still short after {doublings} doublings") from error
-                again[slew] = doublings + 1
-        pending = again
-
-    measured = [step.event for step in steps if step.measured]
-    return [(item, history, [found[slew][number]["energy_pj"] for slew in slews])
-            for number, (item, history) in enumerate(zip(measured, histories))]
-
-
 def history_points(ctx, groups, unit, slews):
-    """Each hidden clock edge after each history against the group that bills it."""
+    """Each clock edge that moves no output, after a phase in which D held and one in which it
+    moved away and back, against the group that bills it."""
     points = []
-    for item, history, energies in history_energies(ctx, slews):
+    for measured in energy.history_events(ctx, slews):
+        item = catalogue.event(ctx.cell, measured["state"], measured["pin"])
         bill, _ = bill_of(ctx.cell, item)
         table = groups[bill.key][bill.table]
-        for slew, direct in zip(slews, energies):
-            points.append(energy_point(ctx.cell.short, f"{bill.kind} after {history}", table.lookup(slew) * unit,
-                                       direct * PJ, slew))
+        for history in energy.HISTORIES:
+            for slew, direct in zip(slews, measured[history]):
+                points.append(energy_point(ctx.cell.short, f"{bill.kind} after {history}",
+                                           table.lookup(slew) * unit, direct * PJ, slew))
     return points
 
 

@@ -69,6 +69,7 @@ def plan(cell):
         ("pin capacitance", 1, 1),
         ("leakage states", 2, 2),
         ("input energy events", grid.GRID_POINTS, grid.GRID_POINTS),
+        ("clock edge histories", grid.GRID_POINTS, grid.GRID_POINTS),
     ]
     for family in constraints.FAMILIES.get(cell.kind, ()):
         pairs, most = constraints.pair_counts(family)

@@ -137,8 +137,11 @@ is billed on that output's internal_power group, with the input as related_pin, 
 events on the input pin's own group, with a when condition that names the state of the other
 state pins. A rising clock that moves Q is therefore billed on Q, and the CLK group holds 0 for
 it. Each energy is the supply's over the event's window, less leakage over the window, and on
-an output rise less vdd times the charge that the load drew. The groups of dfxtp_4 are listed
-in Table 5.
+an output rise less vdd times the charge that the load drew. A clock edge that moves no output
+draws more or less by what D did in the phase before it, which no when condition can name, so
+it is also measured after a phase opened by the opposite clock edge in which D held and after
+one in which D moved away and back, and its CLK group holds at each slew the middle of the
+least and the greatest of the three energies. The groups of dfxtp_4 are listed in Table 5.
 
 | pin | related pin | when | tables |
 |---|---|---|---|
