@@ -321,3 +321,9 @@ The two may be read in either order. OpenSTA and OpenROAD then read them with no
 dfxtp_4 and dfrtp_1 to Fortick's library and every other cell to the kit's, and time the flop from
 Fortick's tables, as tests/test_sta_beside.py checks. The kit ships no library at tt_105C_1v62, so
 Fortick's library of that corner is read alone or beside libraries of other kits' cells.
+
+The libraries of this release leave out setup_rising of D of both flops and recovery_rising of
+RESET_B at both corners, and hold_rising of D at tt_025C_1v80, as their headers name. OpenSTA
+checks none of these arcs and, with a library read alone, warns of none. There
+`report_checks -path_delay max` to D or RESET_B prints "No paths found", as does the min check
+to D at tt_025C_1v80, and that is not a pass.
