@@ -128,14 +128,11 @@ def energy_lines(name, delay, events):
               "or moved away and back. The CLK group holds the middle of the least and the greatest.", "",
               "| edge | when | walk | D held | D toggled | group |", "|---|---|---|---|---|---|"]
     for item in energy.hidden_clock_edges(cell):
-        try:
-            found = energy.history_energies(events, item.pin, item.state)
-        except energy.EnergyError as error:
-            raise ReportError(f"{name}: {error}") from error
-        figures = [found[history][middle] * 1000 for history in ("walk", *energy.HISTORIES)]
-        written = energy.middle(found.values())[middle] * 1000
+        found = energy.history_energies(events, item.pin, item.state)
+        figures = [found[history][middle] for history in ("walk", *energy.HISTORIES)]
+        figures.append(energy.billed_event(cell, events, item)[middle])
         lines.append(f"| {item.pin} {item.edge} | {item.when(cell)} | "
-                     + " | ".join(f"{value:.2f}" for value in figures) + f" | {written:.2f} |")
+                     + " | ".join(f"{value * 1000:.2f}" for value in figures) + " |")
     return lines + [""]
 
 
